@@ -1,0 +1,1 @@
+"""Measurement, simulation and phase-domain model of the ringphase PLL."""

@@ -1,0 +1,184 @@
+"""Running ngspice decks from the command benches and reading what they write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_NETLIST = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+ROOT = Path(__file__).resolve().parents[2]
+
+# local runs outside signoff use these corner settings
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.70, temp=25, rfac=1.0, cfac=1.0),
+    "ss": dict(process="ss", vdd=0.665, temp=110, rfac=1.2, cfac=1.2),
+    "ff": dict(process="ff", vdd=0.735, temp=-40, rfac=0.8, cfac=0.8),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """Corner settings from signoff's environment, or from a named corner for local runs."""
+
+    def __init__(self, name=None, **overrides):
+        env = os.environ
+        if name is None and "SIGNOFF_CORNER" in env:
+            self.name = env["SIGNOFF_CORNER"]
+            self.process = env["SIGNOFF_PROCESS"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.rfac = float(env["SIGNOFF_RFAC"])
+            self.cfac = float(env["SIGNOFF_CFAC"])
+            self.wload = float(env.get("SIGNOFF_WLOAD", "1.0"))
+            self.sigvt1 = float(env.get("SIGNOFF_SIGVT1", "0.015"))
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.folder = Path(env["SIGNOFF_DIR"])
+        else:
+            self.name = name or "tt"
+            settings = dict(CORNERS[self.name], wload=1.0, sigvt1=0.015)
+            settings.update(overrides)
+            self.process = settings["process"]
+            self.vdd = settings["vdd"]
+            self.temp = settings["temp"]
+            self.rfac = settings["rfac"]
+            self.cfac = settings["cfac"]
+            self.wload = settings["wload"]
+            self.sigvt1 = settings["sigvt1"]
+            self.folder = Path(settings.get("folder", ROOT / "build" / "local" / self.name))
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(self.header_text())
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(local_cells_text())
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def header_text(self):
+        model = PDK_ROOT / "asap7" / "models" / "ngspice" / f"7nm_{self.process.upper()}.pm"
+        return (
+            f"* {self.name}\n.include {model}\n.temp {self.temp:g}\n.param vdd={self.vdd:g}\n"
+            f".param rfac={self.rfac:g}\n.param cfac={self.cfac:g}\n"
+            f".param wload={self.wload:g}\n.param sigvt1={self.sigvt1:g}\n"
+        )
+
+    def includes(self):
+        """The lines that bring models, parameters and the project's cells into a deck."""
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def local_cells_text():
+    """Every cell of cells/ except the top, with M devices named as signoff names them."""
+    parts = []
+    for path in sorted((ROOT / "cells").glob("*.sp")):
+        if path.stem == "ringphase":
+            continue
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def kit_cells(names, folder):
+    """Copy the named kit cells, with the subcircuits they call, into one file for .include."""
+    folder = Path(folder)
+    target = folder / "kitcells.spice"
+    text = KIT_NETLIST.read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S | re.I):
+        blocks[match.group(1)] = match.group(0)
+    wanted = []
+    for name in names:
+        if name not in blocks:
+            raise SimulationError(f"kit cell {name} not found in {KIT_NETLIST}")
+        wanted.append(name)
+        wanted += sorted(key for key in blocks if key.startswith(f"PM_{name}%"))
+    lines = []
+    for name in wanted:
+        block = re.sub(r"^M(\d+)", r"NM\1", blocks[name], flags=re.M)
+        lines.append(block)
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}
+"""
+
+ERROR_PATTERNS = [
+    re.compile(p, re.I)
+    for p in (
+        r"^\s*error",
+        r"timestep too small",
+        r"simulation\(s\) aborted",
+        r"singular matrix",
+        r"measure .* failed",
+        r"\bfailed\b.*\bmeas",
+        r"no such vector",
+        r"could not find",
+        r"unknown subckt",
+        r"too few parameters",
+    )
+]
+
+
+def run(deck_text, folder, name, done_marker="RUN DONE"):
+    """Run one deck in its own folder with one thread and fail on any error in its log.
+
+    The deck's .control block must echo done_marker as its last step, because ngspice
+    can stop a transient early and still exit with code 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=folder,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+    log.write_text(result.stdout)
+    problems = [line for line in result.stdout.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
+    if result.returncode != 0:
+        problems.append(f"ngspice exit code {result.returncode}")
+    if done_marker and done_marker not in result.stdout:
+        problems.append(f"the run did not reach '{done_marker}'")
+    if problems:
+        raise SimulationError(f"{deck}: " + "; ".join(problems[:5]))
+    return result.stdout
+
+
+def measures(log_text):
+    """The 'name = number' lines that ngspice printed, as floats."""
+    found = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: a shared time axis and one array a vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
