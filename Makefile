@@ -1,0 +1,39 @@
+PYTHON_VERSION ?= python3.11
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/ringphase.toml
+CORNER ?= tt
+
+.PHONY: venv test check signoff demo bench clean
+
+$(VENV)/ready:
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest cocotb
+	touch $@
+
+venv: $(VENV)/ready
+
+test: venv
+	$(PY) -m pytest -q
+
+# pytest, then the whole sign-off; the open items and the CPU time of every bench follow
+check: test
+	rm -rf build/cpu ; signoff run $(CONFIG) ; status=$$? ; \
+	echo "--- signoff/pending" ; cat signoff/pending ; \
+	$(PY) benches/cpu_report.py build/cpu ; \
+	exit $$status
+
+signoff: venv
+	signoff run $(CONFIG)
+
+# one bench at one corner while designing: make bench BENCH=vco CORNER=ss
+bench: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+demo: venv
+	signoff sim $(CONFIG) loop --corner tt
+	PYTHONPATH=model $(PY) benches/plot_lock.py build/signoff/ringphase.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+clean:
+	rm -rf build/signoff build/local build/scratch

@@ -1,0 +1,49 @@
+"""Lock transient plot from the loop bench's run folder."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from ringphase import measure, spice  # noqa: E402
+
+
+def phase_error_track(path, names, vdd):
+    time, waves = spice.read_wrdata(path, names)
+    refs = measure.crossings(time, waves["refo"], vdd / 2, "rise")
+    fbs = measure.crossings(time, waves["fb"], vdd / 2, "rise")
+    ref_times, errors = measure.phase_errors(refs, fbs)
+    return time, waves, ref_times, errors
+
+
+def main():
+    folder, target = Path(sys.argv[1]), Path(sys.argv[2])
+    vdd = float(sys.argv[3]) if len(sys.argv) > 3 else 0.7
+    time, waves, ref_times, errors = phase_error_track(folder / "settle" / "settle.dat",
+                                                       ["refo", "fb", "vctrl"], vdd)
+    _, _, tr_times, tr_errors = phase_error_track(folder / "transistor" / "tr.dat",
+                                                  ["refo", "fb", "ph0", "vctrl", "c1"], vdd)
+
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4))
+    axes[0].plot(ref_times * 1e6, errors * 1e12, ".", markersize=2)
+    axes[0].set_ylabel("phase error (ps)")
+    axes[0].set_title("settling run: detector, pump, filter, regulator on transistors")
+    axes[1].plot(time * 1e6, waves["vctrl"] * 1e3, linewidth=0.8)
+    axes[1].set_ylabel("vctrl (mV)")
+    axes[1].set_xlabel("time (us)")
+    axes[2].plot((tr_times - tr_times[0]) * 1e9, tr_errors * 1e12, "o-", markersize=3)
+    axes[2].set_ylabel("phase error (ps)")
+    axes[2].set_xlabel("time from first reference edge (ns)")
+    axes[2].set_title("transistor run: whole deck, 10 ps reference step")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, dpi=90)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each hunting one kind of
+failure, and worked by hand calculation. A second reading of the plan and the
+specification added the SR cases below. Nothing in either reading was
+simulated. Each case is kept here with its fix and the test or run that covers
+it, and a case that nothing covers yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - ss at 110 C, N = 10: leakage of 0.5 % of Icp gives 20 ps of static
+       phase error, plus the reset pulse against pump mismatch.
+     - blocker
+     - Leakage into vctrl from every device on it at most 0.1 % of Icp,
+       reset pulse times mismatch at most 4 ps, skew 2 ps.
+     - cp bench prints leakage at both window ends and vmid as ps at N = 10,
+       every corner. The loop bench prints it beside the settling run's
+       static phase error. Not yet run in ``make crossings``, which is not
+       built.
+   * - DR-2
+     - The first-cut filter ends at 49 to 52 deg once the sampling delay and
+       the vring pole are deducted.
+     - blocker
+     - Margins stated after both deductions. Filter 3.0 k, 70 p, 1.5 p with
+       the trimmed loop gain.
+     - Not covered yet: the model bench, its N sweep and fault 2 are not
+       built. The filter is built with these values.
+   * - DR-3
+     - Pump current in proportion to N makes the loop gain grow 1.4 times
+       from N = 10 to 14.
+     - blocker
+     - The pump unit is trimmed on every band search from the measured Kv.
+     - vco bench prints Kv/f per band at vmid. The loop bench picks the trim
+       code from the fitted Kv. Model and cocotb checks not built yet.
+   * - DR-4
+     - ss, N = 14: an end band that reaches 3.5 GHz only at the top of the
+       window reads out of tolerance at vmid, so calibration refuses N = 14.
+     - serious
+     - Close the loop on the nearest end band and set cal_fail only if lock
+       does not follow.
+     - vco bench prints the end bands at vmid. The cocotb cases are not
+       built.
+   * - DR-5
+     - A binary phase select passes through third phases and makes runt
+       edges on s.
+     - blocker
+     - One-hot registered select decoded one pick ahead, make-before-break
+       mux.
+     - fa bench counts rising s edges per pattern and checks every pick at
+       w = 40, 41, 44, 47 and 63.
+   * - DR-6
+     - At w = 41 and 43 a carry runs through six bits inside one 5D interval
+       at ss.
+     - serious
+     - The low three bits run one pick ahead with a registered carry.
+     - fa bench at w = 41 and 47 every corner. ``make fa-sweep`` is not
+       built.
+   * - DR-7
+     - The divider loads ph0 alone and skews it 2 to 6 ps.
+     - serious
+     - A copy of the divider's input load on ph1 to ph7.
+     - The fa and loop benches carry the divider and its copies. The phases
+       bench is not built.
+   * - DR-8
+     - CI CPU time understated 2.5 times, and the whole transistor deck
+       cannot settle within 30 minutes a corner.
+     - serious
+     - The loop is judged by the settling run and the ten-cycle transistor
+       run.
+     - The loop bench prints the CPU time of each run, and CI prints the
+       figures.
+   * - DR-9
+     - Five search steps and four 256-cycle lock windows already take
+       5.38 us.
+     - minor
+     - 64-cycle lock windows with the summed-error rule.
+     - Not covered yet: the logic and the model's cold start are not built.
+   * - DR-10
+     - A loop 0.3 % off frequency reads locked under a frequency-only
+       detector.
+     - minor
+     - Lock needs the error summed over four windows within one count.
+     - Not covered yet, logic not built. SR-2 shows this fix is not enough.
+   * - DR-11
+     - The jitter budget adds up to more than its total.
+     - minor
+     - 2.2 ps ring, 1.6 ps R1 and pump, 0.8 ps buffers and divider.
+     - Not covered yet: the model's jitter table is not built.
+   * - SR-1
+     - ss, 0.665 V: band search and the Kv measurement need three preset
+       levels on vctrl and nothing makes them, so the IP cannot calibrate.
+     - blocker
+     - A preset block (VDD ladder, transistor buffer, two select bits). The
+       pump's output legs are off while vpre is high.
+     - cp bench prints the three preset levels at every corner. Their use in
+       the model's trim and cold start is not built.
+   * - SR-2
+     - A loop 4 % slow reads 61 or 62 counts a window and never sets lost.
+       A loop 0.3 % slow passes the four-window rule.
+     - serious
+     - From loop closing on, keep a running fb-minus-reference count that is
+       never cleared, and set lost when it moves more than one count from
+       its value at lock.
+     - Not covered yet: the rule is in the logic's description, and both
+       cases are listed for the logic bench, which is not built.
+   * - SR-3
+     - N = 14 and w = 40 put s at 5.6 GHz, past the 4.8 GHz budget, while
+       the FA is released.
+     - serious
+     - The s domain is budgeted for the ring at 3.5 GHz, with its least low
+       pulse of one phase step.
+     - Not covered yet: the fa bench runs at 3.0 GHz only, and the 3.5 GHz
+       runs at w = 40 and 41 are listed.
+   * - SR-4
+     - A trim law of 2 uA x trim cannot reach 1.43 uA, so N = 14 runs 40 %
+       hot.
+     - serious
+     - One law for pump, logic and model: unit = 0.8 uA + 0.12 uA x trim
+       (0.8 to 2.6 uA, steps of 15 % or less).
+     - cp bench prints the unit at trim 0 and 15. The loop bench sets the
+       trim code by this law.

@@ -1,0 +1,36 @@
+# Design failures
+
+Each entry gives the cause and the fix. Figures name the bench and corner that showed them.
+
+## Ring
+
+- A bare inverter ring had Kv/f of 4.5 to 4.8 /V at 0.4 V because it runs near threshold. A 4 k resistor in series with each stage output makes part of the stage delay independent of vring and brings Kv/f to 2.3 to 2.7 /V at tt (vco bench).
+- With a 0.2 fF band unit, band 31 ran at 3.18 GHz at vmid at ff and 110 C, so the bands did not reach below 2.5 GHz. The unit is now 0.3 fF (2.41 GHz).
+- Kv/f is still 3.2 /V at tt and 4.1 /V at ss at -40 C, because the ring runs near threshold when cold. A 5 k resistor that also fed the cross-coupling gained only 10 % at ss and -40 C and flattened the top of the tuning at ff, so it was not kept. This is open against the supply-ripple row.
+- The step from band 15 to band 16 is about 9 % against 3 % for its neighbours. The cause is thought to be the off-state residue of the small plates with their wire load, and it has not been simulated on its own. Overlap is not affected.
+
+## Regulator
+
+- A diode-only replica left vring 20 to 28 mV low at ss and 110 C and up to 19 mV high at tt and -40 C, because the ring's current rises with temperature. A self-biased inverter and 120 k in parallel with the replica diode hold the error to 14.8 mV (vco bench, every corner).
+- 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF puts the vring pole at 423 MHz at tt.
+
+## Phase buffers and divider
+
+- The restorer was first sized without the 0.15 fF wire load on its internal nodes, which read 3 ps fast. The sizes were kept, which leaves 0.5 ps of margin on the 25 ps delay at ss.
+- A 2-fin mirror diode let the mirror node fall only to 0.30 V at ss and -40 C, and the rise took 26 ps. A 1-fin diode with a mirror gain of 4 fixed it.
+- A reset device on the mirror node sped up the fall but slowed the rise at -40 C, so it was removed.
+- The restorer at vring = 0.25 V, ss and -40 C rises in 29 ps, past the 25 ps budget. A larger input pair gave 28.3 ps and added 0.2 fF to every ring node, so it was not kept. Open.
+- The divider's dummy load was first a second subcircuit in the divider's file, and the netlister drops subcircuits that the cell does not use. It is now its own cell, `div_load`.
+
+## Flying adder
+
+- A NAND4 mux gave up to 5.7 ps of phase-dependent delay from stack position at ff. A tree of mirrored two-input gates brings it under 0.5 ps with ideal phases.
+- The TSPC output falls one stage earlier than it rises, which skewed fa_out by 6.7 ps at tt and 9.3 ps at ss. A 1-fin output pull-down in the toggle flop and a larger n device in the output inverter bring it to -2 to +1.3 ps.
+- The frequency error over one short pattern just after start-up read 147 to 230 ppm. The bench now compares against the same number of ph0 periods and measures w = 40 over four patterns.
+
+## Simulation
+
+- The kit's cell netlists give devices a width, which the OSDI BSIM-CMG model rejects. The netlist copy strips it.
+- The operating point of nodes between two off devices comes out as NaN at -40 C, and the TSPC dynamic nodes float at DC. The benches that need it set a shunt on every node (`rshunt`).
+- The detector's flip-flops come out half way at the operating point. Resolving that with a long first step stalled the time step, so the loop decks start them cleared.
+- At a switching event after a long quiet stretch, ngspice can stall the time step on a BSIM-CMG deck at maximum steps of 10 ps or more. The benches run at the longest step that holds (5 ps for the settling run) and retry once at a shorter step when the step stalls.
