@@ -2,7 +2,6 @@ import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -238,36 +237,7 @@ def adder_deck(corner, w, band, vctrl, stop, max_step):
 # RUNS
 
 def run_deck(make_deck, folder, name):
-    """Runs make_deck(max_step) at the first step that does not collapse."""
-    for max_step in MAX_STEPS_S:
-        try:
-            return run_once(make_deck(max_step), folder, name)
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS_S[-1]:
-                raise
-            print(f"{folder.name}: time step collapsed at {max_step * 1e12:g} ps, run again finer", file=sys.stderr)
-
-
-def run_once(deck, folder, name):
-    """spice.run, letting pass the singular-matrix warnings that the operating point gives
-    at the divider's dummy load (MOS capacitors with drain, source and bulk on one net).
-
-    Gmin stepping recovers from them. Every other problem still fails the run.
-    """
-    try:
-        return spice.run(deck, folder, name)
-    except spice.SimulationError as error:
-        log = (Path(folder) / f"{name}.log").read_text()
-        lines = log.splitlines()
-        recovered = [i for i, line in enumerate(lines) if "gmin stepping completed" in line.lower()]
-        singular = [i for i, line in enumerate(lines) if "singular matrix" in line.lower()]
-        other = [line for line in lines if any(p.search(line) for p in spice.ERROR_PATTERNS)
-                 and "singular matrix" not in line.lower()]
-        if not singular or not recovered or other or max(singular) > recovered[0] or "RUN DONE" not in log:
-            raise
-        if "exit code" in str(error):
-            raise
-        return log
+    return spice.run_stepped(make_deck, folder, name, MAX_STEPS_S)[0]
 
 
 # RING FREQUENCY

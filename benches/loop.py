@@ -28,7 +28,9 @@ UNIT_KV_TARGET = 2e-6 * 5e9
 RING_STEPS = [5e-12, 2e-12, 1e-12]
 SETTLE_STEPS = [5e-12, 2e-12]
 WHOLE_STEPS = [2e-12, 1e-12]
-RSTB_RELEASE_S = 3e-9
+RSTB_RELEASE_S = 5e-9
+SETTLED_S = 2.5e-9
+FREQUENCY_TOLERANCE = 3e-4
 
 
 class BenchError(RuntimeError):
@@ -86,6 +88,12 @@ def phy_loads():
     return "\n".join(lines) + "\n"
 
 
+def wire_loads():
+    """The top's wire load on the ring, phase and supply nets, so fitted decks load the ring as the top does."""
+    nets = [f"p{k}" for k in range(8)] + [f"ph{k}" for k in range(8)] + ["vring", "fb"]
+    return "".join(f"Cw_{net} {net} 0 {{0.15f*wload*cfac}}\n" for net in nets)
+
+
 def ring_kick(vring):
     lines = [f"v(p{k})=0" for k in range(4)] + [f"v(p{k})={vring:.4f}" for k in range(4, 8)]
     return ".ic " + " ".join(lines) + "\n"
@@ -121,7 +129,7 @@ def ring_fit_deck(corner, band, levels, hold_s, step):
 Xring vring {tie(band, 5)} {PHASES} vdd 0 ring
 Xphbuf {PHASES} {PH} vdd 0 phbuf
 Xdiv ph0 {tie(N_LOCK, 4)} 0 fb vdd 0 div
-{''.join(f'Xload{k} ph{k} vdd 0 div_load{chr(10)}' for k in range(1, 8))}{phy_loads()}{''.join(f'Cfa{k} ph{k} 0 {{1f*cfac}}{chr(10)}' for k in range(8))}{ring_kick(levels[0])}.option method=trap
+{''.join(f'Xload{k} ph{k} vdd 0 div_load{chr(10)}' for k in range(1, 8))}{phy_loads()}{''.join(f'Cfa{k} ph{k} 0 {{1f*cfac}}{chr(10)}' for k in range(8))}{wire_loads()}{ring_kick(levels[0])}.option method=trap
 .save v(ph0) i(VRING)
 .tran 1p {t:.4e} 0 {step:g}
 .control
@@ -261,7 +269,7 @@ Xbias ibias ibcp ibreg ibpre vdd 0 bias
 Xring vring {tie(band, 5)} {PHASES} vdd 0 ring
 Xphbuf {PHASES} {PH} vdd 0 phbuf
 Xdiv ph0 {tie(N_LOCK, 4)} 0 fb vdd 0 div
-{''.join(f'Xload{k} ph{k} vdd 0 div_load{chr(10)}' for k in range(1, 8))}{phy_loads()}{''.join(f'Cfa{k} ph{k} 0 {{1f*cfac}}{chr(10)}' for k in range(8))}VREF refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 2n 4n)
+{''.join(f'Xload{k} ph{k} vdd 0 div_load{chr(10)}' for k in range(1, 8))}{phy_loads()}{''.join(f'Cfa{k} ph{k} 0 {{1f*cfac}}{chr(10)}' for k in range(8))}{wire_loads()}VREF refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 2n 4n)
 RREF refsrc ref 50
 Xrefbuf ref refo vdd 0 refbuf
 .ic v(vring)={levels[0]:.4f}
@@ -323,32 +331,52 @@ RFARSTB farstbsrc fa_rstb 1k
 * the adder's dynamic nodes need a firmer shunt for the operating point at ss; 1 Gohm
 * leaks 0.4 nA from vctrl, 0.07 ps of static phase error
 .option method=trap rshunt=1e9
-.save v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero)
+.save v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero) v(vring)
 .tran 1p {stop_s:.6e} 0 {step:g}
 .control
 run
-wrdata tr.dat v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero)
+wrdata tr.dat v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero) v(vring)
 echo RUN DONE
 .endc
 .end
 """
 
 
-def transistor_runs(corner, band, trim, vctrl, vring, refbuf_delay_s, offset_s):
+def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, offset_s):
     folder = corner.folder / "transistor"
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(KIT, folder)
 
-    # feedback timing with the reference held low, up to the first feedback edge after reset
+    # feedback timing with the reference held low, up to the first feedback edge after reset;
+    # the whole deck loads the ring a little differently from the fitted decks, so its own
+    # frequency sets vctrl (secant steps, at most four runs) and its own vring the start
     pre_stop = RSTB_RELEASE_S + 1.5 * N_LOCK / F_TARGET_HZ
-    _, step = spice.run_stepped(
-        lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
-                                     "whole transistor deck, reference held low", step),
-        folder, "pre", WHOLE_STEPS)
-    time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1"])
-    fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
-    if len(fbs) < 1:
-        raise BenchError(f"pre-run: no feedback edge in {pre_stop * 1e9:.1f} ns")
+    tried = []
+    for attempt in range(4):
+        _, step = spice.run_stepped(
+            lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
+                                         "whole transistor deck, reference held low", step),
+            folder, "pre", WHOLE_STEPS)
+        time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
+        fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
+        if len(fbs) < 1:
+            raise BenchError(f"pre-run: no feedback edge in {pre_stop * 1e9:.1f} ns")
+        settled = (time > SETTLED_S) & (time < fbs[0])
+        frequency = measure.mean_frequency(
+            measure.crossings(time[settled], waves["ph0"][settled], corner.vdd / 2, "rise"))
+        error = frequency / F_TARGET_HZ - 1
+        print(f"# pre-run {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz", file=sys.stderr)
+        if abs(error) < FREQUENCY_TOLERANCE:
+            break
+        tried.append((vctrl, frequency))
+        if len(tried) > 1:
+            (v0, f0), (v1, f1) = tried[-2:]
+            if f1 != f0 and v1 != v0:
+                slope_hz_per_v = (f1 - f0) / (v1 - v0)
+        vring = float(np.mean(waves["vring"][settled])) - error * F_TARGET_HZ / slope_hz_per_v
+        vctrl -= error * F_TARGET_HZ / slope_hz_per_v
+    else:
+        raise BenchError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after four runs")
 
     # the decks are equal up to the first reference edge, which is placed on the first
     # feedback edge less the settled offset; a later feedback edge would have held DN on
@@ -361,7 +389,7 @@ def transistor_runs(corner, band, trim, vctrl, vring, refbuf_delay_s, offset_s):
     spice.run(transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
                               "whole transistor deck in lock, 10 ps reference step", step), folder, "main")
     cpu = clock.seconds()
-    time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1"])
+    time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
     refs = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")
     fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
     ph0 = measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise")
@@ -415,7 +443,7 @@ def main():
     results["settle_cpu_s"] = clock.seconds()
 
     vctrl, vring, slope, refbuf_delay = frequency_trim(corner, band, trim, settle["vctrl_lock"], kv)
-    transistor, _ = transistor_runs(corner, band, trim, vctrl, vring, refbuf_delay, settle["offset_s"])
+    transistor, _ = transistor_runs(corner, band, trim, vctrl, vring, slope, refbuf_delay, settle["offset_s"])
     results.update(transistor)
 
     sys.path.insert(0, "benches")

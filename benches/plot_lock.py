@@ -25,7 +25,7 @@ def main():
     time, waves, ref_times, errors = phase_error_track(folder / "settle" / "settle.dat",
                                                        ["refo", "fb", "vctrl"], vdd)
     _, _, tr_times, tr_errors = phase_error_track(folder / "transistor" / "tr.dat",
-                                                  ["refo", "fb", "ph0", "vctrl", "c1"], vdd)
+                                                  ["refo", "fb", "ph0", "vctrl", "c1", "vring"], vdd)
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4))
     axes[0].plot(ref_times * 1e6, errors * 1e12, ".", markersize=2)

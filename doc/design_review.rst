@@ -118,13 +118,17 @@ it, and a case that nothing covers yet says so.
      - serious
      - The s domain is budgeted for the ring at 3.5 GHz, with its least low
        pulse of one phase step.
-     - Not covered yet: the fa bench runs at 3.0 GHz only, and the 3.5 GHz
-       runs at w = 40 and 41 are listed.
+     - A stand-in run with ideal phases at 3.5 GHz at ss picked every phase
+       right at w = 40, 41 and 47, with 64 ps of slack and s low for at
+       least 42.9 ps. The fa bench runs the ring at 3.0 GHz only, so the
+       3.5 GHz runs on the real ring are listed as open.
    * - SR-4
      - A trim law of 2 uA x trim cannot reach 1.43 uA, so N = 14 runs 40 %
        hot.
      - serious
      - One law for pump, logic and model: unit = 0.8 uA + 0.12 uA x trim
        (0.8 to 2.6 uA, steps of 15 % or less).
-     - cp bench prints the unit at trim 0 and 15. The loop bench sets the
-       trim code by this law.
+     - cp bench prints the unit at trim 0 and 15 (0.79 and 2.43 to 2.55 uA).
+       A unit test holds unit x Kv within 10 % for Kv from 3.8 to 12.5 GHz/V,
+       which covers Kv/f of 1.3 to 4.1 /V from the vco bench at 3.0 GHz.
+       The loop bench sets the trim code by this law.

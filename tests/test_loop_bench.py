@@ -22,7 +22,7 @@ def test_trim_code_follows_the_unit_law(kv, code):
 
 
 def test_trimmed_loop_gain_stays_within_ten_percent_over_the_trim_range():
-    for kv in np.linspace(3.9e9, 12.0e9, 60):
+    for kv in np.linspace(3.8e9, 12.5e9, 80):
         unit = loop.UNIT_BASE_A + loop.UNIT_STEP_A * loop.trim_code(kv)
         assert abs(unit * kv / loop.UNIT_KV_TARGET - 1) <= 0.10
 

@@ -25,7 +25,44 @@ it breaks.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (nothing is drawn on ASAP7) and
+names its bench. The bench runs once a corner, and the vco bench at -40 and
+110 C at each corner. Corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C,
+passives +20 %) and ff (0.735 V, -40 C, passives -20 %).
+
+| row | limit | tt | ss | ff | bench, source |
+|---|---|---|---|---|---|
+LOOP_ROWS
+| range_low (GHz) | at most 2.5 | 0.85 | 0.57 | 1.28 | vco, schematic, worse of -40 and 110 C |
+| range_high (GHz) | at least 3.5 | 6.08 | 5.04 | 7.27 | vco, schematic, worse of -40 and 110 C |
+| band_overlap (%) | at least 5 | 81 | 90 | 74 | vco, schematic, worse of -40 and 110 C |
+| fa_tie (ps) | at most 30 | FA_TT_TIE | 25.1 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
+| fa_range (ppm) | at most 200 | FA_TT_RANGE | 128 | 17 | fa, schematic, w = 40, 41, 47, 63 |
+
+The loop is judged by two runs, as the whole transistor deck (about 1,000
+devices) costs about 20 ms a time step in ngspice:
+
+- The settling run has the detector, pump, filter, preset, regulator and
+  bias on transistors, and a behavioural ring and divider fitted at the
+  corner to the ring's own bench. It starts from the preset band, N = 12
+  and vctrl = vmid with at least 100 ps of phase error and runs 300
+  reference cycles.
+- The transistor run is the whole deck, flying adder included at w = 44,
+  started in lock from the settling run's state and run for ten reference
+  cycles with a 10 ps reference step at the fourth.
+
+Other figures that have no row yet (schematic):
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| Kv/f at vmid, -40 and 110 C (1/V) | 1.74 to 3.21 | 2.34 to 4.10 | 1.28 to 2.56 | vco |
+| pump leakage into vctrl at N = 10 (ps) | 0.08 | 0.05 | 0.08 | cp, worst of the window ends and vmid |
+| up and down mismatch (%) | 0.71 | 2.18 | 0.18 | cp |
+| reset pulse (ps) | 56 | 83 | 38 | cp |
+| preset levels (mV) | 353, 402, 450 | 338, 383, 429 | 370, 421, 473 | cp |
+| pump unit at trim 0 and 15 (uA) | 0.79, 2.49 | 0.79, 2.43 | 0.81, 2.55 | cp |
+
+CPU_TABLE
 
 Only a whole `signoff run` that ends in SIGNOFF PASS signs the design off.
 Until then `signoff/pending` lists every figure that is not met, and every
