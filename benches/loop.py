@@ -247,6 +247,28 @@ def settling_run(corner, band, trim, f_poly, i_poly):
 
 # TRANSISTOR RUN
 
+def filter_charge(time, c1, vctrl, start, stop, cfac):
+    """Charge that the pump put on the filter between two times, from its two capacitor voltages."""
+    def rise(wave):
+        return np.interp(stop, time, wave) - np.interp(start, time, wave)
+    return LPF_C1_F * cfac * rise(c1) + LPF_C2_F * cfac * rise(vctrl)
+
+
+def step_correction(time, c1, vctrl, refs, cfac, icp_a):
+    """Net pump charge in the three reference cycles after the step, over Icp x step x 3.
+
+    The run starts a few ps from the whole deck's own lock point, so the charge of the
+    three cycles before the step is taken off as the baseline.
+    """
+    if len(refs) < STEP_CYCLE + 4:
+        raise BenchError(f"{len(refs)} reference edges, {STEP_CYCLE + 4} needed around the step")
+    before = refs[0] - 0.25 * T_REF_S
+    step = refs[STEP_CYCLE] - 0.25 * T_REF_S
+    after = step + 3 * T_REF_S
+    charge = filter_charge(time, c1, vctrl, step, after, cfac) - filter_charge(time, c1, vctrl, before, step, cfac)
+    return charge / (icp_a * STEP_S * 3)
+
+
 def top_instance(band, trim, rstb="rstb", fa_rstb="fa_rstb"):
     return (
         f"Xtop ref ibias {tie(N_LOCK, 4)} {tie(trim, 4)} {tie(band, 5)} vdd 0 0 {rstb} "
@@ -401,12 +423,7 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     if len(counts) < MAIN_CYCLES - 1:
         raise BenchError(f"transistor run: only {len(counts)} feedback intervals")
 
-    # net pump charge over three reference cycles after the step, from the filter's voltages
-    start = refs[STEP_CYCLE] - 0.25 * T_REF_S
-    stop_charge = start + 3 * T_REF_S
-    charge = (LPF_C1_F * corner.cfac * (np.interp(stop_charge, time, waves["c1"]) - np.interp(start, time, waves["c1"]))
-              + LPF_C2_F * corner.cfac * (np.interp(stop_charge, time, waves["vctrl"]) - np.interp(start, time, waves["vctrl"])))
-    correction = charge / (pump_current_a(trim) * STEP_S * 3)
+    correction = step_correction(time, waves["c1"], waves["vctrl"], refs, corner.cfac, pump_current_a(trim))
     return dict(
         tr_pe_ps=measure.peak_abs(errors[:MAIN_CYCLES + 1]) * 1e12,
         tr_count_err=measure.count_error(counts, N_LOCK),

@@ -32,12 +32,16 @@ passives +20 %) and ff (0.735 V, -40 C, passives -20 %).
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-LOOP_ROWS
+| lock_tt, lock: transistor run peak phase error (ps) | at most 25 | 12.6 | 19.2 | FF_PE | loop, transistor run, schematic |
+| lock_count: cycles between feedback edges - N | 0 | 0 | 0 | FF_COUNT | loop, transistor run, schematic |
+| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.83 | 1.18 | FF_CORR | loop, transistor run, schematic |
+| settling: peak phase error, last 32 cycles (ps) | at most 25 | 8.7 | 10.6 | 5.5 | loop, settling run, schematic with behavioural ring and divider |
+| static_phase_error (ps) | at most 15 | 7.8 | 9.9 | 5.5 | loop, settling run, as above |
 | range_low (GHz) | at most 2.5 | 0.85 | 0.57 | 1.28 | vco, schematic, worse of -40 and 110 C |
 | range_high (GHz) | at least 3.5 | 6.08 | 5.04 | 7.27 | vco, schematic, worse of -40 and 110 C |
 | band_overlap (%) | at least 5 | 81 | 90 | 74 | vco, schematic, worse of -40 and 110 C |
-| fa_tie (ps) | at most 30 | FA_TT_TIE | 25.1 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
-| fa_range (ppm) | at most 200 | FA_TT_RANGE | 128 | 17 | fa, schematic, w = 40, 41, 47, 63 |
+| fa_tie (ps) | at most 30 | 24.5 | 25.1 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
+| fa_range (ppm) | at most 200 | 53 | 128 | 17 | fa, schematic, w = 40, 41, 47, 63 |
 
 The loop is judged by two runs, as the whole transistor deck (about 1,000
 devices) costs about 20 ms a time step in ngspice:
@@ -49,7 +53,16 @@ devices) costs about 20 ms a time step in ngspice:
   reference cycles.
 - The transistor run is the whole deck, flying adder included at w = 44,
   started in lock from the settling run's state and run for ten reference
-  cycles with a 10 ps reference step at the fourth.
+  cycles with a 10 ps reference step at the fourth. Its vctrl is first set
+  from the whole deck's own frequency with the reference held low, so the
+  ring starts within 300 ppm of 3.0 GHz. The run starts a few ps from the
+  whole deck's own lock point, so the correction takes the charge of the
+  three cycles before the step off the three cycles after it.
+
+![lock transient at tt](doc/plots/lock_transient.png)
+
+The plot is made by `make demo` (benches/plot_lock.py) from the loop bench at
+tt.
 
 Other figures that have no row yet (schematic):
 
@@ -62,7 +75,21 @@ Other figures that have no row yet (schematic):
 | preset levels (mV) | 353, 402, 450 | 338, 383, 429 | 370, 421, 473 | cp |
 | pump unit at trim 0 and 15 (uA) | 0.79, 2.49 | 0.79, 2.43 | 0.81, 2.55 | cp |
 
-CPU_TABLE
+CPU time of one bench call (one ngspice thread a run), from the last whole
+run on 8 cores:
+
+| bench | tt | ss | ff | notes |
+|---|---|---|---|---|
+| vco, -40 and 110 C | 10.2, 10.1 min | 9.6, 9.2 min | 14.0, 10.9 min | two runs side by side |
+| cp | 3.0 min | 2.3 min | 2.2 min | no row reads it, so only `make bench BENCH=cp` runs it |
+| fa | 20.8 min | 19.5 min | 31.6 min | two runs side by side |
+| loop | 41.0 min | 38.7 min | stopped at 50 min | settling run 11.7 min, transistor run 16.1 min at tt |
+
+The last whole run took 61 minutes of wall time and 216 CPU-minutes without
+the ff loop call, which its 50-minute limit stopped while its transistor run
+was under way, with every bench call running side by side. The loop bench now
+has 90 minutes, and a whole run is expected to take about 70 minutes and 260
+CPU-minutes, past the 30 minutes that CI aims at.
 
 Only a whole `signoff run` that ends in SIGNOFF PASS signs the design off.
 Until then `signoff/pending` lists every figure that is not met, and every

@@ -34,3 +34,11 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The operating point of nodes between two off devices comes out as NaN at -40 C, and the TSPC dynamic nodes float at DC. The benches that need it set a shunt on every node (`rshunt`).
 - The detector's flip-flops come out half way at the operating point. Resolving that with a long first step stalled the time step, so the loop decks start them cleared.
 - At a switching event after a long quiet stretch, ngspice can stall the time step on a BSIM-CMG deck at maximum steps of 10 ps or more. The benches run at the longest step that holds (5 ps for the settling run) and retry once at a shorter step when the step stalls.
+
+## Loop bench
+
+- A metastable operating point in the detector's flip-flops stalled the first steps of the settling run. The decks now start both flip-flops cleared with `.ic`.
+- The first transistor run held the reference low for a pre-run and then placed the reference on the second feedback edge. The first feedback edge had already set DN, which pulled vctrl down through R1 for a whole cycle, so the ring lost a cycle (874 ps of phase error at tt). The reference is now placed on the first feedback edge after the divider's reset.
+- The same DN pulse made the pre-run read the ring 3 % slow. The frequency is now measured before the first feedback edge, and the whole deck's own frequency sets vctrl (within 300 ppm, two pre-runs at tt and ss).
+- The fitted ring decks lacked the top's 0.15 fF wire load on the ring and phase nets. They carry it now.
+- The correction after the 10 ps step read 0.05 at tt, because the transistor run starts 5 to 10 ps from the whole deck's own lock point and the pump's baseline charge hid the step. The charge of the three cycles before the step is now subtracted, which reads 0.83 at tt and 1.18 at ss on the same waveforms.
