@@ -32,9 +32,9 @@ passives +20 %) and ff (0.735 V, -40 C, passives -20 %).
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lock_tt, lock: transistor run peak phase error (ps) | at most 25 | 12.6 | 19.2 | FF_PE | loop, transistor run, schematic |
-| lock_count: cycles between feedback edges - N | 0 | 0 | 0 | FF_COUNT | loop, transistor run, schematic |
-| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.83 | 1.18 | FF_CORR | loop, transistor run, schematic |
+| lock_tt, lock: transistor run peak phase error (ps) | at most 25 | 12.6 | 19.2 | 6.0 | loop, transistor run, schematic |
+| lock_count: cycles between feedback edges - N | 0 | 0 | 0 | 0 | loop, transistor run, schematic |
+| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.83 | 1.18 | 1.07 | loop, transistor run, schematic |
 | settling: peak phase error, last 32 cycles (ps) | at most 25 | 8.7 | 10.6 | 5.5 | loop, settling run, schematic with behavioural ring and divider |
 | static_phase_error (ps) | at most 15 | 7.8 | 9.9 | 5.5 | loop, settling run, as above |
 | range_low (GHz) | at most 2.5 | 0.85 | 0.57 | 1.28 | vco, schematic, worse of -40 and 110 C |
@@ -42,6 +42,11 @@ passives +20 %) and ff (0.735 V, -40 C, passives -20 %).
 | band_overlap (%) | at least 5 | 81 | 90 | 74 | vco, schematic, worse of -40 and 110 C |
 | fa_tie (ps) | at most 30 | 24.5 | 25.1 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
 | fa_range (ppm) | at most 200 | 53 | 128 | 17 | fa, schematic, w = 40, 41, 47, 63 |
+
+The ff transistor-run figures come from the loop bench's own transistor run
+started by hand from the whole run's ff settling waveforms, after the whole
+run's ff call reached its time limit. The lock_correction figures at tt and ss
+are the bench's present definition applied to the whole run's waveforms.
 
 The loop is judged by two runs, as the whole transistor deck (about 1,000
 devices) costs about 20 ms a time step in ngspice:
