@@ -454,11 +454,7 @@ def main():
         "fa_out_high_min_ps": min(results[w]["out_high"] for w in CODES) * 1e12,
         "fa_out_low_min_ps": min(results[w]["out_low"] for w in CODES) * 1e12,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise BenchError(f"{name} could not be computed")
-        print(f"{name} = {value:.6g}")
-    spice.record_cpu("fa", corner)
+    spice.print_figures(figures, "fa", corner)
 
 
 if __name__ == "__main__":

@@ -467,11 +467,7 @@ def main():
     import cp
     results["leak_ps_n10"] = cp.leakage_ps(corner)
 
-    for name, value in results.items():
-        if not np.isfinite(value):
-            raise BenchError(f"{name} could not be computed")
-        print(f"{name} = {value:.6g}")
-    spice.record_cpu("loop", corner)
+    spice.print_figures(results, "loop", corner)
 
 
 if __name__ == "__main__":

@@ -103,3 +103,17 @@ def test_run_stepped_other_error_is_not_retried(tmp_path):
     with pytest.raises(spice.SimulationError, match="did not reach"):
         spice.run_stepped(deck, tmp_path, "cut", [2, 1])
     assert tried == [2]
+
+
+def test_print_figures_fails_on_a_missing_figure(tmp_path, capsys):
+    corner = spice.Corner("tt", folder=tmp_path)
+    with pytest.raises(spice.SimulationError, match="b_ps"):
+        spice.print_figures({"a_ps": 1.0, "b_ps": float("nan")}, "probe", corner)
+    assert "a_ps =" not in capsys.readouterr().out
+
+
+def test_print_figures_prints_name_value_and_cpu(tmp_path, capsys):
+    corner = spice.Corner("tt", folder=tmp_path)
+    spice.print_figures({"a_ps": 12.5}, "probe", corner)
+    out = capsys.readouterr().out
+    assert "a_ps = 12.5" in out and "cpu_s = " in out

@@ -224,3 +224,13 @@ def record_cpu(bench, corner):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{bench}-{corner.name}-{corner.temp:g}.txt").write_text(f"{seconds:.1f}\n")
     print(f"cpu_s = {seconds:.1f}")
+
+
+def print_figures(figures, bench, corner):
+    """Print each figure as 'name = number', then the CPU time; a missing figure fails the bench."""
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise SimulationError(f"{bench}: could not compute {', '.join(bad)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    record_cpu(bench, corner)
