@@ -6,12 +6,16 @@ import sys
 
 import numpy as np
 
-from ringphase import measure, spice
+from ringphase import measure, pump, spice
+from ringphase.codes import F_REF_HZ, T_REF_S, tie, trim_code, vmid
+from ringphase.codes import pump_current_a
+from ringphase.ring import (
+    KIT, PH, PHASES, RING_STEPS, choose_band, phase_loads, phy_loads, ring_fit, ring_kick, supplies,
+)
 
 N_LOCK = 12
-F_REF_HZ = 250e6
-T_REF_S = 1 / F_REF_HZ
 F_TARGET_HZ = N_LOCK * F_REF_HZ
+LPF_C1_F = 70e-12
 W_LOCK = 44
 STEP_S = 10e-12
 PRESET_ERROR_S = 200e-12
@@ -20,12 +24,7 @@ LAST_CYCLES = 32
 MAIN_CYCLES = 10
 STEP_CYCLE = 3
 EDGE_S = 20e-12
-LPF_C1_F = 70e-12
 LPF_C2_F = 1.5e-12
-UNIT_BASE_A = 0.8e-6
-UNIT_STEP_A = 0.12e-6
-UNIT_KV_TARGET = 2e-6 * 5e9
-RING_STEPS = [5e-12, 2e-12, 1e-12]
 SETTLE_STEPS = [5e-12, 2e-12]
 WHOLE_STEPS = [2e-12, 1e-12]
 RSTB_RELEASE_S = 5e-9
@@ -37,29 +36,6 @@ class BenchError(RuntimeError):
     pass
 
 
-# CODES
-
-def bits(value, width):
-    return [(value >> i) & 1 for i in reversed(range(width))]
-
-
-def tie(value, width):
-    return " ".join("vdd" if bit else "0" for bit in bits(value, width))
-
-
-def trim_code(kv_hz_per_v):
-    unit = UNIT_KV_TARGET / kv_hz_per_v
-    return int(np.clip(round((unit - UNIT_BASE_A) / UNIT_STEP_A), 0, 15))
-
-
-def pump_current_a(trim):
-    return N_LOCK * (UNIT_BASE_A + UNIT_STEP_A * trim)
-
-
-def vmid(corner):
-    return (0.25 + corner.vdd - 0.15) / 2
-
-
 class CpuClock:
     def __init__(self):
         self.start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -69,35 +45,6 @@ class CpuClock:
 
 
 # SHARED DECK PARTS
-
-PHASES = " ".join(f"p{k}" for k in reversed(range(8)))
-PH = " ".join(f"ph{k}" for k in reversed(range(8)))
-KIT = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
-
-
-def supplies():
-    return (
-        "VDD vdd 0 {vdd}\n"
-        "IBIAS vdd ibias 20u\n"
-        "RBIAS vdd ibias 200k\n"
-    )
-
-
-def phy_loads():
-    lines = [f"XPHY{k} 0 vdd ph{k} phy{k} INVx2_ASAP7_75t_R" for k in range(8)]
-    return "\n".join(lines) + "\n"
-
-
-def wire_loads():
-    """The top's wire load on the ring, phase and supply nets, so fitted decks load the ring as the top does."""
-    nets = [f"p{k}" for k in range(8)] + [f"ph{k}" for k in range(8)] + ["vring", "fb"]
-    return "".join(f"Cw_{net} {net} 0 {{0.15f*wload*cfac}}\n" for net in nets)
-
-
-def ring_kick(vring):
-    lines = [f"v(p{k})=0" for k in range(4)] + [f"v(p{k})={vring:.4f}" for k in range(4, 8)]
-    return ".ic " + " ".join(lines) + "\n"
-
 
 def pwl_clock(times, vdd, level0=0.0):
     """A PWL clock with 20 ps edges that rises at each time and falls half a period later."""
@@ -113,68 +60,6 @@ def detector_idle(corner, prefix=""):
     # the operating point leaves the detector's flip-flops half way, and resolving that in the
     # first steps stalls the time step, so the run starts them cleared
     return f".ic v({prefix}xpfd.qup)=0 v({prefix}xpfd.qdn)=0"
-
-
-# RING FIT
-
-def ring_fit_deck(corner, band, levels, hold_s, step):
-    steps = []
-    t = 0.0
-    for level in levels:
-        steps.append(f"{t:.4e} {level:.4f} {t + hold_s - 50e-12:.4e} {level:.4f}")
-        t += hold_s
-    return f"""ring fit at band {band}
-{corner.includes()}.include kitcells.spice
-{supplies()}VRING vring 0 PWL({' '.join(steps)})
-Xring vring {tie(band, 5)} {PHASES} vdd 0 ring
-Xphbuf {PHASES} {PH} vdd 0 phbuf
-Xdiv ph0 {tie(N_LOCK, 4)} 0 fb vdd 0 div
-{''.join(f'Xload{k} ph{k} vdd 0 div_load{chr(10)}' for k in range(1, 8))}{phy_loads()}{''.join(f'Cfa{k} ph{k} 0 {{1f*cfac}}{chr(10)}' for k in range(8))}{wire_loads()}{ring_kick(levels[0])}.option method=trap
-.save v(ph0) i(VRING)
-.tran 1p {t:.4e} 0 {step:g}
-.control
-run
-wrdata fit.dat v(ph0) i(VRING)
-echo RUN DONE
-.endc
-.end
-"""
-
-
-def ring_fit(corner, band, levels, hold_s=2.5e-9, settle_s=1.0e-9):
-    folder = corner.folder / f"fit_band{band:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.kit_cells(KIT, folder)
-    spice.run_stepped(lambda step: ring_fit_deck(corner, band, levels, hold_s, step),
-                      folder, "fit", RING_STEPS)
-    time, waves = spice.read_wrdata(folder / "fit.dat", ["ph0", "ivring"])
-    freqs, currents = [], []
-    for index in range(len(levels)):
-        start = index * hold_s + settle_s
-        stop = (index + 1) * hold_s - 60e-12
-        window = (time >= start) & (time <= stop)
-        edges = measure.crossings(time[window], waves["ph0"][window], corner.vdd / 2, "rise")
-        freqs.append(measure.mean_frequency(edges))
-        currents.append(-np.mean(waves["ivring"][window]))
-    return np.array(freqs), np.array(currents)
-
-
-def choose_band(corner):
-    """Binary search over the band code for the band nearest 3.0 GHz at vmid, as band search does."""
-    level = vmid(corner)
-    low, high = 0, 31
-    tried = {}
-    for _ in range(6):
-        if low > high:
-            break
-        band = (low + high) // 2
-        freq, _ = ring_fit(corner, band, [level], hold_s=2.5e-9)
-        tried[band] = freq[0]
-        if freq[0] > F_TARGET_HZ:
-            low = band + 1
-        else:
-            high = band - 1
-    return min(tried, key=lambda band: abs(tried[band] - F_TARGET_HZ)), tried
 
 
 # SETTLING RUN
@@ -290,8 +175,7 @@ Xreg vctrl vring ibreg vdd 0 reg
 Xbias ibias ibcp ibreg ibpre vdd 0 bias
 Xring vring {tie(band, 5)} {PHASES} vdd 0 ring
 Xphbuf {PHASES} {PH} vdd 0 phbuf
-Xdiv ph0 {tie(N_LOCK, 4)} 0 fb vdd 0 div
-{''.join(f'Xload{k} ph{k} vdd 0 div_load{chr(10)}' for k in range(1, 8))}{phy_loads()}{''.join(f'Cfa{k} ph{k} 0 {{1f*cfac}}{chr(10)}' for k in range(8))}{wire_loads()}VREF refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 2n 4n)
+{phase_loads(N_LOCK)}VREF refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 2n 4n)
 RREF refsrc ref 50
 Xrefbuf ref refo vdd 0 refbuf
 .ic v(vring)={levels[0]:.4f}
@@ -423,7 +307,7 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     if len(counts) < MAIN_CYCLES - 1:
         raise BenchError(f"transistor run: only {len(counts)} feedback intervals")
 
-    correction = step_correction(time, waves["c1"], waves["vctrl"], refs, corner.cfac, pump_current_a(trim))
+    correction = step_correction(time, waves["c1"], waves["vctrl"], refs, corner.cfac, pump_current_a(N_LOCK, trim))
     return dict(
         tr_pe_ps=measure.peak_abs(errors[:MAIN_CYCLES + 1]) * 1e12,
         tr_count_err=measure.count_error(counts, N_LOCK),
@@ -463,9 +347,7 @@ def main():
     transistor, _ = transistor_runs(corner, band, trim, vctrl, vring, slope, refbuf_delay, settle["offset_s"])
     results.update(transistor)
 
-    sys.path.insert(0, "benches")
-    import cp
-    results["leak_ps_n10"] = cp.leakage_ps(corner)
+    results["leak_ps_n10"] = pump.leakage_ps(corner)
 
     spice.print_figures(results, "loop", corner)
 

@@ -10,28 +10,6 @@ import loop  # noqa: E402
 from ringphase import measure  # noqa: E402
 
 
-def test_bits_are_msb_first():
-    assert loop.bits(12, 4) == [1, 1, 0, 0]
-    assert loop.tie(10, 4) == "vdd 0 vdd 0"
-    assert loop.tie(1, 5) == "0 0 0 0 vdd"
-
-
-@pytest.mark.parametrize("kv, code", [(5e9, 10), (7.68e9, 4), (4.0e9, 14), (20e9, 0), (1e9, 15)])
-def test_trim_code_follows_the_unit_law(kv, code):
-    assert loop.trim_code(kv) == code
-
-
-def test_trimmed_loop_gain_stays_within_ten_percent_over_the_trim_range():
-    for kv in np.linspace(3.8e9, 12.5e9, 80):
-        unit = loop.UNIT_BASE_A + loop.UNIT_STEP_A * loop.trim_code(kv)
-        assert abs(unit * kv / loop.UNIT_KV_TARGET - 1) <= 0.10
-
-
-def test_pump_current_is_n_units():
-    assert loop.pump_current_a(10) == pytest.approx(12 * 2.0e-6)
-    assert loop.pump_current_a(0) == pytest.approx(12 * 0.8e-6)
-
-
 def test_pwl_clock_crosses_mid_supply_on_the_given_times():
     times = [1e-9, 5e-9, 9e-9 - 10e-12]
     text = loop.pwl_clock(times, 0.7)

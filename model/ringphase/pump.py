@@ -1,0 +1,180 @@
+"""Pump, leakage and preset measurements that the pump, loop and model benches share."""
+
+import re
+
+import numpy as np
+
+from . import spice
+from .codes import T_REF_S, tie, vmid, window
+from .measure import MeasurementError
+
+EDGE_S = 20e-12
+SOURCE_OHM = 50
+N_LOW = 10
+N_HIGH = 14
+TRIM_2UA = 10
+WINDOW_POINTS = 7
+PRESET_CODES = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1), "code00": (0, 0)}
+STATES = {"i": (0, 0), "u": (1, 0), "d": (0, 1)}
+
+
+# DECK PARTS
+
+def window_levels(corner):
+    low, high = window(corner)
+    return list(np.linspace(low, high, WINDOW_POINTS))
+
+
+def has_regulator(corner):
+    return re.search(r"^\s*\.subckt\s+reg\s", corner.netlist.read_text(), re.M | re.I) is not None
+
+
+def simulate(deck, name, corner):
+    """Run a deck, and once more with KLU if the operating point fails.
+
+    Near -40 C the subthreshold currents are so small that the default sparse solver can
+    fail on the operating point where KLU succeeds, and the reverse also happens.
+    """
+    try:
+        return spice.run(deck, corner.folder / "cp", name)
+    except spice.SimulationError as first:
+        if "op" not in str(first).lower():
+            raise
+        retry = deck.replace(".option method=trap\n", ".option method=trap klu\n")
+        return spice.run(retry, corner.folder / "cp", name + "_klu")
+
+
+def wire(nets, tag):
+    return "".join(f"Cw_{tag}_{net} {tag}{net} 0 {{0.15f*wload*cfac}}\n" for net in nets)
+
+
+def stage(corner, tag, icp, trim, vpre="0", ref="0", fb="0", sel="0 0"):
+    """Reference buffer, detector, pump, filter, preset, bias (and regulator if present), nets prefixed by tag."""
+    t = tag
+    text = (
+        f"Iref_{t} vdd {t}ibias 20u\n"
+        f"Rpar_{t} vdd {t}ibias 200k\n"
+        f"Xbias_{t} {t}ibias {t}ibcp {t}ibreg {t}ibpre vdd 0 bias\n"
+        f"Rref_{t} {ref} {t}ref {SOURCE_OHM}\n"
+        f"Xrefbuf_{t} {t}ref {t}refo vdd 0 refbuf\n"
+        f"Rfb_{t} {fb} {t}fb {SOURCE_OHM}\n"
+        f"Xpfd_{t} {t}refo {t}fb {t}up {t}upb {t}dn {t}dnb vdd 0 pfd\n"
+        f"Xcp_{t} {t}up {t}upb {t}dn {t}dnb {t}vctrl {t}ibcp {tie(icp, 4)} {tie(trim, 4)} "
+        f"{t}vset {vpre} vdd 0 cp\n"
+        f"Xlpf_{t} {t}vctrl vdd 0 lpf\n"
+        f"Xpreset_{t} {sel} {t}ibpre {t}vset vdd 0 preset\n"
+    )
+    nets = ["ref", "refo", "fb", "up", "upb", "dn", "dnb", "vctrl", "vset", "ibcp", "ibpre", "ibreg"]
+    if has_regulator(corner):
+        # the ring stands as a resistor of about its supply current
+        text += f"Xreg_{t} {t}vctrl {t}vring {t}ibreg vdd 0 reg\nRring_{t} {t}vring 0 1k\n"
+        nets.append("vring")
+    else:
+        text += f"Rreg_{t} vdd {t}ibreg 1k\n"
+    return text + wire(nets, t)
+
+
+def edge_source(name, node, vdd, rises, falls):
+    """PWL source with 20 ps edges at the given times (s)."""
+    points = [(0.0, 0.0)]
+    for time, level in sorted([(t, vdd) for t in rises] + [(t, 0.0) for t in falls]):
+        points += [(time, vdd - level), (time + EDGE_S, level)]
+    return f"{name} {node} 0 PWL(" + " ".join(f"{t:g} {v:g}" for t, v in points) + ")\n"
+
+
+def head(corner, title):
+    return (
+        f"* {title}\n{corner.includes()}"
+        f"Vdd vdd 0 {corner.vdd:g}\n"
+        ".option method=trap\n"
+    )
+
+
+# PUMP CURRENTS AND LEAKAGE
+
+def currents_deck(corner, icp, trim, levels, tag):
+    """One copy with vctrl forced, stepped through the levels, idle (i), UP held (u) or DN held (d).
+
+    The detector's operating point can sit anywhere, so an aligned edge pair first resets
+    it, and the copy's own edge then sets its state. Each state runs as its own deck because
+    the operating point of three copies together does not converge at -40 C.
+    """
+    vdd = corner.vdd
+    up, dn = STATES[tag]
+    warm = ([100e-12], [300e-12])
+    text = head(corner, f"pump currents icp={icp} trim={trim} state={tag}")
+    text += edge_source(f"Vr_{tag}", f"{tag}rsrc", vdd, warm[0] + [400e-12] * up, warm[1])
+    text += edge_source(f"Vf_{tag}", f"{tag}fsrc", vdd, warm[0] + [400e-12] * dn, warm[1])
+    text += stage(corner, tag, icp, trim, ref=f"{tag}rsrc", fb=f"{tag}fsrc")
+    text += f"Vc_{tag} {tag}vctrl 0 {levels[0]:g}\n"
+    text += ".control\n"
+    for k, level in enumerate(levels):
+        text += f"alter Vc_{tag} dc = {level:g}\n"
+        text += "tran 5p 2n 0 5p\n"
+        text += f"meas tran c_{tag}_{k} avg i(Vc_{tag}) from=1.5n to=2n\n"
+        text += f"meas tran s_{tag}_{k} find v({tag}up) at=2n\n"
+        text += f"meas tran r_{tag}_{k} find v({tag}dn) at=2n\n"
+    text += "echo RUN DONE\n.endc\n.end\n"
+    return text
+
+
+def pump_currents(corner, icp, trim, levels, name):
+    values = {}
+    for tag in STATES:
+        log = simulate(currents_deck(corner, icp, trim, levels, tag), f"{name}_{tag}", corner)
+        values.update(spice.measures(log))
+    half = corner.vdd / 2
+    rows = []
+    for k, level in enumerate(levels):
+        try:
+            idle, up, dn = (values[f"c_{tag}_{k}"] for tag in STATES)
+            states = [values[f"{s}_{tag}_{k}"] > half for tag in STATES for s in "sr"]
+        except KeyError as missing:
+            raise MeasurementError(f"{name}: no measure {missing}") from None
+        if states != [False, False, True, False, False, True]:
+            raise MeasurementError(f"{name}: detector not in the intended state at vctrl = {level:g}")
+        # current into the forcing source is charge delivered to vctrl, so DN shows as negative
+        rows.append(dict(vctrl=level, idle=idle, up=up - idle, dn=-(dn - idle)))
+    return rows
+
+
+# PRESET
+
+def preset_deck(corner):
+    text = head(corner, "preset levels")
+    text += "Vsel1 sel1 0 0\nVsel0 sel0 0 0\n"
+    text += stage(corner, "p", N_LOW, TRIM_2UA, vpre="vdd", sel="sel1 sel0")
+    text += ".control\n"
+    for name, (bit1, bit0) in PRESET_CODES.items():
+        text += f"alter Vsel1 dc = {bit1 * corner.vdd:g}\nalter Vsel0 dc = {bit0 * corner.vdd:g}\nop\n"
+        text += f"let preset_{name} = v(pvctrl)\nprint preset_{name}\n"
+    text += "echo RUN DONE\n.endc\n.end\n"
+    return text
+
+
+def preset_levels(corner):
+    values = spice.measures(simulate(preset_deck(corner), "preset", corner))
+    try:
+        return {name: values[f"preset_{name}"] for name in PRESET_CODES}
+    except KeyError as missing:
+        raise MeasurementError(f"preset: no level {missing}") from None
+
+
+# LEAKAGE
+
+def leakage_figures(corner):
+    """Idle leakage into vctrl at the window ends and vmid, as ps of static phase error at N = 10."""
+    low, high = window(corner)
+    rows = pump_currents(corner, N_LOW, TRIM_2UA, [low, vmid(corner), high], "leakage")
+    figures = {}
+    for label, row in zip(("low", "mid", "high"), rows):
+        icp = (row["up"] + row["dn"]) / 2
+        figures[f"leak_ps_n10_{label}"] = abs(T_REF_S * row["idle"] / icp) * 1e12
+    return figures
+
+
+def leakage_ps(corner):
+    """Worst of the three idle leakage figures, for the loop bench."""
+    if isinstance(corner, str):
+        corner = spice.Corner(corner)
+    return max(leakage_figures(corner).values())

@@ -1,0 +1,135 @@
+"""Ring measurements that the loop, model and flying-adder benches share: fit and band choice."""
+
+import numpy as np
+
+from . import measure, spice
+from .codes import tie, vmid
+
+PHASES = " ".join(f"p{k}" for k in reversed(range(8)))
+PH = " ".join(f"ph{k}" for k in reversed(range(8)))
+KIT = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+RING_STEPS = [5e-12, 2e-12, 1e-12]
+F_TARGET_HZ = 3.0e9
+N_FIT = 12
+
+
+# DECK PARTS
+
+def supplies():
+    return (
+        "VDD vdd 0 {vdd}\n"
+        "IBIAS vdd ibias 20u\n"
+        "RBIAS vdd ibias 200k\n"
+    )
+
+
+def phy_loads():
+    lines = [f"XPHY{k} 0 vdd ph{k} phy{k} INVx2_ASAP7_75t_R" for k in range(8)]
+    return "\n".join(lines) + "\n"
+
+
+def wire_loads():
+    """The top's wire load on the ring, phase and supply nets, so fitted decks load the ring as the top does."""
+    nets = [f"p{k}" for k in range(8)] + [f"ph{k}" for k in range(8)] + ["vring", "fb"]
+    return "".join(f"Cw_{net} {net} 0 {{0.15f*wload*cfac}}\n" for net in nets)
+
+
+def ring_kick(vring):
+    lines = [f"v(p{k})=0" for k in range(4)] + [f"v(p{k})={vring:.4f}" for k in range(4, 8)]
+    return ".ic " + " ".join(lines) + "\n"
+
+
+def phase_loads(n=N_FIT):
+    """Divider with its input-load copies, the PHY inverters and the adder's mux input on every phase."""
+    return (
+        f"Xdiv ph0 {tie(n, 4)} 0 fb vdd 0 div\n"
+        + "".join(f"Xload{k} ph{k} vdd 0 div_load\n" for k in range(1, 8))
+        + phy_loads()
+        + "".join(f"Cfa{k} ph{k} 0 {{1f*cfac}}\n" for k in range(8))
+        + wire_loads()
+    )
+
+
+# RING FIT
+
+def ring_fit_deck(corner, band, levels, hold_s, step):
+    steps = []
+    t = 0.0
+    for level in levels:
+        steps.append(f"{t:.4e} {level:.4f} {t + hold_s - 50e-12:.4e} {level:.4f}")
+        t += hold_s
+    return f"""ring fit at band {band}
+{corner.includes()}.include kitcells.spice
+{supplies()}VRING vring 0 PWL({' '.join(steps)})
+Xring vring {tie(band, 5)} {PHASES} vdd 0 ring
+Xphbuf {PHASES} {PH} vdd 0 phbuf
+{phase_loads()}{ring_kick(levels[0])}.option method=trap
+.save v(ph0) i(VRING)
+.tran 1p {t:.4e} 0 {step:g}
+.control
+run
+wrdata fit.dat v(ph0) i(VRING)
+echo RUN DONE
+.endc
+.end
+"""
+
+
+def ring_fit(corner, band, levels, hold_s=2.5e-9, settle_s=1.0e-9):
+    """Ring frequency and supply current at band, with vring forced to each level in turn."""
+    folder = corner.folder / f"fit_band{band:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells(KIT, folder)
+    spice.run_stepped(lambda step: ring_fit_deck(corner, band, levels, hold_s, step),
+                      folder, "fit", RING_STEPS)
+    time, waves = spice.read_wrdata(folder / "fit.dat", ["ph0", "ivring"])
+    freqs, currents = [], []
+    for index in range(len(levels)):
+        start = index * hold_s + settle_s
+        stop = (index + 1) * hold_s - 60e-12
+        window = (time >= start) & (time <= stop)
+        edges = measure.crossings(time[window], waves["ph0"][window], corner.vdd / 2, "rise")
+        freqs.append(measure.mean_frequency(edges))
+        currents.append(-np.mean(waves["ivring"][window]))
+    return np.array(freqs), np.array(currents)
+
+
+def nearest_band(tried, target_hz=F_TARGET_HZ):
+    """The band whose frequency lies nearest the target."""
+    if not tried:
+        raise measure.MeasurementError("no band was measured")
+    return min(tried, key=lambda band: (abs(tried[band] - target_hz), band))
+
+
+def choose_band(corner, target_hz=F_TARGET_HZ):
+    """Binary search over the band code for the band nearest the target at vmid, as band search does."""
+    level = vmid(corner)
+    low, high = 0, 31
+    tried = {}
+    for _ in range(6):
+        if low > high:
+            break
+        band = (low + high) // 2
+        freq, _ = ring_fit(corner, band, [level], hold_s=2.5e-9)
+        tried[band] = freq[0]
+        # the frequency falls as the code rises
+        if freq[0] > target_hz:
+            low = band + 1
+        else:
+            high = band - 1
+    return nearest_band(tried, target_hz), tried
+
+
+def fit_polynomials(levels, freqs, currents, degree=2):
+    """Quadratic frequency and supply current against vring, with Kv at a level."""
+    levels = np.asarray(levels, dtype=float)
+    if len(levels) <= degree:
+        raise measure.MeasurementError(f"{len(levels)} levels cannot fit degree {degree}")
+    f_poly = np.polyfit(levels, freqs, degree)
+    i_poly = np.polyfit(levels, currents, degree)
+    return f_poly, i_poly
+
+
+def gain_at(f_poly, level):
+    """Kv (Hz per volt of vring) of a fitted frequency polynomial at a level."""
+    return float(np.polyval(np.polyder(f_poly), level))
