@@ -1,0 +1,120 @@
+import importlib.util
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def tb_module(name):
+    # a name of its own, so that no other module called run or plant can stand in for it
+    spec = importlib.util.spec_from_file_location(f"logic_tb_{name}", ROOT / "tb" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+plant_model = tb_module("plant")
+
+
+PARAMS = plant_model.load(ROOT / "tests" / "cases" / "plant_tt.json")
+
+
+def test_load_refuses_short_band_list(tmp_path):
+    broken = dict(PARAMS, band_f_mid_hz=PARAMS["band_f_mid_hz"][:31])
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(ValueError):
+        plant_model.load(path)
+
+
+def test_ring_passes_its_three_points_and_continues_linearly():
+    ring = plant_model.Ring(PARAMS)
+    low, high = PARAMS["window_v"]
+    band = 5
+    assert ring.frequency_hz(band, low) == pytest.approx(PARAMS["band_f_low_hz"][band])
+    assert ring.frequency_hz(band, 0.40) == pytest.approx(PARAMS["band_f_mid_hz"][band])
+    assert ring.frequency_hz(band, high) == pytest.approx(PARAMS["band_f_high_hz"][band])
+    inside = ring.kv_hz_per_v(band, high - 1e-3)
+    outside = (ring.frequency_hz(band, high + 0.1) - ring.frequency_hz(band, high)) / 0.1
+    assert outside == pytest.approx(inside, rel=1e-2)
+    assert ring.frequency_hz(6, 0.40) < ring.frequency_hz(5, 0.40)
+
+
+def test_preset_slews_then_settles_with_its_time_constant():
+    plant = plant_model.Plant(PARAMS)
+    plant.set_codes(16, 12, 7, "00", True, False)
+    plant.advance(1.0e-6)
+    assert plant.vctrl == pytest.approx(0.14, abs=1e-4)
+    # the ramp ends 0.14 V short of the level, and one time constant follows
+    ramp_end_s = (0.40 - 0.14) / 0.14e6
+    plant.advance(ramp_end_s)
+    assert plant.vctrl == pytest.approx(0.40 - 0.14 * math.exp(-1), abs=1e-4)
+    plant.advance(20e-6)
+    plant.set_codes(16, 12, 7, "01", True, False)
+    plant.advance(1.0e-6)
+    assert plant.vctrl == pytest.approx(0.353 + (0.40 - 0.353) * math.exp(-1), abs=1e-4)
+
+
+def test_pump_charge_and_sign():
+    plant = plant_model.Plant(PARAMS)
+    plant.v1 = plant.vctrl = plant.vring = 0.40
+    plant.set_codes(16, 10, 0, "00", False, False)
+    charge = plant.c1 * plant.v1 + plant.c2 * plant.vctrl
+    plant.reference_edge()
+    assert plant.pump_a() == pytest.approx(10 * 0.8e-6)
+    plant.advance(1e-9)
+    assert plant.c1 * plant.v1 + plant.c2 * plant.vctrl - charge == pytest.approx(8e-15, rel=1e-6)
+    assert plant.vctrl > plant.v1 > 0.40
+    plant.feedback_edge()
+    assert plant.pump_a() == 0.0
+    plant.feedback_edge()
+    assert plant.pump_a() == pytest.approx(-8e-6)
+    plant.reference_edge()
+    assert plant.pump_a() == 0.0
+
+
+def test_pump_is_off_while_preset_is_on():
+    plant = plant_model.Plant(PARAMS)
+    plant.set_codes(16, 12, 7, "00", True, False)
+    plant.reference_edge()
+    assert plant.pump_a() == 0.0
+
+
+def test_divider_edge_after_n_ring_cycles():
+    plant = plant_model.Plant(PARAMS, pinned_ring_hz=3.0e9)
+    plant.set_codes(16, 12, 7, "00", True, False)
+    assert plant.time_to_fb_s() == math.inf
+    plant.set_codes(16, 12, 7, "00", True, True)
+    assert plant.time_to_fb_s() == pytest.approx(4e-9)
+    plant.advance(1e-9)
+    assert plant.time_to_fb_s() == pytest.approx(3e-9)
+
+
+def test_ideal_trim_follows_the_law():
+    # unit x Kv = 10 mA Hz/V: Kv = 7.3 GHz/V needs 1.37 uA, nearest trim 5 (1.40 uA)
+    assert plant_model.ideal_trim(PARAMS, 7.3e9) == 5
+    assert plant_model.ideal_trim(PARAMS, 12.5e9) == 0
+    assert plant_model.ideal_trim(PARAMS, 3.8e9) == 15
+
+
+def rtl_limits():
+    text = (ROOT / "rtl" / "pump_trim.sv").read_text()
+    return [int(value) for value in re.findall(r"return 14'd(\d+);", text)]
+
+
+def test_rtl_trim_limits_match_the_law():
+    expected = [math.ceil(512 / (0.86 + 0.12 * t)) for t in range(15)]
+    assert rtl_limits() == expected
+
+
+def test_rtl_trim_chain_picks_the_nearest_unit():
+    # the logic counts delta x N, and Kv = delta x f_ref x N / 128 / 0.1 V
+    limits = rtl_limits()
+    for product in range(150, 720):
+        code = sum(product < limit for limit in limits)
+        kv = product * PARAMS["f_ref_hz"] / 128 / 0.1
+        assert code == plant_model.ideal_trim(PARAMS, kv), product

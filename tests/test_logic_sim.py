@@ -1,0 +1,61 @@
+import importlib.util
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PYTHON = sys.executable
+
+
+def tb_module(name):
+    # a name of its own, so that no other module called run or plant can stand in for it
+    spec = importlib.util.spec_from_file_location(f"logic_tb_{name}", ROOT / "tb" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+run = tb_module("run")
+plant_model = tb_module("plant")
+
+
+def cold_start(tree, plant, folder):
+    return subprocess.run(
+        [PYTHON, str(tree / "tb" / "run.py"), "--plant", str(plant), "--case", "cold_start",
+         "--n", "12", "--build", str(folder)],
+        capture_output=True, text=True,
+    )
+
+
+def test_reset_test_passes(tmp_path):
+    assert run.run_reset_test(tmp_path) is True
+
+
+def test_cold_start_entry_prints_its_time(tmp_path):
+    done = cold_start(ROOT, run.DEFAULT_PLANT, tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("cold_start_us = ")
+    assert 5 < float(lines[0].split("=")[1]) < 40
+
+
+def test_cold_start_entry_fails_when_no_band_fits(tmp_path):
+    slow = plant_model.scaled(plant_model.load(run.DEFAULT_PLANT), 0.3)
+    plant = tmp_path / "plant_slow.json"
+    plant.write_text(json.dumps(slow))
+    done = cold_start(ROOT, plant, tmp_path / "run")
+    assert done.returncode != 0
+    assert "cold_start_us" not in done.stdout
+
+
+def test_band_search_fault_fails_the_cold_start(tmp_path):
+    tree = tmp_path / "tree"
+    for folder in ("rtl", "tb", "tests/cases", "tests/faults"):
+        shutil.copytree(ROOT / folder, tree / folder)
+    patch = tree / "tests" / "faults" / "ctrl-band-search.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tree, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    done = cold_start(tree, tree / "tests" / "cases" / "plant_tt.json", tmp_path / "run")
+    assert done.returncode == 1

@@ -1,20 +1,60 @@
 # Control logic
 
-The control logic is not built yet. Until it is, the loop benches set its
-codes (band, N, pump trim, w) and its preset voltage by hand. This note holds
-the rules that the logic must follow, so that the circuits and the logic agree
-on them.
+The control logic calibrates the loop from a cold start, closes it, watches
+lock and releases the flying adder. It is synthesisable SystemVerilog in
+`rtl/`: `ctrl.sv` (registers and sequencer) with `fb_counter.sv` (the fb
+domain), `lock_detect.sv` and `pump_trim.sv`. It runs on the reference clock
+(clk = ref, 250 MHz), and fb is a second clock domain. Every output to the
+analog blocks comes from a flop, so decode glitches never reach them.
+
+## Ports
+
+| port | direction | width | reset | function |
+|---|---|---|---|---|
+| clk | in | 1 | | reference clock |
+| rst_n | in | 1 | | asserted asynchronously, released through two flops |
+| fb | in | 1 | | divider output |
+| psel, pwrite | in | 1 | | register access, one cycle |
+| paddr | in | 3 | | register address |
+| pwdata | in | 16 | | write data |
+| prdata | out | 16 | 0 | read data, valid the cycle after psel with pwrite low |
+| band | out | 5 | 16 | ring band code |
+| n | out | 4 | 12 | divider ratio and pump current in units (icp) |
+| trim | out | 4 | 7 | pump unit trim |
+| sel | out | 2 | 00 | preset level |
+| vpre | out | 1 | 1 | preset on, pump legs off |
+| div_rstb | out | 1 | 0 | divider held in reset while low |
+| fa_rstb | out | 1 | 0 | flying adder held in reset while low |
+| w | out | 6 | 44 | flying-adder step |
 
 ## Registers
 
-| register | contents |
+| address | register | bits | reset | access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 start, 2 auto-relock, 3 band override, 4 manual trim | 0 | start is a pulse and reads 0 |
+| 1 | N | 3:0 | 12 | 10 to 14 are taken at once, any other value is refused and sets the N error |
+| 2 | ICP_TRIM | 3:0 | 7 | a write sets the manual trim, a read gives the trim output |
+| 3 | W | 5:0 | 44 | 40 to 63 are taken, any other value is refused and sets the W error |
+| 4 | BAND | 4:0 | 16 | a write sets the override band, a read gives the band output |
+| 5 | STATUS | see below | 0 | writing 1 clears lost, cal_fail and the two error flags |
+
+| STATUS bit | meaning |
 |---|---|
-| CTRL | enable, start, auto-relock, band override |
-| N | 10 to 14, other values are refused and flagged |
-| ICP_TRIM | read back, or written when the automatic trim is off |
-| W | 40 to 63, applied only while the flying adder is held in reset |
-| BAND | read back, or written as the override |
-| STATUS | busy, locked, lost, cal_fail, sequencer state |
+| 0 | busy (calibrating or acquiring) |
+| 1 | locked |
+| 2 | lost, kept until cleared or a new start |
+| 3 | cal_fail, no lock within the timeout |
+| 4 | end band, the chosen band is band 0 or 31 and misses 64 counts at vmid by more than 2 |
+| 5 | W pending, a W write waits for the flying adder to be held in reset |
+| 11:8 | sequencer state (0 idle, 1 bias, 2 preset, 3 search, 4 pick, 5 Kv low, 6 Kv high, 7 trim, 8 close, 9 acquire, 10 locked, 11 hold, 12 fail) |
+| 12 | N error |
+| 13 | W error |
+
+A W write is applied to w only while the flying adder is held in reset. A W
+write while the adder runs is kept as pending and goes to w the next time
+fa_rstb is low (a loss of lock, enable cleared or a new start), so w never
+changes under a running adder. A valid N write is applied at once. In lock
+that moves the loop off frequency, so we write N before start.
 
 ## Codes shared with the circuits
 
@@ -28,24 +68,161 @@ on them.
 
 ## Sequence
 
-Bias settle, vctrl preset to vmid, a binary band search over five steps
-(fb counted over 64 reference cycles), the Kv measurement at vmid - 50 mV
-and vmid + 50 mV over 128 reference cycles each, the pump trim, loop closing
-and wait for lock. On lock the flying adder is released. When the nearest
-band is an end band that is out of tolerance at vmid, the loop is still
-closed on it, and cal_fail is set only if lock does not follow within a
-timeout.
+Setting enable and then start runs the steps below, and a start while the
+sequencer is busy is ignored. Every wait is a count of
+reference cycles, set by a parameter of `ctrl`. The settle defaults follow the
+first-cut preset (about 1 us time constant through its switch and R1, and a
+follower that slews 70 pF at 0.14 V/us, about 2.9 us from 0 V to vmid). They
+must be replaced by the preset's measured transient at every corner.
+
+| step | sel | vpre | cycles | time | parameter |
+|---|---|---|---|---|---|
+| bias settle, divider held | 00 | 1 | 128 | 0.51 us | BIAS_CYCLES |
+| preset to vmid | 00 | 1 | 1200 | 4.8 us | PRESET_CYCLES |
+| band search, five steps of settle and count | 00 | 1 | 5 x (8 + 1 + 64) | 1.46 us | BAND_SETTLE_CYCLES |
+| Kv low, settle and count | 01 | 1 | 900 + 1 + 128 | 4.12 us | KV_SETTLE_CYCLES |
+| Kv high, settle and count | 11 | 1 | 900 + 1 + 128 | 4.12 us | KV_SETTLE_CYCLES |
+| preset to vmid before closing | 10 | 1 | 250 | 1.0 us | CLOSE_CYCLES |
+| acquire, loop closed | 00 | 0 | at least 4 x 64 | 1.02 us | ACQUIRE_WINDOWS (timeout, 40 windows) |
+| locked, fa_rstb high | 00 | 0 | | | |
+
+The band search is a successive approximation from code 16. Each step counts
+fb over 64 reference cycles against 64 at lock. A count above 64 means the
+ring is fast, so the trial bit is kept and the code goes up. A count of 64 or
+less clears it. The last kept trial and the last cleared one are the two
+bands either side of the target, and the one whose count lies nearer 64 is
+chosen. When every trial reads slow, band 0 has not been counted yet, so a
+sixth count is made on it.
+
+The Kv step counts fb over 128 cycles at sel 01 and again at sel 11. With a
+count difference delta, Kv = delta x f_ref x N / 128 / 0.1 V, and the unit
+that meets the target is 512 uA / (delta x N). `pump_trim.sv` compares the
+product delta x N with fifteen limits, 512 / (0.86 + 0.12 t) rounded up for
+t = 0 to 14, so the chosen code is the one whose unit lies nearest the target.
+No divider is needed. A difference of zero or less gives trim 15.
+
+With the default counts the search starts with vctrl within about 7 mV of
+vmid. The Kv counts see about 93 of the 97 mV between the two levels at tt,
+so Kv reads about 4 % low from settling and 3 % low from the level spacing,
+which moves the trim by at most one code. In the bench that leaves unit x Kv
+2 to 9 % above the target. Cold start takes 17.1 us in the bench, of which
+the bias and preset settle counts take 13.5 us. That misses the
+specification's 5 us stretch figure until the preset settles faster.
+
+With band override set, the search is skipped and the BAND register is used.
+With manual trim set, the Kv step is skipped and ICP_TRIM is used.
+
+## End band and calibration failure
+
+When the chosen band is band 0 or 31 and its count misses 64 by more than
+two at vmid, the end-band flag is set and the loop is still closed on it,
+because the band may reach the target elsewhere in the control window. In
+every case cal_fail is set only when lock does not follow within 40 windows
+(10.24 us). The sequencer then stops in its fail state with the preset at
+vmid, the pump off and the flying adder held. A loop where no band fits
+therefore ends with cal_fail and the flying adder never released.
 
 ## Lock and loss of lock
 
-The detector counts fb in its own domain (Gray code, two-flop synchroniser)
-over 64-cycle windows. Lock needs the count error summed over four
-consecutive windows to stay within one.
+The fb domain keeps a 10-bit binary counter and its Gray copy, and the Gray
+value crosses into the reference domain through two flops. The fb domain has
+its own reset release on the first two fb edges. All counts of the sequence
+and of the detector are differences of that one synchronised value.
 
-From loop closing on, the logic also keeps a running fb-minus-reference
-count that is never cleared between windows. After lock, lost is set when
-that count moves more than one count from its value at lock, and the loop
-relocks when auto-relock is set. A loop that slips cycles therefore never
-stays locked, whether it runs 4 % slow (two or three counts a window, below
-the window threshold) or 0.3 % slow (less than one count over four windows).
-The logic bench must show both cases.
+From loop closing on, the detector counts fb over 64-cycle windows and keeps
+the errors (count - 64) of the last four.
+
+- Lock is declared at the end of a window when the four errors sum to -1, 0
+  or 1 and none of them is 4 or more in size. The earliest lock is four
+  windows after closing.
+- A running count, fb minus reference cycles, is never cleared between
+  windows. Its value is taken at lock.
+- In lock, lost is set when a window error is 4 or more in size, when the
+  four-window sum leaves -1 to 1, or when the running count moves more than
+  one count from its value at lock.
+
+A loop 4 % slow gives two or three counts a window, which the window rule
+misses, and a loop 0.3 % slow passes the four-window sum. The running count
+catches both within two slipped cycles (about 50 and 670 reference cycles).
+The fb edges arrive near the reference edges in lock, so the sampled count
+carries one count of noise, which all three rules tolerate.
+
+On a loss the flying adder is held in reset at once. With auto-relock set,
+the sequencer presets vctrl to vmid and runs the band search and Kv step again
+before closing the loop, because a loss after a drift may need another band.
+Without auto-relock it stays in its hold state with the loop closed and the
+adder held, until a new start.
+
+## Reset
+
+rst_n is asserted asynchronously and released through two flops on clk. Every
+output is a flop with the reset value given under Ports, so nothing is
+unknown once rst_n is low. Clearing enable returns the sequencer to idle with
+the same outputs, except that band, n and trim keep their codes.
+
+## Bench
+
+The logic bench (`benches/logic.py`, run as the command bench `logic`) builds
+the logic in Icarus and runs the cocotb cases in `tb/cases.py` and the
+reset test `tb/reset_tb.sv`. It prints `failures` (failed cases, reset test
+included), `cases`, the cold-start time of each cold-start case and
+`cpu_s`. It works in `$SIGNOFF_DIR`, or `build/logic` when run by hand.
+
+The cases close the logic around a plant model in Python (`tb/plant.py`) that
+turns band, vctrl, N and trim into fb edges. Each band's frequency is the
+quadratic through its three points of the plant file, continued linearly
+outside the window, and vring follows vctrl through the regulator pole. The
+pump charges R1, C1 and C2 between reference and fb edges, and the preset
+drives vctrl at its slew and time constant while vpre is high. The plant file
+is shared with the model bench. Our own copy, `tests/cases/plant_tt.json`, is
+typed in from the schematic figures at tt: bands 3 % apart with band 14 at
+3.0 GHz at vmid, a common shape of 0.60, 1 and 1.33 times the vmid frequency
+at 0.25, 0.40 and 0.55 V (Kv/f of 2.4 /V at vmid), and the pump and preset
+figures of the cp bench.
+
+| case | plant | checks |
+|---|---|---|
+| cold_start_n10, n12, n14 | tt | locks within 60 us, band within one of the nearest at vmid, trim within one of the law for the plant's own Kv, stays locked 10 us with no slipped cycle, vctrl inside the window |
+| no_band_fits | every band at 0.3 times | cal_fail and end band set, closed on band 0, flying adder never released |
+| end_band_off_vmid | band 0 reads 8 % slow at vmid, N = 14 | end band set, locks on band 0, stays locked |
+| kv_trim | Kv/f of 1.7 /V, N = 13 | trim within one code of the law, unit x Kv within 15 % of the target |
+| slip_4_percent | ring pinned 4 % slow | from a cold start never locked or lost within 1100 cycles, and after a lock lost within 1100 cycles |
+| slip_0p3_percent | ring pinned 0.3 % slow | as above |
+| sampling_noise | fb pin edges spread by +-300 ps across the reference edge | window errors of both +1 and -1 seen, and it still locks and holds |
+| lost_and_relock | six fb edges swallowed in lock, auto-relock | lost and adder held within 1 us, then a relock |
+| bad_writes | tt | N of 9, 15, 0 and 0xFFFF and W of 39, 64, 0 and 0x8028 refused and flagged, nothing changed, flags cleared |
+| w_write_while_running | tt | w unchanged and pending while the adder runs, applied once it is held |
+| override_and_manual_trim | tt | locks on the written band and trim |
+| reset_in_search | tt | reset between clock edges in the search gives the reset outputs within 1 ps, clears the registers, and a new start locks |
+| reset test (Icarus) | none, fb free-running | no output unknown at any 100 ps sample from reset assertion on, three assertions, reset values checked |
+
+`tb/run.py` also runs a single cold start on another corner's plant file and
+prints `cold_start_us`, with a non-zero exit when it does not lock:
+
+```
+build/venv/bin/python tb/run.py --plant FILE --case cold_start --n 12 --build DIR
+```
+
+## Results
+
+From the logic bench run by hand (`benches/logic.py`, plant
+`tests/cases/plant_tt.json`, model plant around the RTL in Icarus 13):
+
+| figure | value |
+|---|---|
+| failures | 0 |
+| cases | 15 |
+| cold start at N = 10, 12 and 14 (us) | 17.12, 17.12, 17.12 |
+| cold start at N = 10, 12 and 14: band (nearest at vmid) | 20 (20), 14 (14), 9 (9) |
+| cold start at N = 10, 12 and 14: trim (law), unit x Kv / target | 8 (7) 1.07, 5 (5) 1.02, 4 (3) 1.09 |
+| Kv trim case: Kv on band 12, trim (law), unit x Kv / target | 5.42 GHz/V, 10 (9), 1.08 |
+| 4 % slow ring pinned after lock: lost after (cycles) | 28 |
+| 0.3 % slow ring pinned after lock: lost after (cycles) | 336 |
+| CPU time of the whole bench (s) | 25 to 41 over five runs on a shared machine |
+
+The cold-start time is the same at every N because every step has a fixed
+length and lock comes at the first chance, four windows after closing.
+
+The fault `tests/faults/ctrl-band-search.patch` inverts the comparison of the
+band search. Applied to a copy of the tree, it took the bench to 12 failures
+of 15 cases.
