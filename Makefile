@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench clean
+.PHONY: venv test check signoff demo bench startup clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -34,6 +34,10 @@ bench: venv
 demo: venv
 	signoff sim $(CONFIG) loop --corner tt
 	PYTHONPATH=model $(PY) benches/plot_lock.py build/signoff/ringphase.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+# power-on at ff and -40 C: bands 0 and 31, 1 and 50 ns ramps, no initial condition
+startup: venv
+	PYTHONPATH=model $(PY) benches/vco.py --startup --folder build/startup
 
 clean:
 	rm -rf build/signoff build/local build/scratch
