@@ -19,9 +19,9 @@ test: venv
 
 # pytest, then the whole sign-off; the open items and the CPU time of every bench follow
 check: test
-	rm -rf build/cpu ; signoff run $(CONFIG) ; status=$$? ; \
+	rm -rf build/cpu ; RINGPHASE_ROOT=$(CURDIR) RINGPHASE_CPU_DIR=$(CURDIR)/build/cpu signoff run $(CONFIG) ; status=$$? ; \
 	echo "--- signoff/pending" ; cat signoff/pending ; \
-	$(PY) benches/cpu_report.py build/cpu ; \
+	PYTHONPATH=model $(PY) benches/cpu_report.py build/cpu ; \
 	exit $$status
 
 signoff: venv

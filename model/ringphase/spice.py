@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cpu
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_NETLIST = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -218,11 +220,9 @@ def cpu_seconds():
 
 
 def record_cpu(bench, corner):
-    """Print the bench's CPU time as a figure and keep it for CI's summary in build/cpu/."""
+    """Print the bench's CPU time as a figure and keep it for CI's summary (see ringphase.cpu)."""
     seconds = cpu_seconds()
-    folder = ROOT / "build" / "cpu"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{bench}-{corner.name}-{corner.temp:g}.txt").write_text(f"{seconds:.1f}\n")
+    cpu.record(bench, corner.name, corner.temp, seconds, ROOT)
     print(f"cpu_s = {seconds:.1f}")
 
 
