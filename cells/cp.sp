@@ -88,9 +88,10 @@ N58 dump da vdd vdd pmos_slvt l=40n nfin=4
 N59 dtail nbp vss vss nmos_rvt l=40n nfin=8  $ 8 uA, absorbs the reset-pulse mismatch with little dump movement
 
 * PRESET SWITCH
-* sram devices to keep their leakage into vctrl far below the budget at 110 C
-N60 vctrl vpre vset vss nmos_sram l=20n nfin=6  $ about 10 kohm with the pmos, fills 70 pF in well under 1 us
-N61 vctrl vpreb vset vdd pmos_sram l=20n nfin=6
+* With the switch off, the nmos gate sits 0.25 V and the pmos gate 0.15 V beyond their
+* sources anywhere in the window, so lvt devices leak far below the budget even at 110 C.
+N60 vctrl vpre vset vss nmos_lvt l=20n nfin=16  $ small beside R1, so R1 C1 alone sets how fast C1 follows the preset
+N61 vctrl vpreb vset vdd pmos_lvt l=20n nfin=16  $ as N60
 
 * WIRE LOAD
 Cw1 base vss {0.15f*wload*cfac}

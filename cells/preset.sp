@@ -1,10 +1,12 @@
 .subckt preset sel1 sel0 ib vset vdd vss
 * LADDER
-* fourteen equal segments put the taps at 7/14, 8/14 and 9/14 of vdd
+* taps at 7/14, 8.04/14 and 9.08/14 of vdd, the upper two 4 % wider apart than equal
+* segments would put them, so that the buffer's level-to-level gain of 0.93 to 0.97
+* still leaves about 100 mV between the two Kv levels
 Rbot vss tlo {70k*rfac}
-Rlo tlo tmid {10k*rfac}
-Rhi tmid thi {10k*rfac}
-Rtop thi vdd {50k*rfac}
+Rlo tlo tmid {10.4k*rfac}  $ 4 % over 10k, makes up the buffer's gain between levels
+Rhi tmid thi {10.4k*rfac}  $ as Rlo
+Rtop thi vdd {49.2k*rfac}  $ keeps the ladder at 140k, about 5 uA
 
 * SELECT INVERTERS
 N1 sel1b sel1 vdd vdd pmos_rvt l=20n nfin=1  $ static select, minimum size
@@ -27,14 +29,22 @@ N12 target sel0 tmid vdd pmos_rvt l=20n nfin=1
 N13 ib ib vdd vdd pmos_rvt l=40n nfin=10  $ takes the 20 uA reference, 2 x min length for matching
 N14 nb ib vdd vdd pmos_rvt l=40n nfin=5  $ half of N13, 10 uA
 N15 nb nb vss vss nmos_rvt l=40n nfin=10  $ 1 uA a fin
-N16 tail nb vss vss nmos_rvt l=40n nfin=10  $ 10 uA tail, slews 70 pF at 0.14 V/us
+N16 tail nb vss vss nmos_rvt l=40n nfin=10  $ 10 uA tail
 
-* FOLLOWER
+* AMPLIFIER
 * slvt input pair so that the tail keeps headroom at the lowest level, 0.33 V at ss
 N17 load target tail vss nmos_slvt l=40n nfin=4  $ 1.25 uA a fin, weak inversion for gain
-N18 vset vset tail vss nmos_slvt l=40n nfin=4  $ matched to N17
+N18 gate vset tail vss nmos_slvt l=40n nfin=4  $ matched to N17, vset fed back from the follower
 N19 load load vdd vdd pmos_slvt l=40n nfin=4  $ slvt keeps the input drain above its source at 0.47 V
-N20 vset load vdd vdd pmos_slvt l=40n nfin=4  $ matched to N19
+N20 gate load vdd vdd pmos_slvt l=40n nfin=4  $ matched to N19
+Cc gate vss {2p*cfac}  $ dominant pole, gm/Cc near 12 MHz by hand, below the follower's pole on C2 and the switch
+
+* FOLLOWER
+* The amplifier alone slewed C1 at its 10 uA tail and took about 6 us to reach vmid
+* from 0 V. The follower inside its loop sources what R1 and C1 draw, about 100 uA
+* at the start, and the level then settles with the filter's own R1 C1.
+N21 vdd gate vset vss nmos_slvt l=20n nfin=96  $ wide and lightly run, so its gate stays low enough for the amplifier at the top level
+N22 vset nb vss vss nmos_rvt l=40n nfin=10  $ 10 uA sink, about what a 50 mV step down draws through R1
 
 * WIRE LOAD
 Cw1 tlo vss {0.15f*wload*cfac}
@@ -47,4 +57,5 @@ Cw7 target vss {0.15f*wload*cfac}
 Cw8 nb vss {0.15f*wload*cfac}
 Cw9 tail vss {0.15f*wload*cfac}
 Cw10 load vss {0.15f*wload*cfac}
+Cw11 gate vss {0.15f*wload*cfac}
 .ends preset

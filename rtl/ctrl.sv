@@ -1,10 +1,10 @@
 // Control logic of the ring PLL: registers, start-up sequencer, band search, pump trim and lock detector.
 module ctrl #(
   parameter int BIAS_CYCLES        = 128,   // bias settle
-  parameter int PRESET_CYCLES      = 1200,  // vctrl from 0 V to vmid
+  parameter int PRESET_CYCLES      = 416,   // vctrl from 0 V to vmid
   parameter int BAND_SETTLE_CYCLES = 8,     // after each band change
-  parameter int KV_SETTLE_CYCLES   = 900,   // each 50 mV preset step
-  parameter int CLOSE_CYCLES       = 250,   // vmid + 50 mV back to vmid before closing
+  parameter int KV_SETTLE_CYCLES   = 304,   // each 50 mV preset step
+  parameter int CLOSE_CYCLES       = 376,   // vmid + 50 mV back to vmid, C1 included, before closing
   parameter int ACQUIRE_WINDOWS    = 40,    // lock timeout in 64-cycle windows
   parameter int BAND_TOLERANCE     = 2,     // counts from 64 that an end band may miss by at vmid
   parameter int TIMER_WIDTH        = 13     // holds the longest settle count

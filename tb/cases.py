@@ -19,7 +19,7 @@ ERROR_N, ERROR_W = 1 << 12, 1 << 13
 STATE_SEARCH = 3
 RESET_OUTPUTS = dict(band=16, n=12, trim=7, sel=0, vpre=1, div_rstb=0, fa_rstb=0, w=44, prdata=0)
 
-LOCK_TIMEOUT_US = 60
+LOCK_TIMEOUT_US = plant_model.LOCK_TIMEOUT_US
 SLIP_LIMIT_CYCLES = 1100  # longest time a slipping loop may read locked
 
 
@@ -194,6 +194,7 @@ async def cold_start(dut, n, params=None, flags=0, **plant_options):
     locked = await bench.wait_fa(1, LOCK_TIMEOUT_US)
     us = bench.us_since_release()
     status = await bench.read(STATUS)
+    record(f"cold_start_n{n}_locked", int(locked))
     check(locked, f"N = {n}: no lock within {LOCK_TIMEOUT_US} us, STATUS {status:#06x}")
     check(status & LOCKED and not status & (LOST | CAL_FAIL), f"N = {n}: STATUS {status:#06x} after the release")
     return bench, us

@@ -6,6 +6,7 @@ import random
 from pathlib import Path
 
 KV_TARGET = 2e-6 * 5e9  # unit x Kv, A Hz/V
+LOCK_TIMEOUT_US = 60  # cold start to lock, longest wait of a case
 
 
 def load(path):

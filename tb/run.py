@@ -2,7 +2,7 @@
 
 A single cold start on another corner's plant file:
     build/venv/bin/python tb/run.py --plant FILE --case cold_start --n 12 --build DIR
-prints cold_start_us and exits non-zero when the case did not lock.
+prints cold_start_locked and cold_start_us, the case's timeout when it did not lock.
 """
 
 import argparse
@@ -13,6 +13,9 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from contextlib import contextmanager
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plant import LOCK_TIMEOUT_US  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
@@ -192,10 +195,17 @@ def main():
                 raise BenchError(f"N = {args.n} is outside 10 to 14")
             name = f"cold_start_n{args.n}"
             results, figures = run_cases([name], args.plant, folder)
-            if not results[name]:
-                print(f"{name} did not lock; see {folder / 'sim.log'}", file=sys.stderr)
-                return 1
-            print(f"cold_start_us = {figures[name + '_us']:.4g}")
+            # a loop that does not lock is a result of the plant, not a failure to run, so the
+            # timeout stands as a lower bound on the figure
+            if f"{name}_locked" not in figures:
+                raise BenchError(f"{name} ended before it could tell lock; see {folder / 'sim.log'}")
+            if results[name] and f"{name}_us" in figures:
+                print("cold_start_locked = 1")
+                print(f"cold_start_us = {figures[name + '_us']:.4g}")
+            else:
+                print(f"# {name} did not lock within {LOCK_TIMEOUT_US} us; see {folder / 'sim.log'}")
+                print("cold_start_locked = 0")
+                print(f"cold_start_us = {LOCK_TIMEOUT_US:.4g}")
             return 0
         names = CASES if args.case == "all" else [args.case]
         results, figures = run_cases(names, args.plant, folder)

@@ -45,7 +45,9 @@ def test_ring_passes_its_three_points_and_continues_linearly():
 
 
 def test_preset_slews_then_settles_with_its_time_constant():
-    plant = plant_model.Plant(PARAMS)
+    slow_preset = dict(PARAMS, preset_tau_s=1.0e-6, preset_slew_v_per_s=0.14e6,
+                       preset_levels_v={"00": 0.40, "01": 0.353, "10": 0.402, "11": 0.45})
+    plant = plant_model.Plant(slow_preset)
     plant.set_codes(16, 12, 7, "00", True, False)
     plant.advance(1.0e-6)
     assert plant.vctrl == pytest.approx(0.14, abs=1e-4)

@@ -33,19 +33,32 @@ def test_reset_test_passes(tmp_path):
     assert run.run_reset_test(tmp_path) is True
 
 
+def figures(done):
+    return {line.split("=")[0].strip(): float(line.split("=")[1])
+            for line in done.stdout.splitlines() if "=" in line and not line.startswith("#")}
+
+
 def test_cold_start_entry_prints_its_time(tmp_path):
     done = cold_start(ROOT, run.DEFAULT_PLANT, tmp_path)
     assert done.returncode == 0, done.stderr
-    lines = done.stdout.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("cold_start_us = ")
-    assert 5 < float(lines[0].split("=")[1]) < 40
+    values = figures(done)
+    assert values["cold_start_locked"] == 1
+    assert 3 < values["cold_start_us"] < 40
 
 
-def test_cold_start_entry_fails_when_no_band_fits(tmp_path):
+def test_cold_start_entry_gives_the_timeout_when_no_band_fits(tmp_path):
     slow = plant_model.scaled(plant_model.load(run.DEFAULT_PLANT), 0.3)
     plant = tmp_path / "plant_slow.json"
     plant.write_text(json.dumps(slow))
     done = cold_start(ROOT, plant, tmp_path / "run")
+    assert done.returncode == 0, done.stderr
+    values = figures(done)
+    assert values["cold_start_locked"] == 0
+    assert values["cold_start_us"] == plant_model.LOCK_TIMEOUT_US
+
+
+def test_cold_start_entry_fails_on_a_missing_plant(tmp_path):
+    done = cold_start(ROOT, tmp_path / "absent.json", tmp_path / "run")
     assert done.returncode != 0
     assert "cold_start_us" not in done.stdout
 
@@ -58,4 +71,5 @@ def test_band_search_fault_fails_the_cold_start(tmp_path):
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tree, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     done = cold_start(tree, tree / "tests" / "cases" / "plant_tt.json", tmp_path / "run")
-    assert done.returncode == 1
+    assert done.returncode == 0, done.stderr
+    assert figures(done)["cold_start_locked"] == 0

@@ -1,0 +1,261 @@
+"""Model bench: block measurements at one corner, then the loop model for N = 10 to 14 and cold start."""
+
+import argparse
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ringphase import blocks, loop_model, measure, pump, spice
+from ringphase.ring import gain_at
+from ringphase.codes import BANDS, F_REF_HZ, N_MAX, N_MIN, T_REF_S, trim_code, vmid, window
+from ringphase.netlist import NetlistError
+
+ROOT = Path(__file__).resolve().parents[1]
+KV_SPAN_V = 0.100
+SURVEY_BANDS = (0, 1, 2, 4, 8, 16)
+WINDOW_BAND = 8
+SURVEY_MEASURE_S = 1.4e-9
+SETTLE_MARGIN = 1.25
+COLD_START_N = 12
+TUNING_RUNS = 3
+STEP_NAMES = ("0_to_mid", "mid_to_lo", "lo_to_hi", "hi_to_mid")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# RING
+
+def survey(corner, levels):
+    """Band law at the mid preset from a few bands, and the window ends at one band."""
+    low, high = window(corner)
+    segments = [(band, levels["mid"]) for band in SURVEY_BANDS] + [(WINDOW_BAND, low), (WINDOW_BAND, high)]
+    freqs, _ = blocks.tuning_run(corner, segments, "survey", measure_s=SURVEY_MEASURE_S)
+    middle = dict(zip(SURVEY_BANDS, freqs[:len(SURVEY_BANDS)]))
+    ratio = np.polyfit([low, levels["mid"], high], [freqs[-2], middle[WINDOW_BAND], freqs[-1]], 2) / middle[WINDOW_BAND]
+    return middle, ratio
+
+
+def choose_bands(law):
+    return {n: blocks.nearest_band_for(law, n * F_REF_HZ) for n in range(N_MIN, N_MAX + 1)}
+
+
+def tune(corner, bands, levels, name):
+    """Each band at the three preset levels of vring: f(vring) quadratics and supply currents."""
+    points = [levels["lo"], levels["mid"], levels["hi"]]
+    segments = [(band, level) for band in bands for level in points]
+    freqs, currents = blocks.tuning_run(corner, segments, name)
+    fits = {}
+    for index, band in enumerate(bands):
+        part = slice(3 * index, 3 * index + 3)
+        fits[band] = dict(f_poly=np.polyfit(points, freqs[part], 2), i_poly=np.polyfit(points, currents[part], 2),
+                          f_mid=freqs[3 * index + 1])
+    return fits
+
+
+def search_bands(corner, middle, levels):
+    """Bands nearest N x f_ref at the mid preset, as band search ends; a band the refitted law moves to is tuned too."""
+    law = blocks.band_law(list(middle), list(middle.values()))
+    fits = {}
+    for attempt in range(TUNING_RUNS + 1):
+        bands = choose_bands(law)
+        missing = sorted(set(bands.values()) - set(fits))
+        if not missing:
+            break
+        if attempt == TUNING_RUNS:
+            raise BenchError(f"the band choice still moved after {TUNING_RUNS} tuning runs: {missing}")
+        fits.update(tune(corner, missing, levels, f"tune{attempt}"))
+        law = blocks.band_law(list(middle) + list(fits),
+                              list(middle.values()) + [fit["f_mid"] for fit in fits.values()])
+
+    # among tuned bands, the one nearest at the mid preset wins, as band search compares counts
+    chosen = {}
+    for n in bands:
+        target = n * F_REF_HZ
+        chosen[n] = min(fits, key=lambda band: (abs(fits[band]["f_mid"] - target), band))
+    return chosen, fits, law
+
+
+# LOOP PER N
+
+def loop_row(n, band_fit, trim, unit_law, filter_values, reg, window_range):
+    """Loop parameters at the lock point of N on its band, with the pump at the given trim."""
+    target = n * F_REF_HZ
+    vring_lock = blocks.lock_point(band_fit["f_poly"], target, *window_range)
+    kv_ring = gain_at(band_fit["f_poly"], vring_lock)
+    base, step = unit_law
+    parameters = loop_model.LoopParameters(
+        n=n, icp_a=n * (base + step * trim), kv_hz_per_v=kv_ring * reg["gain"], reg_pole_hz=reg["pole_hz"],
+        ring_poly_hz=tuple(band_fit["f_poly"]), **filter_values)
+    return parameters, vring_lock
+
+
+def kv_logic(band_fit, reg_vring):
+    """Kv as the logic counts it: f at the hi preset less f at the lo preset, over the nominal 100 mV."""
+    return (np.polyval(band_fit["f_poly"], reg_vring["hi"]) - np.polyval(band_fit["f_poly"], reg_vring["lo"])) / KV_SPAN_V
+
+
+# PRESET
+
+def preset_figures(corner, levels):
+    targets = {"00": levels["code00"], "01": levels["lo"], "10": levels["mid"], "11": levels["hi"]}
+    rows, (time, waves) = blocks.preset_transient(corner, targets)
+    figures = {}
+    for row, name in zip(rows, STEP_NAMES):
+        figures[f"preset_settle_us_{name}"] = row["settle_s"] * 1e6
+        figures[f"preset_c1_settle_us_{name}"] = row["c1_settle_s"] * 1e6
+    slew, tau = blocks.preset_slew_and_tau(time, waves["vctrl"], blocks.PRESET_SEQUENCE, targets)
+    return figures, rows, slew, tau
+
+
+def settle_cycles(settle_s):
+    return int(np.ceil(settle_s * SETTLE_MARGIN / T_REF_S / 8) * 8)
+
+
+# PLANT FILE
+
+def plant(corner, levels, middle_law, ratio, fits, unit_law, filter_values, reg, slew, tau):
+    """The loop as the logic bench sees it; every band's frequency follows the survey band's shape in vring."""
+    low, high = window(corner)
+    mid = blocks.band_frequency_hz(middle_law, np.arange(BANDS))
+    return {
+        "corner": corner.name,
+        "vdd_v": corner.vdd,
+        "f_ref_hz": F_REF_HZ,
+        "window_v": [low, high],
+        "vmid_v": vmid(corner),
+        "band_f_low_hz": list(mid * np.polyval(ratio, low)),
+        "band_f_mid_hz": list(mid * np.polyval(ratio, vmid(corner))),
+        "band_f_high_hz": list(mid * np.polyval(ratio, high)),
+        "unit_base_a": unit_law[0],
+        "unit_step_a": unit_law[1],
+        "r1_ohm": filter_values["r1_ohm"], "c1_f": filter_values["c1_f"], "c2_f": filter_values["c2_f"],
+        "reg_pole_hz": reg["pole_hz"],
+        "preset_levels_v": {"00": levels["code00"], "01": levels["lo"], "10": levels["mid"], "11": levels["hi"]},
+        "preset_tau_s": tau,
+        "preset_slew_v_per_s": slew,
+    }
+
+
+def cold_start_us(plant_path, folder):
+    command = [sys.executable, str(ROOT / "tb" / "run.py"), "--plant", str(plant_path), "--case", "cold_start",
+               "--n", str(COLD_START_N), "--build", str(folder)]
+    if not (ROOT / "tb" / "run.py").is_file():
+        raise BenchError("tb/run.py is not there, so cold start cannot run")
+    result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (Path(folder) / "cold_start.log").parent.mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "cold_start.log").write_text(result.stdout)
+    values = spice.measures(result.stdout)
+    if result.returncode != 0 or "cold_start_us" not in values or "cold_start_locked" not in values:
+        tail = " | ".join(result.stdout.strip().splitlines()[-3:])
+        raise BenchError(f"cold start exited {result.returncode} without its figures: {tail}")
+    return values["cold_start_us"], values["cold_start_locked"]
+
+
+# MAIN
+
+def figures(corner):
+    result = {}
+    shutil.rmtree(corner.folder / "model", ignore_errors=True)
+    filter_values = blocks.filter_as_built(corner)
+    levels = pump.preset_levels(corner)
+    window_range = (levels["lo"], levels["hi"])
+
+    # ring bands and Kv
+    middle, ratio = survey(corner, levels)
+    bands, fits, law = search_bands(corner, middle, levels)
+    print("# bands tuned " + ", ".join(f"{band}: {fit['f_mid'] / 1e9:.4f} GHz" for band, fit in sorted(fits.items())),
+          file=sys.stderr)
+
+    # regulator with the N = 12 band's supply current as load
+    reg_levels = [levels["lo"], levels["mid"], levels["hi"]]
+    reg = blocks.regulator(corner, fits[bands[12]]["i_poly"], reg_levels)
+    reg_vring = dict(zip(("lo", "mid", "hi"), reg["vring"]))
+    result["reg_gain"] = reg["gain"]
+    result["reg_pole_mhz"] = reg["pole_hz"] / 1e6
+
+    # pump unit law from trim 0 and 15
+    units = {}
+    for trim in (0, 15):
+        rows = pump.pump_currents(corner, N_MIN, trim, [vmid(corner)], f"model_trim{trim:02d}")
+        units[trim] = (rows[0]["up"] + rows[0]["dn"]) / 2 / N_MIN
+    unit_law = (units[0], (units[15] - units[0]) / 15)
+    result["unit_ua_trim00"] = units[0] * 1e6
+    result["unit_ua_trim15"] = units[15] * 1e6
+
+    # loop for every N, with the trim calibration would choose and with the 2 uA unit
+    bandwidths, margins, fixed = {}, {}, {}
+    for n, band in bands.items():
+        fit = fits[band]
+        kv = kv_logic(fit, reg_vring)
+        trim = trim_code(kv)
+        parameters, vring_lock = loop_row(n, fit, trim, unit_law, filter_values, reg, window_range)
+        bandwidths[n] = loop_model.closed_loop_bandwidth_hz(parameters) / 1e6
+        margins[n] = loop_model.phase_margin_deg(parameters)
+        untrimmed, _ = loop_row(n, fit, pump.TRIM_2UA, unit_law, filter_values, reg, window_range)
+        fixed[n] = loop_model.closed_loop_bandwidth_hz(untrimmed) / 1e6
+        result[f"band_n{n}"] = band
+        result[f"kv_ghz_per_v_n{n}"] = parameters.kv_hz_per_v / 1e9
+        result[f"kv_logic_ghz_per_v_n{n}"] = kv / 1e9
+        result[f"trim_n{n}"] = trim
+        result[f"vring_lock_mv_n{n}"] = vring_lock * 1e3
+        result[f"bw_mhz_n{n}"] = bandwidths[n]
+        result[f"pm_deg_n{n}"] = margins[n]
+    result["bw_min_mhz"] = min(bandwidths.values())
+    result["bw_max_mhz"] = max(bandwidths.values())
+    result["pm_min_deg"] = min(margins.values())
+    result["bw_ratio_n14_n10"] = bandwidths[N_MAX] / bandwidths[N_MIN]
+    result["bw_ratio_n14_n10_untrimmed"] = fixed[N_MAX] / fixed[N_MIN]
+
+    # preset transient
+    settle, rows, slew, tau = preset_figures(corner, levels)
+    result.update(settle)
+    for row, name in zip(rows, STEP_NAMES):
+        result[f"preset_settle_cycles_{name}"] = settle_cycles(row["settle_s"])
+        result[f"preset_c1_settle_cycles_{name}"] = settle_cycles(row["c1_settle_s"])
+    result["preset_tau_us"] = tau * 1e6
+    result["preset_slew_v_per_us"] = slew / 1e6
+
+    folder = corner.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    plant_path = folder / f"plant_{corner.name}.json"
+    plant_path.write_text(json.dumps(
+        plant(corner, levels, law, ratio, fits, unit_law, filter_values, reg, slew, tau), indent=1) + "\n")
+    return result, plant_path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    if args.corner:
+        corner = spice.Corner(args.corner, folder=ROOT / "build" / "model_work" / args.corner)
+    else:
+        corner = spice.Corner()
+
+    failures = (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, NetlistError,
+                BenchError, OSError, ValueError)
+    try:
+        result, plant_path = figures(corner)
+    except failures as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # cold start through the logic bench on this corner's plant; the loop figures print either way
+    try:
+        result["cold_start_us"], result["cold_start_locked"] = cold_start_us(plant_path, plant_path.parent / "cold_start")
+    except failures as error:
+        spice.print_figures(result, "model", corner)
+        print(f"model bench failed: cold start: {error}", file=sys.stderr)
+        return 1
+    spice.print_figures(result, "model", corner)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

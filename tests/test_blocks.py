@@ -1,0 +1,250 @@
+import json
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ringphase import blocks, measure
+from ringphase.netlist import NetlistError
+
+ROOT = Path(__file__).resolve().parents[1]
+LPF = (ROOT / "cells" / "lpf.sp").read_text()
+
+
+class Bare:
+    """Just enough of a corner for the checks that run before any simulation."""
+
+    vdd = 0.7
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+
+# FILTER AS BUILT
+
+@pytest.mark.parametrize("word, value", [
+    ("3.0k", 3.0e3), ("70p", 70e-12), ("1.5p", 1.5e-12), ("1meg", 1e6), ("1m", 1e-3), ("2e-12", 2e-12),
+    ("10uF", 10e-6), ("120", 120.0),
+])
+def test_spice_numbers(word, value):
+    assert blocks.spice_number(word) == pytest.approx(value)
+
+
+def test_filter_as_built_applies_the_spread():
+    values = blocks.filter_from_text(LPF, rfac=1.2, cfac=0.8)
+    assert values["r1_ohm"] == pytest.approx(3.6e3)
+    assert values["c1_f"] == pytest.approx(56e-12)
+    assert values["c2_f"] == pytest.approx(1.2e-12)
+
+
+def test_filter_as_built_sees_the_r1_fault(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "lpf.sp").write_text(LPF)
+    patch = ROOT / "tests" / "faults" / "lpf-r1-decade.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    faulty = blocks.filter_from_text((tmp_path / "cells" / "lpf.sp").read_text(), rfac=1.0, cfac=1.0)
+    assert faulty["r1_ohm"] == pytest.approx(300.0)
+    assert faulty["c1_f"] == pytest.approx(70e-12)
+
+
+def test_filter_in_a_larger_netlist():
+    text = ".subckt other a b\nR1 a b 1k\n.ends other\n" + LPF
+    assert blocks.filter_from_text(text, 1.0, 1.0)["r1_ohm"] == pytest.approx(3.0e3)
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt other a b\nR1 a b 1k\n.ends other\n",
+    LPF.replace("C2 vctrl vss {1.5p*cfac}", ""),
+    LPF.replace("{3.0k*rfac}", "{3.0k*rfoo}"),
+    LPF.replace("{3.0k*rfac}", "{__import__('os')}"),
+    LPF.replace("{70p*cfac}", "{-70p*cfac}"),
+    LPF.replace("{1.5p*cfac}", "1.5q"),
+    LPF.replace("C1 zero vss", "C1 vctrl vss"),
+])
+def test_missing_or_garbled_filter_fails(text):
+    with pytest.raises(NetlistError):
+        blocks.filter_from_text(text, 1.0, 1.0)
+
+
+def test_filter_as_built_reads_the_corner_netlist(tmp_path):
+    corner = Bare(tmp_path)
+    corner.netlist = tmp_path / "corner.netlist"
+    corner.rfac, corner.cfac = 0.8, 1.2
+    corner.netlist.write_text(LPF)
+    assert blocks.filter_as_built(corner)["r1_ohm"] == pytest.approx(2.4e3)
+    corner.netlist.write_text("* no cells\n")
+    with pytest.raises(NetlistError):
+        blocks.filter_as_built(corner)
+
+
+# BANDS AND LOCK POINT
+
+WEIGHTS = np.array([0.185, 0.0115, 0.0275, 0.0614, 0.1297, 0.2664]) * 1e-9
+
+
+def frequencies(codes):
+    codes = np.asarray(codes)
+    return 1 / (WEIGHTS[0] + sum(WEIGHTS[bit + 1] * ((codes >> bit) & 1) for bit in range(5)))
+
+
+def test_band_law_takes_each_bit_its_own_weight():
+    bands = [0, 1, 2, 4, 8, 16]
+    law = blocks.band_law(bands, frequencies(bands))
+    assert blocks.band_frequency_hz(law, 13) == pytest.approx(frequencies(13), rel=1e-9)
+    assert blocks.band_frequency_hz(law, np.arange(32)) == pytest.approx(frequencies(np.arange(32)), rel=1e-9)
+    shuffled = [16, 2, 8, 0, 4, 1]
+    assert blocks.band_law(shuffled, frequencies(shuffled)) == pytest.approx(law, rel=1e-9)
+
+
+def test_band_law_finds_the_nearest_band_from_either_side():
+    law = blocks.band_law([0, 1, 2, 4, 8, 16], frequencies([0, 1, 2, 4, 8, 16]))
+    # bands 7 and 8 lie 10 % apart, the widest step of the law
+    f7, f8 = frequencies(7), frequencies(8)
+    assert blocks.nearest_band_for(law, f8 + 0.4 * (f7 - f8)) == 8
+    assert blocks.nearest_band_for(law, f8 + 0.6 * (f7 - f8)) == 7
+
+
+def test_band_law_needs_every_bit():
+    with pytest.raises(measure.MeasurementError):
+        blocks.band_law([0, 8, 16, 24], frequencies([0, 8, 16, 24]))
+
+
+def test_lock_point_on_a_concave_curve():
+    poly = np.polyfit([0.35, 0.40, 0.45], [2.7e9, 3.0e9, 3.2e9], 2)
+    v = blocks.lock_point(poly, 3.1e9, 0.35, 0.45)
+    assert np.polyval(poly, v) == pytest.approx(3.1e9)
+    assert 0.40 < v < 0.45
+    with pytest.raises(measure.MeasurementError):
+        blocks.lock_point(poly, 9e9, 0.35, 0.45)
+
+
+def test_tuning_segments_out_of_range_fail(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        blocks.tuning_run(Bare(tmp_path), [(32, 0.4)], "bad")
+    with pytest.raises(measure.MeasurementError):
+        blocks.tuning_run(Bare(tmp_path), [(3, 0.8)], "bad")
+    with pytest.raises(measure.MeasurementError):
+        blocks.tuning_run(Bare(tmp_path), [], "bad")
+
+
+# PRESET TRANSIENT
+
+def preset_wave(tau=0.3e-6, slew=0.5e6):
+    """0 V to 0.40 V at a limited slew then exponential, then 0.35, 0.45 and 0.40 V."""
+    sequence = (("10", 3e-6), ("01", 2e-6), ("11", 2e-6), ("10", 2e-6))
+    targets = {"10": 0.40, "01": 0.35, "11": 0.45}
+    time = np.linspace(0, 9e-6, 90001)
+    wave = np.zeros_like(time)
+    start, value = 0.0, 0.0
+    for code, hold in sequence:
+        inside = (time >= start) & (time < start + hold)
+        t = time[inside] - start
+        step = targets[code] - value
+        # slewing until the exponential's own slope is below the slew
+        ramp_end = max(0.0, abs(step) - slew * tau) / slew
+        ramp = value + np.sign(step) * slew * np.minimum(t, ramp_end)
+        tail = targets[code] - np.sign(step) * min(abs(step), slew * tau) * np.exp(-(t - ramp_end) / tau)
+        wave[inside] = np.where(t < ramp_end, ramp, tail)
+        start += hold
+        value = targets[code]
+    return time, wave, sequence, targets
+
+
+def test_settle_time_of_an_exponential():
+    time, wave, sequence, targets = preset_wave()
+    # 50 mV to 2 mV is ln(25) time constants
+    settle = blocks.settle_time_s(time, wave, 3e-6, 5e-6, 0.35)
+    assert settle == pytest.approx(0.3e-6 * np.log(25), rel=0.01)
+
+
+def test_settle_time_not_reached_fails():
+    time, wave, sequence, targets = preset_wave(tau=1.5e-6)
+    with pytest.raises(measure.MeasurementError):
+        blocks.settle_time_s(time, wave, 3e-6, 5e-6, 0.35)
+
+
+def test_settle_time_against_a_wrong_level_fails():
+    time, wave, sequence, targets = preset_wave()
+    with pytest.raises(measure.MeasurementError):
+        blocks.settle_time_s(time, wave, 3e-6, 5e-6, 0.36)
+
+
+def test_slew_and_time_constant_of_a_known_wave():
+    time, wave, sequence, targets = preset_wave(tau=0.3e-6, slew=0.5e6)
+    slew, tau = blocks.preset_slew_and_tau(time, wave, sequence, targets)
+    assert slew == pytest.approx(0.5e6, rel=0.02)
+    assert tau == pytest.approx(0.3e-6, rel=0.02)
+    _, slow = blocks.preset_slew_and_tau(*preset_wave(tau=0.6e-6, slew=0.5e6))
+    assert slow == pytest.approx(0.6e-6, rel=0.02)
+
+
+def test_a_preset_that_never_rises_fails():
+    time, wave, sequence, targets = preset_wave()
+    with pytest.raises(measure.MeasurementError):
+        blocks.preset_slew_and_tau(time, np.zeros_like(wave), sequence, targets)
+
+
+# MODEL BENCH
+
+def bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_kv_counted_over_the_nominal_span():
+    model_bench = bench()
+    fit = dict(f_poly=np.array([0.0, 6e9, 0.6e9]))  # 6 GHz/V, straight
+    kv = model_bench.kv_logic(fit, dict(lo=0.35, hi=0.45))
+    assert kv == pytest.approx(6e9)
+    # levels 91 mV apart read 9 % low, as the logic divides by 100 mV
+    assert model_bench.kv_logic(fit, dict(lo=0.3545, hi=0.4455)) == pytest.approx(0.91 * 6e9)
+    assert model_bench.kv_logic(fit, dict(lo=0.45, hi=0.35)) < 0
+
+
+def test_settle_counts_carry_a_quarter_margin_in_steps_of_eight():
+    model_bench = bench()
+    assert model_bench.settle_cycles(1e-6) == 320
+    assert model_bench.settle_cycles(0.2e-6) == 64
+    assert model_bench.settle_cycles(2e-6) == 632
+
+
+def test_band_search_takes_the_nearest_tuned_band(monkeypatch, tmp_path):
+    model_bench = bench()
+    levels = dict(lo=0.35, mid=0.40, hi=0.45)
+
+    def tune(corner, bands, levels, name):
+        return {band: dict(f_mid=float(frequencies(band)), f_poly=None, i_poly=None) for band in bands}
+    monkeypatch.setattr(model_bench, "tune", tune)
+    survey = {band: float(frequencies(band)) for band in (0, 1, 2, 4, 8, 16)}
+    chosen, fits, _ = model_bench.search_bands(Bare(tmp_path), survey, levels)
+    codes = np.arange(32)
+    for n, band in chosen.items():
+        errors = np.abs(frequencies(codes) - n * 250e6)
+        assert band == int(np.argmin(errors))
+        assert band in fits
+
+
+def test_plant_file_reads_back_in_the_logic_bench(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_plant", ROOT / "tb" / "plant.py")
+    plant_module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plant_module)
+    model_bench = bench()
+    corner = Bare(tmp_path)
+    corner.name, corner.vdd = "tt", 0.70
+    law = blocks.band_law([0, 1, 2, 4, 8, 16], frequencies([0, 1, 2, 4, 8, 16]))
+    ratio = np.polyfit([0.25, 0.40, 0.55], [0.6, 1.0, 1.2], 2)
+    levels = dict(code00=0.40, lo=0.35, mid=0.40, hi=0.45)
+    content = model_bench.plant(corner, levels, law, ratio, {}, (0.8e-6, 0.12e-6),
+                                dict(r1_ohm=3e3, c1_f=70e-12, c2_f=1.5e-12), dict(pole_hz=4e8), 1e8, 0.2e-6)
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(content))
+    params = plant_module.load(path)
+    ring = plant_module.Ring(params)
+    assert ring.frequency_hz(13, 0.40) == pytest.approx(float(frequencies(13)), rel=1e-6)
+    assert ring.frequency_hz(13, 0.55) == pytest.approx(1.2 * float(frequencies(13)), rel=1e-6)
+    assert ring.frequency_hz(0, 0.40) > ring.frequency_hz(31, 0.40)

@@ -1,0 +1,80 @@
+import pytest
+
+from ringphase import measure, pump, spice
+
+LEVELS = [0.25, 0.40, 0.55]
+
+
+def canned_log(tag, idle, up, dn, states=None):
+    """ngspice measure lines for one pump state deck: the current into the forcing source and UP/DN."""
+    current = {"i": idle, "u": idle + up, "d": idle - dn}[tag]
+    lines = []
+    for k in range(len(LEVELS)):
+        up_high, dn_high = (states or pump.STATES)[tag]
+        lines += [f"c_{tag}_{k} = {current:.6e}", f"s_{tag}_{k} = {0.7 * up_high:.3f}",
+                  f"r_{tag}_{k} = {0.7 * dn_high:.3f}"]
+    return "\n".join(lines) + "\nRUN DONE\n"
+
+
+@pytest.fixture
+def corner(tmp_path):
+    return spice.Corner("tt", folder=tmp_path)
+
+
+def fake_simulate(monkeypatch, idle, up, dn, states=None):
+    def simulate(deck, name, corner):
+        tag = name.rsplit("_", 1)[1]
+        return canned_log(tag, idle, up, dn, states)
+    monkeypatch.setattr(pump, "simulate", simulate)
+
+
+def test_pump_currents_signs(monkeypatch, corner):
+    # current into the forcing source is charge delivered to vctrl, so DN reads negative
+    fake_simulate(monkeypatch, idle=5e-9, up=20e-6, dn=19e-6)
+    rows = pump.pump_currents(corner, 10, 10, LEVELS, "t")
+    assert rows[1]["up"] == pytest.approx(20e-6)
+    assert rows[1]["dn"] == pytest.approx(19e-6)
+    assert rows[1]["idle"] == pytest.approx(5e-9)
+
+
+def test_pump_currents_with_up_and_down_swapped_fails(monkeypatch, corner):
+    swapped = {"i": (0, 0), "u": (0, 1), "d": (1, 0)}
+    fake_simulate(monkeypatch, idle=0.0, up=20e-6, dn=20e-6, states=swapped)
+    with pytest.raises(measure.MeasurementError):
+        pump.pump_currents(corner, 10, 10, LEVELS, "t")
+
+
+def test_pump_currents_missing_measure_fails(monkeypatch, corner):
+    monkeypatch.setattr(pump, "simulate", lambda deck, name, corner: "RUN DONE\n")
+    with pytest.raises(measure.MeasurementError):
+        pump.pump_currents(corner, 10, 10, LEVELS, "t")
+
+
+def test_leakage_is_tref_times_idle_over_icp(monkeypatch, corner):
+    # 20 nA against 20 uA is 0.1 % of a 4 ns period, 4 ps
+    fake_simulate(monkeypatch, idle=-20e-9, up=20e-6, dn=20e-6)
+    figures = pump.leakage_figures(corner)
+    assert figures["leak_ps_n10_mid"] == pytest.approx(4.0, rel=1e-6)
+    fake_simulate(monkeypatch, idle=10e-9, up=40e-6, dn=40e-6)
+    assert pump.leakage_ps(corner) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_preset_levels_read_and_missing(monkeypatch, corner):
+    log = "preset_lo = 0.353\npreset_mid = 0.402\npreset_hi = 0.450\npreset_code00 = 0.401\nRUN DONE\n"
+    monkeypatch.setattr(pump, "simulate", lambda deck, name, corner: log)
+    assert pump.preset_levels(corner) == pytest.approx(dict(lo=0.353, mid=0.402, hi=0.450, code00=0.401))
+    monkeypatch.setattr(pump, "simulate", lambda deck, name, corner: log.replace("preset_hi = 0.450\n", ""))
+    with pytest.raises(measure.MeasurementError):
+        pump.preset_levels(corner)
+
+
+def test_preset_deck_holds_the_pump_off(corner):
+    deck = pump.preset_deck(corner)
+    assert "pvset vdd vdd 0 cp" in deck
+    assert deck.count("op\n") == len(pump.PRESET_CODES)
+
+
+def test_edge_source_rises_and_falls_with_20ps_edges():
+    text = pump.edge_source("Vx", "x", 0.7, [100e-12], [300e-12])
+    assert "1e-10 0 1.2e-10 0.7" in text
+    assert "3e-10 0.7 3.2e-10 0" in text

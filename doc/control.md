@@ -70,19 +70,18 @@ that moves the loop off frequency, so we write N before start.
 
 Setting enable and then start runs the steps below, and a start while the
 sequencer is busy is ignored. Every wait is a count of
-reference cycles, set by a parameter of `ctrl`. The settle defaults follow the
-first-cut preset (about 1 us time constant through its switch and R1, and a
-follower that slews 70 pF at 0.14 V/us, about 2.9 us from 0 V to vmid). They
-must be replaced by the preset's measured transient at every corner.
+reference cycles, set by a parameter of `ctrl`. The preset counts are the
+largest over the corners of the preset's measured settling (see Preset
+settling below).
 
 | step | sel | vpre | cycles | time | parameter |
 |---|---|---|---|---|---|
 | bias settle, divider held | 00 | 1 | 128 | 0.51 us | BIAS_CYCLES |
-| preset to vmid | 00 | 1 | 1200 | 4.8 us | PRESET_CYCLES |
+| preset to vmid | 00 | 1 | 416 | 1.66 us | PRESET_CYCLES |
 | band search, five steps of settle and count | 00 | 1 | 5 x (8 + 1 + 64) | 1.46 us | BAND_SETTLE_CYCLES |
-| Kv low, settle and count | 01 | 1 | 900 + 1 + 128 | 4.12 us | KV_SETTLE_CYCLES |
-| Kv high, settle and count | 11 | 1 | 900 + 1 + 128 | 4.12 us | KV_SETTLE_CYCLES |
-| preset to vmid before closing | 10 | 1 | 250 | 1.0 us | CLOSE_CYCLES |
+| Kv low, settle and count | 01 | 1 | 304 + 1 + 128 | 1.73 us | KV_SETTLE_CYCLES |
+| Kv high, settle and count | 11 | 1 | 304 + 1 + 128 | 1.73 us | KV_SETTLE_CYCLES |
+| preset to vmid before closing, C1 settled | 10 | 1 | 376 | 1.50 us | CLOSE_CYCLES |
 | acquire, loop closed | 00 | 0 | at least 4 x 64 | 1.02 us | ACQUIRE_WINDOWS (timeout, 40 windows) |
 | locked, fa_rstb high | 00 | 0 | | | |
 
@@ -101,13 +100,10 @@ product delta x N with fifteen limits, 512 / (0.86 + 0.12 t) rounded up for
 t = 0 to 14, so the chosen code is the one whose unit lies nearest the target.
 No divider is needed. A difference of zero or less gives trim 15.
 
-With the default counts the search starts with vctrl within about 7 mV of
-vmid. The Kv counts see about 93 of the 97 mV between the two levels at tt,
-so Kv reads about 4 % low from settling and 3 % low from the level spacing,
-which moves the trim by at most one code. In the bench that leaves unit x Kv
-2 to 9 % above the target. Cold start takes 17.1 us in the bench, of which
-the bias and preset settle counts take 13.5 us. That misses the
-specification's 5 us stretch figure until the preset settles faster.
+The Kv levels are about 98 mV apart at tt and 92 mV at ss, so Kv reads a
+few percent low from the spacing, which moves the trim by at most one code.
+Cold start takes 9.7 us in the bench, of which the bias and preset settle
+counts take 6.0 us, so it misses the specification's 5 us stretch figure.
 
 With band override set, the search is skipped and the BAND register is used.
 With manual trim set, the Kv step is skipped and ICP_TRIM is used.
@@ -177,8 +173,9 @@ drives vctrl at its slew and time constant while vpre is high. The plant file
 is shared with the model bench. Our own copy, `tests/cases/plant_tt.json`, is
 typed in from the schematic figures at tt: bands 3 % apart with band 14 at
 3.0 GHz at vmid, a common shape of 0.60, 1 and 1.33 times the vmid frequency
-at 0.25, 0.40 and 0.55 V (Kv/f of 2.4 /V at vmid), and the pump and preset
-figures of the cp bench.
+at 0.25, 0.40 and 0.55 V (Kv/f of 2.4 /V at vmid), the pump figures of the cp
+bench, and the preset levels, slew, time constant and regulator pole that the
+model bench measured at tt.
 
 | case | plant | checks |
 |---|---|---|
@@ -197,7 +194,9 @@ figures of the cp bench.
 | reset test (Icarus) | none, fb free-running | no output unknown at any 100 ps sample from reset assertion on, three assertions, reset values checked |
 
 `tb/run.py` also runs a single cold start on another corner's plant file and
-prints `cold_start_us`, with a non-zero exit when it does not lock:
+prints `cold_start_locked` and `cold_start_us`. A run that does not lock gives
+the 60 us timeout as a lower bound, and a run that cannot start exits
+non-zero:
 
 ```
 build/venv/bin/python tb/run.py --plant FILE --case cold_start --n 12 --build DIR
@@ -205,20 +204,15 @@ build/venv/bin/python tb/run.py --plant FILE --case cold_start --n 12 --build DI
 
 ## Results
 
-From the logic bench run by hand (`benches/logic.py`, plant
-`tests/cases/plant_tt.json`, model plant around the RTL in Icarus 13):
+From the logic bench (`benches/logic.py`, plant `tests/cases/plant_tt.json`,
+the RTL in Icarus 13), run with the settle counts above:
 
 | figure | value |
 |---|---|
 | failures | 0 |
 | cases | 15 |
-| cold start at N = 10, 12 and 14 (us) | 17.12, 17.12, 17.12 |
-| cold start at N = 10, 12 and 14: band (nearest at vmid) | 20 (20), 14 (14), 9 (9) |
-| cold start at N = 10, 12 and 14: trim (law), unit x Kv / target | 8 (7) 1.07, 5 (5) 1.02, 4 (3) 1.09 |
-| Kv trim case: Kv on band 12, trim (law), unit x Kv / target | 5.42 GHz/V, 10 (9), 1.08 |
-| 4 % slow ring pinned after lock: lost after (cycles) | 28 |
-| 0.3 % slow ring pinned after lock: lost after (cycles) | 336 |
-| CPU time of the whole bench (s) | 25 to 41 over five runs on a shared machine |
+| cold start at N = 10, 12 and 14 (us) | 9.72, 9.72, 9.72 |
+| CPU time of the whole bench (s) | 31 |
 
 The cold-start time is the same at every N because every step has a fixed
 length and lock comes at the first chance, four windows after closing.
@@ -226,3 +220,29 @@ length and lock comes at the first chance, four windows after closing.
 The fault `tests/faults/ctrl-band-search.patch` inverts the comparison of the
 band search. Applied to a copy of the tree, it took the bench to 12 failures
 of 15 cases.
+
+## Preset settling
+
+The preset drives vset through a follower inside its amplifier's loop, and the
+pump's preset switch puts vset on vctrl. vctrl follows within a few hundred
+nanoseconds, while C1 behind R1 follows with the filter's own time constant.
+A Kv count can start once vctrl has settled, because vring follows vctrl. The
+loop should close only after C1 has settled too, because vctrl falls back to
+the C1 voltage when vpre goes low.
+
+The figures are from the schematic, in the model bench's preset transient
+(filter as built, preset and pump on transistors, vctrl from 0 V through the
+codes 10, 01, 11 and 10). A level counts as settled within 2 mV. The counts
+are reference cycles of 4 ns with 25 % margin, rounded up to a multiple of 8.
+
+| step | tt vctrl | tt C1 | ss vctrl | ss C1 | ff vctrl | ff C1 |
+|---|---|---|---|---|---|---|
+| 0 V to mid (10) | 0.83 us, 264 | 1.30 us, 408 | 1.31 us, 416 | 1.94 us, 608 | 0.49 us, 160 | 0.81 us, 256 |
+| mid to lo (01) | 0.33 us, 104 | 0.77 us, 240 | 0.32 us, 104 | 1.15 us, 360 | 0.34 us, 112 | 0.39 us, 128 |
+| lo to hi (11) | 0.60 us, 192 | 1.04 us, 328 | 0.96 us, 304 | 1.54 us, 488 | 0.35 us, 112 | 0.65 us, 208 |
+| hi to mid (10) | 0.21 us, 72 | 0.79 us, 248 | 0.40 us, 128 | 1.19 us, 376 | 0.31 us, 104 | 0.45 us, 144 |
+
+The sequence must wait the largest count over the corners: 416, 112, 304 and
+128 cycles before a count on vctrl. Before the loop is closed it must wait the
+C1 count of the last step, 376 cycles after hi to mid (608 if the loop closes
+straight after the first preset to mid).
