@@ -3,9 +3,10 @@ Design review
 
 The plan was read by reviewers who had no part in it, each hunting one kind of
 failure, and worked by hand calculation. A second reading of the plan and the
-specification added the SR cases below. Nothing in either reading was
-simulated. Each case is kept here with its fix and the test or run that covers
-it, and a case that nothing covers yet says so.
+specification added the SR cases below, and a review of the first loop added
+DR-12 to DR-18. The first two readings simulated nothing. Each case is kept
+here with its fix and the test or run that covers it, and a case that nothing
+covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -32,23 +33,31 @@ it, and a case that nothing covers yet says so.
      - blocker
      - Margins stated after both deductions. Filter 3.0 k, 70 p, 1.5 p with
        the trimmed loop gain.
-     - Not covered yet: the model bench, its N sweep and fault 2 are not
-       built. The filter is built with these values.
+     - The model bench gives the margin for N = 10 to 14 at every corner,
+       after the 2 ns sampling delay and the measured vring pole, with the
+       filter read from the netlist. A model unit test compares the margin
+       with the closed-form loop. The fault ``lpf-r1-decade`` must fail
+       phase_margin. The passive crossings are not run, because
+       ``make crossings`` is not built.
    * - DR-3
      - Pump current in proportion to N makes the loop gain grow 1.4 times
        from N = 10 to 14.
      - blocker
      - The pump unit is trimmed on every band search from the measured Kv.
-     - vco bench prints Kv/f per band at vmid. The loop bench picks the trim
-       code from the fitted Kv. Model and cocotb checks not built yet.
+     - vco bench prints Kv/f per band at vmid. The model bench prints the
+       bandwidth for every N with the trim that calibration chooses, and the
+       ratio of N = 14 to N = 10 with and without the trim. The cocotb cases
+       ``kv_trim`` and ``cold_start_n10/12/14`` check the trim code against
+       the plant's own Kv.
    * - DR-4
      - ss, N = 14: an end band that reaches 3.5 GHz only at the top of the
        window reads out of tolerance at vmid, so calibration refuses N = 14.
      - serious
      - Close the loop on the nearest end band and set cal_fail only if lock
        does not follow.
-     - vco bench prints the end bands at vmid. The cocotb cases are not
-       built.
+     - vco bench prints the end bands at vmid. The cocotb cases
+       ``end_band_off_vmid`` (must lock) and ``no_band_fits`` (must set
+       cal_fail and never release the adder).
    * - DR-5
      - A binary phase select passes through third phases and makes runt
        edges on s.
@@ -83,13 +92,17 @@ it, and a case that nothing covers yet says so.
        5.38 us.
      - minor
      - 64-cycle lock windows with the summed-error rule.
-     - Not covered yet: the logic and the model's cold start are not built.
+     - ``model.cold_start_us`` at every corner, the cocotb cold start at
+       N = 12 around the corner's fitted plant. It reads 9.7 us, so the 5 us
+       stretch figure is missed. Most of it is the bias and preset settle
+       counts.
    * - DR-10
      - A loop 0.3 % off frequency reads locked under a frequency-only
        detector.
      - minor
      - Lock needs the error summed over four windows within one count.
-     - Not covered yet, logic not built. SR-2 shows this fix is not enough.
+     - The cocotb cases ``slip_0p3_percent`` (must never read locked, or
+       read lost) and ``sampling_noise`` (+-1 count, must lock).
    * - DR-11
      - The jitter budget adds up to more than its total.
      - minor
@@ -101,8 +114,9 @@ it, and a case that nothing covers yet says so.
      - blocker
      - A preset block (VDD ladder, transistor buffer, two select bits). The
        pump's output legs are off while vpre is high.
-     - cp bench prints the three preset levels at every corner. Their use in
-       the model's trim and cold start is not built.
+     - cp and model benches print the three preset levels at every corner.
+       The model bench measures Kv through them as the logic does, and its
+       plant file carries them into the cold start.
    * - SR-2
      - A loop 4 % slow reads 61 or 62 counts a window and never sets lost.
        A loop 0.3 % slow passes the four-window rule.
@@ -110,8 +124,8 @@ it, and a case that nothing covers yet says so.
      - From loop closing on, keep a running fb-minus-reference count that is
        never cleared, and set lost when it moves more than one count from
        its value at lock.
-     - Not covered yet: the rule is in the logic's description, and both
-       cases are listed for the logic bench, which is not built.
+     - The cocotb cases ``slip_4_percent`` and ``slip_0p3_percent``, each
+       from a cold start and pinned after a lock.
    * - SR-3
      - N = 14 and w = 40 put s at 5.6 GHz, past the 4.8 GHz budget, while
        the FA is released.
@@ -132,3 +146,54 @@ it, and a case that nothing covers yet says so.
        A unit test holds unit x Kv within 10 % for Kv from 3.8 to 12.5 GHz/V,
        which covers Kv/f of 1.3 to 4.1 /V from the vco bench at 3.0 GHz.
        The loop bench sets the trim code by this law.
+   * - DR-12
+     - The whole run took about 260 CPU-minutes, past what a 2-core machine
+       can run in 120 minutes, and a collapsed time step in vco at ff and
+       -40 C ran past its limit.
+     - blocker
+     - A floor table, then cuts toward it. One ngspice at a time in every
+       bench call, and every bench's limit at least twice its CPU time.
+     - The README's floor table and CPU table. ``make check`` prints every
+       call's CPU time, fault runs included, and the calls over 30 minutes.
+   * - DR-13
+     - The preset reached C1 through about 10 k and R1 with a follower that
+       slewed 70 pF at 0.14 V/us, so a Kv count read 28 to 34 % low and cold
+       start needed about 11 us.
+     - serious
+     - The preset's follower now sits inside its amplifier's loop and the
+       preset switch is a few hundred ohm. The measured settling sets the
+       sequencer's counts.
+     - The model bench prints the preset's settling at every corner, and
+       ``doc/control.md`` keeps the counts. The cocotb ``kv_trim`` case runs
+       with the measured slew and time constant.
+   * - DR-14
+     - The settling run was driven by up to half a band step of frequency
+       offset, and 300 cycles left 6 to 10 ps of it at ss.
+     - serious
+     - The settling run's length follows the loop's slowest pole, and it
+       ends with a reference phase step over which the model is compared.
+     - The loop bench at every corner (model_agreement).
+   * - DR-15
+     - An MSB band switch sized like the LSB cannot fail band_overlap.
+     - serious
+     - The ring's fault is a cross-coupling pair wired to the wrong phase,
+       which must fail phase_spacing.
+     - Not covered yet: the phases bench and the fault are not built.
+   * - DR-16
+     - Ripple at Kv/f of 3 /V might reach 6 ps (not confirmed).
+     - minor
+     - None. A run outside the benches read 1.8 to 2.5 ps.
+     - Not covered yet: the ripple figure of the model is not built.
+   * - DR-17
+     - The flying adder stalls with the real ring at 3.5 GHz at ss.
+     - blocker
+     - The s domain is mended for 5.6 GHz at ss, and a corrupted select
+       returns to one-hot.
+     - Not covered yet: the adder is unchanged and the fa bench runs the
+       ring at 3.0 GHz.
+   * - DR-18
+     - Mismatch alone takes one seed's phase spacing to the 4 ps limit.
+     - serious
+     - Enlarge the devices that set the edge times where the spacing needs
+       it.
+     - Not covered yet: the phases bench is not built.
