@@ -13,15 +13,14 @@ PHASES = 8
 WAVES = ["p0", "p4", "vring", "vctrl"]
 
 # TIME STEP
-# On regulator, ring and phase buffers a 6 ps maximum trap step reads the
-# frequency 2000 ppm low at 2.7 GHz, and the error grows with (step x f)^2.
-# Levels whose fastest band runs slower take a longer step, held to 60 steps a
-# period of that band at the Kv levels (about 2000 ppm) and 40 at the window's
-# ends (about 5000 ppm, far inside the range and overlap rows).
-STEP_MAX = 6e-12
-STEP_LONGEST = 15e-12
-STEPS_KV = 60
-STEPS_END = 40
+# The phase buffers, not the ring, set the step. Their output edges take 4.7 ps
+# (10-90 %) at ff and -40 C, and a longer step across one sends the Newton
+# iteration of the BSIM-CMG devices, which have no voltage limiting, to tens of
+# volts. When it ends in NaN every shorter retry starts from that NaN, so the run
+# stops with "timestep too small". With regulator, ring and phase buffers a 6 ps
+# trap step reads the frequency 2000 ppm low at 2.7 GHz and the error grows with
+# (step x f)^2, so 4.5 ps reads about 1400 ppm low at 3 GHz.
+STEP = 4.5e-12
 
 # window margins over the guessed period: half a period at the window ends,
 # a whole period at the three Kv levels
@@ -72,21 +71,10 @@ def probe_settle(step):
 
 # RUNS
 
-def run_tuning(corner, segments, stop, step, name):
-    """One tuning run; a collapsed time step is retried once at half the step."""
+def run_tuning(corner, segments, stop, name):
     folder = corner.folder / name
-
-    def attempt(step):
-        text = tuning.deck(f"vco tuning {name}", corner.includes(), segments, stop, step, corner.vdd, BENCH)
-        run(text, folder, "tuning")
-
-    try:
-        attempt(step)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"vco: {name} retried at {step / 2:g} s after a time-step collapse", file=sys.stderr)
-        attempt(step / 2)
+    text = tuning.deck(f"vco tuning {name}", corner.includes(), segments, stop, STEP, corner.vdd, BENCH)
+    run(text, folder, "tuning")
     time, wave = read_wrdata(folder / "tuning.txt", WAVES)
     try:
         return tuning.measure_segments(time, wave, segments)
@@ -97,7 +85,7 @@ def run_tuning(corner, segments, stop, step, name):
 def probe(corner, levels):
     """The end bands at every level, to size the windows of the level runs."""
     segments, stop = tuning.walk_schedule([0, BANDS - 1], levels, probe_window, probe_settle)
-    results = run_tuning(corner, segments, stop, STEP_MAX, "vco_probe")
+    results = run_tuning(corner, segments, stop, "vco_probe")
     return {(item["band"], item["index"]): item["f"] for item in results}
 
 
@@ -107,9 +95,7 @@ def level_run(corner, levels, index, guess):
     bands = list(range(BANDS))
     windows = {band: margin * tuning.period_guess(guess, band, index) for band in bands}
     segments, stop = tuning.level_schedule(bands, levels[index], index, windows, fine)
-    fastest = 1 / guess[(0, index)]
-    step = min(STEP_LONGEST, max(STEP_MAX, fastest / (STEPS_KV if fine else STEPS_END)))
-    return run_tuning(corner, segments, stop, step, f"vco_level{index}")
+    return run_tuning(corner, segments, stop, f"vco_level{index}")
 
 
 def sweep(corner):
@@ -177,7 +163,7 @@ def startup_deck(corner, band, ramp, vmid, stop):
     names = " ".join(f"v(p{k})" for k in range(PHASES))
     lines += [
         ".control",
-        f"tran 1p {stop:g} 0 {STEP_MAX:g} uic",
+        f"tran 1p {stop:g} 0 {STEP:g} uic",
         f"wrdata startup.txt {names} v(vring)",
         "echo RUN DONE",
         ".endc",

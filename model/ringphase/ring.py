@@ -8,7 +8,9 @@ from .codes import tie, vmid
 PHASES = " ".join(f"p{k}" for k in reversed(range(8)))
 PH = " ".join(f"ph{k}" for k in reversed(range(8)))
 KIT = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
-RING_STEPS = [5e-12, 2e-12, 1e-12]
+# the step must stay shorter than the phase buffers' fastest output edge (4.7 ps, 10-90 %, at
+# ff and -40 C), or the Newton iteration of the BSIM-CMG devices runs away and the run stalls
+RING_STEPS = [4.5e-12, 2e-12, 1e-12]
 F_TARGET_HZ = 3.0e9
 N_FIT = 12
 

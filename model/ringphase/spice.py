@@ -73,8 +73,8 @@ class Corner:
 
     def includes(self):
         """The lines that bring models, parameters and the project's cells into a deck."""
-        # at -40 C the operating point of nodes between two off devices comes out as NaN;
-        # 10 Gohm on every node defines them and leaks 40 pA at 0.4 V
+        # 10 Gohm on every node gives dynamic nodes a dc level and leaks 40 pA at 0.4 V; the NaN
+        # that the -40 C operating point can show is a Newton runaway that gmin stepping rescues
         return f".include {self.header}\n.include {self.netlist}\n.option rshunt=1e10\n"
 
 
