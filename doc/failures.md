@@ -14,6 +14,11 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - A diode-only replica left vring 20 to 28 mV low at ss and 110 C and up to 19 mV high at tt and -40 C, because the ring's current rises with temperature. A self-biased inverter and 120 k in parallel with the replica diode hold the error to 14.8 mV (vco bench, every corner).
 - 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF puts the vring pole at 423 MHz at tt.
 
+## Preset
+
+- The preset's follower was a 10 uA amplifier driving vset straight, so it slewed C1 at its tail current and took about 6 us from 0 V to vmid, and a Kv count started 1 us after a level change read 28 to 34 % low. The amplifier now drives an NMOS follower inside its loop, which sources what R1 and C1 draw, and the preset switch is lvt with 16 fins (a few hundred ohm) instead of about 10 k. vctrl settles within 2 mV in 0.21 to 1.31 us a step and C1 in 0.39 to 1.94 us (model bench, every corner), and the sequencer's counts follow those figures.
+- The buffer's gain between levels is 0.93 to 0.97, so equal ladder segments put the two Kv levels only 91 to 94 mV apart. The upper two segments are 4 % wider (levels 98.6 mV apart at tt and 91.6 mV at ss).
+
 ## Phase buffers and divider
 
 - The restorer was first sized without the 0.15 fF wire load on its internal nodes, which read 3 ps fast. The sizes were kept, which leaves 0.5 ps of margin on the 25 ps delay at ss.
@@ -29,6 +34,8 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The frequency error over one short pattern just after start-up read 147 to 230 ppm. The bench now compares against the same number of ph0 periods and measures w = 40 over four patterns.
 
 ## Simulation
+
+- The vco bench lost its time step at ff and -40 C, and ngspice named node ibias. The named node is only the first node of the netlist once every node is NaN. The runaway starts in a phase buffer's output stage when the maximum step (6 to 9 ps) is longer than that stage's output edge (4.7 ps, 10-90 %, at ff and -40 C): the Newton iteration of the BSIM-CMG devices, which have no voltage limiting, reaches tens of volts and ends in NaN, and every shorter retry starts from that NaN. Decks with phase buffers now run at 4.5 ps or less, and the vco bench has no retry.
 
 - The kit's cell netlists give devices a width, which the OSDI BSIM-CMG model rejects. The netlist copy strips it.
 - The operating point of nodes between two off devices comes out as NaN at -40 C, and the TSPC dynamic nodes float at DC. The benches that need it set a shunt on every node (`rshunt`).
