@@ -1,151 +1,61 @@
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from ringphase import measure, spice
+from ringphase.netlist import Flattener, NetlistError
 
 CODES = (40, 41, 44, 47, 63)
+RUN_ORDER = (44, 63, 47, 41, 40)
 TIE_CODE = 44
 FREQUENCY_CODES = (40, 41, 47, 63)
 
-# the w = 40 pattern lasts 1.7 ns, so it runs four times to keep edge noise under 100 ppm
+# a single w = 40 pattern (1.7 ns) read up to 290 ppm of edge noise at tt, so it runs four times
 PATTERNS = {40: 4, 41: 1, 44: 1, 47: 1, 63: 1}
 N_DIV = 12
 F_TARGET_HZ = 3.0e9
 SEED = 20
 RELEASE_S = 0.8e-9
 MEASURE_DELAY_S = 0.8e-9
-# ngspice can collapse its time step on ibias at 3 ps and at 2 ps, so a deck is run again
-# with the next finer step when that happens
-MAX_STEPS_S = (3e-12, 2e-12, 1e-12)
+# the first run allows for the reset's lag and the ring's frequency generously, and the
+# others are cut to what it measured
+FIRST_RESET_LAG_S = 0.8e-9
+FIRST_MARGIN = 0.05
+RESET_LAG_MARGIN_S = 0.1e-9
+MARGIN = 0.005
+TAIL_PERIODS = 3
+# A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away and
+# stalls the run. The edges are fastest at ff and -40 C, where every deck stalled at 3 and
+# 2.5 ps and ran at 2 ps (the tuning deck at 1 ps), so ff starts at 2 ps. A stalled deck is
+# run again at the next finer step.
+MAX_STEPS_S = {"ff": (2e-12, 1.5e-12, 1e-12)}
+DEFAULT_STEPS_S = (3e-12, 2.5e-12, 2e-12, 1e-12)
 VCTRL_PROBE_V = 0.03
-WORKERS = 2
+
+# band ladder of the tuning run, centred where 3.0 GHz lay at vmid in the last runs
+START_BAND = {"tt": 8, "ss": 4, "ff": 16}
+LADDER_SPAN = 2
+# a band step moves vring through the regulator, and 0.4 ns left band 8 0.4 % slow at tt
+START_SETTLE_S = 1.5e-9
+VCTRL_SETTLE_S = 1.2e-9
+BAND_SETTLE_S = 0.8e-9
+# three ph0 edges down to 2.3 GHz
+TUNING_WINDOW_S = 1.3e-9
+EDGE_S = 20e-12
 KIT = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 
 # rshunt gives the adder's dynamic TSPC nodes a DC path, without which the operating point
 # fails at ss. 100 Mohm drains a held node by about 2 mV over the longest hold.
-OPTIONS = ".option method=trap rshunt=1e8"
+# KLU takes about 30 % less CPU than the default solver on the adder deck and gives the same
+# waveforms. It warns of a singular matrix during gmin stepping, which then converges.
+OPTIONS = ".option method=trap rshunt=1e8 klu"
 PROBES = ["s", "fa_out", "rs"] + [f"ph{k}" for k in range(8)]
 
 
 class BenchError(RuntimeError):
     pass
-
-
-# NETLIST
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"continuation with nothing before it: {raw}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def parse_netlist(text):
-    """Subcircuits of the project's netlist as (ports, default parameters, body lines)."""
-    subckts = {}
-    current = None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
-            current = (words[1], ports, defaults, [])
-        elif keyword == ".ends":
-            if current is None:
-                raise BenchError(".ends without .subckt")
-            subckts[current[0]] = current[1:]
-            current = None
-        elif current is not None:
-            current[3].append(line)
-    return subckts
-
-
-def substitute(text, values):
-    """Replace subcircuit parameters inside {...} by their values."""
-    def inner(match):
-        expression = re.sub(r"[A-Za-z_]\w*",
-                            lambda name: f"({values[name.group(0)]})" if name.group(0) in values else name.group(0),
-                            match.group(1))
-        return "{" + expression + "}"
-    return re.sub(r"\{([^}]*)\}", inner, text)
-
-
-def number(value):
-    value = value.strip().strip("{}")
-    try:
-        return float(eval(value, {"__builtins__": {}}))
-    except Exception as error:
-        raise BenchError(f"cannot evaluate {value!r}: {error}") from error
-
-
-class Flattener:
-    """Expands the project's blocks into flat device lines, each with its own threshold offset."""
-
-    def __init__(self, netlist_text, sigvt1, seed):
-        self.subckts = parse_netlist(netlist_text)
-        self.sigvt1 = sigvt1
-        self.random = np.random.default_rng(seed)
-        self.devices = 0
-
-    def instance(self, path, name, nodes, overrides=None):
-        if name not in self.subckts:
-            raise BenchError(f"subcircuit {name} is not in the netlist")
-        ports, defaults, body = self.subckts[name]
-        if len(nodes) != len(ports):
-            raise BenchError(f"{path}: {name} has {len(ports)} ports, {len(nodes)} given")
-        values = dict(defaults)
-        values.update(overrides or {})
-        mapping = dict(zip(ports, nodes))
-
-        def node(net):
-            if net == "0":
-                return "0"
-            return mapping.get(net, f"{path}.{net}")
-
-        lines = []
-        for line in body:
-            words = substitute(line, values).split()
-            letter = words[0][0].upper()
-            flat_name = f"{letter}{path}.{words[0]}"
-            if letter == "N":
-                lines.append(self.device(flat_name, [node(n) for n in words[1:5]], words[5:]))
-            elif letter in "RC":
-                lines.append(" ".join([flat_name, node(words[1]), node(words[2])] + words[3:]))
-            elif letter == "X":
-                split = next(i for i in range(len(words) - 1, 0, -1) if "=" not in words[i])
-                child, child_nodes = words[split], [node(n) for n in words[1:split]]
-                child_values = dict(word.split("=", 1) for word in words[split + 1:])
-                if child in self.subckts:
-                    lines += self.instance(f"{path}.{words[0][1:]}", child, child_nodes, child_values)
-                else:
-                    lines.append(" ".join([flat_name] + child_nodes + words[split:]))
-            else:
-                raise BenchError(f"{path}: unexpected line in {name}: {line}")
-        return lines
-
-    def device(self, name, nodes, rest):
-        fins = [word for word in rest if word.lower().startswith("nfin=")]
-        if len(fins) != 1:
-            raise BenchError(f"{name}: no nfin")
-        if any(word.lower().startswith("delvtrand=") for word in rest):
-            raise BenchError(f"{name}: already has delvtrand")
-        nfin = number(fins[0].split("=", 1)[1])
-        offset = self.random.normal(0.0, self.sigvt1 / np.sqrt(nfin))
-        self.devices += 1
-        return " ".join([name] + nodes + rest + [f"delvtrand={offset:.6f}"])
 
 
 # DECKS
@@ -163,16 +73,18 @@ def vmid(corner):
     return (0.25 + corner.vdd - 0.15) / 2
 
 
-def ring_blocks(flat, band):
+def ring_blocks(flat, band_nodes):
+    # the tuning deck draws the same offsets for these blocks as the adder deck, because
+    # both flatten them first with the same seed
     lines = []
     lines += flat.instance("bias", "bias", ["ibias", "ibcp", "ibreg", "ibpre", "vdd", "0"])
     lines += flat.instance("reg", "reg", ["vctrl", "vring", "ibreg", "vdd", "0"])
-    lines += flat.instance("ring", "ring", ["vring"] + ties(band, 5, "band")[1] + phases("p") + ["vdd", "0"])
+    lines += flat.instance("ring", "ring", ["vring"] + band_nodes + phases("p") + ["vdd", "0"])
     lines += flat.instance("phbuf", "phbuf", phases("p") + phases("ph") + ["vdd", "0"])
     return lines
 
 
-def common_deck(corner, title, vctrl):
+def common_deck(corner, title, control):
     return [
         title,
         f".include {corner.header}",
@@ -180,7 +92,7 @@ def common_deck(corner, title, vctrl):
         "VDD vdd 0 {vdd}",
         "IBIAS vdd ibias 20u",
         "RBIAS vdd ibias 200k",
-        f"VCTRL vctrlsrc 0 {vctrl:.4f}",
+        f"VCTRL vctrlsrc 0 {control}",
         "RCTRL vctrlsrc vctrl {3k*rfac}",
     ]
 
@@ -198,27 +110,31 @@ def start_state(vctrl):
 BETWEEN_BLOCKS = ["ibias", "vctrl", "vring", "ibcp", "ibreg", "ibpre"] + phases("p") + phases("ph")
 
 
-def calibration_deck(corner, band, vctrl, stop, max_step):
+def tuning_deck(corner, segments, stop, max_step):
     # every phase carries the divider's input and the first gate of the adder's mux
     flat = Flattener(corner.netlist.read_text(), corner.sigvt1, SEED)
-    lines = common_deck(corner, f"fa bench band check {band}", vctrl)
-    lines += ring_blocks(flat, band)
+    first = segments[0]
+    lines = common_deck(corner, "fa bench band and vctrl tuning", pwl(level_points(segments)))
+    for bit in range(5):
+        lines.append(f"VBAND{bit} bandsrc{bit} 0 {pwl(bit_points(segments, bit, corner.vdd))}")
+        lines.append(f"RBAND{bit} bandsrc{bit} band{bit} 50")
+    lines += ring_blocks(flat, [f"band{bit}" for bit in reversed(range(5))])
     for k in range(8):
         lines += flat.instance(f"load{k}", "div_load", [f"ph{k}", "vdd", "0"])
         lines += flat.instance(f"mux{k}", "fa_nand2", [f"ph{k}", "vdd", f"mux{k}", "vdd", "0"])
         lines.append(f"Xphy{k} 0 vdd ph{k} phy{k} INVx2_ASAP7_75t_R")
     lines += wire_loads(BETWEEN_BLOCKS)
-    lines += [start_state(vctrl), OPTIONS, ".control",
-              f"tran {max_step:g} {stop:.4e}", "wrdata band.dat v(ph0)", "echo RUN DONE", ".endc", ".end"]
+    lines += [start_state(first["level"]), OPTIONS, ".control",
+              f"tran {max_step:g} {stop:.4e}", "wrdata tuning.dat v(ph0) v(vring)", "echo RUN DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def adder_deck(corner, w, band, vctrl, stop, max_step):
     flat = Flattener(corner.netlist.read_text(), corner.sigvt1, SEED)
-    lines = common_deck(corner, f"fa bench w={w}", vctrl)
+    lines = common_deck(corner, f"fa bench w={w}", f"{vctrl:.4f}")
     lines.append(f"VRST rstsrc 0 PWL(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 20e-12:.4e} {{vdd}})")
     lines.append("RRST rstsrc rstb 1k")
-    lines += ring_blocks(flat, band)
+    lines += ring_blocks(flat, ties(band, 5, "band")[1])
     lines += flat.instance("div", "div", ["ph0"] + ties(N_DIV, 4, "n")[1] + ["vdd", "fb", "vdd", "0"])
     for k in range(1, 8):
         lines += flat.instance(f"load{k}", "div_load", [f"ph{k}", "vdd", "0"])
@@ -236,50 +152,125 @@ def adder_deck(corner, w, band, vctrl, stop, max_step):
 
 # RUNS
 
-def run_deck(make_deck, folder, name):
-    return spice.run_stepped(make_deck, folder, name, MAX_STEPS_S)[0]
+RUNS = []
 
 
-# RING FREQUENCY
+def run_deck(make_deck, folder, name, label, stop, process):
+    before = spice.cpu_seconds()
+    log, step = spice.run_stepped(make_deck, folder, name, MAX_STEPS_S.get(process, DEFAULT_STEPS_S))
+    RUNS.append((label, stop, step, spice.cpu_seconds() - before))
+    return log
 
-def band_frequency(corner, band, vctrl):
-    folder = corner.folder / f"band{band:02d}_{vctrl * 1000:.0f}mv"
+
+# BAND AND VCTRL
+
+def tuning_schedule(centre, low, high, level):
+    """Bands centre + 1 up to high, then low up to centre, all at level, then centre at level + probe.
+
+    The probe comes last so that the start-up and the ladder have settled the regulator,
+    and only the centre band, which is nearest the expected choice, waits for a vctrl step.
+    """
+    segments = []
+    now = 0.0
+
+    def hold(band, volts, settle):
+        nonlocal now
+        start = now + settle
+        segments.append(dict(band=band, level=volts, change=now, start=start, stop=start + TUNING_WINDOW_S))
+        now = start + TUNING_WINDOW_S
+
+    bands = list(range(centre + 1, high + 1)) + list(range(low, centre + 1))
+    for position, band in enumerate(bands):
+        if position == 0:
+            settle = START_SETTLE_S
+        elif band < bands[position - 1]:
+            settle = 2 * BAND_SETTLE_S
+        else:
+            settle = BAND_SETTLE_S
+        hold(band, level, settle)
+    hold(centre, level + VCTRL_PROBE_V, VCTRL_SETTLE_S)
+    return segments, now
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.5e} {value:.5g}" for time, value in points) + ")"
+
+
+def level_points(segments):
+    points = [(0.0, segments[0]["level"])]
+    for previous, segment in zip(segments, segments[1:]):
+        if segment["level"] != previous["level"]:
+            points += [(segment["change"], previous["level"]), (segment["change"] + EDGE_S, segment["level"])]
+    return points
+
+
+def bit_points(segments, bit, vdd):
+    value = lambda segment: vdd if segment["band"] >> bit & 1 else 0.0
+    points = [(0.0, value(segments[0]))]
+    for previous, segment in zip(segments, segments[1:]):
+        if value(segment) != value(previous):
+            points += [(segment["change"], value(previous)), (segment["change"] + EDGE_S, value(segment))]
+    return points
+
+
+def segment_frequencies(time, ph0, vring, segments, vdd):
+    edges = measure.crossings(time, ph0, vdd / 2, "rise")
+    for segment in segments:
+        inside = edges[(edges >= segment["start"]) & (edges <= segment["stop"])]
+        if inside.size < 3:
+            raise BenchError(f"band {segment['band']} at {segment['level']:.4f} V: "
+                             f"{inside.size} ph0 edges in its window")
+        segment["f"] = measure.mean_frequency(inside)
+        span = (time >= inside[0]) & (time <= inside[-1])
+        segment["vring"] = float(np.mean(vring[span]))
+    return segments
+
+
+def tuning_run(corner, centre, low, high):
+    segments, stop = tuning_schedule(centre, low, high, vmid(corner))
+    folder = corner.folder / f"tuning{centre:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
-    run_deck(lambda max_step: calibration_deck(corner, band, vctrl, 3.0e-9, max_step), folder, "band")
-    time, waves = spice.read_wrdata(folder / "band.dat", ["ph0"])
-    edges = measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise")
-    edges = edges[edges > 1.5e-9]
-    if edges.size < 3:
-        raise BenchError(f"band {band}: the ring does not run")
-    return measure.mean_frequency(edges)
+    run_deck(lambda max_step: tuning_deck(corner, segments, stop, max_step), folder, "tuning",
+             f"tuning, bands {low} to {high}", stop, corner.process)
+    time, waves = spice.read_wrdata(folder / "tuning.dat", ["ph0", "vring"])
+    return segment_frequencies(time, waves["ph0"], waves["vring"], segments, corner.vdd)
 
 
-def choose_band(corner, vctrl):
-    """Binary search for the band nearest 3.0 GHz at vctrl. The frequency falls as the code rises."""
-    low, high = 0, 31
-    tried = {}
-    for _ in range(6):
-        if low > high:
-            break
-        band = (low + high) // 2
-        tried[band] = band_frequency(corner, band, vctrl)
-        if tried[band] > F_TARGET_HZ:
-            low = band + 1
+def choose_setting(corner):
+    """The band nearest 3.0 GHz at vmid, then vctrl from the slope measured on the last ladder's centre band.
+
+    The frequency falls as the code rises. A ladder that does not bracket 3.0 GHz is run
+    again further out, so a corner far from typical costs a second run and never a wrong band.
+    """
+    level = vmid(corner)
+    centre = START_BAND.get(corner.process, START_BAND["tt"])
+    at_level = {}
+    for _ in range(4):
+        low, high = max(0, centre - LADDER_SPAN), min(31, centre + LADDER_SPAN)
+        segments = tuning_run(corner, centre, low, high)
+        probe, reference = segments[-1], segments[-2]
+        at_level.update({segment["band"]: segment for segment in segments[:-1]})
+        fastest, slowest = at_level[min(at_level)], at_level[max(at_level)]
+        if fastest["f"] < F_TARGET_HZ and fastest["band"] > 0:
+            centre = max(0, fastest["band"] - LADDER_SPAN - 1)
+        elif slowest["f"] > F_TARGET_HZ and slowest["band"] < 31:
+            centre = min(31, slowest["band"] + LADDER_SPAN + 1)
         else:
-            high = band - 1
-    band = min(tried, key=lambda b: abs(tried[b] - F_TARGET_HZ))
-    return band, tried[band]
+            break
+    else:
+        raise BenchError("no band ladder brackets 3.0 GHz")
 
-
-def choose_vctrl(corner, band, vctrl, f_band):
-    """One secant step on vctrl towards 3.0 GHz, kept inside the control window."""
-    probe = vctrl + VCTRL_PROBE_V
-    slope = (band_frequency(corner, band, probe) - f_band) / VCTRL_PROBE_V
+    slope = (probe["f"] - reference["f"]) / VCTRL_PROBE_V
     if slope <= 0:
-        raise BenchError(f"band {band}: the ring does not speed up with vctrl")
-    target = vctrl + (F_TARGET_HZ - f_band) / slope
-    return float(np.clip(target, 0.25, corner.vdd - 0.15))
+        raise BenchError(f"band {probe['band']}: the ring does not speed up with vctrl")
+    chosen = min(at_level.values(), key=lambda segment: abs(segment["f"] - F_TARGET_HZ))
+
+    # Kv/f is taken as the centre band's, which is within a few per cent over the ladder
+    band_slope = slope * chosen["f"] / reference["f"]
+    vctrl = float(np.clip(level + (F_TARGET_HZ - chosen["f"]) / band_slope, 0.25, corner.vdd - 0.15))
+    f_expected = chosen["f"] + band_slope * (vctrl - level)
+    return chosen["band"], vctrl, f_expected, at_level, slope
 
 
 def prepare(folder):
@@ -395,15 +386,21 @@ def analyse(corner, w, folder):
     return dict(f_ring=f_ring, f_out=f_out, f_err_ppm=f_err_ppm, pick_errors=errors, s_extra=extra,
                 s_high=s_high, s_low=s_low, out_high=out_high, out_low=out_low,
                 tie_pp=measure.peak_to_peak(tie), picks=picked.size, mux_delay=mux_delay,
+                reset_lag=released - RELEASE_S,
                 phase_pp=np.ptp(at_ph), mux_pp=np.nanmax(at_s) - np.nanmin(at_s))
 
 
-def run_code(corner, w, band, vctrl, f_ring):
+def run_length(w, f_ring, reset_lag, margin):
+    """Release, the reset's own lag and the settling delay, the patterns, and the edges after them."""
+    patterns = PATTERNS[w] * pattern_picks(w) * (w / 8) / 8 / f_ring
+    return RELEASE_S + reset_lag + MEASURE_DELAY_S + patterns * (1 + margin) + TAIL_PERIODS / f_ring
+
+
+def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin):
     folder = corner.folder / f"w{w}"
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
-    pattern_s = pattern_picks(w) * (w / 8) / 8 / f_ring
-    stop = RELEASE_S + 0.8e-9 + MEASURE_DELAY_S + PATTERNS[w] * pattern_s * 1.05 + 0.6e-9
+    stop = run_length(w, f_ring, reset_lag, margin)
     devices = []
 
     def make_deck(max_step):
@@ -411,7 +408,7 @@ def run_code(corner, w, band, vctrl, f_ring):
         devices.append(count)
         return deck
 
-    run_deck(make_deck, folder, "fa")
+    run_deck(make_deck, folder, "fa", f"w = {w}", stop, corner.process)
     return analyse(corner, w, folder), devices[-1]
 
 
@@ -425,24 +422,32 @@ def main():
     overrides = {} if args.temp is None else {"temp": args.temp}
     corner = spice.Corner(args.corner, **overrides) if args.corner else spice.Corner()
 
-    band, f_band = choose_band(corner, vmid(corner))
-    vctrl = choose_vctrl(corner, band, vmid(corner), f_band)
-    f_ring = band_frequency(corner, band, vctrl)
-    print(f"band {band}, vctrl {vctrl:.4f} V: {f_ring / 1e9:.3f} GHz with the adder's input load", file=sys.stderr)
+    band, vctrl, f_expected, ladder, slope = choose_setting(corner)
+    for code in sorted(ladder):
+        print(f"band {code} at {ladder[code]['level']:.4f} V: {ladder[code]['f'] / 1e9:.4f} GHz, "
+              f"vring {ladder[code]['vring']:.4f} V", file=sys.stderr)
+    print(f"band {band}, vctrl {vctrl:.4f} V, slope {slope / 1e9:.2f} GHz/V: "
+          f"{f_expected / 1e9:.4f} GHz expected with the adder's input load", file=sys.stderr)
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        longest_first = sorted(CODES, key=lambda w: -PATTERNS[w] * w * pattern_picks(w))
-        jobs = {w: pool.submit(run_code, corner, w, band, vctrl, f_ring) for w in longest_first}
-        results = {w: job.result()[0] for w, job in jobs.items()}
-        devices = jobs[CODES[0]].result()[1]
+    # The short w = 44 run goes first and measures the ring, which is the same deck in every
+    # run, so the longer runs can be cut to their patterns with a small margin.
+    results = {}
+    f_ring, reset_lag, margin = f_expected, FIRST_RESET_LAG_S, FIRST_MARGIN
+    for w in RUN_ORDER:
+        results[w], devices = run_code(corner, w, band, vctrl, f_ring, reset_lag, margin)
+        f_ring, margin = results[w]["f_ring"], MARGIN
+        reset_lag = results[w]["reset_lag"] + RESET_LAG_MARGIN_S
 
     for w in CODES:
         r = results[w]
         print(f"w {w}: f_ring {r['f_ring'] / 1e9:.4f} GHz, {r['picks']} picks, {r['pick_errors']} wrong, "
               f"{r['f_err_ppm']:.1f} ppm, tie pp {r['tie_pp'] * 1e12:.1f} ps, mux delay {r['mux_delay'] * 1e12:.1f} ps, "
+              f"reset lag {r['reset_lag'] * 1e12:.0f} ps, "
               f"phase placement pp {r['phase_pp'] * 1e12:.1f} ps at ph and {r['mux_pp'] * 1e12:.1f} ps at s",
               file=sys.stderr)
     print(f"{devices} devices in the adder deck", file=sys.stderr)
+    for label, stop, step, seconds in RUNS:
+        print(f"run {label}: {stop * 1e9:.2f} ns at {step * 1e12:g} ps, {seconds:.1f} s CPU", file=sys.stderr)
 
     figures = {
         "tie_pp_ps": results[TIE_CODE]["tie_pp"] * 1e12,
@@ -460,6 +465,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spice.SimulationError, measure.MeasurementError) as error:
+    except (BenchError, NetlistError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"fa bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,165 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import fa  # noqa: E402
+
+VMID = 0.4
+
+
+def ring(band, level):
+    """A ring that slows about 4 % a band, is 3.04 GHz on band 8 and speeds up 300 %/V about vmid."""
+    return 4.25e9 / (1 + 0.05 * band) * (1 + 3.0 * (level - VMID))
+
+
+def fake_corner(process="tt"):
+    return SimpleNamespace(process=process, vdd=0.7)
+
+
+@pytest.fixture
+def ladders(monkeypatch):
+    """Tuning runs answered by the ring above, with the centres they were asked for."""
+    centres = []
+
+    def tuning_run(corner, centre, low, high):
+        centres.append(centre)
+        segments, _ = fa.tuning_schedule(centre, low, high, VMID)
+        for segment in segments:
+            segment["f"] = ring(segment["band"], segment["level"])
+            segment["vring"] = segment["level"]
+        return segments
+
+    monkeypatch.setattr(fa, "tuning_run", tuning_run)
+    monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
+    return centres
+
+
+# TUNING SCHEDULE
+
+def test_schedule_walks_up_then_from_the_bottom_and_probes_the_centre_last():
+    segments, stop = fa.tuning_schedule(8, 6, 10, VMID)
+    assert [s["band"] for s in segments] == [9, 10, 6, 7, 8, 8]
+    assert all(s["level"] == pytest.approx(VMID) for s in segments[:-1])
+    assert segments[-1]["level"] == pytest.approx(VMID + fa.VCTRL_PROBE_V)
+    assert segments[0]["start"] == pytest.approx(fa.START_SETTLE_S)
+    assert segments[-1]["start"] - segments[-1]["change"] == pytest.approx(fa.VCTRL_SETTLE_S)
+    # the jump from the top of the ladder to its bottom settles twice as long
+    assert segments[2]["start"] - segments[2]["change"] == pytest.approx(2 * fa.BAND_SETTLE_S)
+    assert segments[3]["start"] - segments[3]["change"] == pytest.approx(fa.BAND_SETTLE_S)
+    assert stop == pytest.approx(segments[-1]["stop"])
+    for previous, segment in zip(segments, segments[1:]):
+        assert segment["change"] == pytest.approx(previous["stop"])
+
+
+def test_band_bits_switch_at_each_change_with_their_edge():
+    segments, _ = fa.tuning_schedule(7, 7, 8, VMID)
+    assert [s["band"] for s in segments] == [8, 7, 7]
+    change = segments[1]["change"]
+    # 8 to 7 clears bit 3 and sets bits 0 to 2
+    assert fa.bit_points(segments, 3, 0.7) == [(0.0, 0.7), (change, 0.7), (change + fa.EDGE_S, 0.0)]
+    assert fa.bit_points(segments, 0, 0.7) == [(0.0, 0.0), (change, 0.0), (change + fa.EDGE_S, 0.7)]
+    assert fa.bit_points(segments, 4, 0.7) == [(0.0, 0.0)]
+
+
+def test_control_level_steps_once_from_vmid_to_the_probe():
+    segments, _ = fa.tuning_schedule(8, 7, 9, VMID)
+    change = segments[-1]["change"]
+    points = fa.level_points(segments)
+    assert points == [(0.0, pytest.approx(VMID)), (change, pytest.approx(VMID)),
+                      (change + fa.EDGE_S, pytest.approx(VMID + fa.VCTRL_PROBE_V))]
+    assert fa.pwl(points).startswith("PWL(0.00000e+00 0.4 ")
+
+
+def test_segment_frequency_of_a_known_square_wave():
+    segments, stop = fa.tuning_schedule(8, 7, 8, VMID)
+    time = np.arange(0, stop, 1e-12)
+    period = np.where(time < segments[1]["change"], 1 / 3.1e9, 1 / 2.9e9)
+    assert [s["band"] for s in segments] == [7, 8, 8]
+    phase = np.cumsum(1e-12 / period)
+    wave = np.where(phase % 1 < 0.5, 0.0, 0.7)
+    found = fa.segment_frequencies(time, wave, np.full(time.size, 0.41), segments, 0.7)
+    assert found[0]["f"] == pytest.approx(3.1e9, rel=1e-3)
+    assert found[1]["f"] == pytest.approx(2.9e9, rel=1e-3)
+    assert found[1]["vring"] == pytest.approx(0.41)
+
+
+def test_segment_without_edges_fails():
+    segments, stop = fa.tuning_schedule(8, 7, 8, VMID)
+    time = np.arange(0, stop, 1e-12)
+    with pytest.raises(fa.BenchError, match="ph0 edges"):
+        fa.segment_frequencies(time, np.zeros(time.size), np.zeros(time.size), segments, 0.7)
+
+
+# BAND AND VCTRL CHOICE
+
+def test_nearest_band_and_vctrl_hit_the_target(ladders):
+    band, vctrl, expected, ladder, slope = fa.choose_setting(fake_corner())
+    frequencies = {code: ring(code, VMID) for code in range(32)}
+    nearest = min(frequencies, key=lambda code: abs(frequencies[code] - fa.F_TARGET_HZ))
+    assert band == nearest == 8
+    assert ladders == [fa.START_BAND["tt"]]
+    assert slope == pytest.approx((ring(8, VMID + fa.VCTRL_PROBE_V) - ring(8, VMID)) / fa.VCTRL_PROBE_V)
+    # Kv/f is the same on every band of this ring, so one step lands on the target
+    assert ring(band, vctrl) == pytest.approx(fa.F_TARGET_HZ, rel=1e-6)
+    assert expected == pytest.approx(fa.F_TARGET_HZ, rel=1e-6)
+
+
+def test_ladder_that_misses_runs_again_towards_the_target(ladders, monkeypatch):
+    monkeypatch.setitem(fa.START_BAND, "tt", 20)
+    band, vctrl, expected, ladder, slope = fa.choose_setting(fake_corner())
+    assert band == 8
+    assert ladders[0] == 20 and len(ladders) > 1 and ladders[1] < 20
+    assert ring(band, vctrl) == pytest.approx(fa.F_TARGET_HZ, rel=1e-6)
+    # the slope comes from the centre of the ladder that found the band
+    centre = ladders[-1]
+    assert slope == pytest.approx((ring(centre, VMID + fa.VCTRL_PROBE_V) - ring(centre, VMID)) / fa.VCTRL_PROBE_V)
+    assert centre != 8
+
+
+def test_nearest_band_is_picked_from_either_side(monkeypatch):
+    # 3.0 GHz lies just above one band and then just below the next, with both orders tried
+    for fast, slow, winner in ((3.02e9, 2.80e9, 7), (3.20e9, 2.98e9, 8)):
+        def tuning_run(corner, centre, low, high, fast=fast, slow=slow):
+            segments, _ = fa.tuning_schedule(centre, low, high, VMID)
+            for segment in segments:
+                base = fast if segment["band"] <= 7 else slow
+                segment["f"] = base * (1 - 0.04 * abs(segment["band"] - (7 if segment["band"] <= 7 else 8)))
+                segment["f"] *= 1 + 3.0 * (segment["level"] - VMID)
+                segment["vring"] = segment["level"]
+            return segments
+
+        monkeypatch.setattr(fa, "tuning_run", tuning_run)
+        monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
+        assert fa.choose_setting(fake_corner())[0] == winner
+
+
+def test_ring_that_slows_with_vctrl_fails(monkeypatch):
+    def tuning_run(corner, centre, low, high):
+        segments, _ = fa.tuning_schedule(centre, low, high, VMID)
+        for segment in segments:
+            segment["f"] = ring(segment["band"], 2 * VMID - segment["level"]) * 0.95
+            segment["vring"] = segment["level"]
+        return segments
+
+    monkeypatch.setattr(fa, "tuning_run", tuning_run)
+    monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
+    monkeypatch.setitem(fa.START_BAND, "tt", 1)
+    with pytest.raises(fa.BenchError, match="speed up"):
+        fa.choose_setting(fake_corner())
+
+
+# RUN LENGTH
+
+def test_run_length_covers_release_patterns_and_tail():
+    f_ring = 3.0e9
+    pattern = 64 * (63 / 8) / 8 / f_ring
+    expected = fa.RELEASE_S + 0.5e-9 + fa.MEASURE_DELAY_S + pattern * 1.01 + fa.TAIL_PERIODS / f_ring
+    assert fa.run_length(63, f_ring, 0.5e-9, 0.01) == pytest.approx(expected)
+    assert pattern == pytest.approx(21.0e-9)
+    # w = 44 repeats its pattern every 16 picks, w = 41 every 64
+    assert fa.pattern_picks(44) == 16 and fa.pattern_picks(41) == 64

@@ -31,10 +31,12 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 - A NAND4 mux gave up to 5.7 ps of phase-dependent delay from stack position at ff. A tree of mirrored two-input gates brings it under 0.5 ps with ideal phases.
 - The TSPC output falls one stage earlier than it rises, which skewed fa_out by 6.7 ps at tt and 9.3 ps at ss. A 1-fin output pull-down in the toggle flop and a larger n device in the output inverter bring it to -2 to +1.3 ps.
+- A single w = 40 pattern still reads up to 350 ppm at ss, because the runs start the ring with vring at vctrl while it settles about 30 mV lower, and at ss it is still slowing 10 ns in. Four patterns are kept at w = 40.
 - The frequency error over one short pattern just after start-up read 147 to 230 ppm. The bench now compares against the same number of ph0 periods and measures w = 40 over four patterns.
 
 ## Simulation
 
+- At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. It is the same runaway as below, on the adder's faster edges, so the fa bench starts at 2 ps at ff. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
 - The vco bench lost its time step at ff and -40 C, and ngspice named node ibias. The named node is only the first node of the netlist once every node is NaN. The runaway starts in a phase buffer's output stage when the maximum step (6 to 9 ps) is longer than that stage's output edge (4.7 ps, 10-90 %, at ff and -40 C): the Newton iteration of the BSIM-CMG devices, which have no voltage limiting, reaches tens of volts and ends in NaN, and every shorter retry starts from that NaN. Decks with phase buffers now run at 4.5 ps or less, and the vco bench has no retry.
 
 - The kit's cell netlists give devices a width, which the OSDI BSIM-CMG model rejects. The netlist copy strips it.
