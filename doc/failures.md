@@ -36,7 +36,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 ## Simulation
 
-- At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. It is the same runaway as below, on the adder's faster edges, so the fa bench starts at 2 ps at ff. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
+- At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. This looks like the runaway below on the adder's faster edges, which was not traced device by device. The fa bench starts at 2 ps at ff. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
 - The vco bench lost its time step at ff and -40 C, and ngspice named node ibias. The named node is only the first node of the netlist once every node is NaN. The runaway starts in a phase buffer's output stage when the maximum step (6 to 9 ps) is longer than that stage's output edge (4.7 ps, 10-90 %, at ff and -40 C): the Newton iteration of the BSIM-CMG devices, which have no voltage limiting, reaches tens of volts and ends in NaN, and every shorter retry starts from that NaN. Decks with phase buffers now run at 4.5 ps or less, and the vco bench has no retry.
 
 - The kit's cell netlists give devices a width, which the OSDI BSIM-CMG model rejects. The netlist copy strips it.
