@@ -1,35 +1,48 @@
 """Loop bench: the settling run and the transistor run at one corner."""
 
 import argparse
+import dataclasses
 import resource
 import sys
 
 import numpy as np
 
-from ringphase import measure, pump, spice
-from ringphase.codes import F_REF_HZ, T_REF_S, tie, trim_code, vmid
-from ringphase.codes import pump_current_a
-from ringphase.ring import (
-    KIT, PH, PHASES, RING_STEPS, choose_band, phase_loads, phy_loads, ring_fit, ring_kick, supplies,
-)
+from ringphase import blocks, measure, pump, settling, spice
+from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, trim_code, vmid, window
+from ringphase.loop_model import LoopParameters, phase_step_response
+from ringphase.ring import KIT, PH, ring_kick, phy_loads, supplies
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
 LPF_C1_F = 70e-12
+LPF_C2_F = 1.5e-12
 W_LOCK = 44
 STEP_S = 10e-12
+EDGE_S = 20e-12
+
+# ring fit
+SURVEY_BANDS = (0, 1, 2, 4, 8, 16)   # base and one weight a band bit
+SURVEY_MEASURE_S = 1.5e-9
+FIT_OFFSETS_V = (-0.10, -0.05, 0.0, 0.05, 0.10)
+
+# settling run
 PRESET_ERROR_S = 200e-12
-SETTLE_CYCLES = 300
 LAST_CYCLES = 32
+SETTLED_WITHIN_S = 1e-12        # model's excursion at the start of the last 32 cycles
+PHASE_STEP_S = 80e-12
+RESPONSE_WITHIN = 0.01          # of the step, where the compared response ends
+MIN_CYCLES = 40
+HORIZON_TAUS = 12               # model horizon in slowest-pole time constants
+SETTLE_STEPS = [10e-12, 5e-12]
+
+# transistor run
 MAIN_CYCLES = 10
 STEP_CYCLE = 3
-EDGE_S = 20e-12
-LPF_C2_F = 1.5e-12
-SETTLE_STEPS = [5e-12, 2e-12]
 WHOLE_STEPS = [2e-12, 1e-12]
-RSTB_RELEASE_S = 5e-9
-SETTLED_S = 2.5e-9
+RSTB_RELEASE_S = 4e-9
+SETTLED_S = 2e-9
 FREQUENCY_TOLERANCE = 3e-4
+PRE_RUNS = 4
 
 
 class BenchError(RuntimeError):
@@ -64,12 +77,15 @@ def detector_idle(corner, prefix=""):
 
 # SETTLING RUN
 
-def settling_deck(corner, band, trim, f_poly, i_poly, phase0, step):
+SETTLE_WAVES = ["ref", "refo", "fb", "vctrl", "c1", "vring"]
+
+
+def settling_deck(corner, band, trim, f_poly, i_poly, phase0, ref_times, step, start=None):
     """Detector, pump, filter, preset, regulator and bias on transistors; ring and divider behavioural."""
     level = vmid(corner)
+    start = start or dict(vctrl=level, c1=level, vring=level)
     f_expr = " + ".join(f"({c:.6e})*pwr(v(vring),{p})" for p, c in enumerate(f_poly[::-1]))
     i_expr = " + ".join(f"({c:.6e})*pwr(v(vring),{p})" for p, c in enumerate(i_poly[::-1]))
-    ref_times = [1e-9 + k * T_REF_S for k in range(SETTLE_CYCLES + 1)]
     stop = ref_times[-1] + T_REF_S / 2
     return f"""settling run, behavioural ring and divider fitted at band {band}
 {corner.includes()}
@@ -90,44 +106,94 @@ BPHI 0 phi I = ({f_expr}) / {N_LOCK}
 BFB fbsrc 0 V = {{vdd}}/2*(1 + tanh(32*sin(2*pi*v(phi))))
 RFB fbsrc fb 1k
 
-.ic v(vctrl)={level:.4f} v(xlpf.zero)={level:.4f} v(vring)={level:.4f} v(phi)={phase0:.6f}
+.ic v(vctrl)={start["vctrl"]:.5f} v(xlpf.zero)={start["c1"]:.5f} v(vring)={start["vring"]:.5f} v(phi)={phase0:.6f}
 {detector_idle(corner)}
-.option method=trap
-.save v(refo) v(fb) v(vctrl)
+* tight truncation control at the edges: against 1 ps steps this reads the phase error to
+* 0.11 ps at tt with a 10 ps cap, where a 5 ps cap alone was 1 ps off and 10 ps alone stalled
+.option method=trap trtol=1 chgtol=1e-16
+.save v(ref) v(refo) v(fb) v(vctrl) v(xlpf.zero) v(vring)
 .tran 10p {stop:.6e} 0 {step:g}
 .control
 run
-wrdata settle.dat v(refo) v(fb) v(vctrl)
+wrdata settle.dat v(ref) v(refo) v(fb) v(vctrl) v(xlpf.zero) v(vring)
 echo RUN DONE
 .endc
 .end
 """
 
 
-def settling_run(corner, band, trim, f_poly, i_poly):
+def settling_run(corner, band, trim, f_poly, i_poly, settle_cycles, response_cycles):
+    """From vmid with PRESET_ERROR_S of phase error, settle_cycles, then the phase step and its response."""
     folder = corner.folder / "settle"
     f_start = np.polyval(f_poly, vmid(corner))
     # first feedback edge PRESET_ERROR_S after the first reference edge
     phase0 = 1.0 - (1e-9 + PRESET_ERROR_S) * f_start / N_LOCK
-    spice.run_stepped(lambda step: settling_deck(corner, band, trim, f_poly, i_poly, phase0, step),
-                      folder, "settle", SETTLE_STEPS)
-    time, waves = spice.read_wrdata(folder / "settle.dat", ["refo", "fb", "vctrl"])
-    refs = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")
-    fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
-    ref_times, errors = measure.phase_errors(refs, fbs)
-    if len(errors) < SETTLE_CYCLES - 10:
-        raise BenchError(f"settling run: only {len(errors)} paired edges")
-    first_error = errors[0]
-    if abs(first_error) < 100e-12:
-        raise BenchError(f"settling run started with {first_error * 1e12:.1f} ps, less than 100 ps")
-    last = errors[-LAST_CYCLES:]
-    return dict(
+    ref_times = 1e-9 + T_REF_S * np.arange(settle_cycles + response_cycles + 1)
+    ref_times[settle_cycles:] -= PHASE_STEP_S
+    clock = CpuClock()
+    _, step = spice.run_stepped(
+        lambda step: settling_deck(corner, band, trim, f_poly, i_poly, phase0, list(ref_times), step),
+        folder, "settle", SETTLE_STEPS)
+    cpu = clock.seconds()
+    time, waves = spice.read_wrdata(folder / "settle.dat", SETTLE_WAVES)
+    half = corner.vdd / 2
+    refs = measure.crossings(time, waves["refo"], half, "rise")
+    fbs = measure.crossings(time, waves["fb"], half, "rise")
+    paired_refs, errors = measure.phase_errors(refs, fbs)
+    if abs(errors[0]) < 100e-12:
+        raise BenchError(f"settling run started with {errors[0] * 1e12:.1f} ps, less than 100 ps")
+
+    # the reference buffer's delay, for the transistor run's source
+    sources = measure.crossings(time, waves["ref"], half, "rise")
+    count = min(len(sources), len(refs))
+    refbuf_delay = float(np.median(refs[:count] - sources[:count]))
+    if not 0 < refbuf_delay < T_REF_S / 4:
+        raise BenchError(f"reference buffer delay {refbuf_delay * 1e12:.1f} ps")
+
+    step_ref = ref_times[settle_cycles] + refbuf_delay
+    last, response = settling.step_window(paired_refs, errors, step_ref, LAST_CYCLES, response_cycles)
+    quiet = (time > step_ref - LAST_CYCLES * T_REF_S) & (time < step_ref - T_REF_S / 2)
+    static = float(np.mean(last))
+
+    # loop state a quarter period ahead of where the stepped edge would have been
+    lead = T_REF_S / 4
+    at = step_ref + PHASE_STEP_S - lead
+    state = dict(vctrl_v=settling.sample(time, waves["vctrl"], at),
+                 c1_v=settling.sample(time, waves["c1"], at),
+                 vring_v=settling.sample(time, waves["vring"], at),
+                 phase_error_s=float(response[0] - PHASE_STEP_S), lead_s=lead)
+    figures = dict(
         settle_pe_ps=measure.peak_abs(last) * 1e12,
         spe_ps=measure.mean_abs(last) * 1e12,
-        settle_start_pe_ps=first_error * 1e12,
-        offset_s=float(np.mean(last)),
-        vctrl_lock=float(np.mean(waves["vctrl"][time > time[-1] - LAST_CYCLES * T_REF_S])),
-    ), (ref_times, errors)
+        settle_slope_ps=settling.slope_per_cycle(last) * 1e12,
+        settle_start_pe_ps=errors[0] * 1e12,
+        settle_start_ppm=measure.frequency_error_ppm(f_start, F_TARGET_HZ),
+        settle_cycles=settle_cycles,
+        settle_step_ps=step * 1e12,
+        settle_cpu_s=cpu,
+        settle_ns=time[-1] * 1e9,
+    )
+    lock = dict(static_s=static, state=state, response=response, refbuf_delay_s=refbuf_delay,
+                vctrl=float(np.mean(waves["vctrl"][quiet])), vring=float(np.mean(waves["vring"][quiet])))
+    return figures, lock, (paired_refs, errors)
+
+
+def model_agreement(params, lock, response_cycles):
+    """The model's step response from the run's state, against the run's own, cycle by cycle."""
+    static = lock["static_s"]
+    # the linear model has no static error of its own: the offset current holds it at the run's
+    offset = settling.offset_current_a(params.icp_a, static, T_REF_S)
+    with_offset = dataclasses.replace(params, leak_a=offset)
+    model = phase_step_response(with_offset, lock["state"], PHASE_STEP_S, response_cycles)
+    plain = phase_step_response(params, lock["state"], PHASE_STEP_S, response_cycles)
+    run = lock["response"]
+    return dict(
+        model_err_pct=settling.agreement_pct(model, run, PHASE_STEP_S),
+        model_err_pct_no_offset=settling.agreement_pct(plain, run, PHASE_STEP_S),
+        model_cycles=response_cycles,
+        model_step_ps=PHASE_STEP_S * 1e12,
+        model_offset_na=offset * 1e9,
+    ), model
 
 
 # TRANSISTOR RUN
@@ -160,63 +226,6 @@ def top_instance(band, trim, rstb="rstb", fa_rstb="fa_rstb"):
         f"{tie(W_LOCK, 6)} {fa_rstb} {PH} fa_out fb vctrl vring vdd 0 ringphase\n"
         f"{phy_loads()}XFA 0 vdd fa_out fa_load INVx4_ASAP7_75t_R\n"
     )
-
-
-def frequency_trim_deck(corner, band, trim, levels, hold_s, step):
-    steps = []
-    t = 0.0
-    for level in levels:
-        steps.append(f"{t:.4e} {level:.5f} {t + hold_s - 50e-12:.4e} {level:.5f}")
-        t += hold_s
-    return f"""regulator, ring and divider at two control levels, band {band}
-{corner.includes()}.include kitcells.spice
-{supplies()}VCTRL vctrl 0 PWL({' '.join(steps)})
-Xreg vctrl vring ibreg vdd 0 reg
-Xbias ibias ibcp ibreg ibpre vdd 0 bias
-Xring vring {tie(band, 5)} {PHASES} vdd 0 ring
-Xphbuf {PHASES} {PH} vdd 0 phbuf
-{phase_loads(N_LOCK)}VREF refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 2n 4n)
-RREF refsrc ref 50
-Xrefbuf ref refo vdd 0 refbuf
-.ic v(vring)={levels[0]:.4f}
-{ring_kick(levels[0])}.option method=trap
-.save v(ph0) v(vring) v(ref) v(refo)
-.tran 1p {t:.4e} 0 {step:g}
-.control
-run
-wrdata trim.dat v(ph0) v(vring) v(ref) v(refo)
-echo RUN DONE
-.endc
-.end
-"""
-
-
-def frequency_trim(corner, band, trim, vctrl_guess, kv):
-    """Finds the control voltage that puts the transistor ring at exactly N x f_ref."""
-    folder = corner.folder / "trim"
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.kit_cells(KIT, folder)
-    delta = 0.01
-    levels = [vctrl_guess - delta, vctrl_guess + delta]
-    hold_s = 6e-9
-    spice.run_stepped(lambda step: frequency_trim_deck(corner, band, trim, levels, hold_s, step),
-                      folder, "trim", RING_STEPS)
-    time, waves = spice.read_wrdata(folder / "trim.dat", ["ph0", "vring", "ref", "refo"])
-    freqs, vrings = [], []
-    for index in range(2):
-        window = (time >= index * hold_s + 3e-9) & (time <= (index + 1) * hold_s - 60e-12)
-        edges = measure.crossings(time[window], waves["ph0"][window], corner.vdd / 2, "rise")
-        freqs.append(measure.mean_frequency(edges))
-        vrings.append(float(np.mean(waves["vring"][window])))
-    slope = (freqs[1] - freqs[0]) / (2 * delta)
-    if slope <= 0:
-        raise BenchError(f"frequency does not rise with vctrl ({slope:.3e} Hz/V)")
-    vctrl = levels[0] + (F_TARGET_HZ - freqs[0]) / slope
-    vring = vrings[0] + (vrings[1] - vrings[0]) * (vctrl - levels[0]) / (2 * delta)
-    ref_edges = measure.crossings(time, waves["ref"], corner.vdd / 2, "rise")
-    refo_edges = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")
-    delay = float(np.mean(refo_edges[: len(ref_edges)] - ref_edges[: len(refo_edges)]))
-    return vctrl, vring, slope, delay
 
 
 def transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop_s, title, step):
@@ -258,7 +267,8 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     # frequency sets vctrl (secant steps, at most four runs) and its own vring the start
     pre_stop = RSTB_RELEASE_S + 1.5 * N_LOCK / F_TARGET_HZ
     tried = []
-    for attempt in range(4):
+    clock = CpuClock()
+    for attempt in range(PRE_RUNS):
         _, step = spice.run_stepped(
             lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
                                          "whole transistor deck, reference held low", step),
@@ -282,7 +292,8 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
         vring = float(np.mean(waves["vring"][settled])) - error * F_TARGET_HZ / slope_hz_per_v
         vctrl -= error * F_TARGET_HZ / slope_hz_per_v
     else:
-        raise BenchError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after four runs")
+        raise BenchError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {PRE_RUNS} runs")
+    pre_cpu = clock.seconds()
 
     # the decks are equal up to the first reference edge, which is placed on the first
     # feedback edge less the settled offset; a later feedback edge would have held DN on
@@ -312,8 +323,83 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
         tr_pe_ps=measure.peak_abs(errors[:MAIN_CYCLES + 1]) * 1e12,
         tr_count_err=measure.count_error(counts, N_LOCK),
         tr_correction=correction,
+        tr_start_ps=errors[0] * 1e12,
+        tr_drift_ppm=error * 1e6,
+        tr_slope_ps=settling.slope_per_cycle(errors[:STEP_CYCLE]) * 1e12,
+        tr_pre_runs=attempt + 1,
+        tr_pre_cpu_s=pre_cpu,
         tr_cpu_s=cpu,
+        tr_ns=stop * 1e9,
     ), (ref_times_seen, errors)
+
+
+# RING FIT AND LOOP PARAMETERS
+
+def fit_ring(corner):
+    """Band that band search would choose at vmid, then the ring's quadratic f and supply current there.
+
+    A survey of six bands gives the band law, and the fit run holds the predicted band at
+    five levels and its two neighbours at vmid; if a neighbour lies nearer the target, the
+    fit is run again on it.
+    """
+    level = vmid(corner)
+    survey = [(band, level) for band in SURVEY_BANDS]
+    freqs, _ = blocks.tuning_run(corner, survey, "loop_survey", SURVEY_MEASURE_S)
+    band = blocks.nearest_band_for(blocks.band_law(SURVEY_BANDS, freqs), F_TARGET_HZ)
+    tried = dict(zip(SURVEY_BANDS, freqs))
+    levels = [level + offset for offset in FIT_OFFSETS_V]
+    for _ in range(2):
+        neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 31]
+        segments = [(band, v) for v in levels] + [(b, level) for b in neighbours]
+        freqs, currents = blocks.tuning_run(corner, segments, f"loop_fit{band:02d}")
+        tried[band] = freqs[FIT_OFFSETS_V.index(0.0)]
+        tried.update(zip(neighbours, freqs[len(levels):]))
+        best = min((abs(tried[b] - F_TARGET_HZ), b) for b in [band] + neighbours)[1]
+        if best == band:
+            break
+        band = best
+    else:
+        raise BenchError(f"band choice did not settle: {tried}")
+    f_poly = np.polyfit(levels, freqs[:len(levels)], 2)
+    i_poly = np.polyfit(levels, currents[:len(levels)], 2)
+    return band, f_poly, i_poly, tried
+
+
+def loop_parameters(corner, f_poly, i_poly, trim):
+    """The model's parameters from this bench's own measurements at the corner."""
+    low, high = window(corner)
+    vring_lock = blocks.lock_point(f_poly, F_TARGET_HZ, low, high)
+    kv_ring = float(np.polyval(np.polyder(f_poly), vring_lock))
+    regulator = blocks.regulator(corner, i_poly, [vmid(corner)])
+    # the model's pump is the charge per second of phase error, measured with pulses
+    gain = pump.pulsed_gain(corner, N_LOCK, trim, vring_lock, "loop_pump")
+    icp = gain["gain_a"]
+    built = blocks.filter_as_built(corner)
+    params = LoopParameters(n=N_LOCK, icp_a=icp, r1_ohm=built["r1_ohm"], c1_f=built["c1_f"], c2_f=built["c2_f"],
+                            kv_hz_per_v=kv_ring * regulator["gain"], reg_pole_hz=regulator["pole_hz"],
+                            reg_gain=regulator["gain"], ring_poly_hz=tuple(f_poly))
+    return params, dict(vring_lock=vring_lock, kv_lock_ghz_per_v=kv_ring / 1e9, icp_ua=gain["dc_a"] * 1e6, pump_gain_ua=icp * 1e6, pump_efficiency=gain["efficiency"], icp_law_ua=pump_current_a(N_LOCK, trim) * 1e6,
+                        reg_gain=regulator["gain"], reg_pole_mhz=regulator["pole_hz"] / 1e6)
+
+
+def run_lengths(corner, params, vring_lock, tau):
+    """Settling and response cycles from the model started as the settling run starts.
+
+    The run settles until the model's excursion stays within SETTLED_WITHIN_S, then takes
+    its last 32 cycles; the response is compared until the model's stays within
+    RESPONSE_WITHIN of the step.
+    """
+    # far past settling the error shrinks toward the solver's tolerance, where the model's
+    # edge search can fail, so its horizon is a fixed count of time constants
+    horizon = settling.cycles_for(HORIZON_TAUS, tau, T_REF_S, 4 * MIN_CYCLES)
+    level = vmid(corner)
+    start = dict(vctrl_v=level, c1_v=level, vring_v=level, phase_error_s=PRESET_ERROR_S)
+    excursion = phase_step_response(params, start, 0.0, horizon)
+    settle = settling.settled_after(excursion, SETTLED_WITHIN_S) + LAST_CYCLES
+    locked = dict(vctrl_v=vring_lock, c1_v=vring_lock, vring_v=vring_lock, phase_error_s=0.0)
+    response = phase_step_response(params, locked, PHASE_STEP_S, horizon)
+    respond = max(MIN_CYCLES, settling.settled_after(response, RESPONSE_WITHIN * PHASE_STEP_S))
+    return max(MIN_CYCLES, settle), respond
 
 
 # MAIN
@@ -325,29 +411,34 @@ def main():
     corner = spice.Corner(args.corner)
     results = {}
 
+    # ring fit, trim and model
     clock = CpuClock()
-    band, tried = choose_band(corner)
-    level = vmid(corner)
-    levels = level + np.array([-0.10, -0.05, 0.0, 0.05, 0.10])
-    freqs, currents = ring_fit(corner, band, list(levels))
-    f_poly = np.polyfit(levels, freqs, 2)
-    i_poly = np.polyfit(levels, currents, 2)
-    kv = np.polyval(np.polyder(f_poly), level)
+    band, f_poly, i_poly, tried = fit_ring(corner)
+    kv = float(np.polyval(np.polyder(f_poly), vmid(corner)))
     trim = trim_code(kv)
     results["fit_cpu_s"] = clock.seconds()
-    print(f"# band {band}, Kv {kv / 1e9:.3f} GHz/V, trim {trim}, tried "
+    clock = CpuClock()
+    params, measured = loop_parameters(corner, f_poly, i_poly, trim)
+    tau = settling.slowest_time_constant_s(params)
+    settle_cycles, response_cycles = run_lengths(corner, params, measured["vring_lock"], tau)
+    results.update(band=band, trim=trim, kv_ghz_per_v=kv / 1e9, tau_ns=tau * 1e9, **measured)
+    results["response_cycles"] = response_cycles
+    results["blocks_cpu_s"] = clock.seconds()
+    print(f"# band {band}, Kv {kv / 1e9:.3f} GHz/V, trim {trim}, slowest pole {tau * 1e9:.0f} ns, "
+          f"{settle_cycles} + {response_cycles} cycles; bands "
           + ", ".join(f"{b}:{f / 1e9:.3f}" for b, f in sorted(tried.items())), file=sys.stderr)
 
-    clock = CpuClock()
-    settle, _ = settling_run(corner, band, trim, f_poly, i_poly)
-    results.update({k: v for k, v in settle.items() if k.endswith("_ps")})
-    results["settle_cpu_s"] = clock.seconds()
+    # settling run and the model's step response
+    settle, lock, _ = settling_run(corner, band, trim, f_poly, i_poly, settle_cycles, response_cycles)
+    results.update(settle)
+    agreement, _ = model_agreement(params, lock, response_cycles)
+    results.update(agreement)
 
-    vctrl, vring, slope, refbuf_delay = frequency_trim(corner, band, trim, settle["vctrl_lock"], kv)
-    transistor, _ = transistor_runs(corner, band, trim, vctrl, vring, slope, refbuf_delay, settle["offset_s"])
+    # transistor run from the settled state
+    slope = kv * measured["reg_gain"]
+    transistor, _ = transistor_runs(corner, band, trim, lock["vctrl"], lock["vring"], slope,
+                                    lock["refbuf_delay_s"], lock["static_s"])
     results.update(transistor)
-
-    results["leak_ps_n10"] = pump.leakage_ps(corner)
 
     spice.print_figures(results, "loop", corner)
 

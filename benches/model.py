@@ -83,14 +83,18 @@ def search_bands(corner, middle, levels):
 
 # LOOP PER N
 
-def loop_row(n, band_fit, trim, unit_law, filter_values, reg, window_range):
-    """Loop parameters at the lock point of N on its band, with the pump at the given trim."""
+def loop_row(n, band_fit, trim, unit_law, efficiency, filter_values, reg, window_range):
+    """Loop parameters at the lock point of N on its band, with the pump at the given trim.
+
+    The detector and pump deliver the share efficiency of Icp per second of phase error, as
+    measured with pulses at N = 12.
+    """
     target = n * F_REF_HZ
     vring_lock = blocks.lock_point(band_fit["f_poly"], target, *window_range)
     kv_ring = gain_at(band_fit["f_poly"], vring_lock)
     base, step = unit_law
     parameters = loop_model.LoopParameters(
-        n=n, icp_a=n * (base + step * trim), kv_hz_per_v=kv_ring * reg["gain"], reg_pole_hz=reg["pole_hz"],
+        n=n, icp_a=n * (base + step * trim) * efficiency, kv_hz_per_v=kv_ring * reg["gain"], reg_pole_hz=reg["pole_hz"],
         ring_poly_hz=tuple(band_fit["f_poly"]), **filter_values)
     return parameters, vring_lock
 
@@ -119,7 +123,7 @@ def settle_cycles(settle_s):
 
 # PLANT FILE
 
-def plant(corner, levels, middle_law, ratio, fits, unit_law, filter_values, reg, slew, tau):
+def plant(corner, levels, middle_law, ratio, fits, unit_law, efficiency, filter_values, reg, slew, tau):
     """The loop as the logic bench sees it; every band's frequency follows the survey band's shape in vring."""
     low, high = window(corner)
     mid = blocks.band_frequency_hz(middle_law, np.arange(BANDS))
@@ -134,6 +138,7 @@ def plant(corner, levels, middle_law, ratio, fits, unit_law, filter_values, reg,
         "band_f_high_hz": list(mid * np.polyval(ratio, high)),
         "unit_base_a": unit_law[0],
         "unit_step_a": unit_law[1],
+        "pump_efficiency": efficiency,
         "r1_ohm": filter_values["r1_ohm"], "c1_f": filter_values["c1_f"], "c2_f": filter_values["c2_f"],
         "reg_pole_hz": reg["pole_hz"],
         "preset_levels_v": {"00": levels["code00"], "01": levels["lo"], "10": levels["mid"], "11": levels["hi"]},
@@ -188,16 +193,22 @@ def figures(corner):
     result["unit_ua_trim00"] = units[0] * 1e6
     result["unit_ua_trim15"] = units[15] * 1e6
 
+    # detector and pump gain with real pulses, at N = 12 on its calibrated trim
+    gain = pump.pulsed_gain(corner, 12, trim_code(kv_logic(fits[bands[12]], reg_vring)), vmid(corner), "model_gain")
+    efficiency = gain["efficiency"]
+    result["pump_gain_ua_n12"] = gain["gain_a"] * 1e6
+    result["pump_efficiency"] = efficiency
+
     # loop for every N, with the trim calibration would choose and with the 2 uA unit
     bandwidths, margins, fixed = {}, {}, {}
     for n, band in bands.items():
         fit = fits[band]
         kv = kv_logic(fit, reg_vring)
         trim = trim_code(kv)
-        parameters, vring_lock = loop_row(n, fit, trim, unit_law, filter_values, reg, window_range)
+        parameters, vring_lock = loop_row(n, fit, trim, unit_law, efficiency, filter_values, reg, window_range)
         bandwidths[n] = loop_model.closed_loop_bandwidth_hz(parameters) / 1e6
         margins[n] = loop_model.phase_margin_deg(parameters)
-        untrimmed, _ = loop_row(n, fit, pump.TRIM_2UA, unit_law, filter_values, reg, window_range)
+        untrimmed, _ = loop_row(n, fit, pump.TRIM_2UA, unit_law, efficiency, filter_values, reg, window_range)
         fixed[n] = loop_model.closed_loop_bandwidth_hz(untrimmed) / 1e6
         result[f"band_n{n}"] = band
         result[f"kv_ghz_per_v_n{n}"] = parameters.kv_hz_per_v / 1e9
@@ -225,7 +236,7 @@ def figures(corner):
     folder.mkdir(parents=True, exist_ok=True)
     plant_path = folder / f"plant_{corner.name}.json"
     plant_path.write_text(json.dumps(
-        plant(corner, levels, law, ratio, fits, unit_law, filter_values, reg, slew, tau), indent=1) + "\n")
+        plant(corner, levels, law, ratio, fits, unit_law, efficiency, filter_values, reg, slew, tau), indent=1) + "\n")
     return result, plant_path
 
 

@@ -23,14 +23,14 @@ def main():
     folder, target = Path(sys.argv[1]), Path(sys.argv[2])
     vdd = float(sys.argv[3]) if len(sys.argv) > 3 else 0.7
     time, waves, ref_times, errors = phase_error_track(folder / "settle" / "settle.dat",
-                                                       ["refo", "fb", "vctrl"], vdd)
+                                                       ["ref", "refo", "fb", "vctrl", "c1", "vring"], vdd)
     _, _, tr_times, tr_errors = phase_error_track(folder / "transistor" / "tr.dat",
                                                   ["refo", "fb", "ph0", "vctrl", "c1", "vring"], vdd)
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4))
     axes[0].plot(ref_times * 1e6, errors * 1e12, ".", markersize=2)
     axes[0].set_ylabel("phase error (ps)")
-    axes[0].set_title("settling run: detector, pump, filter, regulator on transistors")
+    axes[0].set_title("settling run, behavioural ring, 80 ps reference step")
     axes[1].plot(time * 1e6, waves["vctrl"] * 1e3, linewidth=0.8)
     axes[1].set_ylabel("vctrl (mV)")
     axes[1].set_xlabel("time (us)")

@@ -5,7 +5,7 @@ import math
 import random
 from pathlib import Path
 
-KV_TARGET = 2e-6 * 5e9  # unit x Kv, A Hz/V
+KV_TARGET = 2.75e-6 * 5e9  # dc unit x Kv, A Hz/V, the shared trim law
 LOCK_TIMEOUT_US = 60  # cold start to lock, longest wait of a case
 
 
@@ -39,7 +39,7 @@ def unit_a(params, trim):
 
 
 def ideal_trim(params, kv_hz_per_v):
-    """Trim code whose unit x Kv lies nearest to 2 uA x 5 GHz/V."""
+    """Trim code whose dc unit x Kv lies nearest to KV_TARGET."""
     return min(range(16), key=lambda t: abs(unit_a(params, t) * kv_hz_per_v - KV_TARGET))
 
 
@@ -138,7 +138,9 @@ class Plant:
     def pump_a(self):
         if self.vpre or self.up == self.down:
             return 0.0
-        icp = self.n * unit_a(self.params, self.trim)
+        # charge per second of phase error is a share of the dc current (pump_efficiency, measured
+        # with pulses by the model bench), because the current takes part of each pulse to build up
+        icp = self.n * unit_a(self.params, self.trim) * self.params.get("pump_efficiency", 1.0)
         return icp if self.up else -icp
 
     # TIME

@@ -239,7 +239,7 @@ def test_plant_file_reads_back_in_the_logic_bench(tmp_path):
     law = blocks.band_law([0, 1, 2, 4, 8, 16], frequencies([0, 1, 2, 4, 8, 16]))
     ratio = np.polyfit([0.25, 0.40, 0.55], [0.6, 1.0, 1.2], 2)
     levels = dict(code00=0.40, lo=0.35, mid=0.40, hi=0.45)
-    content = model_bench.plant(corner, levels, law, ratio, {}, (0.8e-6, 0.12e-6),
+    content = model_bench.plant(corner, levels, law, ratio, {}, (0.8e-6, 0.12e-6), 0.6,
                                 dict(r1_ohm=3e3, c1_f=70e-12, c2_f=1.5e-12), dict(pole_hz=4e8), 1e8, 0.2e-6)
     path = tmp_path / "plant.json"
     path.write_text(json.dumps(content))
@@ -248,3 +248,4 @@ def test_plant_file_reads_back_in_the_logic_bench(tmp_path):
     assert ring.frequency_hz(13, 0.40) == pytest.approx(float(frequencies(13)), rel=1e-6)
     assert ring.frequency_hz(13, 0.55) == pytest.approx(1.2 * float(frequencies(13)), rel=1e-6)
     assert ring.frequency_hz(0, 0.40) > ring.frequency_hz(31, 0.40)
+    assert params["pump_efficiency"] == pytest.approx(0.6)

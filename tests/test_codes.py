@@ -10,13 +10,13 @@ def test_bits_are_msb_first():
     assert codes.tie(1, 5) == "0 0 0 0 vdd"
 
 
-@pytest.mark.parametrize("kv, code", [(5e9, 10), (7.68e9, 4), (4.0e9, 14), (20e9, 0), (1e9, 15)])
+@pytest.mark.parametrize("kv, code", [(6.875e9, 10), (10.56e9, 4), (5.5e9, 14), (27.5e9, 0), (1.375e9, 15)])
 def test_trim_code_follows_the_unit_law(kv, code):
     assert codes.trim_code(kv) == code
 
 
 def test_trimmed_loop_gain_stays_within_ten_percent_over_the_trim_range():
-    for kv in np.linspace(3.8e9, 12.5e9, 80):
+    for kv in np.linspace(5.3e9, 17.1e9, 80):
         unit = codes.UNIT_BASE_A + codes.UNIT_STEP_A * codes.trim_code(kv)
         assert abs(unit * kv / codes.UNIT_KV_TARGET - 1) <= 0.10
 

@@ -62,7 +62,7 @@ def test_preset_slews_then_settles_with_its_time_constant():
 
 
 def test_pump_charge_and_sign():
-    plant = plant_model.Plant(PARAMS)
+    plant = plant_model.Plant(dict(PARAMS, pump_efficiency=1.0))
     plant.v1 = plant.vctrl = plant.vring = 0.40
     plant.set_codes(16, 10, 0, "00", False, False)
     charge = plant.c1 * plant.v1 + plant.c2 * plant.vctrl
@@ -96,11 +96,18 @@ def test_divider_edge_after_n_ring_cycles():
     assert plant.time_to_fb_s() == pytest.approx(3e-9)
 
 
+def test_pump_delivers_its_efficiency_of_the_dc_current():
+    plant = plant_model.Plant(dict(PARAMS, pump_efficiency=0.5))
+    plant.set_codes(16, 10, 0, "00", False, False)
+    plant.reference_edge()
+    assert plant.pump_a() == pytest.approx(0.5 * 10 * 0.8e-6)
+
+
 def test_ideal_trim_follows_the_law():
-    # unit x Kv = 10 mA Hz/V: Kv = 7.3 GHz/V needs 1.37 uA, nearest trim 5 (1.40 uA)
-    assert plant_model.ideal_trim(PARAMS, 7.3e9) == 5
-    assert plant_model.ideal_trim(PARAMS, 12.5e9) == 0
-    assert plant_model.ideal_trim(PARAMS, 3.8e9) == 15
+    # unit x Kv = 13.75 mA Hz/V: Kv = 10 GHz/V needs 1.375 uA, nearest trim 5 (1.40 uA)
+    assert plant_model.ideal_trim(PARAMS, 10e9) == 5
+    assert plant_model.ideal_trim(PARAMS, 17.19e9) == 0
+    assert plant_model.ideal_trim(PARAMS, 5.2e9) == 15
 
 
 def rtl_limits():
@@ -109,7 +116,7 @@ def rtl_limits():
 
 
 def test_rtl_trim_limits_match_the_law():
-    expected = [math.ceil(512 / (0.86 + 0.12 * t)) for t in range(15)]
+    expected = [math.ceil(704 / (0.86 + 0.12 * t)) for t in range(15)]
     assert rtl_limits() == expected
 
 
@@ -119,4 +126,10 @@ def test_rtl_trim_chain_picks_the_nearest_unit():
     for product in range(150, 720):
         code = sum(product < limit for limit in limits)
         kv = product * PARAMS["f_ref_hz"] / 128 / 0.1
-        assert code == plant_model.ideal_trim(PARAMS, kv), product
+        ideal = plant_model.ideal_trim(PARAMS, kv)
+
+        def miss(trim):
+            return abs(plant_model.unit_a(PARAMS, trim) * kv - plant_model.KV_TARGET)
+
+        # where two codes lie equally near, either is right
+        assert code == ideal or miss(code) <= miss(ideal) * (1 + 1e-9), product

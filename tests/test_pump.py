@@ -78,3 +78,25 @@ def test_edge_source_rises_and_falls_with_20ps_edges():
     text = pump.edge_source("Vx", "x", 0.7, [100e-12], [300e-12])
     assert "1e-10 0 1.2e-10 0.7" in text
     assert "3e-10 0.7 3.2e-10 0" in text
+
+
+def test_charge_slope_is_the_pump_current_for_a_linear_pump():
+    phases = [-20e-12, -15e-12, -25e-12, -10e-12, -30e-12]
+    charges = [1e-16 + 12e-6 * (p + 20e-12) for p in phases]
+    assert pump.charge_slope_a(phases, charges) == pytest.approx(12e-6, rel=1e-9)
+
+
+def test_charge_slope_keeps_its_sign_and_a_factor_of_two():
+    phases = [0.0, 5e-12, -5e-12, 10e-12, -10e-12]
+    half = [6e-6 * p for p in phases]
+    assert pump.charge_slope_a(phases, half) == pytest.approx(6e-6)
+    assert pump.charge_slope_a(phases, [-q for q in half]) == pytest.approx(-6e-6)
+
+
+def test_charge_slope_needs_distinct_phases():
+    with pytest.raises(measure.MeasurementError):
+        pump.charge_slope_a([1e-12, 1e-12, 1e-12], [0.0, 1e-16, 2e-16])
+    with pytest.raises(measure.MeasurementError):
+        pump.charge_slope_a([0.0, 1e-12], [0.0, 1e-16])
+    with pytest.raises(measure.MeasurementError):
+        pump.charge_slope_a([0.0, 1e-12, 2e-12], [0.0, float("nan"), 1e-16])

@@ -11,7 +11,10 @@ BANDS = 32
 # pump unit law
 UNIT_BASE_A = 0.8e-6
 UNIT_STEP_A = 0.12e-6
-UNIT_KV_TARGET = 2e-6 * 5e9
+# The pump delivers 0.61 to 0.71 of its dc current per second of phase error (pulsed gain,
+# model bench), so the dc unit x Kv is held at 2.75 uA x 5 GHz/V, which keeps the bandwidth
+# inside 4 to 12 MHz from the least efficient corner (ff) to the most (ss).
+UNIT_KV_TARGET = 2.75e-6 * 5e9
 TRIM_MAX = 15
 
 # control window, above the pump's headroom at both ends
@@ -47,7 +50,7 @@ def pump_current_a(n, trim):
 
 
 def trim_code(kv_hz_per_v):
-    """Trim that holds unit x Kv at 2 uA x 5 GHz/V, Kv in ring Hz per volt at the lock point."""
+    """Trim that holds the dc unit x Kv at UNIT_KV_TARGET, Kv in ring Hz per volt at the lock point."""
     if not kv_hz_per_v > 0:
         raise ValueError(f"Kv must be positive, got {kv_hz_per_v}")
     unit = UNIT_KV_TARGET / kv_hz_per_v

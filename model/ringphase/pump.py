@@ -178,3 +178,62 @@ def leakage_ps(corner):
     if isinstance(corner, str):
         corner = spice.Corner(corner)
     return max(leakage_figures(corner).values())
+
+
+# PULSED GAIN
+
+PULSE_EDGE_AT_S = 800e-12
+PULSE_WARM_S = 700e-12
+PULSE_RUN_S = 1.45e-9
+PULSE_SHIFTS_S = (5e-12, 10e-12, 20e-12, 40e-12)
+
+
+def pulse_deck(corner, n, trim, level, shifts_s):
+    """One copy with vctrl forced, the fb edge moved against the reference edge once a run."""
+    vdd = corner.vdd
+    pulse = (f"PULSE(0 {vdd:g} {PULSE_EDGE_AT_S - PULSE_WARM_S:g} {EDGE_S:g} {EDGE_S:g} "
+             f"{PULSE_WARM_S / 2:g} {PULSE_WARM_S:g})")
+    text = head(corner, f"pump pulsed gain n={n} trim={trim}")
+    text += f"Vrefsrc refsrc 0 {pulse}\nVfbsrc fbsrc 0 {pulse}\n"
+    text += stage(corner, "g", n, trim, ref="refsrc", fb="fbsrc")
+    text += f"Vc_g gvctrl 0 {level:g}\n.control\n"
+    for k, shift in enumerate(shifts_s):
+        delay = PULSE_EDGE_AT_S + shift
+        text += (f"alter @Vfbsrc[pulse] = [ 0 {vdd:g} {delay - PULSE_WARM_S:g} {EDGE_S:g} {EDGE_S:g} "
+                 f"{PULSE_WARM_S / 2:g} {PULSE_WARM_S:g} ]\n")
+        text += f"tran 1p {PULSE_RUN_S:g} 0 1p\n"
+        text += f"meas tran q_{k} integ i(Vc_g) from={PULSE_EDGE_AT_S - 100e-12:g} to={PULSE_RUN_S:g}\n"
+        text += f"meas tran trefo_{k} when v(grefo)={vdd / 2:g} rise=2\n"
+        text += f"meas tran tfb_{k} when v(gfb)={vdd / 2:g} rise=2\n"
+    text += "echo RUN DONE\n.endc\n.end\n"
+    return text
+
+
+def charge_slope_a(phases_s, charges_c):
+    """Least-squares charge per second of phase error, about the aligned point (the first)."""
+    phases = np.asarray(phases_s, dtype=float) - phases_s[0]
+    charges = np.asarray(charges_c, dtype=float) - charges_c[0]
+    if len(phases) < 3 or np.ptp(phases) <= 0 or not np.all(np.isfinite(charges)):
+        raise MeasurementError("a charge slope needs three or more distinct phases")
+    return float(np.dot(phases, charges) / np.dot(phases, phases))
+
+
+def pulsed_gain(corner, n, trim, level, name):
+    """Charge that the detector and pump put on vctrl per second of phase error, and its share of Icp.
+
+    The pump's current takes part of each pulse to build up, so short pulses deliver less than
+    Icp times their width. The loop's gain is this slope, not the dc current.
+    """
+    shifts = [0.0] + [sign * shift for shift in PULSE_SHIFTS_S for sign in (1, -1)]
+    values = spice.measures(simulate(pulse_deck(corner, n, trim, level, shifts), name, corner))
+    try:
+        charges = [values[f"q_{k}"] for k in range(len(shifts))]
+        phases = [values[f"tfb_{k}"] - values[f"trefo_{k}"] for k in range(len(shifts))]
+    except KeyError as missing:
+        raise MeasurementError(f"{name}: no measure {missing}") from None
+    gain = charge_slope_a(phases, charges)
+    rows = pump_currents(corner, n, trim, [level], name + "_dc")
+    dc = (rows[0]["up"] + rows[0]["dn"]) / 2
+    if not dc > 0 or not gain > 0:
+        raise MeasurementError(f"{name}: pump gain {gain:.3g} A and dc current {dc:.3g} A")
+    return dict(gain_a=gain, dc_a=dc, efficiency=gain / dc)

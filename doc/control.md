@@ -61,7 +61,10 @@ that moves the loop off frequency, so we write N before start.
 - Band code b switches in b units of capacitance on every ring node, so the
   frequency falls as the code rises.
 - The pump runs N units (icp[3:0] = N) of unit = 0.8 uA + 0.12 uA x trim,
-  for trim = 0 to 15. The trim is chosen so that unit x Kv = 2 uA x 5 GHz/V.
+  for trim = 0 to 15. The trim is chosen so that the dc unit x Kv is
+  2.75 uA x 5 GHz/V. With real pulses the pump delivers 0.57 to 0.79 of its
+  dc current per second of phase error (model bench, every corner), so the
+  loop gain comes out between 1.6 and 2.2 uA x 5 GHz/V.
 - The preset block drives vctrl to 0.5000, 0.5714 or 0.6429 x VDD for
   sel = 01, 10 and 11 (vmid - 50 mV, vmid and vmid + 50 mV at 0.7 V), and
   to vmid for sel = 00. The pump's output legs are off while vpre is high.
@@ -95,8 +98,8 @@ sixth count is made on it.
 
 The Kv step counts fb over 128 cycles at sel 01 and again at sel 11. With a
 count difference delta, Kv = delta x f_ref x N / 128 / 0.1 V, and the unit
-that meets the target is 512 uA / (delta x N). `pump_trim.sv` compares the
-product delta x N with fifteen limits, 512 / (0.86 + 0.12 t) rounded up for
+that meets the target is 704 uA / (delta x N). `pump_trim.sv` compares the
+product delta x N with fifteen limits, 704 / (0.86 + 0.12 t) rounded up for
 t = 0 to 14, so the chosen code is the one whose unit lies nearest the target.
 No divider is needed. A difference of zero or less gives trim 15.
 

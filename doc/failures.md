@@ -14,6 +14,10 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - A diode-only replica left vring 20 to 28 mV low at ss and 110 C and up to 19 mV high at tt and -40 C, because the ring's current rises with temperature. A self-biased inverter and 120 k in parallel with the replica diode hold the error to 14.8 mV (vco bench, every corner).
 - 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF puts the vring pole at 423 MHz at tt.
 
+## Pump
+
+- The first model used the pump's dc current as its gain and corrected an 80 ps reference step about 20 % faster than the settling run (model_agreement 19.9 % at tt). With the edges of a real detector the pump delivers only 0.57 to 0.79 of its dc current per second of phase error (pulsed gain, N = 12, every corner), because the current takes part of each pulse to build up. With that gain the model follows the same tt run within 1.5 to 4 %, and the bandwidth fell to 3.5 to 3.9 MHz at tt and ff, under the specification's 4 MHz. The model now takes the pulsed gain from the pump at every corner, and the trim law holds the dc unit x Kv at 2.75 uA x 5 GHz/V instead of 2 uA x 5 GHz/V, which gives 4.4 to 10.3 MHz over N and the corners (model bench). The efficiency itself is left as it is: at ff it is the lowest and the bandwidth margin is 9 %.
+
 ## Preset
 
 - The preset's follower was a 10 uA amplifier driving vset straight, so it slewed C1 at its tail current and took about 6 us from 0 V to vmid, and a Kv count started 1 us after a level change read 28 to 34 % low. The amplifier now drives an NMOS follower inside its loop, which sources what R1 and C1 draw, and the preset switch is lvt with 16 fins (a few hundred ohm) instead of about 10 k. vctrl settles within 2 mV in 0.21 to 1.31 us a step and C1 in 0.39 to 1.94 us (model bench, every corner), and the sequencer's counts follow those figures.
@@ -45,6 +49,8 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - At a switching event after a long quiet stretch, ngspice can stall the time step on a BSIM-CMG deck at maximum steps of 10 ps or more. The benches run at the longest step that holds (5 ps for the settling run) and retry once at a shorter step when the step stalls.
 
 ## Loop bench
+
+- The settling run stalled at 5 ps at ff and ran again at 2 ps (7.3 s a cycle, 36 CPU-minutes for 300 cycles). It now runs with a 10 ps cap and tight charge control (`trtol=1 chgtol=1e-16`), within 0.11 ps of a 1 ps run on a 20-cycle tt run, at about 2 s a cycle. A 100 ps cap was as accurate but stalled at random feedback edges during pull-in.
 
 - A metastable operating point in the detector's flip-flops stalled the first steps of the settling run. The decks now start both flip-flops cleared with `.ic`.
 - The first transistor run held the reference low for a pre-run and then placed the reference on the second feedback edge. The first feedback edge had already set DN, which pulled vctrl down through R1 for a whole cycle, so the ring lost a cycle (874 ps of phase error at tt). The reference is now placed on the first feedback edge after the divider's reset.
