@@ -8,14 +8,11 @@ import numpy as np
 from ringphase import measure, spice
 from ringphase.codes import vmid
 from ringphase.pump import (
-    EDGE_S, N_HIGH, N_LOW, TRIM_2UA, has_regulator, head, leakage_figures, preset_levels,
-    pump_currents, simulate, stage, window_levels,
+    N_HIGH, N_LOW, TRIM_2UA, has_regulator, leakage_figures, preset_levels, pulse_deck, pump_currents,
+    simulate, window_levels,
 )
 
 PHASE_STEPS_PS = [0.5, 1.0, 2.0, 5.0]
-WARM_S = 700e-12
-EDGE_AT_S = 800e-12
-EDGE_RUN_S = 1.45e-9
 
 
 class BenchError(RuntimeError):
@@ -26,24 +23,7 @@ class BenchError(RuntimeError):
 
 def edges_deck(corner, shifts_s):
     """One copy, vctrl forced at vmid, fb edge moved against the reference edge once a run."""
-    text = head(corner, "detector edges")
-    pulse = f"PULSE(0 {corner.vdd:g} {EDGE_AT_S - WARM_S:g} {EDGE_S:g} {EDGE_S:g} {WARM_S / 2:g} {WARM_S:g})"
-    text += f"Vrefsrc refsrc 0 {pulse}\nVfbsrc fbsrc 0 {pulse}\n"
-    text += stage(corner, "e", N_LOW, TRIM_2UA, ref="refsrc", fb="fbsrc")
-    text += f"Vc_e evctrl 0 {vmid(corner):g}\n"
-    half = corner.vdd / 2
-    text += ".control\n"
-    for k, shift in enumerate(shifts_s):
-        delay = EDGE_AT_S + shift
-        text += f"alter @Vfbsrc[pulse] = [ 0 {corner.vdd:g} {delay - WARM_S:g} {EDGE_S:g} {EDGE_S:g} {WARM_S / 2:g} {WARM_S:g} ]\n"
-        text += f"tran 1p {EDGE_RUN_S:g} 0 1p\n"
-        text += f"meas tran q_{k} integ i(Vc_e) from={EDGE_AT_S - 100e-12:g} to={EDGE_RUN_S:g}\n"
-        text += f"meas tran tref_{k} when v(eref)={half:g} rise=2\n"
-        text += f"meas tran trefo_{k} when v(erefo)={half:g} rise=2\n"
-        text += f"meas tran tfb_{k} when v(efb)={half:g} rise=2\n"
-        text += f"wrdata edges_{k}.txt v(eup) v(edn)\n"
-    text += "echo RUN DONE\n.endc\n.end\n"
-    return text
+    return pulse_deck(corner, N_LOW, TRIM_2UA, vmid(corner), shifts_s, tag="e", record=True)
 
 
 def overlap_s(corner, path):

@@ -188,23 +188,30 @@ PULSE_RUN_S = 1.45e-9
 PULSE_SHIFTS_S = (5e-12, 10e-12, 20e-12, 40e-12)
 
 
-def pulse_deck(corner, n, trim, level, shifts_s):
-    """One copy with vctrl forced, the fb edge moved against the reference edge once a run."""
+def pulse_deck(corner, n, trim, level, shifts_s, tag="g", record=False):
+    """One copy with vctrl forced, the fb edge moved against the reference edge once a run.
+
+    With record, each run also keeps the reference's own edge and writes UP and DN.
+    """
     vdd = corner.vdd
     pulse = (f"PULSE(0 {vdd:g} {PULSE_EDGE_AT_S - PULSE_WARM_S:g} {EDGE_S:g} {EDGE_S:g} "
              f"{PULSE_WARM_S / 2:g} {PULSE_WARM_S:g})")
-    text = head(corner, f"pump pulsed gain n={n} trim={trim}")
+    text = head(corner, f"pump pulses n={n} trim={trim}")
     text += f"Vrefsrc refsrc 0 {pulse}\nVfbsrc fbsrc 0 {pulse}\n"
-    text += stage(corner, "g", n, trim, ref="refsrc", fb="fbsrc")
-    text += f"Vc_g gvctrl 0 {level:g}\n.control\n"
+    text += stage(corner, tag, n, trim, ref="refsrc", fb="fbsrc")
+    text += f"Vc_{tag} {tag}vctrl 0 {level:g}\n.control\n"
     for k, shift in enumerate(shifts_s):
         delay = PULSE_EDGE_AT_S + shift
         text += (f"alter @Vfbsrc[pulse] = [ 0 {vdd:g} {delay - PULSE_WARM_S:g} {EDGE_S:g} {EDGE_S:g} "
                  f"{PULSE_WARM_S / 2:g} {PULSE_WARM_S:g} ]\n")
         text += f"tran 1p {PULSE_RUN_S:g} 0 1p\n"
-        text += f"meas tran q_{k} integ i(Vc_g) from={PULSE_EDGE_AT_S - 100e-12:g} to={PULSE_RUN_S:g}\n"
-        text += f"meas tran trefo_{k} when v(grefo)={vdd / 2:g} rise=2\n"
-        text += f"meas tran tfb_{k} when v(gfb)={vdd / 2:g} rise=2\n"
+        text += f"meas tran q_{k} integ i(Vc_{tag}) from={PULSE_EDGE_AT_S - 100e-12:g} to={PULSE_RUN_S:g}\n"
+        if record:
+            text += f"meas tran tref_{k} when v({tag}ref)={vdd / 2:g} rise=2\n"
+        text += f"meas tran trefo_{k} when v({tag}refo)={vdd / 2:g} rise=2\n"
+        text += f"meas tran tfb_{k} when v({tag}fb)={vdd / 2:g} rise=2\n"
+        if record:
+            text += f"wrdata edges_{k}.txt v({tag}up) v({tag}dn)\n"
     text += "echo RUN DONE\n.endc\n.end\n"
     return text
 
