@@ -4,6 +4,7 @@ ringphase is clock IP for the PHY of a wide stacked-memory interface. A
 supply-regulated ring PLL runs at 3.0 GHz (2.5 to 3.5 GHz) from a 250 MHz
 reference and gives eight equally spaced phases. A flying adder built from
 transistors derives the controller clocks (1.52 to 2.40 GHz) from those phases.
+A small control block in SystemVerilog starts, calibrates and watches the loop.
 It is a pre-layout design on the ASAP7 predictive FinFET models at 0.70 V
 +-5 %, from -40 to 110 C.
 
@@ -13,6 +14,7 @@ ref 250M -> refbuf -> pfd -> cp -> lpf (vctrl) -> reg (vring) -> ring -> phbuf -
                        |      |  preset (vset) -> cp  |                              +-> fa -> fa_out
                        +- fb -+--------------- div (N = 10..14, from ph0) <-----------+    ^ w[5:0]
 bias: 20 uA in, 20 uA to cp, reg and preset
+ctrl (ref clock): registers, sequencer, band search, Kv trim, lock detector, FA release
 ```
 
 The ring has four pseudo-differential stages with 32 binary-weighted capacitor
@@ -23,78 +25,158 @@ the same for every N. The flying adder uses m = 3 and n = 6, a one-hot
 registered phase select decoded one pick ahead, and a mux that makes before
 it breaks.
 
+The control logic presets vctrl, searches the bands, counts Kv at two preset
+levels, sets the pump trim, closes the loop and releases the flying adder on
+lock. Its registers, sequence and lock rules are in `doc/control.md`.
+
 ## Results
 
-Every figure below is from the schematic (nothing is drawn on ASAP7) and
-names its bench. The bench runs once a corner, and the vco bench at -40 and
-110 C at each corner. Corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C,
-passives +20 %) and ff (0.735 V, -40 C, passives -20 %).
+Every figure below is from the schematic (nothing is drawn on ASAP7) or from
+the model fitted to schematic block runs, and names its bench. All of them
+come from the last whole `make check` on a clean clone (`.ci/run` on commit
+0e21507, 8 cores), whose verdict was SIGNOFF OPEN: every row that failed is in
+`signoff/pending`. The commits after it changed no circuit, no bench's
+figures and no limit, only the pump bench's deck layout, tests and documents.
+The bench runs once a corner, and the vco bench at -40 and 110 C at each
+corner. Corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C, passives +20 %)
+and ff (0.735 V, -40 C, passives -20 %).
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lock_tt, lock: transistor run peak phase error (ps) | at most 25 | 12.6 | 19.2 | 6.0 | loop, transistor run, schematic |
-| lock_count: cycles between feedback edges - N | 0 | 0 | 0 | 0 | loop, transistor run, schematic |
-| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.83 | 1.18 | 1.07 | loop, transistor run, schematic |
-| settling: peak phase error, last 32 cycles (ps) | at most 25 | 8.7 | 10.6 | 5.5 | loop, settling run, schematic with behavioural ring and divider |
-| static_phase_error (ps) | at most 15 | 7.8 | 9.9 | 5.5 | loop, settling run, as above |
 | range_low (GHz) | at most 2.5 | 0.85 | 0.57 | 1.28 | vco, schematic, worse of -40 and 110 C |
-| range_high (GHz) | at least 3.5 | 6.08 | 5.04 | 7.27 | vco, schematic, worse of -40 and 110 C |
-| band_overlap (%) | at least 5 | 81 | 90 | 74 | vco, schematic, worse of -40 and 110 C |
-| fa_tie (ps) | at most 30 | 24.5 | 25.1 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
-| fa_range (ppm) | at most 200 | 53 | 128 | 17 | fa, schematic, w = 40, 41, 47, 63 |
+| range_high (GHz) | at least 3.5 | 6.11 | 5.06 | 7.32 | vco, schematic, worse of -40 and 110 C |
+| band_overlap (%) | at least 5 | 82 | 93 | 75 | vco, schematic, worse of -40 and 110 C |
+| lock_tt, lock: peak phase error (ps) | at most 25 | 7.7 | 15.2 | 6.2 | loop, transistor run, schematic |
+| lock_count: cycles between feedback edges - N | 0 | 0 | 0 | 0 | loop, transistor run, schematic |
+| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.94 | 1.06 | 0.91 | loop, transistor run, schematic |
+| settling: peak phase error, last 32 cycles (ps) | at most 25 | 5.9 | 5.0 | 4.4 | loop, settling run, schematic with behavioural ring and divider |
+| static_phase_error (ps) | at most 15 | 5.7 | 4.8 | 4.0 | loop, settling run, as above |
+| model_agreement (%) | at most 20 | 3.1 | 6.8 | 2.5 | loop, settling run against the model |
+| bandwidth_low (MHz) | at least 4 | 5.00 | 8.35 | 4.37 | model, fitted at the corner, N = 10 to 14 |
+| bandwidth_high (MHz) | at most 12 | 5.92 | 10.29 | 4.45 | model, as above |
+| phase_margin (deg) | at least 55 | 69.3 | 65.2 | 63.4 | model, as above, after the 2 ns sampling delay and the vring pole |
+| cold_start_stretch (us) | at most 5 (stretch) | 9.72 | 9.72 | 9.72 | model, the logic in Icarus around the corner's fitted plant, N = 12; missed |
+| logic_bench: failed cases | 0 | 0 | | | logic, 15 cases in Icarus |
+| logic_cases | at least 8 | 15 | | | logic |
+| fa_tie (ps) | at most 30 | 24.3 | 25.1 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
+| fa_range (ppm) | at most 200 | 45 | 147 | 17 | fa, schematic, w = 40, 41, 47, 63 |
 
-The ff transistor-run figures come from the loop bench's own transistor run
-started by hand from the whole run's ff settling waveforms, after the whole
-run's ff call reached its time limit. The lock_correction figures at tt and ss
-are the bench's present definition applied to the whole run's waveforms.
+Not built yet, and listed in `signoff/pending`: random_jitter,
+supply_ripple_jitter, phase_spacing, total_power and the four flow rows.
 
 The loop is judged by two runs, as the whole transistor deck (about 1,000
 devices) costs about 20 ms a time step in ngspice:
 
 - The settling run has the detector, pump, filter, preset, regulator and
   bias on transistors, and a behavioural ring and divider fitted at the
-  corner to the ring's own bench. It starts from the preset band, N = 12
-  and vctrl = vmid with at least 100 ps of phase error and runs 300
-  reference cycles.
+  corner to the ring's own runs. It starts on the band nearest 3.0 GHz at
+  vmid, N = 12 and vctrl = vmid, with 172 to 189 ps of phase error and the
+  band's own frequency offset (+16,400 ppm at tt, +23,500 at ss, -4,900 at ff).
+  Its length follows the model's slowest closed-loop pole at the corner
+  (163, 273 and 100 ns at tt, ss and ff): it runs until the model's excursion
+  stays within 1 ps, and its last 32 cycles give settling and
+  static_phase_error (320, 491 and 188 cycles). Over those 32 cycles the phase
+  error moved +0.014, +0.002 and -0.023 ps a cycle.
+- The reference then steps 80 ps early. The model, started from the run's
+  own vctrl, C1 node, vring and phase error, is compared with the run cycle
+  by cycle until its response stays within 1 % of the step (151, 170 and 113
+  cycles), and model_agreement is the largest difference over the step. The
+  model holds the run's static error with a constant offset current; without
+  it the figure reads 7.7, 7.4 and 8.4 %.
 - The transistor run is the whole deck, flying adder included at w = 44,
   started in lock from the settling run's state and run for ten reference
-  cycles with a 10 ps reference step at the fourth. Its vctrl is first set
-  from the whole deck's own frequency with the reference held low, so the
-  ring starts within 300 ppm of 3.0 GHz. The run starts a few ps from the
-  whole deck's own lock point, so the correction takes the charge of the
-  three cycles before the step off the three cycles after it.
+  cycles with a 10 ps reference step at the fourth. Two pre-runs of the whole
+  deck with the reference held low set vctrl from the deck's own frequency.
+  It starts -7.7, -8.5 and -5.1 ps from the deck's lock point and drifts
+  -40, +9 and +70 ppm (frequency of its last pre-run against 3.0 GHz), which
+  moves the phase error about 1.1, 1.0 and 0.5 ps a cycle before the step.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is made by `make demo` (benches/plot_lock.py) from the loop bench at
-tt.
+The plot is made by `benches/plot_lock.py` from the loop bench's tt waveforms
+of that run (`make demo` makes it again from a new tt run).
 
-Other figures that have no row yet (schematic):
+### Model and trim
+
+The model (`model/ringphase/loop_model.py`) is the charge-pump loop written
+as its equations. It takes every parameter from block runs at the corner:
+the filter read from the netlist with rfac and cfac, the regulator's gain and
+pole, the ring's quadratic tuning on the band that band search picks for each
+N, the Kv that the logic counts at the two preset levels, and the pump. With
+the edges of a real detector the pump delivers only 0.57 (ff) to 0.78 (ss)
+of its dc current per second of phase error, because its current takes part
+of each pulse to build up, so the model takes this pulsed gain, measured at
+N = 12 on its calibrated trim, and the trim law holds the dc unit x Kv at
+2.75 uA x 5 GHz/V. At N = 10 the pulsed gain reads 3 to 6 % higher than at
+N = 12, which the model does not follow.
+
+| figure (model) | tt | ss | ff |
+|---|---|---|---|
+| bandwidth at N = 10, 11, 12, 13, 14 (MHz) | 5.37, 5.92, 5.90, 5.00, 5.45 | 9.86, 9.12, 9.92, 10.29, 8.35 | 4.45, 4.40, 4.45, 4.38, 4.37 |
+| trim at N = 10 to 14 | 11, 9, 8, 7, 6 | 12, 12, 10, 8, 8 | 10, 9, 8, 7, 6 |
+| bandwidth N = 14 / N = 10, trimmed and at a fixed 2 uA unit | 1.01, 1.44 | 0.85, 1.13 | 0.98, 1.25 |
+| pump pulsed gain / dc current at N = 12 | 0.62 | 0.78 | 0.57 |
+| regulator gain, vring pole | 1.03, 423 MHz | 1.01, 252 MHz | 1.04, 725 MHz |
+
+### Power-on
+
+`make startup` runs bias, regulator, ring and phase buffers at ff and -40 C
+with VDD, the bias current, vctrl and the band bits ramped from 0 and no
+initial condition. Every case oscillated with its phases in order (run on the
+final tree, outside the whole run):
+
+| case | first full-swing cycle (ns) |
+|---|---|
+| band 0, 1 ns ramp | 2.04 |
+| band 0, 50 ns ramp | 45.14 |
+| band 31, 1 ns ramp | 2.48 |
+| band 31, 50 ns ramp | 45.22 |
+
+### Other figures that have no row yet (schematic)
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| Kv/f at vmid, -40 and 110 C (1/V) | 1.74 to 3.21 | 2.34 to 4.10 | 1.28 to 2.56 | vco |
-| pump leakage into vctrl at N = 10 (ps) | 0.08 | 0.05 | 0.08 | cp, worst of the window ends and vmid |
-| up and down mismatch (%) | 0.71 | 2.18 | 0.18 | cp |
-| reset pulse (ps) | 56 | 83 | 38 | cp |
-| preset levels (mV) | 353, 402, 450 | 338, 383, 429 | 370, 421, 473 | cp |
-| pump unit at trim 0 and 15 (uA) | 0.79, 2.49 | 0.79, 2.43 | 0.81, 2.55 | cp |
+| Kv/f at vmid, -40 and 110 C (1/V) | 1.74 to 3.22 | 2.34 to 4.06 | 1.30 to 2.56 | vco |
+| preset levels (mV) | 350, 400, 448 | 334, 381, 426 | 367, 420, 472 | model |
+| pump unit at trim 0 and 15 (uA) | 0.79, 2.49 | 0.79, 2.43 | 0.81, 2.55 | model |
 
-CPU time of one bench call (one ngspice thread a run), from the last whole
-run on 8 cores:
+## CPU
 
-| bench | tt | ss | ff | notes |
+signoff gives each bench call one core and runs the calls side by side. CI
+has 120 minutes on a machine that may have only two cores, so the whole run,
+faults included, is held to 200 CPU-minutes with no call over 30, or to the
+floor below plus 15 % where that is higher. Every ngspice run uses one
+thread. `make check` prints each call's CPU time, the fault runs included.
+
+The floor is the simulated time that each figure needs, times the CPU cost a
+nanosecond (or a cycle) at the step it needs, both measured in the last whole
+run:
+
+| bench | what the figures need | cost at the step they need | floor (CPU-min) | last run (CPU-min) |
 |---|---|---|---|---|
-| vco, -40 and 110 C | 10.2, 10.1 min | 9.6, 9.2 min | 14.0, 10.9 min | two runs side by side |
-| cp | 3.0 min | 2.3 min | 2.2 min | no row reads it, so only `make bench BENCH=cp` runs it |
-| fa | 20.8 min | 19.5 min | 31.6 min | two runs side by side |
-| loop | 41.0 min | 38.7 min | stopped at 50 min | settling run 11.7 min, transistor run 16.1 min at tt |
+| vco, six calls | every band at five levels, a window of one period at the Kv levels and half a period at the window's ends after the measured settling (0.5 ns a vctrl step, 0.3 ns a band bit): 221 to 339 ns a call | 1.05 to 1.33 s/ns at 4.5 ps, the longest step under the phase buffers' fastest edge | 31.7 (the schedule is at its floor) | 31.7 |
+| fa, three calls | whole patterns at w = 63, 47, 41, 44 and four of w = 40 (60.8 ns), and one tuning run for band and vctrl (14.5 ns) | 12.2 (tt), 10.6 (ss) and 17.2 s/ns (ff, at 2 ps) | 43.6 | 56.5 |
+| loop, tt | 40 ns of the whole deck, one pre-run, 471 settling-run cycles, fit and block runs | 23.4 s/ns at 2 ps, 1.9 s a settling cycle | 37.2 | 43.6 |
+| loop, ss | as tt, 661 settling-run cycles | 22.2 s/ns, 1.9 s a cycle | 42.6 | 48.8 |
+| loop, ff | as tt, 301 settling-run cycles | 24.5 s/ns, 2.0 s a cycle | 32.4 | 39.0 |
+| model, three calls | block runs at the corner | | 9.6 (taken as measured) | 9.6 |
+| logic | 15 cases in Icarus | | 0.4 | 0.4 |
+| faults | the model at three corners (R1 fault) and the logic (band-search fault) | | 10.6 | 10.6 |
+| all | | | 208.1, so the bound is 239.3 | 240.2 |
 
-The last whole run took 61 minutes of wall time and 216 CPU-minutes without
-the ff loop call, which its 50-minute limit stopped while its transistor run
-was under way, with every bench call running side by side. The loop bench now
-has 90 minutes, and a whole run is expected to take about 70 minutes and 260
-CPU-minutes, past the 30 minutes that CI aims at.
+The whole run is at the floor's bound (0.9 CPU-minutes over it), and every
+loop call is over 30 CPU-minutes because its floor is: ten cycles of the whole
+deck alone take 15 to 16 minutes, and the settling run that the loop's
+slowest pole asks for takes another 10 to 21. On 8 cores the run took 54.5
+minutes of wall time. A machine with two cores would need about 120 minutes
+for it, which does not fit CI's limit, so the budget stays open in
+`signoff/pending`. The places left are the loop's second pre-run (3.6 to 3.8
+minutes a corner) and the flying adder's start-up, measurement delay and tail
+around each pattern (13 minutes over three corners).
+
+Each bench's `minutes` in `signoff/ringphase.toml` is at least twice its
+largest call: vco 15, fa 70, loop 110, model 10, logic 5.
+
 
 Only a whole `signoff run` that ends in SIGNOFF PASS signs the design off.
 Until then `signoff/pending` lists every figure that is not met, and every
@@ -107,7 +189,8 @@ Two commands do all the set-up on a fresh machine (a Python venv under
 
 ```
 make demo     # the loop bench at tt, both runs, and doc/plots/lock_transient.png
-make check    # pytest, then signoff run on signoff/ringphase.toml
+make check    # pytest, then signoff run on signoff/ringphase.toml and the CPU report
+make startup  # the power-on case at ff and -40 C
 ```
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner while
@@ -116,8 +199,10 @@ designing.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45 and the ASAP7 models under `$PDK_ROOT`. The benches are
-Python scripts (numpy, scipy, matplotlib) that write plain ngspice decks.
+with ngspice 45 and the ASAP7 models under `$PDK_ROOT`, and Icarus Verilog
+(`.ci/run` installs Debian's package when it is missing). The benches are
+Python scripts (numpy, scipy, matplotlib) that write plain ngspice decks, and
+the logic bench runs cocotb on Icarus.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off.
 
@@ -127,7 +212,9 @@ signed off.
 |---|---|
 | cells | one subcircuit a block, and the top `ringphase.sp` |
 | benches | ngspice decks and the scripts of the command benches |
-| model | the Python package `ringphase`: simulation helpers and measurements |
+| model | the Python package `ringphase`: the phase-domain model, block measurements, simulation helpers |
+| rtl | the control logic in SystemVerilog |
+| tb | the cocotb bench, its plant model and the Icarus reset test |
 | signoff | `ringphase.toml`, the locked limits copy, `pending` |
-| tests | pytest cases |
-| doc | design review, failures, plots |
+| tests | pytest cases, `cases/` (inputs written here), `faults/` (planted bugs) |
+| doc | control logic, design review, failures, plots |
