@@ -24,9 +24,9 @@ covers yet says so.
      - Leakage into vctrl from every device on it at most 0.1 % of Icp,
        reset pulse times mismatch at most 4 ps, skew 2 ps.
      - cp bench prints leakage at both window ends and vmid as ps at N = 10,
-       every corner. The loop bench prints it beside the settling run's
-       static phase error. Not yet run in ``make crossings``, which is not
-       built.
+       every corner (0.03 to 0.08 ps at tt). The loop bench's settling run
+       gives the static phase error at every corner. Not yet run in
+       ``make crossings``, which is not built.
    * - DR-2
      - The first-cut filter ends at 49 to 52 deg once the sampling delay and
        the vring pole are deducted.
@@ -48,7 +48,8 @@ covers yet says so.
        bandwidth for every N with the trim that calibration chooses, and the
        ratio of N = 14 to N = 10 with and without the trim. The cocotb cases
        ``kv_trim`` and ``cold_start_n10/12/14`` check the trim code against
-       the plant's own Kv.
+       the plant's own Kv. The model takes the pump's pulsed gain (0.57 to
+       0.78 of its dc current), which the trim law makes up for.
    * - DR-4
      - ss, N = 14: an end band that reaches 3.5 GHz only at the top of the
        window reads out of tolerance at vmid, so calibration refuses N = 14.
@@ -172,7 +173,10 @@ covers yet says so.
      - serious
      - The settling run's length follows the loop's slowest pole, and it
        ends with a reference phase step over which the model is compared.
-     - The loop bench at every corner (model_agreement).
+     - The loop bench at every corner: the run's length follows the model's
+       slowest pole, it prints its starting frequency offset and its slope
+       over the last 32 cycles, and model_agreement compares the model with
+       an 80 ps reference step (3.1, 6.8 and 2.5 % at tt, ss and ff).
    * - DR-15
      - An MSB band switch sized like the LSB cannot fail band_overlap.
      - serious
