@@ -168,7 +168,9 @@ The whole run is at the floor's bound (0.9 CPU-minutes over it), and every
 loop call is over 30 CPU-minutes because its floor is: ten cycles of the whole
 deck alone take 15 to 16 minutes, and the settling run that the loop's
 slowest pole asks for takes another 10 to 21. On 8 cores the run took 54.5
-minutes of wall time. A machine with two cores would need about 120 minutes
+minutes of wall time. A second clean-clone run of the final tree gave the same
+figures to the last digit and took 261.6 CPU-minutes and 56.7 minutes, so the
+CPU time of the same work moves by about 9 % with the load on the machine. A machine with two cores would need about 120 minutes
 for it, which does not fit CI's limit, so the budget stays open in
 `signoff/pending`. The places left are the loop's second pre-run (3.6 to 3.8
 minutes a corner) and the flying adder's start-up, measurement delay and tail
