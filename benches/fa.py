@@ -6,6 +6,7 @@ import numpy as np
 
 from ringphase import measure, spice
 from ringphase.netlist import Flattener, NetlistError
+from ringphase.ring import clock_load, phy_loads
 
 CODES = (40, 41, 44, 47, 63)
 RUN_ORDER = (44, 63, 47, 41, 40)
@@ -27,11 +28,15 @@ RESET_LAG_MARGIN_S = 0.1e-9
 MARGIN = 0.005
 TAIL_PERIODS = 3
 # A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away and
-# stalls the run. The edges are fastest at ff and -40 C, where every deck stalled at 3 and
-# 2.5 ps and ran at 2 ps (the tuning deck at 1 ps), so ff starts at 2 ps. A stalled deck is
-# run again at the next finer step.
+# stalls the run; a stalled deck is run again at the next finer step. With the PHY's and the
+# controller's inverters loaded by their next stages the adder decks hold 4.5 ps at tt and ss
+# (the same picks, TIE within 0.1 ps of 3 ps). At ff and -40 C they still stall at 3 ps, on the
+# divider's output and the load copy's clock node, and run at 2 ps. The tuning deck, whose
+# mux gates drive nothing, stalled at 4.5 and 3 ps at tt and at 4.5 ps at ss, and starts at
+# 2 ps rather than pay for the stalled attempts.
 MAX_STEPS_S = {"ff": (2e-12, 1.5e-12, 1e-12)}
-DEFAULT_STEPS_S = (3e-12, 2.5e-12, 2e-12, 1e-12)
+DEFAULT_STEPS_S = (4.5e-12, 3e-12, 2e-12, 1e-12)
+TUNING_STEPS_S = (2e-12, 1.5e-12, 1e-12)
 VCTRL_PROBE_V = 0.03
 
 # band ladder of the tuning run, centred where 3.0 GHz lay at vmid in the last runs
@@ -122,7 +127,7 @@ def tuning_deck(corner, segments, stop, max_step):
     for k in range(8):
         lines += flat.instance(f"load{k}", "div_load", [f"ph{k}", "vdd", "0"])
         lines += flat.instance(f"mux{k}", "fa_nand2", [f"ph{k}", "vdd", f"mux{k}", "vdd", "0"])
-        lines.append(f"Xphy{k} 0 vdd ph{k} phy{k} INVx2_ASAP7_75t_R")
+    lines.append(phy_loads())
     lines += wire_loads(BETWEEN_BLOCKS)
     lines += [start_state(first["level"]), OPTIONS, ".control",
               f"tran {max_step:g} {stop:.4e}", "wrdata tuning.dat v(ph0) v(vring)", "echo RUN DONE", ".endc", ".end"]
@@ -139,9 +144,8 @@ def adder_deck(corner, w, band, vctrl, stop, max_step):
     for k in range(1, 8):
         lines += flat.instance(f"load{k}", "div_load", [f"ph{k}", "vdd", "0"])
     lines += flat.instance("fa", "fa", phases("ph") + ties(w, 6, "w")[1] + ["rstb", "fa_out", "vdd", "0"])
-    for k in range(8):
-        lines.append(f"Xphy{k} 0 vdd ph{k} phy{k} INVx2_ASAP7_75t_R")
-    lines.append("Xclk 0 vdd fa_out clk INVx4_ASAP7_75t_R")
+    lines.append(phy_loads())
+    lines.append(clock_load())
     lines += wire_loads(BETWEEN_BLOCKS + ["fb", "rstb", "fa_out"])
     lines += [start_state(vctrl), OPTIONS, ".control",
               f"tran {max_step:g} {stop:.4e}",
@@ -155,9 +159,9 @@ def adder_deck(corner, w, band, vctrl, stop, max_step):
 RUNS = []
 
 
-def run_deck(make_deck, folder, name, label, stop, process):
+def run_deck(make_deck, folder, name, label, stop, steps):
     before = spice.cpu_seconds()
-    log, step = spice.run_stepped(make_deck, folder, name, MAX_STEPS_S.get(process, DEFAULT_STEPS_S))
+    log, step = spice.run_stepped(make_deck, folder, name, steps)
     RUNS.append((label, stop, step, spice.cpu_seconds() - before))
     return log
 
@@ -232,7 +236,7 @@ def tuning_run(corner, centre, low, high):
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
     run_deck(lambda max_step: tuning_deck(corner, segments, stop, max_step), folder, "tuning",
-             f"tuning, bands {low} to {high}", stop, corner.process)
+             f"tuning, bands {low} to {high}", stop, TUNING_STEPS_S)
     time, waves = spice.read_wrdata(folder / "tuning.dat", ["ph0", "vring"])
     return segment_frequencies(time, waves["ph0"], waves["vring"], segments, corner.vdd)
 
@@ -408,7 +412,7 @@ def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin):
         devices.append(count)
         return deck
 
-    run_deck(make_deck, folder, "fa", f"w = {w}", stop, corner.process)
+    run_deck(make_deck, folder, "fa", f"w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S))
     return analyse(corner, w, folder), devices[-1]
 
 

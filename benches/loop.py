@@ -10,7 +10,7 @@ import numpy as np
 from ringphase import blocks, measure, pump, settling, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, trim_code, vmid, window
 from ringphase.loop_model import LoopParameters, phase_step_response
-from ringphase.ring import KIT, PH, ring_kick, phy_loads, supplies
+from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -28,20 +28,33 @@ FIT_OFFSETS_V = (-0.10, -0.05, 0.0, 0.05, 0.10)
 # settling run
 PRESET_ERROR_S = 200e-12
 LAST_CYCLES = 32
-SETTLED_WITHIN_S = 1e-12        # model's excursion at the start of the last 32 cycles
+# model's excursion at the start of the last 32 cycles: its mean over them is at most 0.8 of
+# it at the slowest pole, 1.6 ps against the 15 ps of static_phase_error
+SETTLED_WITHIN_S = 2e-12
 PHASE_STEP_S = 80e-12
-RESPONSE_WITHIN = 0.01          # of the step, where the compared response ends
+# of the step, where the compared response ends; the largest difference comes in the first
+# tens of cycles (2.5 to 7 % of the step), and the tail past 2 % can add at most that
+RESPONSE_WITHIN = 0.02
 MIN_CYCLES = 40
 HORIZON_TAUS = 12               # model horizon in slowest-pole time constants
+# 20 ps read the ss trajectory within 0.5 ps of 10 ps for 24 % less CPU, but stalled part
+# way at tt and ff, and the retry at 10 ps cost more than the saving
 SETTLE_STEPS = [10e-12, 5e-12]
 
 # transistor run
 MAIN_CYCLES = 10
 STEP_CYCLE = 3
-WHOLE_STEPS = [2e-12, 1e-12]
+# A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away. With
+# every load carrying its next stage the whole deck ran 46 ns at 4.5 ps at tt and ss and at
+# 3 ps at ff (the phase buffers' own edge is 4.7 ps there). A stalled deck runs again at the
+# next step.
+WHOLE_STEPS = {"ss": [4.5e-12, 3e-12, 2e-12], "tt": [4.5e-12, 3e-12, 2e-12], "ff": [3e-12, 2e-12, 1e-12]}
 RSTB_RELEASE_S = 4e-9
 SETTLED_S = 2e-9
-FREQUENCY_TOLERANCE = 3e-4
+FIRST_FB_WITHIN = 0.5           # of a feedback period after the reset's release (0.41 to 0.71 ns seen)
+# 150 to 200 ppm left the main run drifting up to 0.8 ps a cycle at tt, which the step's charge
+# baseline does not take off
+FREQUENCY_TOLERANCE = 1e-4
 PRE_RUNS = 4
 
 
@@ -84,8 +97,8 @@ def settling_deck(corner, band, trim, f_poly, i_poly, phase0, ref_times, step, s
     """Detector, pump, filter, preset, regulator and bias on transistors; ring and divider behavioural."""
     level = vmid(corner)
     start = start or dict(vctrl=level, c1=level, vring=level)
-    f_expr = " + ".join(f"({c:.6e})*pwr(v(vring),{p})" for p, c in enumerate(f_poly[::-1]))
-    i_expr = " + ".join(f"({c:.6e})*pwr(v(vring),{p})" for p, c in enumerate(i_poly[::-1]))
+    f_expr = blocks.polynomial(f_poly)
+    i_expr = blocks.polynomial(i_poly)
     stop = ref_times[-1] + T_REF_S / 2
     return f"""settling run, behavioural ring and divider fitted at band {band}
 {corner.includes()}
@@ -224,7 +237,7 @@ def top_instance(band, trim, rstb="rstb", fa_rstb="fa_rstb"):
     return (
         f"Xtop ref ibias {tie(N_LOCK, 4)} {tie(trim, 4)} {tie(band, 5)} vdd 0 0 {rstb} "
         f"{tie(W_LOCK, 6)} {fa_rstb} {PH} fa_out fb vctrl vring vdd 0 ringphase\n"
-        f"{phy_loads()}XFA 0 vdd fa_out fa_load INVx4_ASAP7_75t_R\n"
+        f"{phy_loads()}{clock_load()}"
     )
 
 
@@ -242,10 +255,13 @@ VFARSTB farstbsrc 0 PWL(0 0 2.0n 0 2.02n {{vdd}})
 RFARSTB farstbsrc fa_rstb 1k
 {top_instance(band, trim)}
 .ic v(vctrl)={vctrl:.5f} v(xtop.xlpf.zero)={vctrl:.5f} v(vring)={vring:.5f}
-{ring_kick(vring)}{detector_idle(corner, "xtop.")}
+{detector_idle(corner, "xtop.")}
+* no kick: the ring starts from its operating point, which the band bits and the loads leave
+* unbalanced, and runs at its settled period from about 1.2 ns
 * the adder's dynamic nodes need a firmer shunt for the operating point at ss; 1 Gohm
 * leaks 0.4 nA from vctrl, 0.07 ps of static phase error
-.option method=trap rshunt=1e9
+* KLU took 11 % less CPU than the default solver on this deck (12 ns at tt, 2 ps steps)
+.option method=trap rshunt=1e9 klu
 .save v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero) v(vring)
 .tran 1p {stop_s:.6e} 0 {step:g}
 .control
@@ -262,26 +278,29 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(KIT, folder)
 
-    # feedback timing with the reference held low, up to the first feedback edge after reset;
-    # the whole deck loads the ring a little differently from the fitted decks, so its own
-    # frequency sets vctrl (secant steps, at most four runs) and its own vring the start
-    pre_stop = RSTB_RELEASE_S + 1.5 * N_LOCK / F_TARGET_HZ
+    # pre-runs with the reference held low, up to the first feedback edge after reset. The
+    # whole deck loads the ring a little differently from the fitted decks, so its own
+    # frequency sets vctrl and vring (secant steps). The ring starts from its operating point,
+    # so its first feedback edge moves with the start values and is read from the last pre-run.
+    pre_stop = RSTB_RELEASE_S + FIRST_FB_WITHIN * N_LOCK / F_TARGET_HZ
     tried = []
     clock = CpuClock()
     for attempt in range(PRE_RUNS):
         _, step = spice.run_stepped(
             lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
                                          "whole transistor deck, reference held low", step),
-            folder, "pre", WHOLE_STEPS)
+            folder, "pre", WHOLE_STEPS[corner.process])
         time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
         fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
+        fbs = fbs[fbs > RSTB_RELEASE_S]
         if len(fbs) < 1:
-            raise BenchError(f"pre-run: no feedback edge in {pre_stop * 1e9:.1f} ns")
+            raise BenchError(f"pre-run: no feedback edge in {pre_stop * 1e9:.2f} ns")
         settled = (time > SETTLED_S) & (time < fbs[0])
         frequency = measure.mean_frequency(
             measure.crossings(time[settled], waves["ph0"][settled], corner.vdd / 2, "rise"))
         error = frequency / F_TARGET_HZ - 1
-        print(f"# pre-run {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz", file=sys.stderr)
+        print(f"# pre-run {attempt} at {step * 1e12:g} ps: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
+              f"first feedback edge {fbs[0] * 1e9:.4f} ns", file=sys.stderr)
         if abs(error) < FREQUENCY_TOLERANCE:
             break
         tried.append((vctrl, frequency))
@@ -294,10 +313,9 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     else:
         raise BenchError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {PRE_RUNS} runs")
     pre_cpu = clock.seconds()
+    first_fb = fbs[0]
 
-    # the decks are equal up to the first reference edge, which is placed on the first
-    # feedback edge less the settled offset; a later feedback edge would have held DN on
-    refo_times = fbs[0] - offset_s + T_REF_S * np.arange(MAIN_CYCLES + 1)
+    refo_times = first_fb - offset_s + T_REF_S * np.arange(MAIN_CYCLES + 1)
     refo_times[STEP_CYCLE:] -= STEP_S
     ref_times = list(refo_times - refbuf_delay_s)
     stop = refo_times[-1] + T_REF_S / 2
@@ -311,6 +329,8 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
     ph0 = measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise")
     ref_times_seen, errors = measure.phase_errors(refs, fbs)
+    lead_in = ph0[(ph0 > SETTLED_S) & (ph0 < refs[0])]
+    drift = measure.mean_frequency(lead_in) / F_TARGET_HZ - 1
     if len(errors) < MAIN_CYCLES:
         raise BenchError(f"transistor run: only {len(errors)} paired edges")
     fb_window = fbs[fbs >= refs[0] - T_REF_S / 2]
@@ -324,9 +344,11 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
         tr_count_err=measure.count_error(counts, N_LOCK),
         tr_correction=correction,
         tr_start_ps=errors[0] * 1e12,
-        tr_drift_ppm=error * 1e6,
-        tr_slope_ps=settling.slope_per_cycle(errors[:STEP_CYCLE]) * 1e12,
+        tr_drift_ppm=drift * 1e6,
+        tr_pre_ppm=error * 1e6,
         tr_pre_runs=attempt + 1,
+        tr_slope_ps=settling.slope_per_cycle(errors[:STEP_CYCLE]) * 1e12,
+        tr_step_ps=step * 1e12,
         tr_pre_cpu_s=pre_cpu,
         tr_cpu_s=cpu,
         tr_ns=stop * 1e9,

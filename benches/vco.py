@@ -89,27 +89,39 @@ def probe(corner, levels):
     return {(item["band"], item["index"]): item["f"] for item in results}
 
 
-def level_run(corner, levels, index, guess):
+def level_run(corner, levels, index, guess, bands):
     fine = index not in (0, len(levels) - 1)
     margin = KV_WINDOW if fine else END_WINDOW
-    bands = list(range(BANDS))
     windows = {band: margin * tuning.period_guess(guess, band, index) for band in bands}
     segments, stop = tuning.level_schedule(bands, levels[index], index, windows, fine)
     return run_tuning(corner, segments, stop, f"vco_level{index}")
 
 
 def sweep(corner):
+    """Every band at the window's ends and vmid; the Kv levels on the bands that reach the range.
+
+    Range and overlap need only the window's ends. Kv/f matters on the bands that calibration
+    can choose, and the two side levels on the other bands took about a quarter of the
+    simulated time.
+    """
     levels = tuning.control_levels(corner.vdd)
     guess = probe(corner, levels)
+    every = list(range(BANDS))
     results = []
-    for index in range(len(levels)):
-        results += level_run(corner, levels, index, guess)
-
+    for index in (0, len(levels) - 1, 2):
+        results += level_run(corner, levels, index, guess, every)
     table = np.full((BANDS, len(levels)), np.nan)
     for item in results:
         table[item["band"], item["index"]] = item["f"]
-    if np.isnan(table).any():
-        raise SimulationError("some band and level were not measured")
+    if np.isnan(table[:, [0, 2, len(levels) - 1]]).any():
+        raise SimulationError("some band was not measured at the window's ends or vmid")
+    reach = [int(band) for band in np.flatnonzero(tuning.reaching(table[:, 0], table[:, -1]))]
+    if not reach:
+        raise SimulationError("no band reaches the output range")
+    for index in (1, 3):
+        for item in level_run(corner, levels, index, guess, reach):
+            table[item["band"], item["index"]] = item["f"]
+            results.append(item)
     try:
         found = tuning.band_figures(table, levels)
     except MeasurementError as error:
@@ -121,10 +133,10 @@ def sweep(corner):
         "f_min_ghz": found["f_min"] / 1e9,
         "f_max_ghz": found["f_max"] / 1e9,
         "overlap_min_pct": found["overlap_min_pct"],
-        "kv_over_f_max": kv_over_f.max(),
-        "kv_over_f_min": kv_over_f.min(),
+        "kv_over_f_max": np.nanmax(kv_over_f),
+        "kv_over_f_min": np.nanmin(kv_over_f),
     }
-    for band in range(BANDS):
+    for band in reach:
         figures[f"kv_over_f_band{band:02d}"] = kv_over_f[band]
     figures["f_vmid_band00_ghz"] = table[0, 2] / 1e9
     figures[f"f_vmid_band{BANDS - 1}_ghz"] = table[BANDS - 1, 2] / 1e9

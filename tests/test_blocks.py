@@ -249,3 +249,17 @@ def test_plant_file_reads_back_in_the_logic_bench(tmp_path):
     assert ring.frequency_hz(13, 0.55) == pytest.approx(1.2 * float(frequencies(13)), rel=1e-6)
     assert ring.frequency_hz(0, 0.40) > ring.frequency_hz(31, 0.40)
     assert params["pump_efficiency"] == pytest.approx(0.6)
+
+
+def evaluate(expression, volts):
+    """A B-source expression of v(vring) evaluated in Python."""
+    text = expression.replace("v(vring)", repr(volts)).replace("pwr(", "pow(")
+    return eval(text, {"__builtins__": {}}, {"pow": pow, "min": min, "max": max})
+
+
+def test_polynomial_reads_highest_power_first_and_holds_the_voltage():
+    expression = blocks.polynomial([2.0, -3.0, 5.0])
+    assert evaluate(expression, 0.4) == pytest.approx(2.0 * 0.16 - 3.0 * 0.4 + 5.0)
+    # a Newton iterate far outside the fit is held to the range's end
+    assert evaluate(expression, 1e6) == pytest.approx(2.0 - 3.0 + 5.0)
+    assert evaluate(expression, -7.0) == pytest.approx(5.0)

@@ -198,6 +198,25 @@ def test_missing_or_misshaped_table_fails():
         tuning.band_figures(tuning_table()[:, :4], LEVELS)
 
 
+def test_side_levels_are_needed_only_where_a_band_reaches_the_range():
+    # bands 0 and 1 reach 2.5 to 3.5 GHz; bands 2 and 3 lie wholly below it
+    table = banded_table([2.6e9, 2.4e9, 1.0e9, 0.9e9], [3.8e9, 3.3e9, 2.0e9, 1.8e9])
+    table[2:, [1, 3]] = np.nan
+    found = tuning.band_figures(table, LEVELS)
+    assert np.isnan(found["kv_over_f"][2:]).all()
+    assert np.isfinite(found["kv_over_f"][:2]).all()
+    assert found["f_min"] == pytest.approx(0.9e9)
+    table[1, 3] = np.nan
+    with pytest.raises(MeasurementError, match="Kv level"):
+        tuning.band_figures(table, LEVELS)
+
+
+def test_reaching_takes_a_band_by_its_span_whichever_end_is_inside():
+    bottom = np.array([3.6e9, 3.0e9, 2.0e9, 1.0e9])
+    top = np.array([4.5e9, 3.9e9, 2.6e9, 2.4e9])
+    assert tuning.reaching(bottom, top).tolist() == [False, True, True, False]
+
+
 def test_no_band_in_range_fails():
     with pytest.raises(MeasurementError):
         tuning.band_figures(tuning_table() * 10, LEVELS)

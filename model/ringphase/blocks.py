@@ -210,9 +210,19 @@ def lock_point(f_poly, target_hz, low, high):
 
 # REGULATOR
 
+def polynomial(poly, node="vring", low=0.0, high=1.0):
+    """A fitted polynomial (highest power first) of a node's voltage, as a B-source expression.
+
+    The voltage is held to the fit's neighbourhood: a Newton iterate far outside it made
+    pwr() overflow in an operating point, and ngspice's error voids the run.
+    """
+    held = f"min(max(v({node}),{low:g}),{high:g})"
+    return " + ".join(f"({c:.6e})*pwr({held},{p})" for p, c in enumerate(np.asarray(poly)[::-1]))
+
+
 def regulator_deck(corner, i_poly, levels):
     """Regulator and bias, the ring as its fitted supply current, vctrl swept and an .ac at vmid."""
-    load = " + ".join(f"({c:.6e})*pwr(v(vring),{p})" for p, c in enumerate(i_poly[::-1]))
+    load = polynomial(i_poly)
     text = (f"regulator with the ring's supply current as its load\n{corner.includes()}{supplies()}"
             f"VCTRL vctrl 0 DC {vmid(corner):.4f} AC 1\n"
             "Xbias ibias ibcp ibreg ibpre vdd 0 bias\n"

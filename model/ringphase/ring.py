@@ -25,9 +25,25 @@ def supplies():
     )
 
 
+# The PHY's first stage (kit INVx2) and the controller's clock inverter (kit INVx4) drive
+# their own next stages, about four inputs of their size and the wire. Left bare, their
+# extracted outputs switch in well under a picosecond, and a deck's time step longer than
+# that edge sends the BSIM-CMG Newton iteration away.
+PHY_NEXT_STAGE = "{2f*cfac}"
+CLOCK_NEXT_STAGE = "{4f*cfac}"
+
+
 def phy_loads():
-    lines = [f"XPHY{k} 0 vdd ph{k} phy{k} INVx2_ASAP7_75t_R" for k in range(8)]
+    lines = []
+    for k in range(8):
+        lines.append(f"XPHY{k} 0 vdd ph{k} phy{k} INVx2_ASAP7_75t_R")
+        lines.append(f"CPHY{k} phy{k} 0 {PHY_NEXT_STAGE}")
     return "\n".join(lines) + "\n"
+
+
+def clock_load(net="fa_out", out="fa_load"):
+    """The controller's first clock inverter on the adder's output, with its next stage."""
+    return f"XCLK 0 vdd {net} {out} INVx4_ASAP7_75t_R\nCCLK {out} 0 {CLOCK_NEXT_STAGE}\n"
 
 
 def wire_loads():

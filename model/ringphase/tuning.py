@@ -174,29 +174,43 @@ def measure_segments(time, wave, segments):
     return results
 
 
+def reaching(bottom, top, low=2.5e9, high=3.5e9):
+    """The bands whose span from the window's bottom to its top reaches into the output range."""
+    bottom = np.asarray(bottom, dtype=float)
+    top = np.asarray(top, dtype=float)
+    return (top >= low) & (bottom <= high)
+
+
 def band_figures(table, levels, low=2.5e9, high=3.5e9):
     """Range, overlap and Kv/f from a table of frequency by band and level.
 
     Band b + 1 is the slower neighbour of band b, so the overlap is the top of
     b + 1 above the bottom of b, for every pair of bands that both reach into
-    the output range.
+    the output range. Every band needs the window's ends and vmid; the two side
+    levels of Kv/f are needed only on the bands that reach the range, and Kv/f
+    is NaN on the others.
     """
     table = np.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] != len(levels) or table.shape[0] < 2:
         raise MeasurementError(f"table of shape {table.shape} for {len(levels)} levels")
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise MeasurementError("table holds a missing or non-positive frequency")
+    whole = table[:, [0, 2, len(levels) - 1]]
+    if not np.all(np.isfinite(whole)) or np.any(whole <= 0):
+        raise MeasurementError("table holds a missing or non-positive frequency at the window's ends or vmid")
 
     bottom = table[:, 0]
     top = table[:, -1]
-    reach = (top >= low) & (bottom <= high)
+    reach = reaching(bottom, top, low, high)
+    sides = table[reach][:, [1, 3]]
+    if not np.all(np.isfinite(sides)) or np.any(sides <= 0):
+        raise MeasurementError("a band that reaches the output range lacks a Kv level")
     overlaps = [(top[b + 1] - bottom[b]) / bottom[b] * 100 for b in range(len(table) - 1) if reach[b] and reach[b + 1]]
     if not overlaps:
         raise MeasurementError(f"no two adjacent bands reach {low / 1e9:g} to {high / 1e9:g} GHz")
-    kv_over_f = (table[:, 3] - table[:, 1]) / ((levels[3] - levels[1]) * table[:, 2])
+    kv_over_f = np.full(len(table), np.nan)
+    kv_over_f[reach] = (table[reach, 3] - table[reach, 1]) / ((levels[3] - levels[1]) * table[reach, 2])
     return dict(
-        f_min=table.min(),
-        f_max=table.max(),
+        f_min=np.nanmin(table),
+        f_max=np.nanmax(table),
         overlap_min_pct=min(overlaps),
         kv_over_f=kv_over_f,
     )

@@ -40,9 +40,11 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 ## Simulation
 
-- At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. This looks like the runaway below on the adder's faster edges, which was not traced device by device. The fa bench starts at 2 ps at ff. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
+- At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
+- The whole loop deck stalled in its first nanosecond at 3 ps at ff and at 4 ps at tt, so it ran at 2 ps. Writing every node of a stalled run showed where: the kit INVx2 that stands for the PHY's first stage drove nothing, and its extracted output overshot to 0.85 V and switched within one 3 ps step; once it was loaded, the output of the divider's load copy, an inverter of 32 and 24 fins that stands for eight flops' clock gates, fell 0.5 V within one step on a single wire load. The PHY's first stage now drives 2 fF, the controller's clock inverter 4 fF (about four inputs of their size and the wire), and the load copy's output 8 fF (the eight flops' clocked nodes). The whole deck then ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff, and the adder decks at 4.5 ps at tt and ss with the same picks and a TIE within 0.1 ps. At ff the adder decks still stall at 3 ps, on the divider's output, which the fa bench leaves without the detector's input, and on the load copy's node, and run at 2 ps.
 - The vco bench lost its time step at ff and -40 C, and ngspice named node ibias. The named node is only the first node of the netlist once every node is NaN. The runaway starts in a phase buffer's output stage when the maximum step (6 to 9 ps) is longer than that stage's output edge (4.7 ps, 10-90 %, at ff and -40 C): the Newton iteration of the BSIM-CMG devices, which have no voltage limiting, reaches tens of volts and ends in NaN, and every shorter retry starts from that NaN. Decks with phase buffers now run at 4.5 ps or less, and the vco bench has no retry.
 
+- With the PHY's first stages loaded, the ring's fitted supply current moved a little, and the model bench's regulator deck stopped on "out of range for pwr": a Newton iterate of the operating point took vring to about 1e197 V inside the fitted polynomial. The fitted ring and load expressions now hold the voltage to 0 to 1 V, which changes nothing inside that range.
 - The kit's cell netlists give devices a width, which the OSDI BSIM-CMG model rejects. The netlist copy strips it.
 - The operating point of nodes between two off devices comes out as NaN at -40 C, and the TSPC dynamic nodes float at DC. The benches that need it set a shunt on every node (`rshunt`).
 - The detector's flip-flops come out half way at the operating point. Resolving that with a long first step stalled the time step, so the loop decks start them cleared.
@@ -51,9 +53,11 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 ## Loop bench
 
 - The settling run stalled at 5 ps at ff and ran again at 2 ps (7.3 s a cycle, 36 CPU-minutes for 300 cycles). It now runs with a 10 ps cap and tight charge control (`trtol=1 chgtol=1e-16`), within 0.11 ps of a 1 ps run on a 20-cycle tt run, at about 2 s a cycle. A 100 ps cap was as accurate but stalled at random feedback edges during pull-in.
+- Tried to make the settling run cheaper, none kept: a 20 ps cap read the ss trajectory within 0.5 ps of 10 ps for 24 % less CPU, but stalled part way at tt and ff, and the retry at 10 ps cost more than the saving; 40 ps, 20 ps with the default truncation control, the default charge tolerance, and 20 ps with a sharper behavioural feedback edge all stalled; KLU took 10 % more CPU on this small deck; a 40 ps cap with a breakpoint every 10 ps around each clock edge ran slower than the plain 10 ps cap.
+- One pre-run with the frequency error carried into vctrl, vring and the predicted first feedback edge was tried to save the second pre-run. The ring starts from its operating point, so its start, and the first feedback edge with it, moved by 43 ps at ss and 147 ps at tt when the start values changed, far beyond the prediction. The pre-runs are kept, now to within 100 ppm: with one pre-run and 150 to 200 ppm left, the main run drifted 0.8 ps a cycle at tt and the step's correction read 0.41.
 
 - A metastable operating point in the detector's flip-flops stalled the first steps of the settling run. The decks now start both flip-flops cleared with `.ic`.
 - The first transistor run held the reference low for a pre-run and then placed the reference on the second feedback edge. The first feedback edge had already set DN, which pulled vctrl down through R1 for a whole cycle, so the ring lost a cycle (874 ps of phase error at tt). The reference is now placed on the first feedback edge after the divider's reset.
-- The same DN pulse made the pre-run read the ring 3 % slow. The frequency is now measured before the first feedback edge, and the whole deck's own frequency sets vctrl (within 300 ppm, two pre-runs at tt and ss).
+- The same DN pulse made the pre-run read the ring 3 % slow. The frequency is now measured before the first feedback edge, and the whole deck's own frequency sets vctrl (within 100 ppm).
 - The fitted ring decks lacked the top's 0.15 fF wire load on the ring and phase nets. They carry it now.
 - The correction after the 10 ps step read 0.05 at tt, because the transistor run starts 5 to 10 ps from the whole deck's own lock point and the pump's baseline charge hid the step. The charge of the three cycles before the step is now subtracted, which reads 0.83 at tt and 1.18 at ss on the same waveforms.
