@@ -153,9 +153,17 @@ covers yet says so.
        -40 C ran past its limit.
      - blocker
      - A floor table, then cuts toward it. One ngspice at a time in every
-       bench call, and every bench's limit at least twice its CPU time.
+       bench call, and every bench's limit at least twice its CPU time. The
+       loads that stalled the time step (the PHY's and the controller's
+       inverters, the divider's load copy) carry their next stages, so the
+       whole deck runs at 4.5 ps (3 ps at ff) and the adder at 4.5 ps at tt
+       and ss; the settling run ends where its rows need; the vco bench takes
+       the Kv levels on the bands that reach the output range.
      - The README's floor table and CPU table. ``make check`` prints every
        call's CPU time, fault runs included, and the calls over 30 minutes.
+       The last whole run took 248.5 CPU-minutes against a bound of 280.0;
+       every loop call and the adder at ff are over 30 CPU-minutes at their
+       floors, which stays open in ``signoff/pending``.
    * - DR-13
      - The preset reached C1 through about 10 k and R1 with a follower that
        slewed 70 pF at 0.14 V/us, so a Kv count read 28 to 34 % low and cold

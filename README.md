@@ -34,9 +34,9 @@ lock. Its registers, sequence and lock rules are in `doc/control.md`.
 Every figure below is from the schematic (nothing is drawn on ASAP7) or from
 the model fitted to schematic block runs, and names its bench. All of them
 come from the last whole `make check` on a clean clone (`.ci/run` on commit
-0e21507, 8 cores), whose verdict was SIGNOFF OPEN: every row that failed is in
-`signoff/pending`. The commits after it changed no circuit, no bench's
-figures and no limit, only the pump bench's deck layout, tests and documents.
+0764059, 8 cores), whose verdict was SIGNOFF OPEN: every row that failed is in
+`signoff/pending`, and both faults were caught. The commits after it changed
+only documents and the lock plot, which is drawn from that run.
 The bench runs once a corner, and the vco bench at -40 and 110 C at each
 corner. Corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C, passives +20 %)
 and ff (0.735 V, -40 C, passives -20 %).
@@ -46,20 +46,20 @@ and ff (0.735 V, -40 C, passives -20 %).
 | range_low (GHz) | at most 2.5 | 0.85 | 0.57 | 1.28 | vco, schematic, worse of -40 and 110 C |
 | range_high (GHz) | at least 3.5 | 6.11 | 5.06 | 7.32 | vco, schematic, worse of -40 and 110 C |
 | band_overlap (%) | at least 5 | 82 | 93 | 75 | vco, schematic, worse of -40 and 110 C |
-| lock_tt, lock: peak phase error (ps) | at most 25 | 7.7 | 15.2 | 6.2 | loop, transistor run, schematic |
+| lock_tt, lock: peak phase error (ps) | at most 25 | 9.0 | 15.6 | 6.1 | loop, transistor run, schematic |
 | lock_count: cycles between feedback edges - N | 0 | 0 | 0 | 0 | loop, transistor run, schematic |
-| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.94 | 1.06 | 0.91 | loop, transistor run, schematic |
-| settling: peak phase error, last 32 cycles (ps) | at most 25 | 5.9 | 5.0 | 4.4 | loop, settling run, schematic with behavioural ring and divider |
-| static_phase_error (ps) | at most 15 | 5.7 | 4.8 | 4.0 | loop, settling run, as above |
-| model_agreement (%) | at most 20 | 3.1 | 6.8 | 2.5 | loop, settling run against the model |
+| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.71 | 1.11 | 1.00 | loop, transistor run, schematic |
+| settling: peak phase error, last 32 cycles (ps) | at most 25 | 6.8 | 5.3 | 4.0 | loop, settling run, schematic with behavioural ring and divider |
+| static_phase_error (ps) | at most 15 | 6.3 | 5.1 | 3.7 | loop, settling run, as above |
+| model_agreement (%) | at most 20 | 3.4 | 7.1 | 2.9 | loop, settling run against the model |
 | bandwidth_low (MHz) | at least 4 | 5.00 | 8.35 | 4.37 | model, fitted at the corner, N = 10 to 14 |
 | bandwidth_high (MHz) | at most 12 | 5.92 | 10.29 | 4.45 | model, as above |
 | phase_margin (deg) | at least 55 | 69.3 | 65.2 | 63.4 | model, as above, after the 2 ns sampling delay and the vring pole |
 | cold_start_stretch (us) | at most 5 (stretch) | 9.72 | 9.72 | 9.72 | model, the logic in Icarus around the corner's fitted plant, N = 12; missed |
 | logic_bench: failed cases | 0 | 0 | | | logic, 15 cases in Icarus |
 | logic_cases | at least 8 | 15 | | | logic |
-| fa_tie (ps) | at most 30 | 24.3 | 25.1 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
-| fa_range (ppm) | at most 200 | 45 | 147 | 17 | fa, schematic, w = 40, 41, 47, 63 |
+| fa_tie (ps) | at most 30 | 24.4 | 25.3 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
+| fa_range (ppm) | at most 200 | 30 | 163 | 12 | fa, schematic, w = 40, 41, 47, 63 |
 
 Not built yet, and listed in `signoff/pending`: random_jitter,
 supply_ripple_jitter, phase_spacing, total_power and the four flow rows.
@@ -74,22 +74,26 @@ devices) costs about 20 ms a time step in ngspice:
   band's own frequency offset (+16,400 ppm at tt, +23,500 at ss, -4,900 at ff).
   Its length follows the model's slowest closed-loop pole at the corner
   (163, 273 and 100 ns at tt, ss and ff): it runs until the model's excursion
-  stays within 1 ps, and its last 32 cycles give settling and
-  static_phase_error (320, 491 and 188 cycles). Over those 32 cycles the phase
-  error moved +0.014, +0.002 and -0.023 ps a cycle.
+  stays within 2 ps, and its last 32 cycles give settling and
+  static_phase_error (292, 443 and 171 cycles). A residual of 2 ps moves the
+  mean over those cycles by at most 1.6 ps, against the 15 ps of the row.
+  Over those 32 cycles the phase error moved +0.030, +0.006 and -0.007 ps a
+  cycle.
 - The reference then steps 80 ps early. The model, started from the run's
   own vctrl, C1 node, vring and phase error, is compared with the run cycle
-  by cycle until its response stays within 1 % of the step (151, 170 and 113
+  by cycle until its response stays within 2 % of the step (123, 123 and 104
   cycles), and model_agreement is the largest difference over the step. The
   model holds the run's static error with a constant offset current; without
-  it the figure reads 7.7, 7.4 and 8.4 %.
+  it the figure reads 7.8, 7.4 and 8.4 %.
 - The transistor run is the whole deck, flying adder included at w = 44,
   started in lock from the settling run's state and run for ten reference
-  cycles with a 10 ps reference step at the fourth. Two pre-runs of the whole
-  deck with the reference held low set vctrl from the deck's own frequency.
-  It starts -7.7, -8.5 and -5.1 ps from the deck's lock point and drifts
-  -40, +9 and +70 ppm (frequency of its last pre-run against 3.0 GHz), which
-  moves the phase error about 1.1, 1.0 and 0.5 ps a cycle before the step.
+  cycles with a 10 ps reference step at the fourth, at a 4.5 ps step at tt
+  and ss and 3 ps at ff. Pre-runs of the whole deck with the reference held
+  low set vctrl from the deck's own frequency to within 100 ppm (two at every
+  corner). It starts -9.0, -8.8 and -5.6 ps from the deck's lock point and
+  drifts -26, -29 and +6 ppm (frequency before the first reference edge
+  against 3.0 GHz), and the phase error moves about 1.2, 1.0 and 0.9 ps a
+  cycle before the step.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
@@ -122,8 +126,9 @@ N = 12, which the model does not follow.
 
 `make startup` runs bias, regulator, ring and phase buffers at ff and -40 C
 with VDD, the bias current, vctrl and the band bits ramped from 0 and no
-initial condition. Every case oscillated with its phases in order (run on the
-final tree, outside the whole run):
+initial condition. Every case oscillated with its phases in order (run on
+commit 585aebe, outside the whole run; the cells and the deck it uses have not
+changed since):
 
 | case | first full-swing cycle (ns) |
 |---|---|
@@ -136,7 +141,7 @@ final tree, outside the whole run):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| Kv/f at vmid, -40 and 110 C (1/V) | 1.74 to 3.22 | 2.34 to 4.06 | 1.30 to 2.56 | vco |
+| Kv/f at vmid, -40 and 110 C, bands that reach 2.5 to 3.5 GHz (1/V) | 1.74 to 3.18 | 2.34 to 4.01 | 1.39 to 2.56 | vco |
 | preset levels (mV) | 350, 400, 448 | 334, 381, 426 | 367, 420, 472 | model |
 | pump unit at trim 0 and 15 (uA) | 0.79, 2.49 | 0.79, 2.43 | 0.81, 2.55 | model |
 
@@ -150,34 +155,48 @@ thread. `make check` prints each call's CPU time, the fault runs included.
 
 The floor is the simulated time that each figure needs, times the CPU cost a
 nanosecond (or a cycle) at the step it needs, both measured in the last whole
-run:
+run (commit 0764059):
 
 | bench | what the figures need | cost at the step they need | floor (CPU-min) | last run (CPU-min) |
 |---|---|---|---|---|
-| vco, six calls | every band at five levels, a window of one period at the Kv levels and half a period at the window's ends after the measured settling (0.5 ns a vctrl step, 0.3 ns a band bit): 221 to 339 ns a call | 1.05 to 1.33 s/ns at 4.5 ps, the longest step under the phase buffers' fastest edge | 31.7 (the schedule is at its floor) | 31.7 |
-| fa, three calls | whole patterns at w = 63, 47, 41, 44 and four of w = 40 (60.8 ns), and one tuning run for band and vctrl (14.5 ns) | 12.2 (tt), 10.6 (ss) and 17.2 s/ns (ff, at 2 ps) | 43.6 | 56.5 |
-| loop, tt | 40 ns of the whole deck, one pre-run, 471 settling-run cycles, fit and block runs | 23.4 s/ns at 2 ps, 1.9 s a settling cycle | 37.2 | 43.6 |
-| loop, ss | as tt, 661 settling-run cycles | 22.2 s/ns, 1.9 s a cycle | 42.6 | 48.8 |
-| loop, ff | as tt, 301 settling-run cycles | 24.5 s/ns, 2.0 s a cycle | 32.4 | 39.0 |
-| model, three calls | block runs at the corner | | 9.6 (taken as measured) | 9.6 |
-| logic | 15 cases in Icarus | | 0.4 | 0.4 |
-| faults | the model at three corners (R1 fault) and the logic (band-search fault) | | 10.6 | 10.6 |
-| all | | | 208.1, so the bound is 239.3 | 240.2 |
+| vco, six calls | every band at the window's ends and vmid, and the two Kv levels on the bands that reach 2.5 to 3.5 GHz (12 to 32 of 32), after the measured settling: 209 to 247 ns a call | at 4.5 ps, the longest step under the phase buffers' fastest edge | 34.0 (the schedule is at its floor) | 34.0 |
+| fa, three calls | whole patterns at w = 63, 47, 41, 44 and four of w = 40 (77 ns), and one tuning run for band and vctrl (14.5 ns) | about 12 (tt) and 11 s/ns (ss) at 4.5 ps; about 23 s/ns at ff at 2 ps, where 3 ps stalls; tuning at 2 ps (1 ps at ff) | 66.6 (taken as measured; the stalled tuning attempts at ff are not split out) | 66.6 |
+| loop, tt | fit and block runs (3.2 min), 415 settling-run cycles (292 to settle within 2 ps, 123 of response), one pre-run and 46.7 ns of the whole deck | 3.0 s a settling cycle at 10 ps; 14.1 s/ns at 4.5 ps | 36.7 | 38.2 |
+| loop, ss | as tt, 566 settling-run cycles (443 + 123) | 2.8 s a cycle; 12.7 s/ns at 4.5 ps | 40.8 | 42.3 |
+| loop, ff | as tt, 275 settling-run cycles (171 + 104) | 3.2 s a cycle; 20.3 s/ns at 3 ps | 35.7 | 37.8 |
+| model, three calls | block runs at the corner | | 14.8 (taken as measured) | 14.8 |
+| logic | 15 cases in Icarus | | 0.5 | 0.5 |
+| faults | the model at three corners (R1 fault) and the logic (band-search fault) | | 14.4 | 14.4 |
+| all | | | 243.5, so the bound is 280.0 | 248.5 |
 
-The whole run is at the floor's bound (0.9 CPU-minutes over it), and every
-loop call is over 30 CPU-minutes because its floor is: ten cycles of the whole
-deck alone take 15 to 16 minutes, and the settling run that the loop's
-slowest pole asks for takes another 10 to 21. On 8 cores the run took 54.5
-minutes of wall time. A second clean-clone run of the final tree gave the same
-figures to the last digit and took 261.6 CPU-minutes and 56.7 minutes, so the
-CPU time of the same work moves by about 9 % with the load on the machine. A machine with two cores would need about 120 minutes
-for it, which does not fit CI's limit, so the budget stays open in
-`signoff/pending`. The places left are the loop's second pre-run (3.6 to 3.8
-minutes a corner) and the flying adder's start-up, measurement delay and tail
-around each pattern (13 minutes over three corners).
+The run's loop calls are at their floor but for their second pre-run (1.4 to
+2.0 minutes each). On 8 cores the run took 51.0 minutes of wall time.
+
+The machine's speed is not constant, so CPU figures of different runs do not
+compare one to one: the same ff settling deck, unchanged, took 2.3 s a cycle
+in the previous whole run and 3.9 s a cycle when it was run again on this
+machine shortly before this one, and the model bench, whose decks changed
+only by the PHY's load capacitors, took 14.8 minutes here against 9.6 in the
+first run of the previous tree. Against that previous run
+the whole deck now runs at 4.5 ps at tt and ss and 3 ps at ff (it was 2 ps
+everywhere), the adder at 4.5 ps at tt and ss (3 ps), the settling run ends
+2 ps from settled and 2 % into the step's tail (1 ps and 1 %), and the vco
+bench measures the Kv levels on fewer bands. These are cuts in simulated
+work: a whole-deck step 1.5 to 2.25 times as long, 9 to 14 % fewer settling
+cycles, and 17 % less simulated time in vco (none at ff and -40 C, where every
+band reaches the range).
+
+Not met: every loop call and the flying adder at ff are over 30
+CPU-minutes, because their floors are (35.7 to 40.8 and about 33). The
+loop's floor is the settling run that its slowest pole asks for, at 10 ps
+(the longest step that holds on every corner: 20 ps stalled part way at tt
+and ff) plus ten cycles of the whole deck; the adder's at ff is whole
+patterns at 2 ps. The whole run is within its bound (248.5 against 280.0),
+but a machine with two cores would need about two hours for it, so the CPU
+budget stays open in `signoff/pending` with the attempts made.
 
 Each bench's `minutes` in `signoff/ringphase.toml` is at least twice its
-largest call: vco 15, fa 70, loop 110, model 10, logic 5.
+largest call: vco 15, fa 70, loop 110, model 12, logic 5.
 
 
 Only a whole `signoff run` that ends in SIGNOFF PASS signs the design off.
