@@ -29,11 +29,11 @@ MARGIN = 0.005
 TAIL_PERIODS = 3
 # A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away and
 # stalls the run; a stalled deck is run again at the next finer step. With the PHY's and the
-# controller's inverters loaded by their next stages the adder decks hold 4.5 ps at tt and ss
-# (the same picks, TIE within 0.2 ps of 3 ps). At ff and -40 C they still stall at 3 ps, on the
-# divider's output and the load copy's clock node, and run at 2 ps. The tuning deck, whose
-# mux gates drive nothing, stalled at 4.5 and 3 ps at tt and at 4.5 ps at ss, and starts at
-# 2 ps rather than pay for the stalled attempts.
+# controller's inverters loaded by stand-ins for their next stages the adder decks hold 4.5 ps
+# at tt and ss (the same picks, TIE within 0.2 ps of 3 ps). At ff and -40 C they still stall
+# at 3 ps, on the divider's output and the load copy's clock node, and run at 2 ps. The
+# tuning deck, whose mux gates drive nothing, stalled at 4.5 and 3 ps at tt and at 4.5 ps at
+# ss, and starts at 2 ps rather than pay for the stalled attempts.
 MAX_STEPS_S = {"ff": (2e-12, 1.5e-12, 1e-12)}
 DEFAULT_STEPS_S = (4.5e-12, 3e-12, 2e-12, 1e-12)
 TUNING_STEPS_S = (2e-12, 1.5e-12, 1e-12)

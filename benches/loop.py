@@ -45,9 +45,9 @@ SETTLE_STEPS = [10e-12, 5e-12]
 MAIN_CYCLES = 10
 STEP_CYCLE = 3
 # A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away. With
-# every load carrying its next stage the whole deck ran 46 ns at 4.5 ps at tt and ss and at
-# 3 ps at ff (the phase buffers' own edge is 4.7 ps there). A stalled deck runs again at the
-# next step.
+# the PHY's and the clock inverter's outputs and the load copies' clock node loaded, the
+# whole deck ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff (the phase buffers' own edge
+# is 4.7 ps there). A stalled deck runs again at the next step.
 WHOLE_STEPS = {"ss": [4.5e-12, 3e-12, 2e-12], "tt": [4.5e-12, 3e-12, 2e-12], "ff": [3e-12, 2e-12, 1e-12]}
 RSTB_RELEASE_S = 4e-9
 SETTLED_S = 2e-9

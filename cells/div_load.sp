@@ -14,7 +14,7 @@ N6 dummy ck vss vss nmos_rvt l=20n nfin=24  $ eight flops, three clocked n fins 
 * WIRE LOAD
 C1 ckb vss {0.15f*wload*cfac}
 C2 ck vss {0.15f*wload*cfac}
-C3 dummy vss {8*(0.15f*wload + 0.85f)*cfac}  $ the eight flops' clocked nodes (x, y, s3, qb): a wire and about 0.85 fF
+C3 dummy vss {8*(0.15f*wload + 0.85f)*cfac}  $ the eight flops' clocked nodes (x, y, s3, qb): a wire and an estimated 0.85 fF
 * of drains and next gates each; left at one wire load, this node switched in under a picosecond
 * and stalled the time step of the whole deck at 3 ps
 .ends div_load

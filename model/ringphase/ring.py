@@ -25,10 +25,11 @@ def supplies():
     )
 
 
-# The PHY's first stage (kit INVx2) and the controller's clock inverter (kit INVx4) drive
-# their own next stages, about four inputs of their size and the wire. Left bare, their
-# extracted outputs switch in well under a picosecond, and a deck's time step longer than
-# that edge sends the BSIM-CMG Newton iteration away.
+# The PHY's first stage (kit INVx2) and the controller's clock inverter (kit INVx4) drive a
+# stand-in for their next stages. Left bare, their extracted outputs switch in well under a
+# picosecond, and a deck's time step longer than that edge sends the BSIM-CMG Newton
+# iteration away. 2 and 4 fF are less than two inputs of their own size (1.19 and 2.34 fF in
+# the kit's Liberty), so they slow those edges without standing for a full fanout.
 PHY_NEXT_STAGE = "{2f*cfac}"
 CLOCK_NEXT_STAGE = "{4f*cfac}"
 

@@ -41,7 +41,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 ## Simulation
 
 - At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
-- The whole loop deck stalled in its first nanosecond at 3 ps at ff and at 4 ps at tt, so it ran at 2 ps. Writing every node of a stalled run showed where: the kit INVx2 that stands for the PHY's first stage drove nothing, and its extracted output overshot to 0.85 V and switched within one 3 ps step; once it was loaded, the output of the divider's load copy, an inverter of 32 and 24 fins that stands for eight flops' clock gates, fell 0.5 V within one step on a single wire load. The PHY's first stage now drives 2 fF, the controller's clock inverter 4 fF (about four inputs of their size and the wire), and the load copy's output 8 fF (the eight flops' clocked nodes). The whole deck then ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff, and the adder decks at 4.5 ps at tt and ss with the same picks and a TIE within 0.2 ps. At ff the adder decks still stall at 3 ps, on the divider's output, which the fa bench leaves without the detector's input, and on the load copy's node, and run at 2 ps.
+- The whole loop deck stalled in its first nanosecond at 3 ps at ff and at 4 ps at tt, so it ran at 2 ps. Writing every node of a stalled run showed where: the kit INVx2 that stands for the PHY's first stage drove nothing, and its extracted output overshot to 0.85 V and switched within one 3 ps step; once it was loaded, the output of the divider's load copy, an inverter of 32 and 24 fins that stands for eight flops' clock gates, fell 0.5 V within one step on a single wire load. The PHY's first stage now drives 2 fF and the controller's clock inverter 4 fF, less than two inputs of their own size (1.19 and 2.34 fF in the kit's Liberty), and the load copy's output about 8 fF (an estimate of the eight flops' clocked nodes). The whole deck then ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff, and the adder decks at 4.5 ps at tt and ss with the same picks and a TIE within 0.2 ps. At ff the adder decks still stall at 3 ps, on the divider's output, which the fa bench leaves without the detector's input, and on the load copy's node, and run at 2 ps.
 - The vco bench lost its time step at ff and -40 C, and ngspice named node ibias. The named node is only the first node of the netlist once every node is NaN. The runaway starts in a phase buffer's output stage when the maximum step (6 to 9 ps) is longer than that stage's output edge (4.7 ps, 10-90 %, at ff and -40 C): the Newton iteration of the BSIM-CMG devices, which have no voltage limiting, reaches tens of volts and ends in NaN, and every shorter retry starts from that NaN. Decks with phase buffers now run at 4.5 ps or less, and the vco bench has no retry.
 
 - With the PHY's first stages loaded, the ring's fitted supply current moved a little, and the model bench's regulator deck stopped on "out of range for pwr": a Newton iterate of the operating point took vring to about 1e197 V inside the fitted polynomial. The fitted ring and load expressions now hold the voltage to 0 to 1 V, which changes nothing inside that range.
