@@ -36,7 +36,8 @@ the model fitted to schematic block runs, and names its bench. All of them
 come from the last whole `make check` on a clean clone (`.ci/run` on commit
 0764059, 8 cores), whose verdict was SIGNOFF OPEN: every row that failed is in
 `signoff/pending`, and both faults were caught. The commits after it changed
-only documents and the lock plot, which is drawn from that run.
+only documents, comments, the reason text of a pending row and the lock plot,
+which is drawn from that run.
 The bench runs once a corner, and the vco bench at -40 and 110 C at each
 corner. Corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C, passives +20 %)
 and ff (0.735 V, -40 C, passives -20 %).
