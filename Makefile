@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup clean
+.PHONY: venv test check signoff demo bench startup wireload clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -38,6 +38,12 @@ demo: venv
 # power-on at ff and -40 C: bands 0 and 31, 1 and 50 ns ramps, no initial condition
 startup: venv
 	PYTHONPATH=model $(PY) benches/vco.py --startup --folder build/startup
+
+# every bench with corners at wload = 2, then doc/wireload.md against the last whole run: make wireload JOBS=3 CORES=2 WHOLE=build/signoff/ringphase
+wireload: venv
+	PYTHONPATH=model $(PY) benches/wireload.py run $(if $(JOBS),--jobs $(JOBS)) $(if $(CORES),--cores $(CORES)) ; status=$$? ; \
+	PYTHONPATH=model $(PY) benches/wireload.py report $(if $(WHOLE),--whole $(WHOLE)) || exit 1 ; \
+	exit $$status
 
 clean:
 	rm -rf build/signoff build/local build/scratch

@@ -28,19 +28,25 @@ RESET_LAG_MARGIN_S = 0.1e-9
 MARGIN = 0.005
 TAIL_PERIODS = 3
 # A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away and
-# stalls the run; a stalled deck is run again at the next finer step. With the PHY's and the
-# controller's inverters loaded by stand-ins for their next stages the adder decks hold 4.5 ps
-# at tt and ss (the same picks, TIE within 0.2 ps of 3 ps). At ff and -40 C they still stall
-# at 3 ps, on the divider's output and the load copy's clock node, and run at 2 ps. The
-# tuning deck, whose mux gates drive nothing, stalled at 4.5 and 3 ps at tt and at 4.5 ps at
-# ss, and starts at 2 ps rather than pay for the stalled attempts.
-MAX_STEPS_S = {"ff": (2e-12, 1.5e-12, 1e-12)}
+# stalls the run; a stalled deck is run again at the next finer step. With fb driving the
+# detector's input stages and the tuning deck's mux gates driving pair gates, the adder and
+# tuning decks hold 4.5 ps at tt and ss and 3 ps at ff. The adder deck at w = 44 stalled at
+# 6 ps at tt and at 4.5, 4 and 3.5 ps at ff, and the tuning deck at 4.5 ps at ff. In the ff
+# stalls the PHY stand-in's output, the load copy's node and a phase buffer's inner node each
+# moved about 0.4 V in one step. At ss the w = 44 deck held 6 ps, which was not tried on the
+# longer decks.
+# Against 2 ps runs of the same decks at ff, TIE at w = 44 moved 0.2 ps (24.9 and 25.1 ps), the
+# tuning run's vctrl 0.12 mV, and the frequency error at w = 40 12 ppm (16.5 and 4.1 ppm, of
+# the 200 ppm limit). At tt and ss a 4.5 ps tuning run picks the same band but sets vctrl 0.3
+# to 0.4 mV higher, which moved w = 40 from 30 to 54 ppm at tt, so tuning stays at 2 ps there.
+MAX_STEPS_S = {"ff": (3e-12, 2e-12, 1e-12)}
 DEFAULT_STEPS_S = (4.5e-12, 3e-12, 2e-12, 1e-12)
-TUNING_STEPS_S = (2e-12, 1.5e-12, 1e-12)
+TUNING_STEPS_S = {"ff": (3e-12, 2e-12, 1e-12)}
+DEFAULT_TUNING_STEPS_S = (2e-12, 1.5e-12, 1e-12)
 VCTRL_PROBE_V = 0.03
 
 # band ladder of the tuning run, centred where 3.0 GHz lay at vmid in the last runs
-START_BAND = {"tt": 8, "ss": 4, "ff": 16}
+START_BAND = {"tt": 13, "ss": 8, "ff": 23}
 LADDER_SPAN = 2
 # a band step moves vring through the regulator, and 0.4 ns left band 8 0.4 % slow at tt
 START_SETTLE_S = 1.5e-9
@@ -113,6 +119,31 @@ def start_state(vctrl):
 
 
 BETWEEN_BLOCKS = ["ibias", "vctrl", "vring", "ibcp", "ibreg", "ibpre"] + phases("p") + phases("ph")
+MUX_NETS = [f"mux{k}" for k in range(8)] + [f"pair{k}" for k in range(8)]
+DETECTOR_NETS = ["fbn", "fbc"]
+
+
+# The next stages below go after the blocks of the IP, so the mismatch that the seed draws for
+# those blocks is the same as before they were added.
+
+def mux_loads(flat):
+    # Each mux gate drives a pair gate with its other input high, as the one enabled gate does
+    # in the adder, and the pair gate drives a quad gate whose other input is held high. That
+    # last output stays low, so no bare node switches.
+    lines = []
+    for k in range(8):
+        lines += flat.instance(f"pair{k}", "fa_nand2s", [f"mux{k}", "vdd", f"pair{k}", "vdd", "0"])
+        lines += flat.instance(f"quad{k}", "fa_nor2s", [f"pair{k}", "vdd", f"quad{k}", "vdd", "0"])
+    return lines
+
+
+def detector_input(flat):
+    # the detector's fb path: its two input stages and its flip-flop, whose reset is held
+    # asserted so that its output stays low with no up pulse to end it
+    lines = flat.instance("pfdfb1", "pfd_drive", ["fb", "fbn", "vdd", "0"])
+    lines += flat.instance("pfdfb2", "pfd_drive", ["fbn", "fbc", "vdd", "0"])
+    lines += flat.instance("pfdflop", "pfd_flop", ["fbc", "vdd", "qdn", "vdd", "0"])
+    return lines
 
 
 def tuning_deck(corner, segments, stop, max_step):
@@ -127,8 +158,9 @@ def tuning_deck(corner, segments, stop, max_step):
     for k in range(8):
         lines += flat.instance(f"load{k}", "div_load", [f"ph{k}", "vdd", "0"])
         lines += flat.instance(f"mux{k}", "fa_nand2", [f"ph{k}", "vdd", f"mux{k}", "vdd", "0"])
+    lines += mux_loads(flat)
     lines.append(phy_loads())
-    lines += wire_loads(BETWEEN_BLOCKS)
+    lines += wire_loads(BETWEEN_BLOCKS + MUX_NETS)
     lines += [start_state(first["level"]), OPTIONS, ".control",
               f"tran {max_step:g} {stop:.4e}", "wrdata tuning.dat v(ph0) v(vring)", "echo RUN DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -144,9 +176,10 @@ def adder_deck(corner, w, band, vctrl, stop, max_step):
     for k in range(1, 8):
         lines += flat.instance(f"load{k}", "div_load", [f"ph{k}", "vdd", "0"])
     lines += flat.instance("fa", "fa", phases("ph") + ties(w, 6, "w")[1] + ["rstb", "fa_out", "vdd", "0"])
+    lines += detector_input(flat)
     lines.append(phy_loads())
     lines.append(clock_load())
-    lines += wire_loads(BETWEEN_BLOCKS + ["fb", "rstb", "fa_out"])
+    lines += wire_loads(BETWEEN_BLOCKS + ["fb", "rstb", "fa_out"] + DETECTOR_NETS)
     lines += [start_state(vctrl), OPTIONS, ".control",
               f"tran {max_step:g} {stop:.4e}",
               "wrdata waves.dat v(fa.s) v(fa_out) v(fa.rs) " + " ".join(f"v(ph{k})" for k in range(8)),
@@ -236,7 +269,8 @@ def tuning_run(corner, centre, low, high):
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
     run_deck(lambda max_step: tuning_deck(corner, segments, stop, max_step), folder, "tuning",
-             f"tuning, bands {low} to {high}", stop, TUNING_STEPS_S)
+             f"tuning, bands {low} to {high}", stop,
+             TUNING_STEPS_S.get(corner.process, DEFAULT_TUNING_STEPS_S))
     time, waves = spice.read_wrdata(folder / "tuning.dat", ["ph0", "vring"])
     return segment_frequencies(time, waves["ph0"], waves["vring"], segments, corner.vdd)
 

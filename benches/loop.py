@@ -11,6 +11,7 @@ from ringphase import blocks, measure, pump, settling, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, trim_code, vmid, window
 from ringphase.loop_model import LoopParameters, phase_step_response
 from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
+from ringphase.whole import EDGE_S, WHOLE_STEPS, detector_idle, fit_ring, pwl_clock
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -18,12 +19,6 @@ LPF_C1_F = 70e-12
 LPF_C2_F = 1.5e-12
 W_LOCK = 44
 STEP_S = 10e-12
-EDGE_S = 20e-12
-
-# ring fit
-SURVEY_BANDS = (0, 1, 2, 4, 8, 16)   # base and one weight a band bit
-SURVEY_MEASURE_S = 1.5e-9
-FIT_OFFSETS_V = (-0.10, -0.05, 0.0, 0.05, 0.10)
 
 # settling run
 PRESET_ERROR_S = 200e-12
@@ -44,11 +39,6 @@ SETTLE_STEPS = [10e-12, 5e-12]
 # transistor run
 MAIN_CYCLES = 10
 STEP_CYCLE = 3
-# A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away. With
-# the PHY's and the clock inverter's outputs and the load copies' clock node loaded, the
-# whole deck ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff (the phase buffers' own edge
-# is 4.7 ps there). A stalled deck runs again at the next step.
-WHOLE_STEPS = {"ss": [4.5e-12, 3e-12, 2e-12], "tt": [4.5e-12, 3e-12, 2e-12], "ff": [3e-12, 2e-12, 1e-12]}
 RSTB_RELEASE_S = 4e-9
 SETTLED_S = 2e-9
 FIRST_FB_WITHIN = 0.5           # of a feedback period after the reset's release (0.41 to 0.71 ns seen)
@@ -68,24 +58,6 @@ class CpuClock:
 
     def seconds(self):
         return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.start
-
-
-# SHARED DECK PARTS
-
-def pwl_clock(times, vdd, level0=0.0):
-    """A PWL clock with 20 ps edges that rises at each time and falls half a period later."""
-    points = [(0.0, level0)]
-    for t in times:
-        for when, value in ((t - EDGE_S / 2, 0.0), (t + EDGE_S / 2, vdd),
-                            (t + T_REF_S / 2 - EDGE_S / 2, vdd), (t + T_REF_S / 2 + EDGE_S / 2, 0.0)):
-            points.append((when, value))
-    return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
-
-
-def detector_idle(corner, prefix=""):
-    # the operating point leaves the detector's flip-flops half way, and resolving that in the
-    # first steps stalls the time step, so the run starts them cleared
-    return f".ic v({prefix}xpfd.qup)=0 v({prefix}xpfd.qdn)=0"
 
 
 # SETTLING RUN
@@ -135,10 +107,10 @@ echo RUN DONE
 """
 
 
-def settling_run(corner, band, trim, f_poly, i_poly, settle_cycles, response_cycles):
+def settling_run(corner, band, trim, f_poly, i_poly, vring_start, settle_cycles, response_cycles):
     """From vmid with PRESET_ERROR_S of phase error, settle_cycles, then the phase step and its response."""
     folder = corner.folder / "settle"
-    f_start = np.polyval(f_poly, vmid(corner))
+    f_start = np.polyval(f_poly, vring_start)
     # first feedback edge PRESET_ERROR_S after the first reference edge
     phase0 = 1.0 - (1e-9 + PRESET_ERROR_S) * f_start / N_LOCK
     ref_times = 1e-9 + T_REF_S * np.arange(settle_cycles + response_cycles + 1)
@@ -355,37 +327,7 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     ), (ref_times_seen, errors)
 
 
-# RING FIT AND LOOP PARAMETERS
-
-def fit_ring(corner):
-    """Band that band search would choose at vmid, then the ring's quadratic f and supply current there.
-
-    A survey of six bands gives the band law, and the fit run holds the predicted band at
-    five levels and its two neighbours at vmid; if a neighbour lies nearer the target, the
-    fit is run again on it.
-    """
-    level = vmid(corner)
-    survey = [(band, level) for band in SURVEY_BANDS]
-    freqs, _ = blocks.tuning_run(corner, survey, "loop_survey", SURVEY_MEASURE_S)
-    band = blocks.nearest_band_for(blocks.band_law(SURVEY_BANDS, freqs), F_TARGET_HZ)
-    tried = dict(zip(SURVEY_BANDS, freqs))
-    levels = [level + offset for offset in FIT_OFFSETS_V]
-    for _ in range(2):
-        neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 31]
-        segments = [(band, v) for v in levels] + [(b, level) for b in neighbours]
-        freqs, currents = blocks.tuning_run(corner, segments, f"loop_fit{band:02d}")
-        tried[band] = freqs[FIT_OFFSETS_V.index(0.0)]
-        tried.update(zip(neighbours, freqs[len(levels):]))
-        best = min((abs(tried[b] - F_TARGET_HZ), b) for b in [band] + neighbours)[1]
-        if best == band:
-            break
-        band = best
-    else:
-        raise BenchError(f"band choice did not settle: {tried}")
-    f_poly = np.polyfit(levels, freqs[:len(levels)], 2)
-    i_poly = np.polyfit(levels, currents[:len(levels)], 2)
-    return band, f_poly, i_poly, tried
-
+# LOOP PARAMETERS
 
 def loop_parameters(corner, f_poly, i_poly, trim):
     """The model's parameters from this bench's own measurements at the corner."""
@@ -401,10 +343,11 @@ def loop_parameters(corner, f_poly, i_poly, trim):
                             kv_hz_per_v=kv_ring * regulator["gain"], reg_pole_hz=regulator["pole_hz"],
                             reg_gain=regulator["gain"], ring_poly_hz=tuple(f_poly))
     return params, dict(vring_lock=vring_lock, kv_lock_ghz_per_v=kv_ring / 1e9, icp_ua=gain["dc_a"] * 1e6, pump_gain_ua=icp * 1e6, pump_efficiency=gain["efficiency"], icp_law_ua=pump_current_a(N_LOCK, trim) * 1e6,
-                        reg_gain=regulator["gain"], reg_pole_mhz=regulator["pole_hz"] / 1e6)
+                        reg_gain=regulator["gain"], reg_pole_mhz=regulator["pole_hz"] / 1e6,
+                        vring_start=float(regulator["vring"][0]))
 
 
-def run_lengths(corner, params, vring_lock, tau):
+def run_lengths(params, vring_lock, vring_start, tau):
     """Settling and response cycles from the model started as the settling run starts.
 
     The run settles until the model's excursion stays within SETTLED_WITHIN_S, then takes
@@ -414,8 +357,11 @@ def run_lengths(corner, params, vring_lock, tau):
     # far past settling the error shrinks toward the solver's tolerance, where the model's
     # edge search can fail, so its horizon is a fixed count of time constants
     horizon = settling.cycles_for(HORIZON_TAUS, tau, T_REF_S, 4 * MIN_CYCLES)
-    level = vmid(corner)
-    start = dict(vctrl_v=level, c1_v=level, vring_v=level, phase_error_s=PRESET_ERROR_S)
+    # The regulator leaves vring a few mV off vctrl (8.8 mV at ss), which the model's gain
+    # does not hold, so the model starts where that offset puts the ring. Started at vmid
+    # instead, it cut the ss run at 195 cycles, still 50 ps from lock.
+    level = vring_start / params.reg_gain
+    start = dict(vctrl_v=level, c1_v=level, vring_v=vring_start, phase_error_s=PRESET_ERROR_S)
     excursion = phase_step_response(params, start, 0.0, horizon)
     settle = settling.settled_after(excursion, SETTLED_WITHIN_S) + LAST_CYCLES
     locked = dict(vctrl_v=vring_lock, c1_v=vring_lock, vring_v=vring_lock, phase_error_s=0.0)
@@ -435,14 +381,14 @@ def main():
 
     # ring fit, trim and model
     clock = CpuClock()
-    band, f_poly, i_poly, tried = fit_ring(corner)
+    band, f_poly, i_poly, tried = fit_ring(corner, F_TARGET_HZ, "loop")
     kv = float(np.polyval(np.polyder(f_poly), vmid(corner)))
     trim = trim_code(kv)
     results["fit_cpu_s"] = clock.seconds()
     clock = CpuClock()
     params, measured = loop_parameters(corner, f_poly, i_poly, trim)
     tau = settling.slowest_time_constant_s(params)
-    settle_cycles, response_cycles = run_lengths(corner, params, measured["vring_lock"], tau)
+    settle_cycles, response_cycles = run_lengths(params, measured["vring_lock"], measured["vring_start"], tau)
     results.update(band=band, trim=trim, kv_ghz_per_v=kv / 1e9, tau_ns=tau * 1e9, **measured)
     results["response_cycles"] = response_cycles
     results["blocks_cpu_s"] = clock.seconds()
@@ -451,7 +397,8 @@ def main():
           + ", ".join(f"{b}:{f / 1e9:.3f}" for b, f in sorted(tried.items())), file=sys.stderr)
 
     # settling run and the model's step response
-    settle, lock, _ = settling_run(corner, band, trim, f_poly, i_poly, settle_cycles, response_cycles)
+    settle, lock, _ = settling_run(corner, band, trim, f_poly, i_poly, measured["vring_start"],
+                                  settle_cycles, response_cycles)
     results.update(settle)
     agreement, _ = model_agreement(params, lock, response_cycles)
     results.update(agreement)

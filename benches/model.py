@@ -1,4 +1,4 @@
-"""Model bench: block measurements at one corner, then the loop model for N = 10 to 14 and cold start."""
+"""Model bench: block measurements at one corner, then the loop model for N = 10 to 14, jitter and cold start."""
 
 import argparse
 import json
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ringphase import blocks, loop_model, measure, pump, spice
+from ringphase import blocks, jitter, loop_model, measure, pump, ring_noise, ripple, spice
 from ringphase.ring import gain_at
 from ringphase.codes import BANDS, F_REF_HZ, N_MAX, N_MIN, T_REF_S, trim_code, vmid, window
 from ringphase.netlist import NetlistError
@@ -23,6 +23,12 @@ SETTLE_MARGIN = 1.25
 COLD_START_N = 12
 TUNING_RUNS = 3
 STEP_NAMES = ("0_to_mid", "mid_to_lo", "lo_to_hi", "hi_to_mid")
+JITTER_N = 12
+# the design review's budget by source
+BUDGET_PS = (("ring", "rj_ring_ps", 2.2), ("R1 and pump", "rj_r1_pump_ps", 1.6), ("reference buffer", "rj_refbuf_ps", 0.8),
+             ("total", "rj_ps", 2.8))
+ESTIMATE_NOTE = ("model: rj and phase noise are estimates from simulated impulse sensitivity and device noise "
+                 "(.noise at the bias points), not from a transient run")
 
 
 class BenchError(RuntimeError):
@@ -121,6 +127,77 @@ def settle_cycles(settle_s):
     return int(np.ceil(settle_s * SETTLE_MARGIN / T_REF_S / 8) * 8)
 
 
+# JITTER
+
+def git_commit():
+    """The tree's commit, with a mark when files differ from it, for the record beside the data."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    if head.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def write_jitter_data(path, corner, f_hz, psds, ring_free, shares):
+    """Output excess-time PSD by source, for the phase-noise plot."""
+    names = list(jitter.SOURCES)
+    header = [
+        f"model estimate from simulated sensitivities and device noise, corner {corner.name}, N = {JITTER_N}",
+        f"run folder {corner.folder}",
+        f"commit {git_commit()}",
+        "rj_ps " + " ".join(f"{name}={shares[name] * 1e12:.4f}" for name in names + ["total"]),
+        "f_hz " + " ".join(f"{name}_s2_per_hz" for name in names) + " total_s2_per_hz ring_free_running_s2_per_hz",
+    ]
+    columns = [f_hz] + [psds[name] for name in names] + [sum(psds[name] for name in names), ring_free]
+    np.savetxt(path, np.column_stack(columns), header="\n".join(header), fmt="%.6e")
+
+
+def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_poly, folder):
+    """Random jitter by source at the lock point of N = 12, and the ring's free-running phase noise."""
+    cpu_start = spice.cpu_seconds()
+    ring = ring_noise.ring_phase_noise(corner, band, vring_lock, folder / "ring_noise")
+    cpu_ring = spice.cpu_seconds()
+    measured = jitter.measure_sources(corner, parameters, trim, vctrl_lock, i_poly, folder / "jitter")
+    print(f"# jitter CPU: ring noise {cpu_ring - cpu_start:.1f} s, loop noise decks "
+          f"{spice.cpu_seconds() - cpu_ring:.1f} s", file=sys.stderr)
+
+    f_hz = jitter.band_grid()
+    sources = jitter.input_psds(f_hz, measured)
+    ring_free = ring_noise.excess_time_psd(ring["white"], ring["flicker"], f_hz)
+    psds = jitter.output_psds(parameters, f_hz, ring_free, sources["vring_v2"], sources["pump_a2"],
+                              sources["refbuf_s2"], corner.temp)
+    shares = jitter.jitter_by_source(f_hz, psds)
+    write_jitter_data(folder / f"jitter_{corner.name}.dat", corner, f_hz, psds, ring_free, shares)
+
+    result = {"rj_ps": shares["total"] * 1e12}
+    for name in jitter.SOURCES:
+        result[f"rj_{name}_ps"] = shares[name] * 1e12
+    result["rj_r1_pump_ps"] = np.hypot(shares["r1"], shares["pump"]) * 1e12
+    budget = ", ".join(f"{label} {result[key]:.2f} of {limit}" for label, key, limit in BUDGET_PS)
+    print(f"# jitter budget (ps): {budget}; regulator {result['rj_reg_ps']:.2f} with no line of its own; "
+          "the divider is not in the estimate", file=sys.stderr)
+    result["ring_pn_1mhz_dbc"] = ring["phase_noise_1mhz_dbc"]
+    result["ring_rj_free_running_ps"] = ring["rj_free_running_ps"]
+    result["ring_flicker_corner_mhz"] = ring["flicker_corner_hz"] / 1e6
+    result["pump_on_ps"] = measured["reset_pulse_s"] * 1e12
+    result["refbuf_out_slew_v_per_ns"] = measured["refbuf_out_slew_v_per_s"] / 1e9
+    return result
+
+
+def ripple_figures(corner, parameters, band, vctrl_lock, folder):
+    values = ripple.ripple_jitter(corner, band, vctrl_lock, parameters, folder / "ripple")
+    return {
+        "ripple_pj_pp_ps": values["ripple_pj_pp_ps"],
+        "ripple_open_loop_pp_ps": values["open_loop_pp_ps"],
+        "ripple_vring_mv": values["vring_ripple_mv"],
+        "ripple_error_transfer": values["error_transfer"],
+    }
+
+
 # PLANT FILE
 
 def plant(corner, levels, middle_law, ratio, fits, unit_law, efficiency, filter_values, reg, slew, tau):
@@ -200,7 +277,7 @@ def figures(corner):
     result["pump_efficiency"] = efficiency
 
     # loop for every N, with the trim calibration would choose and with the 2 uA unit
-    bandwidths, margins, fixed = {}, {}, {}
+    bandwidths, margins, fixed, locks = {}, {}, {}, {}
     for n, band in bands.items():
         fit = fits[band]
         kv = kv_logic(fit, reg_vring)
@@ -210,6 +287,7 @@ def figures(corner):
         margins[n] = loop_model.phase_margin_deg(parameters)
         untrimmed, _ = loop_row(n, fit, pump.TRIM_2UA, unit_law, efficiency, filter_values, reg, window_range)
         fixed[n] = loop_model.closed_loop_bandwidth_hz(untrimmed) / 1e6
+        locks[n] = (parameters, vring_lock, trim)
         result[f"band_n{n}"] = band
         result[f"kv_ghz_per_v_n{n}"] = parameters.kv_hz_per_v / 1e9
         result[f"kv_logic_ghz_per_v_n{n}"] = kv / 1e9
@@ -234,6 +312,17 @@ def figures(corner):
 
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
+
+    # jitter and ripple at the lock point of N = 12; random jitter is an estimate from simulated
+    # sensitivities and device noise, because ngspice's devices are silent in transient
+    parameters, vring_lock, trim = locks[JITTER_N]
+    vctrl_lock = ripple.lock_vctrl(reg_levels, reg["vring"], vring_lock)
+    result["vctrl_lock_mv_n12"] = vctrl_lock * 1e3
+    result.update(jitter_figures(corner, parameters, bands[JITTER_N], trim, vring_lock, vctrl_lock,
+                                 fits[bands[JITTER_N]]["i_poly"], folder))
+    print(f"# {ESTIMATE_NOTE}", file=sys.stderr)
+    result.update(ripple_figures(corner, parameters, bands[JITTER_N], vctrl_lock, folder))
+
     plant_path = folder / f"plant_{corner.name}.json"
     plant_path.write_text(json.dumps(
         plant(corner, levels, law, ratio, fits, unit_law, efficiency, filter_values, reg, slew, tau), indent=1) + "\n")
@@ -250,7 +339,7 @@ def main():
         corner = spice.Corner()
 
     failures = (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, NetlistError,
-                BenchError, OSError, ValueError)
+                BenchError, OSError, ValueError, KeyError, RuntimeError)
     try:
         result, plant_path = figures(corner)
     except failures as error:

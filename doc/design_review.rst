@@ -25,7 +25,9 @@ covers yet says so.
        reset pulse times mismatch at most 4 ps, skew 2 ps.
      - cp bench prints leakage at both window ends and vmid as ps at N = 10,
        every corner (0.03 to 0.08 ps at tt). The loop bench's settling run
-       gives the static phase error at every corner. Not yet run in
+       gives the static phase error at every corner (row
+       static_phase_error), with the pump, the detector's reset pulse and
+       the leakage of every device on vctrl on transistors. Not yet run in
        ``make crossings``, which is not built.
    * - DR-2
      - The first-cut filter ends at 49 to 52 deg once the sampling delay and
@@ -78,8 +80,10 @@ covers yet says so.
      - The divider loads ph0 alone and skews it 2 to 6 ps.
      - serious
      - A copy of the divider's input load on ph1 to ph7.
-     - The fa and loop benches carry the divider and its copies. The phases
-       bench is not built.
+     - The fa, loop and phases benches carry the divider and its copies, the
+       PHY's first stage and the adder's first mux gate on every phase. The
+       phases bench prints the spacing without mismatch beside the 20-seed
+       worst (spacing_err_nominal_ps, 0.17 to 0.52 ps).
    * - DR-8
      - CI CPU time understated 2.5 times, and the whole transistor deck
        cannot settle within 30 minutes a corner.
@@ -107,8 +111,19 @@ covers yet says so.
    * - DR-11
      - The jitter budget adds up to more than its total.
      - minor
-     - 2.2 ps ring, 1.6 ps R1 and pump, 0.8 ps buffers and divider.
-     - Not covered yet: the model's jitter table is not built.
+     - 2.2 ps ring, 1.6 ps R1 and pump, 0.8 ps buffers and divider. The
+       estimate then found the regulator's own noise at vring, which the
+       budget had no line for, and a first-cut ring at 4.5 ps. The ring is
+       now eight times its first cut and the regulator's amplifier and
+       replica sixteen times.
+     - The model bench's jitter by source at every corner (model estimate
+       from simulated sensitivities and device noise): ring 1.4 to 1.7 ps,
+       regulator 1.9 to 2.1 ps, R1 1.8 to 2.0 ps, pump 0.4 to 0.6 ps,
+       reference buffer under 0.1 ps, 3.0 to 3.3 ps in all. R1 and pump
+       together are over their 1.6 ps, and the regulator is outside the
+       budget, so the budget itself does not hold and the row is judged on
+       the total. The divider and the phase buffers are not in the
+       estimate.
    * - SR-1
      - ss, 0.665 V: band search and the Kv measurement need three preset
        levels on vctrl and nothing makes them, so the IP cannot calibrate.
@@ -190,12 +205,20 @@ covers yet says so.
      - serious
      - The ring's fault is a cross-coupling pair wired to the wrong phase,
        which must fail phase_spacing.
-     - Not covered yet: the phases bench and the fault are not built.
+     - The fault ``ring-cross-coupling`` (Nxp1 and Nxn1 driven from p2)
+       against the phases bench at every corner. Run by hand before it was
+       planted, it read 28 ps at tt and 50 ps at ff.
    * - DR-16
      - Ripple at Kv/f of 3 /V might reach 6 ps (not confirmed).
      - minor
-     - None. A run outside the benches read 1.8 to 2.5 ps.
-     - Not covered yet: the ripple figure of the model is not built.
+     - None. A run outside the benches read 1.8 to 2.5 ps. Most of the
+       ring's modulation arrives through the phase buffers' input load,
+       which moves with VDD, rather than through vring, so Kv x dvring reads
+       low.
+     - ``model.ripple_pj_pp_ps`` at every corner: an open-loop run of bias,
+       regulator, ring, phase buffers and loads with 10 mV at 100 MHz on
+       VDD and vctrl held by the filter, carried through the model's
+       1/(1 + G) at 100 MHz (0.6 to 1.5 ps).
    * - DR-17
      - The flying adder stalls with the real ring at 3.5 GHz at ss.
      - blocker
@@ -206,6 +229,11 @@ covers yet says so.
    * - DR-18
      - Mismatch alone takes one seed's phase spacing to the 4 ps limit.
      - serious
-     - Enlarge the devices that set the edge times where the spacing needs
-       it.
-     - Not covered yet: the phases bench is not built.
+     - The phase buffer's input device (8 to 24 fins) and its diode (1 to
+       3) set most of the error and were enlarged first, which left 4.0 to
+       4.4 ps. The ring at eight times its first cut then brought it under
+       3 ps.
+     - The phases bench at every corner: one run without mismatch and 20
+       fixed seeds of 15 mV / sqrt(nfin) on every device of the ring,
+       regulator, bias, phase buffers, divider and their loads (2.7 to
+       2.9 ps).

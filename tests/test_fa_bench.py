@@ -8,6 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import fa  # noqa: E402
+from ringphase import spice  # noqa: E402
+from ringphase.netlist import NetlistError  # noqa: E402
 
 VMID = 0.4
 
@@ -97,7 +99,9 @@ def test_segment_without_edges_fails():
 
 # BAND AND VCTRL CHOICE
 
-def test_nearest_band_and_vctrl_hit_the_target(ladders):
+def test_nearest_band_and_vctrl_hit_the_target(ladders, monkeypatch):
+    # the fake ring reaches 3.0 GHz on band 8, so the first ladder is centred there
+    monkeypatch.setitem(fa.START_BAND, "tt", 8)
     band, vctrl, expected, ladder, slope = fa.choose_setting(fake_corner())
     frequencies = {code: ring(code, VMID) for code in range(32)}
     nearest = min(frequencies, key=lambda code: abs(frequencies[code] - fa.F_TARGET_HZ))
@@ -163,3 +167,70 @@ def test_run_length_covers_release_patterns_and_tail():
     assert pattern == pytest.approx(21.0e-9)
     # w = 44 repeats its pattern every 16 picks, w = 41 every 64
     assert fa.pattern_picks(44) == 16 and fa.pattern_picks(41) == 64
+
+
+# NEXT STAGES
+
+def deck_corner(tmp_path, text=None):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(spice.local_cells_text() if text is None else text)
+    return SimpleNamespace(process="tt", vdd=0.7, netlist=netlist, sigvt1=0.015, header=tmp_path / "header.spice")
+
+
+def bare_outputs(deck):
+    """Nets that a p and an n device drive and that no gate, kit cell, resistor or pass device reads."""
+    p_drains, n_drains, read = set(), set(), set()
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        letter = words[0][0]
+        if letter == "N":
+            (p_drains if "pmos" in words[5] else n_drains).add(words[1])
+            read.update([words[2], words[3]])
+        elif letter == "X":
+            read.update(words[1:-1])
+        elif letter == "R":
+            read.update(words[1:3])
+    return {net for net in p_drains & n_drains if net not in read}
+
+
+def device_lines(deck, prefix):
+    return [line for line in deck.splitlines() if line.startswith(prefix)]
+
+
+def test_adder_deck_leaves_only_the_load_copies_stand_in_bare(tmp_path):
+    deck, _ = fa.adder_deck(deck_corner(tmp_path), 44, 8, 0.41, 7e-9, 4.5e-12)
+    assert bare_outputs(deck) == {f"load{k}.dummy" for k in range(1, 8)}
+    # fb is read by the detector's first stage alone, and the detector's flop is held in reset
+    assert len([line for line in device_lines(deck, "Npfdfb1.") if line.split()[2] == "fb"]) == 2
+    assert [line.split()[1] for line in device_lines(deck, "Npfdflop.") if line.split()[2] == "vdd"] == \
+        ["pfdflop.armp", "pfdflop.arm"]
+
+
+def test_tuning_deck_mux_gates_drive_a_pair_gate_and_end_on_a_held_gate(tmp_path):
+    segments, stop = fa.tuning_schedule(8, 6, 10, VMID)
+    deck = fa.tuning_deck(deck_corner(tmp_path), segments, stop, 4.5e-12)
+    held = {f"quad{k}" for k in range(8)}
+    assert bare_outputs(deck) == {f"load{k}.dummy" for k in range(8)} | held
+    for k in range(8):
+        assert len([line for line in deck.splitlines() if line.split()[2:3] == [f"mux{k}"]]) == 3
+        # the quad gate's other input is tied high, so its output never switches
+        assert any(line.split()[1:4] == [f"quad{k}", "vdd", "0"] for line in device_lines(deck, f"Nquad{k}."))
+
+
+def test_next_stages_leave_the_blocks_mismatch_alone(tmp_path, monkeypatch):
+    corner = deck_corner(tmp_path)
+    loaded, _ = fa.adder_deck(corner, 44, 8, 0.41, 7e-9, 4.5e-12)
+    monkeypatch.setattr(fa, "detector_input", lambda flat: [])
+    bare, _ = fa.adder_deck(corner, 44, 8, 0.41, 7e-9, 4.5e-12)
+    for prefix in ("Nring.", "Ndiv.", "Nfa."):
+        assert device_lines(loaded, prefix) == device_lines(bare, prefix)
+        assert device_lines(loaded, prefix)
+
+
+def test_netlist_without_the_detector_fails(tmp_path):
+    text = "\n".join(path.read_text() for path in sorted((Path(spice.ROOT) / "cells").glob("*.sp"))
+                     if path.stem not in ("ringphase", "pfd"))
+    with pytest.raises(NetlistError, match="pfd_drive"):
+        fa.adder_deck(deck_corner(tmp_path, text), 44, 8, 0.41, 7e-9, 4.5e-12)

@@ -1,0 +1,258 @@
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from ringphase import measure, spice
+from ringphase.codes import vmid
+from ringphase.netlist import Flattener, NetlistError
+from ringphase.ring import nearest_band, phy_loads
+
+SEEDS = tuple(range(1, 21))
+N_DIV = 12
+F_TARGET_HZ = 3.0e9
+VCTRL_PROBE_V = 0.03
+KIT = ["INVx2_ASAP7_75t_R"]
+
+# After the kick the spacing settles within 0.5 ns (a run to 2.1 ns read the same worst within
+# 0.06 ps). Two whole periods and a little more give every phase pair at least two spacings.
+SETTLE_S = 0.6e-9
+PERIODS = 2
+WINDOW_PERIODS = 2.3
+# the band search reads the frequency from the edges of all eight phases, so its window needs
+# only about one period of the slowest band it may try
+SEARCH_WINDOW_S = 0.9e-9
+
+# TIME STEP
+# A step longer than the phase buffers' fastest output edge sends the BSIM-CMG Newton
+# iteration away and the run stops on "timestep too small", so a stalled deck is run again
+# at the next step. At tt with seed 1 (ring of 8:6 fins, phase buffer N1 of 8 fins) the
+# worst spacing error read 2.599, 2.329, 2.333 and 2.334 ps at 4.5, 2.25, 3 and 1.5 ps. At
+# 4.5 ps each pair's mean was still right within 0.11 ps but single cycles scattered by
+# 0.5 ps, so the seed runs take 3 ps. The band search needs only the frequency and runs at
+# 4.5 ps.
+STEPS_S = (3e-12, 2e-12, 1.5e-12, 1e-12)
+SEARCH_STEPS_S = (4.5e-12, 3e-12, 2e-12, 1e-12)
+
+# rshunt gives the divider's dynamic TSPC nodes a dc path, without which the operating point
+# fails at ss
+OPTIONS = ".option method=trap rshunt=1e8 klu"
+PROBES = [f"ph{k}" for k in range(8)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK
+
+def phases(prefix):
+    return [f"{prefix}{k}" for k in reversed(range(8))]
+
+
+def ties(value, width):
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
+
+
+def wire_loads(nets):
+    return [f"Cw_{net} {net} 0 {{0.15f*wload*cfac}}" for net in nets]
+
+
+BETWEEN_BLOCKS = ["ibias", "vctrl", "vring", "ibcp", "ibreg", "ibpre", "fb"] + phases("p") + phases("ph")
+
+
+def deck(corner, seed, band, vctrl, stop, max_step):
+    """Bias, regulator, ring, phase buffers and every load on the phases; seed None draws no mismatch."""
+    sigma = 0.0 if seed is None else corner.sigvt1
+    flat = Flattener(corner.netlist.read_text(), sigma, 0 if seed is None else seed)
+    lines = [
+        f"phases bench band {band} vctrl {vctrl:.4f} seed {seed}",
+        f".include {corner.header}",
+        ".include kitcells.spice",
+        "VDD vdd 0 {vdd}",
+        "IBIAS vdd ibias 20u",
+        "RBIAS vdd ibias 200k",
+        f"VCTRL vctrlsrc 0 {vctrl:.4f}",
+        "RCTRL vctrlsrc vctrl {3k*rfac}  $ the loop filter's R1",
+    ]
+    lines += flat.instance("bias", "bias", ["ibias", "ibcp", "ibreg", "ibpre", "vdd", "0"])
+    lines += flat.instance("reg", "reg", ["vctrl", "vring", "ibreg", "vdd", "0"])
+    lines += flat.instance("ring", "ring", ["vring"] + ties(band, 5) + phases("p") + ["vdd", "0"])
+    lines += flat.instance("phbuf", "phbuf", phases("p") + phases("ph") + ["vdd", "0"])
+    lines += flat.instance("div", "div", ["ph0"] + ties(N_DIV, 4) + ["vdd", "fb", "vdd", "0"])
+    for k in range(1, 8):
+        lines += flat.instance(f"load{k}", "div_load", [f"ph{k}", "vdd", "0"])
+
+    # The detector's two input stages load fb, with 1 fF for its flip-flop's clock. The
+    # adder's two-fin inverter has their fins, and the bench's cells do not include the detector.
+    lines += flat.instance("fbbuf1", "fa_inv", ["fb", "fbn", "vdd", "0"])
+    lines += flat.instance("fbbuf2", "fa_inv", ["fbn", "fbc", "vdd", "0"])
+    lines.append("Cfbc fbc 0 {1f*cfac}")
+
+    # The adder's mux gate on every phase, enabled, drives the mirrored gate that follows it
+    # in the adder. That gate's own next stage is 1 fF, two gates away from the phase.
+    for k in range(8):
+        lines += flat.instance(f"gate{k}", "fa_nand2", [f"ph{k}", "vdd", f"gate{k}", "vdd", "0"])
+        lines += flat.instance(f"pair{k}", "fa_nand2s", [f"gate{k}", "vdd", f"pair{k}", "vdd", "0"])
+        lines.append(f"Cpair{k} pair{k} 0 {{1f*cfac}}")
+    lines.append(phy_loads().rstrip())
+    lines += wire_loads(BETWEEN_BLOCKS + ["fbn", "fbc"] + [f"gate{k}" for k in range(8)])
+
+    high = " ".join(f"v(p{k})={vctrl:.4f}" for k in range(4))
+    low = " ".join(f"v(p{k})=0" for k in range(4, 8))
+    lines += [f".ic v(vring)={vctrl:.4f} {high} {low}", OPTIONS, ".control",
+              f"tran {max_step:g} {stop:.4e}",
+              "wrdata waves.dat " + " ".join(f"v({probe})" for probe in PROBES),
+              "echo RUN DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", flat.devices
+
+
+# MEASUREMENT
+
+def phase_edges(time, waves, start, stop, vdd):
+    """Rising VDD/2 crossings of ph0 to ph7 inside [start, stop]."""
+    edges = []
+    for k in range(8):
+        if f"ph{k}" not in waves:
+            raise BenchError(f"no waveform for ph{k}")
+        found = measure.crossings(time, waves[f"ph{k}"], vdd / 2, "rise")
+        edges.append(found[(found >= start) & (found <= stop)])
+    return edges
+
+
+def spacing(edges, periods=PERIODS):
+    """Ring period, the mean over the eight phases, and the adjacent spacing errors against an eighth of it."""
+    if len(edges) != 8 or any(phase.size < periods for phase in edges):
+        counts = ", ".join(str(phase.size) for phase in edges)
+        raise BenchError(f"fewer than {periods} edges on some phase ({counts})")
+    period = np.mean([1 / measure.mean_frequency(phase) for phase in edges])
+    return period, measure.spacing_errors(edges, period)
+
+
+def merged_frequency(edges):
+    """Ring frequency from the edges of all eight phases, which lie an eighth of a period apart."""
+    merged = np.sort(np.concatenate(edges))
+    if merged.size < 8:
+        raise BenchError(f"{merged.size} phase edges, at least 8 needed")
+    return measure.mean_frequency(merged) / 8
+
+
+def worst_seed(results):
+    """The seed with the largest |spacing error| and that error, from {seed: errors}."""
+    if not results:
+        raise BenchError("no seed was run")
+    worst = {seed: measure.peak_abs(errors) for seed, errors in results.items()}
+    seed = max(worst, key=lambda key: (worst[key], -key))
+    return seed, worst[seed]
+
+
+# RUNS
+
+RUNS = []
+
+
+def run(corner, name, seed, band, vctrl, stop, steps=STEPS_S):
+    folder = corner.folder / name
+    prepare(folder)
+    devices = []
+
+    def make_deck(max_step):
+        text, count = deck(corner, seed, band, vctrl, stop, max_step)
+        devices.append(count)
+        return text
+
+    before = spice.cpu_seconds()
+    _, step = spice.run_stepped(make_deck, folder, "phases", steps)
+    RUNS.append((name, stop, step, spice.cpu_seconds() - before, devices[-1]))
+    time, waves = spice.read_wrdata(folder / "waves.dat", PROBES)
+    return phase_edges(time, waves, SETTLE_S, stop, corner.vdd), step
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = spice.kit_cells(KIT, folder)
+    # the kit's extracted devices carry W=, which the OSDI model refuses
+    kit.write_text(re.sub(r" W=[0-9.eE+-]+", "", kit.read_text()))
+
+
+def frequency(corner, band, vctrl, name):
+    edges, _ = run(corner, name, None, band, vctrl, SETTLE_S + SEARCH_WINDOW_S, SEARCH_STEPS_S)
+    return merged_frequency(edges)
+
+
+def choose_setting(corner):
+    """The band nearest 3.0 GHz at vmid by binary search, as band search does, then one secant step in vctrl.
+
+    The spacing is judged against an eighth of each run's own period, so the few per cent that
+    one secant step can leave in the frequency do not move the figure.
+    """
+    level = vmid(corner)
+    low, high = 0, 31
+    tried = {}
+    while low <= high:
+        band = (low + high) // 2
+        tried[band] = frequency(corner, band, level, f"search_band{band:02d}")
+        # the frequency falls as the code rises
+        if tried[band] > F_TARGET_HZ:
+            low = band + 1
+        else:
+            high = band - 1
+    band = nearest_band(tried)
+    probe = frequency(corner, band, level + VCTRL_PROBE_V, "probe")
+    slope = (probe - tried[band]) / VCTRL_PROBE_V
+    if slope <= 0:
+        raise BenchError(f"band {band}: the ring does not speed up with vctrl")
+    vctrl = float(np.clip(level + (F_TARGET_HZ - tried[band]) / slope, 0.25, corner.vdd - 0.15))
+    return band, vctrl, tried
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    args = parser.parse_args()
+    corner = spice.Corner(args.corner) if args.corner else spice.Corner()
+
+    band, vctrl, tried = choose_setting(corner)
+    for code in sorted(tried):
+        print(f"band {code} at vmid: {tried[code] / 1e9:.4f} GHz", file=sys.stderr)
+
+    edges, step = run(corner, "nominal", None, band, vctrl, SETTLE_S + (WINDOW_PERIODS + 0.5) / F_TARGET_HZ)
+    period, nominal = spacing(edges)
+    stop = SETTLE_S + WINDOW_PERIODS * period
+
+    results = {}
+    for seed in SEEDS:
+        seed_edges, _ = run(corner, f"seed{seed:02d}", seed, band, vctrl, stop)
+        if any(phase.size < PERIODS for phase in seed_edges):
+            # mismatch can slow a seed's ring by a third, so its window is stretched to its own period
+            slow = SETTLE_S + 1.1 * WINDOW_PERIODS / merged_frequency(seed_edges)
+            seed_edges, _ = run(corner, f"seed{seed:02d}", seed, band, vctrl, slow)
+        seed_period, results[seed] = spacing(seed_edges)
+        print(f"seed {seed}: {seed_period * 1e12:.2f} ps period, worst spacing error "
+              f"{measure.peak_abs(results[seed]) * 1e12:.2f} ps", file=sys.stderr)
+    seed, worst = worst_seed(results)
+
+    for name, length, used, seconds, devices in RUNS:
+        print(f"run {name}: {devices} devices, {length * 1e9:.2f} ns at {used * 1e12:g} ps, {seconds:.1f} s CPU",
+              file=sys.stderr)
+    figures = {
+        "spacing_err_ps": worst * 1e12,
+        "spacing_err_nominal_ps": measure.peak_abs(nominal) * 1e12,
+        "spacing_worst_seed": seed,
+        "f_ghz": 1e-9 / period,
+        "band": band,
+        "vctrl_v": vctrl,
+        "step_ps": step * 1e12,
+    }
+    spice.print_figures(figures, "phases", corner)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, NetlistError, spice.SimulationError, measure.MeasurementError) as error:
+        print(f"phases bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,423 @@
+"""Power bench: the whole IP in lock at 3.0 GHz and w = 44, with each block's share of the supply."""
+
+import argparse
+import resource
+import sys
+from math import gcd
+from pathlib import Path
+
+import numpy as np
+
+from ringphase import blocks, measure, netlist, spice
+from ringphase.codes import F_REF_HZ, T_REF_S, tie, trim_code, vmid, window
+from ringphase.ring import KIT, clock_load, phy_loads, supplies
+from ringphase.whole import EDGE_S, WHOLE_STEPS, detector_idle, fit_ring, pwl_clock
+
+N_LOCK = 12
+F_TARGET_HZ = N_LOCK * F_REF_HZ
+W_LOCK = 44
+IBIAS_A = 20e-6
+TOP = spice.ROOT / "cells" / "ringphase.sp"
+
+# each cell's supply net, named for its share
+CELL_SHARES = {
+    "reg": "ring_reg", "ring": "ring_reg",
+    "phbuf": "phbuf",
+    "div": "div", "div_load": "div",
+    "fa": "fa",
+    "refbuf": "pump", "pfd": "pump", "cp": "pump", "lpf": "pump",
+    "bias": "bias", "preset": "bias",
+}
+SHARES = ("ring_reg", "phbuf", "div", "fa", "pump", "bias")
+
+# whole deck
+FA_RELEASE_S = 2.0e-9
+RSTB_RELEASE_S = 3.0e-9
+SETTLED_S = 2.0e-9
+FIRST_FB_WITHIN_S = 1.0e-9      # after the divider's release (0.41 to 0.71 ns seen by the loop bench)
+FREQUENCY_TOLERANCE = 3e-4
+PRE_RUNS = 3
+REF_PERIODS = 2
+TAIL_S = 0.3e-9
+
+# window
+PATTERNS = 2
+# the window's ends are the same pick, so their distance is a whole number of ring periods
+# within the ring's own drift; a pick or a period missed is off by a whole step or more
+WINDOW_PERIOD_TOLERANCE = 0.03
+# In lock means every feedback period holds N ring cycles and the phase error stays within
+# the lock row's 25 ps. The ring's frequency over the window is printed but not judged: the
+# window is not a whole number of reference periods, and a pre-run left 300 ppm off read
+# 500 ppm there while the loop pulled in.
+LOCK_LIMIT_S = 25e-12
+
+WAVES = ["ph0", "fa_out", "fb", "refo", "vctrl", "vring"] + [f"i_{share}" for share in SHARES]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class CpuClock:
+    def __init__(self):
+        self.start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    def seconds(self):
+        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.start
+
+
+# TOP WITH ONE SUPPLY A BLOCK
+
+def supply_net(share):
+    return f"vdd_{share}"
+
+
+def split_supplies(top_text, cells_text, top="ringphase", name="ringphase_supplies"):
+    """The top with every instance's vdd port on its own block's supply net.
+
+    The body is taken from the top as it stands, so the wiring and wire loads stay the
+    top's. Every cell of CELL_SHARES must have an instance, and an instance of any other
+    cell, or any other line on vdd, fails.
+    """
+    subckts = netlist.parse_netlist(top_text)
+    if top not in subckts:
+        raise BenchError(f"no subcircuit {top} in the top")
+    ports, _, body = subckts[top]
+    cells = netlist.parse_netlist(cells_text)
+    if "vdd" not in ports:
+        raise BenchError(f"{top} has no vdd port")
+
+    lines, seen = [], set()
+    for line in body:
+        words = line.split()
+        if words[0][0].upper() != "X":
+            if "vdd" in words[1:]:
+                raise BenchError(f"{top}: {words[0]} is on vdd and belongs to no block")
+            lines.append(line)
+            continue
+        if any("=" in word for word in words):
+            raise BenchError(f"{top}: {words[0]} has parameters, which the split does not carry")
+        cell, nodes = words[-1], words[1:-1]
+        if cell not in CELL_SHARES:
+            raise BenchError(f"{top}: {words[0]} is a {cell}, which belongs to no block")
+        if cell not in cells:
+            raise BenchError(f"{top}: cell {cell} is not in the netlist")
+        cell_ports = cells[cell][0]
+        if len(nodes) != len(cell_ports) or "vdd" not in cell_ports:
+            raise BenchError(f"{top}: {words[0]} does not match the ports of {cell}")
+        where = cell_ports.index("vdd")
+        if nodes[where] != "vdd" or "vdd" in nodes[:where] + nodes[where + 1:]:
+            raise BenchError(f"{top}: {words[0]} has vdd on a port other than its supply")
+        nodes[where] = supply_net(CELL_SHARES[cell])
+        seen.add(cell)
+        lines.append(" ".join([words[0]] + nodes + [cell]))
+    missing = sorted(set(CELL_SHARES) - seen)
+    if missing:
+        raise BenchError(f"{top} has no instance of {', '.join(missing)}")
+
+    where = ports.index("vdd")
+    split_ports = ports[:where] + [supply_net(share) for share in SHARES] + ports[where + 1:]
+    header = f".subckt {name} " + " ".join(split_ports)
+    return "\n".join([header] + lines + [f".ends {name}"]) + "\n", split_ports
+
+
+def instances(text, name):
+    """Instance name to (cell, nodes) for the X lines of one subcircuit."""
+    _, _, body = netlist.parse_netlist(text)[name]
+    found = {}
+    for line in body:
+        words = line.split()
+        if words[0][0].upper() == "X":
+            found[words[0]] = (words[-1], words[1:-1])
+    return found
+
+
+def top_connections(ports, band, trim):
+    """The bench's net on each port of the split top."""
+    fixed = dict(ref="ref", ibias="ibias", sel1="vdd", sel0="0", vpre="0", rstb="rstb", fa_rstb="fa_rstb",
+                 fa_out="fa_out", fb="fb", vctrl="vctrl", vring="vring", vss="0")
+    for prefix, value, width in (("n", N_LOCK, 4), ("trim", trim, 4), ("band", band, 5), ("w", W_LOCK, 6)):
+        for bit, net in zip(reversed(range(width)), tie(value, width).split()):
+            fixed[f"{prefix}{bit}"] = net
+    fixed.update({f"ph{k}": f"ph{k}" for k in range(8)})
+    fixed.update({supply_net(share): supply_net(share) for share in SHARES})
+    unknown = [port for port in ports if port not in fixed]
+    if unknown:
+        raise BenchError(f"no bench net for port {', '.join(unknown)}")
+    return [fixed[port] for port in ports]
+
+
+# DECKS
+
+def power_deck(corner, split_text, ports, band, trim, vctrl, vring, ref_times, stop_s, title, step):
+    ref_line = f"VREF refsrc 0 {pwl_clock(ref_times, corner.vdd)}" if ref_times else "VREF refsrc 0 0"
+    block_supplies = "".join(f"VI_{share} {supply_net(share)} 0 {{vdd}}\n" for share in SHARES)
+    currents = " ".join(f"i(VI_{share})" for share in SHARES)
+    voltages = "v(ph0) v(fa_out) v(fb) v(xtop.refo) v(vctrl) v(vring)"
+    return f"""{title}
+{corner.includes()}.include kitcells.spice
+{split_text}{supplies()}{ref_line}
+RREF refsrc ref 50
+VRSTB rstbsrc 0 PWL(0 0 {RSTB_RELEASE_S:.4e} 0 {RSTB_RELEASE_S + EDGE_S:.4e} {{vdd}})
+RRSTB rstbsrc rstb 1k
+VFARSTB farstbsrc 0 PWL(0 0 {FA_RELEASE_S:.4e} 0 {FA_RELEASE_S + EDGE_S:.4e} {{vdd}})
+RFARSTB farstbsrc fa_rstb 1k
+
+* BLOCK SUPPLIES
+* Every block has its own ideal source at VDD, which reads its supply current; these sources are
+* part of the bench, not the IP. Tying the blocks to VDD through 0 V sources reads the same, but
+* with those series sources the first 0.3 ns took 4.4 times the CPU under KLU. The PHY's and
+* the controller's inverters stay on vdd, so their own current is not counted.
+{block_supplies}Xtop {" ".join(top_connections(ports, band, trim))} ringphase_supplies
+{phy_loads()}{clock_load()}
+.ic v(vctrl)={vctrl:.5f} v(xtop.xlpf.zero)={vctrl:.5f} v(vring)={vring:.5f}
+{detector_idle(corner, "xtop.")}
+.option method=trap rshunt=1e9 klu
+.save {voltages} {currents}
+.tran 1p {stop_s:.6e} 0 {step:g}
+.control
+run
+wrdata power.dat {voltages} {currents}
+echo RUN DONE
+.endc
+.end
+"""
+
+
+def refbuf_deck(corner, ref_times, stop_s):
+    """The reference buffer on the detector's input, for the delay from the source to refo."""
+    return f"""reference buffer delay
+{corner.includes()}{supplies()}VREF refsrc 0 {pwl_clock(ref_times, corner.vdd)}
+RREF refsrc ref 50
+Xrefbuf ref refo vdd 0 refbuf
+Xpfd refo 0 up upb dn dnb vdd 0 pfd
+Cw_refo refo 0 {{0.15f*wload*cfac}}
+{detector_idle(corner)}
+.option method=trap
+.save v(ref) v(refo)
+.tran 1p {stop_s:.6e} 0 1p
+.control
+run
+wrdata refbuf.dat v(ref) v(refo)
+echo RUN DONE
+.endc
+.end
+"""
+
+
+def refbuf_delay(corner):
+    folder = corner.folder / "refbuf"
+    ref_times = list(0.5e-9 + T_REF_S * np.arange(2))
+    spice.run(refbuf_deck(corner, ref_times, ref_times[-1] + T_REF_S * 0.75), folder, "refbuf")
+    time, waves = spice.read_wrdata(folder / "refbuf.dat", ["ref", "refo"])
+    half = corner.vdd / 2
+    sources = measure.crossings(time, waves["ref"], half, "rise")
+    buffered = measure.crossings(time, waves["refo"], half, "rise")
+    if len(sources) != len(ref_times) or len(buffered) != len(ref_times):
+        raise BenchError(f"reference buffer: {len(sources)} and {len(buffered)} edges for {len(ref_times)}")
+    delay = float(np.median(buffered - sources))
+    if not 0 < delay < T_REF_S / 4:
+        raise BenchError(f"reference buffer delay {delay * 1e12:.1f} ps")
+    return delay
+
+
+# START
+
+def start_point(corner, f_poly, i_poly):
+    """vctrl and vring where the fitted ring runs at the target, through the regulator's own offset."""
+    low, high = window(corner)
+    vring = blocks.lock_point(f_poly, F_TARGET_HZ, low, high)
+    regulator = blocks.regulator(corner, i_poly, [vring])
+    vctrl = vring - (regulator["vring"][0] - vring) / regulator["gain"]
+    slope = float(np.polyval(np.polyder(f_poly), vring)) * regulator["gain"]
+    return vctrl, vring, slope
+
+
+# WINDOW AND AVERAGES
+
+def pattern(w):
+    """Output rising edges and ring periods in one whole pattern of the adder's picks."""
+    picks = 64 // gcd(w, 64)
+    # the output toggles on every pick, so an odd pick count repeats only after two patterns
+    if picks % 2:
+        picks *= 2
+    return picks // 2, picks * w // 64
+
+
+def pattern_window(fa_rises, ph0_rises, start_s, stop_s, w, patterns=PATTERNS):
+    """From the first fa_out rise after start_s to the rise whole patterns later, checked on ph0.
+
+    Returns (start, stop, ring frequency over the window, ring periods counted in it).
+    """
+    if patterns < 2:
+        raise BenchError(f"{patterns} patterns: the window must hold at least two")
+    rises_per_pattern, periods_per_pattern = pattern(w)
+    fa_rises = np.asarray(fa_rises, dtype=float)
+    ph0_rises = np.asarray(ph0_rises, dtype=float)
+    after = np.flatnonzero(fa_rises >= start_s)
+    if after.size == 0:
+        raise BenchError(f"no fa_out edge after {start_s * 1e9:.3f} ns")
+    first = after[0]
+    last = first + patterns * rises_per_pattern
+    if last >= fa_rises.size or fa_rises[last] > stop_s:
+        raise BenchError(f"the run ends before {patterns} patterns of w = {w} from {fa_rises[first] * 1e9:.3f} ns")
+    begin, end = fa_rises[first], fa_rises[last]
+
+    inside = ph0_rises[(ph0_rises >= begin) & (ph0_rises < end)]
+    if inside.size < 2:
+        raise BenchError("fewer than two ph0 edges in the window")
+    f_ring = measure.mean_frequency(inside)
+    periods = (end - begin) * f_ring
+    expected = patterns * periods_per_pattern
+    if inside.size != expected or abs(periods - expected) > WINDOW_PERIOD_TOLERANCE:
+        raise BenchError(f"window of {patterns} patterns holds {inside.size} ph0 edges and "
+                         f"{periods:.3f} ring periods, {expected} expected")
+    return begin, end, f_ring, periods
+
+
+def mean_current(time, current, start, stop):
+    """Average of a current over a window, from its trapezoidal charge."""
+    return measure.net_charge(time, current, start, stop) / (stop - start)
+
+
+def shares_mw(time, waves, start, stop, vdd):
+    """Each block's supply power over the window in mW, the bias input counted in bias."""
+    # a source's current is positive into its + node, so a supply that delivers reads negative
+    shares = {share: -vdd * mean_current(time, waves[f"i_{share}"], start, stop) * 1e3 for share in SHARES}
+    shares["bias"] += vdd * IBIAS_A * 1e3
+    return shares
+
+
+def analyse(corner, path, first_ref_s):
+    """Power shares over whole adder patterns, with the run's lock and window figures."""
+    time, waves = spice.read_wrdata(path, WAVES)
+    half = corner.vdd / 2
+    ph0 = measure.crossings(time, waves["ph0"], half, "rise")
+    fa_out = measure.crossings(time, waves["fa_out"], half, "rise")
+    fb = measure.crossings(time, waves["fb"], half, "rise")
+    refs = measure.crossings(time, waves["refo"], half, "rise")
+    if refs.size < REF_PERIODS + 1 or abs(refs[0] - first_ref_s) > T_REF_S / 4:
+        raise BenchError(f"{refs.size} reference edges, the first at {refs[0] * 1e9 if refs.size else 0:.3f} ns")
+
+    # window and shares
+    begin, end, f_ring, periods = pattern_window(fa_out, ph0, refs[0], time[-1], W_LOCK)
+    figures = {f"{share}_mw": value for share, value in shares_mw(time, waves, begin, end, corner.vdd).items()}
+    figures = dict(total_mw=sum(figures.values()), **figures)
+    if figures["total_mw"] <= 0:
+        raise BenchError(f"the blocks draw {figures['total_mw']:.3f} mW in all: a supply reads the wrong way")
+
+    # the divider and the pump repeat every reference period, which the window splits
+    paired = fb[fb >= refs[0] - T_REF_S / 4]
+    if paired.size < REF_PERIODS + 1:
+        raise BenchError(f"{paired.size} feedback edges after the first reference edge")
+    whole = shares_mw(time, waves, paired[0], paired[REF_PERIODS], corner.vdd)
+
+    # lock
+    _, errors = measure.phase_errors(refs, fb)
+    counts = measure.cycle_counts(paired, ph0)
+    f_error = measure.frequency_error_ppm(f_ring, F_TARGET_HZ)
+    if measure.count_error(counts, N_LOCK) != 0 or measure.peak_abs(errors) > LOCK_LIMIT_S:
+        raise BenchError(f"not in lock: {list(counts)} ring cycles a feedback period, "
+                         f"{measure.peak_abs(errors) * 1e12:.1f} ps of phase error")
+    figures.update(
+        ring_ghz=f_ring / 1e9,
+        ring_ppm=f_error,
+        window_start_ns=begin * 1e9,
+        window_ns=(end - begin) * 1e9,
+        window_patterns=PATTERNS,
+        window_ring_periods=periods,
+        div_ref_mw=whole["div"],
+        pump_ref_mw=whole["pump"],
+        lock_pe_ps=measure.peak_abs(errors) * 1e12,
+        bias_input_mw=corner.vdd * IBIAS_A * 1e3,
+    )
+    return figures
+
+
+# RUNS
+
+def pre_runs(corner, folder, split_text, ports, band, trim, vctrl, vring, slope):
+    """Reference held low up to the first feedback edge; vctrl and vring stepped until the ring is on target."""
+    stop = RSTB_RELEASE_S + FIRST_FB_WITHIN_S
+    tried = []
+    for attempt in range(PRE_RUNS):
+        _, step = spice.run_stepped(
+            lambda step: power_deck(corner, split_text, ports, band, trim, vctrl, vring, [], stop,
+                                    "whole deck with a supply a block, reference held low", step),
+            folder, "pre", WHOLE_STEPS[corner.process])
+        time, waves = spice.read_wrdata(folder / "power.dat", WAVES)
+        fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
+        fbs = fbs[fbs > RSTB_RELEASE_S]
+        if fbs.size < 1:
+            raise BenchError(f"pre-run: no feedback edge in {stop * 1e9:.2f} ns")
+        settled = (time > SETTLED_S) & (time < fbs[0])
+        frequency = measure.mean_frequency(
+            measure.crossings(time[settled], waves["ph0"][settled], corner.vdd / 2, "rise"))
+        error = frequency / F_TARGET_HZ - 1
+        print(f"# pre-run {attempt} at {step * 1e12:g} ps: vctrl {vctrl:.5f} V, vring {vring:.5f} V, "
+              f"{frequency / 1e9:.5f} GHz, first feedback edge {fbs[0] * 1e9:.4f} ns", file=sys.stderr)
+        if abs(error) < FREQUENCY_TOLERANCE:
+            return vctrl, vring, fbs[0], step, error, attempt + 1
+        tried.append((vctrl, frequency))
+        if len(tried) > 1:
+            (v0, f0), (v1, f1) = tried[-2:]
+            if f1 != f0 and v1 != v0:
+                slope = (f1 - f0) / (v1 - v0)
+        vring = float(np.mean(waves["vring"][settled])) - error * F_TARGET_HZ / slope
+        vctrl -= error * F_TARGET_HZ / slope
+    raise BenchError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {PRE_RUNS} runs")
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None, help="run folder for a local run")
+    args = parser.parse_args()
+    overrides = {"folder": Path(args.folder).resolve()} if args.folder else {}
+    corner = spice.Corner(args.corner, **overrides) if (args.corner or args.folder) else spice.Corner()
+    results = {}
+
+    # band, trim and start point as calibration leaves them
+    clock = CpuClock()
+    band, f_poly, i_poly, tried = fit_ring(corner, F_TARGET_HZ, "power")
+    kv = float(np.polyval(np.polyder(f_poly), vmid(corner)))
+    trim = trim_code(kv)
+    vctrl, vring, slope = start_point(corner, f_poly, i_poly)
+    delay = refbuf_delay(corner)
+    results["fit_cpu_s"] = clock.seconds()
+    print(f"# band {band}, Kv {kv / 1e9:.3f} GHz/V, trim {trim}, start vctrl {vctrl:.5f} V vring {vring:.5f} V, "
+          f"reference buffer {delay * 1e12:.1f} ps; bands "
+          + ", ".join(f"{b}:{f / 1e9:.3f}" for b, f in sorted(tried.items())), file=sys.stderr)
+
+    # whole deck with a supply a block
+    folder = corner.folder / "whole"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells(KIT, folder)
+    split_text, ports = split_supplies(TOP.read_text(), corner.netlist.read_text())
+    clock = CpuClock()
+    vctrl, vring, first_fb, step, pre_error, runs = pre_runs(corner, folder, split_text, ports, band, trim,
+                                                             vctrl, vring, slope)
+    results.update(pre_cpu_s=clock.seconds(), pre_ppm=pre_error * 1e6, pre_runs=runs)
+
+    # in lock: the reference's buffered edges on the pre-run's feedback edges
+    refo_times = first_fb + T_REF_S * np.arange(REF_PERIODS + 1)
+    stop = refo_times[REF_PERIODS] + TAIL_S
+    clock = CpuClock()
+    # the main run must take the pre-run's step, or its feedback edges move
+    spice.run(power_deck(corner, split_text, ports, band, trim, vctrl, vring, list(refo_times - delay), stop,
+                         "whole deck with a supply a block, in lock at w = 44", step), folder, "main")
+    results["main_cpu_s"] = clock.seconds()
+    results.update(analyse(corner, folder / "power.dat", refo_times[0]))
+    results.update(band=band, trim=trim, vctrl_v=vctrl, refbuf_ps=delay * 1e12, step_ps=step * 1e12,
+                   run_ns=stop * 1e9)
+    spice.print_figures(results, "power", corner)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, spice.SimulationError, netlist.NetlistError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

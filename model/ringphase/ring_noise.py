@@ -1,0 +1,477 @@
+"""Free-running phase noise of the ring, a model estimate from kick sensitivities and device .noise."""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .blocks import spice_value, tuning_loads
+from .codes import tie
+from .netlist import NetlistError, parse_netlist
+from .ring import KIT, PH, PHASES, ring_kick, supplies
+
+BOLTZMANN = 1.380649e-23
+STAGES = 8
+F_CARRIER_HZ = 3.0e9
+KICK_S = 1e-12
+# At tt, h from -20 aC and from 40 aC lies within 5 % rms of h from 20 aC on p0, and within 9 %
+# on the drive node, whose smaller shifts carry more of the step's ripple (a ring of 6-fin main
+# nmos). The kick follows the ring's size, so it stays about 2 mV on p0 and 0.27 ps of shift
+# at its most sensitive phase.
+KICK_C_A_FIN = 20e-18 / 6      # per fin of the stage's main nmos
+KICKS_A_NODE = 12
+# The second edge after a kick is within 3 % of its final shift (1 ps runs at tt), and the
+# third is a second settled edge to average.
+KICK_SPACING = 3               # periods from one kick to the next
+SETTLE_S = 1.0e-9
+BIAS_POINTS = 16
+NOISE_FREQS = "dec 1 1e4 1e10"
+# At tt, 2 ps reads h within 10 % rms of 1 ps, and the white and flicker parts 3 and 5 % low.
+# 4.5 ps does not settle after a kick.
+KICK_STEPS = [2e-12, 1e-12]
+JITTER_BAND_HZ = (1e4, 125e6)
+
+
+# RING TOPOLOGY
+
+def ring_nodes(ports, band):
+    """Top-level node of every ring port, the band bits tied as the band register drives them."""
+    bits = dict(zip([f"band{b}" for b in reversed(range(5))], tie(band, 5).split()))
+    nodes = {}
+    for port in ports:
+        if port in bits:
+            nodes[port] = bits[port]
+        elif port == "vss":
+            nodes[port] = "0"
+        else:
+            nodes[port] = port
+    return nodes
+
+
+def top_node(name, nodes):
+    return nodes.get(name, f"xring.{name}")
+
+
+def stage_devices(netlist_text, parameters, output="p0"):
+    """Noise sources of the stage that drives output, found by how they connect.
+
+    Each is a dict with its group, element line and the node its noise current enters (the
+    resistor's pair for the resistor). Main inverters drive the stage's drive node,
+    cross-coupling devices drive the output, and band switches sit on plates that a capacitor
+    ties to it.
+    """
+    subckts = parse_netlist(netlist_text)
+    if "ring" not in subckts:
+        raise NetlistError("the netlist has no ring subcircuit")
+    ports, _, body = subckts["ring"]
+    lines = [line.split() for line in body]
+
+    resistors = [words for words in lines if words[0][0].upper() == "R" and output in words[1:3]]
+    if len(resistors) != 1:
+        raise NetlistError(f"expected one stage resistor on {output}, found {len(resistors)}")
+    resistor = resistors[0]
+    drive = resistor[2] if resistor[1] == output else resistor[1]
+    plates = {}
+    for words in lines:
+        if words[0][0].upper() == "C" and output in words[1:3]:
+            plate = words[2] if words[1] == output else words[1]
+            if plate not in ports:
+                plates[plate] = spice_value(words[3], parameters)
+
+    sources = [dict(group="resistor", name=resistor[0], line=resistor,
+                    ohms=spice_value(resistor[3], parameters), pair=(drive, output))]
+    for words in lines:
+        if words[0][0].upper() != "N":
+            continue
+        drain, gate, source, bulk = words[1:5]
+        if drain == drive:
+            group, node = "main", drive
+        elif drain == output:
+            group, node = "cross", output
+        elif drain in plates or source in plates:
+            group, node = "switch", drain if drain in plates else source
+        else:
+            continue
+        sources.append(dict(group=group, name=words[0], line=words, node=node,
+                            farads=plates.get(node)))
+    groups = {source["group"] for source in sources}
+    if not {"main", "cross"} <= groups:
+        raise NetlistError(f"stage of {output} lacks {sorted({'main', 'cross'} - groups)} devices")
+    return ports, drive, sources
+
+
+# KICK TRANSIENT
+
+def kick_charge(sources):
+    """Kick charge for the stage's size: KICK_C_A_FIN per fin of its main nmos."""
+    fins = [int(word.split("=", 1)[1]) for source in sources if source["group"] == "main"
+            for word in source["line"] if word.lower().startswith("nfin=") and "nmos" in source["line"][5]]
+    if len(fins) != 1:
+        raise NetlistError(f"expected one main nmos with nfin in the stage, found {len(fins)}")
+    return KICK_C_A_FIN * fins[0]
+
+
+def kick_deck(corner, band, vring_v, ring_line, stop_s, plan, charges, saves, step):
+    """Ring, phase buffers and their loads on a held vring, with a current pulse at every planned kick.
+
+    Every run of a set carries the same pulses, those of the nodes it does not kick at zero
+    charge, so all runs share their breakpoints and time steps up to the first kick.
+    """
+    sources = ""
+    for index, node in enumerate(sorted({node for node, _ in plan})):
+        peak = 2 * charges.get(node, 0.0) / KICK_S
+        points = ["0 0"]
+        for time in sorted(time for kicked, time in plan if kicked == node):
+            points.append(f"{time - KICK_S / 2:.6e} 0 {time:.6e} {peak:.6e} {time + KICK_S / 2:.6e} 0")
+        sources += f"IKICK{index} 0 {node} PWL({' '.join(points)})\n"
+    vectors = " ".join(f"v({name})" for name in saves)
+    return f"""ring kicks at band {band}, vring {vring_v:.4f} V
+{corner.includes()}.include kitcells.spice
+{supplies()}VRING vring 0 DC {vring_v:.5f}
+{ring_line}
+Xphbuf {PHASES} {PH} vdd 0 phbuf
+{tuning_loads()}{sources}{ring_kick(vring_v)}.option method=trap klu
+.save {vectors}
+.tran 1p {stop_s:.6e} 0 {step:g}
+.control
+run
+wrdata kicks.dat {vectors}
+echo RUN DONE
+.endc
+.end
+"""
+
+
+def kick_run(corner, folder, name, make_deck, saves, steps=KICK_STEPS):
+    path = folder / name
+    path.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells(KIT, path)
+    _, step = spice.run_stepped(make_deck, path, "kicks", steps)
+    time, waves = spice.read_wrdata(path / "kicks.dat", saves)
+    return time, waves, step
+
+
+def kick_set(corner, folder, make_deck, saves, kicked, charge):
+    """The kick-free reference and one run a kicked node, all at the longest step that every run holds.
+
+    make_deck(charges, saves, step) gives a deck. A run at another step than the reference
+    would read its own step error as a shift.
+    """
+    failures = []
+    for step in KICK_STEPS:
+        try:
+            runs = {"reference": kick_run(corner, folder, "reference",
+                                          lambda s: make_deck({}, saves, s), saves, [step])}
+            for name, node in kicked.items():
+                runs[name] = kick_run(corner, folder, name,
+                                      lambda s, n=node: make_deck({n: charge}, ["ph0"], s), ["ph0"], [step])
+            return runs, step
+        except spice.SimulationError as error:
+            if "stalled" not in str(error):
+                raise
+            failures.append(str(error))
+    raise spice.SimulationError("the kick runs stalled at every step: " + " | ".join(failures))
+
+
+def rising_edges(time, waves, corner):
+    return cubic_crossings(time, waves["ph0"], corner.vdd / 2)
+
+
+def cubic_crossings(time, value, level):
+    """Rising crossings refined on a cubic through the four samples around each one.
+
+    ph0 rises in a few 2 ps steps, which fall differently in the reference and a kicked run.
+    Read this way, h from -20 aC on p0 at tt lies within 5 % rms of h from +20 aC, against
+    18 % with straight-line crossings.
+    """
+    time = measure._times("time", time, 4)
+    value = measure._samples("value", value, time.size)
+    coarse = measure.crossings(time, value, level, "rise")
+    refined = []
+    for estimate in coarse:
+        index = int(np.clip(np.searchsorted(time, estimate) - 1, 1, time.size - 3))
+        span = slice(index - 1, index + 3)
+        origin = time[index]
+        poly = np.polyfit(time[span] - origin, value[span] - level, 3)
+        slope = np.polyder(poly)
+        root = estimate - origin
+        for _ in range(8):
+            root -= np.polyval(poly, root) / np.polyval(slope, root)
+        if not time[index] - origin <= root <= time[index + 1] - origin:
+            root = estimate - origin
+        refined.append(origin + root)
+    return np.array(refined)
+
+
+def kick_plan(first_edge_s, period_s, nodes, count=KICKS_A_NODE, spacing=KICK_SPACING):
+    """Kick times a node, one every spacing periods, their phases spread evenly over the cycle."""
+    plan = []
+    for node in nodes:
+        for index in range(count):
+            plan.append((node, first_edge_s + (index * spacing + (index + 0.5) / count) * period_s))
+    return plan
+
+
+def kick_response(reference_edges, kicked_edges, kick_times, charge, skip=1, average=2):
+    """Phase of each kick in the cycle and its time shift per charge (s/C, positive = later).
+
+    The shift is the mean edge delay against the reference over average edges, once skip
+    edges have passed after the kick, less the same mean before it. Averaging two edges
+    removes a slow period-2 ripple that the 2 ps step leaves after a kick.
+    """
+    reference = measure._times("reference edges", reference_edges, 2)
+    kicked = measure._times("kicked edges", kicked_edges, 2)
+    kicks = measure._times("kick times", kick_times, 1)
+    if reference.size != kicked.size:
+        raise measure.MeasurementError(f"{kicked.size} kicked edges against {reference.size} reference edges")
+    if not charge or not np.isfinite(charge):
+        raise measure.MeasurementError(f"kick charge must be finite and nonzero, got {charge}")
+    periods = np.diff(reference)
+    delay = kicked - reference
+    if np.any(np.abs(delay) > np.min(periods) / 4):
+        raise measure.MeasurementError("an edge moved by more than a quarter period: an edge is missing or extra")
+
+    taus, shifts, ripple = [], [], []
+    for index, time in enumerate(kicks):
+        before = np.flatnonzero(kicked < time - KICK_S)
+        if before.size < average:
+            raise measure.MeasurementError(f"kick at {time:g} s has fewer than {average} edges before it")
+        first = before[-1] + 1 + skip
+        window = np.arange(first, first + average)
+        following = kicks[index + 1] if index + 1 < kicks.size else np.inf
+        if window[-1] >= kicked.size or kicked[window[-1]] >= following - KICK_S:
+            raise measure.MeasurementError(f"kick at {time:g} s has no settled edge before the next kick or the end")
+        shifts.append(np.mean(delay[window]) - np.mean(delay[before[-average:]]))
+        ripple.append(np.ptp(delay[window]) / 2)
+        period = periods[min(before[-1], periods.size - 1)]
+        taus.append(((time - kicked[before[-1]]) / period) % 1.0)
+    return np.array(taus), np.array(shifts) / charge, np.array(ripple)
+
+
+def periodic(tau, values, grid):
+    """Linear interpolation of a function of the cycle's phase (0 to 1) onto grid."""
+    tau = np.asarray(tau, dtype=float)
+    order = np.argsort(tau)
+    return np.interp(grid, tau[order], np.asarray(values, dtype=float)[order], period=1.0)
+
+
+# DEVICE NOISE
+
+def noise_deck(corner, devices, biases):
+    """Each device alone between dc sources, its drain current read by a 0 V probe and a CCVS.
+
+    biases[j][d] maps the device's terminals (d, g, s, b) to volts at bias point j. The
+    default sparse solver runs it, because KLU breaks .noise.
+    """
+    lines = ["ring device noise at the cycle's bias points", f".include {corner.header}"]
+    for d, device in enumerate(devices):
+        words = device["line"]
+        lines += [
+            f"VD{d} d{d}x 0 DC 0",
+            f"VPROBE{d} d{d}x d{d} DC 0",
+            f"VG{d} g{d} 0 DC 0 AC 1",
+            f"VS{d} s{d} 0 DC 0",
+            f"VB{d} b{d} 0 DC 0",
+            f"N{d} d{d} g{d} s{d} b{d} " + " ".join(words[5:]),
+            f"HOUT{d} out{d} 0 VPROBE{d} 1",
+        ]
+    lines.append(".control")
+    for j, point in enumerate(biases):
+        for d, volts in enumerate(point):
+            for terminal, value in zip("DGSB", volts):
+                lines.append(f"alter V{terminal}{d} dc = {value:.6f}")
+        lines.append("op")
+        for d in range(len(devices)):
+            lines.append(f"let id_{d}_{j} = i(VPROBE{d})")
+            lines.append(f"print id_{d}_{j}")
+        for d in range(len(devices)):
+            # each noise run adds a spectrum plot and an integrated plot, named in turn
+            analysis = j * len(devices) + d
+            lines.append(f"noise v(out{d}) VG{d} {NOISE_FREQS}")
+            lines.append(f"wrdata noise_{d}_{j}.dat noise{2 * analysis + 1}.onoise_spectrum")
+    lines += ["echo RUN DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_noise(freqs, spectrum):
+    """A (A^2) and W (A^2/Hz) of A / f + W fitted in relative error, neither below zero."""
+    freqs = measure._times("frequencies", freqs, 3)
+    spectrum = measure._samples("spectrum", spectrum, freqs.size)
+    if spectrum.size != freqs.size or np.any(spectrum <= 0):
+        raise measure.MeasurementError("noise spectrum must be positive at every frequency")
+    rows = np.column_stack([1 / freqs, np.ones_like(freqs)]) / spectrum[:, None]
+    target = np.ones_like(freqs)
+    solution, *_ = np.linalg.lstsq(rows, target, rcond=None)
+    if solution[0] < 0 or solution[1] < 0:
+        column = 1 if solution[0] < 0 else 0
+        only, *_ = np.linalg.lstsq(rows[:, [column]], target, rcond=None)
+        solution = np.zeros(2)
+        solution[column] = max(only[0], 0.0)
+    fitted = solution[0] / freqs + solution[1]
+    return float(solution[0]), float(solution[1]), float(np.max(np.abs(fitted / spectrum - 1)))
+
+
+# PHASE NOISE
+
+def white_coefficient(h, white):
+    """mean over the cycle of h^2 S_w (1/Hz): S_theta = this / (2 pi f)^2 for white sources."""
+    return float(np.mean(np.asarray(h) ** 2 * np.asarray(white)))
+
+
+def flicker_coefficient(h, signed_root):
+    """(mean of h sqrt(A))^2, sqrt(A) signed by the device current: S_theta = this / f / (2 pi f)^2."""
+    return float(np.mean(np.asarray(h) * np.asarray(signed_root)) ** 2)
+
+
+def excess_time_psd(white, flicker, f):
+    """One-sided excess-time PSD (s^2/Hz) of the free-running ring."""
+    f = np.asarray(f, dtype=float)
+    return (white + flicker / f) / (2 * np.pi * f) ** 2
+
+
+def phase_noise_dbc(white, flicker, f, f0=F_CARRIER_HZ):
+    return 10 * np.log10((2 * np.pi * f0) ** 2 * excess_time_psd(white, flicker, f) / 2)
+
+
+def integrated_jitter(white, flicker, low=JITTER_BAND_HZ[0], high=JITTER_BAND_HZ[1]):
+    """rms excess time (s) of the free-running ring over low to high, in closed form."""
+    if not 0 < low < high:
+        raise measure.MeasurementError(f"band {low} to {high} Hz is empty")
+    variance = (white / (4 * np.pi ** 2) * (1 / low - 1 / high)
+                + flicker / (8 * np.pi ** 2) * (1 / low ** 2 - 1 / high ** 2))
+    return float(np.sqrt(variance))
+
+
+def period_jitter(white, period):
+    """rms jitter of one period from the white part: S_theta = W / (2 pi f)^2 diffuses at W / 2."""
+    return float(np.sqrt(white * period / 2))
+
+
+# RING PHASE NOISE
+
+def read_noise(path):
+    """Frequencies and drain current noise (A^2/Hz) of one .noise run, its output in V/sqrt(Hz) of 1 V/A."""
+    if not path.is_file():
+        raise spice.SimulationError(f"missing noise file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 3:
+        raise spice.SimulationError(f"{path}: expected frequency and spectrum columns, found {data.shape}")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def ring_phase_noise(corner, band, vring_v, folder, kicks_a_node=KICKS_A_NODE):
+    """Free-running excess-time PSD of the ring at band with vring held at vring_v (model estimate).
+
+    Returns white (1/Hz) and flicker (dimensionless) with S_theta(f) = (white + flicker / f) /
+    (2 pi f)^2 in s^2/Hz one-sided, their parts by device group, and the figures they give.
+
+    vring is held by a source rather than the regulator. With the regulator in the deck a kick
+    moves vring through its decoupling and the phase keeps drifting for more than three periods
+    while the regulator recovers, and the regulator's own noise is a separate source in the
+    loop's jitter. The part of the ring's noise current that returns through vring is left out.
+    """
+    start_cpu = spice.cpu_seconds()
+    folder = Path(folder)
+    kelvin = corner.temp + 273.15
+    parameters = dict(rfac=corner.rfac, cfac=corner.cfac, wload=corner.wload)
+    ports, drive, sources = stage_devices(corner.netlist.read_text(), parameters)
+    nodes = ring_nodes(ports, band)
+    ring_line = "Xring " + " ".join(nodes[port] for port in ports) + " ring"
+    drive_node = top_node(drive, nodes)
+    output_node = top_node("p0", nodes)
+    fixed = {"0": 0.0, "vdd": corner.vdd, "vring": vring_v}
+    devices = [source for source in sources if source["group"] != "resistor"]
+    terminals = [[top_node(name, nodes) for name in device["line"][1:5]] for device in devices]
+    probed = sorted({node for row in terminals for node in row if node not in fixed})
+    saves = ["ph0"] + probed
+
+    charge = kick_charge(sources)
+
+    # period from a short kick-free run
+    time, waves, _ = kick_run(corner, folder, "probe",
+                              lambda step: kick_deck(corner, band, vring_v, ring_line, SETTLE_S, [], {}, ["ph0"], step),
+                              ["ph0"])
+    edges = rising_edges(time, waves, corner)
+    if edges.size < 3:
+        raise measure.MeasurementError(f"band {band} at vring {vring_v:.3f} V: {edges.size} edges in the probe run")
+    period = edges[-1] - edges[-2]
+    plan = kick_plan(edges[-1] + period, period, [drive_node, output_node], kicks_a_node)
+    stop = max(time for _, time in plan) + (KICK_SPACING + 0.2) * period
+
+    # reference and one run a kicked node
+    kicked_nodes = {"drive": drive_node, "output": output_node}
+    runs, step = kick_set(corner, folder,
+                          lambda charges, names, step: kick_deck(corner, band, vring_v, ring_line, stop, plan,
+                                                                 charges, names, step),
+                          saves, kicked_nodes, charge)
+    time, waves, _ = runs["reference"]
+    reference = rising_edges(time, waves, corner)
+    sensitivity = {}
+    for name, node in kicked_nodes.items():
+        kicked = rising_edges(*runs[name][:2], corner)
+        sensitivity[name] = kick_response(reference, kicked, [t for n, t in plan if n == node], charge)
+    f0 = (reference.size - 1) / (reference[-1] - reference[0])
+
+    # bias points over one cycle of the reference, just before the first kick
+    first_kick = min(t for _, t in plan)
+    cycle_start = reference[reference < first_kick][-1]
+    bias_tau = np.arange(BIAS_POINTS) / BIAS_POINTS
+    sample_times = cycle_start + bias_tau * period
+    volts = {node: np.interp(sample_times, time, waves[node]) for node in probed}
+    biases = [[[fixed[node] if node in fixed else volts[node][j] for node in row] for row in terminals]
+              for j in range(BIAS_POINTS)]
+    noise_folder = folder / "noise"
+    log = spice.run(noise_deck(corner, devices, biases), noise_folder, "noise")
+    currents = spice.measures(log)
+
+    white = np.zeros((len(devices), BIAS_POINTS))
+    signed_root = np.zeros_like(white)
+    residual = 0.0
+    for d in range(len(devices)):
+        for j in range(BIAS_POINTS):
+            key = f"id_{d}_{j}"
+            if key not in currents:
+                raise spice.SimulationError(f"noise run: no operating point {key}")
+            freqs, spectrum = read_noise(noise_folder / f"noise_{d}_{j}.dat")
+            a, w, misfit = fit_noise(freqs, spectrum)
+            white[d, j] = w
+            signed_root[d, j] = np.sign(currents[key]) * np.sqrt(a)
+            residual = max(residual, misfit)
+
+    # All eight p nodes see the same circuit, and every stage's waveforms are stage 0's shifted
+    # by a multiple of T/8, so the cycle means are the same and stage 0 counts eight times.
+    grid = (np.arange(96) + 0.5) / 96
+    h_drive = periodic(*sensitivity["drive"][:2], grid)
+    h_output = periodic(*sensitivity["output"][:2], grid)
+    groups = {}
+    for source in sources:
+        group = groups.setdefault(source["group"], dict(white=0.0, flicker=0.0))
+        if source["group"] == "resistor":
+            group["white"] += STAGES * white_coefficient(h_output - h_drive, 4 * BOLTZMANN * kelvin / source["ohms"])
+            continue
+        d = devices.index(source)
+        w = periodic(bias_tau, white[d], grid)
+        root = periodic(bias_tau, signed_root[d], grid)
+        h = h_drive if source["node"] == drive else h_output
+        if source["group"] == "switch":
+            # the switch's current reaches p0 through its capacitor, taken at the fundamental
+            # with the on-resistance that its thermal noise implies
+            conductance = np.mean(white[d]) / (4 * BOLTZMANN * kelvin)
+            x = 2 * np.pi * f0 * source["farads"] / conductance if conductance > 0 else np.inf
+            h = h * np.sqrt(x ** 2 / (1 + x ** 2)) if np.isfinite(x) else h
+        group["white"] += STAGES * white_coefficient(h, w)
+        group["flicker"] += STAGES * flicker_coefficient(h, root)
+    total_white = sum(group["white"] for group in groups.values())
+    total_flicker = sum(group["flicker"] for group in groups.values())
+
+    return dict(
+        band=band, vring_v=vring_v, f0_hz=f0, step_s=step,
+        white=total_white, flicker=total_flicker, groups=groups,
+        phase_noise_1mhz_dbc=float(phase_noise_dbc(total_white, total_flicker, 1e6)),
+        rj_free_running_ps=integrated_jitter(total_white, total_flicker) * 1e12,
+        period_jitter_fs=period_jitter(total_white, 1 / f0) * 1e15,
+        flicker_corner_hz=total_flicker / total_white if total_white > 0 else np.inf,
+        sensitivity={node: dict(tau=s[0], h_s_per_c=s[1], ripple_s=s[2]) for node, s in sensitivity.items()},
+        noise_fit_misfit=residual,
+        cpu_s=spice.cpu_seconds() - start_cpu,
+    )

@@ -1,0 +1,64 @@
+"""Parts of the whole-IP transistor deck that the loop and power benches share."""
+
+import numpy as np
+
+from . import blocks, measure
+from .codes import T_REF_S, vmid
+
+EDGE_S = 20e-12
+SURVEY_BANDS = (0, 1, 2, 4, 8, 16)   # base and one weight a band bit
+SURVEY_MEASURE_S = 1.5e-9
+FIT_OFFSETS_V = (-0.10, -0.05, 0.0, 0.05, 0.10)
+# A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away. With
+# the PHY's and the clock inverter's outputs and the load copies' clock node loaded, the
+# whole deck ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff (the phase buffers' own edge
+# is 4.7 ps there). A stalled deck runs again at the next step.
+WHOLE_STEPS = {"ss": [4.5e-12, 3e-12, 2e-12], "tt": [4.5e-12, 3e-12, 2e-12], "ff": [3e-12, 2e-12, 1e-12]}
+
+
+def pwl_clock(times, vdd, level0=0.0):
+    """A PWL clock with 20 ps edges that rises at each time and falls half a period later."""
+    points = [(0.0, level0)]
+    for t in times:
+        for when, value in ((t - EDGE_S / 2, 0.0), (t + EDGE_S / 2, vdd),
+                            (t + T_REF_S / 2 - EDGE_S / 2, vdd), (t + T_REF_S / 2 + EDGE_S / 2, 0.0)):
+            points.append((when, value))
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def detector_idle(corner, prefix=""):
+    # the operating point leaves the detector's flip-flops half way, and resolving that in the
+    # first steps stalls the time step, so the run starts them cleared
+    return f".ic v({prefix}xpfd.qup)=0 v({prefix}xpfd.qdn)=0"
+
+
+# RING FIT
+
+def fit_ring(corner, target_hz, name):
+    """Band that band search would choose at vmid, then the ring's quadratic f and supply current there.
+
+    A survey of six bands gives the band law, and the fit run holds the predicted band at
+    five levels and its two neighbours at vmid; if a neighbour lies nearer the target, the
+    fit is run again on it.
+    """
+    level = vmid(corner)
+    survey = [(band, level) for band in SURVEY_BANDS]
+    freqs, _ = blocks.tuning_run(corner, survey, f"{name}_survey", SURVEY_MEASURE_S)
+    band = blocks.nearest_band_for(blocks.band_law(SURVEY_BANDS, freqs), target_hz)
+    tried = dict(zip(SURVEY_BANDS, freqs))
+    levels = [level + offset for offset in FIT_OFFSETS_V]
+    for _ in range(2):
+        neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 31]
+        segments = [(band, v) for v in levels] + [(b, level) for b in neighbours]
+        freqs, currents = blocks.tuning_run(corner, segments, f"{name}_fit{band:02d}")
+        tried[band] = freqs[FIT_OFFSETS_V.index(0.0)]
+        tried.update(zip(neighbours, freqs[len(levels):]))
+        best = min((abs(tried[b] - target_hz), b) for b in [band] + neighbours)[1]
+        if best == band:
+            break
+        band = best
+    else:
+        raise measure.MeasurementError(f"band choice did not settle: {tried}")
+    f_poly = np.polyfit(levels, freqs[:len(levels)], 2)
+    i_poly = np.polyfit(levels, currents[:len(levels)], 2)
+    return band, f_poly, i_poly, tried

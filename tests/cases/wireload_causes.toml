@@ -1,0 +1,1 @@
+upper = "the delay line's own wire load"

@@ -1,0 +1,1 @@
+* ss wload=2.0

@@ -1,0 +1,1 @@
+* tt wload=2.0

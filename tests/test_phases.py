@@ -1,0 +1,117 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import phases  # noqa: E402
+from ringphase.measure import MeasurementError  # noqa: E402
+
+PERIOD = 320e-12
+VDD = 0.7
+
+
+def square_waves(offsets, cycles=5, dt=0.25e-12):
+    """Eight 50 % square waves with linear 8 ps edges, phase k rising at k T/8 + offsets[k]."""
+    time = np.arange(0, cycles * PERIOD, dt)
+    waves = {}
+    for k, offset in enumerate(offsets):
+        position = np.mod(time - k * PERIOD / 8 - offset, PERIOD)
+        rise = np.clip(position / 8e-12, 0, 1)
+        fall = np.clip((position - PERIOD / 2) / 8e-12, 0, 1)
+        waves[f"ph{k}"] = VDD * (rise - fall)
+    return time, waves
+
+
+# EDGES
+
+def test_phase_edges_at_half_vdd_inside_window():
+    time, waves = square_waves(np.zeros(8))
+    edges = phases.phase_edges(time, waves, PERIOD, 4 * PERIOD, VDD)
+    # the edge takes 8 ps from 0 to VDD, so VDD/2 is 4 ps after it starts
+    expected = PERIOD + 3 * PERIOD / 8 + 4e-12
+    assert edges[3][0] == pytest.approx(expected, abs=1e-15)
+    assert all(phase.size == 3 for phase in edges)
+    assert np.all(edges[0] >= PERIOD) and np.all(edges[7] <= 4 * PERIOD)
+
+
+def test_phase_edges_missing_phase_fails():
+    time, waves = square_waves(np.zeros(8))
+    del waves["ph5"]
+    with pytest.raises(phases.BenchError):
+        phases.phase_edges(time, waves, 0, 4 * PERIOD, VDD)
+
+
+# SPACING
+
+def test_spacing_known_late_phase():
+    offsets = np.zeros(8)
+    offsets[3] = 2e-12
+    time, waves = square_waves(offsets)
+    period, errors = phases.spacing(phases.phase_edges(time, waves, 0.5 * PERIOD, 4.9 * PERIOD, VDD))
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    # ph3 late by 2 ps: 2 to 3 reads +2 ps and 3 to 4 reads -2 ps, not 4 or 1
+    assert np.max(errors) == pytest.approx(2e-12, abs=1e-15)
+    assert np.min(errors) == pytest.approx(-2e-12, abs=1e-15)
+
+
+def test_spacing_wraps_from_ph7_to_ph0():
+    offsets = np.zeros(8)
+    offsets[0] = -1.5e-12
+    time, waves = square_waves(offsets)
+    _, errors = phases.spacing(phases.phase_edges(time, waves, 0.5 * PERIOD, 4.9 * PERIOD, VDD))
+    assert np.max(np.abs(errors)) == pytest.approx(1.5e-12, abs=1e-15)
+    assert np.sum(np.isclose(errors, -1.5e-12, atol=1e-15)) >= 3
+
+
+def test_spacing_too_few_edges_fails():
+    time, waves = square_waves(np.zeros(8))
+    edges = phases.phase_edges(time, waves, 0.5 * PERIOD, 4.9 * PERIOD, VDD)
+    edges[6] = edges[6][:1]
+    with pytest.raises(phases.BenchError):
+        phases.spacing(edges)
+
+
+def test_spacing_garbled_edges_fail():
+    time, waves = square_waves(np.zeros(8))
+    edges = phases.phase_edges(time, waves, 0.5 * PERIOD, 4.9 * PERIOD, VDD)
+    edges[2] = edges[2][::-1]
+    with pytest.raises(MeasurementError):
+        phases.spacing(edges)
+
+
+# FREQUENCY FROM ALL PHASES
+
+def test_merged_frequency_known():
+    time, waves = square_waves(np.zeros(8))
+    edges = phases.phase_edges(time, waves, 0.3 * PERIOD, 1.6 * PERIOD, VDD)
+    assert phases.merged_frequency(edges) == pytest.approx(1 / PERIOD, rel=1e-9)
+
+
+def test_merged_frequency_too_few_edges_fails():
+    time, waves = square_waves(np.zeros(8))
+    edges = phases.phase_edges(time, waves, 0.3 * PERIOD, 0.9 * PERIOD, VDD)
+    with pytest.raises(phases.BenchError):
+        phases.merged_frequency(edges)
+
+
+# WORST SEED
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_worst_seed_in_both_orders(order):
+    values = {3: np.array([1e-12, -3.5e-12]), 7: np.array([2e-12, 2.5e-12])}
+    seed, worst = phases.worst_seed({key: values[key] for key in order})
+    assert seed == 3
+    assert worst == pytest.approx(3.5e-12)
+
+
+def test_worst_seed_empty_fails():
+    with pytest.raises(phases.BenchError):
+        phases.worst_seed({})
+
+
+def test_worst_seed_nan_fails():
+    with pytest.raises(MeasurementError):
+        phases.worst_seed({1: np.array([1e-12, np.nan])})

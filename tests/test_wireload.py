@@ -1,0 +1,195 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("wireload", ROOT / "benches" / "wireload.py")
+wireload = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(wireload)
+
+
+def report(tmp_path, study=CASES / "wireload_study", causes=CASES / "wireload_causes.toml"):
+    out = tmp_path / "wireload.md"
+    status = wireload.main([
+        "--config", str(CASES / "wireload_config.toml"),
+        "--folder", str(study),
+        "report",
+        "--whole", str(CASES / "wireload_whole"),
+        "--limits", str(CASES / "wireload_limits.toml"),
+        "--causes", str(causes),
+        "--out", str(out),
+    ])
+    return status, out
+
+
+def table_rows(text, section, key=(0, 1)):
+    """Cells of every line of a section's table, keyed by two of its cells."""
+    body = text.split(f"## {section}\n", 1)[1].split("\n## ", 1)[0]
+    rows = {}
+    for line in body.splitlines():
+        if line.startswith("| ") and not line.startswith("|---"):
+            cells = [cell.strip() for cell in line.strip("|").split(" | ")]
+            rows[(cells[key[0]], cells[key[1]])] = cells
+    return rows
+
+
+# MARGIN SIGN
+
+@pytest.mark.parametrize("value, limit, upper, expected", [
+    (8.0, 10.0, True, 20.0),
+    (12.0, 10.0, True, -20.0),
+    (25.0, 20.0, False, 25.0),
+    (18.0, 20.0, False, -10.0),
+])
+def test_margin_is_positive_inside_for_max_and_min(value, limit, upper, expected):
+    found, relative = wireload.margin(value, limit, upper)
+    assert relative
+    assert found == pytest.approx(expected)
+
+
+def test_two_limits_take_the_nearer_in_either_order():
+    row = {"name": "both", "min": 0.5, "max": 2.0}
+    assert wireload.worst_margin(0.6, row)[0] == pytest.approx(20.0)
+    assert wireload.worst_margin(1.8, row)[0] == pytest.approx(10.0)
+
+
+def test_a_limit_of_zero_gives_the_bare_difference():
+    assert wireload.worst_margin(0.0, {"name": "count", "max": 0}) == (0.0, False)
+    assert wireload.worst_margin(2.0, {"name": "count", "max": 0}) == (-2.0, False)
+
+
+# DOCUMENT
+
+def test_margins_move_the_right_way_for_better_and_worse_figures(tmp_path):
+    status, out = report(tmp_path)
+    assert status == 0
+    rows = table_rows(out.read_text(), "Every row")
+    worse_max = rows[("upper", "tt")]
+    better_max = rows[("upper", "ss")]
+    worse_min = rows[("lower", "tt")]
+    better_min = rows[("lower", "ss")]
+    assert worse_max[6:9] == ["+20.0 %", "-20.0 %", "-40.0 pt"]
+    assert better_max[6:9] == ["+10.0 %", "+20.0 %", "+10.0 pt"]
+    assert worse_min[6:9] == ["+25.0 %", "+10.0 %", "-15.0 pt"]
+    assert better_min[6:9] == ["-10.0 %", "+20.0 %", "+30.0 pt"]
+
+
+def test_a_row_missed_at_wload_2_is_marked_with_its_cause(tmp_path):
+    text = report(tmp_path)[1].read_text()
+    assert "The rows missed are upper." in text
+    rows = table_rows(text, "Every row")
+    assert rows[("upper", "tt")][9:] == ["missed", "the delay line's own wire load"]
+    assert rows[("upper", "ss")][9] == "met"
+    assert rows[("lower", "ss")][9] == "met"
+
+
+def test_a_missed_row_without_a_written_cause_keeps_its_place(tmp_path):
+    rows = table_rows(report(tmp_path, causes=tmp_path / "none.toml")[1].read_text(), "Every row")
+    assert rows[("upper", "tt")][10] == "to be written"
+
+
+def test_a_missing_figure_is_shown_as_missing_never_zero(tmp_path):
+    rows = table_rows(report(tmp_path)[1].read_text(), "Every row")
+    assert rows[("absent", "tt")][4:10] == ["2", "missing", "+33.3 %", "missing", "missing", "missing"]
+    assert rows[("absent", "ss")][4:6] == ["missing", "2.5"]
+
+
+def test_stretch_rows_are_marked_as_stretch(tmp_path):
+    rows = table_rows(report(tmp_path)[1].read_text(), "Every row")
+    assert rows[("reach", "tt")][9] == "missed (stretch)"
+    assert rows[("reach", "ss")][9] == "met (stretch)"
+
+
+def test_a_bench_without_corners_is_left_out_with_its_reason(tmp_path):
+    rows = table_rows(report(tmp_path)[1].read_text(), "Every row")
+    assert rows[("cases", "tt")][9:] == ["not studied", "logic: the logic has no corner"]
+
+
+def test_the_ring_follows_the_band_chosen_at_wload_1(tmp_path):
+    rows = table_rows(report(tmp_path)[1].read_text(), "Ring oscillator", key=(0, 2))
+    assert rows[("Band nearest 3.0 GHz at vmid", "tt")][3:5] == ["1", "1"]
+    assert rows[("Frequency of band 1 at vmid", "tt")][3:6] == ["3.2000", "2.9000", "-0.3000 (-9.4 %)"]
+    assert rows[("Kv/f of band 1", "tt")][3:5] == ["1.500", "1.400"]
+    assert rows[("Band nearest 3.0 GHz at vmid", "ss")][3:5] == ["missing", "missing"]
+    assert rows[("Lowest frequency in the window (range_low)", "ss")][3:6] == ["2.2000", "missing", "missing"]
+
+
+def test_the_page_says_it_is_generated(tmp_path):
+    first = report(tmp_path)[1].read_text().splitlines()[0]
+    assert first.startswith("Generated by benches/wireload.py")
+    assert "make wireload" in first
+
+
+# BAD INPUTS
+
+def test_a_garbled_values_file_fails():
+    with pytest.raises(wireload.StudyError, match="not a number"):
+        wireload.read_values(CASES / "wireload_garbled.csv")
+
+
+def test_a_garbled_study_fails_the_report(tmp_path):
+    study = tmp_path / "study"
+    shutil.copytree(CASES / "wireload_study", study)
+    shutil.copy(CASES / "wireload_garbled.csv", study / "wload2" / "vco" / "values.csv")
+    status, out = report(tmp_path, study=study)
+    assert status != 0
+    assert not out.exists()
+
+
+def test_a_missing_study_fails_the_report(tmp_path):
+    status, out = report(tmp_path, study=tmp_path / "nothing")
+    assert status != 0
+    assert not out.exists()
+
+
+def test_a_cause_for_no_row_fails(tmp_path):
+    causes = tmp_path / "causes.toml"
+    causes.write_text('uper = "typed wrong"\n')
+    assert report(tmp_path, causes=causes)[0] != 0
+
+
+def test_a_failed_call_is_recorded_and_the_study_goes_on(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    record = wireload.run_bench("vco", tmp_path / "nokit.toml", tmp_path / "study", 1)
+    assert record["exit"] != 0
+    assert record["failed"]
+    assert record["tail"]
+    saved = (tmp_path / "study" / "wload2" / "vco" / "run.json").read_text()
+    assert '"exit": 0' not in saved
+
+
+# SIM OUTPUT
+
+def test_a_missed_row_is_not_a_failed_call():
+    lines = (CASES / "wireload_sim_missed.log").read_text().splitlines()
+    faults, rows = wireload.read_sim_output("vco", lines)
+    assert faults == []
+    assert [(row["row"], row["status"]) for row in rows] == [
+        ("upper", "missed on the schematic"), ("lower", "met on the schematic"),
+    ]
+
+
+def test_a_run_that_faulted_is_found():
+    lines = (CASES / "wireload_sim_fault.log").read_text().splitlines()
+    faults, rows = wireload.read_sim_output("vco", lines)
+    assert len(faults) == 1 and faults[0].startswith("vco ss wload=2.0: the command of bench vco exited")
+    assert rows[1]["status"] == "not measured"
+
+
+def test_a_printed_figure_that_is_not_a_number_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("f_min_ghz = 2.1\nf_max_ghz = high\n")
+    with pytest.raises(wireload.StudyError, match="f_max_ghz is not a number"):
+        wireload.read_printed(log)
+
+
+def test_a_run_without_its_header_fails(tmp_path):
+    run = tmp_path / "vco" / "tt_wload_2.0"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("f_min_ghz = 2.1\n")
+    with pytest.raises(wireload.StudyError, match="header.spice is missing"):
+        wireload.read_runs(tmp_path / "vco")

@@ -19,7 +19,9 @@ ctrl (ref clock): registers, sequencer, band search, Kv trim, lock detector, FA 
 
 The ring has four pseudo-differential stages with 32 binary-weighted capacitor
 bands on all eight nodes, and its supply comes from a replica-biased
-regulator that follows the loop filter. The pump current is N times a unit
+regulator that follows the loop filter. Ring and regulator are sized for
+noise: the ring runs at about 0.6 mA and the regulator's amplifier and
+replica at about 0.7 mA, which is what the random-jitter row needs. The pump current is N times a unit
 that is trimmed from the measured oscillator gain, so the loop gain stays
 the same for every N. The flying adder uses m = 3 and n = 6, a one-hot
 registered phase select decoded one pick ahead, and a mux that makes before
@@ -61,9 +63,14 @@ and ff (0.735 V, -40 C, passives -20 %).
 | logic_cases | at least 8 | 15 | | | logic |
 | fa_tie (ps) | at most 30 | 24.4 | 25.3 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
 | fa_range (ppm) | at most 200 | 30 | 163 | 12 | fa, schematic, w = 40, 41, 47, 63 |
+| phase_spacing (ps) | at most 4 | 2.91 | 2.73 | 2.62 | phases, schematic, worst of 20 mismatch seeds |
+| random_jitter (ps rms) | at most 4 | 3.31 | 3.11 | 3.02 | model estimate from simulated sensitivities and device noise, N = 12 |
+| random_jitter_stretch (ps rms) | at most 3 (stretch) | 3.31 | 3.11 | 3.02 | as above; missed |
+| supply_ripple_jitter (ps pp) | at most 6 | 1.03 | 1.45 | 0.58 | model, open-loop schematic run with the model's transfer |
+| total_power (mW) | at most 24 | 0.57 | | | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
 
-Not built yet, and listed in `signoff/pending`: random_jitter,
-supply_ripple_jitter, phase_spacing, total_power and the four flow rows.
+Not built yet, and listed in `signoff/pending`: the four flow rows. How every
+row moves when the wire loads double is in `doc/wireload.md`.
 
 The loop is judged by two runs, as the whole transistor deck (about 1,000
 devices) costs about 20 ms a time step in ngspice:
@@ -123,20 +130,106 @@ N = 12, which the model does not follow.
 | pump pulsed gain / dc current at N = 12 | 0.62 | 0.78 | 0.57 |
 | regulator gain, vring pole | 1.03, 423 MHz | 1.01, 252 MHz | 1.04, 725 MHz |
 
+### Phase spacing
+
+The phases bench runs bias, regulator, ring, phase buffers, the divider with
+its load copies, the PHY's first stage and the adder's first mux gate on
+every phase, at the band and vctrl that calibration would choose for
+3.0 GHz. It runs once without mismatch and then with seeds 1 to 20, each
+device carrying a threshold offset of 15 mV / sqrt(nfin), and judges every
+adjacent spacing against an eighth of that run's own period.
+
+| figure (phases, schematic) | tt | ss | ff |
+|---|---|---|---|
+| worst adjacent spacing error, 20 seeds (ps) | 2.91 | 2.73 | 2.62 |
+| without mismatch (ps) | 0.17 | 0.52 | 0.11 |
+| worst seed | 8 | 9 | 8 |
+
+The phase buffer's input device and its mirror diode set most of the error
+in the first cut, and the ring's main and cross-coupling inverters the rest.
+With the phase buffer enlarged alone, the worst seed read 4.0 to 4.4 ps, and
+the ring at eight times its first cut brought it under 3 ps.
+
+### Random jitter (model estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so random jitter is an estimate from simulated sensitivities and
+device noise. It is never the jitter of a noiseless run. The model bench
+takes each source at the lock point of N = 12, on its calibrated band and
+trim, through its own transfer in the loop model, and integrates the
+excess time at the ring from 10 kHz to 125 MHz (`model/ringphase/jitter.py`).
+
+| source | noise | transfer to the ring's excess time |
+|---|---|---|
+| ring | impulse sensitivity from 12 charge kicks a node on a stage's drive and output nodes, and `.noise` of each stage device at 16 bias points of the cycle | \|1/(1+G)\|² |
+| regulator | `.noise` at vring, vctrl held, the ring standing as its fitted supply current | (Kv_ring/f0)² / (2πf)² x \|1/(1+G)\|² |
+| R1 | 4kT R1 through Z_C2 / (Z_C2 + R1 + Z_C1) | as the regulator, times \|Hreg\|² |
+| pump | `.noise` of the output current with UP and DN on, weighted by the measured reset pulse, and off | (T_ref / Icp_eff)² x \|H\|² |
+| reference buffer | input-referred `.noise` at its threshold over the input slew | \|H\|² |
+
+| figure (model estimate) | tt | ss | ff |
+|---|---|---|---|
+| rj, 10 kHz to 125 MHz (ps rms) | 3.31 | 3.11 | 3.02 |
+| ring, regulator, R1, pump, reference buffer (ps rms) | 1.61, 2.06, 1.96, 0.50, 0.04 | 1.66, 1.86, 1.77, 0.55, 0.05 | 1.36, 1.98, 1.79, 0.42, 0.03 |
+| ring free-running at 1 MHz (dBc/Hz) | -89.9 | -88.7 | -92.3 |
+
+The divider and the phase buffers are not in the estimate. The design
+review's budget (2.2 ps ring, 1.6 ps R1 and pump, 0.8 ps buffers and
+divider) had no line for the regulator, and R1 alone is over its share, so
+the row is judged on the total. The stretch figure of 3 ps is missed.
+
+![phase noise at tt](doc/plots/phase_noise.png)
+
+The plot is made by `benches/plot_noise.py` from the `jitter_tt.dat` that
+the model bench writes into its run folder.
+
+### Supply ripple
+
+One open-loop run at the N = 12 lock point has bias, regulator, ring, phase
+buffers with their loads and the loop filter on transistors, with 10 mV at
+100 MHz on VDD and vctrl held by the filter alone. The rising edges of ph0
+over a ripple period are fitted to a line and a 100 MHz tone, and the
+crossings of p0 split the tone into the ring's part and the phase buffer's
+part. The ring's part passes through the model's 1/(1 + G) at 100 MHz, the
+buffer's is added as it is, and the row reads twice the amplitude: 1.03,
+1.45 and 0.58 ps peak to peak at tt, ss and ff. Most of the ring's
+modulation arrives through the phase buffers' input load, which moves with
+VDD, and not through vring, which carries under 0.2 mV of the ripple.
+
+### Power
+
+The power bench runs the whole IP at tt in lock at 3.0 GHz with the adder at
+w = 44, and gives each block's supply pin its own source at VDD to read its
+current. The deck's top is derived from `cells/ringphase.sp`, so the wiring
+and wire loads are the top's. The PHY's inverters and the controller's clock
+inverter are the next stage and are not counted, but the phases and fa_out
+that drive them are, and the 20 uA bias input is counted in bias. Currents
+are averaged over two whole adder patterns (22 ring periods).
+
+| block | power at tt (mW, schematic) |
+|---|---|
+| regulator and ring | 0.099 |
+| phase buffers | 0.165 |
+| divider and its seven load copies | 0.151 |
+| flying adder | 0.051 |
+| reference buffer, detector, pump and filter | 0.053 |
+| bias and preset | 0.051 |
+| total | 0.571 |
+
 ### Power-on
 
 `make startup` runs bias, regulator, ring and phase buffers at ff and -40 C
 with VDD, the bias current, vctrl and the band bits ramped from 0 and no
-initial condition. Every case oscillated with its phases in order (run on
-commit 585aebe, outside the whole run; the cells and the deck it uses have not
-changed since):
+initial condition. Every case oscillated with its phases in order (run on the
+cells of the ring eight times and the regulator sixteen times their first
+cut, before the whole run below, outside it):
 
 | case | first full-swing cycle (ns) |
 |---|---|
-| band 0, 1 ns ramp | 2.04 |
-| band 0, 50 ns ramp | 45.14 |
-| band 31, 1 ns ramp | 2.48 |
-| band 31, 50 ns ramp | 45.22 |
+| band 0, 1 ns ramp | 2.05 |
+| band 0, 50 ns ramp | 45.10 |
+| band 31, 1 ns ramp | 2.76 |
+| band 31, 50 ns ramp | 45.57 |
 
 ### Other figures that have no row yet (schematic)
 

@@ -6,13 +6,15 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 - A bare inverter ring had Kv/f of 4.5 to 4.8 /V at 0.4 V because it runs near threshold. A 4 k resistor in series with each stage output makes part of the stage delay independent of vring and brings Kv/f to 2.3 to 2.7 /V at tt (vco bench).
 - With a 0.2 fF band unit, band 31 ran at 3.18 GHz at vmid at ff and 110 C, so the bands did not reach below 2.5 GHz. The unit is now 0.3 fF (2.41 GHz).
-- Kv/f is still 3.2 /V at tt and 4.1 /V at ss at -40 C, because the ring runs near threshold when cold. A 5 k resistor that also fed the cross-coupling gained only 10 % at ss and -40 C and flattened the top of the tuning at ff, so it was not kept. This is open against the supply-ripple row.
+- Kv/f is still 3.2 /V at tt and 4.1 /V at ss at -40 C, because the ring runs near threshold when cold. A 5 k resistor that also fed the cross-coupling gained only 10 % at ss and -40 C and flattened the top of the tuning at ff, so it was not kept. The supply-ripple row reads 0.6 to 1.5 ps against 6 with it (model bench), so it is left as it is.
+- The first-cut ring drew 71 uA from vring at 3.0 GHz (28 uW). The model's noise estimate put its free-running phase noise at -81 dBc/Hz at 1 MHz (tt), near the thermal limit for that power, and the ring alone at 4.5 ps of the loop's random jitter against the 2.2 ps of its budget. Every device, resistor and band capacitor of the ring is now eight times the first cut, with the regulator's pass gate and decoupling in step. The same Kv/f and band law result, the phase noise reads -89.9 dBc/Hz and the ring's share 1.6 ps at tt (model bench). The offsets of the larger devices also move the phase spacing less.
 - The step from band 15 to band 16 is about 9 % against 3 % for its neighbours. The cause is thought to be the off-state residue of the small plates with their wire load, and it has not been simulated on its own. Overlap is not affected.
 
 ## Regulator
 
 - A diode-only replica left vring 20 to 28 mV low at ss and 110 C and up to 19 mV high at tt and -40 C, because the ring's current rises with temperature. A self-biased inverter and 120 k in parallel with the replica diode hold the error to 14.8 mV (vco bench, every corner).
-- 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF puts the vring pole at 423 MHz at tt.
+- The regulator's own noise at vring was the largest source of random jitter: about 250 uV rms from 1 to 125 MHz (24 nV/rtHz at 10 MHz), mostly from the replica pass gate and its diode and from the amplifier's pair, which set 7.5 to 7.9 ps of jitter at tt against a 4 ps row (model bench). Scaling the ring alone does not help, because the replica's noise reaches vring through the ratio of the pass gates times the ring's resistance, which stays the same. The amplifier, its tail and the replica are now sixteen times the first cut (320 uA tail, 7.5 k in the replica), which leaves every pole of the replica loop where it was and brings the regulator's share to 2.1 ps at tt. Eight times gave 2.7 ps in the same noise deck.
+- 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF put the vring pole at 423 MHz at tt (1.2 pF with the ring eight times larger, 430 MHz).
 
 ## Pump
 
@@ -31,6 +33,9 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The restorer at vring = 0.25 V, ss and -40 C rises in 29 ps, past the 25 ps budget. A larger input pair gave 28.3 ps and added 0.2 fF to every ring node, so it was not kept. Open.
 - The divider's dummy load was first a second subcircuit in the divider's file, and the netlister drops subcircuits that the cell does not use. It is now its own cell, `div_load`.
 
+- The phase buffer's input device (8 fins) and its one-fin mirror diode set most of the phase spacing error under mismatch (1.03 and 0.61 ps of 1.64 ps rms a pair at tt, phases bench, one device at a time). At 24 and 3 fins the worst of 20 seeds still read 4.0 to 4.4 ps with the first-cut ring, whose cross-coupling and main inverters made up the rest. A smaller stage resistor made the ring more sensitive, and larger or longer cross-coupling devices either traded one share for another or pulled band 0 under 3.5 GHz. The ring at eight times its first cut brought the worst seed to 2.6 to 2.9 ps.
+- The larger phase-buffer input doubled the supply-ripple figure of the first-cut ring (2.2 to 4.2 ps at tt, 5.1 ps at ss), because that load moves with VDD and modulates the ring directly. With the ring eight times larger it is a smaller part of each node, and the figure fell to 0.6 to 1.5 ps.
+
 ## Flying adder
 
 - A NAND4 mux gave up to 5.7 ps of phase-dependent delay from stack position at ff. A tree of mirrored two-input gates brings it under 0.5 ps with ideal phases.
@@ -42,6 +47,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 - At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
 - The whole loop deck stalled in its first nanosecond at 3 ps at ff and at 4 ps at tt, so it ran at 2 ps. Writing every node of a stalled run showed where: the kit INVx2 that stands for the PHY's first stage drove nothing, and its extracted output overshot to 0.85 V and switched within one 3 ps step; once it was loaded, the output of the divider's load copy, an inverter of 32 and 24 fins that stands for eight flops' clock gates, fell 0.5 V within one step on a single wire load. The PHY's first stage now drives 2 fF and the controller's clock inverter 4 fF, less than two inputs of their own size (1.19 and 2.34 fF in the kit's Liberty), and the load copy's output about 8 fF (an estimate of the eight flops' clocked nodes). The whole deck then ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff, and the adder decks at 4.5 ps at tt and ss with the same picks and a TIE within 0.2 ps. At ff the adder decks still stall at 3 ps, on the divider's output, which the fa bench leaves without the detector's input, and on the load copy's node, and run at 2 ps.
+- The fa bench left the divider's output fb and the first mux gate on each phase of its tuning deck driving nothing, so at ff its adder decks stalled at 3 ps and ran at 2 ps, and its tuning deck ran at 1 ps. fb now drives the detector's two input stages and its flip-flop, held in reset, and each tuning mux gate drives a pair gate as the enabled gate does in the adder, which drives a quad gate held low. Both decks then hold 3 ps at ff. Against 2 ps runs at ff the TIE at w = 44 moved 0.2 ps and the frequency error at w = 40 moved 12 ppm. A tuning run at 4.5 ps at tt and ss set vctrl 0.3 to 0.4 mV higher and moved fa_range at tt from 30 to 54 ppm, so tuning stays at 2 ps there. The ff call fell from 33.1 to 23.3 CPU-minutes on the first-cut ring.
 - The vco bench lost its time step at ff and -40 C, and ngspice named node ibias. The named node is only the first node of the netlist once every node is NaN. The runaway starts in a phase buffer's output stage when the maximum step (6 to 9 ps) is longer than that stage's output edge (4.7 ps, 10-90 %, at ff and -40 C): the Newton iteration of the BSIM-CMG devices, which have no voltage limiting, reaches tens of volts and ends in NaN, and every shorter retry starts from that NaN. Decks with phase buffers now run at 4.5 ps or less, and the vco bench has no retry.
 
 - With the PHY's first stages loaded, the ring's fitted supply current moved a little, and the model bench's regulator deck stopped on "out of range for pwr": a Newton iterate of the operating point took vring to about 1e197 V inside the fitted polynomial. The fitted ring and load expressions now hold the voltage to 0 to 1 V, which changes nothing inside that range.
@@ -56,6 +62,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - Tried to make the settling run cheaper, none kept: a 20 ps cap read the ss trajectory within 0.5 ps of 10 ps for 24 % less CPU, but stalled part way at tt and ff, and the retry at 10 ps cost more than the saving; 40 ps, 20 ps with the default truncation control, the default charge tolerance, and 20 ps with a sharper behavioural feedback edge all stalled; 20 ps with trtol=2 held over 250 cycles at ss but took 12 % more CPU than trtol=1; KLU took 10 % more CPU on this small deck; a 40 ps cap with a breakpoint every 10 ps around each clock edge had used more CPU than the whole plain 10 ps run before it was stopped; a 15 ps cap was not run to its end.
 - One pre-run with the frequency error carried into vctrl, vring and the predicted first feedback edge was tried to save the second pre-run. The ring starts from its operating point, so its start, and the first feedback edge with it, moved by 43 ps at ss and 147 ps at tt when the start values changed, far beyond the prediction. The pre-runs are kept, now to within 100 ppm: with one pre-run and 150 to 200 ppm left, the main run drifted 0.8 ps a cycle at tt and the step's correction read 0.41.
 
+- With the ring eight times larger, band search at ss landed 1,400 ppm from 3.0 GHz at vmid, and the model, started at vmid, asked for 195 settling cycles. The regulator leaves vring 8.8 mV below the model's gain times vctrl, so the real run started 1.7 % slow, peaked at 410 ps of phase error and was still 50 ps from lock at the end (static_phase_error read 51.7 ps at ss, loop bench). The model now starts from the vring that the regulator bench reads at vmid, and the settling run's starting frequency is read there too.
 - A metastable operating point in the detector's flip-flops stalled the first steps of the settling run. The decks now start both flip-flops cleared with `.ic`.
 - The first transistor run held the reference low for a pre-run and then placed the reference on the second feedback edge. The first feedback edge had already set DN, which pulled vctrl down through R1 for a whole cycle, so the ring lost a cycle (874 ps of phase error at tt). The reference is now placed on the first feedback edge after the divider's reset.
 - The same DN pulse made the pre-run read the ring 3 % slow. The frequency is now measured before the first feedback edge, and the whole deck's own frequency sets vctrl (within 100 ppm).
