@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import resource
 import sys
 
 import numpy as np
@@ -11,7 +10,7 @@ from ringphase import blocks, measure, pump, settling, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, trim_code, vmid, window
 from ringphase.loop_model import LoopParameters, phase_step_response
 from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
-from ringphase.whole import EDGE_S, WHOLE_STEPS, detector_idle, fit_ring, pwl_clock
+from ringphase.whole import EDGE_S, WHOLE_STEPS, CpuClock, detector_idle, fit_ring, pwl_clock
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -50,14 +49,6 @@ PRE_RUNS = 4
 
 class BenchError(RuntimeError):
     pass
-
-
-class CpuClock:
-    def __init__(self):
-        self.start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-    def seconds(self):
-        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.start
 
 
 # SETTLING RUN

@@ -1,7 +1,6 @@
 """Power bench: the whole IP in lock at 3.0 GHz and w = 44, with each block's share of the supply."""
 
 import argparse
-import resource
 import sys
 from math import gcd
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 from ringphase import blocks, measure, netlist, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, tie, trim_code, vmid, window
 from ringphase.ring import KIT, clock_load, phy_loads, supplies
-from ringphase.whole import EDGE_S, WHOLE_STEPS, detector_idle, fit_ring, pwl_clock
+from ringphase.whole import EDGE_S, WHOLE_STEPS, CpuClock, detector_idle, fit_ring, pwl_clock
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -56,14 +55,6 @@ WAVES = ["ph0", "fa_out", "fb", "refo", "vctrl", "vring"] + [f"i_{share}" for sh
 
 class BenchError(RuntimeError):
     pass
-
-
-class CpuClock:
-    def __init__(self):
-        self.start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-    def seconds(self):
-        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.start
 
 
 # TOP WITH ONE SUPPLY A BLOCK

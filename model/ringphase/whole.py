@@ -1,5 +1,7 @@
 """Parts of the whole-IP transistor deck that the loop and power benches share."""
 
+import resource
+
 import numpy as np
 
 from . import blocks, measure
@@ -14,6 +16,16 @@ FIT_OFFSETS_V = (-0.10, -0.05, 0.0, 0.05, 0.10)
 # whole deck ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff (the phase buffers' own edge
 # is 4.7 ps there). A stalled deck runs again at the next step.
 WHOLE_STEPS = {"ss": [4.5e-12, 3e-12, 2e-12], "tt": [4.5e-12, 3e-12, 2e-12], "ff": [3e-12, 2e-12, 1e-12]}
+
+
+class CpuClock:
+    """CPU seconds of the ngspice runs started since it was made."""
+
+    def __init__(self):
+        self.start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    def seconds(self):
+        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.start
 
 
 def pwl_clock(times, vdd, level0=0.0):
