@@ -236,7 +236,33 @@ echo RUN DONE
 """
 
 
+class MainRunStalled(RuntimeError):
+    def __init__(self, step, error):
+        super().__init__(f"{step:g} s: {error}")
+        self.step = step
+
+
 def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, offset_s):
+    """Pre-runs and the main run at one step; a main run that stalls takes both again at the next step.
+
+    At ff the main run held 3 ps in one whole run and stalled 7 ns into it in the next, from a
+    settling state a few cycles longer.
+    """
+    steps = list(WHOLE_STEPS[corner.process])
+    failures = []
+    while steps:
+        try:
+            return transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s,
+                                      offset_s, steps)
+        except MainRunStalled as stall:
+            failures.append(str(stall))
+            steps = [step for step in steps if step < stall.step]
+            print(f"# main run stalled at {stall.step * 1e12:g} ps; pre-runs and main run again at a shorter step",
+                  file=sys.stderr)
+    raise BenchError("the main run stalled at every step: " + " | ".join(failures))
+
+
+def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, offset_s, steps):
     folder = corner.folder / "transistor"
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(KIT, folder)
@@ -252,7 +278,7 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
         _, step = spice.run_stepped(
             lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
                                          "whole transistor deck, reference held low", step),
-            folder, "pre", WHOLE_STEPS[corner.process])
+            folder, "pre", steps)
         time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
         fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
         fbs = fbs[fbs > RSTB_RELEASE_S]
@@ -284,8 +310,13 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     stop = refo_times[-1] + T_REF_S / 2
     clock = CpuClock()
     # the main run must take the pre-run's step, or its feedback edges move
-    spice.run(transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
-                              "whole transistor deck in lock, 10 ps reference step", step), folder, "main")
+    try:
+        spice.run(transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
+                                  "whole transistor deck in lock, 10 ps reference step", step), folder, "main")
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        raise MainRunStalled(step, error) from error
     cpu = clock.seconds()
     time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
     refs = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")

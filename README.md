@@ -67,7 +67,7 @@ and ff (0.735 V, -40 C, passives -20 %).
 | random_jitter (ps rms) | at most 4 | 3.31 | 3.11 | 3.02 | model estimate from simulated sensitivities and device noise, N = 12 |
 | random_jitter_stretch (ps rms) | at most 3 (stretch) | 3.31 | 3.11 | 3.02 | as above; missed |
 | supply_ripple_jitter (ps pp) | at most 6 | 1.03 | 1.45 | 0.58 | model, open-loop schematic run with the model's transfer |
-| total_power (mW) | at most 24 | 0.57 | | | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
+| total_power (mW) | at most 24 | 1.52 | | | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
 
 Not built yet, and listed in `signoff/pending`: the four flow rows. How every
 row moves when the wire loads double is in `doc/wireload.md`.
@@ -148,7 +148,12 @@ adjacent spacing against an eighth of that run's own period.
 The phase buffer's input device and its mirror diode set most of the error
 in the first cut, and the ring's main and cross-coupling inverters the rest.
 With the phase buffer enlarged alone, the worst seed read 4.0 to 4.4 ps, and
-the ring at eight times its first cut brought it under 3 ps.
+the ring at eight times its first cut brought it under 3 ps. Scaling every
+device, resistor and capacitor of the ring alike keeps its Kv/f (1.80 to
+3.20 /V at tt against 1.74 to 3.18 before, vco bench) and costs power (see
+Power below). The phase buffer's input and the wire loads are a smaller part of
+each ring node than on the first-cut ring, so the top of the range rose
+(range_high 8.7 GHz at its worst, ss and 110 C, against 5.1).
 
 ### Random jitter (model estimate)
 
@@ -208,13 +213,18 @@ are averaged over two whole adder patterns (22 ring periods).
 
 | block | power at tt (mW, schematic) |
 |---|---|
-| regulator and ring | 0.099 |
-| phase buffers | 0.165 |
+| regulator and ring | 0.840 |
+| phase buffers | 0.369 |
 | divider and its seven load copies | 0.151 |
 | flying adder | 0.051 |
 | reference buffer, detector, pump and filter | 0.053 |
 | bias and preset | 0.051 |
-| total | 0.571 |
+| total | 1.515 |
+
+The ring at eight times its first cut and the regulator's amplifier and
+replica at sixteen times raised the regulator and ring from 0.099 to
+0.840 mW (power bench at tt on the first-cut ring and regulator, then on
+these). The whole stays far under the specification's 24 mW.
 
 ### Power-on
 
@@ -235,7 +245,7 @@ cut, before the whole run below, outside it):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| Kv/f at vmid, -40 and 110 C, bands that reach 2.5 to 3.5 GHz (1/V) | 1.74 to 3.18 | 2.34 to 4.01 | 1.39 to 2.56 | vco |
+| Kv/f at vmid, -40 and 110 C, bands that reach 2.5 to 3.5 GHz (1/V) | 1.80 to 3.20 | 2.32 to 4.00 | 1.47 to 2.57 | vco |
 | preset levels (mV) | 350, 400, 448 | 334, 381, 426 | 367, 420, 472 | model |
 | pump unit at trim 0 and 15 (uA) | 0.79, 2.49 | 0.79, 2.43 | 0.81, 2.55 | model |
 
@@ -306,7 +316,11 @@ Two commands do all the set-up on a fresh machine (a Python venv under
 make demo     # the loop bench at tt, both runs, and doc/plots/lock_transient.png
 make check    # pytest, then signoff run on signoff/ringphase.toml and the CPU report
 make startup  # the power-on case at ff and -40 C
+make wireload # every bench at wload = 2, then doc/wireload.md against the last whole run
 ```
+
+`PYTHONPATH=model build/venv/bin/python benches/plot_noise.py RUN doc/plots/phase_noise.png`
+draws the phase noise by source from a model bench's tt run folder.
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner while
 designing.
@@ -332,4 +346,4 @@ signed off.
 | tb | the cocotb bench, its plant model and the Icarus reset test |
 | signoff | `ringphase.toml`, the locked limits copy, `pending` |
 | tests | pytest cases, `cases/` (inputs written here), `faults/` (planted bugs) |
-| doc | control logic, design review, failures, plots |
+| doc | control logic, design review, failures, the wire-load study, plots |
