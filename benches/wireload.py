@@ -344,8 +344,15 @@ def read_whole(folder):
     """The wload 1 run: values, each bench's runs, the report's verdict and the tree it ran in."""
     folder = Path(folder)
     report_file = folder / "report.json"
-    report = read_json(report_file, ("verdict", "version"))
     values = read_values(folder / "spec" / "values.csv")
+    # a run whose faults are still going has judged its rows but written no report yet
+    if report_file.is_file():
+        report = read_json(report_file, ("verdict", "version"))
+        written = report_file
+    else:
+        report = {"verdict": "not yet given (its fault runs had not ended, so no report.json)",
+                  "version": "unknown"}
+        written = folder / "spec" / "values.csv"
     spec = folder / "spec"
     runs = {path.name: read_runs(path) for path in sorted(spec.iterdir()) if path.is_dir()}
     commands = sorted({
@@ -358,7 +365,7 @@ def read_whole(folder):
         "runs": runs,
         "verdict": report.get("verdict"),
         "version": report.get("version"),
-        "date": datetime.datetime.fromtimestamp(report_file.stat().st_mtime, datetime.timezone.utc),
+        "date": datetime.datetime.fromtimestamp(written.stat().st_mtime, datetime.timezone.utc),
         "commands": commands,
         "root": root,
         "commit": commit,
@@ -735,7 +742,7 @@ def compose(arguments, whole, study, skipped, benches, study_runs, lines, have_c
                None: "the run's inputs could not be compared"}[whole["matches"]]
     out.append(
         f"The wload = 1 figures are from the whole run in {arguments.whole} "
-        f"(signoff {whole['version']}, verdict {whole['verdict']}, report written "
+        f"(signoff {whole['version']}, verdict {whole['verdict']}, figures written "
         f"{whole['date']:%Y-%m-%d %H:%M} UTC), whose tree is at commit {whole['commit'] or 'unknown'}, and "
         f"{matches}. Its benches ran as:"
     )

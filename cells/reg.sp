@@ -34,7 +34,7 @@ N13 crowbar crowbar replica replica pmos_slvt l=20n nfin=48  $ as N12
 R1 replica vss {7.5k*rfac}  $ the ring's current falls more slowly than a diode's toward 0.25 V
 
 * DECOUPLING
-Cdec vring vss {1200f*cfac}  $ with the ring's 275 ohm at vmid (from its current slope) the vring pole sits near 480 MHz at tt
+Cdec vring vss {1200f*cfac}  $ with the ring's 275 ohm at vmid (from its current slope) the vring pole sits near 430 MHz at tt
 
 * WIRE LOAD
 Cw1 nbias vss {0.15f*wload*cfac}

@@ -176,9 +176,11 @@ covers yet says so.
        the Kv levels on the bands that reach the output range.
      - The README's floor table and CPU table. ``make check`` prints every
        call's CPU time, fault runs included, and the calls over 30 minutes.
-       The last whole run took 248.5 CPU-minutes against a bound of 280.0;
-       every loop call and the adder at ff are over 30 CPU-minutes at their
-       floors, which stays open in ``signoff/pending``.
+       The README gives the last whole run's total against the floor
+       table's bound. Every loop call is over 30 CPU-minutes at its floor,
+       which stays open in ``signoff/pending``; the adder at ff came under
+       30 once its divider output and tuning mux carried their next
+       stages.
    * - DR-13
      - The preset reached C1 through about 10 k and R1 with a follower that
        slewed 70 pF at 0.14 V/us, so a Kv count read 28 to 34 % low and cold
@@ -225,7 +227,9 @@ covers yet says so.
      - The s domain is mended for 5.6 GHz at ss, and a corrupted select
        returns to one-hot.
      - Not covered yet: the adder is unchanged and the fa bench runs the
-       ring at 3.0 GHz.
+       ring at 3.0 GHz. The wire-load study (``doc/wireload.md``) shows the
+       same wrong picks at ss with the wire loads doubled, at 3.0 GHz and
+       w = 44.
    * - DR-18
      - Mismatch alone takes one seed's phase spacing to the 4 ps limit.
      - serious

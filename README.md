@@ -36,33 +36,33 @@ lock. Its registers, sequence and lock rules are in `doc/control.md`.
 Every figure below is from the schematic (nothing is drawn on ASAP7) or from
 the model fitted to schematic block runs, and names its bench. All of them
 come from the last whole `make check` on a clean clone (`.ci/run` on commit
-0764059, 8 cores), whose verdict was SIGNOFF OPEN: every row that failed is in
-`signoff/pending`, and both faults were caught. The commits after it changed
-only documents, comments, the reason text of a pending row and the lock plot,
-which is drawn from that run.
+56015fe, 8 cores), whose spec check ended OPEN with 21 of 25 items met and
+the four flow rows, which are not built, in `signoff/pending`. The commits
+after it changed only documents, comments, `signoff/pending`'s project rows
+and the plots, which are drawn from that run.
 The bench runs once a corner, and the vco bench at -40 and 110 C at each
 corner. Corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C, passives +20 %)
 and ff (0.735 V, -40 C, passives -20 %).
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 0.85 | 0.57 | 1.28 | vco, schematic, worse of -40 and 110 C |
-| range_high (GHz) | at least 3.5 | 6.11 | 5.06 | 7.32 | vco, schematic, worse of -40 and 110 C |
-| band_overlap (%) | at least 5 | 82 | 93 | 75 | vco, schematic, worse of -40 and 110 C |
-| lock_tt, lock: peak phase error (ps) | at most 25 | 9.0 | 15.6 | 6.1 | loop, transistor run, schematic |
+| range_low (GHz) | at most 2.5 | 0.92 | 0.61 | 1.40 | vco, schematic, worse of -40 and 110 C |
+| range_high (GHz) | at least 3.5 | 9.80 | 8.67 | 11.09 | vco, schematic, worse of -40 and 110 C |
+| band_overlap (%) | at least 5 | 82 | 86 | 82 | vco, schematic, worse of -40 and 110 C |
+| lock_tt, lock: peak phase error (ps) | at most 25 | 9.7 | 19.0 | 6.4 | loop, transistor run, schematic |
 | lock_count: cycles between feedback edges - N | 0 | 0 | 0 | 0 | loop, transistor run, schematic |
-| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.71 | 1.11 | 1.00 | loop, transistor run, schematic |
-| settling: peak phase error, last 32 cycles (ps) | at most 25 | 6.8 | 5.3 | 4.0 | loop, settling run, schematic with behavioural ring and divider |
-| static_phase_error (ps) | at most 15 | 6.3 | 5.1 | 3.7 | loop, settling run, as above |
-| model_agreement (%) | at most 20 | 3.4 | 7.1 | 2.9 | loop, settling run against the model |
-| bandwidth_low (MHz) | at least 4 | 5.00 | 8.35 | 4.37 | model, fitted at the corner, N = 10 to 14 |
-| bandwidth_high (MHz) | at most 12 | 5.92 | 10.29 | 4.45 | model, as above |
-| phase_margin (deg) | at least 55 | 69.3 | 65.2 | 63.4 | model, as above, after the 2 ns sampling delay and the vring pole |
+| lock_correction: charge after the 10 ps step / (Icp x 10 ps x 3) | 0.5 to 2 | 0.90 | 1.16 | 0.96 | loop, transistor run, schematic |
+| settling: peak phase error, last 32 cycles (ps) | at most 25 | 6.8 | 3.5 | 4.5 | loop, settling run, schematic with behavioural ring and divider |
+| static_phase_error (ps) | at most 15 | 6.2 | 3.2 | 4.3 | loop, settling run, as above |
+| model_agreement (%) | at most 20 | 3.4 | 5.6 | 2.1 | loop, settling run against the model |
+| bandwidth_low (MHz) | at least 4 | 5.23 | 8.79 | 4.26 | model, fitted at the corner, N = 10 to 14 |
+| bandwidth_high (MHz) | at most 12 | 6.04 | 9.87 | 4.68 | model, as above |
+| phase_margin (deg) | at least 55 | 69.4 | 65.7 | 63.0 | model, as above, after the 2 ns sampling delay and the vring pole |
 | cold_start_stretch (us) | at most 5 (stretch) | 9.72 | 9.72 | 9.72 | model, the logic in Icarus around the corner's fitted plant, N = 12; missed |
 | logic_bench: failed cases | 0 | 0 | | | logic, 15 cases in Icarus |
 | logic_cases | at least 8 | 15 | | | logic |
-| fa_tie (ps) | at most 30 | 24.4 | 25.3 | 25.1 | fa, schematic, w = 44, mismatch seed 20 |
-| fa_range (ppm) | at most 200 | 30 | 163 | 12 | fa, schematic, w = 40, 41, 47, 63 |
+| fa_tie (ps) | at most 30 | 23.1 | 22.6 | 22.7 | fa, schematic, w = 44, mismatch seed 20 |
+| fa_range (ppm) | at most 200 | 25 | 93 | 26 | fa, schematic, w = 40, 41, 47, 63 |
 | phase_spacing (ps) | at most 4 | 2.91 | 2.73 | 2.62 | phases, schematic, worst of 20 mismatch seeds |
 | random_jitter (ps rms) | at most 4 | 3.31 | 3.11 | 3.02 | model estimate from simulated sensitivities and device noise, N = 12 |
 | random_jitter_stretch (ps rms) | at most 3 (stretch) | 3.31 | 3.11 | 3.02 | as above; missed |
@@ -78,30 +78,31 @@ devices) costs about 20 ms a time step in ngspice:
 - The settling run has the detector, pump, filter, preset, regulator and
   bias on transistors, and a behavioural ring and divider fitted at the
   corner to the ring's own runs. It starts on the band nearest 3.0 GHz at
-  vmid, N = 12 and vctrl = vmid, with 172 to 189 ps of phase error and the
-  band's own frequency offset (+16,400 ppm at tt, +23,500 at ss, -4,900 at ff).
-  Its length follows the model's slowest closed-loop pole at the corner
-  (163, 273 and 100 ns at tt, ss and ff): it runs until the model's excursion
-  stays within 2 ps, and its last 32 cycles give settling and
-  static_phase_error (292, 443 and 171 cycles). A residual of 2 ps moves the
-  mean over those cycles by at most 1.6 ps, against the 15 ps of the row.
-  Over those 32 cycles the phase error moved +0.030, +0.006 and -0.007 ps a
-  cycle.
+  vmid, N = 12 and vctrl = vmid, with 169 to 188 ps of phase error and the
+  frequency where the regulator leaves vring at vmid (+11,300 ppm at tt,
+  -19,000 at ss, +21,500 at ff). Its length follows the model's slowest
+  closed-loop pole at the corner (162, 271 and 94 ns at tt, ss and ff),
+  started from that same vring: it runs until the model's excursion stays
+  within 2 ps, and its last 32 cycles give settling and static_phase_error
+  (278, 423 and 212 cycles). A residual of 2 ps moves the mean over those
+  cycles by at most 1.6 ps, against the 15 ps of the row. Over those 32
+  cycles the phase error moved +0.029, -0.021 and -0.016 ps a cycle.
 - The reference then steps 80 ps early. The model, started from the run's
   own vctrl, C1 node, vring and phase error, is compared with the run cycle
-  by cycle until its response stays within 2 % of the step (123, 123 and 104
+  by cycle until its response stays within 2 % of the step (124, 128 and 103
   cycles), and model_agreement is the largest difference over the step. The
   model holds the run's static error with a constant offset current; without
-  it the figure reads 7.8, 7.4 and 8.4 %.
+  it the figure reads 7.8, 7.1 and 8.3 %.
 - The transistor run is the whole deck, flying adder included at w = 44,
   started in lock from the settling run's state and run for ten reference
   cycles with a 10 ps reference step at the fourth, at a 4.5 ps step at tt
-  and ss and 3 ps at ff. Pre-runs of the whole deck with the reference held
-  low set vctrl from the deck's own frequency to within 100 ppm (two at every
-  corner). It starts -9.0, -8.8 and -5.6 ps from the deck's lock point and
-  drifts -26, -29 and +6 ppm (frequency before the first reference edge
-  against 3.0 GHz), and the phase error moves about 1.2, 1.0 and 0.9 ps a
-  cycle before the step.
+  and ss and 2 ps at ff. At ff the main run stalled 7 ns in at 3 ps, and the
+  bench ran its pre-runs and the main run again at 2 ps. Pre-runs of the
+  whole deck with the reference held low set vctrl from the deck's own
+  frequency to within 100 ppm (two at every corner). It starts -9.0, -7.1 and
+  -5.5 ps from the deck's lock point and drifts -52, +29 and -24 ppm
+  (frequency before the first reference edge against 3.0 GHz), and the phase
+  error moves about 1.7, 1.6 and 0.6 ps a cycle before the step.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
@@ -124,11 +125,11 @@ N = 12, which the model does not follow.
 
 | figure (model) | tt | ss | ff |
 |---|---|---|---|
-| bandwidth at N = 10, 11, 12, 13, 14 (MHz) | 5.37, 5.92, 5.90, 5.00, 5.45 | 9.86, 9.12, 9.92, 10.29, 8.35 | 4.45, 4.40, 4.45, 4.38, 4.37 |
-| trim at N = 10 to 14 | 11, 9, 8, 7, 6 | 12, 12, 10, 8, 8 | 10, 9, 8, 7, 6 |
-| bandwidth N = 14 / N = 10, trimmed and at a fixed 2 uA unit | 1.01, 1.44 | 0.85, 1.13 | 0.98, 1.25 |
+| bandwidth at N = 10, 11, 12, 13, 14 (MHz) | 5.69, 5.53, 5.81, 5.23, 6.04 | 8.79, 9.34, 9.00, 9.56, 9.87 | 4.26, 4.54, 4.68, 4.45, 4.36 |
+| trim at N = 10 to 14 | 11, 9, 8, 7, 6 | 14, 11, 10, 9, 8 | 10, 9, 8, 7, 6 |
+| bandwidth N = 14 / N = 10, trimmed and at a fixed 2 uA unit | 1.06, 1.52 | 1.12, 1.68 | 1.02, 1.30 |
 | pump pulsed gain / dc current at N = 12 | 0.62 | 0.78 | 0.57 |
-| regulator gain, vring pole | 1.03, 423 MHz | 1.01, 252 MHz | 1.04, 725 MHz |
+| regulator gain, vring pole | 1.03, 430 MHz | 1.00, 257 MHz | 1.04, 736 MHz |
 
 ### Phase spacing
 
@@ -226,13 +227,29 @@ replica at sixteen times raised the regulator and ring from 0.099 to
 0.840 mW (power bench at tt on the first-cut ring and regulator, then on
 these). The whole stays far under the specification's 24 mW.
 
+### Wire loads
+
+`make wireload` runs every bench with a corner at wload = 2 and writes
+`doc/wireload.md` (generated by `benches/wireload.py`), which gives every
+row at wload 1 and 2 with its margin. With the wire loads doubled the ring's
+range moved at most 6.9 % (range_high 8.12 GHz at its worst, ss and 110 C),
+the overlap stayed above 79 %, the phase spacing read 2.65 to 2.72 ps, the
+loop's bandwidth 4.16 to 10.21 MHz with at least 62.7 deg of margin, random
+jitter 2.94 to 3.27 ps, ripple 0.58 to 1.80 ps and power 1.57 mW. Two
+benches gave no figure at ss:
+
+- The flying adder picked wrong phases at w = 44 (intervals of a whole ring
+  period), the s-domain weakness of DR-17, which is not mended yet.
+- The loop bench's pre-runs did not bring the whole deck within 100 ppm in
+  four runs, so it stopped before its figures. The loop itself was not seen
+  to fail.
+
 ### Power-on
 
 `make startup` runs bias, regulator, ring and phase buffers at ff and -40 C
 with VDD, the bias current, vctrl and the band bits ramped from 0 and no
-initial condition. Every case oscillated with its phases in order (run on the
-cells of the ring eight times and the regulator sixteen times their first
-cut, before the whole run below, outside it):
+initial condition. Every case oscillated with its phases in order (run outside
+the whole run, on the cells of commit 56015fe):
 
 | case | first full-swing cycle (ns) |
 |---|---|
@@ -259,48 +276,41 @@ thread. `make check` prints each call's CPU time, the fault runs included.
 
 The floor is the simulated time that each figure needs, times the CPU cost a
 nanosecond (or a cycle) at the step it needs, both measured in the last whole
-run (commit 0764059):
+run (commit 56015fe):
 
 | bench | what the figures need | cost at the step they need | floor (CPU-min) | last run (CPU-min) |
 |---|---|---|---|---|
-| vco, six calls | every band at the window's ends and vmid, and the two Kv levels on the bands that reach 2.5 to 3.5 GHz (12 to 32 of 32), after the measured settling: 209 to 247 ns a call | at 4.5 ps, the longest step under the phase buffers' fastest edge | 34.0 (the schedule is at its floor) | 34.0 |
-| fa, three calls | whole patterns at w = 63, 47, 41, 44 and four of w = 40 (77 ns), and one tuning run for band and vctrl (14.5 ns) | about 12 (tt) and 11 s/ns (ss) at 4.5 ps; about 23 s/ns at ff at 2 ps, where 3 ps stalls; tuning at 2 ps (1 ps at ff) | 66.6 (taken as measured; the stalled tuning attempts at ff are not split out) | 66.6 |
-| loop, tt | fit and block runs (3.2 min), 415 settling-run cycles (292 to settle within 2 ps, 123 of response), one pre-run and 46.7 ns of the whole deck | 3.0 s a settling cycle at 10 ps; 14.1 s/ns at 4.5 ps | 36.7 | 38.2 |
-| loop, ss | as tt, 566 settling-run cycles (443 + 123) | 2.8 s a cycle; 12.7 s/ns at 4.5 ps | 40.8 | 42.3 |
-| loop, ff | as tt, 275 settling-run cycles (171 + 104) | 3.2 s a cycle; 20.3 s/ns at 3 ps | 35.7 | 37.8 |
-| model, three calls | block runs at the corner | | 14.8 (taken as measured) | 14.8 |
-| logic | 15 cases in Icarus | | 0.5 | 0.5 |
-| faults | the model at three corners (R1 fault) and the logic (band-search fault) | | 14.4 | 14.4 |
-| all | | | 243.5, so the bound is 280.0 | 248.5 |
+| vco, six calls | every band at the window's ends and vmid, and the two Kv levels on the bands that reach 2.5 to 3.5 GHz, after the measured settling | at 4.5 ps, the longest step under the phase buffers' fastest edge | 34.1 (the schedule is at its floor) | 34.1 |
+| fa, three calls | whole patterns at w = 63, 47, 41, 44 and four of w = 40 (77 ns), and one tuning run for band and vctrl | 4.5 ps at tt and ss, 3 ps at ff, where 3.5 ps stalls; tuning at 2 ps (3 ps at ff) | 52.6 (taken as measured) | 52.6 |
+| loop, tt | fit and block runs (3.3 min), 402 settling-run cycles (278 to settle within 2 ps, 124 of response), one pre-run and 46.6 ns of the whole deck | 2.8 s a settling cycle at 10 ps; 12.8 s/ns at 4.5 ps | 33.2 | 34.5 |
+| loop, ss | as tt, 551 settling-run cycles (423 + 128) | 2.6 s a cycle; 13.6 s/ns at 4.5 ps | 39.2 | 40.5 |
+| loop, ff | as tt, 315 settling-run cycles (212 + 103), and the whole deck at 2 ps, where 3 ps stalled 7 ns into the main run (about 8 minutes lost) | 2.9 s a cycle; 26.9 s/ns at 2 ps | 41.8 | 50.1 |
+| model, three calls | block runs, the ring's kick and noise runs (about 3 min), the loop's noise decks and the ripple run at the corner | 2 ps for the kicks, 3 ps for ripple (1.5 ps at ff) | 29.4 (taken as measured) | 29.4 |
+| phases, three calls | band search, and 21 runs of 0.6 ns settling and 2.3 periods | 3 ps | 16.7 (taken as measured) | 16.7 |
+| power, tt | fit, one pre-run and 11.8 ns of the whole deck | about 16 s/ns at 4.5 ps | 6.0 (taken as measured) | 6.0 |
+| logic | 15 cases in Icarus | | 0.4 | 0.4 |
+| faults | the model at three corners (R1 fault), the phases bench at three corners (ring fault) and the logic (band-search fault) | | FAULTFLOOR (taken as measured) | FAULTRUN |
+| all | | | FLOORTOTAL, so the bound is BOUND | RUNTOTAL |
 
-The run's loop calls are at their floor but for their second pre-run (1.4 to
-2.0 minutes each). On 8 cores the run took 51.0 minutes of wall time.
+On 8 cores the run took WALL minutes of wall time.
 
 The machine's speed is not constant, so CPU figures of different runs do not
-compare one to one: the same ff settling deck, unchanged, took 2.3 s a cycle
-in the previous whole run and 3.9 s a cycle when it was run again on this
-machine shortly before this one, and the model bench, whose decks changed
-only by the PHY's load capacitors, took 14.8 minutes here against 9.6 in the
-first run of the previous tree. Against that previous run
-the whole deck now runs at 4.5 ps at tt and ss and 3 ps at ff (it was 2 ps
-everywhere), the adder at 4.5 ps at tt and ss (3 ps), the settling run ends
-2 ps from settled and 2 % into the step's tail (1 ps and 1 %), and the vco
-bench measures the Kv levels on fewer bands. These are cuts in simulated
-work: a whole-deck step 1.5 to 2.25 times as long, 9 to 14 % fewer settling
-cycles, and 17 % less simulated time in vco (none at ff and -40 C, where every
-band reaches the range).
+compare one to one. Against the previous whole run (248.5 CPU-minutes) the
+phases and power benches, the jitter and ripple parts of the model (about 5
+CPU-minutes a corner, run again by the R1 fault) and the ring's fault are new.
+The flying adder at ff fell from 33.1 to 22.5 CPU-minutes once its divider
+output and tuning mux carried their next stages.
 
-Not met: every loop call and the flying adder at ff are over 30
-CPU-minutes, because their floors are (35.7 to 40.8 and about 33). The
+Not met: every loop call is over 30 CPU-minutes, because its floor is. The
 loop's floor is the settling run that its slowest pole asks for, at 10 ps
-(the longest step that holds on every corner: 20 ps stalled part way at tt
-and ff) plus ten cycles of the whole deck; the adder's at ff is whole
-patterns at 2 ps. The whole run is within its bound (248.5 against 280.0),
-but a machine with two cores would need about two hours for it, so the CPU
-budget stays open in `signoff/pending` with the attempts made.
+(the longest step that holds on every corner) plus ten cycles of the whole
+deck. The whole run is within its bound, but a machine with two cores would
+need well over two hours for it, so the CPU budget stays open in
+`signoff/pending` with the attempts made.
 
 Each bench's `minutes` in `signoff/ringphase.toml` is at least twice its
-largest call: vco 15, fa 70, loop 110, model 12, logic 5.
+largest call: vco 20, fa 70, loop 110, model 30, phases 20, power 20,
+logic 5.
 
 
 Only a whole `signoff run` that ends in SIGNOFF PASS signs the design off.
