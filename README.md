@@ -289,10 +289,10 @@ run (commit 56015fe):
 | phases, three calls | band search, and 21 runs of 0.6 ns settling and 2.3 periods | 3 ps | 16.7 (taken as measured) | 16.7 |
 | power, tt | fit, one pre-run and 11.8 ns of the whole deck | about 16 s/ns at 4.5 ps | 6.0 (taken as measured) | 6.0 |
 | logic | 15 cases in Icarus | | 0.4 | 0.4 |
-| faults | the model at three corners (R1 fault), the phases bench at three corners (ring fault) and the logic (band-search fault) | | FAULTFLOOR (taken as measured) | FAULTRUN |
-| all | | | FLOORTOTAL, so the bound is BOUND | RUNTOTAL |
+| faults | the model at three corners (R1 fault), the phases bench at three corners (ring fault) and the logic (band-search fault) | | about 47, the model's and phases' calls once more | not ended when this was written |
+| all | | | 253.4 without the faults, about 300 with them, so the bound is about 345 | 264.3 without the faults |
 
-On 8 cores the run took WALL minutes of wall time.
+On 8 cores `.ci/run` took about 58 minutes of wall time up to the fault runs, which were still running when this was written (the R1 fault reruns the model bench, about 10 CPU-minutes a corner, and the ring fault the phases bench, about 6), so the run's whole CPU total and its verdict line are not in this README.
 
 The machine's speed is not constant, so CPU figures of different runs do not
 compare one to one. Against the previous whole run (248.5 CPU-minutes) the
