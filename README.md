@@ -292,7 +292,7 @@ run (commit 56015fe):
 | faults | the model at three corners (R1 fault), the phases bench at three corners (ring fault) and the logic (band-search fault) | | about 47, the model's and phases' calls once more | not ended when this was written |
 | all | | | 253.4 without the faults, about 300 with them, so the bound is about 345 | 264.3 without the faults |
 
-On 8 cores `.ci/run` took about 58 minutes of wall time up to the fault runs, which were still running when this was written (the R1 fault reruns the model bench, about 10 CPU-minutes a corner, and the ring fault the phases bench, about 6), so the run's whole CPU total and its verdict line are not in this README.
+On 8 cores `.ci/run` took about 58 minutes of wall time up to the fault runs, which were still running when this was written (the R1 fault reruns the model bench, about 10 CPU-minutes a corner, and the ring fault the phases bench, about 6), so the run's whole CPU total and its verdict line are not in this README. By then the ring fault had read 28.0, 17.8 and 49.8 ps of spacing error at tt, ss and ff (limit 4), and the R1 fault 10.9 and 16.6 deg of margin at tt and ss (limit 55), with its ff call still running.
 
 The machine's speed is not constant, so CPU figures of different runs do not
 compare one to one. Against the previous whole run (248.5 CPU-minutes) the
