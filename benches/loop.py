@@ -10,7 +10,8 @@ from ringphase import blocks, measure, pump, settling, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, trim_code, vmid, window
 from ringphase.loop_model import LoopParameters, phase_step_response
 from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
-from ringphase.whole import EDGE_S, WHOLE_STEPS, CpuClock, detector_idle, fit_ring, pwl_clock
+from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, detector_idle, fit_ring, main_run,
+                             pwl_clock, secant_pre_runs)
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -236,30 +237,16 @@ echo RUN DONE
 """
 
 
-class MainRunStalled(RuntimeError):
-    def __init__(self, step, error):
-        super().__init__(f"{step:g} s: {error}")
-        self.step = step
-
-
 def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, offset_s):
     """Pre-runs and the main run at one step; a main run that stalls takes both again at the next step.
 
     At ff the main run held 3 ps in one whole run and stalled 7 ns into it in the next, from a
     settling state a few cycles longer.
     """
-    steps = list(WHOLE_STEPS[corner.process])
-    failures = []
-    while steps:
-        try:
-            return transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s,
-                                      offset_s, steps)
-        except MainRunStalled as stall:
-            failures.append(str(stall))
-            steps = [step for step in steps if step < stall.step]
-            print(f"# main run stalled at {stall.step * 1e12:g} ps; pre-runs and main run again at a shorter step",
-                  file=sys.stderr)
-    raise BenchError("the main run stalled at every step: " + " | ".join(failures))
+    return at_shorter_steps(
+        lambda steps: transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s,
+                                         offset_s, steps),
+        WHOLE_STEPS[corner.process])
 
 
 def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, offset_s, steps):
@@ -272,51 +259,29 @@ def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_
     # frequency sets vctrl and vring (secant steps). The ring starts from its operating point,
     # so its first feedback edge moves with the start values and is read from the last pre-run.
     pre_stop = RSTB_RELEASE_S + FIRST_FB_WITHIN * N_LOCK / F_TARGET_HZ
-    tried = []
-    clock = CpuClock()
-    for attempt in range(PRE_RUNS):
+
+    def pre_run(vctrl, vring):
         _, step = spice.run_stepped(
             lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
                                          "whole transistor deck, reference held low", step),
             folder, "pre", steps)
         time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
-        fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
-        fbs = fbs[fbs > RSTB_RELEASE_S]
-        if len(fbs) < 1:
-            raise BenchError(f"pre-run: no feedback edge in {pre_stop * 1e9:.2f} ns")
-        settled = (time > SETTLED_S) & (time < fbs[0])
-        frequency = measure.mean_frequency(
-            measure.crossings(time[settled], waves["ph0"][settled], corner.vdd / 2, "rise"))
-        error = frequency / F_TARGET_HZ - 1
-        print(f"# pre-run {attempt} at {step * 1e12:g} ps: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
-              f"first feedback edge {fbs[0] * 1e9:.4f} ns", file=sys.stderr)
-        if abs(error) < FREQUENCY_TOLERANCE:
-            break
-        tried.append((vctrl, frequency))
-        if len(tried) > 1:
-            (v0, f0), (v1, f1) = tried[-2:]
-            if f1 != f0 and v1 != v0:
-                slope_hz_per_v = (f1 - f0) / (v1 - v0)
-        vring = float(np.mean(waves["vring"][settled])) - error * F_TARGET_HZ / slope_hz_per_v
-        vctrl -= error * F_TARGET_HZ / slope_hz_per_v
-    else:
-        raise BenchError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {PRE_RUNS} runs")
-    pre_cpu = clock.seconds()
-    first_fb = fbs[0]
+        return time, waves, step
 
-    refo_times = first_fb - offset_s + T_REF_S * np.arange(MAIN_CYCLES + 1)
+    clock = CpuClock()
+    pre = secant_pre_runs(pre_run, vctrl, vring, slope_hz_per_v, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
+                          RSTB_RELEASE_S, SETTLED_S, corner.vdd)
+    pre_cpu = clock.seconds()
+    vctrl, vring, step, error = pre["vctrl"], pre["vring"], pre["step"], pre["error"]
+
+    refo_times = pre["first_fb"] - offset_s + T_REF_S * np.arange(MAIN_CYCLES + 1)
     refo_times[STEP_CYCLE:] -= STEP_S
     ref_times = list(refo_times - refbuf_delay_s)
     stop = refo_times[-1] + T_REF_S / 2
     clock = CpuClock()
     # the main run must take the pre-run's step, or its feedback edges move
-    try:
-        spice.run(transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
-                                  "whole transistor deck in lock, 10 ps reference step", step), folder, "main")
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        raise MainRunStalled(step, error) from error
+    main_run(transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
+                             "whole transistor deck in lock, 10 ps reference step", step), folder, "main", step)
     cpu = clock.seconds()
     time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
     refs = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")
@@ -340,7 +305,7 @@ def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_
         tr_start_ps=errors[0] * 1e12,
         tr_drift_ppm=drift * 1e6,
         tr_pre_ppm=error * 1e6,
-        tr_pre_runs=attempt + 1,
+        tr_pre_runs=pre["runs"],
         tr_slope_ps=settling.slope_per_cycle(errors[:STEP_CYCLE]) * 1e12,
         tr_step_ps=step * 1e12,
         tr_pre_cpu_s=pre_cpu,

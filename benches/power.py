@@ -10,7 +10,8 @@ import numpy as np
 from ringphase import blocks, measure, netlist, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, tie, trim_code, vmid, window
 from ringphase.ring import KIT, clock_load, phy_loads, supplies
-from ringphase.whole import EDGE_S, WHOLE_STEPS, CpuClock, detector_idle, fit_ring, pwl_clock
+from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, detector_idle, fit_ring, main_run,
+                             pwl_clock, secant_pre_runs)
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -327,36 +328,32 @@ def analyse(corner, path, first_ref_s):
 
 # RUNS
 
-def pre_runs(corner, folder, split_text, ports, band, trim, vctrl, vring, slope):
-    """Reference held low up to the first feedback edge; vctrl and vring stepped until the ring is on target."""
+def whole_runs(corner, folder, split_text, ports, band, trim, vctrl, vring, slope, delay, steps):
+    """Pre-runs with the reference held low up to the first feedback edge, then the run in lock."""
     stop = RSTB_RELEASE_S + FIRST_FB_WITHIN_S
-    tried = []
-    for attempt in range(PRE_RUNS):
+
+    def pre_run(vctrl, vring):
         _, step = spice.run_stepped(
             lambda step: power_deck(corner, split_text, ports, band, trim, vctrl, vring, [], stop,
                                     "whole deck with a supply a block, reference held low", step),
-            folder, "pre", WHOLE_STEPS[corner.process])
+            folder, "pre", steps)
         time, waves = spice.read_wrdata(folder / "power.dat", WAVES)
-        fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
-        fbs = fbs[fbs > RSTB_RELEASE_S]
-        if fbs.size < 1:
-            raise BenchError(f"pre-run: no feedback edge in {stop * 1e9:.2f} ns")
-        settled = (time > SETTLED_S) & (time < fbs[0])
-        frequency = measure.mean_frequency(
-            measure.crossings(time[settled], waves["ph0"][settled], corner.vdd / 2, "rise"))
-        error = frequency / F_TARGET_HZ - 1
-        print(f"# pre-run {attempt} at {step * 1e12:g} ps: vctrl {vctrl:.5f} V, vring {vring:.5f} V, "
-              f"{frequency / 1e9:.5f} GHz, first feedback edge {fbs[0] * 1e9:.4f} ns", file=sys.stderr)
-        if abs(error) < FREQUENCY_TOLERANCE:
-            return vctrl, vring, fbs[0], step, error, attempt + 1
-        tried.append((vctrl, frequency))
-        if len(tried) > 1:
-            (v0, f0), (v1, f1) = tried[-2:]
-            if f1 != f0 and v1 != v0:
-                slope = (f1 - f0) / (v1 - v0)
-        vring = float(np.mean(waves["vring"][settled])) - error * F_TARGET_HZ / slope
-        vctrl -= error * F_TARGET_HZ / slope
-    raise BenchError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {PRE_RUNS} runs")
+        return time, waves, step
+
+    clock = CpuClock()
+    pre = secant_pre_runs(pre_run, vctrl, vring, slope, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
+                          RSTB_RELEASE_S, SETTLED_S, corner.vdd)
+    pre["cpu_s"] = clock.seconds()
+
+    # in lock: the reference's buffered edges on the pre-run's feedback edges
+    refo_times = pre["first_fb"] + T_REF_S * np.arange(REF_PERIODS + 1)
+    stop = refo_times[REF_PERIODS] + TAIL_S
+    clock = CpuClock()
+    # the main run must take the pre-run's step, or its feedback edges move
+    main_run(power_deck(corner, split_text, ports, band, trim, pre["vctrl"], pre["vring"], list(refo_times - delay),
+                        stop, "whole deck with a supply a block, in lock at w = 44", pre["step"]),
+             folder, "main", pre["step"])
+    return pre, refo_times, stop, clock.seconds()
 
 
 # MAIN
@@ -387,19 +384,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(KIT, folder)
     split_text, ports = split_supplies(TOP.read_text(), corner.netlist.read_text())
-    clock = CpuClock()
-    vctrl, vring, first_fb, step, pre_error, runs = pre_runs(corner, folder, split_text, ports, band, trim,
-                                                             vctrl, vring, slope)
-    results.update(pre_cpu_s=clock.seconds(), pre_ppm=pre_error * 1e6, pre_runs=runs)
-
-    # in lock: the reference's buffered edges on the pre-run's feedback edges
-    refo_times = first_fb + T_REF_S * np.arange(REF_PERIODS + 1)
-    stop = refo_times[REF_PERIODS] + TAIL_S
-    clock = CpuClock()
-    # the main run must take the pre-run's step, or its feedback edges move
-    spice.run(power_deck(corner, split_text, ports, band, trim, vctrl, vring, list(refo_times - delay), stop,
-                         "whole deck with a supply a block, in lock at w = 44", step), folder, "main")
-    results["main_cpu_s"] = clock.seconds()
+    pre, refo_times, stop, main_cpu = at_shorter_steps(
+        lambda steps: whole_runs(corner, folder, split_text, ports, band, trim, vctrl, vring, slope, delay, steps),
+        WHOLE_STEPS[corner.process])
+    vctrl, step = pre["vctrl"], pre["step"]
+    results.update(pre_cpu_s=pre["cpu_s"], pre_ppm=pre["error"] * 1e6, pre_runs=pre["runs"], main_cpu_s=main_cpu)
     results.update(analyse(corner, folder / "power.dat", refo_times[0]))
     results.update(band=band, trim=trim, vctrl_v=vctrl, refbuf_ps=delay * 1e12, step_ps=step * 1e12,
                    run_ns=stop * 1e9)

@@ -104,28 +104,3 @@ def test_reference_edges_after_the_step_come_earlier():
     assert np.diff(rises) == pytest.approx([loop.T_REF_S] * 2 + [loop.T_REF_S - loop.PHASE_STEP_S]
                                            + [loop.T_REF_S] * 2, abs=1e-15)
 
-
-def test_a_stalled_main_run_takes_pre_runs_and_main_again_at_a_shorter_step(monkeypatch):
-    calls = []
-
-    def attempt(corner, band, trim, vctrl, vring, slope, delay, offset, steps):
-        calls.append(list(steps))
-        if steps[0] > 2e-12:
-            raise loop.MainRunStalled(steps[0], "timestep too small")
-        return {"tr_step_ps": steps[0] * 1e12}, None
-
-    monkeypatch.setattr(loop, "transistor_attempt", attempt)
-    corner = type("Corner", (), {"process": "ff"})()
-    figures, _ = loop.transistor_runs(corner, 23, 8, 0.4, 0.4, 8e9, 20e-12, 0.0)
-    assert calls == [[3e-12, 2e-12, 1e-12], [2e-12, 1e-12]]
-    assert figures["tr_step_ps"] == 2.0
-
-
-def test_a_main_run_that_stalls_at_every_step_fails(monkeypatch):
-    def attempt(corner, band, trim, vctrl, vring, slope, delay, offset, steps):
-        raise loop.MainRunStalled(steps[0], "timestep too small")
-
-    monkeypatch.setattr(loop, "transistor_attempt", attempt)
-    corner = type("Corner", (), {"process": "tt"})()
-    with pytest.raises(loop.BenchError, match="every step"):
-        loop.transistor_runs(corner, 13, 8, 0.4, 0.4, 8e9, 20e-12, 0.0)

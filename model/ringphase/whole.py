@@ -1,10 +1,11 @@
 """Parts of the whole-IP transistor deck that the loop and power benches share."""
 
 import resource
+import sys
 
 import numpy as np
 
-from . import blocks, measure
+from . import blocks, measure, spice
 from .codes import T_REF_S, vmid
 
 EDGE_S = 20e-12
@@ -74,3 +75,68 @@ def fit_ring(corner, target_hz, name):
     f_poly = np.polyfit(levels, freqs[:len(levels)], 2)
     i_poly = np.polyfit(levels, currents[:len(levels)], 2)
     return band, f_poly, i_poly, tried
+
+
+# PRE-RUNS AND MAIN RUN
+
+class MainRunStalled(RuntimeError):
+    def __init__(self, step, error):
+        super().__init__(f"{step:g} s: {error}")
+        self.step = step
+
+
+def secant_pre_runs(run, vctrl, vring, slope_hz_per_v, target_hz, tolerance, runs, release_s, settled_s, vdd):
+    """Whole-deck runs with the reference held low, stepping vctrl and vring until the ring is on target.
+
+    run(vctrl, vring) simulates up to the first feedback edge after the divider's release and
+    gives (time, waves, step) with waves fb, ph0 and vring. The frequency is read between
+    settled_s and that edge, and the slope comes from the last two runs once there are two.
+    """
+    tried = []
+    for attempt in range(runs):
+        time, waves, step = run(vctrl, vring)
+        fbs = measure.crossings(time, waves["fb"], vdd / 2, "rise")
+        fbs = fbs[fbs > release_s]
+        if fbs.size < 1:
+            raise measure.MeasurementError(f"pre-run: no feedback edge in {time[-1] * 1e9:.2f} ns")
+        settled = (time > settled_s) & (time < fbs[0])
+        frequency = measure.mean_frequency(measure.crossings(time[settled], waves["ph0"][settled], vdd / 2, "rise"))
+        error = frequency / target_hz - 1
+        print(f"# pre-run {attempt} at {step * 1e12:g} ps: vctrl {vctrl:.5f} V, vring {vring:.5f} V, "
+              f"{frequency / 1e9:.5f} GHz, first feedback edge {fbs[0] * 1e9:.4f} ns", file=sys.stderr)
+        if abs(error) < tolerance:
+            return dict(vctrl=vctrl, vring=vring, first_fb=float(fbs[0]), step=step, error=error, runs=attempt + 1)
+        tried.append((vctrl, frequency))
+        if len(tried) > 1:
+            (v0, f0), (v1, f1) = tried[-2:]
+            if f1 != f0 and v1 != v0:
+                slope_hz_per_v = (f1 - f0) / (v1 - v0)
+        vring = float(np.mean(waves["vring"][settled])) - error * target_hz / slope_hz_per_v
+        vctrl -= error * target_hz / slope_hz_per_v
+    raise measure.MeasurementError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {runs} runs")
+
+
+def at_shorter_steps(attempt, steps):
+    """attempt(steps) runs pre-runs and a main run at the first step that holds; a main run that
+    stalls (MainRunStalled) takes both again at the next shorter step."""
+    steps = list(steps)
+    failures = []
+    while steps:
+        try:
+            return attempt(steps)
+        except MainRunStalled as stall:
+            failures.append(str(stall))
+            steps = [step for step in steps if step < stall.step]
+            print(f"# main run stalled at {stall.step * 1e12:g} ps; pre-runs and main run again at a shorter step",
+                  file=sys.stderr)
+    raise measure.MeasurementError("the main run stalled at every step: " + " | ".join(failures))
+
+
+def main_run(deck, folder, name, step):
+    """The main run at the pre-runs' step; a stalled time step is raised as MainRunStalled."""
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        raise MainRunStalled(step, error) from error

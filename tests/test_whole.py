@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from ringphase import measure, whole
+
+VDD = 0.7
+RELEASE_S = 3e-9
+SETTLED_S = 1e-9
+TARGET_HZ = 3.0e9
+
+
+def ring_run(frequency_of, fb_at=4.5e-9, vring_of=lambda vring: vring):
+    """A pre-run whose ring runs at frequency_of(vctrl) and whose feedback edge rises at fb_at."""
+    calls = []
+
+    def run(vctrl, vring):
+        calls.append((vctrl, vring))
+        time = np.arange(0, 5e-9, 1e-12)
+        ph0 = VDD / 2 * (1 + np.sin(2 * np.pi * frequency_of(vctrl) * time))
+        fb = np.where(time > fb_at, VDD, 0.0) if fb_at else np.zeros_like(time)
+        return time, {"ph0": ph0, "fb": fb, "vring": np.full_like(time, vring_of(vring))}, 3e-12
+    return run, calls
+
+
+def pre_runs(run, slope=5e9, runs=4, tolerance=1e-4):
+    return whole.secant_pre_runs(run, 0.40, 0.40, slope, TARGET_HZ, tolerance, runs, RELEASE_S, SETTLED_S, VDD)
+
+
+# PRE-RUNS
+
+def test_pre_runs_step_vctrl_onto_the_target_from_either_side():
+    for start in (2.9e9, 3.1e9):
+        run, calls = ring_run(lambda vctrl, start=start: start + 8e9 * (vctrl - 0.40))
+        pre = pre_runs(run, slope=6e9)
+        assert abs(pre["error"]) < 1e-4
+        assert pre["runs"] == len(calls) > 1
+        # a slow ring takes vctrl up, a fast one down
+        assert (pre["vctrl"] > 0.40) == (start < TARGET_HZ)
+        assert pre["first_fb"] == pytest.approx(4.5e-9, abs=2e-12)
+
+
+def test_a_ring_already_on_target_takes_one_run():
+    run, calls = ring_run(lambda vctrl: TARGET_HZ)
+    pre = pre_runs(run)
+    assert pre["runs"] == 1 and pre["vctrl"] == 0.40 and pre["step"] == 3e-12
+
+
+def test_a_ring_that_never_moves_fails():
+    run, _ = ring_run(lambda vctrl: 2.9e9)
+    with pytest.raises(measure.MeasurementError, match="ppm off after 3 runs"):
+        pre_runs(run, runs=3)
+
+
+def test_a_pre_run_without_a_feedback_edge_fails():
+    run, _ = ring_run(lambda vctrl: TARGET_HZ, fb_at=None)
+    with pytest.raises(measure.MeasurementError, match="no feedback edge"):
+        pre_runs(run)
+
+
+# SHORTER STEPS
+
+def test_a_stalled_main_run_takes_pre_runs_and_main_again_at_a_shorter_step():
+    calls = []
+
+    def attempt(steps):
+        calls.append(list(steps))
+        if steps[0] > 2e-12:
+            raise whole.MainRunStalled(steps[0], "timestep too small")
+        return steps[0]
+
+    assert whole.at_shorter_steps(attempt, [3e-12, 2e-12, 1e-12]) == 2e-12
+    assert calls == [[3e-12, 2e-12, 1e-12], [2e-12, 1e-12]]
+
+
+def test_a_main_run_that_stalls_at_every_step_fails():
+    def attempt(steps):
+        raise whole.MainRunStalled(steps[0], "timestep too small")
+
+    with pytest.raises(measure.MeasurementError, match="every step"):
+        whole.at_shorter_steps(attempt, [4.5e-12, 3e-12])
+
+
+def test_other_failures_of_an_attempt_are_not_retried():
+    def attempt(steps):
+        raise measure.MeasurementError("no feedback edge")
+
+    with pytest.raises(measure.MeasurementError, match="no feedback edge"):
+        whole.at_shorter_steps(attempt, [4.5e-12, 3e-12])
