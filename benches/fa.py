@@ -6,7 +6,7 @@ import numpy as np
 
 from ringphase import measure, spice
 from ringphase.netlist import Flattener, NetlistError
-from ringphase.ring import clock_load, phy_loads
+from ringphase.ring import DETECTOR_NETS, MUX_NETS, clock_load, detector_input, mux_loads, phy_loads
 
 CODES = (40, 41, 44, 47, 63)
 RUN_ORDER = (44, 63, 47, 41, 40)
@@ -119,33 +119,6 @@ def start_state(vctrl):
 
 
 BETWEEN_BLOCKS = ["ibias", "vctrl", "vring", "ibcp", "ibreg", "ibpre"] + phases("p") + phases("ph")
-MUX_NETS = [f"mux{k}" for k in range(8)] + [f"pair{k}" for k in range(8)]
-DETECTOR_NETS = ["fbn", "fbc"]
-
-
-# The next stages below go after the blocks of the IP, so the mismatch that the seed draws for
-# those blocks is the same as before they were added.
-
-def mux_loads(flat):
-    # Each mux gate drives a pair gate with its other input high, as the one enabled gate does
-    # in the adder, and the pair gate drives a quad gate whose other input is held high. That
-    # last output stays low, so no bare node switches.
-    lines = []
-    for k in range(8):
-        lines += flat.instance(f"pair{k}", "fa_nand2s", [f"mux{k}", "vdd", f"pair{k}", "vdd", "0"])
-        lines += flat.instance(f"quad{k}", "fa_nor2s", [f"pair{k}", "vdd", f"quad{k}", "vdd", "0"])
-    return lines
-
-
-def detector_input(flat):
-    # the detector's fb path: its two input stages and its flip-flop, whose reset is held
-    # asserted so that its output stays low with no up pulse to end it
-    lines = flat.instance("pfdfb1", "pfd_drive", ["fb", "fbn", "vdd", "0"])
-    lines += flat.instance("pfdfb2", "pfd_drive", ["fbn", "fbc", "vdd", "0"])
-    lines += flat.instance("pfdflop", "pfd_flop", ["fbc", "vdd", "qdn", "vdd", "0"])
-    return lines
-
-
 def tuning_deck(corner, segments, stop, max_step):
     # every phase carries the divider's input and the first gate of the adder's mux
     flat = Flattener(corner.netlist.read_text(), corner.sigvt1, SEED)

@@ -7,7 +7,7 @@ import numpy as np
 from ringphase import measure, spice
 from ringphase.codes import vmid
 from ringphase.netlist import Flattener, NetlistError
-from ringphase.ring import nearest_band, phy_loads
+from ringphase.ring import DETECTOR_NETS, MUX_NETS, detector_input, mux_loads, nearest_band, phy_loads
 
 SEEDS = tuple(range(1, 21))
 N_DIV = 12
@@ -84,20 +84,14 @@ def deck(corner, seed, band, vctrl, stop, max_step):
     for k in range(1, 8):
         lines += flat.instance(f"load{k}", "div_load", [f"ph{k}", "vdd", "0"])
 
-    # The detector's two input stages load fb, with 1 fF for its flip-flop's clock. The
-    # adder's two-fin inverter has their fins, and the bench's cells do not include the detector.
-    lines += flat.instance("fbbuf1", "fa_inv", ["fb", "fbn", "vdd", "0"])
-    lines += flat.instance("fbbuf2", "fa_inv", ["fbn", "fbc", "vdd", "0"])
-    lines.append("Cfbc fbc 0 {1f*cfac}")
-
-    # The adder's mux gate on every phase, enabled, drives the mirrored gate that follows it
-    # in the adder. That gate's own next stage is 1 fF, two gates away from the phase.
+    # the detector's fb path, and on every phase the adder's first mux gate, enabled, with the
+    # gates that follow it in the adder
+    lines += detector_input(flat)
     for k in range(8):
-        lines += flat.instance(f"gate{k}", "fa_nand2", [f"ph{k}", "vdd", f"gate{k}", "vdd", "0"])
-        lines += flat.instance(f"pair{k}", "fa_nand2s", [f"gate{k}", "vdd", f"pair{k}", "vdd", "0"])
-        lines.append(f"Cpair{k} pair{k} 0 {{1f*cfac}}")
+        lines += flat.instance(f"mux{k}", "fa_nand2", [f"ph{k}", "vdd", f"mux{k}", "vdd", "0"])
+    lines += mux_loads(flat)
     lines.append(phy_loads().rstrip())
-    lines += wire_loads(BETWEEN_BLOCKS + ["fbn", "fbc"] + [f"gate{k}" for k in range(8)])
+    lines += wire_loads(BETWEEN_BLOCKS + DETECTOR_NETS + MUX_NETS)
 
     high = " ".join(f"v(p{k})={vctrl:.4f}" for k in range(4))
     low = " ".join(f"v(p{k})=0" for k in range(4, 8))

@@ -47,6 +47,33 @@ def clock_load(net="fa_out", out="fa_load"):
     return f"XCLK 0 vdd {net} {out} INVx4_ASAP7_75t_R\nCCLK {out} 0 {CLOCK_NEXT_STAGE}\n"
 
 
+MUX_NETS = [f"mux{k}" for k in range(8)] + [f"pair{k}" for k in range(8)]
+DETECTOR_NETS = ["fbn", "fbc"]
+
+
+# A bench that flattens with a seed puts these after the IP's blocks, so the offsets drawn for
+# those blocks do not depend on them.
+
+def mux_loads(flat):
+    # Each mux gate drives a pair gate with its other input high, as the one enabled gate does
+    # in the adder, and the pair gate drives a quad gate whose other input is held high. That
+    # last output stays low, so no bare node switches.
+    lines = []
+    for k in range(8):
+        lines += flat.instance(f"pair{k}", "fa_nand2s", [f"mux{k}", "vdd", f"pair{k}", "vdd", "0"])
+        lines += flat.instance(f"quad{k}", "fa_nor2s", [f"pair{k}", "vdd", f"quad{k}", "vdd", "0"])
+    return lines
+
+
+def detector_input(flat):
+    # the detector's fb path: its two input stages and its flip-flop, whose reset is held
+    # asserted so that its output stays low with no up pulse to end it
+    lines = flat.instance("pfdfb1", "pfd_drive", ["fb", "fbn", "vdd", "0"])
+    lines += flat.instance("pfdfb2", "pfd_drive", ["fbn", "fbc", "vdd", "0"])
+    lines += flat.instance("pfdflop", "pfd_flop", ["fbc", "vdd", "qdn", "vdd", "0"])
+    return lines
+
+
 def wire_loads():
     """The top's wire load on the ring, phase and supply nets, so fitted decks load the ring as the top does."""
     nets = [f"p{k}" for k in range(8)] + [f"ph{k}" for k in range(8)] + ["vring", "fb"]
