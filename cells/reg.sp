@@ -9,9 +9,10 @@ N4 tail nbias vss vss nmos_slvt l=40n nfin=64  $ 16:1 to N3 gives 320 uA; slvt k
 * AMPLIFIER
 * The replica drives the diode side, so the gate falls when vctrl rises.
 * The amplifier and the replica are sixteen times the first cut. Their noise
-* reaches vring directly and set 7.5 ps of the loop's random jitter at 4 and
-* 1 fins; sixteen times the current and area brings that to about 2 ps, and the
-* loop's poles stay where they were because every node scales alike.
+* reaches vring directly and set 7.5 ps of the loop's random jitter with the
+* first cut's 4-fin pair and 1-fin diode; sixteen times the current and area
+* bring that to about 2 ps. Cc scales with them, and the vring pole read 430,
+* 257 and 736 MHz at tt, ss and ff against 423, 252 and 725 before.
 N5 gate vctrl tail vss nmos_slvt l=40n nfin=64  $ slvt for input headroom at the bottom of the window, 40n for gain
 N6 mirror replica tail vss nmos_slvt l=40n nfin=64  $ matches N5
 N7 mirror mirror vdd vdd pmos_slvt l=40n nfin=32  $ 160 uA a side from the 320 uA tail
