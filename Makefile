@@ -31,9 +31,10 @@ signoff: venv
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the settling run and the transistor run at tt side by side, then the lock transient plot
 demo: venv
-	signoff sim $(CONFIG) loop --corner tt
-	PYTHONPATH=model $(PY) benches/plot_lock.py build/signoff/ringphase.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+	signoff sim $(CONFIG) loop lock --corner tt -j 2 --out build/demo
+	PYTHONPATH=model $(PY) benches/plot_lock.py build/demo/spec/loop/tt build/demo/spec/lock/tt doc/plots/lock_transient.png
 
 # power-on at ff and -40 C: bands 0 and 31, 1 and 50 ns ramps, no initial condition
 startup: venv

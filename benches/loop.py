@@ -1,4 +1,4 @@
-"""Loop bench: the settling run and the transistor run at one corner."""
+"""Loop bench: the settling run from preset codes, its reference phase step and the model's response to it."""
 
 import argparse
 import dataclasses
@@ -9,18 +9,12 @@ import numpy as np
 from ringphase import blocks, measure, pump, settling, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, trim_code, vmid, window
 from ringphase.loop_model import LoopParameters, phase_step_response
-from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
-from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, detector_idle, fit_ring, main_run,
-                             pwl_clock, secant_pre_runs)
+from ringphase.ring import supplies
+from ringphase.whole import CpuClock, detector_idle, fit_ring, pwl_clock
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
-LPF_C1_F = 70e-12
-LPF_C2_F = 1.5e-12
-W_LOCK = 44
-STEP_S = 10e-12
 
-# settling run
 PRESET_ERROR_S = 200e-12
 LAST_CYCLES = 32
 # model's excursion at the start of the last 32 cycles: its mean over them is at most 0.8 of
@@ -35,17 +29,6 @@ HORIZON_TAUS = 12               # model horizon in slowest-pole time constants
 # 20 ps read the ss trajectory within 0.5 ps of 10 ps for 24 % less CPU, but stalled part
 # way at tt and ff, and the retry at 10 ps cost more than the saving
 SETTLE_STEPS = [10e-12, 5e-12]
-
-# transistor run
-MAIN_CYCLES = 10
-STEP_CYCLE = 3
-RSTB_RELEASE_S = 4e-9
-SETTLED_S = 2e-9
-FIRST_FB_WITHIN = 0.5           # of a feedback period after the reset's release (0.41 to 0.71 ns seen)
-# 150 to 200 ppm left the main run drifting up to 0.8 ps a cycle at tt, which the step's charge
-# baseline does not take off
-FREQUENCY_TOLERANCE = 1e-4
-PRE_RUNS = 4
 
 
 class BenchError(RuntimeError):
@@ -120,7 +103,7 @@ def settling_run(corner, band, trim, f_poly, i_poly, vring_start, settle_cycles,
     if abs(errors[0]) < 100e-12:
         raise BenchError(f"settling run started with {errors[0] * 1e12:.1f} ps, less than 100 ps")
 
-    # the reference buffer's delay, for the transistor run's source
+    # the reference buffer's delay, which places the stepped edge at the detector
     sources = measure.crossings(time, waves["ref"], half, "rise")
     count = min(len(sources), len(refs))
     refbuf_delay = float(np.median(refs[:count] - sources[:count]))
@@ -129,7 +112,6 @@ def settling_run(corner, band, trim, f_poly, i_poly, vring_start, settle_cycles,
 
     step_ref = ref_times[settle_cycles] + refbuf_delay
     last, response = settling.step_window(paired_refs, errors, step_ref, LAST_CYCLES, response_cycles)
-    quiet = (time > step_ref - LAST_CYCLES * T_REF_S) & (time < step_ref - T_REF_S / 2)
     static = float(np.mean(last))
 
     # loop state a quarter period ahead of where the stepped edge would have been
@@ -150,8 +132,7 @@ def settling_run(corner, band, trim, f_poly, i_poly, vring_start, settle_cycles,
         settle_cpu_s=cpu,
         settle_ns=time[-1] * 1e9,
     )
-    lock = dict(static_s=static, state=state, response=response, refbuf_delay_s=refbuf_delay,
-                vctrl=float(np.mean(waves["vctrl"][quiet])), vring=float(np.mean(waves["vring"][quiet])))
+    lock = dict(static_s=static, state=state, response=response)
     return figures, lock, (paired_refs, errors)
 
 
@@ -171,147 +152,6 @@ def model_agreement(params, lock, response_cycles):
         model_step_ps=PHASE_STEP_S * 1e12,
         model_offset_na=offset * 1e9,
     ), model
-
-
-# TRANSISTOR RUN
-
-def filter_charge(time, c1, vctrl, start, stop, cfac):
-    """Charge that the pump put on the filter between two times, from its two capacitor voltages."""
-    def rise(wave):
-        return np.interp(stop, time, wave) - np.interp(start, time, wave)
-    return LPF_C1_F * cfac * rise(c1) + LPF_C2_F * cfac * rise(vctrl)
-
-
-def step_correction(time, c1, vctrl, refs, cfac, icp_a):
-    """Net pump charge in the three reference cycles after the step, over Icp x step x 3.
-
-    The run starts a few ps from the whole deck's own lock point, so the charge of the
-    three cycles before the step is taken off as the baseline.
-    """
-    if len(refs) < STEP_CYCLE + 4:
-        raise BenchError(f"{len(refs)} reference edges, {STEP_CYCLE + 4} needed around the step")
-    before = refs[0] - 0.25 * T_REF_S
-    step = refs[STEP_CYCLE] - 0.25 * T_REF_S
-    after = step + 3 * T_REF_S
-    charge = filter_charge(time, c1, vctrl, step, after, cfac) - filter_charge(time, c1, vctrl, before, step, cfac)
-    return charge / (icp_a * STEP_S * 3)
-
-
-def top_instance(band, trim, rstb="rstb", fa_rstb="fa_rstb"):
-    return (
-        f"Xtop ref ibias {tie(N_LOCK, 4)} {tie(trim, 4)} {tie(band, 5)} vdd 0 0 {rstb} "
-        f"{tie(W_LOCK, 6)} {fa_rstb} {PH} fa_out fb vctrl vring vdd 0 ringphase\n"
-        f"{phy_loads()}{clock_load()}"
-    )
-
-
-def transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop_s, title, step):
-    ref_line = (f"VREF refsrc 0 {pwl_clock(ref_times, corner.vdd)}" if ref_times
-                else "VREF refsrc 0 0")
-    return f"""{title}
-{corner.includes()}.include kitcells.spice
-.include {spice.ROOT / "cells" / "ringphase.sp"}
-{supplies()}{ref_line}
-RREF refsrc ref 50
-VRSTB rstbsrc 0 PWL(0 0 {RSTB_RELEASE_S:.4e} 0 {RSTB_RELEASE_S + EDGE_S:.4e} {{vdd}})
-RRSTB rstbsrc rstb 1k
-VFARSTB farstbsrc 0 PWL(0 0 2.0n 0 2.02n {{vdd}})
-RFARSTB farstbsrc fa_rstb 1k
-{top_instance(band, trim)}
-.ic v(vctrl)={vctrl:.5f} v(xtop.xlpf.zero)={vctrl:.5f} v(vring)={vring:.5f}
-{detector_idle(corner, "xtop.")}
-* no kick: the ring starts from its operating point, which the band bits and the loads leave
-* unbalanced, and runs at its settled period from about 1.2 ns
-* the adder's dynamic nodes need a firmer shunt for the operating point at ss; 1 Gohm
-* leaks 0.4 nA from vctrl, 0.07 ps of static phase error
-* KLU took 11 % less CPU than the default solver on this deck (12 ns at tt, 2 ps steps)
-.option method=trap rshunt=1e9 klu
-.save v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero) v(vring)
-.tran 1p {stop_s:.6e} 0 {step:g}
-.control
-run
-wrdata tr.dat v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero) v(vring)
-echo RUN DONE
-.endc
-.end
-"""
-
-
-def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, offset_s):
-    """Pre-runs and the main run at one step; a main run that stalls takes both again at the next step.
-
-    At ff the main run held 3 ps in one whole run and stalled 7 ns into it in the next, from a
-    settling state a few cycles longer.
-    """
-    return at_shorter_steps(
-        lambda steps: transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s,
-                                         offset_s, steps),
-        WHOLE_STEPS[corner.process])
-
-
-def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, offset_s, steps):
-    folder = corner.folder / "transistor"
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.kit_cells(KIT, folder)
-
-    # pre-runs with the reference held low, up to the first feedback edge after reset. The
-    # whole deck loads the ring a little differently from the fitted decks, so its own
-    # frequency sets vctrl and vring (secant steps). The ring starts from its operating point,
-    # so its first feedback edge moves with the start values and is read from the last pre-run.
-    pre_stop = RSTB_RELEASE_S + FIRST_FB_WITHIN * N_LOCK / F_TARGET_HZ
-
-    def pre_run(vctrl, vring):
-        _, step = spice.run_stepped(
-            lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
-                                         "whole transistor deck, reference held low", step),
-            folder, "pre", steps)
-        time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
-        return time, waves, step
-
-    clock = CpuClock()
-    pre = secant_pre_runs(pre_run, vctrl, vring, slope_hz_per_v, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
-                          RSTB_RELEASE_S, SETTLED_S, corner.vdd)
-    pre_cpu = clock.seconds()
-    vctrl, vring, step, error = pre["vctrl"], pre["vring"], pre["step"], pre["error"]
-
-    refo_times = pre["first_fb"] - offset_s + T_REF_S * np.arange(MAIN_CYCLES + 1)
-    refo_times[STEP_CYCLE:] -= STEP_S
-    ref_times = list(refo_times - refbuf_delay_s)
-    stop = refo_times[-1] + T_REF_S / 2
-    clock = CpuClock()
-    # the main run must take the pre-run's step, or its feedback edges move
-    main_run(transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
-                             "whole transistor deck in lock, 10 ps reference step", step), folder, "main", step)
-    cpu = clock.seconds()
-    time, waves = spice.read_wrdata(folder / "tr.dat", ["refo", "fb", "ph0", "vctrl", "c1", "vring"])
-    refs = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")
-    fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
-    ph0 = measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise")
-    ref_times_seen, errors = measure.phase_errors(refs, fbs)
-    lead_in = ph0[(ph0 > SETTLED_S) & (ph0 < refs[0])]
-    drift = measure.mean_frequency(lead_in) / F_TARGET_HZ - 1
-    if len(errors) < MAIN_CYCLES:
-        raise BenchError(f"transistor run: only {len(errors)} paired edges")
-    fb_window = fbs[fbs >= refs[0] - T_REF_S / 2]
-    counts = measure.cycle_counts(fb_window, ph0)
-    if len(counts) < MAIN_CYCLES - 1:
-        raise BenchError(f"transistor run: only {len(counts)} feedback intervals")
-
-    correction = step_correction(time, waves["c1"], waves["vctrl"], refs, corner.cfac, pump_current_a(N_LOCK, trim))
-    return dict(
-        tr_pe_ps=measure.peak_abs(errors[:MAIN_CYCLES + 1]) * 1e12,
-        tr_count_err=measure.count_error(counts, N_LOCK),
-        tr_correction=correction,
-        tr_start_ps=errors[0] * 1e12,
-        tr_drift_ppm=drift * 1e6,
-        tr_pre_ppm=error * 1e6,
-        tr_pre_runs=pre["runs"],
-        tr_slope_ps=settling.slope_per_cycle(errors[:STEP_CYCLE]) * 1e12,
-        tr_step_ps=step * 1e12,
-        tr_pre_cpu_s=pre_cpu,
-        tr_cpu_s=cpu,
-        tr_ns=stop * 1e9,
-    ), (ref_times_seen, errors)
 
 
 # LOOP PARAMETERS
@@ -389,12 +229,6 @@ def main():
     results.update(settle)
     agreement, _ = model_agreement(params, lock, response_cycles)
     results.update(agreement)
-
-    # transistor run from the settled state
-    slope = kv * measured["reg_gain"]
-    transistor, _ = transistor_runs(corner, band, trim, lock["vctrl"], lock["vring"], slope,
-                                    lock["refbuf_delay_s"], lock["static_s"])
-    results.update(transistor)
 
     spice.print_figures(results, "loop", corner)
 

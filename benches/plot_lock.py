@@ -1,4 +1,4 @@
-"""Lock transient plot from the loop bench's run folder."""
+"""Lock transient plot from the loop and lock benches' run folders at one corner."""
 
 import sys
 from pathlib import Path
@@ -20,11 +20,14 @@ def phase_error_track(path, names, vdd):
 
 
 def main():
-    folder, target = Path(sys.argv[1]), Path(sys.argv[2])
-    vdd = float(sys.argv[3]) if len(sys.argv) > 3 else 0.7
-    time, waves, ref_times, errors = phase_error_track(folder / "settle" / "settle.dat",
+    if len(sys.argv) not in (4, 5):
+        print("usage: plot_lock.py LOOP_FOLDER LOCK_FOLDER OUT.png [VDD]", file=sys.stderr)
+        sys.exit(2)
+    settle_folder, lock_folder, target = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    vdd = float(sys.argv[4]) if len(sys.argv) > 4 else 0.7
+    time, waves, ref_times, errors = phase_error_track(settle_folder / "settle" / "settle.dat",
                                                        ["ref", "refo", "fb", "vctrl", "c1", "vring"], vdd)
-    _, _, tr_times, tr_errors = phase_error_track(folder / "transistor" / "tr.dat",
+    _, _, tr_times, tr_errors = phase_error_track(lock_folder / "transistor" / "tr.dat",
                                                   ["refo", "fb", "ph0", "vctrl", "c1", "vring"], vdd)
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4))

@@ -1,4 +1,4 @@
-"""Phase noise at ph0 by source, from the jitter data a model bench run writes into its run folder."""
+"""Phase noise at ph0 by source, from the jitter data a noise bench run writes into its run folder."""
 
 import argparse
 import sys
@@ -74,7 +74,7 @@ def plot(path, out):
     if run.is_relative_to(ROOT):
         run = run.relative_to(ROOT)
     figure.text(0.01, 0.01, "Model estimate from simulated sensitivities and device noise.\n"
-                f"Model bench run {run}, commit {facts['commit']}.", fontsize=7)
+                f"Noise bench run {run}, commit {facts['commit']}.", fontsize=7)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(out)
     plt.close(figure)
@@ -82,13 +82,13 @@ def plot(path, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the model bench's run folder for the corner, or its jitter data file")
+    parser.add_argument("run", help="the noise bench's run folder for the corner, or its jitter data file")
     parser.add_argument("out", help="PNG to write")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     path = Path(args.run)
     if path.is_dir():
-        path = path / "model" / f"jitter_{args.corner}.dat"
+        path = path / "noise" / f"jitter_{args.corner}.dat"
     try:
         plot(path, args.out)
     except PlotError as error:

@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ringphase import blocks, measure, netlist, spice
-from ringphase.codes import F_REF_HZ, T_REF_S, tie, trim_code, vmid, window
+from ringphase import measure, netlist, spice
+from ringphase.codes import F_REF_HZ, T_REF_S, tie, trim_code, vmid
 from ringphase.ring import KIT, clock_load, phy_loads, supplies
 from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, detector_idle, fit_ring, main_run,
-                             pwl_clock, secant_pre_runs)
+                             pwl_clock, refbuf_delay, secant_pre_runs, start_point)
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -176,55 +176,6 @@ echo RUN DONE
 """
 
 
-def refbuf_deck(corner, ref_times, stop_s):
-    """The reference buffer on the detector's input, for the delay from the source to refo."""
-    return f"""reference buffer delay
-{corner.includes()}{supplies()}VREF refsrc 0 {pwl_clock(ref_times, corner.vdd)}
-RREF refsrc ref 50
-Xrefbuf ref refo vdd 0 refbuf
-Xpfd refo 0 up upb dn dnb vdd 0 pfd
-Cw_refo refo 0 {{0.15f*wload*cfac}}
-{detector_idle(corner)}
-.option method=trap
-.save v(ref) v(refo)
-.tran 1p {stop_s:.6e} 0 1p
-.control
-run
-wrdata refbuf.dat v(ref) v(refo)
-echo RUN DONE
-.endc
-.end
-"""
-
-
-def refbuf_delay(corner):
-    folder = corner.folder / "refbuf"
-    ref_times = list(0.5e-9 + T_REF_S * np.arange(2))
-    spice.run(refbuf_deck(corner, ref_times, ref_times[-1] + T_REF_S * 0.75), folder, "refbuf")
-    time, waves = spice.read_wrdata(folder / "refbuf.dat", ["ref", "refo"])
-    half = corner.vdd / 2
-    sources = measure.crossings(time, waves["ref"], half, "rise")
-    buffered = measure.crossings(time, waves["refo"], half, "rise")
-    if len(sources) != len(ref_times) or len(buffered) != len(ref_times):
-        raise BenchError(f"reference buffer: {len(sources)} and {len(buffered)} edges for {len(ref_times)}")
-    delay = float(np.median(buffered - sources))
-    if not 0 < delay < T_REF_S / 4:
-        raise BenchError(f"reference buffer delay {delay * 1e12:.1f} ps")
-    return delay
-
-
-# START
-
-def start_point(corner, f_poly, i_poly):
-    """vctrl and vring where the fitted ring runs at the target, through the regulator's own offset."""
-    low, high = window(corner)
-    vring = blocks.lock_point(f_poly, F_TARGET_HZ, low, high)
-    regulator = blocks.regulator(corner, i_poly, [vring])
-    vctrl = vring - (regulator["vring"][0] - vring) / regulator["gain"]
-    slope = float(np.polyval(np.polyder(f_poly), vring)) * regulator["gain"]
-    return vctrl, vring, slope
-
-
 # WINDOW AND AVERAGES
 
 def pattern(w):
@@ -372,7 +323,7 @@ def main():
     band, f_poly, i_poly, tried = fit_ring(corner, F_TARGET_HZ, "power")
     kv = float(np.polyval(np.polyder(f_poly), vmid(corner)))
     trim = trim_code(kv)
-    vctrl, vring, slope = start_point(corner, f_poly, i_poly)
+    vctrl, vring, slope = start_point(corner, f_poly, i_poly, F_TARGET_HZ)
     delay = refbuf_delay(corner)
     results["fit_cpu_s"] = clock.seconds()
     print(f"# band {band}, Kv {kv / 1e9:.3f} GHz/V, trim {trim}, start vctrl {vctrl:.5f} V vring {vring:.5f} V, "

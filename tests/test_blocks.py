@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ringphase import blocks, measure
+from ringphase import blocks, calibration, measure
 from ringphase.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -196,13 +196,12 @@ def bench():
 
 
 def test_kv_counted_over_the_nominal_span():
-    model_bench = bench()
     fit = dict(f_poly=np.array([0.0, 6e9, 0.6e9]))  # 6 GHz/V, straight
-    kv = model_bench.kv_logic(fit, dict(lo=0.35, hi=0.45))
+    kv = calibration.kv_logic(fit, dict(lo=0.35, hi=0.45))
     assert kv == pytest.approx(6e9)
     # levels 91 mV apart read 9 % low, as the logic divides by 100 mV
-    assert model_bench.kv_logic(fit, dict(lo=0.3545, hi=0.4455)) == pytest.approx(0.91 * 6e9)
-    assert model_bench.kv_logic(fit, dict(lo=0.45, hi=0.35)) < 0
+    assert calibration.kv_logic(fit, dict(lo=0.3545, hi=0.4455)) == pytest.approx(0.91 * 6e9)
+    assert calibration.kv_logic(fit, dict(lo=0.45, hi=0.35)) < 0
 
 
 def test_settle_counts_carry_a_quarter_margin_in_steps_of_eight():
@@ -213,20 +212,38 @@ def test_settle_counts_carry_a_quarter_margin_in_steps_of_eight():
 
 
 def test_band_search_takes_the_nearest_tuned_band(monkeypatch, tmp_path):
-    model_bench = bench()
     levels = dict(lo=0.35, mid=0.40, hi=0.45)
 
     def tune(corner, bands, levels, name):
         return {band: dict(f_mid=float(frequencies(band)), f_poly=None, i_poly=None) for band in bands}
-    monkeypatch.setattr(model_bench, "tune", tune)
+    monkeypatch.setattr(calibration, "tune", tune)
     survey = {band: float(frequencies(band)) for band in (0, 1, 2, 4, 8, 16)}
-    chosen, fits, _ = model_bench.search_bands(Bare(tmp_path), survey, levels)
+    chosen, fits, _ = calibration.search_bands(Bare(tmp_path), survey, levels)
     codes = np.arange(32)
     for n, band in chosen.items():
         errors = np.abs(frequencies(codes) - n * 250e6)
         assert band == int(np.argmin(errors))
         assert band in fits
 
+
+def test_band_search_for_one_n_tunes_only_what_it_needs(monkeypatch, tmp_path):
+    levels = dict(lo=0.35, mid=0.40, hi=0.45)
+    tuned = []
+
+    def tune(corner, bands, levels, name):
+        tuned.extend(bands)
+        return {band: dict(f_mid=float(frequencies(band)), f_poly=None, i_poly=None) for band in bands}
+    monkeypatch.setattr(calibration, "tune", tune)
+    survey = {band: float(frequencies(band)) for band in (0, 1, 2, 4, 8, 16)}
+    chosen, _, _ = calibration.search_bands(Bare(tmp_path), survey, levels, (12,))
+    assert list(chosen) == [12]
+    assert chosen[12] == int(np.argmin(np.abs(frequencies(np.arange(32)) - 3.0e9)))
+    assert len(tuned) <= 2
+
+
+def test_calibration_needs_the_n_of_the_pulsed_gain(tmp_path):
+    with pytest.raises(ValueError, match="N = 12"):
+        calibration.calibrate(Bare(tmp_path), (10, 14))
 
 def test_plant_file_reads_back_in_the_logic_bench(tmp_path):
     import importlib.util

@@ -262,17 +262,17 @@ def bench_modules():
     import importlib
     import sys
     sys.path.insert(0, str(ROOT / "benches"))
-    return importlib.import_module("model"), importlib.import_module("plot_noise")
+    return importlib.import_module("noise"), importlib.import_module("plot_noise")
 
 
 def write_data(tmp_path):
-    model_bench, _ = bench_modules()
+    noise_bench, _ = bench_modules()
     corner = spice.Corner("tt", folder=tmp_path / "run")
     f = jitter.band_grid()
     psds = {name: np.full_like(f, (k + 1) * 1e-33) for k, name in enumerate(jitter.SOURCES)}
     shares = jitter.jitter_by_source(f, psds)
     path = tmp_path / "jitter_tt.dat"
-    model_bench.write_jitter_data(path, corner, f, psds, 1e-20 / f ** 2, shares)
+    noise_bench.write_jitter_data(path, corner, f, psds, 1e-20 / f ** 2, shares)
     return path, f, psds
 
 

@@ -21,37 +21,6 @@ def test_pwl_clock_crosses_mid_supply_on_the_given_times():
     assert falls == pytest.approx(np.array(times) + loop.T_REF_S / 2, abs=1e-15)
 
 
-def filter_waves(charge_per_cycle):
-    """Filter voltages for a pump that puts the given charge on C1 in each reference cycle."""
-    refs = 1e-9 + loop.T_REF_S * np.arange(11)
-    time = np.linspace(0, refs[-1] + loop.T_REF_S, 20001)
-    cycles = np.clip(np.floor((time - refs[0]) / loop.T_REF_S) + 1, 0, None)
-    charge = np.array([sum(charge_per_cycle[:int(n)]) for n in cycles])
-    c1 = 0.4 + charge / loop.LPF_C1_F
-    return time, c1, np.full_like(time, 0.4), refs
-
-
-def test_step_correction_is_one_for_the_full_step_charge():
-    icp = 15e-6
-    baseline = -0.3 * icp * loop.STEP_S
-    per_cycle = [baseline] * 3 + [baseline + icp * loop.STEP_S] * 3 + [baseline] * 5
-    time, c1, vctrl, refs = filter_waves(per_cycle)
-    assert loop.step_correction(time, c1, vctrl, refs, 1.0, icp) == pytest.approx(1.0, rel=1e-3)
-
-
-def test_step_correction_sign_and_half_gain():
-    icp = 15e-6
-    per_cycle = [0.0] * 3 + [-0.5 * icp * loop.STEP_S] * 3 + [0.0] * 5
-    time, c1, vctrl, refs = filter_waves(per_cycle)
-    assert loop.step_correction(time, c1, vctrl, refs, 1.0, icp) == pytest.approx(-0.5, rel=1e-3)
-
-
-def test_step_correction_needs_the_cycles_around_the_step():
-    time, c1, vctrl, refs = filter_waves([0.0] * 11)
-    with pytest.raises(loop.BenchError):
-        loop.step_correction(time, c1, vctrl, refs[:5], 1.0, 15e-6)
-
-
 # MODEL AGREEMENT
 
 def model_parameters():

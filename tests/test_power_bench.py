@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-import loop  # noqa: E402
+import lock  # noqa: E402
 import power  # noqa: E402
 from ringphase import measure, spice  # noqa: E402
 
@@ -85,7 +85,7 @@ def test_top_connections_match_the_loop_benchs_instance():
                 merged.append("vdd")
         else:
             merged.append(node)
-    line = loop.top_instance(9, 8).splitlines()[0].split()
+    line = lock.top_instance(9, 8).splitlines()[0].split()
     assert merged == line[1:-1]
 
 

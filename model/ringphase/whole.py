@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 from . import blocks, measure, spice
-from .codes import T_REF_S, vmid
+from .codes import T_REF_S, vmid, window
+from .ring import supplies
 
 EDGE_S = 20e-12
 SURVEY_BANDS = (0, 1, 2, 4, 8, 16)   # base and one weight a band bit
@@ -75,6 +76,58 @@ def fit_ring(corner, target_hz, name):
     f_poly = np.polyfit(levels, freqs[:len(levels)], 2)
     i_poly = np.polyfit(levels, currents[:len(levels)], 2)
     return band, f_poly, i_poly, tried
+
+
+# REFERENCE PATH AND START POINT
+
+def refbuf_deck(corner, ref_times, stop_s):
+    """The reference buffer on the detector's input, for the delay from the source to refo."""
+    return f"""reference buffer delay
+{corner.includes()}{supplies()}VREF refsrc 0 {pwl_clock(ref_times, corner.vdd)}
+RREF refsrc ref 50
+Xrefbuf ref refo vdd 0 refbuf
+Xpfd refo 0 up upb dn dnb vdd 0 pfd
+Cw_refo refo 0 {{0.15f*wload*cfac}}
+{detector_idle(corner)}
+.option method=trap
+.save v(ref) v(refo)
+.tran 1p {stop_s:.6e} 0 1p
+.control
+run
+wrdata refbuf.dat v(ref) v(refo)
+echo RUN DONE
+.endc
+.end
+"""
+
+
+def refbuf_delay(corner):
+    """Delay from the reference source's edge to refo, which places the whole deck's reference edges."""
+    folder = corner.folder / "refbuf"
+    ref_times = list(0.5e-9 + T_REF_S * np.arange(2))
+    spice.run(refbuf_deck(corner, ref_times, ref_times[-1] + T_REF_S * 0.75), folder, "refbuf")
+    time, waves = spice.read_wrdata(folder / "refbuf.dat", ["ref", "refo"])
+    half = corner.vdd / 2
+    sources = measure.crossings(time, waves["ref"], half, "rise")
+    buffered = measure.crossings(time, waves["refo"], half, "rise")
+    if len(sources) != len(ref_times) or len(buffered) != len(ref_times):
+        raise measure.MeasurementError(
+            f"reference buffer: {len(sources)} and {len(buffered)} edges for {len(ref_times)}")
+    delay = float(np.median(buffered - sources))
+    if not 0 < delay < T_REF_S / 4:
+        raise measure.MeasurementError(f"reference buffer delay {delay * 1e12:.1f} ps")
+    return delay
+
+
+def start_point(corner, f_poly, i_poly, target_hz):
+    """vctrl and vring where the fitted ring runs at the target, through the regulator's own offset,
+    and the slope of frequency against vctrl there."""
+    low, high = window(corner)
+    vring = blocks.lock_point(f_poly, target_hz, low, high)
+    regulator = blocks.regulator(corner, i_poly, [vring])
+    vctrl = vring - (regulator["vring"][0] - vring) / regulator["gain"]
+    slope = float(np.polyval(np.polyder(f_poly), vring)) * regulator["gain"]
+    return vctrl, vring, slope
 
 
 # PRE-RUNS AND MAIN RUN

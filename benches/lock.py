@@ -1,0 +1,217 @@
+"""Lock bench: ten reference cycles of the whole transistor deck, started in lock, with a 10 ps reference step."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from ringphase import blocks, measure, settling, spice
+from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, trim_code, vmid
+from ringphase.netlist import NetlistError
+from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
+from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, detector_idle, fit_ring, main_run,
+                             pwl_clock, refbuf_delay, secant_pre_runs, start_point)
+
+N_LOCK = 12
+F_TARGET_HZ = N_LOCK * F_REF_HZ
+W_LOCK = 44
+STEP_S = 10e-12
+
+MAIN_CYCLES = 10
+STEP_CYCLE = 3
+RSTB_RELEASE_S = 4e-9
+SETTLED_S = 2e-9
+FIRST_FB_WITHIN = 0.5           # of a feedback period after the reset's release (0.41 to 0.71 ns seen)
+# 150 to 200 ppm left the main run drifting up to 0.8 ps a cycle at tt, which the step's charge
+# baseline does not take off
+FREQUENCY_TOLERANCE = 1e-4
+# started from the fitted ring, tt took all of four runs: the frequency read over a pre-run's
+# 2.5 ns scatters by about 100 ppm, which the secant's slope follows
+PRE_RUNS = 6
+WAVES = ["refo", "fb", "ph0", "vctrl", "c1", "vring"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# CORRECTION
+
+def filter_charge(time, c1, vctrl, start, stop, c1_f, c2_f):
+    """Charge that the pump put on the filter between two times, from its two capacitor voltages."""
+    def rise(wave):
+        return np.interp(stop, time, wave) - np.interp(start, time, wave)
+    return c1_f * rise(c1) + c2_f * rise(vctrl)
+
+
+def step_correction(time, c1, vctrl, refs, c1_f, c2_f, icp_a):
+    """Net pump charge in the three reference cycles after the step, over Icp x step x 3.
+
+    The run starts a few ps from the whole deck's own lock point, so the charge of the
+    three cycles before the step is taken off as the baseline.
+    """
+    if len(refs) < STEP_CYCLE + 4:
+        raise BenchError(f"{len(refs)} reference edges, {STEP_CYCLE + 4} needed around the step")
+    before = refs[0] - 0.25 * T_REF_S
+    step = refs[STEP_CYCLE] - 0.25 * T_REF_S
+    after = step + 3 * T_REF_S
+    charge = (filter_charge(time, c1, vctrl, step, after, c1_f, c2_f)
+              - filter_charge(time, c1, vctrl, before, step, c1_f, c2_f))
+    return charge / (icp_a * STEP_S * 3)
+
+
+# DECK
+
+def top_instance(band, trim, rstb="rstb", fa_rstb="fa_rstb"):
+    return (
+        f"Xtop ref ibias {tie(N_LOCK, 4)} {tie(trim, 4)} {tie(band, 5)} vdd 0 0 {rstb} "
+        f"{tie(W_LOCK, 6)} {fa_rstb} {PH} fa_out fb vctrl vring vdd 0 ringphase\n"
+        f"{phy_loads()}{clock_load()}"
+    )
+
+
+def transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop_s, title, step):
+    ref_line = (f"VREF refsrc 0 {pwl_clock(ref_times, corner.vdd)}" if ref_times
+                else "VREF refsrc 0 0")
+    return f"""{title}
+{corner.includes()}.include kitcells.spice
+.include {spice.ROOT / "cells" / "ringphase.sp"}
+{supplies()}{ref_line}
+RREF refsrc ref 50
+VRSTB rstbsrc 0 PWL(0 0 {RSTB_RELEASE_S:.4e} 0 {RSTB_RELEASE_S + EDGE_S:.4e} {{vdd}})
+RRSTB rstbsrc rstb 1k
+VFARSTB farstbsrc 0 PWL(0 0 2.0n 0 2.02n {{vdd}})
+RFARSTB farstbsrc fa_rstb 1k
+{top_instance(band, trim)}
+.ic v(vctrl)={vctrl:.5f} v(xtop.xlpf.zero)={vctrl:.5f} v(vring)={vring:.5f}
+{detector_idle(corner, "xtop.")}
+* no kick: the ring starts from its operating point, which the band bits and the loads leave
+* unbalanced, and runs at its settled period from about 1.2 ns
+* the adder's dynamic nodes need a firmer shunt for the operating point at ss; 1 Gohm
+* leaks 0.4 nA from vctrl, 0.07 ps of static phase error
+* KLU took 11 % less CPU than the default solver on this deck (12 ns at tt, 2 ps steps)
+.option method=trap rshunt=1e9 klu
+.save v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero) v(vring)
+.tran 1p {stop_s:.6e} 0 {step:g}
+.control
+run
+wrdata tr.dat v(xtop.refo) v(fb) v(ph0) v(vctrl) v(xtop.xlpf.zero) v(vring)
+echo RUN DONE
+.endc
+.end
+"""
+
+
+# RUNS
+
+def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s):
+    """Pre-runs and the main run at one step; a main run that stalls takes both again at the next step.
+
+    At ff the main run held 3 ps in one whole run and stalled 7 ns into it in the next, from a
+    start a few cycles longer.
+    """
+    return at_shorter_steps(
+        lambda steps: transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, steps),
+        WHOLE_STEPS[corner.process])
+
+
+def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, steps):
+    folder = corner.folder / "transistor"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells(KIT, folder)
+
+    # pre-runs with the reference held low, up to the first feedback edge after reset. The
+    # whole deck loads the ring a little differently from the fitted decks, so its own
+    # frequency sets vctrl and vring (secant steps). The ring starts from its operating point,
+    # so its first feedback edge moves with the start values and is read from the last pre-run.
+    pre_stop = RSTB_RELEASE_S + FIRST_FB_WITHIN * N_LOCK / F_TARGET_HZ
+
+    def pre_run(vctrl, vring):
+        _, step = spice.run_stepped(
+            lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
+                                         "whole transistor deck, reference held low", step),
+            folder, "pre", steps)
+        time, waves = spice.read_wrdata(folder / "tr.dat", WAVES)
+        return time, waves, step
+
+    clock = CpuClock()
+    pre = secant_pre_runs(pre_run, vctrl, vring, slope_hz_per_v, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
+                          RSTB_RELEASE_S, SETTLED_S, corner.vdd)
+    pre_cpu = clock.seconds()
+    vctrl, vring, step, error = pre["vctrl"], pre["vring"], pre["step"], pre["error"]
+
+    # the buffered reference edges on the feedback edges the ring would give alone
+    refo_times = pre["first_fb"] + T_REF_S * np.arange(MAIN_CYCLES + 1)
+    refo_times[STEP_CYCLE:] -= STEP_S
+    ref_times = list(refo_times - refbuf_delay_s)
+    stop = refo_times[-1] + T_REF_S / 2
+    clock = CpuClock()
+    # the main run must take the pre-run's step, or its feedback edges move
+    main_run(transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
+                             "whole transistor deck in lock, 10 ps reference step", step), folder, "main", step)
+    cpu = clock.seconds()
+    time, waves = spice.read_wrdata(folder / "tr.dat", WAVES)
+    refs = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")
+    fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
+    ph0 = measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise")
+    ref_times_seen, errors = measure.phase_errors(refs, fbs)
+    lead_in = ph0[(ph0 > SETTLED_S) & (ph0 < refs[0])]
+    drift = measure.mean_frequency(lead_in) / F_TARGET_HZ - 1
+    if len(errors) < MAIN_CYCLES:
+        raise BenchError(f"transistor run: only {len(errors)} paired edges")
+    fb_window = fbs[fbs >= refs[0] - T_REF_S / 2]
+    counts = measure.cycle_counts(fb_window, ph0)
+    if len(counts) < MAIN_CYCLES - 1:
+        raise BenchError(f"transistor run: only {len(counts)} feedback intervals")
+
+    built = blocks.filter_as_built(corner)
+    correction = step_correction(time, waves["c1"], waves["vctrl"], refs, built["c1_f"], built["c2_f"],
+                                 pump_current_a(N_LOCK, trim))
+    return dict(
+        tr_pe_ps=measure.peak_abs(errors[:MAIN_CYCLES + 1]) * 1e12,
+        tr_count_err=measure.count_error(counts, N_LOCK),
+        tr_correction=correction,
+        tr_start_ps=errors[0] * 1e12,
+        tr_drift_ppm=drift * 1e6,
+        tr_pre_ppm=error * 1e6,
+        tr_pre_runs=pre["runs"],
+        tr_slope_ps=settling.slope_per_cycle(errors[:STEP_CYCLE]) * 1e12,
+        tr_step_ps=step * 1e12,
+        tr_pre_cpu_s=pre_cpu,
+        tr_cpu_s=cpu,
+        tr_ns=stop * 1e9,
+    )
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    corner = spice.Corner(args.corner)
+    results = {}
+
+    # band, trim and start point as calibration leaves them
+    clock = CpuClock()
+    band, f_poly, i_poly, tried = fit_ring(corner, F_TARGET_HZ, "lock")
+    kv = float(np.polyval(np.polyder(f_poly), vmid(corner)))
+    trim = trim_code(kv)
+    vctrl, vring, slope = start_point(corner, f_poly, i_poly, F_TARGET_HZ)
+    delay = refbuf_delay(corner)
+    results.update(band=band, trim=trim, kv_ghz_per_v=kv / 1e9, start_vctrl_v=vctrl, start_vring_v=vring,
+                   refbuf_ps=delay * 1e12, fit_cpu_s=clock.seconds())
+    print(f"# band {band}, Kv {kv / 1e9:.3f} GHz/V, trim {trim}, start vctrl {vctrl:.5f} V vring {vring:.5f} V, "
+          f"reference buffer {delay * 1e12:.1f} ps; bands "
+          + ", ".join(f"{b}:{f / 1e9:.3f}" for b, f in sorted(tried.items())), file=sys.stderr)
+
+    results.update(transistor_runs(corner, band, trim, vctrl, vring, slope, delay))
+    spice.print_figures(results, "lock", corner)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, spice.SimulationError, NetlistError) as error:
+        print(f"lock: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,143 @@
+"""Noise bench: random jitter by source at the lock point of N = 12, and jitter from supply ripple.
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's
+devices are silent in transient.
+"""
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ringphase import calibration, jitter, loop_model, measure, ring_noise, ripple, spice
+from ringphase.netlist import NetlistError
+
+ROOT = Path(__file__).resolve().parents[1]
+JITTER_N = 12
+# the design review's budget by source
+BUDGET_PS = (("ring", "rj_ring_ps", 2.2), ("R1 and pump", "rj_r1_pump_ps", 1.6), ("reference buffer", "rj_refbuf_ps", 0.8),
+             ("total", "rj_ps", 2.8))
+ESTIMATE_NOTE = ("noise: rj and phase noise are estimates from simulated impulse sensitivity and device noise "
+                 "(.noise at the bias points), not from a transient run")
+
+
+# JITTER
+
+def git_commit():
+    """The tree's commit, with a mark when files differ from it, for the record beside the data."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    if head.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def write_jitter_data(path, corner, f_hz, psds, ring_free, shares):
+    """Output excess-time PSD by source, for the phase-noise plot."""
+    names = list(jitter.SOURCES)
+    header = [
+        f"model estimate from simulated sensitivities and device noise, corner {corner.name}, N = {JITTER_N}",
+        f"run folder {corner.folder}",
+        f"commit {git_commit()}",
+        "rj_ps " + " ".join(f"{name}={shares[name] * 1e12:.4f}" for name in names + ["total"]),
+        "f_hz " + " ".join(f"{name}_s2_per_hz" for name in names) + " total_s2_per_hz ring_free_running_s2_per_hz",
+    ]
+    columns = [f_hz] + [psds[name] for name in names] + [sum(psds[name] for name in names), ring_free]
+    np.savetxt(path, np.column_stack(columns), header="\n".join(header), fmt="%.6e")
+
+
+def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_poly, folder):
+    """Random jitter by source at the lock point of N = 12, and the ring's free-running phase noise."""
+    cpu_start = spice.cpu_seconds()
+    ring = ring_noise.ring_phase_noise(corner, band, vring_lock, folder / "ring_noise")
+    cpu_ring = spice.cpu_seconds()
+    measured = jitter.measure_sources(corner, parameters, trim, vctrl_lock, i_poly, folder / "jitter")
+    print(f"# jitter CPU: ring noise {cpu_ring - cpu_start:.1f} s, loop noise decks "
+          f"{spice.cpu_seconds() - cpu_ring:.1f} s", file=sys.stderr)
+
+    f_hz = jitter.band_grid()
+    sources = jitter.input_psds(f_hz, measured)
+    ring_free = ring_noise.excess_time_psd(ring["white"], ring["flicker"], f_hz)
+    psds = jitter.output_psds(parameters, f_hz, ring_free, sources["vring_v2"], sources["pump_a2"],
+                              sources["refbuf_s2"], corner.temp)
+    shares = jitter.jitter_by_source(f_hz, psds)
+    write_jitter_data(folder / f"jitter_{corner.name}.dat", corner, f_hz, psds, ring_free, shares)
+
+    result = {"rj_ps": shares["total"] * 1e12}
+    for name in jitter.SOURCES:
+        result[f"rj_{name}_ps"] = shares[name] * 1e12
+    result["rj_r1_pump_ps"] = np.hypot(shares["r1"], shares["pump"]) * 1e12
+    budget = ", ".join(f"{label} {result[key]:.2f} of {limit}" for label, key, limit in BUDGET_PS)
+    print(f"# jitter budget (ps): {budget}; regulator {result['rj_reg_ps']:.2f} with no line of its own; "
+          "the divider is not in the estimate", file=sys.stderr)
+    result["ring_pn_1mhz_dbc"] = ring["phase_noise_1mhz_dbc"]
+    result["ring_rj_free_running_ps"] = ring["rj_free_running_ps"]
+    result["ring_flicker_corner_mhz"] = ring["flicker_corner_hz"] / 1e6
+    result["pump_on_ps"] = measured["reset_pulse_s"] * 1e12
+    result["refbuf_out_slew_v_per_ns"] = measured["refbuf_out_slew_v_per_s"] / 1e9
+    return result
+
+
+def ripple_figures(corner, parameters, band, vctrl_lock, folder):
+    values = ripple.ripple_jitter(corner, band, vctrl_lock, parameters, folder / "ripple")
+    return {
+        "ripple_pj_pp_ps": values["ripple_pj_pp_ps"],
+        "ripple_open_loop_pp_ps": values["open_loop_pp_ps"],
+        "ripple_vring_mv": values["vring_ripple_mv"],
+        "ripple_error_transfer": values["error_transfer"],
+    }
+
+
+# MAIN
+
+def figures(corner):
+    result = {}
+    shutil.rmtree(corner.folder / "model", ignore_errors=True)
+    loop = calibration.calibrate(corner, (JITTER_N,))
+    row = loop["rows"][JITTER_N]
+    parameters, band, trim, vring_lock = row["parameters"], row["band"], row["trim"], row["vring_lock"]
+    reg = loop["reg"]
+    result.update(band_n12=band, trim_n12=trim, vring_lock_mv_n12=vring_lock * 1e3, reg_gain=reg["gain"],
+                  reg_pole_mhz=reg["pole_hz"] / 1e6, pump_efficiency=loop["efficiency"],
+                  bw_mhz_n12=loop_model.closed_loop_bandwidth_hz(parameters) / 1e6)
+
+    folder = corner.folder / "noise"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    vctrl_lock = ripple.lock_vctrl(loop["reg_levels"], reg["vring"], vring_lock)
+    result["vctrl_lock_mv_n12"] = vctrl_lock * 1e3
+    result.update(jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, row["fit"]["i_poly"], folder))
+    print(f"# {ESTIMATE_NOTE}", file=sys.stderr)
+    result.update(ripple_figures(corner, parameters, band, vctrl_lock, folder))
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    if args.corner:
+        corner = spice.Corner(args.corner, folder=ROOT / "build" / "noise_work" / args.corner)
+    else:
+        corner = spice.Corner()
+
+    failures = (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, NetlistError,
+                OSError, ValueError, KeyError, RuntimeError)
+    try:
+        result = figures(corner)
+    except failures as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        return 1
+    spice.print_figures(result, "noise", corner)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+"""The loop as calibration leaves it at one corner: bands for each N, Kv at the preset levels, trim and pump."""
+
+import sys
+
+import numpy as np
+
+from . import blocks, loop_model, pump
+from .codes import F_REF_HZ, N_MAX, N_MIN, trim_code, vmid, window
+from .measure import MeasurementError
+from .ring import gain_at
+
+KV_SPAN_V = 0.100
+SURVEY_BANDS = (0, 1, 2, 4, 8, 16)
+WINDOW_BAND = 8
+SURVEY_MEASURE_S = 1.4e-9
+TUNING_RUNS = 3
+ALL_N = tuple(range(N_MIN, N_MAX + 1))
+GAIN_N = 12
+
+
+# RING
+
+def survey(corner, levels):
+    """Band law at the mid preset from a few bands, and the window ends at one band."""
+    low, high = window(corner)
+    segments = [(band, levels["mid"]) for band in SURVEY_BANDS] + [(WINDOW_BAND, low), (WINDOW_BAND, high)]
+    freqs, _ = blocks.tuning_run(corner, segments, "survey", measure_s=SURVEY_MEASURE_S)
+    middle = dict(zip(SURVEY_BANDS, freqs[:len(SURVEY_BANDS)]))
+    ratio = np.polyfit([low, levels["mid"], high], [freqs[-2], middle[WINDOW_BAND], freqs[-1]], 2) / middle[WINDOW_BAND]
+    return middle, ratio
+
+
+def choose_bands(law, ns=ALL_N):
+    return {n: blocks.nearest_band_for(law, n * F_REF_HZ) for n in ns}
+
+
+def tune(corner, bands, levels, name):
+    """Each band at the three preset levels of vring: f(vring) quadratics and supply currents."""
+    points = [levels["lo"], levels["mid"], levels["hi"]]
+    segments = [(band, level) for band in bands for level in points]
+    freqs, currents = blocks.tuning_run(corner, segments, name)
+    fits = {}
+    for index, band in enumerate(bands):
+        part = slice(3 * index, 3 * index + 3)
+        fits[band] = dict(f_poly=np.polyfit(points, freqs[part], 2), i_poly=np.polyfit(points, currents[part], 2),
+                          f_mid=freqs[3 * index + 1])
+    return fits
+
+
+def search_bands(corner, middle, levels, ns=ALL_N):
+    """Bands nearest N x f_ref at the mid preset, as band search ends; a band the refitted law moves to is tuned too."""
+    law = blocks.band_law(list(middle), list(middle.values()))
+    fits = {}
+    for attempt in range(TUNING_RUNS + 1):
+        bands = choose_bands(law, ns)
+        missing = sorted(set(bands.values()) - set(fits))
+        if not missing:
+            break
+        if attempt == TUNING_RUNS:
+            raise MeasurementError(f"the band choice still moved after {TUNING_RUNS} tuning runs: {missing}")
+        fits.update(tune(corner, missing, levels, f"tune{attempt}"))
+        law = blocks.band_law(list(middle) + list(fits),
+                              list(middle.values()) + [fit["f_mid"] for fit in fits.values()])
+
+    # among tuned bands, the one nearest at the mid preset wins, as band search compares counts
+    chosen = {}
+    for n in bands:
+        target = n * F_REF_HZ
+        chosen[n] = min(fits, key=lambda band: (abs(fits[band]["f_mid"] - target), band))
+    return chosen, fits, law
+
+
+# LOOP PER N
+
+def kv_logic(band_fit, reg_vring):
+    """Kv as the logic counts it: f at the hi preset less f at the lo preset, over the nominal 100 mV."""
+    return (np.polyval(band_fit["f_poly"], reg_vring["hi"]) - np.polyval(band_fit["f_poly"], reg_vring["lo"])) / KV_SPAN_V
+
+
+def loop_row(n, band_fit, trim, unit_law, efficiency, filter_values, reg, window_range):
+    """Loop parameters at the lock point of N on its band, with the pump at the given trim.
+
+    The detector and pump deliver the share efficiency of Icp per second of phase error, as
+    measured with pulses at N = 12.
+    """
+    target = n * F_REF_HZ
+    vring_lock = blocks.lock_point(band_fit["f_poly"], target, *window_range)
+    kv_ring = gain_at(band_fit["f_poly"], vring_lock)
+    base, step = unit_law
+    parameters = loop_model.LoopParameters(
+        n=n, icp_a=n * (base + step * trim) * efficiency, kv_hz_per_v=kv_ring * reg["gain"], reg_pole_hz=reg["pole_hz"],
+        ring_poly_hz=tuple(band_fit["f_poly"]), **filter_values)
+    return parameters, vring_lock
+
+
+def unit_law(corner):
+    """Pump unit at trim 0 and its step a trim code, from the pump's own currents at vmid."""
+    units = {}
+    for trim in (0, 15):
+        rows = pump.pump_currents(corner, N_MIN, trim, [vmid(corner)], f"model_trim{trim:02d}")
+        units[trim] = (rows[0]["up"] + rows[0]["dn"]) / 2 / N_MIN
+    return units[0], (units[15] - units[0]) / 15
+
+
+# CALIBRATED LOOP
+
+def calibrate(corner, ns=ALL_N):
+    """Bands, trims and loop parameters for each N as the logic's calibration would leave them.
+
+    Every block is measured at the corner: the filter as built, the preset levels, the ring's
+    bands, the regulator loaded by the N = 12 band's ring, the pump's unit law and its pulsed
+    gain at N = 12.
+    """
+    if GAIN_N not in ns:
+        raise ValueError(f"the pump's pulsed gain is measured at N = {GAIN_N}, which {list(ns)} leaves out")
+    filter_values = blocks.filter_as_built(corner)
+    levels = pump.preset_levels(corner)
+    window_range = (levels["lo"], levels["hi"])
+
+    middle, ratio = survey(corner, levels)
+    bands, fits, law = search_bands(corner, middle, levels, ns)
+    print("# bands tuned " + ", ".join(f"{band}: {fit['f_mid'] / 1e9:.4f} GHz" for band, fit in sorted(fits.items())),
+          file=sys.stderr)
+
+    reg_levels = [levels["lo"], levels["mid"], levels["hi"]]
+    reg = blocks.regulator(corner, fits[bands[GAIN_N]]["i_poly"], reg_levels)
+    reg_vring = dict(zip(("lo", "mid", "hi"), reg["vring"]))
+
+    law_a = unit_law(corner)
+    gain = pump.pulsed_gain(corner, GAIN_N, trim_code(kv_logic(fits[bands[GAIN_N]], reg_vring)), vmid(corner),
+                            "model_gain")
+    efficiency = gain["efficiency"]
+
+    rows = {}
+    for n in ns:
+        fit = fits[bands[n]]
+        kv = kv_logic(fit, reg_vring)
+        trim = trim_code(kv)
+        parameters, vring_lock = loop_row(n, fit, trim, law_a, efficiency, filter_values, reg, window_range)
+        rows[n] = dict(band=bands[n], fit=fit, kv_logic=kv, trim=trim, parameters=parameters, vring_lock=vring_lock)
+    return dict(filter=filter_values, levels=levels, window_range=window_range, middle=middle, ratio=ratio, law=law,
+                fits=fits, reg=reg, reg_levels=reg_levels, reg_vring=reg_vring, unit_law=law_a, gain=gain,
+                efficiency=efficiency, rows=rows)
