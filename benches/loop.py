@@ -7,10 +7,10 @@ import sys
 import numpy as np
 
 from ringphase import blocks, measure, pump, settling, spice
-from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, trim_code, vmid, window
+from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, vmid, window
 from ringphase.loop_model import LoopParameters, phase_step_response
 from ringphase.ring import supplies
-from ringphase.whole import CpuClock, detector_idle, fit_ring, pwl_clock
+from ringphase.whole import CpuClock, calibrated_ring, detector_idle, pwl_clock
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -208,9 +208,8 @@ def main():
 
     # ring fit, trim and model
     clock = CpuClock()
-    band, f_poly, i_poly, tried = fit_ring(corner, F_TARGET_HZ, "loop")
-    kv = float(np.polyval(np.polyder(f_poly), vmid(corner)))
-    trim = trim_code(kv)
+    ring = calibrated_ring(corner, F_TARGET_HZ, "loop")
+    band, f_poly, i_poly, tried, kv, trim = (ring[key] for key in ("band", "f_poly", "i_poly", "tried", "kv", "trim"))
     results["fit_cpu_s"] = clock.seconds()
     clock = CpuClock()
     params, measured = loop_parameters(corner, f_poly, i_poly, trim)

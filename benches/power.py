@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from ringphase import measure, netlist, spice
-from ringphase.codes import F_REF_HZ, T_REF_S, tie, trim_code, vmid
+from ringphase.codes import F_REF_HZ, T_REF_S, tie
 from ringphase.ring import KIT, clock_load, phy_loads, supplies
-from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, detector_idle, fit_ring, main_run,
+from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, calibrated_ring, detector_idle, main_run,
                              pwl_clock, refbuf_delay, secant_pre_runs, start_point)
 
 N_LOCK = 12
@@ -320,9 +320,8 @@ def main():
 
     # band, trim and start point as calibration leaves them
     clock = CpuClock()
-    band, f_poly, i_poly, tried = fit_ring(corner, F_TARGET_HZ, "power")
-    kv = float(np.polyval(np.polyder(f_poly), vmid(corner)))
-    trim = trim_code(kv)
+    ring = calibrated_ring(corner, F_TARGET_HZ, "power")
+    band, f_poly, i_poly, tried, kv, trim = (ring[key] for key in ("band", "f_poly", "i_poly", "tried", "kv", "trim"))
     vctrl, vring, slope = start_point(corner, f_poly, i_poly, F_TARGET_HZ)
     delay = refbuf_delay(corner)
     results["fit_cpu_s"] = clock.seconds()

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import blocks, measure, spice
-from .codes import T_REF_S, vmid, window
+from .codes import T_REF_S, trim_code, vmid, window
 from .ring import supplies
 
 EDGE_S = 20e-12
@@ -76,6 +76,13 @@ def fit_ring(corner, target_hz, name):
     f_poly = np.polyfit(levels, freqs[:len(levels)], 2)
     i_poly = np.polyfit(levels, currents[:len(levels)], 2)
     return band, f_poly, i_poly, tried
+
+
+def calibrated_ring(corner, target_hz, name):
+    """fit_ring, then Kv at vmid and the pump trim that calibration would set from it."""
+    band, f_poly, i_poly, tried = fit_ring(corner, target_hz, name)
+    kv = float(np.polyval(np.polyder(f_poly), vmid(corner)))
+    return dict(band=band, f_poly=f_poly, i_poly=i_poly, tried=tried, kv=kv, trim=trim_code(kv))
 
 
 # REFERENCE PATH AND START POINT
