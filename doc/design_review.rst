@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, each hunting one kind of
 failure, and worked by hand calculation. A second reading of the plan and the
 specification added the SR cases below, and a review of the first loop added
-DR-12 to DR-18. The first two readings simulated nothing. Each case is kept
+DR-12 to DR-18, and a review of the calibrated loop added DR-19 to DR-26, of
+which only DR-25 is built so far. The first two readings simulated nothing. Each case is kept
 here with its fix and the test or run that covers it, and a case that nothing
 covers yet says so.
 
@@ -116,7 +117,7 @@ covers yet says so.
        budget had no line for, and a first-cut ring at 4.5 ps. The ring is
        now eight times its first cut and the regulator's amplifier and
        replica sixteen times.
-     - The model bench's jitter by source at every corner (model estimate
+     - The noise bench's jitter by source at every corner (model estimate
        from simulated sensitivities and device noise): ring 1.4 to 1.7 ps,
        regulator 1.9 to 2.1 ps, R1 1.8 to 2.0 ps, pump 0.4 to 0.6 ps,
        reference buffer under 0.1 ps, 3.0 to 3.3 ps in all. R1 and pump
@@ -177,10 +178,10 @@ covers yet says so.
      - The README's floor table and CPU table. ``make check`` prints every
        call's CPU time, fault runs included, and the calls over 30 minutes.
        The README gives the last whole run's total against the floor
-       table's bound. Every loop call is over 30 CPU-minutes at its floor,
-       which stays open in ``signoff/pending``; the adder at ff came under
-       30 once its divider output and tuning mux carried their next
-       stages.
+       table's bound. The loop calls came under 30 CPU-minutes once the
+       settling run and the whole deck became benches of their own
+       (DR-25). A machine with two cores still cannot run the whole run
+       within CI's 120 minutes, which stays open in ``signoff/pending``.
    * - DR-13
      - The preset reached C1 through about 10 k and R1 with a follower that
        slewed 70 pF at 0.14 V/us, so a Kv count read 28 to 34 % low and cold
@@ -217,7 +218,7 @@ covers yet says so.
        ring's modulation arrives through the phase buffers' input load,
        which moves with VDD, rather than through vring, so Kv x dvring reads
        low.
-     - ``model.ripple_pj_pp_ps`` at every corner: an open-loop run of bias,
+     - ``noise.ripple_pj_pp_ps`` at every corner: an open-loop run of bias,
        regulator, ring, phase buffers and loads with 10 mV at 100 MHz on
        VDD and vctrl held by the filter, carried through the model's
        1/(1 + G) at 100 MHz (0.6 to 1.5 ps).
@@ -241,3 +242,17 @@ covers yet says so.
        fixed seeds of 15 mV / sqrt(nfin) on every device of the ring,
        regulator, bias, phase buffers, divider and their loads (2.7 to
        2.9 ps).
+   * - DR-25
+     - The R1 fault reran the jitter and ripple runs with the model bench
+       (about 10 CPU-minutes a corner), and every loop call held both loop
+       runs (34.5 to 50.1 CPU-minutes).
+     - serious
+     - Four benches where there were two, with no figure and no limit
+       changed: ``model`` (block runs, bandwidth, margin, preset settling,
+       cold start), ``noise`` (random jitter by source and supply ripple),
+       ``loop`` (the settling run, its phase step and the model comparison)
+       and ``lock`` (the whole transistor deck from its own fitted ring,
+       start point and pre-runs). Each simulates what it needs again and
+       reads no result of another bench.
+     - The CPU report of the last whole run in the README: every call
+       under 30 CPU-minutes, and the R1 fault reruns only the model bench.

@@ -64,7 +64,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 - With the ring eight times larger, band search at ss landed 1,400 ppm from 3.0 GHz at vmid, and the model, started at vmid, asked for 195 settling cycles. The regulator leaves vring 8.8 mV below the model's gain times vctrl, so the real run started 1.7 % slow, peaked at 410 ps of phase error and was still 50 ps from lock at the end (static_phase_error read 51.7 ps at ss, loop bench). The model now starts from the vring that the regulator bench reads at vmid, and the settling run's starting frequency is read there too.
 - In one whole run the whole-deck main run at ff stalled 7 ns in at 3 ps ("timestep too small"), where a check run of the same tree from a settling state a few cycles shorter had held. The main run must take its pre-runs' step, so a stalled main run now takes its pre-runs and itself again at the next shorter step; the loop and power benches share this and the pre-runs' secant (model/ringphase/whole.py). The stalled attempt cost about 8 CPU-minutes at ff.
-- With the wire loads doubled, the pre-runs at ss read -977, -110, -177 and -267 ppm and never came within the bench's 100 ppm, so the loop bench stopped. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 ppm. Not mended.
+- With the wire loads doubled, the pre-runs at ss read -977, -110, -177 and -267 ppm and never came within the bench's 100 ppm, so the loop bench stopped. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 ppm. The scatter is not mended. The lock bench, which now runs the whole deck from its own fitted ring, allows six pre-runs, because at tt it took all of four from that start (lock bench, tt, wload = 1).
 - A metastable operating point in the detector's flip-flops stalled the first steps of the settling run. The decks now start both flip-flops cleared with `.ic`.
 - The first transistor run held the reference low for a pre-run and then placed the reference on the second feedback edge. The first feedback edge had already set DN, which pulled vctrl down through R1 for a whole cycle, so the ring lost a cycle (874 ps of phase error at tt). The reference is now placed on the first feedback edge after the divider's reset.
 - The same DN pulse made the pre-run read the ring 3 % slow. The frequency is now measured before the first feedback edge, and the whole deck's own frequency sets vctrl (within 100 ppm).
