@@ -115,6 +115,29 @@ def phase_edges(time, waves, start, stop, vdd):
     return edges
 
 
+def phase_duties(time, waves, start, stop, vdd):
+    """High time over period of every whole cycle of ph0 to ph7 inside [start, stop], at VDD/2."""
+    duties = []
+    for k in range(8):
+        if f"ph{k}" not in waves:
+            raise BenchError(f"no waveform for ph{k}")
+        inside = (time >= start) & (time <= stop)
+        rises = measure.crossings(time[inside], waves[f"ph{k}"][inside], vdd / 2, "rise")
+        falls = measure.crossings(time[inside], waves[f"ph{k}"][inside], vdd / 2, "fall")
+        duties.append(measure.duty_cycle(rises, falls))
+    return duties
+
+
+def duty_extremes(duties):
+    """Highest and lowest duty over every cycle of every phase."""
+    if len(duties) != 8:
+        raise BenchError(f"duty of {len(duties)} phases, 8 needed")
+    merged = np.concatenate([np.asarray(phase, dtype=float) for phase in duties])
+    if merged.size == 0 or not np.all(np.isfinite(merged)):
+        raise BenchError("no finite duty on some phase")
+    return float(np.max(merged)), float(np.min(merged))
+
+
 def spacing(edges, periods=PERIODS):
     """Ring period, the mean over the eight phases, and the adjacent spacing errors against an eighth of it."""
     if len(edges) != 8 or any(phase.size < periods for phase in edges):
@@ -160,6 +183,11 @@ def run(corner, name, seed, band, vctrl, stop, steps=STEPS_S):
     _, step = spice.run_stepped(make_deck, folder, "phases", steps)
     RUNS.append((name, stop, step, spice.cpu_seconds() - before, devices[-1]))
     time, waves = spice.read_wrdata(folder / "waves.dat", PROBES)
+    return time, waves, step
+
+
+def run_edges(corner, name, seed, band, vctrl, stop, steps=STEPS_S):
+    time, waves, step = run(corner, name, seed, band, vctrl, stop, steps)
     return phase_edges(time, waves, SETTLE_S, stop, corner.vdd), step
 
 
@@ -171,7 +199,7 @@ def prepare(folder):
 
 
 def frequency(corner, band, vctrl, name):
-    edges, _ = run(corner, name, None, band, vctrl, SETTLE_S + SEARCH_WINDOW_S, SEARCH_STEPS_S)
+    edges, _ = run_edges(corner, name, None, band, vctrl, SETTLE_S + SEARCH_WINDOW_S, SEARCH_STEPS_S)
     return merged_frequency(edges)
 
 
@@ -213,17 +241,20 @@ def main():
     for code in sorted(tried):
         print(f"band {code} at vmid: {tried[code] / 1e9:.4f} GHz", file=sys.stderr)
 
-    edges, step = run(corner, "nominal", None, band, vctrl, SETTLE_S + (WINDOW_PERIODS + 0.5) / F_TARGET_HZ)
+    nominal_stop = SETTLE_S + (WINDOW_PERIODS + 0.5) / F_TARGET_HZ
+    time, waves, step = run(corner, "nominal", None, band, vctrl, nominal_stop)
+    edges = phase_edges(time, waves, SETTLE_S, nominal_stop, corner.vdd)
     period, nominal = spacing(edges)
+    duty_max, duty_min = duty_extremes(phase_duties(time, waves, SETTLE_S, nominal_stop, corner.vdd))
     stop = SETTLE_S + WINDOW_PERIODS * period
 
     results = {}
     for seed in SEEDS:
-        seed_edges, _ = run(corner, f"seed{seed:02d}", seed, band, vctrl, stop)
+        seed_edges, _ = run_edges(corner, f"seed{seed:02d}", seed, band, vctrl, stop)
         if any(phase.size < PERIODS for phase in seed_edges):
             # mismatch can slow a seed's ring by a third, so its window is stretched to its own period
             slow = SETTLE_S + 1.1 * WINDOW_PERIODS / merged_frequency(seed_edges)
-            seed_edges, _ = run(corner, f"seed{seed:02d}", seed, band, vctrl, slow)
+            seed_edges, _ = run_edges(corner, f"seed{seed:02d}", seed, band, vctrl, slow)
         seed_period, results[seed] = spacing(seed_edges)
         print(f"seed {seed}: {seed_period * 1e12:.2f} ps period, worst spacing error "
               f"{measure.peak_abs(results[seed]) * 1e12:.2f} ps", file=sys.stderr)
@@ -236,6 +267,8 @@ def main():
         "spacing_err_ps": worst * 1e12,
         "spacing_err_nominal_ps": measure.peak_abs(nominal) * 1e12,
         "spacing_worst_seed": seed,
+        "duty_max_pct": duty_max * 100,
+        "duty_min_pct": duty_min * 100,
         "f_ghz": 1e-9 / period,
         "band": band,
         "vctrl_v": vctrl,

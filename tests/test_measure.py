@@ -6,6 +6,7 @@ from ringphase.measure import (
     count_error,
     crossings,
     cycle_counts,
+    duty_cycle,
     flying_adder_edge_steps,
     flying_adder_frequency,
     flying_adder_picks,
@@ -456,3 +457,49 @@ def test_flying_adder_waveform_tie(w):
 
     tie = time_interval_error(measured, flying_adder_frequency(F_RING, w))
     assert peak_to_peak(tie) == pytest.approx(inherent_tie_pp(w) * STEP, abs=0.05 * PS)
+
+
+# DUTY CYCLE
+
+def test_duty_cycle_known_high_time():
+    # 30 % high: a swapped edge would read 70 %, a half period 60 %
+    rises = np.arange(5) * T_RING
+    falls = rises + 0.3 * T_RING
+    assert duty_cycle(rises, falls) == pytest.approx(np.full(4, 0.3))
+
+
+def test_duty_cycle_from_waveform_crossings():
+    # ph-like clock high for 180 ps of each 333 ps, starting low
+    edges = []
+    for k in range(4):
+        edges += [50 * PS + k * T_RING, 50 * PS + k * T_RING + 180 * PS]
+    time, value = square_wave(edges, 4 * T_RING)
+    rises = crossings(time, value, 0.35, "rise")
+    falls = crossings(time, value, 0.35, "fall")
+    assert duty_cycle(rises, falls) == pytest.approx(np.full(3, 180 * PS / T_RING), abs=1e-4)
+
+
+def test_duty_cycle_uneven_cycles():
+    rises = np.array([0.0, 10.0, 30.0])
+    falls = np.array([4.0, 16.0])
+    assert duty_cycle(rises, falls) == pytest.approx([0.4, 0.3])
+
+
+def test_duty_cycle_ignores_falls_outside_whole_cycles():
+    rises = np.array([1.0, 11.0, 21.0])
+    falls = np.array([0.5, 6.0, 18.0, 25.0])
+    assert duty_cycle(rises, falls) == pytest.approx([0.5, 0.7])
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ([0.0, 10.0, 20.0], [4.0, 6.0, 14.0]),   # two falls in one cycle
+    ([0.0, 10.0, 20.0], [14.0]),             # no fall in the first cycle
+    ([0.0, 10.0], []),                       # no fall at all
+    ([0.0], [4.0]),                          # no whole cycle
+    ([10.0, 0.0, 20.0], [4.0, 14.0]),        # garbled order
+    ([0.0, np.nan, 20.0], [4.0, 14.0]),
+    ([[0.0, 10.0]], [4.0]),
+])
+def test_duty_cycle_bad_input(rises, falls):
+    with pytest.raises(MeasurementError):
+        duty_cycle(rises, falls)

@@ -115,3 +115,55 @@ def test_worst_seed_empty_fails():
 def test_worst_seed_nan_fails():
     with pytest.raises(MeasurementError):
         phases.worst_seed({1: np.array([1e-12, np.nan])})
+
+
+# DUTY
+
+def duty_waves(duties, cycles=5, dt=0.25e-12):
+    """Eight square waves with 8 ps edges, phase k rising at k T/8 and high for duties[k] of T."""
+    time = np.arange(0, cycles * PERIOD, dt)
+    waves = {}
+    for k, duty in enumerate(duties):
+        position = np.mod(time - k * PERIOD / 8, PERIOD)
+        rise = np.clip(position / 8e-12, 0, 1)
+        fall = np.clip((position - duty * PERIOD) / 8e-12, 0, 1)
+        waves[f"ph{k}"] = VDD * (rise - fall)
+    return time, waves
+
+
+def test_phase_duties_known():
+    duties = [0.5, 0.55, 0.5, 0.5, 0.45, 0.5, 0.5, 0.5]
+    time, waves = duty_waves(duties)
+    measured = phases.phase_duties(time, waves, 0.5 * PERIOD, 4.9 * PERIOD, VDD)
+    for duty, phase in zip(duties, measured):
+        assert phase.size >= 3
+        assert phase == pytest.approx(np.full(phase.size, duty), abs=1e-4)
+    assert phases.duty_extremes(measured) == pytest.approx((0.55, 0.45), abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_duty_extremes_in_both_orders(order):
+    duties = [np.array([0.50, 0.51])] * 6 + [np.array([0.56, 0.55]), np.array([0.47, 0.49])]
+    assert phases.duty_extremes(duties[::order]) == pytest.approx((0.56, 0.47))
+
+
+def test_duty_extremes_bad_input_fails():
+    with pytest.raises(phases.BenchError):
+        phases.duty_extremes([np.array([0.5])] * 7)
+    with pytest.raises(phases.BenchError):
+        phases.duty_extremes([np.array([])] * 8)
+    with pytest.raises(phases.BenchError):
+        phases.duty_extremes([np.array([0.5])] * 7 + [np.array([np.nan])])
+
+
+def test_phase_duties_missing_phase_fails():
+    time, waves = duty_waves([0.5] * 8)
+    del waves["ph2"]
+    with pytest.raises(phases.BenchError):
+        phases.phase_duties(time, waves, 0.5 * PERIOD, 4.9 * PERIOD, VDD)
+
+
+def test_phase_duties_window_without_a_whole_cycle_fails():
+    time, waves = duty_waves([0.5] * 8)
+    with pytest.raises(MeasurementError):
+        phases.phase_duties(time, waves, 0.5 * PERIOD, 1.2 * PERIOD, VDD)

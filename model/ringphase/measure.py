@@ -233,3 +233,25 @@ def inherent_tie_pp(w):
     steps = flying_adder_edge_steps(w, 2 * ACCUMULATOR_SIZE)
     f_av = flying_adder_frequency(1 / PHASES, w)  # ring period is 8 D
     return peak_to_peak(time_interval_error(steps, f_av))
+
+
+# DUTY CYCLE
+
+def duty_cycle(rise_times, fall_times):
+    """High time over period of every whole cycle, from one rising crossing to the next.
+
+    The falls must alternate with the rises. Two falls or none between a pair of rises means
+    a lost or extra crossing, which would read as a wrong duty, so it fails.
+    """
+    rises = _times("rise_times", rise_times, 2)
+    falls = _times("fall_times", fall_times, 1)
+
+    # falls between each pair of rises, and the first of them
+    first = np.searchsorted(falls, rises[:-1], side="right")
+    count = np.searchsorted(falls, rises[1:], side="left") - first
+    if np.any(count != 1):
+        bad = int(np.flatnonzero(count != 1)[0])
+        raise MeasurementError(
+            f"cycle from {rises[bad]:g} s has {count[bad]} falling crossings, exactly 1 needed"
+        )
+    return (falls[first] - rises[:-1]) / np.diff(rises)
