@@ -93,8 +93,10 @@ def deck(corner, seed, band, vctrl, stop, max_step):
     lines.append(phy_loads().rstrip())
     lines += wire_loads(BETWEEN_BLOCKS + DETECTOR_NETS + MUX_NETS)
 
-    high = " ".join(f"v(p{k})={vctrl:.4f}" for k in range(4))
-    low = " ".join(f"v(p{k})=0" for k in range(4, 8))
+    # The phases start where the ring's nodes put them. Without it the operating point of
+    # ss at seed 14 failed once the phase buffers armed each other's falling edge.
+    high = " ".join(f"v(p{k})={vctrl:.4f} v(ph{k})={corner.vdd:g}" for k in range(4))
+    low = " ".join(f"v(p{k})=0 v(ph{k})=0" for k in range(4, 8))
     lines += [f".ic v(vring)={vctrl:.4f} {high} {low}", OPTIONS, ".control",
               f"tran {max_step:g} {stop:.4e}",
               "wrdata waves.dat " + " ".join(f"v({probe})" for probe in PROBES),

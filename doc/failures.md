@@ -35,6 +35,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 - The phase buffer's input device (8 fins) and its one-fin mirror diode set most of the phase spacing error under mismatch (1.03 and 0.61 ps of 1.64 ps rms a pair at tt, phases bench, one device at a time). At 24 and 3 fins the worst of 20 seeds still read 4.0 to 4.4 ps with the first-cut ring, whose cross-coupling and main inverters made up the rest. A smaller stage resistor made the ring more sensitive, and larger or longer cross-coupling devices either traded one share for another or pulled band 0 under 3.5 GHz. The ring at eight times its first cut brought the worst seed to 2.6 to 2.9 ps.
 - The larger phase-buffer input doubled the supply-ripple figure of the first-cut ring (2.2 to 4.2 ps at tt, 5.1 ps at ss), because that load moves with VDD and modulates the ring directly. With the ring eight times larger it is a smaller part of each node, and the figure fell to 0.6 to 1.5 ps.
+- Every phase was high for 54.6 to 54.9 % of its period at tt, 56.5 to 57.0 % at ss and 56.9 to 57.3 % at ss with wload = 2 (phases bench, nominal run), so on the adder's smallest turn s stayed low for one phase step less 15 to 24 ps at 3.0 GHz, too short for the select register to precharge. Probing one restorer at tt showed where the excess high time came from: x rose 6.5 ps after its input pair crossed but fell 16.9 ps after, because N2's gate swings only to vring while N4 is still on, and the two inverters, skewed for the rising edge, added 5.4 ps more (15.1 and 7.4 ps at ss). Matched inverters alone gave 53.4 %, a 6-fin mirror diode 53.5 % and N2 of 12 fins 53.0 % with the ring 1 % slower, so resizing could not reach 50 %. The restorer now takes its falling edge from the opposite restorer's rising one. The opposite x pulls x down and the opposite m pulls xb up, each through a stack armed only around the fall by the phases a quarter period after and before, and the output inverter is matched (10:8 fins). The phases read 50.0 to 51.0 % at tt, ss, ff, ss at -40 C and ss with wload = 2 (phases bench). The rising edge comes 2.0 to 2.9 ps later after the input crossing (17.0 against 14.1 ps at ss), because the stacks' drains and the opposite N12 load x, xb and m, and the spacing under mismatch grew by about a tenth: with the same device offsets the old restorer read 3.45 ps worst of 20 seeds at ss and the new one 3.72 ps, against 4.
 
 ## Flying adder
 
@@ -55,6 +56,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The operating point of nodes between two off devices comes out as NaN at -40 C, and the TSPC dynamic nodes float at DC. The benches that need it set a shunt on every node (`rshunt`).
 - The detector's flip-flops come out half way at the operating point. Resolving that with a long first step stalled the time step, so the loop decks start them cleared.
 - At a switching event after a long quiet stretch, ngspice can stall the time step on a BSIM-CMG deck at maximum steps of 10 ps or more. The benches run at the longest step that holds (5 ps for the settling run) and retry once at a shorter step when the step stalls.
+- Once the phase buffers armed each other's falling edge, the phases bench's operating point failed at ss with seed 14 (singular matrix on the divider's nodes, then every node NaN). The bench's initial condition now sets the phases to the levels that the ring's initial nodes give them, and its tt run read the same figures as without it. The run at ss and -40 C, which had stopped on the same failure at seed 5 with the old restorer, now ends.
 
 ## Loop bench
 
