@@ -6,7 +6,7 @@ import numpy as np
 
 from ringphase import tuning
 from ringphase.measure import MeasurementError, crossings
-from ringphase.spice import Corner, SimulationError, read_wrdata, record_cpu, run
+from ringphase.spice import Corner, SimulationError, read_wrdata, record_cpu, run_stepped
 
 BANDS = tuning.BANDS
 PHASES = 8
@@ -21,6 +21,12 @@ WAVES = ["p0", "p4", "vring", "vctrl"]
 # trap step reads the frequency 2000 ppm low at 2.7 GHz and the error grows with
 # (step x f)^2, so 4.5 ps reads about 1400 ppm low at 3 GHz.
 STEP = 4.5e-12
+# The restorers' assisted falling edge on x reaches 110 V/ns on band 0 near 9 GHz. There
+# the probe run stalled at 4.5 ps at ss and -40 C, and at 4.5 and 3 ps at ff and -40 C
+# (10 to 11 GHz), and held at 3 and 2 ps. The top level's run at ff and -40 C stalled in
+# its first 20 ps at 4.5, 3 and 2 ps and held at 1 ps. A stalled run is run again whole
+# at the next step.
+RETRY_STEPS = (3e-12, 2e-12, 1e-12)
 
 # window margins over the guessed period: half a period at the window ends,
 # a whole period at the three Kv levels
@@ -73,8 +79,11 @@ def probe_settle(step):
 
 def run_tuning(corner, segments, stop, name):
     folder = corner.folder / name
-    text = tuning.deck(f"vco tuning {name}", corner.includes(), segments, stop, STEP, corner.vdd, BENCH)
-    run(text, folder, "tuning")
+
+    def make_deck(step):
+        return tuning.deck(f"vco tuning {name}", corner.includes(), segments, stop, step, corner.vdd, BENCH)
+
+    run_stepped(make_deck, folder, "tuning", (STEP,) + RETRY_STEPS)
     time, wave = read_wrdata(folder / "tuning.txt", WAVES)
     try:
         return tuning.measure_segments(time, wave, segments)
@@ -146,7 +155,7 @@ def sweep(corner):
 
 # POWER-ON
 
-def startup_deck(corner, band, ramp, vmid, stop):
+def startup_deck(corner, band, ramp, vmid, stop, step=STEP):
     def ramped(final):
         return f"PWL(0 0 {ramp:g} {final})"
 
@@ -175,7 +184,7 @@ def startup_deck(corner, band, ramp, vmid, stop):
     names = " ".join(f"v(p{k})" for k in range(PHASES))
     lines += [
         ".control",
-        f"tran 1p {stop:g} 0 {STEP:g} uic",
+        f"tran 1p {stop:g} 0 {step:g} uic",
         f"wrdata startup.txt {names} v(vring)",
         "echo RUN DONE",
         ".endc",
@@ -221,7 +230,9 @@ def startup_case(corner, band, ramp):
     vmid = tuning.control_levels(corner.vdd)[2]
     stop = ramp + 12e-9
     folder = corner.folder / f"vco_startup_band{band:02d}_ramp{ramp * 1e9:g}ns"
-    run(startup_deck(corner, band, ramp, vmid, stop), folder, "startup")
+    # at ff and -40 C band 0 stalled at 4.5 ps 1.8 ns into a 1 ns ramp, and held at 3 ps
+    run_stepped(lambda step: startup_deck(corner, band, ramp, vmid, stop, step), folder, "startup",
+                (STEP,) + RETRY_STEPS)
     names = [f"p{k}" for k in range(PHASES)] + ["vring"]
     t, wave = read_wrdata(folder / "startup.txt", names)
     supply = np.mean(wave["vring"][t > stop - 3e-9])

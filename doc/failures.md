@@ -49,7 +49,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
 - The whole loop deck stalled in its first nanosecond at 3 ps at ff and at 4 ps at tt, so it ran at 2 ps. Writing every node of a stalled run showed where: the kit INVx2 that stands for the PHY's first stage drove nothing, and its extracted output overshot to 0.85 V and switched within one 3 ps step; once it was loaded, the output of the divider's load copy, an inverter of 32 and 24 fins that stands for eight flops' clock gates, fell 0.5 V within one step on a single wire load. The PHY's first stage now drives 2 fF and the controller's clock inverter 4 fF, less than two inputs of their own size (1.19 and 2.34 fF in the kit's Liberty), and the load copy's output about 8 fF (an estimate of the eight flops' clocked nodes). The whole deck then ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff, and the adder decks at 4.5 ps at tt and ss with the same picks and a TIE within 0.2 ps. At ff the adder decks still stall at 3 ps, on the divider's output, which the fa bench leaves without the detector's input, and on the load copy's node, and run at 2 ps.
 - The fa bench left the divider's output fb and the first mux gate on each phase of its tuning deck driving nothing, so at ff its adder decks stalled at 3 ps and ran at 2 ps, and its tuning deck ran at 1 ps. fb now drives the detector's two input stages and its flip-flop, held in reset, and each tuning mux gate drives a pair gate as the enabled gate does in the adder, which drives a quad gate held low. Both decks then hold 3 ps at ff. Against 2 ps runs at ff the TIE at w = 44 moved 0.2 ps and the frequency error at w = 40 moved 12 ppm. A tuning run at 4.5 ps at tt and ss set vctrl 0.3 to 0.4 mV higher and moved fa_range at tt from 30 to 54 ppm, so tuning stays at 2 ps there. The ff call fell from 33.1 to 23.3 CPU-minutes on the first-cut ring.
-- The vco bench lost its time step at ff and -40 C, and ngspice named node ibias. The named node is only the first node of the netlist once every node is NaN. The runaway starts in a phase buffer's output stage when the maximum step (6 to 9 ps) is longer than that stage's output edge (4.7 ps, 10-90 %, at ff and -40 C): the Newton iteration of the BSIM-CMG devices, which have no voltage limiting, reaches tens of volts and ends in NaN, and every shorter retry starts from that NaN. Decks with phase buffers now run at 4.5 ps or less, and the vco bench has no retry.
+- The vco bench lost its time step at ff and -40 C, and ngspice named node ibias. The named node is only the first node of the netlist once every node is NaN. The runaway starts in a phase buffer's output stage when the maximum step (6 to 9 ps) is longer than that stage's output edge (4.7 ps, 10-90 %, at ff and -40 C): the Newton iteration of the BSIM-CMG devices, which have no voltage limiting, reaches tens of volts and ends in NaN, and every shorter retry starts from that NaN. Decks with phase buffers now run at 4.5 ps or less.
 
 - With the PHY's first stages loaded, the ring's fitted supply current moved a little, and the model bench's regulator deck stopped on "out of range for pwr": a Newton iterate of the operating point took vring to about 1e197 V inside the fitted polynomial. The fitted ring and load expressions now hold the voltage to 0 to 1 V, which changes nothing inside that range.
 - The kit's cell netlists give devices a width, which the OSDI BSIM-CMG model rejects. The netlist copy strips it.
@@ -57,6 +57,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The detector's flip-flops come out half way at the operating point. Resolving that with a long first step stalled the time step, so the loop decks start them cleared.
 - At a switching event after a long quiet stretch, ngspice can stall the time step on a BSIM-CMG deck at maximum steps of 10 ps or more. The benches run at the longest step that holds (5 ps for the settling run) and retry once at a shorter step when the step stalls.
 - Once the phase buffers armed each other's falling edge, the phases bench's operating point failed at ss with seed 14 (singular matrix on the divider's nodes, then every node NaN). The bench's initial condition now sets the phases to the levels that the ring's initial nodes give them, and its tt run read the same figures as without it. The run at ss and -40 C, which had stopped on the same failure at seed 5 with the old restorer, now ends.
+- With the phase buffers' assisted falling edge, the vco bench's probe run stalled on band 0 at 4.5 ps at ss and -40 C (about 9 GHz, where x falls at 110 V/ns) and at 4.5 and 3 ps at ff and -40 C (10 to 11 GHz), and held at 3 and 2 ps. The run of the top control level at ff and -40 C stalled within its first 20 ps at 4.5, 3 and 2 ps and held at 1 ps, while the old restorer held that deck at 4.5 ps. The power-on case of band 0 with a 1 ns ramp at ff and -40 C stalled at 4.5 ps and held at 3 ps, with the phases in order at 50 % duty. The vco bench and its power-on cases now run a stalled deck again whole at 3, 2 and then 1 ps, so the CPU grows only on the decks that stall.
 
 ## Loop bench
 
