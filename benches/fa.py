@@ -13,6 +13,18 @@ RUN_ORDER = (44, 63, 47, 41, 40)
 TIE_CODE = 44
 FREQUENCY_CODES = (40, 41, 47, 63)
 
+# the top of the ring's range, run at ss alone because the select register's timing is worst there
+FAST_CORNERS = ("ss",)
+FAST_TARGET_HZ = 3.5e9
+FAST_RUN_ORDER = (40, 41)
+FAST_START_BAND = {"ss": 6}
+
+# Restore case: two select lines four steps apart hold s high. The first accumulator pattern
+# is left for the restore, and the picks after it are judged.
+RESTORE_CODE = 44
+RESTORE_LINES = (2, 6)
+RESTORE_PATTERNS = 2
+
 # a single w = 40 pattern (1.7 ns) read up to 290 ppm of edge noise at tt, so it runs four times
 PATTERNS = {40: 4, 41: 1, 44: 1, 47: 1, 63: 1}
 N_DIV = 12
@@ -63,6 +75,7 @@ KIT = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 # waveforms. It warns of a singular matrix during gmin stepping, which then converges.
 OPTIONS = ".option method=trap rshunt=1e8 klu"
 PROBES = ["s", "fa_out", "rs"] + [f"ph{k}" for k in range(8)]
+RESTORE_PROBES = PROBES + ["ok", "runb"] + [f"sel{k}" for k in range(8)]
 
 
 class BenchError(RuntimeError):
@@ -139,10 +152,28 @@ def tuning_deck(corner, segments, stop, max_step):
     return "\n".join(lines) + "\n"
 
 
-def adder_deck(corner, w, band, vctrl, stop, max_step):
+def fault_state(lines_on, vdd):
+    """Select flops holding two lines on with the clock high, fa_rstb long released, and the
+    check and its filter still reading one-hot, so the fault appears at the start of the run."""
+    high, low = f"{vdd:.4f}", "0"
+    nodes = {}
+    for k in range(8):
+        on = k in lines_on
+        nodes[f"fa.sel{k}"] = high if on else low
+        nodes[f"fa.sel{k}.y"] = low if on else high
+    nodes.update({"fa.rsync1": low, "fa.rsync1.y": high, "fa.rsync2": high, "fa.rsync2.y": low,
+                  "fa.ok": high, "fa.filt1": low, "fa.filt2": high, "fa.filt3": low, "fa.okd": high,
+                  "fa.runb": low})
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
+
+
+def adder_deck(corner, w, band, vctrl, stop, max_step, fault=None):
     flat = Flattener(corner.netlist.read_text(), corner.sigvt1, SEED)
-    lines = common_deck(corner, f"fa bench w={w}", f"{vctrl:.4f}")
-    lines.append(f"VRST rstsrc 0 PWL(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 20e-12:.4e} {{vdd}})")
+    lines = common_deck(corner, f"fa bench w={w}" + (" restore" if fault else ""), f"{vctrl:.4f}")
+    if fault:
+        lines.append("VRST rstsrc 0 {vdd}")
+    else:
+        lines.append(f"VRST rstsrc 0 PWL(0 0 {RELEASE_S:.4e} 0 {RELEASE_S + 20e-12:.4e} {{vdd}})")
     lines.append("RRST rstsrc rstb 1k")
     lines += ring_blocks(flat, ties(band, 5, "band")[1])
     lines += flat.instance("div", "div", ["ph0"] + ties(N_DIV, 4, "n")[1] + ["vdd", "fb", "vdd", "0"])
@@ -153,9 +184,12 @@ def adder_deck(corner, w, band, vctrl, stop, max_step):
     lines.append(phy_loads())
     lines.append(clock_load())
     lines += wire_loads(BETWEEN_BLOCKS + ["fb", "rstb", "fa_out"] + DETECTOR_NETS)
+    probes = "v(fa.s) v(fa_out) v(fa.rs) " + " ".join(f"v(ph{k})" for k in range(8))
+    if fault:
+        lines.append(fault_state(fault, corner.vdd))
+        probes += " v(fa.ok) v(fa.runb) " + " ".join(f"v(fa.sel{k})" for k in range(8))
     lines += [start_state(vctrl), OPTIONS, ".control",
-              f"tran {max_step:g} {stop:.4e}",
-              "wrdata waves.dat v(fa.s) v(fa_out) v(fa.rs) " + " ".join(f"v(ph{k})" for k in range(8)),
+              f"tran {max_step:g} {stop:.4e}", f"wrdata waves.dat {probes}",
               "echo RUN DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n", flat.devices
 
@@ -248,14 +282,14 @@ def tuning_run(corner, centre, low, high):
     return segment_frequencies(time, waves["ph0"], waves["vring"], segments, corner.vdd)
 
 
-def choose_setting(corner):
-    """The band nearest 3.0 GHz at vmid, then vctrl from the slope measured on the last ladder's centre band.
+def choose_setting(corner, target=F_TARGET_HZ, start_bands=START_BAND):
+    """The band nearest the target at vmid, then vctrl from the slope measured on the last ladder's centre band.
 
-    The frequency falls as the code rises. A ladder that does not bracket 3.0 GHz is run
+    The frequency falls as the code rises. A ladder that does not bracket the target is run
     again further out, so a corner far from typical costs a second run and never a wrong band.
     """
     level = vmid(corner)
-    centre = START_BAND.get(corner.process, START_BAND["tt"])
+    centre = start_bands.get(corner.process, START_BAND["tt"])
     at_level = {}
     for _ in range(4):
         low, high = max(0, centre - LADDER_SPAN), min(31, centre + LADDER_SPAN)
@@ -263,23 +297,23 @@ def choose_setting(corner):
         probe, reference = segments[-1], segments[-2]
         at_level.update({segment["band"]: segment for segment in segments[:-1]})
         fastest, slowest = at_level[min(at_level)], at_level[max(at_level)]
-        if fastest["f"] < F_TARGET_HZ and fastest["band"] > 0:
+        if fastest["f"] < target and fastest["band"] > 0:
             centre = max(0, fastest["band"] - LADDER_SPAN - 1)
-        elif slowest["f"] > F_TARGET_HZ and slowest["band"] < 31:
+        elif slowest["f"] > target and slowest["band"] < 31:
             centre = min(31, slowest["band"] + LADDER_SPAN + 1)
         else:
             break
     else:
-        raise BenchError("no band ladder brackets 3.0 GHz")
+        raise BenchError(f"no band ladder brackets {target / 1e9:g} GHz")
 
     slope = (probe["f"] - reference["f"]) / VCTRL_PROBE_V
     if slope <= 0:
         raise BenchError(f"band {probe['band']}: the ring does not speed up with vctrl")
-    chosen = min(at_level.values(), key=lambda segment: abs(segment["f"] - F_TARGET_HZ))
+    chosen = min(at_level.values(), key=lambda segment: abs(segment["f"] - target))
 
     # Kv/f is taken as the centre band's, which is within a few per cent over the ladder
     band_slope = slope * chosen["f"] / reference["f"]
-    vctrl = float(np.clip(level + (F_TARGET_HZ - chosen["f"]) / band_slope, 0.25, corner.vdd - 0.15))
+    vctrl = float(np.clip(level + (target - chosen["f"]) / band_slope, 0.25, corner.vdd - 0.15))
     f_expected = chosen["f"] + band_slope * (vctrl - level)
     return chosen["band"], vctrl, f_expected, at_level, slope
 
@@ -311,6 +345,46 @@ def pick_index(edges, ph0, mux_delay, step):
     return np.round((edges - mux_delay - base) / step).astype(int) % 8
 
 
+def pick_segments(s_rise, ph0, releases, restores, end, w, mux_delay, period):
+    """Picks from each release of rs to the next restore, against an accumulator started from reset.
+
+    The first edge after a release still comes from ph0 and loads x = w - w[2:0], because the
+    low bits start one pick ahead at 0, so each segment starts at the edge after it. A restore
+    releases later after its edge than the reset does, so a fixed delay cannot skip that edge.
+    """
+    segments = []
+    for release in releases:
+        later = restores[restores > release]
+        stop = later[0] if later.size else end - period
+        times = s_rise[(s_rise > release) & (s_rise < stop)][1:]
+        if times.size == 0:
+            segments.append(dict(times=times, picked=times.astype(int), ideal=times.astype(int)))
+            continue
+        picked = pick_index(times, ph0, mux_delay, period / 8)
+        ideal = measure.flying_adder_picks(w, picked.size, (w - w % 8) % 64)
+        segments.append(dict(times=times, picked=picked, ideal=ideal))
+    return segments
+
+
+def leading_right(segment):
+    """Picks that were right from the start of a segment up to its first wrong one."""
+    wrong = np.flatnonzero(segment["picked"] != segment["ideal"])
+    return int(wrong[0]) if wrong.size else int(segment["picked"].size)
+
+
+def one_hot_time(time, lines, level, after, hold):
+    """Start of the first stretch from after on in which exactly one select line is above level for hold."""
+    one = np.sum(np.vstack([line > level for line in lines]), axis=0) == 1
+    one &= time >= after
+    starts = np.flatnonzero(one & ~np.concatenate([[False], one[:-1]]))
+    for start in starts:
+        broken = np.flatnonzero(~one[start:])
+        stop = time[start + broken[0]] if broken.size else time[-1]
+        if stop - time[start] >= hold:
+            return time[start]
+    raise BenchError("the select never reads one-hot")
+
+
 def analyse(corner, w, folder):
     time, waves = spice.read_wrdata(folder / "waves.dat", PROBES)
     half = corner.vdd / 2
@@ -319,10 +393,13 @@ def analyse(corner, w, folder):
     s_fall = measure.crossings(time, waves["s"], half, "fall")
     out_rise = measure.crossings(time, waves["fa_out"], half, "rise")
     out_fall = measure.crossings(time, waves["fa_out"], half, "fall")
-    released = measure.crossings(time, waves["rs"], half, "rise")
-    if released.size != 1:
-        raise BenchError(f"w = {w}: reset released {released.size} times")
-    released = released[0]
+    rs_rise = measure.crossings(time, waves["rs"], half, "rise")
+    rs_fall = measure.crossings(time, waves["rs"], half, "fall")
+    if rs_rise.size == 0:
+        raise BenchError(f"w = {w}: reset never released")
+    released = rs_rise[0]
+    # every later fall of rs is the one-hot restore
+    restores = rs_fall[rs_fall > released]
 
     # in reset s follows ph0, which gives the mux delay
     held = s_rise[(s_rise > released - 0.8e-9) & (s_rise < released)]
@@ -356,30 +433,44 @@ def analyse(corner, w, folder):
     expected = PATTERNS[w] * picks_per_pattern
     extra = picks_s.size - expected
 
-    # Every pick after reset against the accumulator. The first edge after release still
-    # comes from ph0 and loads x = w - w[2:0], because the low bits start one pick ahead at 0.
-    after = s_rise[(s_rise > released + 1.25 * period) & (s_rise < time[-1] - period)]
-    picked = pick_index(after, ph0, mux_delay, step)
-    ideal = measure.flying_adder_picks(w, picked.size, (w - w % 8) % 64)
-    errors = int(np.sum(picked != ideal))
+    # every pick after reset and after each restore
+    segments = pick_segments(s_rise, ph0, np.concatenate([[released], rs_rise[rs_rise > released]]),
+                             restores, time[-1], w, mux_delay, period)
+    errors = sum(int(np.sum(segment["picked"] != segment["ideal"])) for segment in segments)
+    picks = sum(segment["picked"].size for segment in segments)
 
-    s_high, s_low = high_low(inside(s_rise), inside(s_fall))
-    out_high, out_low = high_low(inside(out_rise), inside(out_fall))
+    # the least high and low time of s over every pick of the run
+    every = lambda edges: edges[(edges > released + 1.25 * period) & (edges < time[-1] - period)]
+    s_high, s_low = high_low(every(s_rise), every(s_fall))
+    # a run whose picks fail can lack output edges, and then gives these as NaN, which fails the
+    # figures that take them
+    try:
+        out_high, out_low = high_low(inside(out_rise), inside(out_fall))
+    except BenchError:
+        out_high = out_low = np.nan
 
-    # whole fa_out periods from the first rising edge in the window, against the same
-    # number of whole ring periods from the ph0 edge before it
+    # Whole fa_out periods from the first rising edge in the window, against the same number of
+    # whole ring periods from the ph0 edge before it. Where restores have taken picks away the
+    # edges that are there are used, and the error they give is reported as it is.
     rises = out_rise[out_rise >= start]
     periods = expected // 2
     ring_periods = PATTERNS[w] * w // np.gcd(w, 64)
-    first = np.searchsorted(ph0, rises[0]) - 1
-    if rises.size <= periods or first + ring_periods >= ph0.size:
+    first = np.searchsorted(ph0, rises[0]) - 1 if rises.size else 0
+    if rises.size < 2 or first + ring_periods >= ph0.size:
         raise BenchError(f"w = {w}: too few edges for a whole pattern")
-    f_out = periods / (rises[periods] - rises[0])
+    whole = rises.size > periods
+    if whole:
+        f_out = periods / (rises[periods] - rises[0])
+    else:
+        f_out = (rises.size - 1) / (rises[-1] - rises[0])
     f_pattern = ring_periods / (ph0[first + ring_periods] - ph0[first])
     f_err_ppm = abs(measure.frequency_error_ppm(f_out, measure.flying_adder_frequency(f_pattern, w)))
 
     edges = np.sort(np.concatenate([inside(out_rise), inside(out_fall)]))
-    tie = measure.time_interval_error(edges, f_av)
+    try:
+        tie_pp = measure.peak_to_peak(measure.time_interval_error(edges, f_av))
+    except measure.MeasurementError:
+        tie_pp = np.nan
 
     # how far each phase sits from its place, at the phase buffer and after the mux
     offsets = []
@@ -394,11 +485,50 @@ def analyse(corner, w, folder):
     at_s = np.array([np.mean(late[window_picks == k]) if np.any(window_picks == k) else np.nan
                      for k in range(8)])
 
-    return dict(f_ring=f_ring, f_out=f_out, f_err_ppm=f_err_ppm, pick_errors=errors, s_extra=extra,
-                s_high=s_high, s_low=s_low, out_high=out_high, out_low=out_low,
-                tie_pp=measure.peak_to_peak(tie), picks=picked.size, mux_delay=mux_delay,
-                reset_lag=released - RELEASE_S,
+    return dict(f_ring=f_ring, f_out=f_out, f_err_ppm=f_err_ppm, whole=whole, pick_errors=errors,
+                s_extra=extra, s_high=s_high, s_low=s_low, out_high=out_high, out_low=out_low,
+                tie_pp=tie_pp, picks=picks, mux_delay=mux_delay,
+                reset_lag=released - RELEASE_S, restores=restores.size,
+                right_after=[leading_right(segment) for segment in segments],
                 phase_pp=np.ptp(at_ph), mux_pp=np.nanmax(at_s) - np.nanmin(at_s))
+
+
+def analyse_restore(corner, w, folder, mux_delay):
+    """Filter delay, time to one-hot and the picks from the second accumulator pattern on."""
+    time, waves = spice.read_wrdata(folder / "waves.dat", RESTORE_PROBES)
+    half = corner.vdd / 2
+    ok_fall = measure.crossings(time, waves["ok"], half, "fall")
+    forcing = measure.crossings(time, waves["runb"], half, "rise")
+    rs_rise = measure.crossings(time, waves["rs"], half, "rise")
+    rs_fall = measure.crossings(time, waves["rs"], half, "fall")
+    if ok_fall.size == 0 or rs_fall.size == 0:
+        raise BenchError(f"restore, w = {w}: the check never forced reset")
+    fault = ok_fall[0]
+    forced = forcing[forcing > fault]
+    releases = rs_rise[rs_rise > rs_fall[0]]
+    if forced.size == 0 or releases.size == 0:
+        raise BenchError(f"restore, w = {w}: the restore never released")
+    # A line left on for a moment while the others clear is not yet one-hot, so the select must
+    # hold for 71 ps, a quarter of the ring period at 3.5 GHz.
+    one_hot = one_hot_time(time, [waves[f"sel{k}"] for k in range(8)], half, rs_fall[0], 0.25 / FAST_TARGET_HZ)
+
+    ph0 = measure.crossings(time, waves["ph0"], half, "rise")
+    s_rise = measure.crossings(time, waves["s"], half, "rise")
+    s_fall = measure.crossings(time, waves["s"], half, "fall")
+    period = 1 / measure.mean_frequency(ph0[ph0 > releases[0]])
+    cycle = pattern_picks(w) * (w / 8) * period / 8
+    segments = pick_segments(s_rise, ph0, releases, rs_fall[rs_fall > releases[0]], time[-1], w,
+                             mux_delay, period)
+    judged = [segment["times"] >= fault + cycle for segment in segments]
+    picks = sum(int(np.sum(mask)) for mask in judged)
+    if picks < pattern_picks(w):
+        raise BenchError(f"restore, w = {w}: {picks} picks after the first accumulator pattern")
+    errors = sum(int(np.sum((segment["picked"] != segment["ideal"])[mask]))
+                 for segment, mask in zip(segments, judged))
+    every = lambda edges: edges[(edges > releases[-1] + 1.25 * period) & (edges < time[-1] - period)]
+    s_high, s_low = high_low(every(s_rise), every(s_fall))
+    return dict(filter=forced[0] - fault, one_hot=one_hot - fault, release=releases[0] - fault,
+                restores=rs_fall.size, pick_errors=errors, picks=picks, s_low=s_low, f_ring=1 / period)
 
 
 def run_length(w, f_ring, reset_lag, margin):
@@ -407,8 +537,12 @@ def run_length(w, f_ring, reset_lag, margin):
     return RELEASE_S + reset_lag + MEASURE_DELAY_S + patterns * (1 + margin) + TAIL_PERIODS / f_ring
 
 
-def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin):
-    folder = corner.folder / f"w{w}"
+def restore_length(w, f_ring):
+    return RESTORE_PATTERNS * pattern_picks(w) * (w / 8) / 8 / f_ring * (1 + FIRST_MARGIN) + TAIL_PERIODS / f_ring
+
+
+def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin, name=None):
+    folder = corner.folder / (name or f"w{w}")
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
     stop = run_length(w, f_ring, reset_lag, margin)
@@ -419,11 +553,57 @@ def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin):
         devices.append(count)
         return deck
 
-    run_deck(make_deck, folder, "fa", f"w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S))
+    run_deck(make_deck, folder, "fa", name or f"w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S))
     return analyse(corner, w, folder), devices[-1]
 
 
+def run_restore(corner, band, vctrl, f_ring, mux_delay):
+    w = RESTORE_CODE
+    folder = corner.folder / "restore"
+    folder.mkdir(parents=True, exist_ok=True)
+    prepare(folder)
+    stop = restore_length(w, f_ring)
+    run_deck(lambda max_step: adder_deck(corner, w, band, vctrl, stop, max_step, fault=RESTORE_LINES)[0],
+             folder, "fa", f"restore, w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S))
+    return analyse_restore(corner, w, folder, mux_delay)
+
+
 # MAIN
+
+def run_codes(corner, band, vctrl, f_expected, order, suffix=""):
+    # The first run measures the ring, which is the same deck in every run, so the runs after
+    # it can be cut to their patterns with a small margin.
+    results = {}
+    f_ring, reset_lag, margin = f_expected, FIRST_RESET_LAG_S, FIRST_MARGIN
+    for w in order:
+        name = f"w{w}{suffix}" if suffix else None
+        results[w], devices = run_code(corner, w, band, vctrl, f_ring, reset_lag, margin, name)
+        f_ring, margin = results[w]["f_ring"], MARGIN
+        reset_lag = results[w]["reset_lag"] + RESET_LAG_MARGIN_S
+    return results, devices
+
+
+def print_setting(band, vctrl, f_expected, ladder, slope):
+    for code in sorted(ladder):
+        print(f"band {code} at {ladder[code]['level']:.4f} V: {ladder[code]['f'] / 1e9:.4f} GHz, "
+              f"vring {ladder[code]['vring']:.4f} V", file=sys.stderr)
+    print(f"band {band}, vctrl {vctrl:.4f} V, slope {slope / 1e9:.2f} GHz/V: "
+          f"{f_expected / 1e9:.4f} GHz expected with the adder's input load", file=sys.stderr)
+
+
+def print_run(label, result):
+    coverage = "" if result["whole"] else ", fewer fa_out edges than a whole pattern"
+    restores = ""
+    if result["restores"]:
+        restores = (f", {result['restores']} restores, picks right after each release "
+                    + " ".join(str(count) for count in result["right_after"]))
+    print(f"{label}: f_ring {result['f_ring'] / 1e9:.4f} GHz, {result['picks']} picks, {result['pick_errors']} wrong, "
+          f"{result['f_err_ppm']:.1f} ppm{coverage}, tie pp {result['tie_pp'] * 1e12:.1f} ps, "
+          f"s low min {result['s_low'] * 1e12:.1f} ps, mux delay {result['mux_delay'] * 1e12:.1f} ps, "
+          f"reset lag {result['reset_lag'] * 1e12:.0f} ps, "
+          f"phase placement pp {result['phase_pp'] * 1e12:.1f} ps at ph and {result['mux_pp'] * 1e12:.1f} ps at s"
+          f"{restores}", file=sys.stderr)
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -433,42 +613,47 @@ def main():
     overrides = {} if args.temp is None else {"temp": args.temp}
     corner = spice.Corner(args.corner, **overrides) if args.corner else spice.Corner()
 
-    band, vctrl, f_expected, ladder, slope = choose_setting(corner)
-    for code in sorted(ladder):
-        print(f"band {code} at {ladder[code]['level']:.4f} V: {ladder[code]['f'] / 1e9:.4f} GHz, "
-              f"vring {ladder[code]['vring']:.4f} V", file=sys.stderr)
-    print(f"band {band}, vctrl {vctrl:.4f} V, slope {slope / 1e9:.2f} GHz/V: "
-          f"{f_expected / 1e9:.4f} GHz expected with the adder's input load", file=sys.stderr)
+    setting = choose_setting(corner)
+    band, vctrl, f_expected = setting[:3]
+    print_setting(*setting)
+    results, devices = run_codes(corner, band, vctrl, f_expected, RUN_ORDER)
+    restore = run_restore(corner, band, vctrl, results[TIE_CODE]["f_ring"], results[TIE_CODE]["mux_delay"])
 
-    # The short w = 44 run goes first and measures the ring, which is the same deck in every
-    # run, so the longer runs can be cut to their patterns with a small margin.
-    results = {}
-    f_ring, reset_lag, margin = f_expected, FIRST_RESET_LAG_S, FIRST_MARGIN
-    for w in RUN_ORDER:
-        results[w], devices = run_code(corner, w, band, vctrl, f_ring, reset_lag, margin)
-        f_ring, margin = results[w]["f_ring"], MARGIN
-        reset_lag = results[w]["reset_lag"] + RESET_LAG_MARGIN_S
+    fast = {}
+    if corner.process in FAST_CORNERS:
+        setting = choose_setting(corner, FAST_TARGET_HZ, FAST_START_BAND)
+        print_setting(*setting)
+        fast, _ = run_codes(corner, *setting[:3], FAST_RUN_ORDER, "_fast")
 
     for w in CODES:
-        r = results[w]
-        print(f"w {w}: f_ring {r['f_ring'] / 1e9:.4f} GHz, {r['picks']} picks, {r['pick_errors']} wrong, "
-              f"{r['f_err_ppm']:.1f} ppm, tie pp {r['tie_pp'] * 1e12:.1f} ps, mux delay {r['mux_delay'] * 1e12:.1f} ps, "
-              f"reset lag {r['reset_lag'] * 1e12:.0f} ps, "
-              f"phase placement pp {r['phase_pp'] * 1e12:.1f} ps at ph and {r['mux_pp'] * 1e12:.1f} ps at s",
-              file=sys.stderr)
+        print_run(f"w {w}", results[w])
+    for w in FAST_RUN_ORDER:
+        if w in fast:
+            print_run(f"w {w} at {FAST_TARGET_HZ / 1e9:g} GHz", fast[w])
+    print(f"restore, w {RESTORE_CODE}, lines {RESTORE_LINES[0]} and {RESTORE_LINES[1]} on: "
+          f"filter {restore['filter'] * 1e12:.1f} ps, one-hot after {restore['one_hot'] * 1e12:.0f} ps, "
+          f"released after {restore['release'] * 1e12:.0f} ps, {restore['restores']} restores, "
+          f"{restore['picks']} picks judged, {restore['pick_errors']} wrong, "
+          f"s low min {restore['s_low'] * 1e12:.1f} ps", file=sys.stderr)
     print(f"{devices} devices in the adder deck", file=sys.stderr)
     for label, stop, step, seconds in RUNS:
         print(f"run {label}: {stop * 1e9:.2f} ns at {step * 1e12:g} ps, {seconds:.1f} s CPU", file=sys.stderr)
 
+    runs = list(results.values()) + list(fast.values())
     figures = {
         "tie_pp_ps": results[TIE_CODE]["tie_pp"] * 1e12,
-        "f_err_max_ppm": max(results[w]["f_err_ppm"] for w in FREQUENCY_CODES),
-        "pick_errors": sum(results[w]["pick_errors"] for w in CODES),
+        "f_err_max_ppm": max([results[w]["f_err_ppm"] for w in FREQUENCY_CODES]
+                             + [run["f_err_ppm"] for run in fast.values()]),
+        "pick_errors": sum(run["pick_errors"] for run in runs),
+        "restores": sum(run["restores"] for run in runs),
         "s_edges_extra": sum(results[w]["s_extra"] for w in CODES),
-        "s_high_min_ps": min(results[w]["s_high"] for w in CODES) * 1e12,
-        "s_low_min_ps": min(results[w]["s_low"] for w in CODES) * 1e12,
+        "s_high_min_ps": min(run["s_high"] for run in runs) * 1e12,
+        "s_low_min_ps": min([run["s_low"] for run in runs] + [restore["s_low"]]) * 1e12,
         "fa_out_high_min_ps": min(results[w]["out_high"] for w in CODES) * 1e12,
         "fa_out_low_min_ps": min(results[w]["out_low"] for w in CODES) * 1e12,
+        "restore_filter_ps": restore["filter"] * 1e12,
+        "restore_one_hot_ps": restore["one_hot"] * 1e12,
+        "restore_pick_errors": restore["pick_errors"],
     }
     spice.print_figures(figures, "fa", corner)
 

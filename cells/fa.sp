@@ -176,7 +176,9 @@ Xa7b a7 a7b vdd vss fa_inv nf=2
 * asserted at once through the nand, released two edges of s later
 Xrsync1 rstb sck rsync1 vdd vss fa_tspc
 Xrsync2 rsync1 sck rsync2 vdd vss fa_tspc
-Xrsb rstb rsync2 rsb vdd vss fa_nand2
+Xrunb ok okd rsync2 runb vdd vss fa_oai21  $ helper size, the restore's release waits on it only once a fault is found
+Xrun runb run vdd vss fa_inv nf=2  $ one gate load, off the pick path
+Xrsb rstb run rsb vdd vss fa_nand2
 Xrs rsb rs vdd vss fa_inv nf=4  $ fans out to 19 gates
 
 * LOW ACCUMULATOR
@@ -258,6 +260,51 @@ Xdsel5 next5 rs dsel5 vdd vss fa_nand2
 Xdsel6 next6 rs dsel6 vdd vss fa_nand2
 Xdsel7 next7 rs dsel7 vdd vss fa_nand2
 
+* ONE-HOT CHECK
+* A select with no line on stops s, and one with two lines four steps apart holds it high, so
+* the check is static and does not wait for an edge of s. ok is high with exactly one line on.
+Xckb0 sel0 ckb0 vdd vss fa_inv nf=1  $ one fin a side adds the least load to the select line
+Xckb1 sel1 ckb1 vdd vss fa_inv nf=1  $ as ckb0
+Xckb2 sel2 ckb2 vdd vss fa_inv nf=1  $ as ckb0
+Xckb3 sel3 ckb3 vdd vss fa_inv nf=1  $ as ckb0
+Xckb4 sel4 ckb4 vdd vss fa_inv nf=1  $ as ckb0
+Xckb5 sel5 ckb5 vdd vss fa_inv nf=1  $ as ckb0
+Xckb6 sel6 ckb6 vdd vss fa_inv nf=1  $ as ckb0
+Xckb7 sel7 ckb7 vdd vss fa_inv nf=1  $ as ckb0
+* helper gates at their own sizes, because nothing on the pick path waits for the check
+Xany0 ckb0 ckb1 any0 vdd vss fa_nand2
+Xany1 ckb2 ckb3 any1 vdd vss fa_nand2
+Xany2 ckb4 ckb5 any2 vdd vss fa_nand2
+Xany3 ckb6 ckb7 any3 vdd vss fa_nand2
+Xtwo0 ckb0 ckb1 two0 vdd vss fa_nor2
+Xtwo1 ckb2 ckb3 two1 vdd vss fa_nor2
+Xtwo2 ckb4 ckb5 two2 vdd vss fa_nor2
+Xtwo3 ckb6 ckb7 two3 vdd vss fa_nor2
+* each half of the lines: none on, or two or more on
+Xnone0 any0 any1 none0 vdd vss fa_nor2
+Xnone1 any2 any3 none1 vdd vss fa_nor2
+Xbothb0 any0 any1 bothb0 vdd vss fa_nand2
+Xbothb1 any2 any3 bothb1 vdd vss fa_nand2
+Xtwosb0 two0 two1 twosb0 vdd vss fa_nor2
+Xtwosb1 two2 two3 twosb1 vdd vss fa_nor2
+Xmany0 bothb0 twosb0 many0 vdd vss fa_nand2
+Xmany1 bothb1 twosb1 many1 vdd vss fa_nand2
+* the halves must differ: lines on in both, or in neither, is an error
+Xnoneb none0 none1 noneb vdd vss fa_nand2
+Xsame none0 none1 noneb same vdd vss fa_oai21
+Xok same many0 many1 ok vdd vss fa_nor3
+
+* ONE-HOT RESTORE
+* runb forces the reset state once ok has been low for the whole slow chain, and holds it
+* until the next edge of s, which comes from ph0 and loads one line. The chain rejects the
+* zero- and two-line overlap of a normal pick. ok alone releases runb, so the release follows
+* that edge as the synchronizer's would, 190 ps after it at ss, before the next edge from ph0
+* even at 3.5 GHz.
+Xfilt1 ok filt1 vdd vss fa_slow  $ four slow gates: 36, 54 and 82 ps to runb at ff, tt and ss, under a third of a 3.5 GHz period
+Xfilt2 filt1 filt2 vdd vss fa_slow
+Xfilt3 filt2 filt3 vdd vss fa_slow
+Xfilt4 filt3 okd vdd vss fa_slow
+
 * MAKE BEFORE BREAK
 * an enable rises two gates after its select and falls two slow gates later than that, so the old
 * and new phase overlap at the mux. Reset forces the ph0 enable on, so s keeps running.
@@ -328,6 +375,20 @@ Cw_a6 a6 vss {0.15f*wload*cfac}
 Cw_a6b a6b vss {0.15f*wload*cfac}
 Cw_a7 a7 vss {0.15f*wload*cfac}
 Cw_a7b a7b vss {0.15f*wload*cfac}
+Cw_any0 any0 vss {0.15f*wload*cfac}
+Cw_any1 any1 vss {0.15f*wload*cfac}
+Cw_any2 any2 vss {0.15f*wload*cfac}
+Cw_any3 any3 vss {0.15f*wload*cfac}
+Cw_bothb0 bothb0 vss {0.15f*wload*cfac}
+Cw_bothb1 bothb1 vss {0.15f*wload*cfac}
+Cw_ckb0 ckb0 vss {0.15f*wload*cfac}
+Cw_ckb1 ckb1 vss {0.15f*wload*cfac}
+Cw_ckb2 ckb2 vss {0.15f*wload*cfac}
+Cw_ckb3 ckb3 vss {0.15f*wload*cfac}
+Cw_ckb4 ckb4 vss {0.15f*wload*cfac}
+Cw_ckb5 ckb5 vss {0.15f*wload*cfac}
+Cw_ckb6 ckb6 vss {0.15f*wload*cfac}
+Cw_ckb7 ckb7 vss {0.15f*wload*cfac}
 Cw_cy cy vss {0.15f*wload*cfac}
 Cw_cyb cyb vss {0.15f*wload*cfac}
 Cw_cyt cyt vss {0.15f*wload*cfac}
@@ -363,6 +424,9 @@ Cw_enb7 enb7 vss {0.15f*wload*cfac}
 Cw_f0 f0 vss {0.15f*wload*cfac}
 Cw_f1 f1 vss {0.15f*wload*cfac}
 Cw_f2 f2 vss {0.15f*wload*cfac}
+Cw_filt1 filt1 vss {0.15f*wload*cfac}
+Cw_filt2 filt2 vss {0.15f*wload*cfac}
+Cw_filt3 filt3 vss {0.15f*wload*cfac}
 Cw_gate0 gate0 vss {0.15f*wload*cfac}
 Cw_gate1 gate1 vss {0.15f*wload*cfac}
 Cw_gate2 gate2 vss {0.15f*wload*cfac}
@@ -390,6 +454,8 @@ Cw_hold7b hold7b vss {0.15f*wload*cfac}
 Cw_k1 k1 vss {0.15f*wload*cfac}
 Cw_k2 k2 vss {0.15f*wload*cfac}
 Cw_k3 k3 vss {0.15f*wload*cfac}
+Cw_many0 many0 vss {0.15f*wload*cfac}
+Cw_many1 many1 vss {0.15f*wload*cfac}
 Cw_next0 next0 vss {0.15f*wload*cfac}
 Cw_next1 next1 vss {0.15f*wload*cfac}
 Cw_next2 next2 vss {0.15f*wload*cfac}
@@ -398,6 +464,11 @@ Cw_next4 next4 vss {0.15f*wload*cfac}
 Cw_next5 next5 vss {0.15f*wload*cfac}
 Cw_next6 next6 vss {0.15f*wload*cfac}
 Cw_next7 next7 vss {0.15f*wload*cfac}
+Cw_none0 none0 vss {0.15f*wload*cfac}
+Cw_none1 none1 vss {0.15f*wload*cfac}
+Cw_noneb noneb vss {0.15f*wload*cfac}
+Cw_ok ok vss {0.15f*wload*cfac}
+Cw_okd okd vss {0.15f*wload*cfac}
 Cw_pair0 pair0 vss {0.15f*wload*cfac}
 Cw_pair1 pair1 vss {0.15f*wload*cfac}
 Cw_pair2 pair2 vss {0.15f*wload*cfac}
@@ -408,7 +479,10 @@ Cw_rs rs vss {0.15f*wload*cfac}
 Cw_rsb rsb vss {0.15f*wload*cfac}
 Cw_rsync1 rsync1 vss {0.15f*wload*cfac}
 Cw_rsync2 rsync2 vss {0.15f*wload*cfac}
+Cw_run run vss {0.15f*wload*cfac}
+Cw_runb runb vss {0.15f*wload*cfac}
 Cw_s s vss {0.15f*wload*cfac}
+Cw_same same vss {0.15f*wload*cfac}
 Cw_sck sck vss {0.15f*wload*cfac}
 Cw_sckb sckb vss {0.15f*wload*cfac}
 Cw_sel0 sel0 vss {0.15f*wload*cfac}
@@ -432,6 +506,12 @@ Cw_turn4 turn4 vss {0.15f*wload*cfac}
 Cw_turn5 turn5 vss {0.15f*wload*cfac}
 Cw_turn6 turn6 vss {0.15f*wload*cfac}
 Cw_turn7 turn7 vss {0.15f*wload*cfac}
+Cw_two0 two0 vss {0.15f*wload*cfac}
+Cw_two1 two1 vss {0.15f*wload*cfac}
+Cw_two2 two2 vss {0.15f*wload*cfac}
+Cw_two3 two3 vss {0.15f*wload*cfac}
+Cw_twosb0 twosb0 vss {0.15f*wload*cfac}
+Cw_twosb1 twosb1 vss {0.15f*wload*cfac}
 Cw_w3b w3b vss {0.15f*wload*cfac}
 Cw_w4b w4b vss {0.15f*wload*cfac}
 .ends

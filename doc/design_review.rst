@@ -150,8 +150,8 @@ covers yet says so.
        pulse of one phase step.
      - A stand-in run with ideal phases at 3.5 GHz at ss picked every phase
        right at w = 40, 41 and 47, with 64 ps of slack and s low for at
-       least 42.9 ps. The fa bench runs the ring at 3.0 GHz only, so the
-       3.5 GHz runs on the real ring are listed as open.
+       least 42.9 ps. On the real ring at 3.5 GHz at ss the fa bench found
+       s low for 17.7 ps and wrong picks at w = 40 and 41 (DR-17).
    * - SR-4
      - A trim law of 2 uA x trim cannot reach 1.43 uA, so N = 14 runs 40 %
        hot.
@@ -226,9 +226,15 @@ covers yet says so.
      - blocker
      - The s domain is mended for 5.6 GHz at ss, and a corrupted select
        returns to one-hot.
-     - Not covered yet: the adder is unchanged and the fa bench runs the
-       ring at 3.0 GHz. The wire-load study (``doc/wireload.md``) shows the
-       same wrong picks at ss with the wire loads doubled, at 3.0 GHz and
+     - The fa bench runs w = 40 and 41 with the ring at 3.5 GHz at ss
+       (``fa.f_err_max_ppm``, ``fa.pick_errors``) and, at every corner, a
+       restore case that starts with two select lines four steps apart.
+       The restore is built: that case picked every phase right from the
+       second accumulator pattern on (tt, ss and ff). The s domain is not
+       mended yet: at 3.5 GHz at ss s was low for 17.7 ps, 31 picks were
+       wrong and the restore brought the adder back 16 times, so fa_range
+       is open. The wire-load study (``doc/wireload.md``) shows the same
+       wrong picks at ss with the wire loads doubled, at 3.0 GHz and
        w = 44.
    * - DR-18
      - Mismatch alone takes one seed's phase spacing to the 4 ps limit.

@@ -234,3 +234,177 @@ def test_netlist_without_the_detector_fails(tmp_path):
                      if path.stem not in ("ringphase", "pfd"))
     with pytest.raises(NetlistError, match="pfd_drive"):
         fa.adder_deck(deck_corner(tmp_path, text), 44, 8, 0.41, 7e-9, 4.5e-12)
+
+
+# PICKS, RESTORE AND S TIMING
+
+PERIOD = 1 / 3.0e9
+MUX = 40e-12
+
+
+def picks_after(release, w, count):
+    """s edges of a healthy adder released at release: the next ph0 edge, then count picks."""
+    first = np.ceil(release / PERIOD) * PERIOD
+    x = (w - w % 8) + w * np.arange(count)
+    return np.concatenate([[first], first + (x // 8) * PERIOD / 8]) + MUX
+
+
+def ph0_edges(stop):
+    return np.arange(0.0, stop, PERIOD)
+
+
+def test_healthy_picks_are_all_right_and_a_swapped_pick_is_found():
+    s = picks_after(1e-9, 44, 40)
+    ph0 = ph0_edges(s[-1] + 2 * PERIOD)
+    end = s[-1] + 2 * PERIOD
+    segments = fa.pick_segments(s, ph0, np.array([1e-9]), np.array([]), end, 44, MUX, PERIOD)
+    assert len(segments) == 1
+    assert segments[0]["picked"].size == 40
+    assert np.all(segments[0]["picked"] == segments[0]["ideal"])
+    assert fa.leading_right(segments[0]) == 40
+
+    # the 11th pick one step late reads as a wrong phase
+    late = s.copy()
+    late[11] += PERIOD / 8
+    segment = fa.pick_segments(late, ph0, np.array([1e-9]), np.array([]), end, 44, MUX, PERIOD)[0]
+    assert int(np.sum(segment["picked"] != segment["ideal"])) == 1
+    assert fa.leading_right(segment) == 10
+
+
+def test_picks_after_a_restore_start_again_from_reset():
+    first = picks_after(1e-9, 41, 12)
+    restore = first[-1] + 0.1e-9
+    release = restore + 0.4e-9
+    second = picks_after(release, 41, 20)
+    ph0 = ph0_edges(second[-1] + 2 * PERIOD)
+    end = second[-1] + 2 * PERIOD
+    s = np.concatenate([first, second])
+    segments = fa.pick_segments(s, ph0, np.array([1e-9, release]), np.array([restore]), end, 41, MUX, PERIOD)
+    assert [segment["picked"].size for segment in segments] == [12, 20]
+    assert all(fa.leading_right(segment) == segment["picked"].size for segment in segments)
+
+    # judged as one run, the picks after the restore do not follow the accumulator
+    whole = fa.pick_segments(s, ph0, np.array([1e-9]), np.array([]), end, 41, MUX, PERIOD)[0]
+    assert int(np.sum(whole["picked"] != whole["ideal"])) > 10
+
+
+def test_one_hot_time_of_a_two_line_select_cleared_at_an_edge():
+    time = np.arange(0, 2e-9, 1e-12)
+    lines = [np.zeros(time.size) for _ in range(8)]
+    lines[2][time < 1.10e-9] = 0.7
+    lines[6][time < 1.12e-9] = 0.7
+    lines[0][time >= 1.15e-9] = 0.7
+    # one line alone from 1.10 to 1.12 ns is a step of the clearing, not one-hot
+    assert fa.one_hot_time(time, lines, 0.35, 0.1e-9, 50e-12) == pytest.approx(1.15e-9, abs=1e-12)
+    assert fa.one_hot_time(time, lines, 0.35, 0.1e-9, 10e-12) == pytest.approx(1.10e-9, abs=1e-12)
+    # a line that comes back within the hold time breaks the stretch
+    lines[5][(time > 1.18e-9) & (time < 1.19e-9)] = 0.7
+    assert fa.one_hot_time(time, lines, 0.35, 0.1e-9, 50e-12) == pytest.approx(1.19e-9, abs=1e-12)
+
+
+def test_select_that_never_reads_one_hot_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    lines = [np.full(time.size, 0.7 if k in (3, 7) else 0.0) for k in range(8)]
+    with pytest.raises(fa.BenchError, match="one-hot"):
+        fa.one_hot_time(time, lines, 0.35, 0.0, 10e-12)
+
+
+def test_least_high_and_low_times_in_either_order():
+    for lows in ((20e-12, 30e-12), (30e-12, 20e-12)):
+        rises = np.array([0.0, 100e-12 + lows[0], 200e-12 + lows[0] + lows[1]])
+        falls = np.array([100e-12, 200e-12 + lows[0]])
+        high, low = fa.high_low(rises, falls)
+        assert low == pytest.approx(20e-12)
+        assert high == pytest.approx(100e-12)
+    with pytest.raises(fa.BenchError):
+        fa.high_low(np.array([0.0]), np.array([]))
+
+
+def test_fault_state_holds_two_lines_and_a_quiet_filter():
+    state = fa.fault_state((2, 6), 0.665)
+    values = dict(item[2:].split(")=") for item in state.split()[1:])
+    assert [k for k in range(8) if values[f"fa.sel{k}"] == "0.6650"] == [2, 6]
+    assert all(values[f"fa.sel{k}.y"] == ("0" if k in (2, 6) else "0.6650") for k in range(8))
+    assert values["fa.ok"] == "0.6650" and values["fa.okd"] == "0.6650" and values["fa.runb"] == "0"
+    assert values["fa.rsync2"] == "0.6650"
+
+
+def test_restore_deck_holds_reset_released_and_writes_the_select(tmp_path):
+    deck, _ = fa.adder_deck(deck_corner(tmp_path), 44, 8, 0.41, 7e-9, 4.5e-12, fault=(2, 6))
+    assert "VRST rstsrc 0 {vdd}" in deck
+    assert "v(fa.sel2)=0.7000" in deck
+    assert "v(fa.runb) v(fa.sel0)" in deck
+    plain, _ = fa.adder_deck(deck_corner(tmp_path), 44, 8, 0.41, 7e-9, 4.5e-12)
+    assert "v(fa.sel" not in plain
+
+
+def test_restore_without_waveforms_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        fa.analyse_restore(fake_corner(), 44, tmp_path, MUX)
+    (tmp_path / "waves.dat").write_text("0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n")
+    with pytest.raises(spice.SimulationError, match="columns"):
+        fa.analyse_restore(fake_corner(), 44, tmp_path, MUX)
+
+
+def test_restore_length_holds_its_patterns():
+    pattern = 16 * (44 / 8) / 8 / 3.0e9
+    assert pattern == pytest.approx(3.667e-9, rel=1e-3)
+    assert fa.restore_length(44, 3.0e9) > fa.RESTORE_PATTERNS * pattern
+
+
+def test_setting_for_the_fast_target(ladders, monkeypatch):
+    monkeypatch.setitem(fa.START_BAND, "tt", 8)
+    band, vctrl, expected, ladder, slope = fa.choose_setting(fake_corner(), 3.5e9, {"tt": 5})
+    assert ring(band, vctrl) == pytest.approx(3.5e9, rel=1e-6)
+    frequencies = {code: ring(code, VMID) for code in range(32)}
+    assert band == min(frequencies, key=lambda code: abs(frequencies[code] - 3.5e9))
+
+
+def restore_waves(folder, wrong_pick=None):
+    """A restore run written as the bench's wrdata file: ok falls at 10 ps, runb rises at 60 ps,
+    rs falls at 80 ps, lines 2 and 6 clear at 250 ps, line 0 is on from 270 ps and rs rises at
+    400 ps. s follows ph0 until the first edge after the release and then picks as w = 44 does."""
+    time = np.arange(0, 8.5e-9, 1e-12)
+    ph = [(((time - k * PERIOD / 8) % PERIOD) < PERIOD / 2) * 0.7 for k in range(8)]
+    release = 400e-12
+    picks = picks_after(release, 44, 40)
+    edges = np.concatenate([np.arange(0, release, PERIOD) + MUX, picks])
+    if wrong_pick is not None:
+        edges[np.searchsorted(edges, release) + wrong_pick] += PERIOD / 8
+    s = np.zeros(time.size)
+    for edge in edges:
+        s[(time >= edge) & (time < edge + 60e-12)] = 0.7
+    step = lambda at, up: np.where(time >= at, 0.7 if up else 0.0, 0.0 if up else 0.7)
+    sel = [np.zeros(time.size) for _ in range(8)]
+    sel[2] = step(250e-12, False)
+    sel[6] = step(250e-12, False)
+    sel[0] = step(270e-12, True)
+    waves = {"s": s, "fa_out": np.zeros(time.size), "ok": step(10e-12, False), "runb": step(60e-12, True),
+             "rs": np.where((time >= 80e-12) & (time < release), 0.0, 0.7)}
+    waves.update({f"ph{k}": ph[k] for k in range(8)})
+    waves.update({f"sel{k}": sel[k] for k in range(8)})
+    columns = []
+    for name in fa.RESTORE_PROBES:
+        columns += [time, waves[name]]
+    np.savetxt(folder / "waves.dat", np.column_stack(columns))
+    # picks from the second accumulator pattern (16 picks, 11 periods) to a period before the end
+    return int(np.sum((picks[1:] >= 10e-12 + 11 * PERIOD) & (picks[1:] < time[-1] - PERIOD)))
+
+
+def test_restore_figures_of_a_known_run(tmp_path):
+    judged = restore_waves(tmp_path)
+    result = fa.analyse_restore(fake_corner(), 44, tmp_path, MUX)
+    assert result["filter"] == pytest.approx(50e-12, abs=1e-12)
+    assert result["one_hot"] == pytest.approx(260e-12, abs=1e-12)
+    assert result["release"] == pytest.approx(390e-12, abs=1e-12)
+    assert result["restores"] == 1
+    assert result["pick_errors"] == 0
+    assert result["picks"] == judged == 19
+
+
+def test_restore_counts_a_late_pick_in_the_judged_patterns(tmp_path):
+    restore_waves(tmp_path, wrong_pick=30)
+    assert fa.analyse_restore(fake_corner(), 44, tmp_path, MUX)["pick_errors"] == 1
+    # a wrong pick inside the first pattern is left to the restore
+    restore_waves(tmp_path, wrong_pick=5)
+    assert fa.analyse_restore(fake_corner(), 44, tmp_path, MUX)["pick_errors"] == 0

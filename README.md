@@ -72,6 +72,18 @@ and ff (0.735 V, -40 C, passives -20 %).
 Not built yet, and listed in `signoff/pending`: the four flow rows. How every
 row moves when the wire loads double is in `doc/wireload.md`.
 
+Since that run the adder has a one-hot restore, and its bench runs w = 40 and
+41 with the ring at 3.5 GHz at ss on the band and vctrl of a second tuning
+run. There s is low for only 17.7 ps and the picks fail until the phase
+buffers come to 50 % duty, so fa_range is in `signoff/pending` (381,336 ppm,
+31 wrong picks, and the restore brought the adder back 16 times). At 3.0 GHz
+the bench read fa_tie 22.7, 22.3 and 22.9 ps and fa_range 32, 65 and 11 ppm
+at tt, ss and ff, with no wrong pick and no restore. A restore case that
+starts with two select lines four steps apart read one-hot 273, 303 and
+251 ps after the fault and picked every phase right from the second
+accumulator pattern on (`signoff sim` of the fa bench at each corner,
+schematic).
+
 The loop is judged by two runs, as the whole transistor deck (about 1,000
 devices) costs about 20 ms a time step in ngspice:
 
@@ -293,6 +305,11 @@ run (commit 56015fe):
 | all | | | 253.4 without the faults, about 300 with them, so the bound is about 345 | 264.3 without the faults |
 
 On 8 cores `.ci/run` took about 58 minutes of wall time up to the fault runs, which were still running when this was written (the R1 fault reruns the model bench, about 10 CPU-minutes a corner, and the ring fault the phases bench, about 6), so the run's whole CPU total and its verdict line are not in this README. By then the ring fault had read 28.0, 17.8 and 49.8 ps of spacing error at tt, ss and ff (limit 4), and the R1 fault 10.9 and 16.6 deg of margin at tt and ss (limit 55), with its ff call still running.
+
+The fa bench's restore case and, at ss, its 3.5 GHz tuning run and codes
+came after that run. One call took 16.2, 20.9 and 24.5 CPU-minutes at tt, ss
+and ff (`signoff sim`, three calls side by side with other work on the
+machine), and at ff the w = 63 deck stalled 0.28 ns in at 3 ps and ran at 2 ps.
 
 The machine's speed is not constant, so CPU figures of different runs do not
 compare one to one. Against the previous whole run (248.5 CPU-minutes) the

@@ -42,9 +42,11 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The TSPC output falls one stage earlier than it rises, which skewed fa_out by 6.7 ps at tt and 9.3 ps at ss. A 1-fin output pull-down in the toggle flop and a larger n device in the output inverter bring it to -2 to +1.3 ps.
 - A single w = 40 pattern still reads up to 350 ppm at ss, because the runs start the ring with vring at vctrl while it settles about 30 mV lower, and at ss it is still slowing 10 ns in. Four patterns are kept at w = 40.
 - The frequency error over one short pattern just after start-up read 147 to 230 ppm. The bench now compares against the same number of ph0 periods and measures w = 40 over four patterns.
+- The select register's TSPC flops precharge only while s is low, and on the smallest turn s is low for one phase step less the phases' high time beyond half a period. With the ring at 3.5 GHz at ss that left 16 to 19 ps where a select flop needs about 20 ps (design review, DR-17). A flop kept its old line, two lines stayed on, and nothing brought the select back to one-hot, so fa_out stopped until fa_rstb. The main fix is the phase buffers' duty. As a safety net, a static check now reads whether exactly one select line is on, and an error that outlasts four slow inverters forces the reset state through rs and rsb until the next edge of s, which comes from ph0 and loads one line again. ok releases the reset at once, so the release follows that edge as the synchronizer's does. The chain delays the forced reset by 54 ps at tt, 82 ps at ss and 36 ps at ff (fa bench, restore case). A case that starts with two lines four steps apart, which holds s high, read one-hot 251 to 303 ps after the fault at every corner and picked every phase right from the second accumulator pattern on. At 3.0 GHz no restore fired at any corner. At 3.5 GHz at ss s was still low for only 17.7 ps, and w = 40 and 41 picked 31 phases wrong, but the restore brought the adder back 16 times, with two or three right picks after each, where it had stopped before. fa_range stays open at ss until the phase buffers are mended.
 
 ## Simulation
 
+- With the one-hot check added, the adder deck at w = 63 at ff stalled 0.28 ns into its run at 3 ps and ran at 2 ps, which cost about 3 CPU-minutes. The nodes that moved most in the last steps were the inner stack nodes of the check's gates (none0, none1, ok), which switch together as the select register leaves reset. The same deck with the adder of the last commit held 3 ps over that stretch. Not mended.
 - At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
 - The whole loop deck stalled in its first nanosecond at 3 ps at ff and at 4 ps at tt, so it ran at 2 ps. Writing every node of a stalled run showed where: the kit INVx2 that stands for the PHY's first stage drove nothing, and its extracted output overshot to 0.85 V and switched within one 3 ps step; once it was loaded, the output of the divider's load copy, an inverter of 32 and 24 fins that stands for eight flops' clock gates, fell 0.5 V within one step on a single wire load. The PHY's first stage now drives 2 fF and the controller's clock inverter 4 fF, less than two inputs of their own size (1.19 and 2.34 fF in the kit's Liberty), and the load copy's output about 8 fF (an estimate of the eight flops' clocked nodes). The whole deck then ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff, and the adder decks at 4.5 ps at tt and ss with the same picks and a TIE within 0.2 ps. At ff the adder decks still stall at 3 ps, on the divider's output, which the fa bench leaves without the detector's input, and on the load copy's node, and run at 2 ps.
 - The fa bench left the divider's output fb and the first mux gate on each phase of its tuning deck driving nothing, so at ff its adder decks stalled at 3 ps and ran at 2 ps, and its tuning deck ran at 1 ps. fb now drives the detector's two input stages and its flip-flop, held in reset, and each tuning mux gate drives a pair gate as the enabled gate does in the adder, which drives a quad gate held low. Both decks then hold 3 ps at ff. Against 2 ps runs at ff the TIE at w = 44 moved 0.2 ps and the frequency error at w = 40 moved 12 ppm. A tuning run at 4.5 ps at tt and ss set vctrl 0.3 to 0.4 mV higher and moved fa_range at tt from 30 to 54 ppm, so tuning stays at 2 ps there. The ff call fell from 33.1 to 23.3 CPU-minutes on the first-cut ring.
