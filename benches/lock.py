@@ -9,8 +9,8 @@ from ringphase import blocks, measure, settling, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie
 from ringphase.netlist import NetlistError
 from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
-from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, calibrated_ring, detector_idle, main_run,
-                             pwl_clock, refbuf_delay, secant_pre_runs, start_point)
+from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, StepHold, at_shorter_steps, calibrated_ring, detector_idle,
+                             main_run, pwl_clock, refbuf_delay, secant_pre_runs, start_point)
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -126,11 +126,14 @@ def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_
     # so its first feedback edge moves with the start values and is read from the last pre-run.
     pre_stop = RSTB_RELEASE_S + FIRST_FB_WITHIN * N_LOCK / F_TARGET_HZ
 
+    hold = StepHold(steps)
+
     def pre_run(vctrl, vring):
         _, step = spice.run_stepped(
             lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
                                          "whole transistor deck, reference held low", step),
-            folder, "pre", steps)
+            folder, "pre", hold.steps)
+        hold.took(step)
         time, waves = spice.read_wrdata(folder / "tr.dat", WAVES)
         return time, waves, step
 

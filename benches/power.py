@@ -10,8 +10,8 @@ import numpy as np
 from ringphase import measure, netlist, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, tie
 from ringphase.ring import KIT, clock_load, phy_loads, supplies
-from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, at_shorter_steps, calibrated_ring, detector_idle, main_run,
-                             pwl_clock, refbuf_delay, secant_pre_runs, start_point)
+from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, StepHold, at_shorter_steps, calibrated_ring, detector_idle,
+                             main_run, pwl_clock, refbuf_delay, secant_pre_runs, start_point)
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -283,11 +283,14 @@ def whole_runs(corner, folder, split_text, ports, band, trim, vctrl, vring, slop
     """Pre-runs with the reference held low up to the first feedback edge, then the run in lock."""
     stop = RSTB_RELEASE_S + FIRST_FB_WITHIN_S
 
+    hold = StepHold(steps)
+
     def pre_run(vctrl, vring):
         _, step = spice.run_stepped(
             lambda step: power_deck(corner, split_text, ports, band, trim, vctrl, vring, [], stop,
                                     "whole deck with a supply a block, reference held low", step),
-            folder, "pre", steps)
+            folder, "pre", hold.steps)
+        hold.took(step)
         time, waves = spice.read_wrdata(folder / "power.dat", WAVES)
         return time, waves, step
 

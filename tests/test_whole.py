@@ -86,3 +86,33 @@ def test_other_failures_of_an_attempt_are_not_retried():
 
     with pytest.raises(measure.MeasurementError, match="no feedback edge"):
         whole.at_shorter_steps(attempt, [4.5e-12, 3e-12])
+
+
+# ONE STEP FOR EVERY RUN
+
+def test_a_step_hold_keeps_later_runs_at_the_step_a_run_fell_to():
+    hold = whole.StepHold([3e-12, 2e-12, 1e-12])
+    hold.took(3e-12)
+    assert hold.steps == [3e-12, 2e-12, 1e-12]
+    hold.took(2e-12)
+    assert hold.steps == [2e-12, 1e-12]
+    hold.took(3e-12)
+    assert hold.steps == [2e-12, 1e-12]
+
+
+def test_a_secant_across_two_steps_falls_back_to_the_given_slope():
+    # the first run stalled down to 2 ps, which reads the ring 400 ppm fast; the rest hold 3 ps
+    steps = iter([2e-12] + [3e-12] * 5)
+    frequency = {2e-12: lambda vctrl: 3.0e9 * (1 + 4e-4) + 8e9 * (vctrl - 0.40),
+                 3e-12: lambda vctrl: 2.999e9 + 8e9 * (vctrl - 0.40)}
+
+    def run(vctrl, vring):
+        step = next(steps)
+        time, waves, _ = ring_run(frequency[step])[0](vctrl, vring)
+        return time, waves, step
+
+    # with the slope taken across the two steps the third run is still 470 ppm off
+    pre = pre_runs(run, slope=8e9, runs=3)
+    assert abs(pre["error"]) < 1e-4 and pre["runs"] == 3
+    assert pre["step"] == 3e-12
+    assert pre["vctrl"] == pytest.approx(0.40 + 1e6 / 8e9, abs=2e-6)

@@ -152,6 +152,7 @@ def secant_pre_runs(run, vctrl, vring, slope_hz_per_v, target_hz, tolerance, run
     gives (time, waves, step) with waves fb, ph0 and vring. The frequency is read between
     settled_s and that edge, and the slope comes from the last two runs once there are two.
     """
+    given_slope = slope_hz_per_v
     tried = []
     for attempt in range(runs):
         time, waves, step = run(vctrl, vring)
@@ -166,14 +167,29 @@ def secant_pre_runs(run, vctrl, vring, slope_hz_per_v, target_hz, tolerance, run
               f"{frequency / 1e9:.5f} GHz, first feedback edge {fbs[0] * 1e9:.4f} ns", file=sys.stderr)
         if abs(error) < tolerance:
             return dict(vctrl=vctrl, vring=vring, first_fb=float(fbs[0]), step=step, error=error, runs=attempt + 1)
-        tried.append((vctrl, frequency))
+        # a shorter step reads the ring faster (about 400 ppm from 3 to 2 ps at ff), so a secant
+        # across two steps is wrong, and the slope starts again from the one given
+        tried.append((vctrl, frequency, step))
         if len(tried) > 1:
-            (v0, f0), (v1, f1) = tried[-2:]
-            if f1 != f0 and v1 != v0:
+            (v0, f0, s0), (v1, f1, s1) = tried[-2:]
+            if s0 != s1:
+                slope_hz_per_v = given_slope
+            elif f1 != f0 and v1 != v0:
                 slope_hz_per_v = (f1 - f0) / (v1 - v0)
         vring = float(np.mean(waves["vring"][settled])) - error * target_hz / slope_hz_per_v
         vctrl -= error * target_hz / slope_hz_per_v
     raise measure.MeasurementError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {runs} runs")
+
+
+class StepHold:
+    """Steps that a series of runs may take: once a run has stalled down to a shorter step, the
+    runs after it start there, so that every pre-run and the main run read the ring at one step."""
+
+    def __init__(self, steps):
+        self.steps = list(steps)
+
+    def took(self, step):
+        self.steps = [candidate for candidate in self.steps if candidate <= step]
 
 
 def at_shorter_steps(attempt, steps):
