@@ -226,7 +226,11 @@ def choose_setting(corner):
     probe = frequency(corner, band, level + VCTRL_PROBE_V, "probe")
     slope = (probe - tried[band]) / VCTRL_PROBE_V
     if slope <= 0:
-        raise BenchError(f"band {band}: the ring does not speed up with vctrl")
+        # a ring that does not tune still has phases to judge: the vco bench holds its tuning, and
+        # the spacing is taken against the run's own period, so the band stays at vmid
+        print(f"# band {band}: the ring does not speed up with vctrl ({tried[band] / 1e9:.4f} GHz at vmid, "
+              f"{probe / 1e9:.4f} GHz {VCTRL_PROBE_V * 1e3:g} mV above), so no vctrl step", file=sys.stderr)
+        return band, level, tried
     vctrl = float(np.clip(level + (F_TARGET_HZ - tried[band]) / slope, 0.25, corner.vdd - 0.15))
     return band, vctrl, tried
 

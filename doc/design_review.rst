@@ -5,7 +5,7 @@ The plan was read by reviewers who had no part in it, each hunting one kind of
 failure, and worked by hand calculation. A second reading of the plan and the
 specification added the SR cases below, and a review of the first loop added
 DR-12 to DR-18, and a review of the calibrated loop added DR-19 to DR-26, of
-which only DR-25 is built so far. The first two readings simulated nothing. Each case is kept
+which only DR-25 is built so far, with the cause of DR-17. The first two readings simulated nothing. Each case is kept
 here with its fix and the test or run that covers it, and a case that nothing
 covers yet says so.
 
@@ -148,11 +148,11 @@ covers yet says so.
        the FA is released.
      - serious
      - The s domain is budgeted for the ring at 3.5 GHz, with its least low
-       pulse of one phase step.
-     - A stand-in run with ideal phases at 3.5 GHz at ss picked every phase
-       right at w = 40, 41 and 47, with 64 ps of slack and s low for at
-       least 42.9 ps. On the real ring at 3.5 GHz at ss the fa bench found
-       s low for 17.7 ps and wrong picks at w = 40 and 41 (DR-17).
+       pulse of one phase step less the phases' excess high time.
+     - The fa bench at ss runs w = 40 and 41 with the ring at 3.51 GHz on
+       the band and vctrl of its own tuning run: every pick right, 9.4 and
+       12.4 ppm, s low for at least 39.2 ps. The stand-in with ideal phases
+       is no longer the evidence.
    * - SR-4
      - A trim law of 2 uA x trim cannot reach 1.43 uA, so N = 14 runs 40 %
        hot.
@@ -225,18 +225,19 @@ covers yet says so.
    * - DR-17
      - The flying adder stalls with the real ring at 3.5 GHz at ss.
      - blocker
-     - The s domain is mended for 5.6 GHz at ss, and a corrupted select
-       returns to one-hot.
-     - The fa bench runs w = 40 and 41 with the ring at 3.5 GHz at ss
-       (``fa.f_err_max_ppm``, ``fa.pick_errors``) and, at every corner, a
-       restore case that starts with two select lines four steps apart.
-       The restore is built: that case picked every phase right from the
-       second accumulator pattern on (tt, ss and ff). The s domain is not
-       mended yet: at 3.5 GHz at ss s was low for 17.7 ps, 31 picks were
-       wrong and the restore brought the adder back 16 times, so fa_range
-       is open. The wire-load study (``doc/wireload.md``) shows the same
-       wrong picks at ss with the wire loads doubled, at 3.0 GHz and
-       w = 44.
+     - The phase buffers run at 50 % duty, so s stays low for about a whole
+       phase step on the smallest turn, and a static one-hot check of the
+       select lines forces the reset state when no line or two lines are
+       on, until the next edge of s from ph0.
+     - The fa bench at every corner, with w = 40 and 41 at 3.5 GHz at ss in
+       ``fa.f_err_max_ppm`` and ``fa.pick_errors``: every pick right, s low
+       for at least 39.2 ps at 3.5 GHz at ss, and a restore case started
+       with select lines 2 and 6 on that picks right from the second
+       accumulator pattern on. The phases bench prints the phases' duty
+       (50.4 to 51.0 %). The budget is in ``doc/adder_timing.md``. Not
+       covered: with the wire loads doubled at ss, w = 41 at 3.5 GHz picked
+       57 of 73 phases a ring period late with the select one-hot and s low
+       for 41.1 ps, a cause not traced yet.
    * - DR-18
      - Mismatch alone takes one seed's phase spacing to the 4 ps limit.
      - serious

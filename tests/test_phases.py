@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -167,3 +168,35 @@ def test_phase_duties_window_without_a_whole_cycle_fails():
     time, waves = duty_waves([0.5] * 8)
     with pytest.raises(MeasurementError):
         phases.phase_duties(time, waves, 0.5 * PERIOD, 1.2 * PERIOD, VDD)
+
+
+# BAND AND VCTRL
+
+def ring_frequencies(kv_over_f):
+    """Band k runs at 6 GHz / (1 + k / 8) at vmid, scaled by (1 + kv_over_f x (vctrl - vmid))."""
+    corner = SimpleNamespace(vdd=0.70)
+    mid = phases.vmid(corner)
+
+    def frequency(corner, band, vctrl, name):
+        return 6e9 / (1 + band / 8) * (1 + kv_over_f * (vctrl - mid))
+    return corner, mid, frequency
+
+
+def test_setting_steps_vctrl_onto_the_target_on_the_nearest_band(monkeypatch):
+    corner, mid, frequency = ring_frequencies(2.0)
+    monkeypatch.setattr(phases, "frequency", frequency)
+    band, vctrl, tried = phases.choose_setting(corner)
+    assert band == 8
+    assert frequency(corner, band, vctrl, "") == pytest.approx(3.0e9, rel=1e-3)
+    assert vctrl == pytest.approx(mid, abs=1e-6)
+    corner, mid, frequency = ring_frequencies(2.0)
+    monkeypatch.setattr(phases, "frequency", lambda c, b, v, n: 1.02 * frequency(c, b, v, n))
+    band, vctrl, _ = phases.choose_setting(corner)
+    assert vctrl < mid
+
+
+def test_a_ring_that_does_not_tune_stays_at_vmid(monkeypatch):
+    corner, mid, frequency = ring_frequencies(-0.5)
+    monkeypatch.setattr(phases, "frequency", frequency)
+    band, vctrl, _ = phases.choose_setting(corner)
+    assert band == 8 and vctrl == mid
