@@ -180,8 +180,10 @@ covers yet says so.
        The README gives the last whole run's total against the floor
        table's bound. The loop calls came under 30 CPU-minutes once the
        settling run and the whole deck became benches of their own
-       (DR-25). A machine with two cores still cannot run the whole run
-       within CI's 120 minutes, which stays open in ``signoff/pending``.
+       (DR-25): the last whole run took 158.1 CPU-minutes with the faults,
+       its longest call 16.6, which two cores would need at least
+       79 minutes for. The same settling deck took up to 2.5 times as
+       long in other runs on this machine, so that margin is not large.
    * - DR-13
      - The preset reached C1 through about 10 k and R1 with a follower that
        slewed 70 pF at 0.14 V/us, so a Kv count read 28 to 34 % low and cold
@@ -262,4 +264,6 @@ covers yet says so.
        start point and pre-runs). Each simulates what it needs again and
        reads no result of another bench.
      - The CPU report of the last whole run in the README: every call
-       under 30 CPU-minutes, and the R1 fault reruns only the model bench.
+       under 30 CPU-minutes (the longest 16.6), 158.1 CPU-minutes in all,
+       and the R1 fault reruns only the model bench (about 2 CPU-minutes a
+       corner).
