@@ -239,7 +239,8 @@ covers yet says so.
        (50.4 to 51.0 %). The budget is in ``doc/adder_timing.md``. Not
        covered: with the wire loads doubled at ss, w = 41 at 3.5 GHz picked
        57 of 73 phases a ring period late with the select one-hot and s low
-       for 41.1 ps, a cause not traced yet.
+       for 41.1 ps, because the low accumulator's third bit missed its
+       setup at the end of the ripple carry.
    * - DR-18
      - Mismatch alone takes one seed's phase spacing to the 4 ps limit.
      - serious

@@ -282,7 +282,10 @@ at ss with wload = 2 picked every 3.0 GHz code and w = 40 at 3.5 GHz right,
 with s low for at least 41.1 ps and fa_tie 23.5 ps, but w = 41 at 3.5 GHz
 picked 57 of 73 phases a whole ring period late (24,900 ppm) with the select
 still one-hot (`signoff sim` of each bench at ss with `--at wload=2`,
-schematic). That cause is not traced yet.
+schematic). There the low accumulator's third bit misses its setup at the
+end of the ripple carry (its input falls 12 to 15 ps before the edge of sck,
+53 ps with wload = 1), so the accumulator never carries. It is not mended
+(`doc/adder_timing.md`).
 
 ### Power-on
 

@@ -53,9 +53,15 @@ pattern on must be right.
 
 - At ss with doubled wire loads and the ring at 3.5 GHz, w = 41 picked 57
   of 73 phases wrong with s low for at least 41.1 ps and no restore (fa
-  bench, ss, `--at wload=2`, schematic). The select stayed one-hot and picks
-  came a whole ring period late, so a flop held its state on a pick path
-  other than the precharge. w = 40 at 3.5 GHz and every 3.0 GHz code picked
-  right in the same run. The cause is not traced yet.
+  bench, ss, `--at wload=2`, schematic). The select register captured every
+  pick that its inputs asked for, but the low accumulator's third bit never
+  set: its input df2, at the end of the ripple carry from f0 and f1 through
+  two mirror adders, fell only 12 and 15 ps before the edge of sck, and the
+  flop f2 kept its old state. x[2:0] then counted 0 to 3 and never carried,
+  so every turn was five steps. With wload = 1 the same deck's df2 fell
+  53 ps before the edge and f2 set (decks of the fa bench's w = 41 runs at
+  3.5 GHz at ss, with the accumulator's nodes written out). The carry path
+  needs a shorter chain, such as the sum bits of the 3-bit add computed with
+  w[2:0] held, before the wire loads can double at 3.5 GHz.
 - The check catches no line and two or more lines on, not a register that
   holds a valid one-hot state on every pick.

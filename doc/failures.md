@@ -44,7 +44,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - A single w = 40 pattern still reads up to 350 ppm at ss, because the runs start the ring with vring at vctrl while it settles about 30 mV lower, and at ss it is still slowing 10 ns in. Four patterns are kept at w = 40.
 - The frequency error over one short pattern just after start-up read 147 to 230 ppm. The bench now compares against the same number of ph0 periods and measures w = 40 over four patterns.
 - The select register's TSPC flops precharge only while s is low, and on the smallest turn s is low for one phase step less the phases' high time beyond half a period. With the ring at 3.5 GHz at ss that left 16 to 19 ps where a select flop needs about 20 ps (design review, DR-17). A flop kept its old line, two lines stayed on, and nothing brought the select back to one-hot, so fa_out stopped until fa_rstb. The main fix is the phase buffers' duty. As a safety net, a static check now reads whether exactly one select line is on, and an error that outlasts four slow inverters forces the reset state through rs and rsb until the next edge of s, which comes from ph0 and loads one line again. ok releases the reset at once, so the release follows that edge as the synchronizer's does. The chain delays the forced reset by 54 ps at tt, 82 ps at ss and 36 ps at ff (fa bench, restore case). A case that starts with two lines four steps apart, which holds s high, read one-hot 251 to 303 ps after the fault at every corner and picked every phase right from the second accumulator pattern on. At 3.0 GHz no restore fired at any corner. At 3.5 GHz at ss s was still low for only 17.7 ps, and w = 40 and 41 picked 31 phases wrong, but the restore brought the adder back 16 times, with two or three right picks after each, where it had stopped before. With the phase buffers at 50 % duty, s stays low for at least 39.2 ps at 3.5 GHz at ss, and every pick of w = 40 and 41 there is right (fa bench, ss, whole run).
-- The restore catches a select with no line or two lines on, and nothing else. With the wire loads doubled at ss (fa bench, ss, wload = 2) every turn of five at 3.0 GHz left s low for 20.5 to 24 ps, and the whole select register and accumulator held their state at the next edge, so the same phase came again one ring period later. That state is one-hot and legal, so no restore fired, and w = 40 to 47 picked wrong (145,000 to 615,000 ppm) while w = 63 met its row. The restore case at that corner forced the reset 120 ps after the fault and read one-hot after 662 ps, and its later picks failed in the same way. Only a longer low pulse of s, or a select register clocked by a pulse, mends this. With the phase buffers at 50 % duty the same corner (fa bench, ss, wload = 2) left s low for at least 41.1 ps and picked every 3.0 GHz code and w = 40 at 3.5 GHz right, but w = 41 at 3.5 GHz picked 57 of 73 phases wrong, a whole ring period late, with no restore. The select stayed one-hot, so a flop held its state on some other path than the precharge. Not traced yet.
+- The restore catches a select with no line or two lines on, and nothing else. With the wire loads doubled at ss (fa bench, ss, wload = 2) every turn of five at 3.0 GHz left s low for 20.5 to 24 ps, and the whole select register and accumulator held their state at the next edge, so the same phase came again one ring period later. That state is one-hot and legal, so no restore fired, and w = 40 to 47 picked wrong (145,000 to 615,000 ppm) while w = 63 met its row. The restore case at that corner forced the reset 120 ps after the fault and read one-hot after 662 ps, and its later picks failed in the same way. Only a longer low pulse of s, or a select register clocked by a pulse, mends this. With the phase buffers at 50 % duty the same corner (fa bench, ss, wload = 2) left s low for at least 41.1 ps and picked every 3.0 GHz code and w = 40 at 3.5 GHz right, but w = 41 at 3.5 GHz picked 57 of 73 phases wrong, a whole ring period late, with no restore. The select register captured every pick its inputs asked for. The low accumulator's third bit never set: df2, at the end of the ripple carry from f0 and f1 through two mirror adders, fell only 12 and 15 ps before the edge of sck (53 ps with wload = 1), so f2 missed its setup, x[2:0] counted 0 to 3 and never carried, and every turn was five steps. Not mended; the carry path needs fewer gates.
 
 ## Simulation
 
