@@ -342,6 +342,10 @@ longest call was the adder at ff (16.6 CPU-minutes). The faults read 27.7,
 18.1 and 53.2 ps of phase spacing at tt, ss and ff (limit 4), 10.9, 16.6 and
 7.2 deg of phase margin (limit 55) and 12 failed logic cases, so all three
 were caught. On two cores the same calls would take at least 79 minutes.
+A further whole run on 9b5c0b6, whose changes from 09311dc are documents,
+plots and `signoff/pending`'s project rows, read every figure the same and
+ended SIGNOFF OPEN with exit 0 in 2,285 s and 170.4 CPU-minutes, its
+longest call the adder at ff (18.7).
 
 The machine's speed is not constant: the same settling deck at ss took 1.06 s
 a cycle in this run and 1.47 s a cycle in a run with eight calls of other
