@@ -193,3 +193,15 @@ def test_a_run_without_its_header_fails(tmp_path):
     (run / "command.log").write_text("f_min_ghz = 2.1\n")
     with pytest.raises(wireload.StudyError, match="header.spice is missing"):
         wireload.read_runs(tmp_path / "vco")
+
+
+def test_run_folders_are_named_as_they_lie_in_any_clone():
+    assert wireload.in_clone("/work/some_clone/build/signoff/ringphase") == "build/signoff/ringphase"
+    assert wireload.in_clone("build/wireload") == "build/wireload"
+    assert wireload.in_clone("/elsewhere/study") == "/elsewhere/study"
+
+
+def test_bench_commands_are_shown_without_the_runs_folder():
+    command = "cd /work/some_clone && bash -e -o pipefail -c 'benches/fa.py'"
+    assert wireload.without_cd(command) == "bash -e -o pipefail -c 'benches/fa.py'"
+    assert wireload.without_cd("bash -c 'x && y'") == "bash -c 'x && y'"
