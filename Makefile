@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup wireload clean
+.PHONY: venv test check signoff demo bench startup wireload plots clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -45,6 +45,12 @@ wireload: venv
 	PYTHONPATH=model $(PY) benches/wireload.py run $(if $(JOBS),--jobs $(JOBS)) $(if $(CORES),--cores $(CORES)) ; status=$$? ; \
 	PYTHONPATH=model $(PY) benches/wireload.py report $(if $(WHOLE),--whole $(WHOLE)) || exit 1 ; \
 	exit $$status
+
+# tuning curves and phase noise from a whole run's tt folders: make plots RUN=build/signoff/ringphase
+RUN ?= build/signoff/ringphase
+plots: venv
+	PYTHONPATH=model $(PY) benches/plot_tuning.py $(RUN)/spec/vco tt doc/plots/tuning_curves.png
+	PYTHONPATH=model $(PY) benches/plot_noise.py $(RUN)/spec/noise/tt doc/plots/phase_noise.png
 
 clean:
 	rm -rf build/signoff build/local build/scratch

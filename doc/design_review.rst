@@ -4,10 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it, each hunting one kind of
 failure, and worked by hand calculation. A second reading of the plan and the
 specification added the SR cases below, and a review of the first loop added
-DR-12 to DR-18, and a review of the calibrated loop added DR-19 to DR-26, of
-which only DR-25 is built so far, with the cause of DR-17. The first two readings simulated nothing. Each case is kept
-here with its fix and the test or run that covers it, and a case that nothing
-covers yet says so.
+DR-12 to DR-18, and a review of the calibrated loop added DR-19 to DR-26
+and the cause of DR-17. The first two readings simulated nothing. Each case
+is kept here with its fix and the test or run that covers it, and a case that
+nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,52 @@ covers yet says so.
        fixed seeds of 15 mV / sqrt(nfin) on every device of the ring,
        regulator, bias, phase buffers, divider and their loads (2.7 to
        2.9 ps).
+   * - DR-19
+     - At tt in lock at N = 12, a write of N = 13 is taken at once, and the
+       ring moves by up to 10.2 % while fa_rstb stays high and STATUS reads
+       locked.
+     - serious
+     - Not repaired yet. The intended fix applies N only while the
+       sequencer is idle, held or failed.
+     - None yet. No cocotb case writes N in lock.
+   * - DR-20
+     - W written in the cycle in which lock is declared moves w and raises
+       fa_rstb on the same edge.
+     - minor
+     - Not repaired yet. The intended fix loads w only while fa_rstb is low
+       and holds it for a cycle before release.
+     - None yet. No cocotb case writes W on the lock cycle.
+   * - DR-21
+     - At ss the regulator's bias output sits at 0.104 V, so 15.5 uA arrives
+       instead of 20, the amplifier's tail carries 202 uA at vmid instead of
+       320, and at vctrl = 0.25 V the tail has 22 to 53 mV across it.
+     - serious
+     - Not repaired yet.
+     - None yet. The noise bench prints the regulator's gain and vring pole
+       at the lock point only, and no bench prints the bias currents.
+   * - DR-22
+     - The bandwidth reads 4.26 MHz at ff against 4 and 9.87 MHz at ss
+       against 12, so the extremes lie 2.3 times apart and a passive
+       crossing at ff can take the low end under 4 MHz.
+     - serious
+     - Not repaired yet. The trim law's product is still 2.75 uA x 5 GHz/V.
+     - The model bench's bandwidth_low and bandwidth_high at every corner
+       (4.31 MHz at ff in the last whole run). The model bench at the
+       passive crossings is in ``doc/crossings.md``.
+   * - DR-23
+     - Four functions of the ripple path take the ripple frequency as a
+       default argument fixed when the module loads, so a run at another
+       frequency is fitted at 100 MHz.
+     - minor
+     - Not repaired yet.
+     - None yet. The ripple unit tests run at 100 MHz alone.
+   * - DR-24
+     - The vco bench loads each phase buffer with 2.5 fF, where the other
+       benches carry the next stages.
+     - minor
+     - Not repaired yet.
+     - None yet. The phases, fa, loop, lock and power benches carry the next
+       stages, the vco bench does not.
    * - DR-25
      - The R1 fault reran the jitter and ripple runs with the model bench
        (about 10 CPU-minutes a corner), and every loop call held both loop
@@ -268,3 +314,12 @@ covers yet says so.
        under 30 CPU-minutes (the longest 16.6), 158.1 CPU-minutes in all,
        and the R1 fault reruns only the model bench (about 2 CPU-minutes a
        corner).
+   * - DR-26
+     - The ring's noise estimate takes its kick period from one unsettled
+       cycle, so the kicks drift and miss the largest lobe of the impulse
+       sensitivity, and the kicks run with vring held ideal. A corrected run
+       at tt read about 1 dB more ring noise.
+     - serious
+     - Not repaired yet.
+     - None yet. The noise bench's ring estimate is still the one the case
+       describes.

@@ -1,0 +1,77 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import datasheet  # noqa: E402
+
+UPPER = {"name": "lock", "max": 25, "unit": "ps"}
+LOWER = {"name": "phase_margin", "min": 55, "unit": "deg"}
+
+
+def values(row, pairs):
+    return {(row, where): (value, "", "schematic") for where, value in pairs}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_corner_is_nearest_its_limit(order):
+    upper = values("lock", [("tt temp=-40", 9.0), ("tt temp=110", 12.0)][::order])
+    lower = values("phase_margin", [("ss temp=-40", 60.0), ("ss temp=110", 70.0)][::order])
+    assert datasheet.worst_at(upper, UPPER, "tt") == 12.0
+    assert datasheet.worst_at(lower, LOWER, "ss") == 60.0
+    assert datasheet.worst_at(upper, UPPER, "ff") is None
+
+
+def test_two_sided_row_takes_the_nearer_limit():
+    row = {"name": "lock_correction", "min": 0.5, "max": 2}
+    found = values("lock_correction", [("tt", 1.9), ("tt temp=25", 0.6)])
+    assert datasheet.worst_at(found, row, "tt") == 1.9
+
+
+def test_status_names_every_missed_place_in_corner_order():
+    found = values("lock", [("ss", 30.0), ("tt", 26.0), ("ff", 10.0)])
+    assert datasheet.row_status(found, UPPER) == "missed at tt, ss"
+    assert datasheet.row_status(values("lock", [("tt", 3.0)]), dict(UPPER, stretch=True)) == "met (stretch)"
+    assert datasheet.row_status({}, UPPER) == "not measured"
+
+
+def test_figures_keep_three_digits():
+    assert datasheet.figure_text(0.05543) == "0.0554"
+    assert datasheet.figure_text(11.25) == "11.2"
+    assert datasheet.figure_text(158.1) == "158"
+    assert datasheet.figure_text(0.0) == "0"
+    assert datasheet.figure_text(-0.0123) == "-0.0123"
+    assert datasheet.figure_text(None) == ""
+
+
+def test_row_without_a_source_fails():
+    limits = {"spec": [{"name": "nokit_row", "max": 1}]}
+    with pytest.raises(datasheet.DatasheetError, match="no source"):
+        datasheet.rows_table(limits, {})
+
+
+def test_missing_bench_log_or_figure_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.bench_figures(tmp_path, "power", "tt")
+    log = tmp_path / "spec" / "power" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("total_mw = 1.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="printed no fa_mw"):
+        datasheet.named_table(tmp_path, "power", ["tt"], [("total_mw", "total"), ("fa_mw", "adder")], ["block"])
+
+
+def test_template_markers_must_all_be_filled():
+    assert datasheet.fill("a @ROWS@ b", {"ROWS": "x"}) == "a x b"
+    with pytest.raises(datasheet.DatasheetError, match="no @RUN@"):
+        datasheet.fill("a @ROWS@", {"ROWS": "x", "RUN": "y"})
+    with pytest.raises(datasheet.DatasheetError, match="@POWER@"):
+        datasheet.fill("a @ROWS@ @POWER@", {"ROWS": "x"})
+
+
+def test_results_block_is_replaced_once():
+    readme = f"head\n{datasheet.BEGIN}\nold\n{datasheet.END}\ntail\n"
+    assert datasheet.replace_results(readme, "new") == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
+    with pytest.raises(datasheet.DatasheetError, match="markers"):
+        datasheet.replace_results("head\n", "new")
