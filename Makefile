@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup wireload clean
+.PHONY: venv test check signoff demo bench startup wireload flow flow-plot clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -45,6 +45,15 @@ wireload: venv
 	PYTHONPATH=model $(PY) benches/wireload.py run $(if $(JOBS),--jobs $(JOBS)) $(if $(CORES),--cores $(CORES)) ; status=$$? ; \
 	PYTHONPATH=model $(PY) benches/wireload.py report $(if $(WHOLE),--whole $(WHOLE)) || exit 1 ; \
 	exit $$status
+
+# the logic through the stock OpenROAD flow to a routed block, then its figures; work folder build/flow
+flow: venv
+	PYTHONPATH=model $(PY) benches/flow.py
+
+# picture of the last routed block, drawn by KLayout
+flow-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python that has the klayout module"; exit 1; }
+	$(PYTHON_EXE) benches/plot_layout.py build/flow/results/asap7/ctrl/base/6_final.gds doc/plots/logic_layout.png
 
 clean:
 	rm -rf build/signoff build/local build/scratch

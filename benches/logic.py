@@ -3,7 +3,6 @@
 import os
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 from ringphase import spice
 
@@ -32,11 +31,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
-    # no corner bears on the logic, so its CPU time is kept under the corner signoff names
-    corner = SimpleNamespace(
-        name=os.environ.get("SIGNOFF_CORNER", "tt"), temp=float(os.environ.get("SIGNOFF_TEMP", "25"))
-    )
-    spice.record_cpu("logic", corner)
+    spice.record_cpu_without_corner("logic")
     return 0
 
 

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -224,6 +225,15 @@ def record_cpu(bench, corner):
     seconds = cpu_seconds()
     cpu.record(bench, corner.name, corner.temp, seconds, ROOT)
     print(f"cpu_s = {seconds:.1f}")
+
+
+def named_corner():
+    """The corner that signoff names, for a bench that no corner bears on."""
+    return SimpleNamespace(name=os.environ.get("SIGNOFF_CORNER", "tt"), temp=float(os.environ.get("SIGNOFF_TEMP", "25")))
+
+
+def record_cpu_without_corner(bench):
+    record_cpu(bench, named_corner())
 
 
 def print_figures(figures, bench, corner):

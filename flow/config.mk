@@ -1,0 +1,37 @@
+export PLATFORM    = asap7
+export DESIGN_NAME = ctrl
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+# DESIGN
+export VERILOG_FILES = $(RTL_DIR)/fb_counter.sv $(RTL_DIR)/lock_detect.sv \
+                       $(RTL_DIR)/pump_trim.sv $(RTL_DIR)/ctrl.sv
+export SDC_FILE      = $(FLOW_DIR)/ctrl.sdc
+
+# Yosys' own SystemVerilog reader rejects the return statements in the functions.
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# Synthesis maps to the slow library, and the later steps time and repair both corners.
+export CORNER            = WC
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
+# Hold is repaired to 20 ps past zero, so that the fast corner keeps its margin after routing.
+export HOLD_SLACK_MARGIN = 20
+
+# FLOORPLAN
+export DIE_AREA       = 0 0 30 30
+export CORE_AREA      = 1.08 1.08 28.92 28.92
+export PLACE_DENSITY  = 0.45
+
+# TIMING REPORT
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
+
+# RUN TIME
+export NUM_CORES         = 2
+
+# No row reads the static drop analysis, so it is left out of the final step.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -1,0 +1,17 @@
+# CORNER TIMING
+# The stock report merges the corners, so the worst setup and hold path of each
+# Liberty corner is written again here, on the extracted parasitics.
+set timing_report $::env(REPORTS_DIR)/6_corner_timing.rpt
+set file_id [open $timing_report w]
+close $file_id
+
+sta::redirect_file_append_begin $timing_report
+report_units
+sta::redirect_file_end
+
+foreach corner $::env(CORNERS) {
+  report_checks -path_delay min_max -corner $corner >> $timing_report
+}
+
+# CONSTRAINTS IN FORCE
+write_sdc -no_timestamp $::env(REPORTS_DIR)/6_corner_timing.sdc

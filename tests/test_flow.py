@@ -1,0 +1,129 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from ringphase import flow_reports
+
+CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ("slow", "fast")
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def reversed_paths(text):
+    head, *blocks = re.split(r"(?=^Startpoint: )", text, flags=re.M)
+    return head + "".join(reversed(blocks))
+
+
+# ROUTING AND DRC
+
+def test_router_count_is_the_last_iteration():
+    assert flow_reports.router_violations(case("flow_route.log")) == 3
+
+
+def test_router_log_without_count_fails():
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.router_violations("[INFO DRT-0194] Start detail routing.\n")
+
+
+def test_router_log_cut_short_fails():
+    text = case("flow_route.log").split("[INFO DRT-0180]")[0]
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.router_violations(text)
+
+
+def test_antenna_count_is_the_last_check():
+    assert flow_reports.antenna_violations(case("flow_route.log")) == 1
+
+
+def test_route_log_without_antenna_check_fails():
+    text = case("flow_route.log").split("[INFO ANT-")[0]
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.antenna_violations(text)
+
+
+def test_router_drc_report_entries_counted():
+    assert flow_reports.drc_report_violations(case("flow_route_drc.rpt")) == 2
+
+
+def test_empty_router_drc_report_is_clean():
+    assert flow_reports.drc_report_violations("") == 0
+
+
+def test_garbled_router_drc_report_fails():
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.drc_report_violations("<markers>\n  M2 spacing at 10.134 4.212\n")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.read_text(tmp_path / "5_route_drc.rpt")
+
+
+# TIMING
+
+def test_worst_slacks_known_answer():
+    slacks = flow_reports.worst_slacks_ns(case("flow_corner_timing.rpt"), CORNERS)
+    assert slacks["slow"] == pytest.approx({"max": 1.40560, "min": 0.05430})
+    assert slacks["fast"] == pytest.approx({"max": 2.56216, "min": -0.01203})
+
+
+def test_worst_slacks_in_either_order():
+    text = case("flow_corner_timing.rpt")
+    assert flow_reports.worst_slacks_ns(reversed_paths(text), CORNERS) == flow_reports.worst_slacks_ns(text, CORNERS)
+
+
+def test_timing_in_ns_is_not_scaled():
+    text = case("flow_corner_timing.rpt").replace(" time 1ps", " time 1ns")
+    assert flow_reports.worst_slacks_ns(text, CORNERS)["slow"]["min"] == pytest.approx(54.30)
+
+
+def test_timing_without_unit_fails():
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.worst_slacks_ns(case("flow_corner_timing.rpt").replace(" time 1ps", ""), CORNERS)
+
+
+def test_timing_missing_corner_fails():
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.worst_slacks_ns(case("flow_corner_timing.rpt"), ("slow", "typical"))
+
+
+def test_timing_garbled_slack_fails():
+    text = case("flow_corner_timing.rpt").replace("54.30   slack (MET)", "54.30   slack (M")
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.worst_slacks_ns(text, CORNERS)
+
+
+# DERATE
+
+def test_derate_read_back():
+    assert flow_reports.derate_pct(case("flow_timing.sdc")) == pytest.approx(5.0)
+
+
+def test_derate_late_only_reads_zero():
+    text = case("flow_timing.sdc").replace("set_timing_derate -early 0.9500\n", "")
+    assert flow_reports.derate_pct(text) == 0.0
+
+
+def test_derate_smallest_kind_wins():
+    text = case("flow_timing.sdc") + "set_timing_derate -late -net_delay 1.0200\n"
+    assert flow_reports.derate_pct(text) == pytest.approx(2.0)
+
+
+def test_derate_garbled_fails():
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.derate_pct("set_timing_derate -early -rounded 0.95\n")
+
+
+# CELLS
+
+def test_cell_count_leaves_out_fill_and_taps():
+    assert flow_reports.cell_count(case("flow_cells.log")) == 5895 - 3467 - 258
+
+
+def test_cell_count_without_table_fails():
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.cell_count("Report metrics stage 6, finish...\n")

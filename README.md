@@ -38,9 +38,11 @@ Every figure below is from the schematic (nothing is drawn on ASAP7) or from
 the model fitted to schematic block runs, and names its bench. All of them
 come from the last whole `make check` on a clean clone (`.ci/run` on commit
 09311dc, 8 cores), whose spec check ended OPEN with 21 of 25 items met,
-the four flow rows, which are not built, in `signoff/pending`, and all three
+the four flow rows, which were not built then, in `signoff/pending`, and all three
 faults caught. The commits after it changed only documents, `signoff/pending`'s
-project rows and the plots, which are drawn from that run.
+project rows and the plots, which are drawn from that run, until the logic's
+flow was added. The four flow rows come from `signoff sim signoff/ringphase.toml flow`
+on the flow's own commit, and the whole run has not been repeated since.
 Each bench runs once a corner, and the vco bench at -40 and 110 C at each
 corner. Corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C, passives +20 %)
 and ff (0.735 V, -40 C, passives -20 %).
@@ -69,8 +71,13 @@ and ff (0.735 V, -40 C, passives -20 %).
 | random_jitter_stretch (ps rms) | at most 3 (stretch) | 3.32 | 3.13 | 3.03 | as above; missed |
 | supply_ripple_jitter (ps pp) | at most 6 | 1.03 | 1.47 | 0.59 | noise, open-loop schematic run with the model's transfer |
 | total_power (mW) | at most 24 | 1.57 | | | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
+| flow_violations | 0 | 0 | | | flow, routed block of the logic, router and antenna check |
+| flow_slack_slow (ns) | at least 0 | 0.057 | | | flow, slow Liberty corner with the derate, hold |
+| flow_slack_fast (ns) | at least 0 | 0.026 | | | flow, fast Liberty corner with the derate, hold |
+| flow_derate (%) | at least 5 | 5 | | | flow, read back from the timing session |
 
-Not built yet, and listed in `signoff/pending`: the four flow rows. How every
+The flow rows hold at one corner because the flow times its own Liberty corners
+(see Logic flow below). How every
 row moved when the wire loads doubled is in `doc/wireload.md`, from a study
 run before the phase buffers came to 50 % duty (see Wire loads below).
 
@@ -301,6 +308,57 @@ cells of commit 09311dc, outside the whole run):
 | band 31, 1 ns ramp | 2.48 |
 | band 31, 50 ns ramp | 45.41 |
 
+### Logic flow
+
+The control logic (`rtl/`, top `ctrl`) is taken through the stock OpenROAD
+flow on asap7 to a routed and filled block by `benches/flow.py`, the command
+of bench `flow`. Its configuration is `flow/config.mk` with the constraints
+in `flow/ctrl.sdc`:
+
+- Yosys reads the RTL through slang and maps it to the slow library (CORNER = WC).
+- The later steps time and repair the slow (SS, 0.63 V, 100 C) and the fast
+  (FF, 0.77 V, 25 C) Liberty corners together, with a hold margin of 20 ps.
+- clk is 4000 ps and fb 2857 ps (the ring at 3.5 GHz over N = 10). The two
+  clocks are asynchronous, as the count crosses only in Gray code through
+  two registers.
+- Every input and output has 800 ps to clk outside the block, and every cell
+  and net delay is derated by 0.95 early and 1.05 late.
+- The die is 30 x 30 um with a core of 27.84 x 27.84 um and a place density
+  of 0.45. The cells fill 36 % of the core.
+
+A step after the final report (`flow/corner_report.tcl`) writes the worst
+setup and hold path of each corner on the extracted parasitics, with the
+time unit, and writes the constraints in force. The bench empties
+`build/flow`, runs the flow with two threads, and reads the detailed router's
+last count, its DRC report, the antenna check of the routing step, those two
+files and the cell table of the final report. A missing report or a line it
+cannot read stops the bench with exit 1.
+
+| figure (flow bench) | value |
+|---|---|
+| violations: router, antenna | 0, 0 |
+| slow corner: worst setup, worst hold (ns) | 1.383, 0.057 |
+| fast corner: worst setup, worst hold (ns) | 2.561, 0.026 |
+| derate read back (%) | 5 |
+| standard cells, fill and tap cells left out | 2,172 |
+| wall time, CPU time | 363 s, 563 s (9.4 CPU-minutes) |
+
+The figures are from `signoff sim signoff/ringphase.toml flow` on an
+otherwise quiet machine, and an earlier run of the same configuration gave the
+same figures. At both corners the worst path is a hold path between the two
+synchroniser registers of the Gray count, and the worst setup path runs from
+the synchronised count to the lock detector's window counter (clk).
+
+The platform's KLayout DRC deck is not part of the bench. Run once outside the
+bench on the block of the earlier run, it took 9.3 CPU-minutes and reported 89 items that have not
+been sorted (`doc/failures.md`, Logic flow), and it stands in
+`signoff/pending`. LVS is not run either.
+
+![routed control logic, M2 to M7](doc/plots/logic_layout.png)
+
+`make flow-plot` draws the picture from the last flow's GDS with KLayout
+(`benches/plot_layout.py`), showing M2 to M7 and their vias.
+
 ### Other figures that have no row yet (schematic)
 
 | figure | tt | ss | ff | bench |
@@ -334,6 +392,8 @@ run (commit 09311dc):
 | logic | 15 cases in Icarus | | 0.2 | 0.2 |
 | faults | the model bench at three corners (R1 fault), the phases bench at three corners (ring fault) and the logic (band-search fault) | | 15.2 (taken as measured) | 15.2 |
 | all | | | 153.9 | 158.1 |
+| flow, once (not in that run) | the stock flow to a routed block, two threads | | 9.4 (taken as measured) | 9.4, `signoff sim` of the flow bench |
+| flow fault (not in that run) | the same flow in the copy | | 8.8 (taken as measured) | 8.8, the bench run in a patched copy |
 
 On 8 cores `.ci/run` took 35 minutes of wall time (2,104 s), 29 minutes of it
 for the spec check and 6 for the faults, and ended SIGNOFF OPEN with exit 0.
@@ -347,6 +407,14 @@ plots and `signoff/pending`'s project rows, read every figure the same and
 ended SIGNOFF OPEN with exit 0 in 2,285 s and 170.4 CPU-minutes, its
 longest call the adder at ff (18.7).
 
+The flow bench and its fault add 18.2 CPU-minutes to a whole run, so the
+158.1 and 170.4 CPU-minutes of the two whole runs above would come to about
+176 and 189, near the 200 of the budget. The flow fault (`flow-derate-typo`,
+the late derate typed 1.005 for 1.05) was checked by applying its patch to a
+copy of the tree and running the flow bench there, which read derate_pct =
+0.5 against the row's 5 in 348 s of wall time. It has not been through a
+`signoff run` yet.
+
 The machine's speed is not constant: the same settling deck at ss took 1.06 s
 a cycle in this run and 1.47 s a cycle in a run with eight calls of other
 work beside it, and 2.6 s a cycle in a run before this one, so CPU figures of
@@ -358,7 +426,8 @@ benches measure the ring and the blocks they need again themselves.
 
 Each bench's `minutes` in `signoff/ringphase.toml` is at least twice its
 largest call: vco 30, fa 70, loop 60, lock 50, model 15, noise 20, phases 20,
-power 20, logic 5.
+power 20, logic 5, flow 40. The flow runs OpenROAD with two threads, so on a
+loaded machine its wall time comes near its CPU time.
 
 Only a whole `signoff run` that ends in SIGNOFF PASS signs the design off.
 Until then `signoff/pending` lists every figure that is not met, and every
@@ -385,13 +454,19 @@ run, about as long as its longer call, the loop bench at tt.
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner while
 designing.
 
+`make flow` runs the flow bench alone (about 6 minutes on two cores), and
+`make flow-plot` then draws `doc/plots/logic_layout.png` from its GDS.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45 and the ASAP7 models under `$PDK_ROOT`, and Icarus Verilog
 (`.ci/run` installs Debian's package when it is missing). The benches are
 Python scripts (numpy, scipy, matplotlib) that write plain ngspice decks, and
-the logic bench runs cocotb on Icarus.
+the logic bench runs cocotb on Icarus. The flow bench needs the OpenROAD
+flow scripts under `$FLOW_HOME` with their asap7 platform, OpenROAD and Yosys
+(with slang), and `make flow-plot` needs a Python with the klayout module in
+`$PYTHON_EXE`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off.
 
@@ -403,6 +478,7 @@ signed off.
 | benches | ngspice decks and the scripts of the command benches |
 | model | the Python package `ringphase`: the phase-domain model, block measurements, simulation helpers |
 | rtl | the control logic in SystemVerilog |
+| flow | the logic's OpenROAD flow: configuration, constraints and the corner report step |
 | tb | the cocotb bench, its plant model and the Icarus reset test |
 | signoff | `ringphase.toml`, the locked limits copy, `pending` |
 | tests | pytest cases, `cases/` (inputs written here), `faults/` (planted bugs) |

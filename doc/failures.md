@@ -76,3 +76,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The same DN pulse made the pre-run read the ring 3 % slow. The frequency is now measured before the first feedback edge, and the whole deck's own frequency sets vctrl (within 100 ppm).
 - The fitted ring decks lacked the top's 0.15 fF wire load on the ring and phase nets. They carry it now.
 - The correction after the 10 ps step read 0.05 at tt, because the transistor run starts 5 to 10 ps from the whole deck's own lock point and the pump's baseline charge hid the step. The charge of the three cycles before the step is now subtracted, which reads 0.83 at tt and 1.18 at ss on the same waveforms.
+
+## Logic flow
+
+- The platform's KLayout DRC deck, run once outside the bench (`make drc` of the stock flow) on the routed block of the flow bench at a place density of 0.45, reported 89 items against the detailed router's 0. Of them, 29 lie inside the kit's own cells (LIG to LISD and LIG to SDT spacing, V0 and V1 spacing in TIEHIx1, TIELOx1, DFFASRHQNx1 and AO211x2), 5 inside the power grid's via masters (V2.M3, V4.M5 and V5.M6 AUX.2) and 55 at the top (29 in a category without a name, 16 of M1.S.6, 6 of M4.S.5, 4 of V1.S.4). They have not been sorted into real errors and deck or kit artefacts, and nothing is mended. The deck took 9.3 CPU-minutes, so the flow bench does not run it (README, Logic flow).
