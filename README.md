@@ -343,15 +343,16 @@ cannot read stops the bench with exit 1.
 | standard cells, fill and tap cells left out | 2,172 |
 | wall time, CPU time | 363 s, 563 s (9.4 CPU-minutes) |
 
-The figures are from `signoff sim signoff/ringphase.toml flow` on an
-otherwise quiet machine, and an earlier run of the same configuration gave the
-same figures. At both corners the worst path is a hold path between the two
-synchroniser registers of the Gray count, and the worst setup path runs from
-the synchronised count to the lock detector's window counter (clk).
+The figures are from `signoff sim signoff/ringphase.toml flow` with other work
+on the machine (a load of about 6 on 8 cores), and an earlier run of the same
+configuration gave the same figures. At both corners the worst path is a hold
+path between the two synchroniser registers of the Gray count, and the worst
+setup path runs from the synchronised count to the lock detector's window
+counter (clk).
 
 The platform's KLayout DRC deck is not part of the bench. Run once outside the
-bench on the block of the earlier run, it took 9.3 CPU-minutes and reported 89 items that have not
-been sorted (`doc/failures.md`, Logic flow), and it stands in
+bench on the block of the earlier run, it took 9.3 CPU-minutes and reported
+89 items that have not been sorted (`doc/failures.md`, Logic flow), and it stands in
 `signoff/pending`. LVS is not run either.
 
 ![routed control logic, M2 to M7](doc/plots/logic_layout.png)
