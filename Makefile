@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup wireload clean
+.PHONY: venv test check signoff demo bench startup wireload crossings clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -44,6 +44,12 @@ startup: venv
 wireload: venv
 	PYTHONPATH=model $(PY) benches/wireload.py run $(if $(JOBS),--jobs $(JOBS)) $(if $(CORES),--cores $(CORES)) ; status=$$? ; \
 	PYTHONPATH=model $(PY) benches/wireload.py report $(if $(WHOLE),--whole $(WHOLE)) || exit 1 ; \
+	exit $$status
+
+# each chosen bench at the four crossings, then doc/crossings.md: make crossings BENCHES=fa CASES=ss-cold JOBS=3
+crossings: venv
+	PYTHONPATH=model $(PY) benches/crossings.py run $(if $(BENCHES),--bench "$(BENCHES)") $(if $(CASES),--case "$(CASES)") $(if $(JOBS),--jobs $(JOBS)) ; status=$$? ; \
+	PYTHONPATH=model $(PY) benches/crossings.py report || exit 1 ; \
 	exit $$status
 
 clean:

@@ -1,56 +1,35 @@
-import argparse
 import concurrent.futures
-import csv
 import datetime
 import hashlib
 import itertools
 import json
 import math
-import os
 import re
-import shlex
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from ringphase import cpu
+from ringphase.study import (
+    StudyError, call_sim, git, holds, in_clone, limit_text, margin, margin_text, number, read_json,
+    parser_of, dispatch, read_sim_output, read_toml, read_values as read_all_values, signed, table, without_cd, worst_margin, write_record,
+)
 
-CONFIG = Path("signoff/ringphase.toml")
-LIMITS = Path("signoff/ringphase.limits.toml")
 WHOLE = Path("build/signoff/ringphase")
 STUDY = Path("build/wireload")
 CAUSES = Path("doc/wireload_causes.toml")
 DOCUMENT = Path("doc/wireload.md")
 WLOAD = 2
 
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 KEPT_SUFFIXES = (".txt", ".csv", ".json")
 KEPT_BYTES = 1_000_000
-TAIL_LINES = 40
-FIGURE_LIST = re.compile(r"^\w+=\S")
-NOTHING_PRINTED = "no line 'name = number' was printed"
 RECORD_KEYS = ("bench", "command", "commit", "exit", "failed", "runs", "tail")
 TARGET_GHZ = 3.0
 
 
-class StudyError(Exception):
-    pass
-
-
 # INPUTS
-
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise StudyError(f"{path} is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path} cannot be read: {error}")
-
 
 def study_benches(config):
     """Benches that simulate corners, and those left out with their reason."""
@@ -67,29 +46,7 @@ def study_benches(config):
 
 
 def read_values(path):
-    """values.csv as {(row, where): (value, unit, netlist)}; every line must parse."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise StudyError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-    values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if not line:
-            continue
-        if len(line) != len(VALUES_HEADER):
-            raise StudyError(f"{path}:{number}: {len(line)} fields, not {len(VALUES_HEADER)}")
-        row, where, text, unit, netlist = line
-        try:
-            value = float(text)
-        except ValueError:
-            raise StudyError(f"{path}:{number}: value {text!r} is not a number")
-        if not row or not where:
-            raise StudyError(f"{path}:{number}: empty row or place")
-        values[(row, plain_where(where))] = (value, unit, netlist)
-    return values
+    return read_all_values(path, plain_where)
 
 
 def plain_where(where):
@@ -138,11 +95,6 @@ def read_runs(bench_folder):
 
 # RUN
 
-def git(*arguments, root="."):
-    result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else None
-
-
 def copy_bench(out, bench, target):
     """values.csv, table.md and each run's printed figures out of a sim folder."""
     spec = out / "spec"
@@ -168,24 +120,6 @@ def copy_bench(out, bench, target):
     return copied
 
 
-def read_sim_output(bench, lines):
-    """Runs that faulted and rows that were not met, from what signoff sim printed.
-
-    sim exits 1 for a missed row as well as for a run that faulted, so the exit code
-    alone cannot tell a failed call from a wire load that moved a figure out of its limit.
-    """
-    faults, rows = [], []
-    for line in lines:
-        if line.startswith("row ") and ", " in line:
-            name, _, status = line[4:].partition(", ")
-            rows.append({"row": name, "status": status.split(":")[0], "text": line})
-        elif line.startswith(f"{bench} ") and ": " in line:
-            summary = line.split(": ", 1)[1]
-            if not FIGURE_LIST.match(summary) and not summary.startswith(NOTHING_PRINTED):
-                faults.append(line)
-    return faults, rows
-
-
 def run_bench(bench, config, study, cores):
     out = study / "sim" / bench
     target = study / f"wload{WLOAD}" / bench
@@ -193,34 +127,9 @@ def run_bench(bench, config, study, cores):
         shutil.rmtree(target)
     target.mkdir(parents=True)
     command = ["signoff", "sim", str(config), bench, "--at", f"wload={WLOAD}", "-j", str(cores), "--out", str(out)]
-    record = {
-        "bench": bench,
-        "command": shlex.join(command),
-        "commit": git("rev-parse", "HEAD"),
-        "changed": (git("status", "--porcelain", "--untracked-files=no") or "").splitlines(),
-        "started": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
-    }
-    # Keep the benches' CPU records out of build/cpu, which belongs to the whole run.
-    environment = dict(os.environ, RINGPHASE_CPU_DIR=str((target / "cpu").resolve()), RINGPHASE_ROOT=str(Path.cwd()))
-    with open(target / "sim.log", "w") as log:
-        try:
-            status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment).returncode
-        except OSError as error:
-            log.write(f"{error}\n")
-            status = 127
-    record["finished"] = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
-    record["exit"] = status
+    record = call_sim(command, bench, target, out / "spec" / "values.csv")
     record["runs"] = copy_bench(out, bench, target)
-    if not (target / "values.csv").is_file():
-        record["exit"] = status or 1
-        record["note"] = "the call left no spec/values.csv"
-    output = (target / "sim.log").read_text(errors="replace").splitlines()
-    record["faults"], record["rows"] = read_sim_output(bench, output)
-    unmet = [row for row in record["rows"] if not row["status"].startswith("met")]
-    unexplained = record["exit"] != 0 and not unmet
-    record["failed"] = bool(record["faults"] or unexplained or record["exit"] not in (0, 1) or record.get("note"))
-    record["tail"] = output[-TAIL_LINES:]
-    (target / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+    write_record(record, target)
     return record
 
 
@@ -254,39 +163,6 @@ def run(arguments):
 
 # MARGINS
 
-def margin(value, limit, upper):
-    """Distance inside the limit, positive when inside: % of the limit, or the bare difference at a limit of 0."""
-    inside = limit - value if upper else value - limit
-    if limit == 0:
-        return inside, False
-    return 100.0 * inside / abs(limit), True
-
-
-def worst_margin(value, row):
-    """The margin to the nearer of the row's limits."""
-    found = []
-    if "max" in row:
-        found.append(margin(value, row["max"], True))
-    if "min" in row:
-        found.append(margin(value, row["min"], False))
-    if not found:
-        raise StudyError(f"row {row['name']} has neither min nor max")
-    return min(found, key=lambda item: item[0] if item[1] else (math.inf if item[0] >= 0 else -math.inf))
-
-
-def holds(value, row):
-    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {number(row['min'])}")
-    if "max" in row:
-        parts.append(f"at most {number(row['max'])}")
-    return ", ".join(parts)
-
-
 def row_places(row, corners):
     """The places where a row is judged, as signoff writes them."""
     names = row.get("corners", corners)
@@ -300,18 +176,6 @@ def row_places(row, corners):
 
 
 # STUDY DATA
-
-def read_json(path, needed=()):
-    try:
-        found = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{path} is missing") from None
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path} is not JSON: {error}") from None
-    if not isinstance(found, dict) or any(key not in found for key in needed):
-        raise StudyError(f"{path} lacks some of {', '.join(needed)}")
-    return found
-
 
 def read_study(folder):
     """Every bench record of the wload 2 study, with its values and runs."""
@@ -483,20 +347,6 @@ def place_order(where):
     return (CORNER_ORDER.get(words[0], 9), words[0], rest) if words else (9, "", [])
 
 
-def number(value, digits=None):
-    if value is None or (isinstance(value, float) and not math.isfinite(value)):
-        return "missing"
-    if isinstance(value, int) and not isinstance(value, bool):
-        return str(value)
-    if digits is None:
-        return f"{value:.6g}"
-    return f"{value:.{digits}f}"
-
-
-def signed(value, digits=1):
-    return f"{value:+.{digits}f}"
-
-
 def change_text(one, two, digits):
     if one is None or two is None or not math.isfinite(one) or not math.isfinite(two):
         return "missing"
@@ -557,25 +407,11 @@ def default_cause(study, bench):
     return "to be written"
 
 
-def margin_text(found):
-    if not found:
-        return "missing"
-    value, relative = found
-    return f"{signed(value)} %" if relative else f"{value:+.4g} (abs.)"
-
-
 def margin_change(first, second):
     if not first or not second or first[1] != second[1]:
         return "missing"
     difference = second[0] - first[0]
     return f"{signed(difference)} pt" if first[1] else f"{difference:+.4g} (abs.)"
-
-
-def table(header, rows):
-    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    for row in rows:
-        text.append("| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |")
-    return "\n".join(text)
 
 
 def write_report(arguments):
@@ -623,19 +459,6 @@ def tally(lines):
     if missed:
         text += " The rows missed are " + ", ".join(missed) + "."
     return text
-
-
-def in_clone(path):
-    """A run folder as it lies in any clone: from its build/ folder on, so that the page names no
-    folder of one machine."""
-    parts = Path(path).parts
-    if "build" in parts:
-        return str(Path(*parts[parts.index("build"):]))
-    return str(path)
-
-
-def without_cd(command):
-    return re.sub(r"^cd \S+ && ", "", command)
 
 
 def compose(arguments, whole, study, skipped, benches, study_runs, lines, have_causes):
@@ -776,32 +599,11 @@ def compose(arguments, whole, study, skipped, benches, study_runs, lines, have_c
 # MAIN
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="wireload")
-    parser.add_argument("--config", default=str(CONFIG))
-    parser.add_argument("--folder", default=str(STUDY), help="the study's own folder")
-    commands = parser.add_subparsers(dest="step", required=True)
-
-    run_parser = commands.add_parser("run")
-    run_parser.add_argument("--jobs", type=int, default=3, help="bench calls at once")
+    parser, run_parser, report_parser = parser_of("wireload", STUDY, CAUSES, DOCUMENT)
     run_parser.add_argument("--cores", type=int, default=2, help="cores of each call (signoff sim -j)")
     run_parser.add_argument("--bench", action="append", help="this bench alone; may repeat")
-
-    report_parser = commands.add_parser("report")
     report_parser.add_argument("--whole", default=str(WHOLE), help="the whole run at wload = 1")
-    report_parser.add_argument("--limits", default=str(LIMITS))
-    report_parser.add_argument("--causes", default=str(CAUSES))
-    report_parser.add_argument("--out", default=str(DOCUMENT))
-
-    arguments = parser.parse_args(argv)
-    try:
-        if arguments.step == "run":
-            if arguments.jobs < 1 or arguments.cores < 1:
-                raise StudyError("--jobs and --cores must be at least 1")
-            return run(arguments)
-        return write_report(arguments)
-    except StudyError as error:
-        print(f"wireload: {error}", file=sys.stderr)
-        return 2
+    return dispatch("wireload", parser.parse_args(argv), run, write_report)
 
 
 if __name__ == "__main__":

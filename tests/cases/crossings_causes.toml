@@ -1,0 +1,1 @@
+crossing-ff-hot-low-vco = "the delay line runs out of supply"
