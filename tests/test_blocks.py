@@ -280,3 +280,26 @@ def test_polynomial_reads_highest_power_first_and_holds_the_voltage():
     # a Newton iterate far outside the fit is held to the range's end
     assert evaluate(expression, 1e6) == pytest.approx(2.0 - 3.0 + 5.0)
     assert evaluate(expression, -7.0) == pytest.approx(5.0)
+
+
+def test_a_survey_short_of_edges_runs_again_with_the_long_window(monkeypatch, tmp_path):
+    windows = []
+
+    def tuning_run(corner, segments, name, measure_s):
+        windows.append(measure_s)
+        if measure_s < calibration.SURVEY_LONG_S:
+            raise blocks.TooFewEdges(f"{name}: segment 6 (8, 0.25) has 1 edges")
+        return np.array([4e9, 3.5e9, 3e9, 2.5e9, 2e9, 1.5e9, 1.5e9, 2.5e9]), None
+    monkeypatch.setattr(blocks, "tuning_run", tuning_run)
+    middle, _ = calibration.survey(Bare(tmp_path), dict(lo=0.35, mid=0.40, hi=0.45))
+    assert windows == [calibration.SURVEY_MEASURE_S, calibration.SURVEY_LONG_S]
+    assert middle[8] == 2e9
+
+
+def test_a_segment_with_one_edge_is_too_few(tmp_path):
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.where((time > 1.5e-9) & (time < 1.9e-9), 0.7, 0.0)
+    path = tmp_path / "tuning.dat"
+    np.savetxt(path, np.column_stack([time, wave, time, -1e-4 * np.ones_like(time)]))
+    with pytest.raises(blocks.TooFewEdges, match="has 1 edges"):
+        blocks.tuning_results(Bare(tmp_path), path, [(8, 0.25)], "survey")

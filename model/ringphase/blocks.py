@@ -25,6 +25,10 @@ PRESET_STEPS = [2e-9, 1e-9]
 PRESET_SEQUENCE = (("10", 4e-6), ("01", 3e-6), ("11", 3e-6), ("10", 3e-6))
 
 
+class TooFewEdges(measure.MeasurementError):
+    pass
+
+
 # FILTER AS BUILT
 
 def spice_number(word):
@@ -162,7 +166,7 @@ def tuning_results(corner, path, segments, name, measure_s=MEASURE_S):
         inside = (time >= start) & (time <= stop)
         edges = measure.crossings(time[inside], waves["ph0"][inside], corner.vdd / 2, "rise")
         if len(edges) < 2:
-            raise measure.MeasurementError(f"{name}: segment {index} {segments[index]} has {len(edges)} edges")
+            raise TooFewEdges(f"{name}: segment {index} {segments[index]} has {len(edges)} edges")
         freqs.append(measure.mean_frequency(edges))
         currents.append(-np.mean(waves["ivring"][inside]))
     return np.array(freqs), np.array(currents)

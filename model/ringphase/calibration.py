@@ -13,6 +13,7 @@ KV_SPAN_V = 0.100
 SURVEY_BANDS = (0, 1, 2, 4, 8, 16)
 WINDOW_BAND = 8
 SURVEY_MEASURE_S = 1.4e-9
+SURVEY_LONG_S = 2.8e-9
 TUNING_RUNS = 3
 ALL_N = tuple(range(N_MIN, N_MAX + 1))
 GAIN_N = 12
@@ -24,7 +25,12 @@ def survey(corner, levels):
     """Band law at the mid preset from a few bands, and the window ends at one band."""
     low, high = window(corner)
     segments = [(band, levels["mid"]) for band in SURVEY_BANDS] + [(WINDOW_BAND, low), (WINDOW_BAND, high)]
-    freqs, _ = blocks.tuning_run(corner, segments, "survey", measure_s=SURVEY_MEASURE_S)
+    try:
+        freqs, _ = blocks.tuning_run(corner, segments, "survey", measure_s=SURVEY_MEASURE_S)
+    except blocks.TooFewEdges:
+        # At ss and -40 C band 8 runs near 1 GHz at the window's low end and gives one edge in
+        # the short window, so the survey runs again with a window twice as long.
+        freqs, _ = blocks.tuning_run(corner, segments, "survey_long", measure_s=SURVEY_LONG_S)
     middle = dict(zip(SURVEY_BANDS, freqs[:len(SURVEY_BANDS)]))
     ratio = np.polyfit([low, levels["mid"], high], [freqs[-2], middle[WINDOW_BAND], freqs[-1]], 2) / middle[WINDOW_BAND]
     return middle, ratio

@@ -374,7 +374,12 @@ make demo     # the loop and lock benches at tt side by side, and doc/plots/lock
 make check    # pytest, then signoff run on signoff/ringphase.toml and the CPU report
 make startup  # the power-on case at ff and -40 C
 make wireload # every bench at wload = 2, then doc/wireload.md against the last whole run
+make crossings # the vco, phases, model, cp and fa benches at four crossings, then doc/crossings.md
 ```
+
+`make crossings BENCHES=fa CASES=ss-cold` reruns a part and keeps the other
+call folders. The crossings are ss at -40 C, ff at 110 C and 0.665 V, and ss
+and ff with the passives swapped.
 
 `PYTHONPATH=model build/venv/bin/python benches/plot_noise.py RUN doc/plots/phase_noise.png`
 draws the phase noise by source from a noise bench's tt run folder.
