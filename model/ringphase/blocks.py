@@ -20,7 +20,8 @@ MEASURE_S = 1.2e-9
 TUNING_STEPS = [2e-12, 1e-12]
 EDGE_S = 20e-12
 PRESET_SETTLE_V = 2e-3
-PRESET_STEPS = [2e-9, 1e-9]
+# At ff and -40 C with rfac = cfac = 1.2 the deck stalls 0.64 ns in at 2 and 1 ns and runs at 0.25 ns
+PRESET_STEPS = [2e-9, 1e-9, 0.25e-9]
 # from 0 V to vmid, then the two Kv levels and back, as the sequence visits them
 PRESET_SEQUENCE = (("10", 4e-6), ("01", 3e-6), ("11", 3e-6), ("10", 3e-6))
 
