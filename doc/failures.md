@@ -76,3 +76,13 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The same DN pulse made the pre-run read the ring 3 % slow. The frequency is now measured before the first feedback edge, and the whole deck's own frequency sets vctrl (within 100 ppm).
 - The fitted ring decks lacked the top's 0.15 fF wire load on the ring and phase nets. They carry it now.
 - The correction after the 10 ps step read 0.05 at tt, because the transistor run starts 5 to 10 ps from the whole deck's own lock point and the pump's baseline charge hid the step. The charge of the three cycles before the step is now subtracted, which reads 0.83 at tt and 1.18 at ss on the same waveforms.
+
+## Crossings
+
+These came from `make crossings` (see `doc/crossings.md`). None of them is a block that stopped working; each is a bench that could not measure a block at a crossing.
+
+- The model bench stopped at ss and -40 C (0.665 V, rfac = cfac = 1.2) in its band survey: band 8 at the window's low end (0.25 V) runs near 1.04 GHz there (vco bench at the same case), so the 1.4 ns window held one rising edge of ph0 where two are needed. The survey now runs again with a 2.8 ns window when a segment gives fewer than two edges. A survey that has its edges runs exactly as before.
+- The model bench stopped at ff and -40 C with rfac = cfac = 1.2 in its preset transient, which stalled 0.64 ns into the run at a maximum step of 2 ns and again at 1 ns, with ngspice naming node ibias. The same deck at 0.25 ns ran through and vctrl settled at 366.7, 419.7 and 471.9 mV, the levels that the cp bench reads at that case, so the preset itself works. The preset deck now falls back to 0.25 ns after 1 ns.
+- With both model-bench mends the model bench at ss and -40 C read 7.06 to 7.56 MHz and 68.2 deg, and at ff and -40 C with rfac = cfac = 1.2 5.06 to 9.81 MHz and 66.2 deg. At tt, ss and ff it read bandwidth 5.27 to 6.09, 8.83 to 9.95 and 4.31 to 4.60 MHz and phase margin 69.5, 65.6 and 63.2 deg, the figures of the last whole run, and neither fallback fired (model, `signoff sim signoff/ringphase.toml model --corner tt` and `--corner ss,ff`).
+- The fa bench stopped at ff and -40 C with rfac = cfac = 1.2 before its first adder deck. Its tuning ladder starts on bands 21 to 25 at ff, and with the capacitors 20 % up band 25 runs at 1.65 GHz at vmid (vco bench at that case), which leaves two rising edges of ph0 in the 1.3 ns window where three are needed. The bench stops on that segment before the ladder can move toward band 11 (3.03 GHz at vmid). The ring and the adder were not reached, so the adder's rows have no figure at that case. Not mended: a segment too slow to count should steer the ladder toward faster bands, and showing that nothing else moved needs the fa bench again at tt, ss and ff (about 40 CPU-minutes) while the adder's netlist is being changed. Listed in `signoff/pending`.
+
