@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup wireload plots flow flow-plot clean
+.PHONY: venv test check signoff demo bench startup wireload crossings plots flow flow-plot clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -60,6 +60,12 @@ flow: venv
 flow-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) benches/plot_layout.py build/flow/results/asap7/ctrl/base/6_final.gds doc/plots/logic_layout.png
+
+# each chosen bench at the four crossings, then doc/crossings.md: make crossings BENCHES=fa CASES=ss-cold JOBS=3
+crossings: venv
+	PYTHONPATH=model $(PY) benches/crossings.py run $(if $(BENCHES),--bench "$(BENCHES)") $(if $(CASES),--case "$(CASES)") $(if $(JOBS),--jobs $(JOBS)) ; status=$$? ; \
+	PYTHONPATH=model $(PY) benches/crossings.py report || exit 1 ; \
+	exit $$status
 
 clean:
 	rm -rf build/signoff build/local build/scratch

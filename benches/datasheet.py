@@ -7,8 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import wireload
-from wireload import StudyError, limit_text, read_printed, read_toml, read_values, table, worst_margin
+from ringphase.study import StudyError, holds, limit_text, read_json, read_toml, read_values, table, worst_margin
+from wireload import read_printed
 
 LIMITS = Path("signoff/ringphase.limits.toml")
 TEMPLATE = Path("doc/datasheet.md.in")
@@ -107,7 +107,7 @@ def row_status(values, row):
     places = [(where, value) for (name, where), (value, _, _) in values.items() if name == row["name"]]
     if not places:
         return "not measured"
-    missed = [where for where, value in places if not wireload.holds(value, row)]
+    missed = [where for where, value in places if not holds(value, row)]
     missed.sort(key=lambda where: (CORNERS.index(where.split()[0]) if where.split()[0] in CORNERS else 9, where))
     word = "missed at " + ", ".join(missed) if missed else "met"
     return f"{word} (stretch)" if row.get("stretch") else word
@@ -217,7 +217,7 @@ def compose(arguments):
     run = clone / "build" / "signoff" / "ringphase"
     limits = read_toml(LIMITS)
     values = read_values(run / "spec" / "values.csv")
-    report = wireload.read_json(run / "report.json", ("verdict", "checks"))
+    report = read_json(run / "report.json", ("verdict", "checks"))
     commit = commit_of(clone)
     run_text = (f"Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit {commit}), "
                 f"whose sign-off ended {report['verdict']}. Each bench runs once a corner, and the vco bench at -40 "
