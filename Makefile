@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup wireload clean
+.PHONY: venv test check signoff demo bench startup wireload fa-sweep clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -44,6 +44,12 @@ startup: venv
 wireload: venv
 	PYTHONPATH=model $(PY) benches/wireload.py run $(if $(JOBS),--jobs $(JOBS)) $(if $(CORES),--cores $(CORES)) ; status=$$? ; \
 	PYTHONPATH=model $(PY) benches/wireload.py report $(if $(WHOLE),--whole $(WHOLE)) || exit 1 ; \
+	exit $$status
+
+# every legal w (40 to 63) at ss with the ring at 3.0 GHz, then doc/fa_sweep.md: make fa-sweep JOBS=3
+fa-sweep: venv
+	PYTHONPATH=model $(PY) benches/fa_sweep.py run $(if $(JOBS),--jobs $(JOBS)) ; status=$$? ; \
+	PYTHONPATH=model $(PY) benches/fa_sweep.py report || exit 1 ; \
 	exit $$status
 
 clean:

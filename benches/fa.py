@@ -74,7 +74,9 @@ KIT = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 # KLU takes about 30 % less CPU than the default solver on the adder deck and gives the same
 # waveforms. It warns of a singular matrix during gmin stepping, which then converges.
 OPTIONS = ".option method=trap rshunt=1e8 klu"
-PROBES = ["s", "fa_out", "rs"] + [f"ph{k}" for k in range(8)]
+# the low accumulator's clock and the inputs of its flops, for their setup times
+ACC_INPUTS = ("df0", "df1", "df2", "dcy")
+PROBES = ["s", "fa_out", "rs"] + [f"ph{k}" for k in range(8)] + ["sck"] + list(ACC_INPUTS)
 RESTORE_PROBES = PROBES + ["ok", "runb"] + [f"sel{k}" for k in range(8)]
 
 
@@ -185,6 +187,7 @@ def adder_deck(corner, w, band, vctrl, stop, max_step, fault=None):
     lines.append(clock_load())
     lines += wire_loads(BETWEEN_BLOCKS + ["fb", "rstb", "fa_out"] + DETECTOR_NETS)
     probes = "v(fa.s) v(fa_out) v(fa.rs) " + " ".join(f"v(ph{k})" for k in range(8))
+    probes += " v(fa.sck) " + " ".join(f"v(fa.{node})" for node in ACC_INPUTS)
     if fault:
         lines.append(fault_state(fault, corner.vdd))
         probes += " v(fa.ok) v(fa.runb) " + " ".join(f"v(fa.sel{k})" for k in range(8))
@@ -372,6 +375,39 @@ def leading_right(segment):
     return int(wrong[0]) if wrong.size else int(segment["picked"].size)
 
 
+def setup_hold(edges, inputs):
+    """Least time from an input's last crossing to the clock edge after it (setup), and from a
+    clock edge to an input's first crossing after it (hold), over every pair of edges.
+
+    inputs maps each flop input to the times of its crossings, either way. An input that does
+    not move between two edges holds its state and gives no figure there. Returns the least
+    setup and hold, each with its input and edge, or None where nothing moved.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size < 2:
+        raise BenchError(f"{edges.size} clock edges for the accumulator's setup")
+    setup = hold = None
+    for name, moves in inputs.items():
+        moves = np.sort(np.asarray(moves, dtype=float))
+        for before, edge in zip(edges, edges[1:]):
+            inside = moves[(moves > before) & (moves < edge)]
+            if inside.size == 0:
+                continue
+            if setup is None or edge - inside[-1] < setup[0]:
+                setup = (edge - inside[-1], name, edge)
+            if hold is None or inside[0] - before < hold[0]:
+                hold = (inside[0] - before, name, before)
+    return setup, hold
+
+
+def accumulator_timing(time, waves, level, start, stop):
+    """Setup and hold of the low accumulator's flops on the edges of sck from start to stop."""
+    edges = measure.crossings(time, waves["sck"], level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    inputs = {name: measure.crossings(time, waves[name], level, "both") for name in ACC_INPUTS}
+    return setup_hold(edges, inputs)
+
+
 def one_hot_time(time, lines, level, after, hold):
     """Start of the first stretch from after on in which exactly one select line is above level for hold."""
     one = np.sum(np.vstack([line > level for line in lines]), axis=0) == 1
@@ -385,7 +421,8 @@ def one_hot_time(time, lines, level, after, hold):
     raise BenchError("the select never reads one-hot")
 
 
-def analyse(corner, w, folder):
+def analyse(corner, w, folder, patterns=None):
+    patterns = patterns or PATTERNS[w]
     time, waves = spice.read_wrdata(folder / "waves.dat", PROBES)
     half = corner.vdd / 2
     ph0 = measure.crossings(time, waves["ph0"], half, "rise")
@@ -417,7 +454,7 @@ def analyse(corner, w, folder):
     picks_per_pattern = pattern_picks(w)
     first = s_rise[s_rise > released + MEASURE_DELAY_S][0]
     start = first - step / 2
-    stop = start + PATTERNS[w] * picks_per_pattern * (w / 8) * step
+    stop = start + patterns * picks_per_pattern * (w / 8) * step
     if stop + 2 * period > time[-1]:
         raise BenchError(f"w = {w}: the run ends before the window")
     inside = lambda edges: edges[(edges >= start) & (edges < stop)]
@@ -430,7 +467,7 @@ def analyse(corner, w, folder):
     f_av = measure.flying_adder_frequency(f_ring, w)
 
     picks_s = inside(s_rise)
-    expected = PATTERNS[w] * picks_per_pattern
+    expected = patterns * picks_per_pattern
     extra = picks_s.size - expected
 
     # every pick after reset and after each restore
@@ -442,6 +479,7 @@ def analyse(corner, w, folder):
     # the least high and low time of s over every pick of the run
     every = lambda edges: edges[(edges > released + 1.25 * period) & (edges < time[-1] - period)]
     s_high, s_low = high_low(every(s_rise), every(s_fall))
+    setup, hold = accumulator_timing(time, waves, half, released + 1.25 * period, time[-1] - period)
     # a run whose picks fail can lack output edges, and then gives these as NaN, which fails the
     # figures that take them
     try:
@@ -454,7 +492,7 @@ def analyse(corner, w, folder):
     # edges that are there are used, and the error they give is reported as it is.
     rises = out_rise[out_rise >= start]
     periods = expected // 2
-    ring_periods = PATTERNS[w] * w // np.gcd(w, 64)
+    ring_periods = patterns * w // np.gcd(w, 64)
     first = np.searchsorted(ph0, rises[0]) - 1 if rises.size else 0
     if rises.size < 2 or first + ring_periods >= ph0.size:
         raise BenchError(f"w = {w}: too few edges for a whole pattern")
@@ -487,7 +525,7 @@ def analyse(corner, w, folder):
 
     return dict(f_ring=f_ring, f_out=f_out, f_err_ppm=f_err_ppm, whole=whole, pick_errors=errors,
                 s_extra=extra, s_high=s_high, s_low=s_low, out_high=out_high, out_low=out_low,
-                tie_pp=tie_pp, picks=picks, mux_delay=mux_delay,
+                tie_pp=tie_pp, picks=picks, mux_delay=mux_delay, setup=setup, hold=hold,
                 reset_lag=released - RELEASE_S, restores=restores.size,
                 right_after=[leading_right(segment) for segment in segments],
                 phase_pp=np.ptp(at_ph), mux_pp=np.nanmax(at_s) - np.nanmin(at_s))
@@ -531,9 +569,9 @@ def analyse_restore(corner, w, folder, mux_delay):
                 restores=rs_fall.size, pick_errors=errors, picks=picks, s_low=s_low, f_ring=1 / period)
 
 
-def run_length(w, f_ring, reset_lag, margin):
+def run_length(w, f_ring, reset_lag, margin, patterns=None):
     """Release, the reset's own lag and the settling delay, the patterns, and the edges after them."""
-    patterns = PATTERNS[w] * pattern_picks(w) * (w / 8) / 8 / f_ring
+    patterns = (patterns or PATTERNS[w]) * pattern_picks(w) * (w / 8) / 8 / f_ring
     return RELEASE_S + reset_lag + MEASURE_DELAY_S + patterns * (1 + margin) + TAIL_PERIODS / f_ring
 
 
@@ -541,11 +579,11 @@ def restore_length(w, f_ring):
     return RESTORE_PATTERNS * pattern_picks(w) * (w / 8) / 8 / f_ring * (1 + FIRST_MARGIN) + TAIL_PERIODS / f_ring
 
 
-def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin, name=None):
+def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin, name=None, patterns=None):
     folder = corner.folder / (name or f"w{w}")
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder)
-    stop = run_length(w, f_ring, reset_lag, margin)
+    stop = run_length(w, f_ring, reset_lag, margin, patterns)
     devices = []
 
     def make_deck(max_step):
@@ -554,7 +592,7 @@ def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin, name=None):
         return deck
 
     run_deck(make_deck, folder, "fa", name or f"w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S))
-    return analyse(corner, w, folder), devices[-1]
+    return analyse(corner, w, folder, patterns), devices[-1]
 
 
 def run_restore(corner, band, vctrl, f_ring, mux_delay):
@@ -591,6 +629,14 @@ def print_setting(band, vctrl, f_expected, ladder, slope):
           f"{f_expected / 1e9:.4f} GHz expected with the adder's input load", file=sys.stderr)
 
 
+def timing_text(result):
+    if result["setup"] is None:
+        return "accumulator held"
+    setup, hold = result["setup"], result["hold"]
+    return (f"accumulator setup min {setup[0] * 1e12:.1f} ps ({setup[1]}, edge at {setup[2] * 1e9:.3f} ns), "
+            f"hold min {hold[0] * 1e12:.1f} ps ({hold[1]})")
+
+
 def print_run(label, result):
     coverage = "" if result["whole"] else ", fewer fa_out edges than a whole pattern"
     restores = ""
@@ -599,10 +645,18 @@ def print_run(label, result):
                     + " ".join(str(count) for count in result["right_after"]))
     print(f"{label}: f_ring {result['f_ring'] / 1e9:.4f} GHz, {result['picks']} picks, {result['pick_errors']} wrong, "
           f"{result['f_err_ppm']:.1f} ppm{coverage}, tie pp {result['tie_pp'] * 1e12:.1f} ps, "
-          f"s low min {result['s_low'] * 1e12:.1f} ps, mux delay {result['mux_delay'] * 1e12:.1f} ps, "
+          f"s low min {result['s_low'] * 1e12:.1f} ps, {timing_text(result)}, mux delay {result['mux_delay'] * 1e12:.1f} ps, "
           f"reset lag {result['reset_lag'] * 1e12:.0f} ps, "
           f"phase placement pp {result['phase_pp'] * 1e12:.1f} ps at ph and {result['mux_pp'] * 1e12:.1f} ps at s"
           f"{restores}", file=sys.stderr)
+
+
+def least_setup(runs):
+    """The low accumulator's least setup over every run in which it moved."""
+    moved = [run["setup"][0] for run in runs if run["setup"] is not None]
+    if not moved:
+        raise BenchError("the low accumulator moved in no run")
+    return min(moved)
 
 
 def main():
@@ -649,6 +703,7 @@ def main():
         "s_edges_extra": sum(results[w]["s_extra"] for w in CODES),
         "s_high_min_ps": min(run["s_high"] for run in runs) * 1e12,
         "s_low_min_ps": min([run["s_low"] for run in runs] + [restore["s_low"]]) * 1e12,
+        "acc_setup_min_ps": least_setup(runs) * 1e12,
         "fa_out_high_min_ps": min(results[w]["out_high"] for w in CODES) * 1e12,
         "fa_out_low_min_ps": min(results[w]["out_low"] for w in CODES) * 1e12,
         "restore_filter_ps": restore["filter"] * 1e12,

@@ -78,48 +78,64 @@ N1 a en b vss nmos_rvt l=20n nfin=2  $ passes a level to a single gate input
 N2 a enb b vdd pmos_rvt l=20n nfin=2
 .ends
 
-.subckt fa_fadd a b ci s co vdd vss
-* mirror adder, outputs restored by inverters
-N1 n1 a vdd vdd pmos_rvt l=20n nfin=2  $ mirror adder, one size throughout, off the pick path
-N2 n1 b vdd vdd pmos_rvt l=20n nfin=2
-N3 cob ci n1 vdd pmos_rvt l=20n nfin=2
-N4 n2 a vdd vdd pmos_rvt l=20n nfin=2
-N5 cob b n2 vdd pmos_rvt l=20n nfin=2
-N6 cob ci n3 vss nmos_rvt l=20n nfin=2
-N7 n3 a vss vss nmos_rvt l=20n nfin=2
-N8 n3 b vss vss nmos_rvt l=20n nfin=2
-N9 cob b n4 vss nmos_rvt l=20n nfin=2
-N10 n4 a vss vss nmos_rvt l=20n nfin=2
-N11 n5 a vdd vdd pmos_rvt l=20n nfin=2
-N12 n5 b vdd vdd pmos_rvt l=20n nfin=2
-N13 n5 ci vdd vdd pmos_rvt l=20n nfin=2
-N14 sb cob n5 vdd pmos_rvt l=20n nfin=2
-N15 n6 a vdd vdd pmos_rvt l=20n nfin=2
-N16 n7 b n6 vdd pmos_rvt l=20n nfin=2
-N17 sb ci n7 vdd pmos_rvt l=20n nfin=2
-N18 sb cob n8 vss nmos_rvt l=20n nfin=2
-N19 n8 a vss vss nmos_rvt l=20n nfin=2
-N20 n8 b vss vss nmos_rvt l=20n nfin=2
-N21 n8 ci vss vss nmos_rvt l=20n nfin=2
-N22 sb ci n9 vss nmos_rvt l=20n nfin=2
-N23 n9 b n10 vss nmos_rvt l=20n nfin=2
-N24 n10 a vss vss nmos_rvt l=20n nfin=2
-N25 s sb vdd vdd pmos_rvt l=20n nfin=2
-N26 s sb vss vss nmos_rvt l=20n nfin=2
-N27 co cob vdd vdd pmos_rvt l=20n nfin=2
-N28 co cob vss vss nmos_rvt l=20n nfin=2
-Cw_n1 n1 vss {0.15f*wload*cfac}
-Cw_n2 n2 vss {0.15f*wload*cfac}
-Cw_n3 n3 vss {0.15f*wload*cfac}
-Cw_n4 n4 vss {0.15f*wload*cfac}
-Cw_n5 n5 vss {0.15f*wload*cfac}
-Cw_n6 n6 vss {0.15f*wload*cfac}
-Cw_n7 n7 vss {0.15f*wload*cfac}
-Cw_n8 n8 vss {0.15f*wload*cfac}
-Cw_n9 n9 vss {0.15f*wload*cfac}
-Cw_n10 n10 vss {0.15f*wload*cfac}
-Cw_cob cob vss {0.15f*wload*cfac}
-Cw_sb sb vss {0.15f*wload*cfac}
+.subckt fa_carry2 a1 b1 a0 b0 y vdd vss
+* y = not maj(a1, b1, a0 and b0), the carry into bit 2 in one gate; b1 and b0 are static
+N1 y a0 m1 vss nmos_rvt l=20n nfin=3  $ stack of three, one fin more than a stack of two
+N2 m1 b0 m2 vss nmos_rvt l=20n nfin=3
+N3 m2 a1 vss vss nmos_rvt l=20n nfin=3
+N4 m2 b1 vss vss nmos_rvt l=20n nfin=3
+N5 y a1 m3 vss nmos_rvt l=20n nfin=3
+N6 m3 b1 vss vss nmos_rvt l=20n nfin=3
+N7 y a0 m4 vdd pmos_rvt l=20n nfin=3  $ stacks of two, as the nand2 and nor2
+N8 y b0 m4 vdd pmos_rvt l=20n nfin=3
+N9 m4 a1 vdd vdd pmos_rvt l=20n nfin=3
+N10 m4 b1 vdd vdd pmos_rvt l=20n nfin=3
+N11 y b1 m5 vdd pmos_rvt l=20n nfin=3
+N12 m5 a1 vdd vdd pmos_rvt l=20n nfin=3
+Cw_m1 m1 vss {0.15f*wload*cfac}
+Cw_m2 m2 vss {0.15f*wload*cfac}
+Cw_m3 m3 vss {0.15f*wload*cfac}
+Cw_m4 m4 vss {0.15f*wload*cfac}
+Cw_m5 m5 vss {0.15f*wload*cfac}
+.ends
+
+.subckt fa_xoren a ab b bb en y vdd vss
+* y = not(en and (a xor b)); b is the late input and sits next to the output, en is static while running
+N1 y bb m1 vss nmos_rvt l=20n nfin=3  $ stack of three, one fin more than a stack of two
+N2 m1 a m0 vss nmos_rvt l=20n nfin=3
+N3 y b m2 vss nmos_rvt l=20n nfin=3
+N4 m2 ab m0 vss nmos_rvt l=20n nfin=3
+N5 m0 en vss vss nmos_rvt l=20n nfin=3
+N6 y b m3 vdd pmos_rvt l=20n nfin=3  $ stack of two
+N7 y ab m3 vdd pmos_rvt l=20n nfin=3
+N8 m3 bb vdd vdd pmos_rvt l=20n nfin=3
+N9 m3 a vdd vdd pmos_rvt l=20n nfin=3
+N10 y en vdd vdd pmos_rvt l=20n nfin=1  $ pulls up in reset only, so the least drain load on y
+Cw_m0 m0 vss {0.15f*wload*cfac}
+Cw_m1 m1 vss {0.15f*wload*cfac}
+Cw_m2 m2 vss {0.15f*wload*cfac}
+Cw_m3 m3 vss {0.15f*wload*cfac}
+.ends
+
+.subckt fa_majen a b c en y vdd vss
+* y = not(en and maj(a, b, c)), a mirror carry with an enable; c is the late input
+N1 y c m1 vss nmos_rvt l=20n nfin=3  $ stack of three, one fin more than a stack of two
+N2 m1 a m0 vss nmos_rvt l=20n nfin=3
+N3 m1 b m0 vss nmos_rvt l=20n nfin=3
+N4 y b m2 vss nmos_rvt l=20n nfin=3
+N5 m2 a m0 vss nmos_rvt l=20n nfin=3
+N6 m0 en vss vss nmos_rvt l=20n nfin=3
+N7 y c m3 vdd pmos_rvt l=20n nfin=3  $ stack of two
+N8 m3 a vdd vdd pmos_rvt l=20n nfin=3
+N9 m3 b vdd vdd pmos_rvt l=20n nfin=3
+N10 y b m4 vdd pmos_rvt l=20n nfin=3
+N11 m4 a vdd vdd pmos_rvt l=20n nfin=3
+N12 y en vdd vdd pmos_rvt l=20n nfin=1  $ pulls up in reset only, so the least drain load on y
+Cw_m0 m0 vss {0.15f*wload*cfac}
+Cw_m1 m1 vss {0.15f*wload*cfac}
+Cw_m2 m2 vss {0.15f*wload*cfac}
+Cw_m3 m3 vss {0.15f*wload*cfac}
+Cw_m4 m4 vss {0.15f*wload*cfac}
 .ends
 
 .subckt fa_tspc d clk qb vdd vss
@@ -182,18 +198,38 @@ Xrsb rstb run rsb vdd vss fa_nand2
 Xrs rsb rs vdd vss fa_inv nf=4  $ fans out to 19 gates
 
 * LOW ACCUMULATOR
-* x[2:0] runs one pick ahead of the select, so the carry of the next pick is already registered
+* x[2:0] runs one pick ahead of the select, so the carry of the next pick is already registered.
+* w is static while the adder runs, so w[2:0] selects each bit's propagate and enters the
+* carries as a static switch: every flop input settles at most three gates after the flops.
 Xf0 df0 sck f0 vdd vss fa_tspc
 Xf1 df1 sck f1 vdd vss fa_tspc
 Xf2 df2 sck f2 vdd vss fa_tspc
 Xcy dcy sck cy vdd vss fa_tspc
-Xadd0 f0 w0 vss sum0 k1 vdd vss fa_fadd
-Xadd1 f1 w1 k1 sum1 k2 vdd vss fa_fadd
-Xadd2 f2 w2 k2 sum2 k3 vdd vss fa_fadd
-Xdf0 sum0 rs df0 vdd vss fa_nand2
-Xdf1 sum1 rs df1 vdd vss fa_nand2
-Xdf2 sum2 rs df2 vdd vss fa_nand2
-Xdcy k3 rs dcy vdd vss fa_nand2
+Xw0b w0 w0b vdd vss fa_inv nf=1
+Xw1b w1 w1b vdd vss fa_inv nf=1
+Xw2b w2 w2b vdd vss fa_inv nf=1
+Xx0b f0 x0b vdd vss fa_inv nf=1  $ one fin keeps the flop's load small, it drives one gate
+Xx1b f1 x1b vdd vss fa_inv nf=1  $ as x0b, through the propagate switches
+Xx2b f2 x2b vdd vss fa_inv nf=1
+* propagate t = x xor w, passed by switches that w holds
+Xt1a t1 f1 w1b w1 vdd vss fa_tg
+Xt1b t1 x1b w1 w1b vdd vss fa_tg
+Xt1ba t1b x1b w1b w1 vdd vss fa_tg
+Xt1bb t1b f1 w1 w1b vdd vss fa_tg
+Xt2a t2 f2 w2b w2 vdd vss fa_tg
+Xt2b t2 x2b w2 w2b vdd vss fa_tg
+Xt2ba t2b x2b w2b w2 vdd vss fa_tg
+Xt2bb t2b f2 w2 w2b vdd vss fa_tg
+* carries: c1 = x0 w0, c2 = maj(x1, w1, c1) from the flops in one gate, c3 = maj(x2, w2, c2)
+Xc1b f0 w0 c1b vdd vss fa_nand2
+Xc1 c1b c1 vdd vss fa_inv nf=2
+Xc2b f1 w1 f0 w0 c2b vdd vss fa_carry2
+Xc2 c2b c2 vdd vss fa_inv nf=2
+* sums, each with the reset in the same gate
+Xdf0 w0 w0b f0 x0b rs df0 vdd vss fa_xoren
+Xdf1 t1 t1b c1 c1b rs df1 vdd vss fa_xoren
+Xdf2 t2 t2b c2 c2b rs df2 vdd vss fa_xoren
+Xdcy f2 w2 c2 rs dcy vdd vss fa_majen
 Xcyb cy cyb vdd vss fa_inv nf=3  $ drives 16 pass gates
 Xcyt cyb cyt vdd vss fa_inv nf=3
 
@@ -381,6 +417,10 @@ Cw_any2 any2 vss {0.15f*wload*cfac}
 Cw_any3 any3 vss {0.15f*wload*cfac}
 Cw_bothb0 bothb0 vss {0.15f*wload*cfac}
 Cw_bothb1 bothb1 vss {0.15f*wload*cfac}
+Cw_c1 c1 vss {0.15f*wload*cfac}
+Cw_c1b c1b vss {0.15f*wload*cfac}
+Cw_c2 c2 vss {0.15f*wload*cfac}
+Cw_c2b c2b vss {0.15f*wload*cfac}
 Cw_ckb0 ckb0 vss {0.15f*wload*cfac}
 Cw_ckb1 ckb1 vss {0.15f*wload*cfac}
 Cw_ckb2 ckb2 vss {0.15f*wload*cfac}
@@ -451,9 +491,6 @@ Cw_hold6a hold6a vss {0.15f*wload*cfac}
 Cw_hold6b hold6b vss {0.15f*wload*cfac}
 Cw_hold7a hold7a vss {0.15f*wload*cfac}
 Cw_hold7b hold7b vss {0.15f*wload*cfac}
-Cw_k1 k1 vss {0.15f*wload*cfac}
-Cw_k2 k2 vss {0.15f*wload*cfac}
-Cw_k3 k3 vss {0.15f*wload*cfac}
 Cw_many0 many0 vss {0.15f*wload*cfac}
 Cw_many1 many1 vss {0.15f*wload*cfac}
 Cw_next0 next0 vss {0.15f*wload*cfac}
@@ -493,9 +530,10 @@ Cw_sel4 sel4 vss {0.15f*wload*cfac}
 Cw_sel5 sel5 vss {0.15f*wload*cfac}
 Cw_sel6 sel6 vss {0.15f*wload*cfac}
 Cw_sel7 sel7 vss {0.15f*wload*cfac}
-Cw_sum0 sum0 vss {0.15f*wload*cfac}
-Cw_sum1 sum1 vss {0.15f*wload*cfac}
-Cw_sum2 sum2 vss {0.15f*wload*cfac}
+Cw_t1 t1 vss {0.15f*wload*cfac}
+Cw_t1b t1b vss {0.15f*wload*cfac}
+Cw_t2 t2 vss {0.15f*wload*cfac}
+Cw_t2b t2b vss {0.15f*wload*cfac}
 Cw_tog tog vss {0.15f*wload*cfac}
 Cw_togb togb vss {0.15f*wload*cfac}
 Cw_turn0 turn0 vss {0.15f*wload*cfac}
@@ -512,6 +550,12 @@ Cw_two2 two2 vss {0.15f*wload*cfac}
 Cw_two3 two3 vss {0.15f*wload*cfac}
 Cw_twosb0 twosb0 vss {0.15f*wload*cfac}
 Cw_twosb1 twosb1 vss {0.15f*wload*cfac}
+Cw_w0b w0b vss {0.15f*wload*cfac}
+Cw_w1b w1b vss {0.15f*wload*cfac}
+Cw_w2b w2b vss {0.15f*wload*cfac}
 Cw_w3b w3b vss {0.15f*wload*cfac}
 Cw_w4b w4b vss {0.15f*wload*cfac}
+Cw_x0b x0b vss {0.15f*wload*cfac}
+Cw_x1b x1b vss {0.15f*wload*cfac}
+Cw_x2b x2b vss {0.15f*wload*cfac}
 .ends

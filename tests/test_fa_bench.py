@@ -383,6 +383,7 @@ def restore_waves(folder, wrong_pick=None):
              "rs": np.where((time >= 80e-12) & (time < release), 0.0, 0.7)}
     waves.update({f"ph{k}": ph[k] for k in range(8)})
     waves.update({f"sel{k}": sel[k] for k in range(8)})
+    waves.update({name: np.zeros(time.size) for name in ("sck",) + fa.ACC_INPUTS})
     columns = []
     for name in fa.RESTORE_PROBES:
         columns += [time, waves[name]]
@@ -408,3 +409,69 @@ def test_restore_counts_a_late_pick_in_the_judged_patterns(tmp_path):
     # a wrong pick inside the first pattern is left to the restore
     restore_waves(tmp_path, wrong_pick=5)
     assert fa.analyse_restore(fake_corner(), 44, tmp_path, MUX)["pick_errors"] == 0
+
+
+# LOW ACCUMULATOR SETUP AND HOLD
+
+def test_setup_and_hold_of_known_edges_with_the_worst_input_either_way():
+    edges = np.array([0.0, 178e-12, 356e-12, 534e-12])
+    # df2 settles 30 ps before the second edge, dcy 45 ps before the third; dcy moves 20 ps after
+    # the first edge, df2 35 ps after the second
+    for first, second in (("df2", "dcy"), ("dcy", "df2")):
+        inputs = {first: [], second: []}
+        inputs["df2"] = [100e-12, 148e-12, 178e-12 + 35e-12]
+        inputs["dcy"] = [20e-12, 356e-12 - 45e-12]
+        ordered = {name: inputs[name] for name in (first, second)}
+        setup, hold = fa.setup_hold(edges, ordered)
+        assert setup[0] == pytest.approx(30e-12) and setup[1] == "df2" and setup[2] == pytest.approx(178e-12)
+        assert hold[0] == pytest.approx(20e-12) and hold[1] == "dcy" and hold[2] == pytest.approx(0.0)
+
+
+def test_setup_takes_the_last_crossing_and_hold_the_first_within_a_cycle():
+    edges = np.array([0.0, 178e-12])
+    # a glitch that returns counts for hold, the last crossing for setup
+    setup, hold = fa.setup_hold(edges, {"df0": [60e-12, 70e-12, 120e-12]})
+    assert setup[0] == pytest.approx(58e-12)
+    assert hold[0] == pytest.approx(60e-12)
+
+
+def test_inputs_that_never_move_give_no_setup():
+    assert fa.setup_hold(np.array([0.0, 1e-10, 2e-10]), {"df0": [], "dcy": []}) == (None, None)
+    runs = [dict(setup=None), dict(setup=(40e-12, "df1", 0.0)), dict(setup=(25e-12, "df2", 0.0))]
+    assert fa.least_setup(runs) == pytest.approx(25e-12)
+    with pytest.raises(fa.BenchError, match="moved in no run"):
+        fa.least_setup([dict(setup=None)])
+
+
+def test_setup_without_clock_edges_fails():
+    with pytest.raises(fa.BenchError, match="clock edges"):
+        fa.setup_hold(np.array([1e-10]), {"df0": [0.5e-10]})
+
+
+def test_accumulator_timing_of_a_known_waveform():
+    time = np.arange(0, 1e-9, 0.5e-12)
+    period = 178e-12
+    sck = np.where((time % period) < 137e-12, 0.7, 0.0)
+    waves = {"sck": sck}
+    # each input switches a fixed time after every sck rise, df2 the latest
+    after = {"df0": 30e-12, "df1": 60e-12, "df2": 120e-12, "dcy": 90e-12}
+    for name, delay in after.items():
+        cycle = np.floor((time - delay) / period)
+        waves[name] = np.where((cycle % 2 == 0) & (time >= delay), 0.7, 0.0)
+    setup, hold = fa.accumulator_timing(time, waves, 0.35, 0.1e-9, 0.9e-9)
+    assert setup[0] == pytest.approx(period - 120e-12, abs=1e-12) and setup[1] == "df2"
+    assert hold[0] == pytest.approx(30e-12, abs=1e-12) and hold[1] == "df0"
+
+
+def test_accumulator_timing_without_an_input_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    waves = {"sck": np.where((time % 178e-12) < 137e-12, 0.7, 0.0), "df0": np.zeros(time.size)}
+    with pytest.raises(KeyError):
+        fa.accumulator_timing(time, waves, 0.35, 0.0, 1e-9)
+
+
+def test_adder_deck_writes_the_accumulator_nodes(tmp_path):
+    deck, _ = fa.adder_deck(deck_corner(tmp_path), 41, 8, 0.41, 7e-9, 4.5e-12)
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    assert line.split()[2:] == [f"v(fa.{name})" if name in ("s", "rs", "sck") + fa.ACC_INPUTS else f"v({name})"
+                                for name in fa.PROBES]
