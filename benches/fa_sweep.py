@@ -80,7 +80,8 @@ def run_one(corner, w, band, vctrl, f_ring, reset_lag, margin):
 
 
 def run(folder, jobs):
-    folder = Path(folder)
+    # the decks include the corner's header by its whole path
+    folder = Path(folder).resolve()
     corner = spice.Corner(CORNER, folder=folder / CORNER)
     started = datetime.datetime.now(datetime.timezone.utc)
     band, vctrl, f_expected, ladder, slope = fa.choose_setting(corner)
