@@ -46,7 +46,12 @@ def patterns(w):
 
 def git(*words):
     result = subprocess.run(["git", *words], capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else ""
+    return result.stdout.rstrip() if result.returncode == 0 else ""
+
+
+def changed_files(porcelain):
+    """Paths of `git status --porcelain` lines, whose first three characters are the status."""
+    return [line[3:] for line in porcelain.splitlines() if line.strip()]
 
 
 def relative(text):
@@ -84,6 +89,9 @@ def run(folder, jobs):
     folder = Path(folder).resolve()
     corner = spice.Corner(CORNER, folder=folder / CORNER)
     started = datetime.datetime.now(datetime.timezone.utc)
+    # the tree as the run starts, so that a commit made while it runs is not named
+    commit = git("rev-parse", "HEAD")
+    changed = changed_files(git("status", "--porcelain", "--", *INPUTS))
     band, vctrl, f_expected, ladder, slope = fa.choose_setting(corner)
     fa.print_setting(band, vctrl, f_expected, ladder, slope)
     tuning_cpu = sum(run[3] for run in fa.RUNS)
@@ -105,10 +113,9 @@ def run(folder, jobs):
             print(f"w {w}: " + (entry["error"] or f"{entry['pick_errors']} wrong, {entry['f_err_ppm']:.1f} ppm, "
                                 f"tie pp {entry['tie_pp'] * 1e12:.1f} ps"), file=sys.stderr)
 
-    changed = [line[3:] for line in git("status", "--porcelain", "--", *INPUTS).splitlines()]
     results = dict(corner=dict(name=corner.name, vdd=corner.vdd, temp=corner.temp, rfac=corner.rfac,
                                cfac=corner.cfac, wload=corner.wload),
-                   seed=fa.SEED, commit=git("rev-parse", "HEAD"), changed=changed,
+                   seed=fa.SEED, commit=commit, changed=changed,
                    date=started.strftime("%Y-%m-%d %H:%M"), jobs=jobs,
                    setting=dict(band=band, vctrl=vctrl, f_expected=f_expected, slope=slope),
                    tuning_cpu_s=tuning_cpu, codes={str(w): codes[w] for w in sorted(codes)})

@@ -111,3 +111,9 @@ def test_error_messages_lose_the_projects_folder():
 
 def test_limits_come_from_the_locked_rows():
     assert fa_sweep.limits() == (30, 200)
+
+
+def test_changed_files_keep_the_whole_path_whatever_the_status():
+    assert fa_sweep.changed_files(" M benches/fa_sweep.py\nM  cells/fa.sp\n?? model/new.py\n") == \
+        ["benches/fa_sweep.py", "cells/fa.sp", "model/new.py"]
+    assert fa_sweep.changed_files("") == []

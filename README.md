@@ -182,11 +182,22 @@ run, and counts every pick against the accumulator.
 | restore filter, check failing to forced reset (ps) | 52 | 79 | 35 |
 
 At ss, w = 40 and 41 also run with the ring at 3.5 GHz (band 6, 3.51 GHz)
-and read 9.4 and 12.4 ppm. A static check of the eight select lines forces
-the reset state when no line or two lines are on, so a corrupted select
-returns to one-hot within one accumulator cycle; the restore case starts
-with select lines 2 and 6 set by `.ic`. The budget of the s domain is in
-`doc/adder_timing.md`.
+and read 9.4 and 12.4 ppm. Since that run the low accumulator adds x[2:0] +
+w[2:0] with w held, in at most three gates after its flops, in place of a
+ripple carry through two mirror adders. The fa bench's calls on that adder
+(commit b251d74, `signoff sim`, schematic) read no wrong pick at any corner,
+fa_tie 22.1, 23.5 and 22.8 ps, fa_range 13.2, 47.1 and 19.2 ppm (3.1 and
+25.3 ppm for w = 41 and 40 at 3.5 GHz at ss), s low for at least 95.7, 39.7
+and 128.8 ps, the restore case one-hot after 277, 307 and 253 ps with no
+wrong pick after it, and the accumulator's inputs settled at least 149.3,
+94.8 and 166.2 ps before the edge of sck (`acc_setup_min_ps`) at tt, ss and
+ff. A static check of the eight select lines forces the reset state when no
+line or two lines are on, so a corrupted select returns to one-hot within
+one accumulator cycle; the restore case starts with select lines 2 and 6 set
+by `.ic`. The budget of the s domain is in `doc/adder_timing.md`. `make
+fa-sweep` ran the adder deck at ss for every w of 40 to 63 on commit
+bc343c1, with the ring at 3.0 GHz, and every pick was right, within 0.6 to
+76.7 ppm (`doc/fa_sweep.md`).
 
 ### Random jitter (model estimate)
 
@@ -282,10 +293,13 @@ at ss with wload = 2 picked every 3.0 GHz code and w = 40 at 3.5 GHz right,
 with s low for at least 41.1 ps and fa_tie 23.5 ps, but w = 41 at 3.5 GHz
 picked 57 of 73 phases a whole ring period late (24,900 ppm) with the select
 still one-hot (`signoff sim` of each bench at ss with `--at wload=2`,
-schematic). There the low accumulator's third bit misses its setup at the
-end of the ripple carry (its input falls 12 to 15 ps before the edge of sck,
-53 ps with wload = 1), so the accumulator never carries. It is not mended
-(`doc/adder_timing.md`).
+schematic). There the low accumulator's third bit missed its setup at the
+end of the ripple carry (its input fell 12 to 15 ps before the edge of sck,
+53 ps with wload = 1), so the accumulator never carried. The add is now built
+for w held, in at most three gates after the flops, and the same call picked
+every phase right at 3.0 and 3.5 GHz, at 120.7 ppm at its worst, with the
+accumulator's inputs settled at least 71.4 ps before the edge of sck (fa
+bench, ss, `--at wload=2`, schematic, commit b251d74; `doc/adder_timing.md`).
 
 ### Power-on
 
@@ -374,6 +388,7 @@ make demo     # the loop and lock benches at tt side by side, and doc/plots/lock
 make check    # pytest, then signoff run on signoff/ringphase.toml and the CPU report
 make startup  # the power-on case at ff and -40 C
 make wireload # every bench at wload = 2, then doc/wireload.md against the last whole run
+make fa-sweep # the adder deck at ss for every w of 40 to 63, then doc/fa_sweep.md
 ```
 
 `PYTHONPATH=model build/venv/bin/python benches/plot_noise.py RUN doc/plots/phase_noise.png`

@@ -33,6 +33,38 @@ mux's falling path is faster than its rising one. With the phase buffers at
 50 % duty the margin over the register's 20 ps is about 21 ps measured, or
 13 ps on the formula alone.
 
+## Low accumulator
+
+x[2:0] runs one pick ahead of the select, so its add has a whole pick, the
+smallest turn of five steps (178 ps at 3.51 GHz), from one edge of sck to
+the next. Its flops are TSPC too, and an input that falls must charge the
+flop's first stage while sck is low, so the add must settle well before the
+next edge. w is static while the adder runs, so the add is built for w held:
+
+    c1 = x0 w0                    nand and inverter
+    c2 = maj(x1, w1, c1)          one gate of x1, x0, with w1 and w0 as static switches
+    t = x xor w                   switches that w holds, off the carry path
+    d = not(rs and (t xor c))     one xor gate a bit, the reset in its stack
+    dcy = not(rs and maj(x2, w2, c2))
+
+so every flop input settles at most three gates after the flops, where the
+ripple carry through two mirror adders took eight. The fa bench writes sck
+and the four flop inputs and prints `acc_setup_min_ps`, the least time from
+an input's last crossing to the edge of sck after it, over every run.
+
+| case (fa bench, schematic) | least setup (ps) | latest input |
+|---|---|---|
+| tt, 3.0 GHz | 149.3 | dcy, w = 41 |
+| ss, 3.0 and 3.5 GHz | 94.8 | dcy, w = 41 at 3.5 GHz |
+| ff, 3.0 GHz | 166.2 | dcy, w = 41 |
+| ss, wload = 2, 3.0 and 3.5 GHz | 71.4 | dcy, w = 41 at 3.5 GHz |
+| ss, wload = 2, 3.5 GHz, ripple adder | 12.0 | df2, w = 41, picks wrong |
+
+With the ripple adder and wload = 1 the same input settled 53 ps before the
+edge and held. The shorter path moves the inputs sooner after an edge too:
+the first moved 24.7 ps after it at ff (108.9 ps with the ripple adder at
+ss with wload = 2), and every pick at every corner was right.
+
 ## One-hot restore
 
 A static check reads whether exactly one select line is on. A select with no
@@ -51,17 +83,14 @@ pattern on must be right.
 
 ## Open
 
-- At ss with doubled wire loads and the ring at 3.5 GHz, w = 41 picked 57
-  of 73 phases wrong with s low for at least 41.1 ps and no restore (fa
-  bench, ss, `--at wload=2`, schematic). The select register captured every
-  pick that its inputs asked for, but the low accumulator's third bit never
-  set: its input df2, at the end of the ripple carry from f0 and f1 through
-  two mirror adders, fell only 12 and 15 ps before the edge of sck, and the
-  flop f2 kept its old state. x[2:0] then counted 0 to 3 and never carried,
-  so every turn was five steps. With wload = 1 the same deck's df2 fell
-  53 ps before the edge and f2 set (decks of the fa bench's w = 41 runs at
-  3.5 GHz at ss, with the accumulator's nodes written out). The carry path
-  needs a shorter chain, such as the sum bits of the 3-bit add computed with
-  w[2:0] held, before the wire loads can double at 3.5 GHz.
+- Mended: the low accumulator's carry path. At ss with doubled wire loads
+  and the ring at 3.5 GHz, w = 41 had picked 57 of 73 phases wrong, because
+  df2, at the end of the ripple carry through two mirror adders, fell only
+  12 to 15 ps before the edge of sck and f2 kept its old state, so x[2:0]
+  never carried. The add is now built for w held (Low accumulator above),
+  and the fa bench at ss with `--at wload=2` picked every phase right at
+  3.0 and 3.5 GHz, with the accumulator's inputs settled at least 71.4 ps
+  before the edge of sck (`acc_setup_min_ps`, schematic), where the flop
+  had failed at 12 ps and held at 53 ps.
 - The check catches no line and two or more lines on, not a register that
   holds a valid one-hot state on every pick.

@@ -44,11 +44,13 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - A single w = 40 pattern still reads up to 350 ppm at ss, because the runs start the ring with vring at vctrl while it settles about 30 mV lower, and at ss it is still slowing 10 ns in. Four patterns are kept at w = 40.
 - The frequency error over one short pattern just after start-up read 147 to 230 ppm. The bench now compares against the same number of ph0 periods and measures w = 40 over four patterns.
 - The select register's TSPC flops precharge only while s is low, and on the smallest turn s is low for one phase step less the phases' high time beyond half a period. With the ring at 3.5 GHz at ss that left 16 to 19 ps where a select flop needs about 20 ps (design review, DR-17). A flop kept its old line, two lines stayed on, and nothing brought the select back to one-hot, so fa_out stopped until fa_rstb. The main fix is the phase buffers' duty. As a safety net, a static check now reads whether exactly one select line is on, and an error that outlasts four slow inverters forces the reset state through rs and rsb until the next edge of s, which comes from ph0 and loads one line again. ok releases the reset at once, so the release follows that edge as the synchronizer's does. The chain delays the forced reset by 54 ps at tt, 82 ps at ss and 36 ps at ff (fa bench, restore case). A case that starts with two lines four steps apart, which holds s high, read one-hot 251 to 303 ps after the fault at every corner and picked every phase right from the second accumulator pattern on. At 3.0 GHz no restore fired at any corner. At 3.5 GHz at ss s was still low for only 17.7 ps, and w = 40 and 41 picked 31 phases wrong, but the restore brought the adder back 16 times, with two or three right picks after each, where it had stopped before. With the phase buffers at 50 % duty, s stays low for at least 39.2 ps at 3.5 GHz at ss, and every pick of w = 40 and 41 there is right (fa bench, ss, whole run).
-- The restore catches a select with no line or two lines on, and nothing else. With the wire loads doubled at ss (fa bench, ss, wload = 2) every turn of five at 3.0 GHz left s low for 20.5 to 24 ps, and the whole select register and accumulator held their state at the next edge, so the same phase came again one ring period later. That state is one-hot and legal, so no restore fired, and w = 40 to 47 picked wrong (145,000 to 615,000 ppm) while w = 63 met its row. The restore case at that corner forced the reset 120 ps after the fault and read one-hot after 662 ps, and its later picks failed in the same way. Only a longer low pulse of s, or a select register clocked by a pulse, mends this. With the phase buffers at 50 % duty the same corner (fa bench, ss, wload = 2) left s low for at least 41.1 ps and picked every 3.0 GHz code and w = 40 at 3.5 GHz right, but w = 41 at 3.5 GHz picked 57 of 73 phases wrong, a whole ring period late, with no restore. The select register captured every pick its inputs asked for. The low accumulator's third bit never set: df2, at the end of the ripple carry from f0 and f1 through two mirror adders, fell only 12 and 15 ps before the edge of sck (53 ps with wload = 1), so f2 missed its setup, x[2:0] counted 0 to 3 and never carried, and every turn was five steps. Not mended; the carry path needs fewer gates.
+- The restore catches a select with no line or two lines on, and nothing else. With the wire loads doubled at ss (fa bench, ss, wload = 2) every turn of five at 3.0 GHz left s low for 20.5 to 24 ps, and the whole select register and accumulator held their state at the next edge, so the same phase came again one ring period later. That state is one-hot and legal, so no restore fired, and w = 40 to 47 picked wrong (145,000 to 615,000 ppm) while w = 63 met its row. The restore case at that corner forced the reset 120 ps after the fault and read one-hot after 662 ps, and its later picks failed in the same way. Only a longer low pulse of s, or a select register clocked by a pulse, mends this. With the phase buffers at 50 % duty the same corner (fa bench, ss, wload = 2) left s low for at least 41.1 ps and picked every 3.0 GHz code and w = 40 at 3.5 GHz right, but w = 41 at 3.5 GHz picked 57 of 73 phases wrong, a whole ring period late, with no restore. The select register captured every pick its inputs asked for. The low accumulator's third bit never set: df2, at the end of the ripple carry from f0 and f1 through two mirror adders, fell only 12 and 15 ps before the edge of sck (53 ps with wload = 1), so f2 missed its setup, x[2:0] counted 0 to 3 and never carried, and every turn was five steps. Mended in the next entry.
+- The low accumulator's ripple carry was too long for the smallest turn at 3.5 GHz with doubled wire loads. From the edge of sck the path ran through the flop f0, the carry of the first mirror adder and its inverter, the carry of the second and its inverter, the third adder's carry, sum and inverter, and the nand with rs: eight gates after the flop, so df2 fell 163 to 166 ps after an edge that came 178 ps after it (five steps of 35.6 ps), and the TSPC flop f2, whose input stage charges only while sck is low, kept its old state. The accumulator's own nodes, now written by the fa bench, read the same: df2 settled 12.0 ps before the edge of sck, 62 of 78 picks wrong and 24,942 ppm (adder deck of w = 41 at 3.5 GHz, ss, wload = 2, band 6 and vctrl 0.4010 V from the bench's tuning run, schematic). w is static while the adder runs, so the add is now built for w held. The carry into bit 2, maj(x1, w1, x0 w0), is one gate of the flops' outputs with w1 and w0 as static switches, and bit 1's carry is a nand and an inverter. Each propagate x xor w is passed by switches that w holds, off the carry path. Each sum is one xor gate with rs in its stack, and the carry out one majority gate with rs in its stack, so every flop input settles at most three gates after the flops and the reset still clears x[2:0] and the carry. The same deck then picked every phase right at 75.3 ppm, with the accumulator's inputs settled at least 71.4 ps before the edge of sck (dcy, the carry out, is the latest), and the fa bench at ss with wload = 2 read no wrong pick, 120.7 ppm at its worst (w = 40 at 3.5 GHz, which read 123.1 ppm with the ripple adder too) and acc_setup_min_ps 71.4. At wload = 1 the least setup reads 149.3, 94.8 (at 3.5 GHz) and 166.2 ps at tt, ss and ff (fa bench). The first input to move after an edge moves 24.7 ps after it at ff, 33.2 ps at tt and 57.0 ps at ss with wload = 2, where the ripple adder's first moved 108.9 ps after it, and every pick was right. The adder has 90 devices in place of 100 in this part.
 
 ## Simulation
 
 - With the one-hot check added, the adder deck at w = 63 at ff stalled 0.28 ns into its run at 3 ps and ran at 2 ps, which cost about 3 CPU-minutes. The nodes that moved most in the last steps were the inner stack nodes of the check's gates (none0, none1, ok), which switch together as the select register leaves reset. The same deck with the adder of the last commit held 3 ps over that stretch. Not mended.
+- With the low accumulator built for w held, the adder deck at w = 41 at ff stalled at 3 ps 1.80 ns into its run, just after the first picks, and ran at 2 ps, which cost about 100 CPU-seconds (fa bench, ff). In the last step before the stall the nodes that moved most were the inner stack node of df1's xor gate (0.26 V) and c1b (0.23 V). The decks at w = 40, 44, 47 and 63 and the restore case held 3 ps, w = 63 among them, which had stalled at 3 ps with the ripple adder and the one-hot check. Not mended.
 - At ff and -40 C every flying-adder deck stalled at 3 and 2.5 ps and ran at 2 ps, and its tuning deck at 1 ps, with trapezoidal ringing on the mux node s just before the stall. KLU takes about 30 % less CPU on the adder deck with the same waveforms.
 - The whole loop deck stalled in its first nanosecond at 3 ps at ff and at 4 ps at tt, so it ran at 2 ps. Writing every node of a stalled run showed where: the kit INVx2 that stands for the PHY's first stage drove nothing, and its extracted output overshot to 0.85 V and switched within one 3 ps step; once it was loaded, the output of the divider's load copy, an inverter of 32 and 24 fins that stands for eight flops' clock gates, fell 0.5 V within one step on a single wire load. The PHY's first stage now drives 2 fF and the controller's clock inverter 4 fF, less than two inputs of their own size (1.19 and 2.34 fF in the kit's Liberty), and the load copy's output about 8 fF (an estimate of the eight flops' clocked nodes). The whole deck then ran 46 ns at 4.5 ps at tt and ss and at 3 ps at ff, and the adder decks at 4.5 ps at tt and ss with the same picks and a TIE within 0.2 ps. At ff the adder decks still stall at 3 ps, on the divider's output, which the fa bench leaves without the detector's input, and on the load copy's node, and run at 2 ps.
 - The fa bench left the divider's output fb and the first mux gate on each phase of its tuning deck driving nothing, so at ff its adder decks stalled at 3 ps and ran at 2 ps, and its tuning deck ran at 1 ps. fb now drives the detector's two input stages and its flip-flop, held in reset, and each tuning mux gate drives a pair gate as the enabled gate does in the adder, which drives a quad gate held low. Both decks then hold 3 ps at ff. Against 2 ps runs at ff the TIE at w = 44 moved 0.2 ps and the frequency error at w = 40 moved 12 ppm. A tuning run at 4.5 ps at tt and ss set vctrl 0.3 to 0.4 mV higher and moved fa_range at tt from 30 to 54 ppm, so tuning stays at 2 ps there. The ff call fell from 33.1 to 23.3 CPU-minutes on the first-cut ring.
