@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup wireload crossings plots flow flow-plot clean
+.PHONY: venv test check signoff demo bench startup wireload crossings fa-sweep plots flow flow-plot clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -65,6 +65,12 @@ flow-plot:
 crossings: venv
 	PYTHONPATH=model $(PY) benches/crossings.py run $(if $(BENCHES),--bench "$(BENCHES)") $(if $(CASES),--case "$(CASES)") $(if $(JOBS),--jobs $(JOBS)) ; status=$$? ; \
 	PYTHONPATH=model $(PY) benches/crossings.py report || exit 1 ; \
+	exit $$status
+
+# every legal w (40 to 63) at ss with the ring at 3.0 GHz, then doc/fa_sweep.md: make fa-sweep JOBS=3
+fa-sweep: venv
+	PYTHONPATH=model $(PY) benches/fa_sweep.py run $(if $(JOBS),--jobs $(JOBS)) ; status=$$? ; \
+	PYTHONPATH=model $(PY) benches/fa_sweep.py report || exit 1 ; \
 	exit $$status
 
 clean:
