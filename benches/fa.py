@@ -60,6 +60,7 @@ VCTRL_PROBE_V = 0.03
 # band ladder of the tuning run, centred where 3.0 GHz lay at vmid in the last runs
 START_BAND = {"tt": 13, "ss": 8, "ff": 23}
 LADDER_SPAN = 2
+LADDER_RUNS = 6
 # a band step moves vring through the regulator, and 0.4 ns left band 8 0.4 % slow at tt
 START_SETTLE_S = 1.5e-9
 VCTRL_SETTLE_S = 1.2e-9
@@ -265,8 +266,9 @@ def segment_frequencies(time, ph0, vring, segments, vdd):
     for segment in segments:
         inside = edges[(edges >= segment["start"]) & (edges <= segment["stop"])]
         if inside.size < 3:
-            raise BenchError(f"band {segment['band']} at {segment['level']:.4f} V: "
-                             f"{inside.size} ph0 edges in its window")
+            # fewer than three edges means a period over a third of the window, far under any target
+            segment["f"] = None
+            continue
         segment["f"] = measure.mean_frequency(inside)
         span = (time >= inside[0]) & (time <= inside[-1])
         segment["vring"] = float(np.mean(vring[span]))
@@ -294,25 +296,30 @@ def choose_setting(corner, target=F_TARGET_HZ, start_bands=START_BAND):
     level = vmid(corner)
     centre = start_bands.get(corner.process, START_BAND["tt"])
     at_level = {}
-    for _ in range(4):
+    for _ in range(LADDER_RUNS):
         low, high = max(0, centre - LADDER_SPAN), min(31, centre + LADDER_SPAN)
         segments = tuning_run(corner, centre, low, high)
         probe, reference = segments[-1], segments[-2]
         at_level.update({segment["band"]: segment for segment in segments[:-1]})
         fastest, slowest = at_level[min(at_level)], at_level[max(at_level)]
-        if fastest["f"] < target and fastest["band"] > 0:
+        if fastest["f"] is None or (fastest["f"] < target and fastest["band"] > 0):
+            if fastest["band"] == 0:
+                break
             centre = max(0, fastest["band"] - LADDER_SPAN - 1)
-        elif slowest["f"] > target and slowest["band"] < 31:
+        elif slowest["f"] is not None and slowest["f"] > target and slowest["band"] < 31:
             centre = min(31, slowest["band"] + LADDER_SPAN + 1)
         else:
             break
     else:
         raise BenchError(f"no band ladder brackets {target / 1e9:g} GHz")
 
+    measured = {band: segment for band, segment in at_level.items() if segment["f"] is not None}
+    if not measured or probe["f"] is None or reference["f"] is None:
+        raise BenchError(f"band {probe['band']}: too few ph0 edges in the tuning windows to set vctrl")
     slope = (probe["f"] - reference["f"]) / VCTRL_PROBE_V
     if slope <= 0:
         raise BenchError(f"band {probe['band']}: the ring does not speed up with vctrl")
-    chosen = min(at_level.values(), key=lambda segment: abs(segment["f"] - target))
+    chosen = min(measured.values(), key=lambda segment: abs(segment["f"] - target))
 
     # Kv/f is taken as the centre band's, which is within a few per cent over the ladder
     band_slope = slope * chosen["f"] / reference["f"]
@@ -623,6 +630,9 @@ def run_codes(corner, band, vctrl, f_expected, order, suffix=""):
 
 def print_setting(band, vctrl, f_expected, ladder, slope):
     for code in sorted(ladder):
+        if ladder[code]["f"] is None:
+            print(f"band {code} at {ladder[code]['level']:.4f} V: too slow to count in its window", file=sys.stderr)
+            continue
         print(f"band {code} at {ladder[code]['level']:.4f} V: {ladder[code]['f'] / 1e9:.4f} GHz, "
               f"vring {ladder[code]['vring']:.4f} V", file=sys.stderr)
     print(f"band {band}, vctrl {vctrl:.4f} V, slope {slope / 1e9:.2f} GHz/V: "

@@ -90,11 +90,51 @@ def test_segment_frequency_of_a_known_square_wave():
     assert found[1]["vring"] == pytest.approx(0.41)
 
 
-def test_segment_without_edges_fails():
+def test_segment_without_edges_reads_too_slow():
     segments, stop = fa.tuning_schedule(8, 7, 8, VMID)
     time = np.arange(0, stop, 1e-12)
-    with pytest.raises(fa.BenchError, match="ph0 edges"):
-        fa.segment_frequencies(time, np.zeros(time.size), np.zeros(time.size), segments, 0.7)
+    found = fa.segment_frequencies(time, np.zeros(time.size), np.zeros(time.size), segments, 0.7)
+    assert all(segment["f"] is None for segment in found)
+
+
+def slow_top_ring(band, level):
+    """The ring above, with every band from 14 up too slow to count in a window."""
+    return None if band >= 14 else ring(band, level)
+
+
+def test_ladder_on_bands_too_slow_to_count_moves_to_faster_bands(monkeypatch):
+    centres = []
+
+    def tuning_run(corner, centre, low, high):
+        centres.append(centre)
+        segments, _ = fa.tuning_schedule(centre, low, high, VMID)
+        for segment in segments:
+            segment["f"] = slow_top_ring(segment["band"], segment["level"])
+            segment["vring"] = segment["level"]
+        return segments
+
+    monkeypatch.setattr(fa, "tuning_run", tuning_run)
+    monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
+    monkeypatch.setitem(fa.START_BAND, "tt", 23)
+    band, vctrl, expected, ladder, slope = fa.choose_setting(fake_corner())
+    assert band == 8
+    assert centres[0] == 23 and centres[1] < 21
+    assert ring(band, vctrl) == pytest.approx(fa.F_TARGET_HZ, rel=1e-6)
+
+
+def test_ring_that_never_counts_fails(monkeypatch):
+    def tuning_run(corner, centre, low, high):
+        segments, _ = fa.tuning_schedule(centre, low, high, VMID)
+        for segment in segments:
+            segment["f"] = None
+            segment["vring"] = segment["level"]
+        return segments
+
+    monkeypatch.setattr(fa, "tuning_run", tuning_run)
+    monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
+    monkeypatch.setitem(fa.START_BAND, "tt", 23)
+    with pytest.raises(fa.BenchError, match="no band ladder|too few ph0 edges"):
+        fa.choose_setting(fake_corner())
 
 
 # BAND AND VCTRL CHOICE
