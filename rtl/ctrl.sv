@@ -102,10 +102,17 @@ module ctrl #(
   logic       write_ok;
   logic       n_valid;
   logic       w_valid;
+  logic       stopped;          // idle, held or failed
+  logic       retune;           // a new N while the loop calibrates or runs
 
   assign write_ok = psel && pwrite;
   assign n_valid  = (pwdata >= 16'd10) && (pwdata <= 16'd14);
   assign w_valid  = (pwdata >= 16'd40) && (pwdata <= 16'd63);
+
+  assign stopped = (state == IDLE) || (state == HOLD) || (state == FAIL);
+
+  // A new ratio needs its own band and trim, so a changed N restarts the calibration.
+  assign retune = write_ok && (paddr == ADDR_N) && n_valid && (pwdata[3:0] != n_reg) && !stopped;
 
   // SEQUENCER STATE
   logic [TIMER_WIDTH-1:0] timer;
@@ -181,7 +188,7 @@ module ctrl #(
       if (!enable) begin
         state    <= IDLE;
         counting <= 1'b0;
-      end else if (start && (state == IDLE || state == LOCKED || state == HOLD || state == FAIL)) begin
+      end else if ((start && (stopped || state == LOCKED)) || retune) begin
         state    <= BIAS;
         timer    <= TIMER_WIDTH'(BIAS_CYCLES);
         counting <= 1'b0;
@@ -396,6 +403,8 @@ module ctrl #(
 
   // OUTPUTS
   // Every analog control comes from a flop, so decode glitches never reach the blocks.
+  // n moves only with the adder held and the divider held or the sequencer stopped. w loads no
+  // later than the cycle before fa_rstb rises, so the adder leaves reset on a settled step.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       band     <= 5'd16;
@@ -408,11 +417,11 @@ module ctrl #(
       w        <= 6'd44;
     end else begin
       band     <= band_override ? band_reg : band_code;
-      n        <= n_reg;
       trim     <= trim_manual ? trim_reg : trim_auto;
       div_rstb <= !(state == IDLE || state == BIAS);
       fa_rstb  <= (state == LOCKED);
-      if (!fa_rstb) w <= w_reg;
+      if (!fa_rstb && (!div_rstb || state == HOLD || state == FAIL)) n <= n_reg;
+      if (!fa_rstb && state != LOCKED) w <= w_reg;
 
       case (state)
         KV_LOW:  sel <= 2'b01;

@@ -16,11 +16,12 @@ CTRL, N, ICP_TRIM, W, BAND, STATUS = range(6)
 ENABLE, START, AUTO_RELOCK, BAND_OVERRIDE, TRIM_MANUAL = (1 << i for i in range(5))
 BUSY, LOCKED, LOST, CAL_FAIL, END_BAND, W_PENDING = (1 << i for i in range(6))
 ERROR_N, ERROR_W = 1 << 12, 1 << 13
-STATE_SEARCH = 3
+STATE_SEARCH, STATE_LOCKED = 3, 10
 RESET_OUTPUTS = dict(band=16, n=12, trim=7, sel=0, vpre=1, div_rstb=0, fa_rstb=0, w=44, prdata=0)
 
 LOCK_TIMEOUT_US = plant_model.LOCK_TIMEOUT_US
 SLIP_LIMIT_CYCLES = 1100  # longest time a slipping loop may read locked
+RING_TOLERANCE = 0.01  # ring against N x f_ref while locked or released
 
 
 def plant_params():
@@ -209,6 +210,18 @@ async def hold_lock(bench, us, lost_before=False):
     check(lost_before or not status & LOST, f"lost set while held, STATUS {status:#06x}")
     slip = (bench.fb_edges - edges) - (bench.cycles - cycles)
     check(abs(slip) <= 1, f"fb slipped {slip} cycles against the reference while locked")
+
+
+async def watch_edges(bench, samples):
+    """Sequencer state, adder and divider controls and the ring after every reference edge."""
+    dut = bench.dut
+    while True:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        samples.append(dict(
+            state=int(dut.state.value), fa_rstb=int(dut.fa_rstb.value), div_rstb=int(dut.div_rstb.value),
+            n=int(dut.n.value), w=int(dut.w.value), ring_hz=bench.plant.ring_hz(),
+        ))
 
 
 def check_outputs(dut, expected, when):
@@ -437,6 +450,84 @@ async def w_write_while_running(dut):
     status = await bench.read(STATUS)
     check(int(dut.fa_rstb.value) == 0 and int(dut.w.value) == 52, "W not applied once the FA is held")
     check(not status & W_PENDING, f"W still pending, STATUS {status:#06x}")
+
+
+@cocotb.test()
+async def n_write_in_lock(dut):
+    """N = 13 written in lock at N = 12: the adder is held before n moves, then the loop calibrates and locks at 13."""
+    bench, _ = await cold_start(dut, 12)
+    await Timer(2 * 1_000_000, unit="ps")
+    samples = []
+    watcher = cocotb.start_soon(watch_edges(bench, samples))
+    await bench.write(N, 13)
+    status = await bench.read(STATUS)
+    check(status & BUSY and not status & LOCKED, f"STATUS {status:#06x} just after the write")
+    relocked = await bench.wait_fa(1, LOCK_TIMEOUT_US)
+    await bench.wait_cycles(4)
+    watcher.cancel()
+    status = await bench.read(STATUS)
+    check(relocked and status & LOCKED, f"no lock at N = 13, STATUS {status:#06x}")
+
+    worst = 0.0
+    for before, after in zip(samples, samples[1:]):
+        if after["n"] != before["n"]:
+            check(not (before["fa_rstb"] or after["fa_rstb"] or before["div_rstb"]),
+                  f"n moved {before['n']} -> {after['n']} with the adder or the divider running")
+        if after["fa_rstb"] or after["state"] == STATE_LOCKED:
+            miss = after["ring_hz"] / bench.target_hz(after["n"]) - 1
+            worst = max(worst, abs(miss))
+            check(abs(miss) <= RING_TOLERANCE,
+                  f"ring {miss:+.2%} off N = {after['n']} while locked or released")
+    check(any(not sample["fa_rstb"] for sample in samples), "the adder was never held")
+    check(int(dut.n.value) == 13 and await bench.read(N) == 13, f"n = {int(dut.n.value)} after the relock")
+    band, nearest = int(dut.band.value), bench.nearest_band(13)
+    check(abs(band - nearest) <= 1, f"N = 13: band {band}, nearest at vmid is {nearest}")
+    dut._log.info("N = 13 in lock: relocked on band %d, ring within %.3f %% while locked or released",
+                  band, 100 * worst)
+    await hold_lock(bench, 3)
+
+
+@cocotb.test()
+async def w_write_on_lock_cycle(dut):
+    """W written on the edge that declares lock: w settles at least one cycle before fa_rstb rises."""
+    bench = Bench(dut, plant_params())
+    await bench.reset()
+    await bench.write(W, 50)
+    samples = []
+    watcher = cocotb.start_soon(watch_edges(bench, samples))
+    await bench.start(12)
+
+    # drive the write in the cycle whose closing edge declares lock
+    limit = bench.cycles + round(LOCK_TIMEOUT_US * 1e-6 * bench.params["f_ref_hz"])
+    while not int(dut.detector.lock.value):
+        check(bench.cycles < limit, f"no lock within {LOCK_TIMEOUT_US} us")
+        await FallingEdge(dut.clk)
+    lock_edge = len(samples)
+    dut.psel.value = 1
+    dut.pwrite.value = 1
+    dut.paddr.value = W
+    dut.pwdata.value = 61
+    await FallingEdge(dut.clk)
+    dut.psel.value = 0
+    dut.pwrite.value = 0
+    released = await bench.wait_fa(1, 1.0)
+    await bench.wait_cycles(4)
+    watcher.cancel()
+    status = await bench.read(STATUS)
+
+    check(released, "FA not released after the lock")
+    check(samples[lock_edge]["state"] == STATE_LOCKED and samples[lock_edge - 1]["state"] != STATE_LOCKED,
+          "the write did not land on the lock edge")
+    rises = [i for i in range(1, len(samples)) if samples[i]["fa_rstb"] and not samples[i - 1]["fa_rstb"]]
+    check(len(rises) == 1, f"{len(rises)} releases of the adder")
+    for i in range(1, len(samples)):
+        if samples[i]["fa_rstb"]:
+            check(samples[i]["w"] == samples[i - 1]["w"],
+                  f"w moved {samples[i - 1]['w']} -> {samples[i]['w']} on a released edge")
+    check(samples[rises[0]]["w"] == 50, f"released with w = {samples[rises[0]]['w']}")
+    check(status & W_PENDING and await bench.read(W) == 61, f"W = 61 not pending, STATUS {status:#06x}")
+    dut._log.info("W on the lock edge: released %d cycles after it with w = 50, 61 pending",
+                  rises[0] - lock_edge)
 
 
 @cocotb.test()

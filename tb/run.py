@@ -26,7 +26,8 @@ CASES = [
     "cold_start_n10", "cold_start_n12", "cold_start_n14",
     "no_band_fits", "end_band_off_vmid", "kv_trim",
     "slip_4_percent", "slip_0p3_percent", "sampling_noise", "lost_and_relock",
-    "bad_writes", "w_write_while_running", "override_and_manual_trim", "reset_in_search",
+    "bad_writes", "w_write_while_running", "n_write_in_lock", "w_write_on_lock_cycle",
+    "override_and_manual_trim", "reset_in_search",
 ]
 RESET_CASE = "reset_test"
 

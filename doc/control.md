@@ -32,9 +32,9 @@ analog blocks comes from a flop, so decode glitches never reach them.
 | address | register | bits | reset | access |
 |---|---|---|---|---|
 | 0 | CTRL | 0 enable, 1 start, 2 auto-relock, 3 band override, 4 manual trim | 0 | start is a pulse and reads 0 |
-| 1 | N | 3:0 | 12 | 10 to 14 are taken at once, any other value is refused and sets the N error |
+| 1 | N | 3:0 | 12 | 10 to 14 are taken, any other value is refused and sets the N error. A new N while the loop calibrates or runs restarts the calibration |
 | 2 | ICP_TRIM | 3:0 | 7 | a write sets the manual trim, a read gives the trim output |
-| 3 | W | 5:0 | 44 | 40 to 63 are taken, any other value is refused and sets the W error |
+| 3 | W | 5:0 | 44 | 40 to 63 are taken, any other value is refused and sets the W error. A write while the adder runs waits as W pending |
 | 4 | BAND | 4:0 | 16 | a write sets the override band, a read gives the band output |
 | 5 | STATUS | see below | 0 | writing 1 clears lost, cal_fail and the two error flags |
 
@@ -50,11 +50,27 @@ analog blocks comes from a flop, so decode glitches never reach them.
 | 12 | N error |
 | 13 | W error |
 
-A W write is applied to w only while the flying adder is held in reset. A W
-write while the adder runs is kept as pending and goes to w the next time
-fa_rstb is low (a loss of lock, enable cleared or a new start), so w never
-changes under a running adder. A valid N write is applied at once. In lock
-that moves the loop off frequency, so we write N before start.
+n and w change only while the flying adder is held in reset.
+
+- An N write while the sequencer is idle, held or failed goes to n within two
+  cycles. In hold the loop is closed, so the ring moves to the new ratio with
+  the adder held, and a start is needed to release it again.
+- An N write that changes N in any other state (calibrating, acquiring or
+  locked) starts a new calibration from the bias settle, as a start does.
+  fa_rstb falls on the next edge, and n takes the new value one cycle later,
+  once the divider is held too. STATUS reads busy from that edge on, never
+  locked. Writing the N already held changes nothing.
+- A W write goes to w while fa_rstb is low. From the edge that declares lock
+  on, w is frozen, so its last change comes at least one cycle before fa_rstb
+  rises. A write while the adder runs or on the lock edge is kept as W
+  pending and goes to w the next time the adder is held (a loss of lock,
+  enable cleared, a new start or a new N).
+
+We restart on a new N in place of holding it pending, because the band and
+the pump trim are both chosen for one N. A pending N would also have to wait
+for the next start, and until then the N register would read a ratio that the
+loop does not run. After a restart the caller waits for locked, as after a
+start.
 
 ## Codes shared with the circuits
 
@@ -72,7 +88,8 @@ that moves the loop off frequency, so we write N before start.
 ## Sequence
 
 Setting enable and then start runs the steps below, and a start while the
-sequencer is busy is ignored. Every wait is a count of
+sequencer is busy is ignored. A new N restarts the steps at any point (see
+Registers). Every wait is a count of
 reference cycles, set by a parameter of `ctrl`. The preset counts are the
 largest over the corners of the preset's measured settling (see Preset
 settling below).
@@ -192,6 +209,8 @@ model bench measured at tt.
 | lost_and_relock | six fb edges swallowed in lock, auto-relock | lost and adder held within 1 us, then a relock |
 | bad_writes | tt | N of 9, 15, 0 and 0xFFFF and W of 39, 64, 0 and 0x8028 refused and flagged, nothing changed, flags cleared |
 | w_write_while_running | tt | w unchanged and pending while the adder runs, applied once it is held |
+| n_write_in_lock | tt | N = 13 written in lock at N = 12: STATUS reads busy at once, n moves only with the adder and divider held, the ring stays within 1 % of N x f_ref on every edge where the adder runs or the sequencer reads locked, then a lock at N = 13 on a band within one of the nearest, held 3 us |
+| w_write_on_lock_cycle | tt | W = 61 written on the edge that declares lock, after W = 50: w never changes on an edge that leaves fa_rstb high, the adder leaves reset with w = 50, and 61 stays pending |
 | override_and_manual_trim | tt | locks on the written band and trim |
 | reset_in_search | tt | reset between clock edges in the search gives the reset outputs within 1 ps, clears the registers, and a new start locks |
 | reset test (Icarus) | none, fb free-running | no output unknown at any 100 ps sample from reset assertion on, three assertions, reset values checked |
@@ -207,22 +226,23 @@ build/venv/bin/python tb/run.py --plant FILE --case cold_start --n 12 --build DI
 
 ## Results
 
-From the logic bench (`benches/logic.py`, plant `tests/cases/plant_tt.json`,
-the RTL in Icarus 13), run with the settle counts above:
+From the logic bench (`signoff sim signoff/ringphase.toml logic`, the RTL in
+Icarus 13 around the plant model with `tests/cases/plant_tt.json`), run with
+the settle counts above:
 
 | figure | value |
 |---|---|
 | failures | 0 |
-| cases | 15 |
+| cases | 17 |
 | cold start at N = 10, 12 and 14 (us) | 9.72, 9.72, 9.72 |
-| CPU time of the whole bench (s) | 31 |
+| CPU time of the whole bench (s) | 13.9 |
 
 The cold-start time is the same at every N because every step has a fixed
 length and lock comes at the first chance, four windows after closing.
 
 The fault `tests/faults/ctrl-band-search.patch` inverts the comparison of the
-band search. Applied to a copy of the tree, it took the bench to 12 failures
-of 15 cases.
+band search. Applied to a copy of the tree, it took the bench to 14 failures
+of 17 cases (`benches/logic.py` run by hand in the copy).
 
 ## Preset settling
 

@@ -92,3 +92,7 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - With both model-bench mends the model bench at ss and -40 C read 7.06 to 7.56 MHz and 68.2 deg, and at ff and -40 C with rfac = cfac = 1.2 5.06 to 9.81 MHz and 66.2 deg. At tt, ss and ff it read bandwidth 5.27 to 6.09, 8.83 to 9.95 and 4.31 to 4.60 MHz and phase margin 69.5, 65.6 and 63.2 deg, the figures of the last whole run, and neither fallback fired (model, `signoff sim signoff/ringphase.toml model --corner tt` and `--corner ss,ff`).
 - The fa bench stopped at ff and -40 C with rfac = cfac = 1.2 before its first adder deck. Its tuning ladder starts on bands 21 to 25 at ff, and with the capacitors 20 % up band 25 runs at 1.65 GHz at vmid (vco bench at that case), which leaves two rising edges of ph0 in the 1.3 ns window where three are needed. The bench stops on that segment before the ladder can move toward band 11 (3.03 GHz at vmid). The ring and the adder were not reached, so the adder's rows have no figure at that case. Not mended: a segment too slow to count should steer the ladder toward faster bands, and showing that nothing else moved needs the fa bench again at tt, ss and ff (about 40 CPU-minutes) while the adder's netlist is being changed. Listed in `signoff/pending`.
 
+## Control logic
+
+- An N write went to the divider and the pump on the next edge in every state. Written in lock, N = 13 at N = 12 moved the ring up to 8.6 % from 3.0 GHz while the loop pulled in without tripping the lock detector, and fa_rstb stayed high and the sequencer locked over the 5 us that followed (the case `n_write_in_lock` run on the earlier RTL with its checks replaced by a record of every edge, plant model at tt; the case itself stops at the first STATUS read, 0x0a02, locked). A new N while the sequencer calibrates or runs now restarts the calibration, and n loads only with the adder held and the divider held or the sequencer stopped (doc/control.md, Registers).
+- w loaded whenever fa_rstb was low, and fa_rstb rises on the edge after lock is declared, so a W written on the lock edge reached w on the same edge as the release (case `w_write_on_lock_cycle` on the earlier RTL: w 50 to 61 on the edge fa_rstb rose). w now loads only while fa_rstb is low and the sequencer is not locked, so it is settled at least one cycle before the release, and a W written on the lock edge waits as W pending.
