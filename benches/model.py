@@ -90,6 +90,13 @@ def figures(corner):
     reg, rows = loop["reg"], loop["rows"]
     result["reg_gain"] = reg["gain"]
     result["reg_pole_mhz"] = reg["pole_hz"] / 1e6
+
+    # regulator over the whole window, loaded by the N = 12 band's ring; its current fit spans the
+    # preset levels, so the window ends read it extrapolated
+    ends = window(corner)
+    levels = [ends[0], vmid(corner), ends[1]]
+    i_poly = rows[calibration.GAIN_N]["fit"]["i_poly"]
+    result.update(blocks.window_figures(blocks.regulator(corner, i_poly, levels, "reg_window"), levels))
     result["unit_ua_trim00"] = loop["unit_law"][0] * 1e6
     result["unit_ua_trim15"] = (loop["unit_law"][0] + 15 * loop["unit_law"][1]) * 1e6
     result["pump_gain_ua_n12"] = loop["gain"]["gain_a"] * 1e6

@@ -303,3 +303,88 @@ def test_a_segment_with_one_edge_is_too_few(tmp_path):
     np.savetxt(path, np.column_stack([time, wave, time, -1e-4 * np.ones_like(time)]))
     with pytest.raises(blocks.TooFewEdges, match="has 1 edges"):
         blocks.tuning_results(Bare(tmp_path), path, [(8, 0.25)], "survey")
+
+
+# REGULATOR OVER THE WINDOW
+
+def regulator_values(rows, gain=1.01, pole=4.3e8, dropout=0.09):
+    """The 'name = number' figures of a regulator deck with one row a level."""
+    values = dict(gain_mid=gain, pole_mid=pole, dropout=dropout)
+    for k, row in enumerate(rows):
+        values.update({f"{name}_{k}": value for name, value in row.items()})
+    return values
+
+
+def level_row(vring, gain, pole, ibreg=20e-6, tail_margin=0.05):
+    return dict(vring=vring, gain=gain, pole=pole, ibcp=19.7e-6, ibreg=ibreg, ibpre=19.2e-6, tail_margin=tail_margin)
+
+
+def test_regulator_figures_of_a_known_window():
+    levels = [0.25, 0.40, 0.55]
+    rows = [level_row(0.259, 0.74, 3.3e8, ibreg=19.8e-6, tail_margin=0.039),
+            level_row(0.3985, 1.03, 5.0e8, ibreg=19.9e-6, tail_margin=0.19),
+            level_row(0.558, 1.12, 8.0e8, ibreg=19.7e-6, tail_margin=0.32)]
+    reg = blocks.regulator_results(regulator_values(rows), 3)
+    assert reg["gain"] == pytest.approx(1.01)
+    assert reg["pole_hz"] == pytest.approx(4.3e8)
+    assert list(reg["vring"]) == pytest.approx([0.259, 0.3985, 0.558])
+    figures = blocks.window_figures(reg, levels)
+    assert figures["reg_gain_low"] == pytest.approx(0.74)
+    assert figures["reg_gain_high"] == pytest.approx(1.12)
+    assert figures["reg_pole_mhz_low"] == pytest.approx(330)
+    assert figures["reg_pole_mhz_mid"] == pytest.approx(500)
+    assert figures["ibreg_ua"] == pytest.approx(19.7)
+    assert figures["ibcp_ua"] == pytest.approx(19.7)
+    assert figures["reg_tail_margin_mv"] == pytest.approx(39)
+    assert figures["reg_offset_mv_max"] == pytest.approx(9)
+    assert figures["reg_dropout_mv"] == pytest.approx(90)
+
+
+def test_regulator_worsts_in_either_order():
+    levels = [0.25, 0.55]
+    starved = level_row(0.25, 0.8, 3e8, ibreg=15.5e-6, tail_margin=-0.106)
+    full = level_row(0.58, 1.0, 5e8, ibreg=20e-6, tail_margin=0.2)
+    for rows, order in (([starved, full], levels), ([full, starved], levels[::-1])):
+        reg = blocks.regulator_results(regulator_values(rows), 2)
+        figures = blocks.window_figures(reg, order, names=("a", "b"))
+        assert figures["ibreg_ua"] == pytest.approx(15.5)
+        assert figures["reg_tail_margin_mv"] == pytest.approx(-106)
+        assert figures["reg_offset_mv_max"] == pytest.approx(30)
+
+
+@pytest.mark.parametrize("name", ["tail_margin_0", "ibreg_0", "gain_0", "dropout", "pole_mid"])
+def test_regulator_with_a_missing_figure_fails(name):
+    values = regulator_values([level_row(0.25, 0.8, 3e8)])
+    del values[name]
+    with pytest.raises(measure.MeasurementError, match=name):
+        blocks.regulator_results(values, 1)
+
+
+@pytest.mark.parametrize("change", [dict(gain_mid=3.0), dict(pole_mid=-1.0), dict(gain_0=0.0), dict(pole_0=float("nan"))])
+def test_regulator_with_a_garbled_figure_fails(change):
+    values = regulator_values([level_row(0.25, 0.8, 3e8)])
+    values.update(change)
+    with pytest.raises(measure.MeasurementError):
+        blocks.regulator_results(values, 1)
+
+
+def test_regulator_rows_must_match_the_levels():
+    reg = blocks.regulator_results(regulator_values([level_row(0.25, 0.8, 3e8)]), 1)
+    with pytest.raises(measure.MeasurementError):
+        blocks.window_figures(reg, [0.25, 0.4, 0.55])
+
+
+def test_regulator_deck_reads_bias_and_tail_at_every_level():
+    class Corner:
+        vdd = 0.7
+        header = Path("header.spice")
+        netlist = Path("cells.spice")
+
+        def includes(self):
+            return ".include header.spice\n"
+    text = blocks.regulator_deck(Corner(), [4e-3, 3e-4, -2e-4], [0.25, 0.4, 0.55])
+    for k in range(3):
+        assert f"meas ac gain_{k} " in text and f"meas ac pole_{k} " in text
+        assert f"let tail_margin_{k} = v(xreg.tail) - @n.xreg.n4[vdssat]" in text
+    assert "meas ac gain_mid " in text and "let dropout = 0.7 - v(vring)" in text
+    assert "Xcp 0 vdd 0 vdd vctrl ibcp_in" in text and "Xpreset vdd 0 ibpre_in" in text

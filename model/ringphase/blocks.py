@@ -226,40 +226,84 @@ def polynomial(poly, node="vring", low=0.0, high=1.0):
 
 
 def regulator_deck(corner, i_poly, levels):
-    """Regulator and bias, the ring as its fitted supply current, vctrl swept and an .ac at vmid."""
+    """Regulator and bias, the ring as its fitted supply current, an operating point and an .ac at each
+    vctrl level and at vmid, and the dropout with vctrl at VDD.
+
+    The pump and the preset buffer take their bias as in the top, held idle, and a 0 V source in
+    each bias output reads the current it delivers.
+    """
     load = polynomial(i_poly)
     text = (f"regulator with the ring's supply current as its load\n{corner.includes()}{supplies()}"
             f"VCTRL vctrl 0 DC {vmid(corner):.4f} AC 1\n"
             "Xbias ibias ibcp ibreg ibpre vdd 0 bias\n"
-            "Rcp vdd ibcp 10k\nRpre vdd ibpre 10k\n"
-            "Xreg vctrl vring ibreg vdd 0 reg\n"
+            "VIBCP ibcp_in ibcp 0\nVIBREG ibreg_in ibreg 0\nVIBPRE ibpre_in ibpre 0\n"
+            f"Xcp 0 vdd 0 vdd vctrl ibcp_in {tie(N_MIN, 4)} {tie(pump.TRIM_2UA, 4)} vctrl 0 vdd 0 cp\n"
+            "Xpreset vdd 0 ibpre_in vset vdd 0 preset\n"
+            "Xreg vctrl vring ibreg_in vdd 0 reg\n"
             f"BLOAD vring 0 I = max(0, {load})\n"
             "Cw_vring vring 0 {0.15f*wload*cfac}\n"
             ".control\n")
+
+    def small_signal(tag):
+        return ("ac dec 40 1e5 1e11\n"
+                "let gain = abs(v(vring))\n"
+                f"meas ac gain_{tag} find gain at=1e5\n"
+                "let target = gain[0] / sqrt(2)\n"
+                f"meas ac pole_{tag} when gain=target fall=1\n")
     for index, level in enumerate(levels):
-        text += f"alter VCTRL dc = {level:.5f}\nop\nlet vring_{index} = v(vring)\nprint vring_{index}\n"
-    text += (f"alter VCTRL dc = {vmid(corner):.5f}\n"
-             "ac dec 40 1e5 1e11\n"
-             "let gain = abs(v(vring))\n"
-             "meas ac gain_dc find gain at=1e5\n"
-             "let target = gain[0] / sqrt(2)\n"
-             "meas ac pole_hz when gain=target fall=1\n"
-             "echo RUN DONE\n.endc\n.end\n")
+        text += (f"alter VCTRL dc = {level:.5f}\nop\n"
+                 f"let vring_{index} = v(vring)\n"
+                 f"let ibcp_{index} = i(VIBCP)\nlet ibreg_{index} = i(VIBREG)\nlet ibpre_{index} = i(VIBPRE)\n"
+                 f"let tail_margin_{index} = v(xreg.tail) - @n.xreg.n4[vdssat]\n"
+                 f"print vring_{index} ibcp_{index} ibreg_{index} ibpre_{index} tail_margin_{index}\n"
+                 + small_signal(index))
+    # vctrl at VDD takes the gate as low as the amplifier can, so VDD - vring is the least drop
+    # that the pass gate holds at the ring's current
+    text += (f"alter VCTRL dc = {corner.vdd:g}\nop\n"
+             f"let dropout = {corner.vdd:g} - v(vring)\nprint dropout\n"
+             f"alter VCTRL dc = {vmid(corner):.5f}\n"
+             + small_signal("mid") + "echo RUN DONE\n.endc\n.end\n")
     return text
 
 
-def regulator(corner, i_poly, levels):
-    """vring at each vctrl level, the small-signal dc gain and the -3 dB pole of vring against vctrl."""
-    folder = corner.folder / "model" / "reg"
-    values = spice.measures(spice.run(regulator_deck(corner, i_poly, levels), folder, "reg"))
+def regulator_results(values, count):
+    """vring, gain, pole, bias currents and tail margin at each level, the vmid gain and pole, and the dropout."""
     try:
-        vring = np.array([values[f"vring_{index}"] for index in range(len(levels))])
-        gain, pole = values["gain_dc"], values["pole_hz"]
+        rows = [dict(vring=values[f"vring_{k}"], gain=values[f"gain_{k}"], pole_hz=values[f"pole_{k}"],
+                     ibcp=values[f"ibcp_{k}"], ibreg=values[f"ibreg_{k}"], ibpre=values[f"ibpre_{k}"],
+                     tail_margin=values[f"tail_margin_{k}"]) for k in range(count)]
+        gain, pole, dropout = values["gain_mid"], values["pole_mid"], values["dropout"]
     except KeyError as missing:
         raise measure.MeasurementError(f"regulator: no measure {missing}") from None
     if not 0.5 < gain < 1.5 or not pole > 0:
-        raise measure.MeasurementError(f"regulator: dc gain {gain:.3f}, pole {pole:g} Hz")
-    return dict(vring=vring, gain=gain, pole_hz=pole)
+        raise measure.MeasurementError(f"regulator: dc gain {gain:.3f}, pole {pole:g} Hz at vmid")
+    for k, row in enumerate(rows):
+        if not row["gain"] > 0 or not row["pole_hz"] > 0:
+            raise measure.MeasurementError(f"regulator: dc gain {row['gain']:.3f}, pole {row['pole_hz']:g} Hz at level {k}")
+    return dict(vring=np.array([row["vring"] for row in rows]), gain=gain, pole_hz=pole, levels=rows, dropout=dropout)
+
+
+def regulator(corner, i_poly, levels, name="reg"):
+    """vring at each vctrl level, and the small-signal dc gain and -3 dB pole of vring against vctrl at vmid."""
+    folder = corner.folder / "model" / name
+    values = spice.measures(spice.run(regulator_deck(corner, i_poly, levels), folder, name))
+    return regulator_results(values, len(levels))
+
+
+def window_figures(reg, levels, names=("low", "mid", "high")):
+    """Gain and pole at each level, and the worst bias current, tail margin and vring offset over them."""
+    if len(reg["levels"]) != len(levels) or len(levels) != len(names):
+        raise measure.MeasurementError(f"regulator: {len(reg['levels'])} rows for {len(levels)} levels")
+    figures = {}
+    for name, row in zip(names, reg["levels"]):
+        figures[f"reg_gain_{name}"] = row["gain"]
+        figures[f"reg_pole_mhz_{name}"] = row["pole_hz"] / 1e6
+    for net in ("ibcp", "ibreg", "ibpre"):
+        figures[f"{net}_ua"] = min(row[net] for row in reg["levels"]) * 1e6
+    figures["reg_tail_margin_mv"] = min(row["tail_margin"] for row in reg["levels"]) * 1e3
+    figures["reg_offset_mv_max"] = max(abs(row["vring"] - level) for row, level in zip(reg["levels"], levels)) * 1e3
+    figures["reg_dropout_mv"] = reg["dropout"] * 1e3
+    return figures
 
 
 # PRESET TRANSIENT

@@ -12,9 +12,9 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 ## Regulator
 
-- A diode-only replica left vring 20 to 28 mV low at ss and 110 C and up to 19 mV high at tt and -40 C, because the ring's current rises with temperature. A self-biased inverter and 120 k in parallel with the replica diode hold the error to 14.8 mV (vco bench, every corner).
+- A diode-only replica left vring 20 to 28 mV low at ss and 110 C and up to 19 mV high at tt and -40 C, because the ring's current rises with temperature. A self-biased inverter and a resistor in parallel with the replica diode (120 k on the first cut, 7.5 k since the replica is sixteen times larger) hold the error to 14.8 mV on the first cut (vco bench, every corner). With the present replica and amplifier, vring stays within 9.7 mV of vctrl over the whole window at tt (model bench, `signoff sim signoff/ringphase.toml model --corner tt`, schematic).
 - The regulator's own noise at vring was the largest source of random jitter: about 250 uV rms from 1 to 125 MHz (24 nV/rtHz at 10 MHz), mostly from the replica pass gate and its diode and from the amplifier's pair, which set 7.5 to 7.9 ps of jitter at tt against a 4 ps row (model bench). Scaling the ring alone does not help, because the replica's noise reaches vring through the ratio of the pass gates times the ring's resistance, which stays the same. The amplifier, its tail and the replica are now sixteen times the first cut (320 uA tail, 7.5 k in the replica), which leaves every pole of the replica loop where it was and brings the regulator's share to 2.1 ps at tt. Eight times gave 2.7 ps in the same noise deck.
-- 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF put the vring pole at 423 MHz at tt (1.2 pF with the ring eight times larger, 430 MHz).
+- 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF put the vring pole at 423 MHz at tt (1.2 pF with the ring eight times larger, 430 MHz, and 494 MHz with the pass gates three times wider, model bench at tt).
 
 ## Pump
 
@@ -92,3 +92,12 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - With both model-bench mends the model bench at ss and -40 C read 7.06 to 7.56 MHz and 68.2 deg, and at ff and -40 C with rfac = cfac = 1.2 5.06 to 9.81 MHz and 66.2 deg. At tt, ss and ff it read bandwidth 5.27 to 6.09, 8.83 to 9.95 and 4.31 to 4.60 MHz and phase margin 69.5, 65.6 and 63.2 deg, the figures of the last whole run, and neither fallback fired (model, `signoff sim signoff/ringphase.toml model --corner tt` and `--corner ss,ff`).
 - The fa bench stopped at ff and -40 C with rfac = cfac = 1.2 before its first adder deck. Its tuning ladder starts on bands 21 to 25 at ff, and with the capacitors 20 % up band 25 runs at 1.65 GHz at vmid (vco bench at that case), which leaves two rising edges of ph0 in the 1.3 ns window where three are needed. The bench stops on that segment before the ladder can move toward band 11 (3.03 GHz at vmid). The ring and the adder were not reached, so the adder's rows have no figure at that case. Not mended: a segment too slow to count should steer the ladder toward faster bands, and showing that nothing else moved needs the fa bench again at tt, ss and ff (about 40 CPU-minutes) while the adder's netlist is being changed. Listed in `signoff/pending`.
 
+
+## Regulator headroom
+
+- At ss (0.665 V, 110 C) the regulator's 2-fin rvt PMOS diode needed more of VDD than the bias mirror could leave it. The bias output sat at 0.10 V and delivered 15.5 uA, so the amplifier's tail carried 202 uA at vmid in place of 320 uA. At vctrl = 0.25 V the tail had 53 mV across it at ss and 110 C and 22 mV at ss and -40 C, deep in triode (its gds above its gm), and at ff at the top of the window the input device N5 had 80 mV across it and the gain fell to 0.86.
+- The diode is now 20 rvt fins at 1 uA a fin, the current density of the pump's and the preset's diodes, and the bias delivers 19.7, 19.2 and 19.7 uA at the least over the window at tt, ss and ff. An 8-fin slvt diode gave the same currents, but the pump's pulsed-gain deck at ff and -40 C then found no operating point, so it was not kept.
+- The tail sits at vctrl less the pair's vgs, and at 0.25 V that leaves less than the tail's vdsat (about 3.5 kT/q in weak inversion) unless the pair's vgs is below about 0.15 V. The pair is now 1536 fins at 20 nm (0.1 uA a fin, where DIBL lowers its threshold) and the tail 512 fins, so the tail holds 41, 56 and 34 mV of vds over its vdsat at tt, ss and ff over the whole window. The pass gates are three times wider, so the gate stays higher at the top of the window and N5 keeps its drain above the tail.
+- With the fix the vring pole reads 493, 327 and 810 MHz at vmid, vring stays within 9.6, 9.6 and 19.5 mV of vctrl over the window and the dropout is 88, 79 and 94 mV at tt, ss and ff. The gain is 0.74, 0.77 and 0.67 at the bottom of the window, 1.03, 0.98 and 1.04 at vmid and 1.09, 1.59 and 0.95 at the top. All of these come from the model bench on the schematic (`signoff sim signoff/ringphase.toml model --corner tt`, then `ss` and `ff`), with the ring as its fitted current. That fit spans the preset levels, so the window's ends read it extrapolated.
+- The other temperature end of each corner was read only in an operating-point deck of bias, pump, preset and regulator kept outside the tree, with ring currents fitted in earlier model-bench runs (the tt fit stood in at tt and -40 C and at tt and 110 C). It gave the tail at least 7 mV over its vdsat, the least at ss and -40 C, and 18.6 to 20.4 uA from the bias. The model bench has not been run at those temperatures.
+- Not mended: at 110 C the mirror device N8 leaves saturation at the bottom of the window (up to 81 mV short at ss in the same deck), because the wide pass gates need little gate drive at the ring's lowest current. At the top of the window the pair still sits up to 63 mV short of saturation (N6 at ss and 110 C), and the gain there reads 1.59 at ss against 1.02 for the earlier regulator in the same deck. Its cause has not been isolated.
