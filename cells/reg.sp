@@ -15,7 +15,7 @@ N4 tail nbias vss vss nmos_slvt l=40n nfin=512  $ 16:1 to N3 gives 320 uA; weak 
 * 0.2 V of vgs at 2.5 uA a fin. The pair runs at 0.1 uA a fin and 20 nm, where DIBL lowers its
 * threshold, so the tail keeps at least 7 mV over its vdsat at every corner and both ends of
 * temperature (41, 56 and 34 mV at tt, ss and ff). The pair's area also keeps its flicker noise low.
-N5 gate vctrl tail vss nmos_slvt l=20n nfin=1536  $ input pair, about 170 uA a side at vmid
+N5 gate vctrl tail vss nmos_slvt l=20n nfin=1536  $ input pair, about 165 uA a side at vmid
 N6 mirror replica tail vss nmos_slvt l=20n nfin=1536  $ matches N5
 N7 mirror mirror vdd vdd pmos_slvt l=40n nfin=128  $ 1.25 uA a fin, vdsat near its weak-inversion floor
 N8 gate mirror vdd vdd pmos_slvt l=40n nfin=128  $ matches N7
@@ -23,7 +23,8 @@ Cc gate vdd {800f*cfac}  $ dominant pole of the replica loop, and it ties the pa
 
 * PASS GATES
 * Wide, so the gate stays high enough at the top of the window for N5 to keep its drain above
-* the tail. At vmid and tt the ring draws 0.57 mA and the replica 0.37 mA.
+* the tail. At vmid and tt the ring draws 0.57 mA and the replica 0.37 mA, and in lock the
+* regulator and ring take 0.90 mW.
 N9 replica gate vdd vdd pmos_slvt l=40n nfin=816  $ 1/1.53 of the ring pass gate, the current ratio of ring to replica load
 N10 vring gate vdd vdd pmos_slvt l=40n nfin=1248  $ 1.3 mA at the top of the window at tt with under 0.1 V of dropout
 
