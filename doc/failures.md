@@ -95,10 +95,10 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 
 ## Regulator headroom
 
-- At ss (0.665 V, 110 C) the regulator's 2-fin rvt PMOS diode needed more of VDD than the bias mirror could leave it. The bias output sat at 0.10 V and delivered 15.5 uA, so the amplifier's tail carried 202 uA at vmid in place of 320 uA. At vctrl = 0.25 V the tail had 53 mV across it at ss and 110 C and 22 mV at ss and -40 C, deep in triode (its gds above its gm), and at ff at the top of the window the input device N5 had 80 mV across it and the gain fell to 0.86.
+- At ss (0.665 V, 110 C) the regulator's 2-fin rvt PMOS diode needed more of VDD than the bias mirror could leave it. The bias output sat at 0.10 V and delivered 15.5 uA, so the amplifier's tail carried 202 uA at vmid in place of 320 uA. At vctrl = 0.25 V the tail had 53 mV across it at ss and 110 C and 22 mV at ss and -40 C, deep in triode (its gds above its gm), and at ff at the top of the window the input device N5 had 80 mV across it and the gain fell to 0.86 (operating point and .ac of bias and regulator with the ring as its fitted current, schematic, in a deck kept outside the tree).
 - The diode is now 20 rvt fins at 1 uA a fin, the current density of the pump's and the preset's diodes, and the bias delivers 19.7, 19.2 and 19.7 uA at the least over the window at tt, ss and ff. An 8-fin slvt diode gave the same currents, but the pump's pulsed-gain deck at ff and -40 C then found no operating point, so it was not kept.
 - The tail sits at vctrl less the pair's vgs, and at 0.25 V that leaves less than the tail's vdsat (about 3.5 kT/q in weak inversion) unless the pair's vgs is below about 0.15 V. The pair is now 1536 fins at 20 nm (0.1 uA a fin, where DIBL lowers its threshold) and the tail 512 fins, so the tail holds 41, 56 and 34 mV of vds over its vdsat at tt, ss and ff over the whole window. The pass gates are three times wider, so the gate stays higher at the top of the window and N5 keeps its drain above the tail.
 - With the fix the vring pole reads 493, 327 and 810 MHz at vmid, vring stays within 9.6, 9.6 and 19.5 mV of vctrl over the window and the dropout is 88, 79 and 94 mV at tt, ss and ff. The gain is 0.74, 0.77 and 0.67 at the bottom of the window, 1.03, 0.98 and 1.04 at vmid and 1.09, 1.59 and 0.95 at the top. All of these come from the model bench on the schematic (`signoff sim signoff/ringphase.toml model --corner tt`, then `ss` and `ff`), with the ring as its fitted current. That fit spans the preset levels, so the window's ends read it extrapolated. The regulator and ring take 0.90 mW at tt against 0.84 mW before, and the whole IP 1.64 mW (power bench, `signoff sim signoff/ringphase.toml power --corner tt`, schematic).
 - With the fix the vco bench reads 0.93 and 0.62 GHz for range_low, 9.95 and 8.75 GHz for range_high and 80.6 and 82.7 % of overlap at tt and ss, and the noise bench 3.24 and 3.00 ps of random jitter (the regulator's share 1.93 and 1.66 ps) and 0.35 and 2.17 ps of ripple jitter (`signoff sim signoff/ringphase.toml vco --corner tt`, then `ss`, and the same for `noise`, schematic, model estimate for the jitter). Neither bench was run at ff.
-- The other temperature end of each corner was read only in an operating-point deck of bias, pump, preset and regulator kept outside the tree, with ring currents fitted in earlier model-bench runs (the tt fit stood in at tt and -40 C and at tt and 110 C). It gave the tail at least 7 mV over its vdsat, the least at ss and -40 C, and 18.6 to 20.4 uA from the bias. The model bench has not been run at those temperatures.
+- The other temperature end of each corner was read only in an operating-point deck of bias, pump, preset and regulator kept outside the tree, with ring currents fitted in earlier model-bench runs (the tt fit stood in at tt and -40 C and at tt and 110 C, and a fit at ff, 110 C and 0.665 V at ff and 110 C). It gave the tail at least 7 mV over its vdsat, the least at ss and -40 C, and 18.6 to 20.4 uA from the bias. The model bench has not been run at those temperatures.
 - Not mended: at 110 C the mirror device N8 leaves saturation at the bottom of the window (up to 81 mV short at ss in the same deck), because the wide pass gates need little gate drive at the ring's lowest current. At the top of the window the pair still sits up to 63 mV short of saturation (N6 at ss and 110 C), and the gain there reads 1.59 at ss against 1.02 for the earlier regulator in the same deck. Its cause has not been isolated.
