@@ -12,9 +12,9 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 ## Regulator
 
-- A diode-only replica left vring 20 to 28 mV low at ss and 110 C and up to 19 mV high at tt and -40 C, because the ring's current rises with temperature. A self-biased inverter and 120 k in parallel with the replica diode hold the error to 14.8 mV (vco bench, every corner).
+- A diode-only replica left vring 20 to 28 mV low at ss and 110 C and up to 19 mV high at tt and -40 C, because the ring's current rises with temperature. A self-biased inverter and a resistor in parallel with the replica diode (120 k on the first cut, 7.5 k since the replica is sixteen times larger) hold the error to 14.8 mV on the first cut (vco bench, every corner). With the present replica and amplifier, vring stays within 9.7 mV of vctrl over the whole window at tt (model bench, `signoff sim signoff/ringphase.toml model --corner tt`, schematic).
 - The regulator's own noise at vring was the largest source of random jitter: about 250 uV rms from 1 to 125 MHz (24 nV/rtHz at 10 MHz), mostly from the replica pass gate and its diode and from the amplifier's pair, which set 7.5 to 7.9 ps of jitter at tt against a 4 ps row (model bench). Scaling the ring alone does not help, because the replica's noise reaches vring through the ratio of the pass gates times the ring's resistance, which stays the same. The amplifier, its tail and the replica are now sixteen times the first cut (320 uA tail, 7.5 k in the replica), which leaves every pole of the replica loop where it was and brings the regulator's share to 2.1 ps at tt. Eight times gave 2.7 ps in the same noise deck.
-- 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF put the vring pole at 423 MHz at tt (1.2 pF with the ring eight times larger, 430 MHz).
+- 300 fF of decoupling left vring about 1 mV short of settled after 2.5 ns, which showed up as an even and odd pattern in Kv/f between bands. 150 fF put the vring pole at 423 MHz at tt (1.2 pF with the ring eight times larger, 430 MHz, and 494 MHz with the pass gates three times wider, model bench at tt).
 
 ## Pump
 
@@ -96,3 +96,14 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 
 - An N write went to the divider and the pump on the next edge in every state. Written in lock, N = 13 at N = 12 moved the ring up to 8.6 % from 3.0 GHz while the loop pulled in without tripping the lock detector, and fa_rstb stayed high and the sequencer locked over the 5 us that followed (the case `n_write_in_lock` run on the earlier RTL with its checks replaced by a record of every edge, plant model at tt; the case itself stops at the first STATUS read, 0x0a02, locked). A new N while the sequencer calibrates or runs now restarts the calibration, and n loads only with the adder held and the divider held or the sequencer stopped (doc/control.md, Registers).
 - w loaded whenever fa_rstb was low, and fa_rstb rises on the edge after lock is declared, so a W written on the lock edge reached w on the same edge as the release (case `w_write_on_lock_cycle` on the earlier RTL: w 50 to 61 on the edge fa_rstb rose). w now loads only while fa_rstb is low and the sequencer is not locked, so it is settled at least one cycle before the release, and a W written on the lock edge waits as W pending.
+
+
+## Regulator headroom
+
+- At ss (0.665 V, 110 C) the regulator's 2-fin rvt PMOS diode needed more of VDD than the bias mirror could leave it. The bias output sat at 0.10 V and delivered 15.5 uA, so the amplifier's tail carried 202 uA at vmid in place of 320 uA. At vctrl = 0.25 V the tail had 53 mV across it at ss and 110 C and 22 mV at ss and -40 C, deep in triode (its gds above its gm), and at ff at the top of the window the input device N5 had 80 mV across it and the gain fell to 0.86 (operating point and .ac of bias and regulator with the ring as its fitted current, schematic, in a deck kept outside the tree).
+- The diode is now 20 rvt fins at 1 uA a fin, the current density of the pump's and the preset's diodes, and the bias delivers 19.7, 19.2 and 19.7 uA at the least over the window at tt, ss and ff. An 8-fin slvt diode gave the same currents, but the pump's pulsed-gain deck at ff and -40 C then found no operating point, so it was not kept.
+- The tail sits at vctrl less the pair's vgs, and at 0.25 V that leaves less than the tail's vdsat (about 3.5 kT/q in weak inversion) unless the pair's vgs is below about 0.15 V. The pair is now 1536 fins at 20 nm (0.1 uA a fin, where DIBL lowers its threshold) and the tail 512 fins, so the tail holds 41, 56 and 34 mV of vds over its vdsat at tt, ss and ff over the whole window. The pass gates are three times wider, so the gate stays higher at the top of the window and N5 keeps its drain above the tail.
+- With the fix the vring pole reads 493, 327 and 810 MHz at vmid, vring stays within 9.6, 9.6 and 19.5 mV of vctrl over the window and the dropout is 88, 79 and 94 mV at tt, ss and ff. The gain is 0.74, 0.77 and 0.67 at the bottom of the window, 1.03, 0.98 and 1.04 at vmid and 1.09, 1.59 and 0.95 at the top. All of these come from the model bench on the schematic (`signoff sim signoff/ringphase.toml model --corner tt`, then `ss` and `ff`), with the ring as its fitted current. That fit spans the preset levels, so the window's ends read it extrapolated. The regulator and ring take 0.90 mW at tt against 0.84 mW before, and the whole IP 1.64 mW (power bench, `signoff sim signoff/ringphase.toml power --corner tt`, schematic).
+- With the fix the vco bench reads 0.93 and 0.62 GHz for range_low, 9.95 and 8.75 GHz for range_high and 80.6 and 82.7 % of overlap at tt and ss, and the noise bench 3.24 and 3.00 ps of random jitter (the regulator's share 1.93 and 1.66 ps) and 0.35 and 2.17 ps of ripple jitter (`signoff sim signoff/ringphase.toml vco --corner tt`, then `ss`, and the same for `noise`, schematic, model estimate for the jitter). Neither bench was run at ff.
+- The other temperature end of each corner was read only in an operating-point deck of bias, pump, preset and regulator kept outside the tree, with ring currents fitted in earlier model-bench runs (the tt fit stood in at tt and -40 C and at tt and 110 C, and a fit at ff, 110 C and 0.665 V at ff and 110 C). It gave the tail at least 7 mV over its vdsat, the least at ss and -40 C, and 18.6 to 20.4 uA from the bias. The model bench has not been run at those temperatures.
+- Not mended: at 110 C the mirror device N8 leaves saturation at the bottom of the window (up to 81 mV short at ss in the same deck), because the wide pass gates need little gate drive at the ring's lowest current. At the top of the window the pair still sits up to 63 mV short of saturation (N6 at ss and 110 C), and the gain there reads 1.59 at ss against 1.02 for the earlier regulator in the same deck. Its cause has not been isolated.
