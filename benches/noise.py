@@ -56,7 +56,7 @@ def write_jitter_data(path, corner, f_hz, psds, ring_free, shares):
 def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_poly, folder):
     """Random jitter by source at the lock point of N = 12, and the ring's free-running phase noise."""
     cpu_start = spice.cpu_seconds()
-    ring = ring_noise.ring_phase_noise(corner, band, vring_lock, folder / "ring_noise")
+    ring = ring_noise.ring_phase_noise(corner, band, vctrl_lock, vring_lock, i_poly, folder / "ring_noise")
     cpu_ring = spice.cpu_seconds()
     measured = jitter.measure_sources(corner, parameters, trim, vctrl_lock, i_poly, folder / "jitter")
     print(f"# jitter CPU: ring noise {cpu_ring - cpu_start:.1f} s, loop noise decks "
@@ -78,6 +78,16 @@ def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_pol
     print(f"# jitter budget (ps): {budget}; regulator {result['rj_reg_ps']:.2f} with no line of its own; "
           "the divider is not in the estimate", file=sys.stderr)
     result["ring_pn_1mhz_dbc"] = ring["phase_noise_1mhz_dbc"]
+    result["ring_power_uw"] = ring["power_w"] * 1e6
+    result["ring_white_kt_per_p"] = ring["white_kt_per_p"]
+    result["ring_bound_kt_per_p"] = ring["bound_kt_per_p"]
+    result["ring_kick_lobe_min"] = ring["lobe_samples_min"]
+    result["ring_kick_gap"] = ring["phase_gap"]
+    side = "below" if ring["white_kt_per_p"] < ring["bound_kt_per_p"] else "above"
+    print(f"# ring: white phase noise {ring['white_kt_per_p']:.2f} kT/P at {ring['power_w'] * 1e6:.1f} uW, "
+          f"{side} the {ring['bound_kt_per_p']:.2f} kT/P of an ideal inverter ring at that power; "
+          f"kicks at least {ring['lobe_samples_min']} on every lobe, widest gap {ring['phase_gap']:.3f} of a cycle",
+          file=sys.stderr)
     result["ring_rj_free_running_ps"] = ring["rj_free_running_ps"]
     result["ring_flicker_corner_mhz"] = ring["flicker_corner_hz"] / 1e6
     result["pump_on_ps"] = measured["reset_pulse_s"] * 1e12
@@ -86,7 +96,7 @@ def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_pol
 
 
 def ripple_figures(corner, parameters, band, vctrl_lock, folder):
-    values = ripple.ripple_jitter(corner, band, vctrl_lock, parameters, folder / "ripple")
+    values = ripple.ripple_jitter(corner, band, vctrl_lock, parameters, folder / "ripple", ripple.RIPPLE_HZ)
     return {
         "ripple_pj_pp_ps": values["ripple_pj_pp_ps"],
         "ripple_open_loop_pp_ps": values["open_loop_pp_ps"],

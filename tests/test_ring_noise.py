@@ -71,37 +71,38 @@ def synthetic_edges(kicks, shifts, count=40, disturbance=0.05e-12):
     reference = 1e-9 + PERIOD * np.arange(count) + 1e-15 * np.arange(count) ** 2
     kicked = reference.copy()
     for time, shift in zip(kicks, shifts):
-        later = reference > time
+        later = np.flatnonzero(reference > time)
         kicked[later] += shift
-        kicked[np.flatnonzero(later)[0]] += disturbance  # the first edge after a kick has not settled
+        # the first two edges after a kick have not settled, as vring recovers
+        kicked[later[:2]] += [disturbance, disturbance / 2]
     return reference, kicked
 
 
 def test_known_shifts_come_back_with_their_sign_and_phase():
-    kicks = 1e-9 + PERIOD * np.array([1.25, 4.5, 7.75, 10.1])
+    kicks = 1e-9 + PERIOD * np.array([1.25, 5.5, 9.75, 14.1])
     shifts = np.array([0.3e-12, -0.2e-12, 0.05e-12, -0.01e-12])
     reference, kicked = synthetic_edges(kicks, shifts)
     tau, h, ripple = ring_noise.kick_response(reference, kicked, kicks, 20e-18)
     assert h == pytest.approx(shifts / 20e-18, rel=1e-3)
-    assert tau == pytest.approx([0.25, 0.5, 0.75, 0.1], abs=1e-3)
+    assert tau == pytest.approx([0.25, 0.5, 0.75, 0.1], abs=2e-3)
     assert ripple == pytest.approx(0.0, abs=1e-18)
     tau, negative, _ = ring_noise.kick_response(reference, kicked, kicks, -20e-18)
     assert negative == pytest.approx(-h)
 
 
 def test_a_kick_without_a_settled_edge_fails():
-    kicks = 1e-9 + PERIOD * np.array([1.25, 38.6])
+    kicks = 1e-9 + PERIOD * np.array([1.25, 36.6])
     reference, kicked = synthetic_edges(kicks, [0.1e-12, 0.1e-12])
     with pytest.raises(measure.MeasurementError, match="no settled edge"):
         ring_noise.kick_response(reference, kicked, kicks, 20e-18)
-    close = 1e-9 + PERIOD * np.array([1.25, 2.5])
+    close = 1e-9 + PERIOD * np.array([1.25, 4.5])
     reference, kicked = synthetic_edges(close, [0.1e-12, 0.1e-12])
     with pytest.raises(measure.MeasurementError, match="no settled edge"):
         ring_noise.kick_response(reference, kicked, close, 20e-18)
 
 
 def test_a_missing_or_garbled_edge_fails():
-    kicks = 1e-9 + PERIOD * np.array([1.25, 4.5])
+    kicks = 1e-9 + PERIOD * np.array([1.25, 5.5])
     reference, kicked = synthetic_edges(kicks, [0.1e-12, 0.1e-12])
     with pytest.raises(measure.MeasurementError):
         ring_noise.kick_response(reference, np.delete(kicked, 20), kicks, 20e-18)
@@ -225,3 +226,181 @@ def test_kick_charge_follows_the_main_nmos():
     without = [source for source in sources if not (source["group"] == "main" and "nmos" in source["line"][5])]
     with pytest.raises(NetlistError):
         ring_noise.kick_charge(without)
+
+
+# SETTLED PERIOD
+
+def creeping_edges(stop_s=6e-9, settled=333.3e-12, early=(335.5e-12, 332.9e-12, 333.6e-12, 333.2e-12)):
+    periods = list(early)
+    while sum(periods) < stop_s:
+        periods.append(settled)
+    return np.cumsum([20e-12] + periods)
+
+
+def test_the_period_comes_from_the_settled_cycles():
+    edges = creeping_edges()
+    assert ring_noise.settled_period(edges) == pytest.approx(333.3e-12, rel=1e-5)
+    # one early cycle, as a short probe reads it, is 0.7 % off
+    assert abs((edges[1] - edges[0]) / 333.3e-12 - 1) > 5e-3
+
+
+def test_a_ring_still_creeping_or_a_short_probe_fails():
+    periods = 333.3e-12 * (1 + 3e-3 * np.arange(16) / 15)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        ring_noise.settled_period(np.cumsum(np.r_[2.9e-9, periods]))
+    with pytest.raises(measure.MeasurementError, match="edges after"):
+        ring_noise.settled_period(creeping_edges(stop_s=4e-9))
+    garbled = creeping_edges()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        ring_noise.settled_period(garbled)
+
+
+# KICK COVERAGE
+
+def test_lobes_are_counted_round_the_cycle_in_any_order():
+    tau = (np.arange(24) + 0.5) / 24
+    h = np.where((tau > 0.3) & (tau < 0.55), 1.0, 0.0) - np.where((tau > 0.8) | (tau < 0.05), 2.0, 0.0) + 1e-3
+    counts = ring_noise.lobe_samples(tau, h)
+    assert sorted(counts) == [6, 6]
+    shuffled = np.random.default_rng(3).permutation(24)
+    assert sorted(ring_noise.lobe_samples(tau[shuffled], h[shuffled])) == [6, 6]
+    assert ring_noise.lobe_samples(tau, np.full(24, -0.7)) == [24]
+    with pytest.raises(measure.MeasurementError, match="zero"):
+        ring_noise.lobe_samples(tau, np.zeros(24))
+
+
+def test_a_lobe_with_three_kicks_fails_and_names_its_node():
+    tau = (np.arange(24) + 0.5) / 24
+    narrow = -np.where((tau > 0.85) & (tau < 0.97), 1.0, 0.0) + 0.05
+    assert min(ring_noise.lobe_samples(tau, narrow)) == 3
+    with pytest.raises(measure.MeasurementError, match="output"):
+        ring_noise.kick_coverage({"drive": (tau, np.sin(2 * np.pi * tau)), "output": (tau, narrow)})
+    fewest, gap = ring_noise.kick_coverage({"drive": (tau, np.sin(2 * np.pi * tau))})
+    assert fewest == 10
+    assert gap == pytest.approx(1 / 24)
+
+
+def late_lobe(tau):
+    """An impulse sensitivity (s/C) whose largest lobe, -1.7 ps/fC, sits at 0.91 of the cycle."""
+    tau = np.asarray(tau) % 1.0
+    def bump(centre, width):
+        distance = (tau - centre + 0.5) % 1.0 - 0.5
+        return np.exp(-(distance / width) ** 2)
+    return (0.6 * bump(0.40, 0.05) - 1.7 * bump(0.91, 0.06) + 0.25 * bump(0.15, 0.05)) * 1e-3
+
+
+def kicked_run(reference, plan_times, charge, sensitivity):
+    """Edges after kicks that shift every later edge by charge x sensitivity at the kick's true phase."""
+    kicked = reference.copy()
+    for time in plan_times:
+        last = np.flatnonzero(reference < time)[-1]
+        tau = (time - reference[last]) / (reference[last + 1] - reference[last])
+        shift = charge * sensitivity(tau)
+        later = np.arange(last + 1, reference.size)
+        kicked[later] += shift
+        kicked[later[:2]] -= [0.4 * shift, 0.1 * shift]
+    return kicked
+
+
+def test_a_known_sensitivity_with_its_largest_lobe_late_in_the_cycle():
+    charge = 160e-18
+    probe = creeping_edges()
+    period = ring_noise.settled_period(probe)
+    first = probe[-1] - np.floor((probe[-1] - ring_noise.SETTLE_S) / period) * period
+    plan = ring_noise.kick_plan(first, period, {"p0": ring_noise.KICKS_A_NODE})
+    times = [time for _, time in plan]
+    reference = creeping_edges(stop_s=max(times) + 6 * period)
+    tau, h, _ = ring_noise.kick_response(reference, kicked_run(reference, times, charge, late_lobe), times, charge)
+
+    assert min(ring_noise.lobe_samples(tau, h)) >= ring_noise.MIN_LOBE_SAMPLES
+    grid = (np.arange(960) + 0.5) / 960
+    read = ring_noise.periodic(tau, h, grid)
+    assert np.min(read) == pytest.approx(-1.7e-3, rel=0.1)
+    assert grid[np.argmin(read)] == pytest.approx(0.91, abs=0.02)
+    assert np.mean(read ** 2) == pytest.approx(np.mean(late_lobe(grid) ** 2), rel=0.1)
+
+
+def test_kicks_planned_from_one_early_cycle_miss_the_late_lobe():
+    charge = 160e-18
+    probe = creeping_edges(stop_s=1e-9)
+    period = probe[-1] - probe[-2]
+    plan = ring_noise.kick_plan(probe[-1] + period, period, {"p0": 12}, spacing=4)
+    times = [time for _, time in plan]
+    reference = creeping_edges(stop_s=max(times) + 6 * period)
+    tau, h, _ = ring_noise.kick_response(reference, kicked_run(reference, times, charge, late_lobe), times, charge)
+    with pytest.raises(measure.MeasurementError, match="at least 4"):
+        ring_noise.kick_coverage({"output": (tau, h)})
+    grid = (np.arange(960) + 0.5) / 960
+    assert np.mean(ring_noise.periodic(tau, h, grid) ** 2) < 0.8 * np.mean(late_lobe(grid) ** 2)
+
+
+# SENSITIVITY AGAINST VRING
+
+def stage_sources():
+    text = (CASES / "ring_noise_stage.sp").read_text()
+    _, drive, sources = ring_noise.stage_devices(text, dict(rfac=1.0, cfac=1.0, wload=1.0))
+    return drive, sources
+
+
+def one_device_noise(sources, name, points=8):
+    """White noise on the named device alone, nothing on the others."""
+    devices = [source for source in sources if source["group"] != "resistor"]
+    white = np.zeros((len(devices), points))
+    white[[device["name"] for device in devices].index(name)] = 1e-22
+    return white, np.zeros_like(white)
+
+
+def test_a_pmos_on_vring_is_taken_against_the_vring_sensitivity():
+    drive, sources = stage_sources()
+    tau = (np.arange(16) + 0.5) / 16
+    flat = (tau, np.full(16, -0.7e-3))
+    bias_tau = np.arange(8) / 8
+    sensitivity = {"drive": flat, "output": (tau, np.zeros(16)), "vring": flat}
+
+    white, root = one_device_noise(sources, "Nmp")
+    groups = ring_noise.group_coefficients(sources, drive, white, root, bias_tau, sensitivity, 3e9, 300)
+    assert groups["main"]["white"] == pytest.approx(0.0, abs=1e-40)
+
+    white, root = one_device_noise(sources, "Nmn")
+    groups = ring_noise.group_coefficients(sources, drive, white, root, bias_tau, sensitivity, 3e9, 300)
+    assert groups["main"]["white"] == pytest.approx(8 * 0.49e-6 * 1e-22, rel=1e-9)
+
+    # a vring sensitivity of the opposite sign doubles the pmos's
+    sensitivity["vring"] = (tau, np.full(16, 0.7e-3))
+    white, root = one_device_noise(sources, "Nmp")
+    groups = ring_noise.group_coefficients(sources, drive, white, root, bias_tau, sensitivity, 3e9, 300)
+    assert groups["main"]["white"] == pytest.approx(8 * 1.96e-6 * 1e-22, rel=1e-9)
+
+
+def test_vring_is_taken_at_each_stage_shift():
+    drive, sources = stage_sources()
+    tau = (np.arange(96) + 0.5) / 96
+    bias_tau = np.arange(8) / 8
+    white, root = one_device_noise(sources, "Nmp")
+    sensitivity = {"drive": (tau, np.zeros(96)), "output": (tau, np.zeros(96)),
+                   "vring": (tau, 1e-3 * np.where(tau < 0.125, 1.0, 0.0))}
+    groups = ring_noise.group_coefficients(sources, drive, white, root, bias_tau, sensitivity, 3e9, 300)
+    # each of the eight shifts meets the lobe once, so the sum is the lobe's mean square
+    assert groups["main"]["white"] == pytest.approx(8 * 1e-6 / 8 * 1e-22, rel=0.05)
+
+
+# THERMAL BOUND
+
+def test_the_bound_of_a_square_law_ring():
+    kelvin, vring, vt, gamma, current = 300.0, 0.4, 0.2, 2 / 3, 0.5e-3
+    gm = 2 * current / (vring - vt)
+    white = 4 * ring_noise.BOLTZMANN * kelvin * gamma * gm
+    bound = ring_noise.thermal_bound((white, current), (white, -current), vring, kelvin)
+    assert bound == pytest.approx(22 / 3, rel=1e-9)
+    assert ring_noise.thermal_bound((2 * white, current), (white, -current), vring, kelvin) == pytest.approx(
+        2 * (2 * gamma * 2 + gamma * 2 + 1), rel=1e-9)
+
+
+def test_the_white_figure_of_a_known_phase_noise():
+    kelvin, power = 300.0, 0.2e-3
+    white = 2e-16
+    level = ring_noise.phase_noise_dbc(white, 0.0, 1e6)
+    expected = 10 ** (level / 10) * (1e6 / 3e9) ** 2 * power / (ring_noise.BOLTZMANN * kelvin)
+    assert ring_noise.white_figure(white, power, kelvin) == pytest.approx(expected, rel=1e-9)
+    assert ring_noise.white_figure(white, power, kelvin) == pytest.approx(1e-16 * power / (ring_noise.BOLTZMANN * kelvin))

@@ -80,6 +80,20 @@ def wire_loads():
     return "".join(f"Cw_{net} {net} 0 {{0.15f*wload*cfac}}\n" for net in nets)
 
 
+def regulator_lines(vctrl_v, vring_v):
+    """Bias, loop filter and regulator, with vctrl held by the filter alone from its start level."""
+    return (
+        "Xbias ibias ibcp ibreg ibpre vdd 0 bias\n"
+        "Rcp vdd ibcp 10k\n"
+        "Rpre vdd ibpre 10k\n"
+        "Xlpf vctrl vdd 0 lpf\n"
+        "Xreg vctrl vring ibreg vdd 0 reg\n"
+        "Cw_vctrl vctrl 0 {0.15f*wload*cfac}\n"
+        "Cw_ibreg ibreg 0 {0.15f*wload*cfac}\n"
+        f".ic v(vctrl)={vctrl_v:.5f} v(xlpf.zero)={vctrl_v:.5f} v(vring)={vring_v:.5f}\n"
+    )
+
+
 def ring_kick(vring):
     lines = [f"v(p{k})=0" for k in range(4)] + [f"v(p{k})={vring:.4f}" for k in range(4, 8)]
     return ".ic " + " ".join(lines) + "\n"

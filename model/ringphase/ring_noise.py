@@ -8,7 +8,7 @@ from . import measure, spice
 from .blocks import spice_value, tuning_loads
 from .codes import tie
 from .netlist import NetlistError, parse_netlist
-from .ring import KIT, PH, PHASES, ring_kick, supplies
+from .ring import KIT, PH, PHASES, regulator_lines, ring_kick, supplies
 
 BOLTZMANN = 1.380649e-23
 STAGES = 8
@@ -19,12 +19,25 @@ KICK_S = 1e-12
 # nmos). The kick follows the ring's size, so it stays about 2 mV on p0 and 0.27 ps of shift
 # at its most sensitive phase.
 KICK_C_A_FIN = 20e-18 / 6      # per fin of the stage's main nmos
-KICKS_A_NODE = 12
-# The second edge after a kick is within 3 % of its final shift (1 ps runs at tt), and the
-# third is a second settled edge to average.
-KICK_SPACING = 3               # periods from one kick to the next
-SETTLE_S = 1.0e-9
-BIAS_POINTS = 16
+# A kick on vring moves the edges about 0.7 ps/fC at tt, so 2.5 node kicks give about 0.3 ps.
+VRING_KICK_SCALE = 2.5
+KICKS_A_NODE = 36
+KICKS_ON_VRING = 12
+# With the regulator in the deck a kick moves vring, which the pass gate and Cdec restore over
+# 4 to 5 periods. The third and fourth edges after a kick on vring read within 4 % of its
+# settled shift, and those after a kick on p0 within 1 % (tt).
+KICK_SPACING = 4               # periods from one kick to the next
+KICK_SKIP = 2                  # edges passed after a kick before its shift is read
+KICK_AVERAGE = 2
+# The period still creeps by 2e-4 between 2 and 7 ns at tt, so a period read from 2 to 5 ns let
+# the plan's phases drift by 0.035 of a cycle over 36 kicks.
+PROBE_S = 6.0e-9
+PROBE_SETTLE_S = 3.0e-9
+PERIOD_TOLERANCE = 5e-4        # first half of the probe's settled cycles against the second
+SETTLE_S = 2.0e-9
+MIN_LOBE_SAMPLES = 4
+LOBE_FLOOR = 0.2               # of the largest lobe's peak for a lobe, of a lobe's own peak for a sample on it
+BIAS_POINTS = 48
 NOISE_FREQS = "dec 1 1e4 1e10"
 # At tt, 2 ps reads h within 10 % rms of 1 ps, and the white and flicker parts 3 and 5 % low.
 # 4.5 ps does not settle after a kick.
@@ -111,11 +124,12 @@ def kick_charge(sources):
     return KICK_C_A_FIN * fins[0]
 
 
-def kick_deck(corner, band, vring_v, ring_line, stop_s, plan, charges, saves, step):
-    """Ring, phase buffers and their loads on a held vring, with a current pulse at every planned kick.
+def kick_deck(corner, band, vctrl_v, vring_v, ring_line, stop_s, plan, charges, saves, step):
+    """Bias, regulator, ring, phase buffers and their loads, with a current pulse at every planned kick.
 
-    Every run of a set carries the same pulses, those of the nodes it does not kick at zero
-    charge, so all runs share their breakpoints and time steps up to the first kick.
+    vctrl is held by the loop filter alone, so vring is the regulator's. Every run of a set
+    carries the same pulses, those of the nodes it does not kick at zero charge, so all runs
+    share their breakpoints and time steps up to the first kick.
     """
     sources = ""
     for index, node in enumerate(sorted({node for node, _ in plan})):
@@ -125,10 +139,9 @@ def kick_deck(corner, band, vring_v, ring_line, stop_s, plan, charges, saves, st
             points.append(f"{time - KICK_S / 2:.6e} 0 {time:.6e} {peak:.6e} {time + KICK_S / 2:.6e} 0")
         sources += f"IKICK{index} 0 {node} PWL({' '.join(points)})\n"
     vectors = " ".join(f"v({name})" for name in saves)
-    return f"""ring kicks at band {band}, vring {vring_v:.4f} V
+    return f"""ring kicks at band {band}, vctrl {vctrl_v:.4f} V
 {corner.includes()}.include kitcells.spice
-{supplies()}VRING vring 0 DC {vring_v:.5f}
-{ring_line}
+{supplies()}{regulator_lines(vctrl_v, vring_v)}{ring_line}
 Xphbuf {PHASES} {PH} vdd 0 phbuf
 {tuning_loads()}{sources}{ring_kick(vring_v)}.option method=trap klu
 .save {vectors}
@@ -151,20 +164,22 @@ def kick_run(corner, folder, name, make_deck, saves, steps=KICK_STEPS):
     return time, waves, step
 
 
-def kick_set(corner, folder, make_deck, saves, kicked, charge):
+def kick_set(corner, folder, make_deck, saves, kicked, charges, stops):
     """The kick-free reference and one run a kicked node, all at the longest step that every run holds.
 
-    make_deck(charges, saves, step) gives a deck. A run at another step than the reference
-    would read its own step error as a shift.
+    make_deck(charges, saves, stop, step) gives a deck. A run at another step than the
+    reference would read its own step error as a shift. Each kicked run stops after its own
+    node's last kick, and the reference after the last of them.
     """
     failures = []
     for step in KICK_STEPS:
         try:
             runs = {"reference": kick_run(corner, folder, "reference",
-                                          lambda s: make_deck({}, saves, s), saves, [step])}
+                                          lambda s: make_deck({}, saves, max(stops.values()), s), saves, [step])}
             for name, node in kicked.items():
                 runs[name] = kick_run(corner, folder, name,
-                                      lambda s, n=node: make_deck({n: charge}, ["ph0"], s), ["ph0"], [step])
+                                      lambda s, n=node: make_deck({n: charges[n]}, ["ph0"], stops[n], s),
+                                      ["ph0"], [step])
             return runs, step
         except spice.SimulationError as error:
             if "stalled" not in str(error):
@@ -203,16 +218,82 @@ def cubic_crossings(time, value, level):
     return np.array(refined)
 
 
-def kick_plan(first_edge_s, period_s, nodes, count=KICKS_A_NODE, spacing=KICK_SPACING):
-    """Kick times a node, one every spacing periods, their phases spread evenly over the cycle."""
+def settled_period(edges, settle_s=PROBE_SETTLE_S, tolerance=PERIOD_TOLERANCE, minimum=6):
+    """Mean period of the edges after settle_s, which fails when its first and second halves differ by more than tolerance."""
+    edges = measure._times("edges", edges, 2)
+    settled = edges[edges >= settle_s]
+    if settled.size < minimum + 1:
+        raise measure.MeasurementError(f"{settled.size} edges after {settle_s:g} s, at least {minimum + 1} needed")
+    middle = settled.size // 2
+    first = (settled[middle] - settled[0]) / middle
+    second = (settled[-1] - settled[middle]) / (settled.size - 1 - middle)
+    if abs(second / first - 1) > tolerance:
+        raise measure.MeasurementError(
+            f"the period moves from {first * 1e12:.3f} to {second * 1e12:.3f} ps: the ring has not settled")
+    return float((settled[-1] - settled[0]) / (settled.size - 1))
+
+
+def kick_plan(first_edge_s, period_s, counts, spacing=KICK_SPACING):
+    """Kick times a node, one every spacing periods, their phases spread evenly over the cycle.
+
+    counts maps each node to its number of kicks.
+    """
     plan = []
-    for node in nodes:
+    for node, count in counts.items():
         for index in range(count):
             plan.append((node, first_edge_s + (index * spacing + (index + 0.5) / count) * period_s))
     return plan
 
 
-def kick_response(reference_edges, kicked_edges, kick_times, charge, skip=1, average=2):
+def lobe_samples(tau, h, floor=LOBE_FLOOR):
+    """Samples in each lobe of a sampled sensitivity, in phase order from the first lobe after phase 0.
+
+    A lobe is a run of samples of one sign round the cycle whose peak reaches floor of the
+    largest, and its samples are those that reach floor of its own peak, so that near-zero
+    samples beside a lobe do not count for it. A sensitivity of one sign throughout is one lobe.
+    """
+    tau = measure._samples("tau", tau, 2)
+    h = measure._samples("h", h, tau.size)
+    if h.size != tau.size:
+        raise measure.MeasurementError(f"{tau.size} phases against {h.size} values")
+    values = h[np.argsort(tau)]
+    peak = np.max(np.abs(values))
+    if not peak > 0:
+        raise measure.MeasurementError("the sensitivity is zero at every kick")
+    sign = np.sign(values)
+    starts = np.flatnonzero(sign != np.roll(sign, 1))
+    if starts.size:
+        values = np.roll(values, -starts[0])
+    runs = np.split(values, np.flatnonzero(np.diff(np.sign(values)) != 0) + 1)
+    return [int(np.sum(np.abs(run) >= floor * np.max(np.abs(run)))) for run in runs
+            if np.max(np.abs(run)) >= floor * peak]
+
+
+def largest_gap(tau):
+    """Widest stretch of the cycle (0 to 1) between neighbouring kick phases."""
+    ordered = np.sort(measure._samples("tau", tau, 1) % 1.0)
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 1.0))))
+
+
+def kick_coverage(sensitivity, minimum=MIN_LOBE_SAMPLES):
+    """Fewest samples in a lobe and the widest gap between kick phases, over every kicked node.
+
+    sensitivity maps a node's name to its (tau, h). A lobe with fewer than minimum samples
+    fails, because linear interpolation over it would misread its area.
+    """
+    fewest, gap = None, 0.0
+    for name, (tau, h) in sensitivity.items():
+        counts = lobe_samples(tau, h)
+        if min(counts) < minimum:
+            raise measure.MeasurementError(
+                f"a lobe of the {name} sensitivity has {min(counts)} kicks, at least {minimum} needed "
+                f"(lobes of {counts} kicks)")
+        fewest = min(counts) if fewest is None else min(fewest, min(counts))
+        gap = max(gap, largest_gap(tau))
+    return fewest, gap
+
+
+def kick_response(reference_edges, kicked_edges, kick_times, charge, skip=KICK_SKIP, average=KICK_AVERAGE):
     """Phase of each kick in the cycle and its time shift per charge (s/C, positive = later).
 
     The shift is the mean edge delay against the reference over average edges, once skip
@@ -359,90 +440,75 @@ def read_noise(path):
     return data[:, 0], data[:, 1] ** 2
 
 
-def ring_phase_noise(corner, band, vring_v, folder, kicks_a_node=KICKS_A_NODE):
-    """Free-running excess-time PSD of the ring at band with vring held at vring_v (model estimate).
-
-    Returns white (1/Hz) and flicker (dimensionless) with S_theta(f) = (white + flicker / f) /
-    (2 pi f)^2 in s^2/Hz one-sided, their parts by device group, and the figures they give.
-
-    vring is held by a source rather than the regulator. With the regulator in the deck a kick
-    moves vring through its decoupling and the phase keeps drifting for more than three periods
-    while the regulator recovers, and the regulator's own noise is a separate source in the
-    loop's jitter. The part of the ring's noise current that returns through vring is left out.
-    """
-    start_cpu = spice.cpu_seconds()
-    folder = Path(folder)
-    kelvin = corner.temp + 273.15
-    parameters = dict(rfac=corner.rfac, cfac=corner.cfac, wload=corner.wload)
-    ports, drive, sources = stage_devices(corner.netlist.read_text(), parameters)
-    nodes = ring_nodes(ports, band)
-    ring_line = "Xring " + " ".join(nodes[port] for port in ports) + " ring"
-    drive_node = top_node(drive, nodes)
-    output_node = top_node("p0", nodes)
-    fixed = {"0": 0.0, "vdd": corner.vdd, "vring": vring_v}
-    devices = [source for source in sources if source["group"] != "resistor"]
-    terminals = [[top_node(name, nodes) for name in device["line"][1:5]] for device in devices]
-    probed = sorted({node for row in terminals for node in row if node not in fixed})
-    saves = ["ph0"] + probed
-
-    charge = kick_charge(sources)
-
-    # period from a short kick-free run
-    time, waves, _ = kick_run(corner, folder, "probe",
-                              lambda step: kick_deck(corner, band, vring_v, ring_line, SETTLE_S, [], {}, ["ph0"], step),
-                              ["ph0"])
-    edges = rising_edges(time, waves, corner)
-    if edges.size < 3:
-        raise measure.MeasurementError(f"band {band} at vring {vring_v:.3f} V: {edges.size} edges in the probe run")
-    period = edges[-1] - edges[-2]
-    plan = kick_plan(edges[-1] + period, period, [drive_node, output_node], kicks_a_node)
-    stop = max(time for _, time in plan) + (KICK_SPACING + 0.2) * period
-
-    # reference and one run a kicked node
-    kicked_nodes = {"drive": drive_node, "output": output_node}
-    runs, step = kick_set(corner, folder,
-                          lambda charges, names, step: kick_deck(corner, band, vring_v, ring_line, stop, plan,
-                                                                 charges, names, step),
-                          saves, kicked_nodes, charge)
-    time, waves, _ = runs["reference"]
-    reference = rising_edges(time, waves, corner)
-    sensitivity = {}
-    for name, node in kicked_nodes.items():
-        kicked = rising_edges(*runs[name][:2], corner)
-        sensitivity[name] = kick_response(reference, kicked, [t for n, t in plan if n == node], charge)
-    f0 = (reference.size - 1) / (reference[-1] - reference[0])
-
-    # bias points over one cycle of the reference, just before the first kick
-    first_kick = min(t for _, t in plan)
-    cycle_start = reference[reference < first_kick][-1]
-    bias_tau = np.arange(BIAS_POINTS) / BIAS_POINTS
-    sample_times = cycle_start + bias_tau * period
-    volts = {node: np.interp(sample_times, time, waves[node]) for node in probed}
-    biases = [[[fixed[node] if node in fixed else volts[node][j] for node in row] for row in terminals]
-              for j in range(BIAS_POINTS)]
-    noise_folder = folder / "noise"
-    log = spice.run(noise_deck(corner, devices, biases), noise_folder, "noise")
+def device_noise(corner, devices, biases, folder):
+    """White (A^2/Hz), signed root flicker and drain current of each device at each bias point, and the worst misfit of A / f + W."""
+    log = spice.run(noise_deck(corner, devices, biases), folder, "noise")
     currents = spice.measures(log)
-
-    white = np.zeros((len(devices), BIAS_POINTS))
+    white = np.zeros((len(devices), len(biases)))
     signed_root = np.zeros_like(white)
+    drain = np.zeros_like(white)
     residual = 0.0
     for d in range(len(devices)):
-        for j in range(BIAS_POINTS):
+        for j in range(len(biases)):
             key = f"id_{d}_{j}"
             if key not in currents:
                 raise spice.SimulationError(f"noise run: no operating point {key}")
-            freqs, spectrum = read_noise(noise_folder / f"noise_{d}_{j}.dat")
+            freqs, spectrum = read_noise(folder / f"noise_{d}_{j}.dat")
             a, w, misfit = fit_noise(freqs, spectrum)
             white[d, j] = w
+            drain[d, j] = currents[key]
             signed_root[d, j] = np.sign(currents[key]) * np.sqrt(a)
             residual = max(residual, misfit)
+    return white, signed_root, residual, drain
 
-    # All eight p nodes see the same circuit, and every stage's waveforms are stage 0's shifted
-    # by a multiple of T/8, so the cycle means are the same and stage 0 counts eight times.
-    grid = (np.arange(96) + 0.5) / 96
-    h_drive = periodic(*sensitivity["drive"][:2], grid)
-    h_output = periodic(*sensitivity["output"][:2], grid)
+
+def white_figure(white, power_w, kelvin):
+    """White phase noise in units of kT/P: L(f) (f / f0)^2 P / kT, with L = f0^2 white / (2 f^2)."""
+    return float(white / 2 * power_w / (BOLTZMANN * kelvin))
+
+
+def thermal_bound(nmos, pmos, vring_v, kelvin):
+    """Thermal bound of an ideal inverter ring at the same power, in units of kT/P.
+
+    From "Phase noise and jitter in CMOS ring oscillators" (A. A. Abidi, IEEE JSSC, 2006), an
+    ideal ring of inverters reaches 2 kT/P ((gn + gp) V / (V - Vt) + 1) (f0 / f)^2. Each
+    device's gamma V / (V - Vt) is taken as S V / (8 kT I), from its white drain noise S and
+    current I at full drive, which is the same product for a square-law device.
+    nmos and pmos are (S in A^2/Hz, I in A).
+    """
+    terms = [white * vring_v / (8 * BOLTZMANN * kelvin * abs(current)) for white, current in (nmos, pmos)]
+    return float(2 * (sum(terms) + 1))
+
+
+def bound_biases(devices, vring_v):
+    """Main nmos and pmos of the stage at full drive, gate and drain across the whole of vring."""
+    rows = []
+    for device in devices:
+        if "nmos" in device["line"][5]:
+            rows.append([vring_v, vring_v, 0.0, 0.0])
+        else:
+            rows.append([0.0, 0.0, vring_v, vring_v])
+    return [rows]
+
+
+def shifted_mean(function, values, steps):
+    """Mean over the ring's stages of function(values shifted by each stage's phase), on a grid of STAGES x steps."""
+    return sum(function(np.roll(values, stage * steps)) for stage in range(STAGES))
+
+
+def group_coefficients(sources, drive, white, signed_root, bias_tau, sensitivity, f0, kelvin, steps=12):
+    """White and flicker coefficients of the whole ring by device group.
+
+    white and signed_root hold each device's noise (sources less the resistor, in order) at
+    bias_tau, and sensitivity maps drive, output and vring to their (tau, h). Every stage's
+    waveforms are stage 0's shifted by a multiple of T/8, so each node's cycle means are stage
+    0's counted eight times. vring is shared, so a device whose source or bulk sits on it is
+    taken against vring's sensitivity at each stage's own shift: its noise current leaves
+    vring as it enters the node.
+    """
+    grid = (np.arange(STAGES * steps) + 0.5) / (STAGES * steps)
+    h_drive, h_output, h_vring = (periodic(*sensitivity[name], grid) for name in ("drive", "output", "vring"))
+    devices = [source for source in sources if source["group"] != "resistor"]
     groups = {}
     for source in sources:
         group = groups.setdefault(source["group"], dict(white=0.0, flicker=0.0))
@@ -459,18 +525,110 @@ def ring_phase_noise(corner, band, vring_v, folder, kicks_a_node=KICKS_A_NODE):
             conductance = np.mean(white[d]) / (4 * BOLTZMANN * kelvin)
             x = 2 * np.pi * f0 * source["farads"] / conductance if conductance > 0 else np.inf
             h = h * np.sqrt(x ** 2 / (1 + x ** 2)) if np.isfinite(x) else h
-        group["white"] += STAGES * white_coefficient(h, w)
-        group["flicker"] += STAGES * flicker_coefficient(h, root)
+        if "vring" in source["line"][3:5]:
+            group["white"] += shifted_mean(lambda shifted: white_coefficient(h - shifted, w), h_vring, steps)
+            group["flicker"] += shifted_mean(lambda shifted: flicker_coefficient(h - shifted, root), h_vring, steps)
+        else:
+            group["white"] += STAGES * white_coefficient(h, w)
+            group["flicker"] += STAGES * flicker_coefficient(h, root)
+    return groups
+
+
+def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_node=KICKS_A_NODE):
+    """Free-running excess-time PSD of the ring at band, fed by its regulator from vctrl_v (model estimate).
+
+    Returns white (1/Hz) and flicker (dimensionless) with S_theta(f) = (white + flicker / f) /
+    (2 pi f)^2 in s^2/Hz one-sided, their parts by device group, and the figures they give.
+    vring_v starts vring, and i_poly is the ring's fitted supply current against vring.
+
+    The kicks run with the regulator in the deck, so a charge on a node that returns through
+    vring moves the edges as it does in the IP. A kick on vring gives its own sensitivity,
+    against which the pmos devices, whose sources sit on vring, are taken.
+    """
+    start_cpu = spice.cpu_seconds()
+    folder = Path(folder)
+    kelvin = corner.temp + 273.15
+    parameters = dict(rfac=corner.rfac, cfac=corner.cfac, wload=corner.wload)
+    ports, drive, sources = stage_devices(corner.netlist.read_text(), parameters)
+    nodes = ring_nodes(ports, band)
+    ring_line = "Xring " + " ".join(nodes[port] for port in ports) + " ring"
+    drive_node = top_node(drive, nodes)
+    output_node = top_node("p0", nodes)
+    fixed = {"0": 0.0, "vdd": corner.vdd}
+    devices = [source for source in sources if source["group"] != "resistor"]
+    terminals = [[top_node(name, nodes) for name in device["line"][1:5]] for device in devices]
+    probed = sorted({node for row in terminals for node in row if node not in fixed})
+    saves = ["ph0"] + probed
+
+    charge = kick_charge(sources)
+    charges = {drive_node: charge, output_node: charge, "vring": VRING_KICK_SCALE * charge}
+
+    def make_deck(plan, kicked, names, stop, step):
+        return kick_deck(corner, band, vctrl_v, vring_v, ring_line, stop, plan, kicked, names, step)
+
+    # PERIOD
+    time, waves, _ = kick_run(corner, folder, "probe", lambda step: make_deck([], {}, ["ph0"], PROBE_S, step), ["ph0"])
+    edges = rising_edges(time, waves, corner)
+    period = settled_period(edges)
+    # the last edge of the probe is its best-known phase, so the plan counts back from it
+    first_edge = edges[-1] - np.floor((edges[-1] - SETTLE_S) / period) * period
+    counts = {drive_node: kicks_a_node, output_node: kicks_a_node, "vring": KICKS_ON_VRING}
+    plan = kick_plan(first_edge, period, counts)
+    stops = {node: max(t for n, t in plan if n == node) + (KICK_SPACING + 0.2) * period for node in counts}
+
+    # KICKS
+    kicked_nodes = {"drive": drive_node, "output": output_node, "vring": "vring"}
+    runs, step = kick_set(corner, folder, lambda kicked, names, stop, step: make_deck(plan, kicked, names, stop, step),
+                          saves, kicked_nodes, charges, stops)
+    time, waves, _ = runs["reference"]
+    reference = rising_edges(time, waves, corner)
+    sensitivity = {}
+    for name, node in kicked_nodes.items():
+        kicked = rising_edges(*runs[name][:2], corner)
+        sensitivity[name] = kick_response(reference[:kicked.size], kicked, [t for n, t in plan if n == node],
+                                          charges[node])
+    lobe_min, gap = kick_coverage({name: values[:2] for name, values in sensitivity.items()})
+    f0 = (reference.size - 1) / (reference[-1] - reference[0])
+
+    # BIAS POINTS
+    # one cycle of the reference just before the first kick
+    first_kick = min(t for _, t in plan)
+    cycle_start = reference[reference < first_kick][-1]
+    bias_tau = np.arange(BIAS_POINTS) / BIAS_POINTS
+    sample_times = cycle_start + bias_tau * period
+    volts = {node: np.interp(sample_times, time, waves[node]) for node in probed}
+    vring_mean = float(np.mean(np.interp(np.linspace(cycle_start, cycle_start + period, 97), time, waves["vring"])))
+    biases = [[[fixed[node] if node in fixed else volts[node][j] for node in row] for row in terminals]
+              for j in range(BIAS_POINTS)]
+    white, signed_root, residual, _ = device_noise(corner, devices, biases, folder / "noise")
+
+    # BOUND
+    main = [device for device in devices if device["group"] == "main"]
+    kinds = ["nmos" if "nmos" in device["line"][5] else "pmos" for device in main]
+    if sorted(kinds) != ["nmos", "pmos"]:
+        raise NetlistError(f"the bound needs the stage's main nmos and pmos, found {kinds}")
+    drive_white, _, _, drive_currents = device_noise(corner, main, bound_biases(main, vring_mean), folder / "bound")
+    at_drive = {kind: (drive_white[k, 0], drive_currents[k, 0]) for k, kind in enumerate(kinds)}
+    power = vring_mean * float(np.polyval(i_poly, vring_mean))
+    if not power > 0:
+        raise measure.MeasurementError(f"the ring's fitted current gives {power:g} W at {vring_mean:.4f} V")
+    bound = thermal_bound(at_drive["nmos"], at_drive["pmos"], vring_mean, kelvin)
+
+    # PSD
+    groups = group_coefficients(sources, drive, white, signed_root, bias_tau,
+                                {name: values[:2] for name, values in sensitivity.items()}, f0, kelvin)
     total_white = sum(group["white"] for group in groups.values())
     total_flicker = sum(group["flicker"] for group in groups.values())
 
     return dict(
-        band=band, vring_v=vring_v, f0_hz=f0, step_s=step,
+        band=band, vring_v=vring_mean, f0_hz=f0, step_s=step, period_s=period,
         white=total_white, flicker=total_flicker, groups=groups,
         phase_noise_1mhz_dbc=float(phase_noise_dbc(total_white, total_flicker, 1e6)),
         rj_free_running_ps=integrated_jitter(total_white, total_flicker) * 1e12,
         period_jitter_fs=period_jitter(total_white, 1 / f0) * 1e15,
         flicker_corner_hz=total_flicker / total_white if total_white > 0 else np.inf,
+        power_w=power, white_kt_per_p=white_figure(total_white, power, kelvin), bound_kt_per_p=bound,
+        lobe_samples_min=lobe_min, phase_gap=gap,
         sensitivity={node: dict(tau=s[0], h_s_per_c=s[1], ripple_s=s[2]) for node, s in sensitivity.items()},
         noise_fit_misfit=residual,
         cpu_s=spice.cpu_seconds() - start_cpu,

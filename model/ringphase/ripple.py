@@ -1,26 +1,27 @@
 """Supply-ripple jitter at ph0 for 10 mV at 100 MHz on VDD, blocks on transistors and the loop's transfer from the model.
 
-    ripple_jitter(corner, band, vctrl_v, parameters, folder) -> dict
+    ripple_jitter(corner, band, vctrl_v, parameters, folder, ripple_hz) -> dict
 
 corner is a spice.Corner, band the N = 12 band, vctrl_v the lock point's vctrl (lock_vctrl
 turns the model's vring_lock into it through the regulator fit), parameters the N = 12
-loop_model.LoopParameters and folder a run folder of the caller's own. Every value returned
-is a float:
+loop_model.LoopParameters, folder a run folder of the caller's own and ripple_hz the tone's
+frequency (RIPPLE_HZ for the row). Every value returned is a float:
 
 | key | meaning |
 |---|---|
 | ripple_pj_pp_ps | peak-to-peak ph0 jitter in the loop, 2 x amplitude after the transfer |
-| open_loop_amplitude_ps | amplitude of the 100 MHz edge modulation at ph0, open loop |
+| open_loop_amplitude_ps | amplitude of the edge modulation at ph0 at the ripple frequency, open loop |
 | open_loop_pp_ps | peak to peak of ph0's edge times less their line, open loop |
 | ring_amplitude_ps | the ring's part, from p0's crossings at half the mean vring |
 | buffer_amplitude_ps | the phase buffer's part, ph0 less p0 |
 | split_error_ps | amplitude of ph0's modulation less the sum of the two parts |
-| error_transfer | abs(1 / (1 + G)) at 100 MHz |
+| error_transfer | abs(1 / (1 + G)) at the ripple frequency |
 | fm_ratio | ring amplitude over Kv x vring ripple / (2 pi fm f0), the part that vring alone explains |
 | fm_phase_deg | phase of the ring's modulation against that prediction |
-| vring_ripple_mv | amplitude of vring at 100 MHz |
+| vring_ripple_mv | amplitude of vring at the ripple frequency |
 | ring_frequency_hz | mean ph0 frequency over the fitted window |
 | edges | ph0 rising edges fitted |
+| ripple_periods | ripple periods in the fitted window |
 | step_s | largest time step of the run, the first of RIPPLE_STEPS for the process that held |
 """
 
@@ -30,14 +31,13 @@ import numpy as np
 
 from . import loop_model, measure, spice
 from .codes import tie
-from .ring import KIT, PH, PHASES, phase_loads, ring_kick, supplies
+from .ring import KIT, PH, PHASES, phase_loads, regulator_lines, ring_kick, supplies
 
 RIPPLE_V = 10e-3
 RIPPLE_HZ = 100e6
 # The ring's period still creeps for 4 ns after the start at tt and 6 ns at ss, and a fit from
 # 2 ns read the tone 20 % low at tt.
 SETTLE_S = 6.0e-9
-RIPPLE_PERIODS = 1
 TAIL_S = 0.1e-9
 # ph0's edge at ff and -40 C is too fast for 3 ps steps: its buffer part changed phase against 1.5 ps
 RIPPLE_STEPS = {"tt": [3e-12, 1.5e-12, 1e-12], "ss": [3e-12, 1.5e-12, 1e-12], "ff": [1.5e-12, 1e-12, 0.75e-12]}
@@ -75,7 +75,14 @@ def _window_check(times, ripple_hz):
             f"the window holds {span * ripple_hz:.2f} ripple periods, at least {MIN_PERIODS} needed")
 
 
-def fit_edges(edge_times, ripple_hz=RIPPLE_HZ):
+def window_periods(ripple_hz, f0_hz):
+    """Whole ripple periods that hold MIN_EDGES edges of a ring running up to LOCK_TOLERANCE slow."""
+    ripple_hz = measure._positive("ripple_hz", ripple_hz)
+    f0_hz = measure._positive("f0_hz", f0_hz)
+    return max(1, int(np.ceil((MIN_EDGES + 1) * ripple_hz / ((1 - LOCK_TOLERANCE) * f0_hz))))
+
+
+def fit_edges(edge_times, ripple_hz):
     """Edge times as a line in the edge count plus a tone at ripple_hz.
 
     Returns the tone's phasor in seconds (time = Re(phasor exp(j w t))), the peak to peak of
@@ -95,7 +102,7 @@ def fit_edges(edge_times, ripple_hz=RIPPLE_HZ):
     return phasor, float(np.ptp(detrended)), float(np.std(residual))
 
 
-def fit_samples(times, values, ripple_hz=RIPPLE_HZ):
+def fit_samples(times, values, ripple_hz):
     """A sampled quantity (a delay, a voltage) as a line in time plus a tone; its phasor and residual rms."""
     times = measure._times("times", times, 2)
     values = measure._samples("values", values, 2)
@@ -124,16 +131,16 @@ def buffer_delays(ring_edges, phase_edges):
 
 # TRANSFER
 
-def error_transfer(parameters, f_hz=RIPPLE_HZ):
+def error_transfer(parameters, f_hz):
     """1 / (1 + G) of the model at f_hz, complex."""
     return complex(1 / (1 + loop_model.open_loop_gain(parameters, f_hz)))
 
 
-def closed_loop_phasor(ring_phasor, buffer_phasor, parameters, f_hz=RIPPLE_HZ):
+def closed_loop_phasor(ring_phasor, buffer_phasor, parameters, f_hz):
     """ph0's modulation in the loop: the ring's part through 1 / (1 + G), the buffer's part as it is.
 
-    The buffer's delay modulation is taken outside the loop, which at 100 MHz differs from
-    ph0 (inside it through the divider) by less than abs(G) of that part.
+    The buffer's delay modulation is taken outside the loop, which far above the loop's
+    bandwidth differs from ph0 (inside it through the divider) by less than abs(G) of that part.
     """
     return ring_phasor * error_transfer(parameters, f_hz) + buffer_phasor
 
@@ -155,28 +162,20 @@ def lock_vctrl(vctrl_levels, vring_levels, vring_lock):
 
 # DECK
 
-def ripple_supplies():
+def ripple_supplies(ripple_hz):
     lines = supplies().splitlines()
     if not lines or lines[0].split()[:3] != ["VDD", "vdd", "0"]:
         raise spice.SimulationError("ring.supplies() no longer begins with the VDD source")
-    ripple = f"VDD vdd 0 SIN({{vdd}} {RIPPLE_V:g} {RIPPLE_HZ:g} 0 0 0)"
+    ripple = f"VDD vdd 0 SIN({{vdd}} {RIPPLE_V:g} {ripple_hz:g} 0 0 0)"
     return "\n".join([ripple] + lines[1:]) + "\n"
 
 
-def ripple_deck(corner, band, vctrl_v, stop_s, step):
-    return f"""supply ripple at band {band}
+def ripple_deck(corner, band, vctrl_v, stop_s, step, ripple_hz):
+    return f"""supply ripple at band {band}, {ripple_hz / 1e6:g} MHz
 {corner.includes()}.include kitcells.spice
-{ripple_supplies()}Xbias ibias ibcp ibreg ibpre vdd 0 bias
-Rcp vdd ibcp 10k
-Rpre vdd ibpre 10k
-Xlpf vctrl vdd 0 lpf
-Xreg vctrl vring ibreg vdd 0 reg
-Xring vring {tie(band, 5)} {PHASES} vdd 0 ring
+{ripple_supplies(ripple_hz)}{regulator_lines(vctrl_v, vctrl_v)}Xring vring {tie(band, 5)} {PHASES} vdd 0 ring
 Xphbuf {PHASES} {PH} vdd 0 phbuf
-{phase_loads()}Cw_vctrl vctrl 0 {{0.15f*wload*cfac}}
-Cw_ibreg ibreg 0 {{0.15f*wload*cfac}}
-.ic v(vctrl)={vctrl_v:.5f} v(xlpf.zero)={vctrl_v:.5f} v(vring)={vctrl_v:.5f}
-{ring_kick(vctrl_v)}.option method=trap
+{phase_loads()}{ring_kick(vctrl_v)}.option method=trap
 .save v(ph0) v(p0) v(vring) v(vctrl)
 .tran 1p {stop_s:.4e} 0 {step:g}
 .control
@@ -190,25 +189,24 @@ echo RUN DONE
 
 # MEASUREMENT
 
-def ripple_jitter(corner, band, vctrl_v, parameters, folder, steps=None, settle_s=SETTLE_S,
-                  periods=RIPPLE_PERIODS):
+def ripple_jitter(corner, band, vctrl_v, parameters, folder, ripple_hz, steps=None, settle_s=SETTLE_S):
     """One open-loop transient with ripple on VDD, ph0's modulation fitted and taken through the loop."""
     if steps is None:
         if corner.process not in RIPPLE_STEPS:
             raise spice.SimulationError(f"no ripple time steps for process {corner.process}")
         steps = RIPPLE_STEPS[corner.process]
     start = settle_s
-    stop = start + periods / RIPPLE_HZ
+    stop = start + window_periods(ripple_hz, parameters.n * parameters.f_ref_hz) / ripple_hz
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(KIT, folder)
-    _, step = spice.run_stepped(lambda step: ripple_deck(corner, band, vctrl_v, stop + TAIL_S, step),
+    _, step = spice.run_stepped(lambda step: ripple_deck(corner, band, vctrl_v, stop + TAIL_S, step, ripple_hz),
                                 folder, "ripple", steps)
     time, waves = spice.read_wrdata(folder / "ripple.dat", ["ph0", "p0", "vring", "vctrl"])
-    return dict(ripple_figures(time, waves, corner.vdd, parameters, start, stop), step_s=float(step))
+    return dict(ripple_figures(time, waves, corner.vdd, parameters, start, stop, ripple_hz), step_s=float(step))
 
 
-def ripple_figures(time, waves, vdd, parameters, start, stop):
+def ripple_figures(time, waves, vdd, parameters, start, stop, ripple_hz):
     """The figures of ripple_jitter from ph0, p0 and vring over the window start to stop."""
 
     # EDGES
@@ -227,22 +225,23 @@ def ripple_figures(time, waves, vdd, parameters, start, stop):
             "so band or vctrl is not the lock point")
 
     # OPEN LOOP
-    total, open_pp, _ = fit_edges(ph0)
-    ring_phasor, _, _ = fit_edges(p0)
+    total, open_pp, _ = fit_edges(ph0, ripple_hz)
+    ring_phasor, _, _ = fit_edges(p0, ripple_hz)
     delay_times, delays = buffer_delays(p0, ph0)
-    buffer_phasor, _ = fit_samples(delay_times, delays)
+    buffer_phasor, _ = fit_samples(delay_times, delays, ripple_hz)
 
     # p0's modulation reaches ph0 one buffer delay later
-    ring_phasor = ring_phasor * np.exp(-2j * np.pi * RIPPLE_HZ * np.mean(delays))
+    ring_phasor = ring_phasor * np.exp(-2j * np.pi * ripple_hz * np.mean(delays))
 
     # RING GAIN CHECK
     grid = np.arange(start, stop, 1e-12)
-    vring_phasor, _ = fit_samples(grid, np.interp(grid, time, waves["vring"]))
+    vring_phasor, _ = fit_samples(grid, np.interp(grid, time, waves["vring"]), ripple_hz)
     kv_ring = parameters.kv_hz_per_v / parameters.reg_gain
-    predicted = 1j * kv_ring * vring_phasor / (2 * np.pi * RIPPLE_HZ * f0)
+    predicted = 1j * kv_ring * vring_phasor / (2 * np.pi * ripple_hz * f0)
 
     # CLOSED LOOP
-    closed = closed_loop_phasor(ring_phasor, buffer_phasor, parameters)
+    transfer = error_transfer(parameters, ripple_hz)
+    closed = closed_loop_phasor(ring_phasor, buffer_phasor, parameters, ripple_hz)
     return dict(
         ripple_pj_pp_ps=2 * abs(closed) * 1e12,
         open_loop_amplitude_ps=abs(total) * 1e12,
@@ -250,10 +249,11 @@ def ripple_figures(time, waves, vdd, parameters, start, stop):
         ring_amplitude_ps=abs(ring_phasor) * 1e12,
         buffer_amplitude_ps=abs(buffer_phasor) * 1e12,
         split_error_ps=abs(total - ring_phasor - buffer_phasor) * 1e12,
-        error_transfer=abs(error_transfer(parameters)),
+        error_transfer=abs(transfer),
         fm_ratio=abs(ring_phasor / predicted),
         fm_phase_deg=float(np.degrees(np.angle(ring_phasor / predicted))),
         vring_ripple_mv=abs(vring_phasor) * 1e3,
         ring_frequency_hz=f0,
         edges=float(ph0.size),
+        ripple_periods=(stop - start) * ripple_hz,
     )
