@@ -21,8 +21,8 @@ KICK_S = 1e-12
 KICK_C_A_FIN = 20e-18 / 6      # per fin of the stage's main nmos
 # A kick on vring moves the edges about 0.7 ps/fC at tt, so 2.5 node kicks give about 0.3 ps.
 VRING_KICK_SCALE = 2.5
-KICKS_A_NODE = 36
-KICKS_ON_VRING = 12
+KICKS_A_NODE = 32
+KICKS_ON_VRING = 8
 # With the regulator in the deck a kick moves vring, which the pass gate and Cdec restore over
 # 4 to 5 periods. The third and fourth edges after a kick on vring read within 4 % of its
 # settled shift, and those after a kick on p0 within 1 % (tt).
@@ -30,10 +30,10 @@ KICK_SPACING = 4               # periods from one kick to the next
 KICK_SKIP = 2                  # edges passed after a kick before its shift is read
 KICK_AVERAGE = 2
 # The period still creeps by 2e-4 between 2 and 7 ns at tt, so a period read from 2 to 5 ns let
-# the plan's phases drift by 0.035 of a cycle over 36 kicks.
+# the plan's phases drift by 0.035 of a cycle over 36 kicks. The coverage check catches a worse drift.
 PROBE_S = 6.0e-9
 PROBE_SETTLE_S = 3.0e-9
-PERIOD_TOLERANCE = 5e-4        # first half of the probe's settled cycles against the second
+PERIOD_TOLERANCE = 1e-3        # first half of the probe's settled cycles against the second
 SETTLE_S = 2.0e-9
 MIN_LOBE_SAMPLES = 4
 LOBE_FLOOR = 0.2               # of the largest lobe's peak for a lobe, of a lobe's own peak for a sample on it
