@@ -92,3 +92,9 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - With both model-bench mends the model bench at ss and -40 C read 7.06 to 7.56 MHz and 68.2 deg, and at ff and -40 C with rfac = cfac = 1.2 5.06 to 9.81 MHz and 66.2 deg. At tt, ss and ff it read bandwidth 5.27 to 6.09, 8.83 to 9.95 and 4.31 to 4.60 MHz and phase margin 69.5, 65.6 and 63.2 deg, the figures of the last whole run, and neither fallback fired (model, `signoff sim signoff/ringphase.toml model --corner tt` and `--corner ss,ff`).
 - The fa bench stopped at ff and -40 C with rfac = cfac = 1.2 before its first adder deck. Its tuning ladder starts on bands 21 to 25 at ff, and with the capacitors 20 % up band 25 runs at 1.65 GHz at vmid (vco bench at that case), which leaves two rising edges of ph0 in the 1.3 ns window where three are needed. The bench stops on that segment before the ladder can move toward band 11 (3.03 GHz at vmid). The ring and the adder were not reached, so the adder's rows have no figure at that case. Not mended: a segment too slow to count should steer the ladder toward faster bands, and showing that nothing else moved needs the fa bench again at tt, ss and ff (about 40 CPU-minutes) while the adder's netlist is being changed. Listed in `signoff/pending`.
 
+
+## Noise bench
+
+- The ripple figure's frequency was read two ways: four functions of the ripple module took it as a default argument fixed when the module loaded, and four read the module's constant. A run at another frequency wrote its deck at that frequency and fitted it at 100 MHz, and at 200 MHz one ripple period holds 15 ph0 edges where the fit needs 20, so that run could not be fitted at all. The frequency is now an argument of every function on the path, and the window holds as many whole ripple periods as 20 edges need (one at 100 MHz, two at 200 MHz). The 100 MHz figures did not move (noise bench, tt: 1.0348 ps before and after).
+- The ring's noise estimate took its kick period from one cycle of a 1 ns probe run, before the ring had settled, so the planned kick phases drifted over the run, and 12 kicks a node are too few for the narrowest lobe, which holds 7 of 36 kicks at tt. The kicks also ran with vring held by an ideal source, which hides the ring's return path through the pass gate and Cdec. With the regulator in the deck, a kick on vring moves ph0 by -0.70 ps/fC at every phase of the cycle and takes four to five periods to settle, and the drive and output nodes carry about the same flat part (schematic, kick runs of the noise bench at tt). The period now comes from the mean of the settled cycles of a 6 ns probe, the kicks run four periods apart with the regulator in the deck, vring takes kicks of its own, and every device whose source sits on vring is taken against vring's sensitivity. The bench stops when a lobe has fewer than four kicks. At tt with 36 kicks a node the ring read -90.24 dBc/Hz at 1 MHz against -89.83 before, and 1.55 ps of the loop's random jitter against 1.62. With 32 kicks a node it read -88.02 against -88.57 dBc/Hz and 1.80 against 1.68 ps at ss, and -92.58 against -91.93 dBc/Hz and 1.32 against 1.42 ps at ff (`signoff sim signoff/ringphase.toml noise --corner tt`, then `ss` and `ff`, model estimate from schematic runs). The call now costs 8.1, 7.7 and 10.0 CPU-minutes at tt, ss and ff against 4.2, 3.7 and 4.3 before, most of it in the four kick runs.
+- At tt that estimate gives the ring a white phase noise of 5.44 kT/P at 218.8 uW (6.01 kT/P at 185.5 uW at ss, 5.58 at 301.9 uW at ff), below the 6.98 kT/P (6.32 at ss, 7.59 at ff) that an ideal inverter ring of the same devices reaches at that power (the bound of "Phase noise and jitter in CMOS ring oscillators", with each main device's gamma V / (V - Vt) taken from its own white noise and current at full drive). The bench prints both. The cause of the gap has not been found. The bound is written for an inverter ring on an ideal supply, while this ring is fed through the pass gate, and it has not been checked whether that accounts for the gap.
