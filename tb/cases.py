@@ -330,11 +330,11 @@ async def end_band_off_vmid(dut):
 
 @cocotb.test()
 async def kv_trim(dut):
-    """A flatter ring (Kv/f near 1.7 /V) at N = 13: the trim must follow the plant's own Kv."""
+    """A flatter ring (Kv/f near 2.0 /V) at N = 13: the trim must follow the plant's own Kv."""
     base = plant_params()
     params = dict(base)
-    params["band_f_low_hz"] = [0.745 * f for f in base["band_f_mid_hz"]]
-    params["band_f_high_hz"] = [1.255 * f for f in base["band_f_mid_hz"]]
+    params["band_f_low_hz"] = [0.70 * f for f in base["band_f_mid_hz"]]
+    params["band_f_high_hz"] = [1.30 * f for f in base["band_f_mid_hz"]]
     bench, _ = await cold_start(dut, 13, params)
     band = int(dut.band.value)
     trim = int(dut.trim.value)

@@ -3,9 +3,13 @@
 import json
 import math
 import random
+import sys
 from pathlib import Path
 
-KV_TARGET = 2.75e-6 * 5e9  # dc unit x Kv, A Hz/V, the shared trim law
+# the trim law is the model's own, so the model's folder goes on the path for Icarus runs too
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+from ringphase.codes import UNIT_KV_TARGET as KV_TARGET  # noqa: E402
+
 LOCK_TIMEOUT_US = 60  # cold start to lock, longest wait of a case
 
 

@@ -10,15 +10,29 @@ def test_bits_are_msb_first():
     assert codes.tie(1, 5) == "0 0 0 0 vdd"
 
 
-@pytest.mark.parametrize("kv, code", [(6.875e9, 10), (10.56e9, 4), (5.5e9, 14), (27.5e9, 0), (1.375e9, 15)])
-def test_trim_code_follows_the_unit_law(kv, code):
-    assert codes.trim_code(kv) == code
+@pytest.mark.parametrize("unit, code", [(2.0e-6, 10), (1.28e-6, 4), (2.48e-6, 14), (0.5e-6, 0), (10e-6, 15),
+                                        (1.33e-6, 4), (1.35e-6, 5)])
+def test_trim_code_follows_the_unit_law(unit, code):
+    assert codes.trim_code(codes.UNIT_KV_TARGET / unit) == code
 
 
 def test_trimmed_loop_gain_stays_within_ten_percent_over_the_trim_range():
-    for kv in np.linspace(5.3e9, 17.1e9, 80):
+    top = codes.UNIT_BASE_A + codes.UNIT_STEP_A * codes.TRIM_MAX
+    for kv in np.linspace(codes.UNIT_KV_TARGET / top, codes.UNIT_KV_TARGET / codes.UNIT_BASE_A, 80):
         unit = codes.UNIT_BASE_A + codes.UNIT_STEP_A * codes.trim_code(kv)
         assert abs(unit * kv / codes.UNIT_KV_TARGET - 1) <= 0.10
+
+
+def test_trim_limits_split_the_codes_at_their_midpoints():
+    limits = codes.trim_limits()
+    assert len(limits) == codes.TRIM_MAX
+    assert limits[0] == 864 and limits[-1] == 293
+    assert all(high > low for high, low in zip(limits, limits[1:]))
+    for t, limit in enumerate(limits):
+        # Kv from the count product, as the logic reads it
+        for product, above in ((limit - 1, True), (limit, False)):
+            kv = product * codes.F_REF_HZ / codes.KV_COUNT_CYCLES / codes.KV_SPAN_V
+            assert (codes.trim_code(kv) > t) == above, (t, product)
 
 
 def test_pump_current_is_n_units():

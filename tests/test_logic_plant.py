@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from ringphase import codes
 from tb_loader import tb_module
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,11 +97,16 @@ def test_pump_delivers_its_efficiency_of_the_dc_current():
     assert plant.pump_a() == pytest.approx(0.5 * 10 * 0.8e-6)
 
 
+def test_plant_holds_the_model_trim_law():
+    assert plant_model.KV_TARGET == codes.UNIT_KV_TARGET
+
+
 def test_ideal_trim_follows_the_law():
-    # unit x Kv = 13.75 mA Hz/V: Kv = 10 GHz/V needs 1.375 uA, nearest trim 5 (1.40 uA)
-    assert plant_model.ideal_trim(PARAMS, 10e9) == 5
-    assert plant_model.ideal_trim(PARAMS, 17.19e9) == 0
-    assert plant_model.ideal_trim(PARAMS, 5.2e9) == 15
+    # the plant's unit is 0.8 uA + 0.12 uA x trim, so 1.35 uA lies nearest trim 5 and 1.33 uA trim 4
+    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 1.35e-6) == 5
+    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 1.33e-6) == 4
+    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 0.8e-6) == 0
+    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 3.0e-6) == 15
 
 
 def rtl_limits():
@@ -109,16 +115,15 @@ def rtl_limits():
 
 
 def test_rtl_trim_limits_match_the_law():
-    expected = [math.ceil(704 / (0.86 + 0.12 * t)) for t in range(15)]
-    assert rtl_limits() == expected
+    assert rtl_limits() == codes.trim_limits()
 
 
 def test_rtl_trim_chain_picks_the_nearest_unit():
     # the logic counts delta x N, and Kv = delta x f_ref x N / 128 / 0.1 V
     limits = rtl_limits()
-    for product in range(150, 720):
+    for product in range(150, 900):
         code = sum(product < limit for limit in limits)
-        kv = product * PARAMS["f_ref_hz"] / 128 / 0.1
+        kv = product * PARAMS["f_ref_hz"] / codes.KV_COUNT_CYCLES / codes.KV_SPAN_V
         ideal = plant_model.ideal_trim(PARAMS, kv)
 
         def miss(trim):

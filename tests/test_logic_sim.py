@@ -58,7 +58,7 @@ def test_cold_start_entry_fails_on_a_missing_plant(tmp_path):
 
 def test_band_search_fault_fails_the_cold_start(tmp_path):
     tree = tmp_path / "tree"
-    for folder in ("rtl", "tb", "tests/cases", "tests/faults"):
+    for folder in ("rtl", "tb", "model", "tests/cases", "tests/faults"):
         shutil.copytree(ROOT / folder, tree / folder)
     patch = tree / "tests" / "faults" / "ctrl-band-search.patch"
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tree, capture_output=True, text=True)

@@ -5,11 +5,10 @@ import sys
 import numpy as np
 
 from . import blocks, loop_model, pump
-from .codes import F_REF_HZ, N_MAX, N_MIN, trim_code, vmid, window
+from .codes import F_REF_HZ, KV_SPAN_V, N_MAX, N_MIN, trim_code, vmid, window
 from .measure import MeasurementError
 from .ring import gain_at
 
-KV_SPAN_V = 0.100
 SURVEY_BANDS = (0, 1, 2, 4, 8, 16)
 WINDOW_BAND = 8
 SURVEY_MEASURE_S = 1.4e-9

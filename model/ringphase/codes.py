@@ -1,5 +1,7 @@
 """Codes and laws that the circuits, the benches, the model and the logic share."""
 
+import math
+
 import numpy as np
 
 F_REF_HZ = 250e6
@@ -11,11 +13,15 @@ BANDS = 32
 # pump unit law
 UNIT_BASE_A = 0.8e-6
 UNIT_STEP_A = 0.12e-6
-# The pump delivers 0.61 to 0.71 of its dc current per second of phase error (pulsed gain,
-# model bench), so the dc unit x Kv is held at 2.75 uA x 5 GHz/V, which keeps the bandwidth
-# inside 4 to 12 MHz from the least efficient corner (ff) to the most (ss).
-UNIT_KV_TARGET = 2.75e-6 * 5e9
+# The pump delivers 0.57 (ff) to 0.79 (ss) of its dc current per second of phase error, and R1
+# moves by +-20 % with the corner, none of which the trim sees. The dc unit x Kv is set so that
+# the lowest bandwidth at ff and the highest at ss lie about equally far inside 4 and 12 MHz.
+UNIT_KV_TARGET = 2.9e-6 * 5e9
 TRIM_MAX = 15
+
+# Kv count of the logic
+KV_COUNT_CYCLES = 128
+KV_SPAN_V = 0.100
 
 # control window, above the pump's headroom at both ends
 WINDOW_LOW_V = 0.25
@@ -55,3 +61,16 @@ def trim_code(kv_hz_per_v):
         raise ValueError(f"Kv must be positive, got {kv_hz_per_v}")
     unit = UNIT_KV_TARGET / kv_hz_per_v
     return int(np.clip(round((unit - UNIT_BASE_A) / UNIT_STEP_A), 0, TRIM_MAX))
+
+
+def trim_limits():
+    """Products delta x N below which the logic's trim code is above t, for t = 0 to TRIM_MAX - 1.
+
+    Kv = delta x N x f_ref / KV_COUNT_CYCLES / KV_SPAN_V, so the unit that meets the target is
+    UNIT_KV_TARGET x KV_COUNT_CYCLES x KV_SPAN_V / f_ref / (delta x N), and code t + 1 is nearer
+    than t once that unit passes the midpoint between them.
+    """
+    scale = UNIT_KV_TARGET * KV_COUNT_CYCLES * KV_SPAN_V / F_REF_HZ
+    # The product is an integer, so the quotient is rounded up. The small offset keeps a quotient
+    # that is exactly an integer from rounding up on float error.
+    return [math.ceil(scale / (UNIT_BASE_A + UNIT_STEP_A * (t + 0.5)) - 1e-9) for t in range(TRIM_MAX)]

@@ -62,9 +62,11 @@ that moves the loop off frequency, so we write N before start.
   frequency falls as the code rises.
 - The pump runs N units (icp[3:0] = N) of unit = 0.8 uA + 0.12 uA x trim,
   for trim = 0 to 15. The trim is chosen so that the dc unit x Kv is
-  2.75 uA x 5 GHz/V. With real pulses the pump delivers 0.57 to 0.79 of its
+  2.9 uA x 5 GHz/V. With real pulses the pump delivers 0.57 to 0.79 of its
   dc current per second of phase error (model bench, every corner), so the
-  loop gain comes out between 1.6 and 2.2 uA x 5 GHz/V.
+  loop gain comes out between 1.7 and 2.3 uA x 5 GHz/V. The product is set
+  so that the lowest bandwidth (ff) and the highest (ss) lie about equally
+  far inside their limits, because neither the pulsed gain nor R1 is trimmed.
 - The preset block drives vctrl to 0.5000, 0.5714 or 0.6429 x VDD for
   sel = 01, 10 and 11 (vmid - 50 mV, vmid and vmid + 50 mV at 0.7 V), and
   to vmid for sel = 00. The pump's output legs are off while vpre is high.
@@ -98,8 +100,8 @@ sixth count is made on it.
 
 The Kv step counts fb over 128 cycles at sel 01 and again at sel 11. With a
 count difference delta, Kv = delta x f_ref x N / 128 / 0.1 V, and the unit
-that meets the target is 704 uA / (delta x N). `pump_trim.sv` compares the
-product delta x N with fifteen limits, 704 / (0.86 + 0.12 t) rounded up for
+that meets the target is 742.4 uA / (delta x N). `pump_trim.sv` compares the
+product delta x N with fifteen limits, 742.4 / (0.86 + 0.12 t) rounded up for
 t = 0 to 14, so the chosen code is the one whose unit lies nearest the target.
 No divider is needed. A difference of zero or less gives trim 15.
 
@@ -185,7 +187,7 @@ model bench measured at tt.
 | cold_start_n10, n12, n14 | tt | locks within 60 us, band within one of the nearest at vmid, trim within one of the law for the plant's own Kv, stays locked 10 us with no slipped cycle, vctrl inside the window |
 | no_band_fits | every band at 0.3 times | cal_fail and end band set, closed on band 0, flying adder never released |
 | end_band_off_vmid | band 0 reads 8 % slow at vmid, N = 14 | end band set, locks on band 0, stays locked |
-| kv_trim | Kv/f of 1.7 /V, N = 13 | trim within one code of the law, unit x Kv within 15 % of the target |
+| kv_trim | Kv/f of 2.0 /V, N = 13 | trim within one code of the law, unit x Kv within 15 % of the target |
 | slip_4_percent | ring pinned 4 % slow | from a cold start never locked or lost within 1100 cycles, and after a lock lost within 1100 cycles |
 | slip_0p3_percent | ring pinned 0.3 % slow | as above |
 | sampling_noise | fb pin edges spread by +-300 ps across the reference edge | window errors of both +1 and -1 seen, and it still locks and holds |

@@ -92,3 +92,8 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - With both model-bench mends the model bench at ss and -40 C read 7.06 to 7.56 MHz and 68.2 deg, and at ff and -40 C with rfac = cfac = 1.2 5.06 to 9.81 MHz and 66.2 deg. At tt, ss and ff it read bandwidth 5.27 to 6.09, 8.83 to 9.95 and 4.31 to 4.60 MHz and phase margin 69.5, 65.6 and 63.2 deg, the figures of the last whole run, and neither fallback fired (model, `signoff sim signoff/ringphase.toml model --corner tt` and `--corner ss,ff`).
 - The fa bench stopped at ff and -40 C with rfac = cfac = 1.2 before its first adder deck. Its tuning ladder starts on bands 21 to 25 at ff, and with the capacitors 20 % up band 25 runs at 1.65 GHz at vmid (vco bench at that case), which leaves two rising edges of ph0 in the 1.3 ns window where three are needed. The bench stops on that segment before the ladder can move toward band 11 (3.03 GHz at vmid). The ring and the adder were not reached, so the adder's rows have no figure at that case. Not mended: a segment too slow to count should steer the ladder toward faster bands, and showing that nothing else moved needs the fa bench again at tt, ss and ff (about 40 CPU-minutes) while the adder's netlist is being changed. Listed in `signoff/pending`.
 
+## Loop gain
+
+- With the trim law holding the dc unit x Kv at 2.75 uA x 5 GHz/V, the model bench read a lowest bandwidth of 4.31 MHz at ff (N = 10, 7.8 % over the 4 MHz limit) and a highest of 9.95 MHz at ss (N = 14, 17.1 % under 12 MHz). The trim follows Kv alone, while the pump's pulsed gain (0.58 at ff, 0.78 at ss) and R1 (-20 % at ff, +20 % at ss) move the loop gain with the corner, so the ff end lay nearest its limit. The product is now 2.9 uA x 5 GHz/V, and the logic's limits are 742.4 / (0.86 + 0.12 t). The model bench reads 4.47 to 4.80 MHz at ff (11.7 % over 4 MHz), 9.54 to 10.59 MHz at ss (11.8 % under 12 MHz) and 5.73 to 6.34 MHz at tt, with phase margins of 63.7, 64.9 and 69.5 deg (model, `signoff sim signoff/ringphase.toml model --corner ff`, then `--corner ss` and `--corner tt`).
+- At the passive crossings it reads 5.71 to 6.24 MHz and 66.1 deg at ss with rfac = cfac = 0.8, and 5.06 to 9.81 MHz and 66.2 deg at ff with rfac = cfac = 1.2 (model, `signoff sim signoff/ringphase.toml model --corner ss --at rfac=0.8 --at cfac=0.8` and `--corner ff --at rfac=1.2 --at cfac=1.2`). At the second crossing the logic's Kv count reads 3.0 to 3.9 GHz/V against 4.4 to 7.7 GHz/V at the lock point, so every N takes trim 15 with either product and the figures did not move. The cause of the low count there was not examined.
+- The margins move in steps of one trim code, about 6 % of bandwidth. At ss, N = 14 needs 8.49 codes and takes 8. With code 9 the model gives 10.98 MHz there, 8.5 % under the limit (model, the ss run above with that one code changed).
