@@ -97,3 +97,4 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - With the trim law holding the dc unit x Kv at 2.75 uA x 5 GHz/V, the model bench read a lowest bandwidth of 4.31 MHz at ff (N = 10, 7.8 % over the 4 MHz limit) and a highest of 9.95 MHz at ss (N = 14, 17.1 % under 12 MHz). The trim follows Kv alone, while the pump's pulsed gain (0.58 at ff, 0.78 at ss) and R1 (-20 % at ff, +20 % at ss) move the loop gain with the corner, so the ff end lay nearest its limit. The product is now 2.9 uA x 5 GHz/V, and the logic's limits are 742.4 / (0.86 + 0.12 t). The model bench reads 4.47 to 4.80 MHz at ff (11.7 % over 4 MHz), 9.54 to 10.59 MHz at ss (11.8 % under 12 MHz) and 5.73 to 6.34 MHz at tt, with phase margins of 63.7, 64.9 and 69.5 deg (model, `signoff sim signoff/ringphase.toml model --corner ff`, then `--corner ss` and `--corner tt`).
 - At the passive crossings it reads 5.71 to 6.24 MHz and 66.1 deg at ss with rfac = cfac = 0.8, and 5.06 to 9.81 MHz and 66.2 deg at ff with rfac = cfac = 1.2 (model, `signoff sim signoff/ringphase.toml model --corner ss --at rfac=0.8 --at cfac=0.8` and `--corner ff --at rfac=1.2 --at cfac=1.2`). At the second crossing the logic's Kv count reads 3.0 to 3.9 GHz/V against 4.4 to 7.7 GHz/V at the lock point, so every N takes trim 15 with either product and the figures did not move. The cause of the low count there was not examined.
 - The margins move in steps of one trim code, about 6 % of bandwidth. At ss, N = 14 needs 8.49 codes and takes 8. With code 9 the model gives 10.98 MHz there, 8.5 % under the limit (model, the ss run above with that one code changed).
+- With the new product the lock bench at ss takes trim 10 and reads a peak phase error of 19.2 ps and lock_correction 1.03, against 20.0 ps and 1.05 with trim 9 under the old product on the same tree (schematic, `signoff sim signoff/ringphase.toml lock --corner ss`). The noise bench reads random jitter of 3.21, 3.03 and 3.03 ps rms and ripple jitter of 1.04, 1.47 and 0.59 ps pp at tt, ss and ff (model estimate, `signoff sim signoff/ringphase.toml noise --corner tt`, then ss and ff). The loop bench, the lock bench at tt and ff, and the flow were not run again with the new product.
