@@ -114,3 +114,10 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - The ripple figure's frequency was read two ways: four functions of the ripple module took it as a default argument fixed when the module loaded, and four read the module's constant. A run at another frequency wrote its deck at that frequency and fitted it at 100 MHz, and at 200 MHz one ripple period holds 15 ph0 edges where the fit needs 20, so that run could not be fitted at all. The frequency is now an argument of every function on the path, and the window holds as many whole ripple periods as 20 edges need (one at 100 MHz, two at 200 MHz). The 100 MHz figures did not move (noise bench, tt: 1.0348 ps before and after).
 - The ring's noise estimate took its kick period from one cycle of a 1 ns probe run, before the ring had settled, so the planned kick phases drifted over the run, and 12 kicks a node are too few for the narrowest lobe, which holds 7 of 36 kicks at tt. The kicks also ran with vring held by an ideal source, which hides the ring's return path through the pass gate and Cdec. With the regulator in the deck, a kick on vring moves ph0 by -0.70 ps/fC at every phase of the cycle and takes four to five periods to settle, and the drive and output nodes carry about the same flat part (schematic, kick runs of the noise bench at tt). The period now comes from the mean of the settled cycles of a 6 ns probe, the kicks run four periods apart with the regulator in the deck, vring takes kicks of its own, and every device whose source sits on vring is taken against vring's sensitivity. The bench stops when a lobe has fewer than four kicks. At tt with 36 kicks a node the ring read -90.24 dBc/Hz at 1 MHz against -89.83 before, and 1.55 ps of the loop's random jitter against 1.62. With 32 kicks a node it read -88.02 against -88.57 dBc/Hz and 1.80 against 1.68 ps at ss, and -92.58 against -91.93 dBc/Hz and 1.32 against 1.42 ps at ff (`signoff sim signoff/ringphase.toml noise --corner tt`, then `ss` and `ff`, model estimate from schematic runs). The call now costs 8.1, 7.7 and 10.0 CPU-minutes at tt, ss and ff against 4.2, 3.7 and 4.3 before, most of it in the four kick runs.
 - At tt that estimate gives the ring a white phase noise of 5.44 kT/P at 218.8 uW (6.01 kT/P at 185.5 uW at ss, 5.58 at 301.9 uW at ff), below the 6.98 kT/P (6.32 at ss, 7.59 at ff) that an ideal inverter ring of the same devices reaches at that power (the bound of "Phase noise and jitter in CMOS ring oscillators", with each main device's gamma V / (V - Vt) taken from its own white noise and current at full drive). The bench prints both. The cause of the gap has not been found. The bound is written for an inverter ring on an ideal supply, while this ring is fed through the pass gate, and it has not been checked whether that accounts for the gap.
+
+## Loop gain
+
+- With the trim law holding the dc unit x Kv at 2.75 uA x 5 GHz/V, the model bench read a lowest bandwidth of 4.31 MHz at ff (N = 10, 7.8 % over the 4 MHz limit) and a highest of 9.95 MHz at ss (N = 14, 17.1 % under 12 MHz). The trim follows Kv alone, while the pump's pulsed gain (0.58 at ff, 0.78 at ss) and R1 (-20 % at ff, +20 % at ss) move the loop gain with the corner, so the ff end lay nearest its limit. The product is now 2.9 uA x 5 GHz/V, and the logic's limits are 742.4 / (0.86 + 0.12 t). The model bench reads 4.47 to 4.80 MHz at ff (11.7 % over 4 MHz), 9.54 to 10.59 MHz at ss (11.8 % under 12 MHz) and 5.73 to 6.34 MHz at tt, with phase margins of 63.7, 64.9 and 69.5 deg (model, `signoff sim signoff/ringphase.toml model --corner ff`, then `--corner ss` and `--corner tt`).
+- At the passive crossings it reads 5.71 to 6.24 MHz and 66.1 deg at ss with rfac = cfac = 0.8, and 5.06 to 9.81 MHz and 66.2 deg at ff with rfac = cfac = 1.2 (model, `signoff sim signoff/ringphase.toml model --corner ss --at rfac=0.8 --at cfac=0.8` and `--corner ff --at rfac=1.2 --at cfac=1.2`). At the second crossing the logic's Kv count reads 3.0 to 3.9 GHz/V against 4.4 to 7.7 GHz/V at the lock point, so every N takes trim 15 with either product and the figures did not move. The cause of the low count there was not examined.
+- The margins move in steps of one trim code, about 6 % of bandwidth. At ss, N = 14 needs 8.49 codes and takes 8. With code 9 the model gives 10.98 MHz there, 8.5 % under the limit (model, the ss run above with that one code changed).
+- With the new product the lock bench at ss takes trim 10 and reads a peak phase error of 19.2 ps and lock_correction 1.03, against 20.0 ps and 1.05 with trim 9 under the old product on the same tree (schematic, `signoff sim signoff/ringphase.toml lock --corner ss`). The noise bench reads random jitter of 3.21, 3.03 and 3.03 ps rms and ripple jitter of 1.04, 1.47 and 0.59 ps pp at tt, ss and ff (model estimate, `signoff sim signoff/ringphase.toml noise --corner tt`, then ss and ff). The loop bench, the lock bench at tt and ff, and the flow were not run again with the new product.
