@@ -76,6 +76,41 @@ FLOW = [
 ]
 
 
+# figures beside the rows, a table a bench, every corner
+DETAILS = [
+    ("lock", "Transistor run (lock bench, schematic, whole deck)", [
+        ("band", "band"), ("trim", "trim"), ("tr_pe_ps", "peak phase error (ps)"),
+        ("tr_correction", "correction after the 10 ps step"), ("tr_start_ps", "start from the deck's lock point (ps)"),
+        ("tr_drift_ppm", "drift before the first reference edge (ppm)"), ("tr_pre_runs", "pre-runs"),
+        ("tr_step_ps", "time step (ps)")]),
+    ("loop", "Settling run (loop bench, schematic with behavioural ring and divider)", [
+        ("settle_pe_ps", "peak phase error, last 32 cycles (ps)"), ("spe_ps", "static phase error (ps)"),
+        ("settle_start_pe_ps", "starting phase error (ps)"), ("settle_start_ppm", "starting frequency offset (ppm)"),
+        ("settle_cycles", "cycles run"), ("model_err_pct", "model against the run, 80 ps step (%)")]),
+    ("model", "Loop model (model bench, fitted to schematic block runs)", [
+        *[(f"bw_mhz_n{n}", f"bandwidth at N = {n} (MHz)") for n in range(10, 15)],
+        *[(f"pm_deg_n{n}", f"phase margin at N = {n} (deg)") for n in range(10, 15)],
+        *[(f"trim_n{n}", f"trim at N = {n}") for n in range(10, 15)],
+        ("pump_efficiency", "pump pulsed gain / dc current, N = 12"), ("reg_gain", "regulator gain"),
+        ("reg_pole_mhz", "vring pole (MHz)"), ("unit_ua_trim00", "pump unit at trim 0 (uA)"),
+        ("unit_ua_trim15", "pump unit at trim 15 (uA)"), ("cold_start_us", "cold start, N = 12 (us)")]),
+    ("phases", "Phases (phases bench, schematic)", [
+        ("spacing_err_ps", "worst adjacent spacing error, 20 seeds (ps)"),
+        ("spacing_err_nominal_ps", "without mismatch (ps)"), ("duty_max_pct", "highest phase duty (%)"),
+        ("duty_min_pct", "lowest phase duty (%)")]),
+    ("fa", "Flying adder (fa bench, schematic)", [
+        ("pick_errors", "wrong picks, every run"), ("tie_pp_ps", "TIE at w = 44, peak to peak (ps)"),
+        ("f_err_max_ppm", "largest frequency error (ppm)"), ("s_low_min_ps", "least low time of s (ps)"),
+        ("acc_setup_min_ps", "least accumulator setup (ps)"),
+        ("restore_one_hot_ps", "restore case, one-hot after (ps)"),
+        ("restore_pick_errors", "restore case, wrong picks from the second pattern")]),
+    ("noise", "Noise (noise bench; jitter and phase noise are model estimates)", [
+        ("ring_pn_1mhz_dbc", "ring free-running at 1 MHz (dBc/Hz)"),
+        ("ripple_pj_pp_ps", "supply ripple jitter, 10 mV at 100 MHz (ps pp)"),
+        ("ripple_vring_mv", "ripple left on vring (mV)")]),
+]
+
+
 class DatasheetError(Exception):
     pass
 
@@ -151,6 +186,13 @@ def faults_text(report):
     return "Planted faults, each a patch applied to a copy by the sign-off:\n\n" + table(["fault", "result", "sign-off's text"], lines)
 
 
+def details_text(run):
+    parts = []
+    for bench, title, names in DETAILS:
+        parts.append(f"{title}:\n\n" + named_table(run, bench, list(CORNERS), names, ["figure"]))
+    return "\n\n".join(parts)
+
+
 # STUDIES
 
 def study_margins(limits, whole_values, study_values):
@@ -179,6 +221,36 @@ def read_study_values(folder):
     if not values:
         raise DatasheetError(f"{folder} holds no values.csv")
     return values
+
+
+def crossings_table(limits, folder):
+    """Worst margin of each row at each crossing, and every call that failed."""
+    folder = Path(folder)
+    rows = {row["name"]: row for row in limits["spec"]}
+    lines, failed = [], []
+    for record_path in sorted(folder.glob("*/*/run.json")):
+        case, bench = record_path.parent.parent.name, record_path.parent.name
+        record = read_json(record_path, ("exit", "failed"))
+        values_path = record_path.parent / "sim" / "spec" / "values.csv"
+        if record["failed"] or record["exit"] != 0 or not values_path.is_file():
+            failed.append(f"{bench} at {case}")
+            continue
+        found = {}
+        for (name, where), (value, _, _) in read_values(values_path).items():
+            margin = worst_margin(value, rows[name])
+            if name not in found or margin[0] < found[name][1][0]:
+                found[name] = (value, margin)
+        for name, (value, margin) in found.items():
+            verdict = "met" if holds(value, rows[name]) else "missed"
+            if rows[name].get("stretch"):
+                verdict += " (stretch)"
+            lines.append([case, bench, name, figure_text(value), limit_text(rows[name]), margin_cell([margin]), verdict])
+    if not lines and not failed:
+        raise DatasheetError(f"{folder} holds no crossing call")
+    text = table(["case", "bench", "row", "worst value", "limit", "margin", "verdict"], lines)
+    if failed:
+        text += "\n\nCalls that failed and gave no figure: " + ", ".join(failed) + "."
+    return text
 
 
 # PAGES
@@ -231,10 +303,11 @@ def compose(arguments):
                  + named_table(run, "power", ["tt"], POWER, ["block"]),
         "JITTER": "Noise bench, ps rms from 10 kHz to 125 MHz, from the same run.\n\n"
                   + named_table(run, "noise", list(CORNERS), JITTER, ["source"]),
+        "DETAILS": details_text(run),
         "FLOW": "Flow bench (routed logic, stock OpenROAD flow), from the same run.\n\n"
                 + named_table(run, "flow", ["tt"], FLOW, ["figure"]),
         "WIRELOAD": study_margins(limits, values, read_study_values(Path(arguments.wireload) / "wload2")),
-        "CROSSINGS": Path(arguments.crossings).read_text() if arguments.crossings else "",
+        "CROSSINGS": crossings_table(limits, arguments.crossings),
     }
     header = ("Generated by benches/datasheet.py from doc/datasheet.md.in and the run it names, so edits here are "
               "lost. Regenerate with `make datasheet CLONE=...`.\n\n")
@@ -245,7 +318,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("clone", help="the clone whose build/signoff/ringphase holds the whole run")
     parser.add_argument("--wireload", default="build/wireload", help="the wire-load study's folder")
-    parser.add_argument("--crossings", help="a table of the crossings to insert")
+    parser.add_argument("--crossings", default="build/crossings", help="the crossing study's folder")
     arguments = parser.parse_args(argv)
     try:
         page, results = compose(arguments)

@@ -75,3 +75,36 @@ def test_results_block_is_replaced_once():
     assert datasheet.replace_results(readme, "new") == f"head\n{datasheet.BEGIN}\nnew\n{datasheet.END}\ntail\n"
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.replace_results("head\n", "new")
+
+
+def crossing_call(folder, case, bench, lines, exit_code=0):
+    target = folder / case / bench
+    (target / "sim" / "spec").mkdir(parents=True)
+    (target / "run.json").write_text(f'{{"exit": {exit_code}, "failed": {"true" if exit_code else "false"}}}')
+    if lines is not None:
+        text = "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},ps,schematic\n"
+                                                          for row, where, value in lines)
+        (target / "sim" / "spec" / "values.csv").write_text(text)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_table_keeps_the_worst_place_and_lists_failed_calls(tmp_path, order):
+    limits = {"spec": [dict(UPPER), dict(LOWER)]}
+    crossing_call(tmp_path, "ss-cold", "lock", [("lock", "ss temp=-40", 20.0), ("lock", "ss temp=110", 26.0)][::order])
+    crossing_call(tmp_path, "ss-cold", "model", [("phase_margin", "ss temp=-40", 61.0)])
+    crossing_call(tmp_path, "ff-rc-high", "lock", None, exit_code=1)
+    text = datasheet.crossings_table(limits, tmp_path)
+    assert "| ss-cold | lock | lock | 26 | at most 25 | -4.0 % | missed |" in text
+    assert "| ss-cold | model | phase_margin | 61 | at least 55 | +10.9 % | met |" in text
+    assert "| 20 |" not in text
+    assert text.endswith("Calls that failed and gave no figure: lock at ff-rc-high.")
+
+
+def test_crossing_table_of_an_empty_or_garbled_study_fails(tmp_path):
+    limits = {"spec": [dict(UPPER)]}
+    with pytest.raises(datasheet.DatasheetError, match="no crossing call"):
+        datasheet.crossings_table(limits, tmp_path)
+    crossing_call(tmp_path, "ss-cold", "lock", None)
+    (tmp_path / "ss-cold" / "lock" / "sim" / "spec" / "values.csv").write_text("row,where\nlock,ss\n")
+    with pytest.raises(datasheet.StudyError):
+        datasheet.crossings_table(limits, tmp_path)
