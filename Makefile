@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup wireload crossings fa-sweep plots flow flow-plot clean
+.PHONY: venv test check signoff demo bench startup wireload crossings fa-sweep plots datasheet flow flow-plot clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -72,6 +72,11 @@ fa-sweep: venv
 	PYTHONPATH=model $(PY) benches/fa_sweep.py run $(if $(JOBS),--jobs $(JOBS)) ; status=$$? ; \
 	PYTHONPATH=model $(PY) benches/fa_sweep.py report || exit 1 ; \
 	exit $$status
+
+# doc/datasheet.md and the README's results from a clone's whole run and the two studies: make datasheet CLONE=../ci
+CLONE ?= .
+datasheet: venv
+	PYTHONPATH=model $(PY) benches/datasheet.py $(CLONE)
 
 clean:
 	rm -rf build/signoff build/local build/scratch
