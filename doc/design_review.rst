@@ -28,8 +28,9 @@ nothing covers yet says so.
        every corner (0.03 to 0.08 ps at tt). The loop bench's settling run
        gives the static phase error at every corner (row
        static_phase_error), with the pump, the detector's reset pulse and
-       the leakage of every device on vctrl on transistors. Not yet run in
-       ``make crossings``, which is not built.
+       the leakage of every device on vctrl on transistors. ``make
+       crossings`` runs the cp bench at the four crossings, where no call
+       failed (``doc/crossings.md``); no row judges its leakage figures.
    * - DR-2
      - The first-cut filter ends at 49 to 52 deg once the sampling delay and
        the vring pole are deducted.
@@ -40,8 +41,9 @@ nothing covers yet says so.
        after the 2 ns sampling delay and the measured vring pole, with the
        filter read from the netlist. A model unit test compares the margin
        with the closed-form loop. The fault ``lpf-r1-decade`` must fail
-       phase_margin. The passive crossings are not run, because
-       ``make crossings`` is not built.
+       phase_margin. ``make crossings`` runs the model bench with the
+       passives against the transistors (ss with rfac and cfac at 0.8, ff at
+       1.2), where the margin read 65.9 and 66.2 deg (``doc/crossings.md``).
    * - DR-3
      - Pump current in proportion to N makes the loop gain grow 1.4 times
        from N = 10 to 14.
@@ -75,8 +77,9 @@ nothing covers yet says so.
        at ss.
      - serious
      - The low three bits run one pick ahead with a registered carry.
-     - fa bench at w = 41 and 47 every corner. ``make fa-sweep`` is not
-       built.
+     - fa bench at w = 41 and 47 every corner. ``make fa-sweep`` runs every
+       w of 40 to 63 at ss (``doc/fa_sweep.md``: every pick right, at most
+       76.7 ppm).
    * - DR-7
      - The divider loads ph0 alone and skews it 2 to 6 ps.
      - serious
@@ -149,10 +152,11 @@ nothing covers yet says so.
      - serious
      - The s domain is budgeted for the ring at 3.5 GHz, with its least low
        pulse of one phase step less the phases' excess high time.
-     - The fa bench at ss runs w = 40 and 41 with the ring at 3.51 GHz on
-       the band and vctrl of its own tuning run: every pick right, 9.4 and
-       12.4 ppm, s low for at least 39.2 ps. The stand-in with ideal phases
-       is no longer the evidence.
+     - The fa bench at ss runs w = 40 and 41 with the ring at 3.5 GHz on
+       the band and vctrl of its own tuning run, in ``fa.f_err_max_ppm``
+       and ``fa.pick_errors``, in every whole run: every pick right, s low
+       for at least 39.7 ps (last whole run). The stand-in with ideal
+       phases is no longer the evidence.
    * - SR-4
      - A trim law of 2 uA x trim cannot reach 1.43 uA, so N = 14 runs 40 %
        hot.
@@ -180,10 +184,11 @@ nothing covers yet says so.
        The README gives the last whole run's total against the floor
        table's bound. The loop calls came under 30 CPU-minutes once the
        settling run and the whole deck became benches of their own
-       (DR-25): the last whole run took 158.1 CPU-minutes with the faults,
-       its longest call 16.6, which two cores would need at least
-       79 minutes for. The same settling deck took up to 2.5 times as
-       long in other runs on this machine, so that margin is not large.
+       (DR-25). A quiet whole run took 158.1 CPU-minutes with the faults
+       before the flow was added. The last whole run, with the flow and its
+       fault, took 210.5 on a machine loaded by other work, its longest call
+       16.6, which two cores would need at least 105 minutes for, so the
+       budget is open in ``signoff/pending`` until a quiet run reads it.
    * - DR-13
      - The preset reached C1 through about 10 k and R1 with a follower that
        slewed 70 pF at 0.14 V/us, so a Kv count read 28 to 34 % low and cold
@@ -236,11 +241,14 @@ nothing covers yet says so.
        for at least 39.2 ps at 3.5 GHz at ss, and a restore case started
        with select lines 2 and 6 on that picks right from the second
        accumulator pattern on. The phases bench prints the phases' duty
-       (50.4 to 51.0 %). The budget is in ``doc/adder_timing.md``. Not
-       covered: with the wire loads doubled at ss, w = 41 at 3.5 GHz picked
-       57 of 73 phases a ring period late with the select one-hot and s low
-       for 41.1 ps, because the low accumulator's third bit missed its
-       setup at the end of the ripple carry.
+       (50.4 to 51.0 %). The budget is in ``doc/adder_timing.md``. With the
+       wire loads doubled at ss, w = 41 at 3.5 GHz first picked 57 of 73
+       phases a ring period late, because the low accumulator's third bit
+       missed its setup at the end of its ripple carry. The add is now built
+       for w held, and the fa bench prints the accumulator's least setup
+       (``acc_setup_min_ps``): the wire-load study's fa call at wload = 2
+       picked every phase right, with 71.4 ps of setup at ss
+       (``doc/wireload.md``).
    * - DR-18
      - Mismatch alone takes one seed's phase spacing to the 4 ps limit.
      - serious
