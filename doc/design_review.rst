@@ -265,46 +265,74 @@ nothing covers yet says so.
        ring moves by up to 10.2 % while fa_rstb stays high and STATUS reads
        locked.
      - serious
-     - Not repaired yet. The intended fix applies N only while the
-       sequencer is idle, held or failed.
-     - None yet. No cocotb case writes N in lock.
+     - A new N written while the sequencer calibrates, acquires or is
+       locked restarts the calibration, as a start does: fa_rstb falls on
+       the next edge and n takes the new value once the adder and the
+       divider are held. In idle, hold or fail n takes it directly
+       (``doc/control.md``).
+     - The cocotb case ``n_write_in_lock`` (the ring within 1 % of N x f_ref
+       on every edge where the adder runs or STATUS reads locked, then lock
+       at N = 13), which fails on the earlier logic with STATUS locked just
+       after the write.
    * - DR-20
      - W written in the cycle in which lock is declared moves w and raises
        fa_rstb on the same edge.
      - minor
-     - Not repaired yet. The intended fix loads w only while fa_rstb is low
-       and holds it for a cycle before release.
-     - None yet. No cocotb case writes W on the lock cycle.
+     - w loads only while fa_rstb is low and the sequencer is not locked,
+       so its last change comes at least one cycle before fa_rstb rises. A
+       W written on the lock edge waits as W pending.
+     - The cocotb case ``w_write_on_lock_cycle``, which fails on the earlier
+       logic with w moving 50 to 61 on a released edge.
    * - DR-21
      - At ss the regulator's bias output sits at 0.104 V, so 15.5 uA arrives
        instead of 20, the amplifier's tail carries 202 uA at vmid instead of
        320, and at vctrl = 0.25 V the tail has 22 to 53 mV across it.
      - serious
-     - Not repaired yet.
-     - None yet. The noise bench prints the regulator's gain and vring pole
-       at the lock point only, and no bench prints the bias currents.
+     - A 20-fin bias diode at 1 uA a fin, the tail at 512 fins in weak
+       inversion and an input pair of 1,536 fins at 20 nm, so the tail
+       keeps 34 to 56 mV over its vdsat at tt, ss and ff and at least 7 mV
+       at both ends of temperature. Not met: at the top of the window the
+       input pair is up to 63 mV short of saturation at ss and 110 C, where
+       the regulator's gain reads 1.59, and the mirror's N8 is up to 81 mV
+       short at the bottom of the window at 110 C (a short deck outside the
+       benches); the loop locks near vmid, where the gain is 0.98 to 1.04.
+     - The model bench prints the delivered bias currents (ibcp, ibreg,
+       ibpre), the regulator's gain and vring pole at both window ends and
+       vmid, the tail's margin, vring's offset and the dropout at every
+       corner.
    * - DR-22
      - The bandwidth reads 4.26 MHz at ff against 4 and 9.87 MHz at ss
        against 12, so the extremes lie 2.3 times apart and a passive
        crossing at ff can take the low end under 4 MHz.
      - serious
-     - Not repaired yet. The trim law's product is still 2.75 uA x 5 GHz/V.
+     - The trim law's product is 2.9 uA x 5 GHz/V (from 2.75), held in one
+       place (``model/ringphase/codes.py``), with the logic's limits tested
+       against it, so the worst margins of bandwidth_low and
+       bandwidth_high come out about equal.
      - The model bench's bandwidth_low and bandwidth_high at every corner
-       (4.31 MHz at ff in the last whole run). The model bench at the
-       passive crossings is in ``doc/crossings.md``.
+       in the whole run, and at the passive crossings (ss with rfac and
+       cfac at 0.8, ff at 1.2) by ``signoff sim`` of the model bench.
    * - DR-23
      - Four functions of the ripple path take the ripple frequency as a
        default argument fixed when the module loads, so a run at another
        frequency is fitted at 100 MHz.
      - minor
-     - Not repaired yet.
-     - None yet. The ripple unit tests run at 100 MHz alone.
+     - The ripple frequency is an argument through the whole path, and the
+       fitted window holds as many whole ripple periods as 20 ph0 edges
+       need.
+     - Unit tests fit known tones at 100 and 200 MHz, and run the whole
+       ripple path with ngspice stubbed to check that the deck's frequency
+       and the fit's agree.
    * - DR-24
      - The vco bench loads each phase buffer with 2.5 fF, where the other
        benches carry the next stages.
      - minor
-     - Not repaired yet.
-     - None yet. The phases, fa, loop, lock and power benches carry the next
+     - Not repaired. A vco bench with the phases bench's next stages on
+       every phase read range_low, range_high and band_overlap within 0.6 %
+       of the 2.5 fF loads in six calls outside the whole run, but took
+       63.2 CPU-minutes against 20.4, as its decks stalled at the ring's
+       first edge and ran again at a shorter step, so it is not in the tree.
+     - None. The phases, fa, loop, lock and power benches carry the next
        stages, the vco bench does not.
    * - DR-25
      - The R1 fault reran the jitter and ripple runs with the model bench
@@ -328,6 +356,15 @@ nothing covers yet says so.
        sensitivity, and the kicks run with vring held ideal. A corrected run
        at tt read about 1 dB more ring noise.
      - serious
-     - Not repaired yet.
-     - None yet. The noise bench's ring estimate is still the one the case
-       describes.
+     - The kick deck holds bias, filter and regulator, with vctrl held by
+       the filter. The period is the mean of the settled cycles of a 6 ns
+       probe, the kicks come four periods apart, 32 a node and 8 on vring,
+       and every device whose source sits on vring is taken against vring's
+       sensitivity. The bench fails when a lobe has fewer than four kicks.
+       It prints the ring's power and its white figure against the thermal
+       bound of an ideal ring at that power. Open: the estimate reads below
+       that bound at every corner, and the cause is not found.
+     - Unit tests on a sensitivity whose largest lobe sits late in the
+       cycle (a plan from one early cycle with 12 kicks fails the coverage
+       check), on the settled period and on the bound. The noise bench at
+       every corner in the whole run.

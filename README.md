@@ -127,7 +127,8 @@ the edges of a real detector the pump delivers only about 0.6 (ff) to 0.8
 (ss) of its dc current per second of phase error, because its current takes
 part of each pulse to build up, so the model takes this pulsed gain,
 measured at N = 12 on its calibrated trim, and the trim law holds the dc
-unit x Kv at 2.75 uA x 5 GHz/V. The model bench measures these blocks itself
+unit x Kv at 2.9 uA x 5 GHz/V, which puts the lowest and highest bandwidth
+about equally far inside their limits. The model bench measures these blocks itself
 at every corner, and the noise bench measures the same blocks again for
 N = 12. The datasheet gives the bandwidth, margin and trim at every N.
 
@@ -187,11 +188,19 @@ excess time at the ring from 10 kHz to 125 MHz (`model/ringphase/jitter.py`).
 
 | source | noise | transfer to the ring's excess time |
 |---|---|---|
-| ring | impulse sensitivity from 12 charge kicks a node on a stage's drive and output nodes, and `.noise` of each stage device at 16 bias points of the cycle | \|1/(1+G)\|² |
+| ring | impulse sensitivity from 32 charge kicks a node on a stage's drive and output nodes and 8 on vring, four settled periods apart, with bias, filter and regulator in the deck, and `.noise` of each stage device at 48 bias points of the cycle; every lobe must hold four kicks | \|1/(1+G)\|² |
 | regulator | `.noise` at vring, vctrl held, the ring standing as its fitted supply current | (Kv_ring/f0)² / (2πf)² x \|1/(1+G)\|² |
 | R1 | 4kT R1 through Z_C2 / (Z_C2 + R1 + Z_C1) | as the regulator, times \|Hreg\|² |
 | pump | `.noise` of the output current with UP and DN on, weighted by the measured reset pulse, and off | (T_ref / Icp_eff)² x \|H\|² |
 | reference buffer | input-referred `.noise` at its threshold over the input slew | \|H\|² |
+
+The noise bench also prints the ring's power and its white phase noise as a
+multiple of kT/P beside the thermal bound of an ideal ring at that power
+(A. A. Abidi, "Phase noise and jitter in CMOS ring oscillators", IEEE
+JSSC 2006). The estimate reads below that bound at every corner, which an
+ideal ring cannot do, so the ring's share may be optimistic. The cause is
+not found, and the bound in the bench was written without the paper at
+hand.
 
 The divider and the phase buffers are not in the estimate. The design
 review's budget (2.2 ps ring, 1.6 ps R1 and pump, 0.8 ps buffers and
@@ -357,7 +366,7 @@ phases).
 | noise, three calls | block runs for N = 12, the ring's kick and noise runs, the loop's noise decks and the ripple run | 2 ps for the kicks, 3 ps for ripple (1.5 ps at ff) | 10.0 (taken as measured) | 12.6 |
 | phases, three calls | band search, and 21 runs of 0.6 ns settling and 2.3 periods | 3 ps | 7.2 (taken as measured) | 9.4 |
 | power, tt | fit, one pre-run and 11.9 ns of the whole deck | 3 ps, where 4.5 ps stalls | 3.0 (taken as measured) | 3.5 |
-| logic | 15 cases in Icarus | | 0.2 | 0.2 |
+| logic | 17 cases in Icarus | | 0.2 | 0.2 |
 | flow, once | the stock flow to a routed block, two threads | | 7.8 (taken as measured) | 7.8 |
 | faults | the model bench at three corners (R1 fault), the phases bench at three corners (ring fault), the logic (band-search fault) and the flow (derate fault) | | 24.0 (taken as measured) | 30.0 |
 | all | | | 170.5 | 210.5 |
