@@ -92,7 +92,13 @@ DETAILS = [
         *[(f"pm_deg_n{n}", f"phase margin at N = {n} (deg)") for n in range(10, 15)],
         *[(f"trim_n{n}", f"trim at N = {n}") for n in range(10, 15)],
         ("pump_efficiency", "pump pulsed gain / dc current, N = 12"), ("reg_gain", "regulator gain"),
-        ("reg_pole_mhz", "vring pole (MHz)"), ("unit_ua_trim00", "pump unit at trim 0 (uA)"),
+        ("reg_pole_mhz", "vring pole (MHz)"),
+        ("reg_gain_low", "regulator gain at vctrl = 0.25 V"), ("reg_gain_high", "regulator gain at VDD - 0.15 V"),
+        ("reg_pole_mhz_low", "vring pole at vctrl = 0.25 V (MHz)"),
+        ("reg_pole_mhz_high", "vring pole at VDD - 0.15 V (MHz)"),
+        ("ibreg_ua", "bias current delivered to the regulator (uA)"),
+        ("reg_tail_margin_mv", "regulator tail's vds over its vdsat, least over the window (mV)"),
+        ("unit_ua_trim00", "pump unit at trim 0 (uA)"),
         ("unit_ua_trim15", "pump unit at trim 15 (uA)"), ("cold_start_us", "cold start, N = 12 (us)")]),
     ("phases", "Phases (phases bench, schematic)", [
         ("spacing_err_ps", "worst adjacent spacing error, 20 seeds (ps)"),
@@ -106,6 +112,8 @@ DETAILS = [
         ("restore_pick_errors", "restore case, wrong picks from the second pattern")]),
     ("noise", "Noise (noise bench; jitter and phase noise are model estimates)", [
         ("ring_pn_1mhz_dbc", "ring free-running at 1 MHz (dBc/Hz)"),
+        ("ring_power_uw", "ring power (uW)"), ("ring_white_kt_per_p", "ring white noise (kT/P)"),
+        ("ring_bound_kt_per_p", "thermal bound of an ideal ring at that power (kT/P)"),
         ("ripple_pj_pp_ps", "supply ripple jitter, 10 mV at 100 MHz (ps pp)"),
         ("ripple_vring_mv", "ripple left on vring (mV)")]),
 ]
