@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from ringphase import measure, pump, spice
@@ -100,3 +102,38 @@ def test_charge_slope_needs_distinct_phases():
         pump.charge_slope_a([0.0, 1e-12], [0.0, 1e-16])
     with pytest.raises(measure.MeasurementError):
         pump.charge_slope_a([0.0, 1e-12, 2e-12], [0.0, float("nan"), 1e-16])
+
+
+def test_bias_nodeset_names_every_bias_input_and_a_deck_without_one_fails():
+    deck = ".option method=trap\nIref_g vdd gibias 20u\nIref_h vdd hibias 20u\n.end\n"
+    guided = pump.with_bias_nodeset(deck)
+    assert ".nodeset v(gibias)=0.3\n" in guided and ".nodeset v(hibias)=0.3\n" in guided
+    assert guided.index(".nodeset") > guided.index(".option method=trap")
+    with pytest.raises(spice.SimulationError, match="no bias input"):
+        pump.with_bias_nodeset(".option method=trap\n.end\n")
+
+
+def test_simulate_tries_klu_and_then_the_nodeset(monkeypatch, tmp_path):
+    names = []
+
+    def run(deck, folder, name):
+        names.append(name)
+        if len(names) < 3:
+            raise spice.SimulationError("Error: The operating point could not be simulated successfully.")
+        assert ".nodeset v(gibias)=0.3" in deck and "klu" not in deck
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    corner = SimpleNamespace(folder=tmp_path)
+    deck = ".option method=trap\nIref_g vdd gibias 20u\n"
+    assert pump.simulate(deck, "pulse", corner) == "done"
+    assert names == ["pulse", "pulse_klu", "pulse_nodeset"]
+
+
+def test_simulate_passes_other_errors_at_once(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        raise spice.SimulationError("Error: measure q_0 failed")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="measure"):
+        pump.simulate(".option method=trap\nIref_g vdd gibias 20u\n", "pulse", SimpleNamespace(folder=tmp_path))

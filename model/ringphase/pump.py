@@ -8,6 +8,8 @@ from . import spice
 from .codes import T_REF_S, tie, vmid, window
 from .measure import MeasurementError
 
+BIAS_NODESET_V = 0.3  # near the bias diode's gate voltage at every corner
+
 EDGE_S = 20e-12
 SOURCE_OHM = 50
 N_LOW = 10
@@ -30,18 +32,34 @@ def has_regulator(corner):
 
 
 def simulate(deck, name, corner):
-    """Run a deck, and once more with KLU if the operating point fails.
+    """Run a deck, once more with KLU if the operating point fails, and then with the bias node set.
 
     Near -40 C the subthreshold currents are so small that the default sparse solver can
-    fail on the operating point where KLU succeeds, and the reverse also happens.
+    fail on the operating point where KLU succeeds, and the reverse also happens. At ff the
+    operating point can also lose the bias diode's node (gibias) for some vctrl levels, which
+    a nodeset near the diode's voltage guides.
     """
     try:
         return spice.run(deck, corner.folder / "cp", name)
     except spice.SimulationError as first:
         if "op" not in str(first).lower():
             raise
-        retry = deck.replace(".option method=trap\n", ".option method=trap klu\n")
+    retry = deck.replace(".option method=trap\n", ".option method=trap klu\n")
+    try:
         return spice.run(retry, corner.folder / "cp", name + "_klu")
+    except spice.SimulationError as second:
+        if "op" not in str(second).lower():
+            raise
+    return spice.run(with_bias_nodeset(deck), corner.folder / "cp", name + "_nodeset")
+
+
+def with_bias_nodeset(deck):
+    """The deck with a nodeset on every bias input node; a deck without one fails."""
+    nodes = re.findall(r"^Iref_\w+ vdd (\S+)", deck, re.M)
+    if not nodes:
+        raise spice.SimulationError("no bias input node to set in the deck")
+    sets = "".join(f".nodeset v({node})={BIAS_NODESET_V}\n" for node in nodes)
+    return deck.replace(".option method=trap\n", ".option method=trap\n" + sets, 1)
 
 
 def wire(nets, tag):
