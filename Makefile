@@ -76,7 +76,7 @@ fa-sweep: venv
 # doc/datasheet.md and the README's results from a clone's whole run and the two studies: make datasheet CLONE=../ci
 CLONE ?= .
 datasheet: venv
-	PYTHONPATH=model $(PY) benches/datasheet.py $(CLONE)
+	PYTHONPATH=model $(PY) benches/datasheet.py $(CLONE) $(if $(WHOLE),--wireload-whole $(WHOLE))
 
 clean:
 	rm -rf build/signoff build/local build/scratch
