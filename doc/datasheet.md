@@ -43,6 +43,11 @@ The corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C, passives +20 %) and
 ff (0.735 V, -40 C, passives -20 %). The vco bench also runs each corner at
 -40 and 110 C.
 
+The loop is calibrated once, at start. How far vctrl moves when the die
+warms or cools after lock is not characterised by a bench in the tree
+(`signoff/pending`), so a recalibration (a new start) after a large change
+of temperature is the safe use.
+
 ## Ports
 
 The analog macro (`cells/ringphase.sp`):
@@ -95,36 +100,36 @@ the state codes are in `doc/control.md`.
 
 ## Performance
 
-Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit 63552e1), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
+Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit 73f3eee), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
 
 | row | limit | tt | ss | ff | status | bench, source |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 0.918 | 0.606 | 1.40 | met | vco, schematic, worse of -40 and 110 C |
-| range_high (GHz) | at least 3.5 | 9.85 | 8.71 | 11.2 | met | vco, schematic, worse of -40 and 110 C |
-| band_overlap (%) | at least 5 | 82.2 | 85.4 | 83.2 | met | vco, schematic, worse of -40 and 110 C |
-| lock_tt (ps) | at most 25 | 12.1 |  |  | met | lock, schematic, whole transistor deck, ten cycles |
-| lock (ps) | at most 25 | 12.1 | 20.0 | 10.1 | met | lock, schematic, whole transistor deck, ten cycles |
+| range_low (GHz) | at most 2.5 | 0.930 | 0.620 | 1.41 | met | vco, schematic, worse of -40 and 110 C |
+| range_high (GHz) | at least 3.5 | 9.95 | 8.75 | 11.2 | met | vco, schematic, worse of -40 and 110 C |
+| band_overlap (%) | at least 5 | 80.6 | 82.7 | 82.1 | met | vco, schematic, worse of -40 and 110 C |
+| lock_tt (ps) | at most 25 | 13.1 |  |  | met | lock, schematic, whole transistor deck, ten cycles |
+| lock (ps) | at most 25 | 13.1 | 17.3 | 10.3 | met | lock, schematic, whole transistor deck, ten cycles |
 | lock_count | at most 0 | 0 | 0 | 0 | met | lock, schematic, whole transistor deck |
-| lock_correction | at least 0.5, at most 2 | 0.895 | 1.05 | 0.830 | met | lock, schematic, whole transistor deck |
-| settling (ps) | at most 25 | 6.79 | 3.50 | 4.54 | met | loop, schematic settling run, ring and divider behavioural, fitted at the corner |
-| static_phase_error (ps) | at most 15 | 6.25 | 3.17 | 4.30 | met | loop, schematic settling run, as above |
-| model_agreement (%) | at most 20 | 3.36 | 5.63 | 2.08 | met | loop, settling run against the model |
-| bandwidth_low (MHz) | at least 4 | 5.27 | 8.83 | 4.31 | met | model, model fitted to schematic block runs, N = 10 to 14 |
-| bandwidth_high (MHz) | at most 12 | 6.09 | 9.95 | 4.60 | met | model, model fitted to schematic block runs, N = 10 to 14 |
-| phase_margin (deg) | at least 55 | 69.5 | 65.6 | 63.2 | met | model, model fitted to schematic block runs, N = 10 to 14 |
-| random_jitter (ps) | at most 4 | 3.32 | 3.13 | 3.03 | met | noise, model estimate from simulated sensitivities and device noise |
-| random_jitter_stretch (ps) | at most 3 | 3.32 | 3.13 | 3.03 | missed at tt, ss, ff (stretch) | noise, model estimate, as above |
-| supply_ripple_jitter (ps) | at most 6 | 1.03 | 1.47 | 0.588 | met | noise, schematic open-loop run with the model's transfer |
+| lock_correction | at least 0.5, at most 2 | 0.837 | 0.997 | 0.807 | met | lock, schematic, whole transistor deck |
+| settling (ps) | at most 25 | 6.70 | 3.41 | 4.56 | met | loop, schematic settling run, ring and divider behavioural, fitted at the corner |
+| static_phase_error (ps) | at most 15 | 6.18 | 3.05 | 4.30 | met | loop, schematic settling run, as above |
+| model_agreement (%) | at most 20 | 4.22 | 5.77 | 2.11 | met | loop, settling run against the model |
+| bandwidth_low (MHz) | at least 4 | 5.63 | 9.30 | 4.38 | met | model, model fitted to schematic block runs, N = 10 to 14 |
+| bandwidth_high (MHz) | at most 12 | 6.05 | 10.7 | 4.69 | met | model, model fitted to schematic block runs, N = 10 to 14 |
+| phase_margin (deg) | at least 55 | 69.6 | 65.0 | 63.5 | met | model, model fitted to schematic block runs, N = 10 to 14 |
+| random_jitter (ps) | at most 4 | 3.09 | 2.97 | 2.94 | met | noise, model estimate from simulated sensitivities and device noise |
+| random_jitter_stretch (ps) | at most 3 | 3.09 | 2.97 | 2.94 | missed at tt (stretch) | noise, model estimate, as above |
+| supply_ripple_jitter (ps) | at most 6 | 0.349 | 2.18 | 0.875 | met | noise, schematic open-loop run with the model's transfer |
 | cold_start_stretch (us) | at most 5 | 9.72 | 9.72 | 9.72 | missed at tt, ss, ff (stretch) | model, the logic in Icarus around the corner's fitted plant model |
 | logic_bench | at most 0 | 0 |  |  | met | logic, logic in Icarus around the plant model |
-| logic_cases | at least 8 | 15 |  |  | met | logic, logic in Icarus around the plant model |
-| phase_spacing (ps) | at most 4 | 3.14 | 3.72 | 2.79 | met | phases, schematic, worst of 20 mismatch seeds |
-| total_power (mW) | at most 24 | 1.58 |  |  | met | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
-| fa_tie (ps) | at most 30 | 22.1 | 23.5 | 22.8 | met | fa, schematic, w = 44, mismatch seed 20 |
-| fa_range (ppm) | at most 200 | 13.2 | 47.1 | 19.2 | met | fa, schematic, w = 40, 41, 47, 63, and 40, 41 at 3.5 GHz at ss |
+| logic_cases | at least 8 | 17 |  |  | met | logic, logic in Icarus around the plant model |
+| phase_spacing (ps) | at most 4 | 3.17 | 3.72 | 2.71 | met | phases, schematic, worst of 20 mismatch seeds |
+| total_power (mW) | at most 24 | 1.64 |  |  | met | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
+| fa_tie (ps) | at most 30 | 22.4 | 23.5 | 23.0 | met | fa, schematic, w = 44, mismatch seed 20 |
+| fa_range (ppm) | at most 200 | 33.3 | 109 | 11.8 | met | fa, schematic, w = 40, 41, 47, 63, and 40, 41 at 3.5 GHz at ss |
 | flow_violations | at most 0 | 0 |  |  | met | flow, routed logic, stock OpenROAD flow |
 | flow_slack_slow (ns) | at least 0 | 0.0568 |  |  | met | flow, routed logic, slow Liberty corner, 5 % derate |
-| flow_slack_fast (ns) | at least 0 | 0.0264 |  |  | met | flow, routed logic, fast Liberty corner, 5 % derate |
+| flow_slack_fast (ns) | at least 0 | 0.0259 |  |  | met | flow, routed logic, fast Liberty corner, 5 % derate |
 | flow_derate (%) | at least 5 | 5 |  |  | met | flow, routed logic, as applied by the flow's timing |
 
 A stretch row is printed and gates nothing. The loop is judged by two runs
@@ -138,10 +143,10 @@ Planted faults, each a patch applied to a copy by the sign-off:
 
 | fault | result | sign-off's text |
 |---|---|---|
-| ctrl-band-search | pass | caught by spec:logic_bench: 12 (at most 0) at tt |
-| lpf-r1-decade | pass | caught by spec:phase_margin: 7.19601 deg (at least 55) at ff; 3 values from 7.196 to 16.583, 3 outside |
+| ctrl-band-search | pass | caught by spec:logic_bench: 14 (at most 0) at tt |
 | flow-derate-typo | pass | caught by spec:flow_derate: 0.5 % (at least 5) at tt |
-| ring-cross-coupling | pass | caught by spec:phase_spacing: 53.2241 ps (at most 4) at ff; 3 values from 18.087 to 53.224, 3 outside |
+| lpf-r1-decade | pass | caught by spec:phase_margin: 7.27391 deg (at least 55) at ff; 3 values from 7.2739 to 17.058, 3 outside |
+| ring-cross-coupling | pass | caught by spec:phase_spacing: 49.7048 ps (at most 4) at ff; 3 values from 18.08 to 49.705, 3 outside |
 
 ## Figures by block
 
@@ -152,48 +157,54 @@ Transistor run (lock bench, schematic, whole deck):
 | figure | tt | ss | ff |
 |---|---|---|---|
 | band | 13 | 8 | 23 |
-| trim | 8 | 9 | 8 |
-| peak phase error (ps) | 12.1 | 20.0 | 10.1 |
-| correction after the 10 ps step | 0.895 | 1.05 | 0.830 |
-| start from the deck's lock point (ps) | -0.407 | -0.228 | -0.00958 |
-| drift before the first reference edge (ppm) | 7.32 | 12.4 | -47.5 |
-| pre-runs | 2 | 2 | 2 |
-| time step (ps) | 3 | 4.50 | 3 |
+| trim | 9 | 10 | 8 |
+| peak phase error (ps) | 13.1 | 17.3 | 10.3 |
+| correction after the 10 ps step | 0.837 | 0.997 | 0.807 |
+| start from the deck's lock point (ps) | -0.484 | -0.167 | -0.0621 |
+| drift before the first reference edge (ppm) | -59.6 | 13.0 | -21.5 |
+| pre-runs | 2 | 2 | 3 |
+| time step (ps) | 4.50 | 4.50 | 2 |
 
 Settling run (loop bench, schematic with behavioural ring and divider):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| peak phase error, last 32 cycles (ps) | 6.79 | 3.50 | 4.54 |
-| static phase error (ps) | 6.25 | 3.17 | 4.30 |
-| starting phase error (ps) | 182 | 169 | 188 |
-| starting frequency offset (ppm) | 12350 | -18048 | 22234 |
-| cycles run | 281 | 419 | 213 |
-| model against the run, 80 ps step (%) | 3.36 | 5.63 | 2.08 |
+| peak phase error, last 32 cycles (ps) | 6.70 | 3.41 | 4.56 |
+| static phase error (ps) | 6.18 | 3.05 | 4.30 |
+| starting phase error (ps) | 181 | 166 | 188 |
+| starting frequency offset (ppm) | 7578 | -23590 | 20190 |
+| cycles run | 264 | 436 | 211 |
+| model against the run, 80 ps step (%) | 4.22 | 5.77 | 2.11 |
 
 Loop model (model bench, fitted to schematic block runs):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth at N = 10 (MHz) | 5.72 | 8.83 | 4.31 |
-| bandwidth at N = 11 (MHz) | 5.56 | 9.39 | 4.60 |
-| bandwidth at N = 12 (MHz) | 5.85 | 9.06 | 4.48 |
-| bandwidth at N = 13 (MHz) | 5.27 | 9.63 | 4.52 |
-| bandwidth at N = 14 (MHz) | 6.09 | 9.95 | 4.43 |
-| phase margin at N = 10 (deg) | 69.5 | 66.8 | 63.2 |
-| phase margin at N = 11 (deg) | 69.5 | 66.2 | 64.1 |
-| phase margin at N = 12 (deg) | 69.6 | 66.6 | 63.8 |
-| phase margin at N = 13 (deg) | 69.5 | 66.0 | 63.9 |
-| phase margin at N = 14 (deg) | 69.5 | 65.6 | 63.6 |
-| trim at N = 10 | 11 | 14 | 10 |
-| trim at N = 11 | 9 | 11 | 9 |
-| trim at N = 12 | 8 | 10 | 7 |
-| trim at N = 13 | 7 | 9 | 7 |
-| trim at N = 14 | 6 | 8 | 6 |
-| pump pulsed gain / dc current, N = 12 | 0.623 | 0.778 | 0.581 |
-| regulator gain | 1.03 | 1.000 | 1.04 |
-| vring pole (MHz) | 430 | 257 | 736 |
-| pump unit at trim 0 (uA) | 0.794 | 0.788 | 0.808 |
+| bandwidth at N = 10 (MHz) | 5.69 | 9.30 | 4.47 |
+| bandwidth at N = 11 (MHz) | 5.90 | 9.98 | 4.55 |
+| bandwidth at N = 12 (MHz) | 5.82 | 9.66 | 4.69 |
+| bandwidth at N = 13 (MHz) | 5.63 | 10.3 | 4.46 |
+| bandwidth at N = 14 (MHz) | 6.05 | 10.7 | 4.38 |
+| phase margin at N = 10 (deg) | 69.6 | 66.5 | 63.8 |
+| phase margin at N = 11 (deg) | 69.6 | 65.8 | 64.0 |
+| phase margin at N = 12 (deg) | 69.6 | 66.1 | 64.4 |
+| phase margin at N = 13 (deg) | 69.6 | 65.4 | 63.7 |
+| phase margin at N = 14 (deg) | 69.6 | 65.0 | 63.5 |
+| trim at N = 10 | 11 | 15 | 11 |
+| trim at N = 11 | 10 | 12 | 9 |
+| trim at N = 12 | 8 | 11 | 8 |
+| trim at N = 13 | 8 | 10 | 7 |
+| trim at N = 14 | 6 | 9 | 6 |
+| pump pulsed gain / dc current, N = 12 | 0.623 | 0.791 | 0.573 |
+| regulator gain | 1.03 | 0.985 | 1.04 |
+| vring pole (MHz) | 493 | 327 | 810 |
+| regulator gain at vctrl = 0.25 V | 0.737 | 0.768 | 0.672 |
+| regulator gain at VDD - 0.15 V | 1.09 | 1.59 | 0.950 |
+| vring pole at vctrl = 0.25 V (MHz) | 329 | 227 | 557 |
+| vring pole at VDD - 0.15 V (MHz) | 792 | 411 | 1356 |
+| bias current delivered to the regulator (uA) | 19.5 | 19.2 | 19.7 |
+| regulator tail's vds over its vdsat, least over the window (mV) | 41.0 | 55.8 | 33.7 |
+| pump unit at trim 0 (uA) | 0.794 | 0.788 | 0.809 |
 | pump unit at trim 15 (uA) | 2.49 | 2.43 | 2.55 |
 | cold start, N = 12 (us) | 9.72 | 9.72 | 9.72 |
 
@@ -201,8 +212,8 @@ Phases (phases bench, schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst adjacent spacing error, 20 seeds (ps) | 3.14 | 3.72 | 2.79 |
-| without mismatch (ps) | 0.171 | 0.629 | 0.0672 |
+| worst adjacent spacing error, 20 seeds (ps) | 3.17 | 3.72 | 2.71 |
+| without mismatch (ps) | 0.242 | 0.570 | 0.0718 |
 | highest phase duty (%) | 50.6 | 51.0 | 50.4 |
 | lowest phase duty (%) | 50.4 | 50.6 | 50.4 |
 
@@ -211,10 +222,10 @@ Flying adder (fa bench, schematic):
 | figure | tt | ss | ff |
 |---|---|---|---|
 | wrong picks, every run | 0 | 0 | 0 |
-| TIE at w = 44, peak to peak (ps) | 22.1 | 23.5 | 22.8 |
-| largest frequency error (ppm) | 13.2 | 47.1 | 19.2 |
-| least low time of s (ps) | 95.7 | 39.7 | 129 |
-| least accumulator setup (ps) | 149 | 94.8 | 166 |
+| TIE at w = 44, peak to peak (ps) | 22.4 | 23.5 | 23.0 |
+| largest frequency error (ppm) | 33.3 | 109 | 11.8 |
+| least low time of s (ps) | 95.6 | 39.7 | 129 |
+| least accumulator setup (ps) | 149 | 95.0 | 166 |
 | restore case, one-hot after (ps) | 277 | 307 | 253 |
 | restore case, wrong picks from the second pattern | 0 | 0 | 0 |
 
@@ -222,9 +233,12 @@ Noise (noise bench; jitter and phase noise are model estimates):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| ring free-running at 1 MHz (dBc/Hz) | -89.8 | -88.6 | -91.9 |
-| supply ripple jitter, 10 mV at 100 MHz (ps pp) | 1.03 | 1.47 | 0.588 |
-| ripple left on vring (mV) | 0.0710 | 0.182 | 0.0435 |
+| ring free-running at 1 MHz (dBc/Hz) | -90.3 | -88.0 | -92.6 |
+| ring power (uW) | 219 | 186 | 302 |
+| ring white noise (kT/P) | 5.41 | 6.00 | 5.59 |
+| thermal bound of an ideal ring at that power (kT/P) | 6.98 | 6.32 | 7.59 |
+| supply ripple jitter, 10 mV at 100 MHz (ps pp) | 0.349 | 2.18 | 0.875 |
+| ripple left on vring (mV) | 0.114 | 0.0478 | 0.145 |
 
 ## Power by block
 
@@ -232,13 +246,13 @@ Power bench at tt (schematic), in mW, from the same run.
 
 | block | tt |
 |---|---|
-| regulator and ring | 0.839 |
+| regulator and ring | 0.902 |
 | phase buffers | 0.426 |
 | divider and its seven load copies | 0.151 |
 | flying adder | 0.0552 |
-| reference buffer, detector, pump and filter | 0.0535 |
+| reference buffer, detector, pump and filter | 0.0555 |
 | bias and preset | 0.0506 |
-| total | 1.58 |
+| total | 1.64 |
 
 ## Random jitter by source
 
@@ -251,12 +265,12 @@ Noise bench, ps rms from 10 kHz to 125 MHz, from the same run.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.62 | 1.68 | 1.42 |
-| regulator | 2.07 | 1.87 | 1.95 |
-| R1 | 1.97 | 1.78 | 1.78 |
-| pump | 0.505 | 0.548 | 0.416 |
-| reference buffer | 0.0430 | 0.0537 | 0.0318 |
-| total | 3.32 | 3.13 | 3.03 |
+| ring | 1.50 | 1.75 | 1.32 |
+| regulator | 1.86 | 1.61 | 1.89 |
+| R1 | 1.89 | 1.70 | 1.78 |
+| pump | 0.501 | 0.539 | 0.416 |
+| reference buffer | 0.0444 | 0.0552 | 0.0318 |
+| total | 3.09 | 2.97 | 2.94 |
 
 ## Control logic flow
 
@@ -266,7 +280,7 @@ Flow bench (routed logic, stock OpenROAD flow), from the same run.
 |---|---|
 | routing and DRC violations | 0 |
 | worst slack, slow corner (ns) | 0.0568 |
-| worst slack, fast corner (ns) | 0.0264 |
+| worst slack, fast corner (ns) | 0.0259 |
 | derate, early and late (%) | 5 |
 
 The violations are the detailed router's count and the antenna check's. The PDK's KLayout DRC deck is not run by the flow bench, and its findings on the routed block are open (`signoff/pending`). LVS is not run.
@@ -274,8 +288,12 @@ The violations are the detailed router's count and the antenna check's. The PDK'
 ## Wire loads
 
 Every local net carries 0.15 fF x wload x cfac. The wire-load study runs
-every bench with corners at wload = 2. The full table is in
-`doc/wireload.md`, and the worst margin of each row at both loads is below.
+every bench with corners at wload = 2 and compares it with a whole run at
+wload = 1 on the same netlists. The full table, with the commits of both, is
+in `doc/wireload.md`, and the worst margin of each row at both loads is
+below. The study ran before the regulator's bias and tail were widened and
+the loop gain was centred, so its figures are from those netlists and not
+from the run above.
 
 | row | worst margin, wload 1 | worst margin, wload 2 |
 |---|---|---|
@@ -310,15 +328,18 @@ every bench with corners at wload = 2. The full table is in
 ## Crossings
 
 Each block's shortest bench also ran once at the crossings of the ranges,
-outside CI. The full table is in `doc/crossings.md`.
+outside CI. The full table, with the commit of every call, is in
+`doc/crossings.md`. The model bench's calls ran on the netlists and law of
+the run above; the vco, phases, cp and fa calls ran before the regulator's
+bias and tail were widened and have not been run again.
 
 | case | bench | row | worst value | limit | margin | verdict |
 |---|---|---|---|---|---|---|
 | ff-hot-low | fa | fa_tie | 23.6 | at most 30 | +21.4 % | met |
 | ff-hot-low | fa | fa_range | 9.02 | at most 200 | +95.5 % | met |
-| ff-hot-low | model | bandwidth_low | 4.75 | at least 4 | +18.7 % | met |
-| ff-hot-low | model | bandwidth_high | 5.21 | at most 12 | +56.6 % | met |
-| ff-hot-low | model | phase_margin | 64.4 | at least 55 | +17.1 % | met |
+| ff-hot-low | model | bandwidth_low | 4.79 | at least 4 | +19.6 % | met |
+| ff-hot-low | model | bandwidth_high | 5.50 | at most 12 | +54.1 % | met |
+| ff-hot-low | model | phase_margin | 64.6 | at least 55 | +17.5 % | met |
 | ff-hot-low | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
 | ff-hot-low | phases | phase_spacing | 3.23 | at most 4 | +19.3 % | met |
 | ff-hot-low | vco | range_low | 1.40 | at most 2.5 | +44.0 % | met |
@@ -326,8 +347,8 @@ outside CI. The full table is in `doc/crossings.md`.
 | ff-hot-low | vco | band_overlap | 78.8 | at least 5 | +1476.0 % | met |
 | ff-rc-high | fa | fa_tie | 23.6 | at most 30 | +21.2 % | met |
 | ff-rc-high | fa | fa_range | 32.5 | at most 200 | +83.7 % | met |
-| ff-rc-high | model | bandwidth_low | 5.06 | at least 4 | +26.6 % | met |
-| ff-rc-high | model | bandwidth_high | 9.81 | at most 12 | +18.2 % | met |
+| ff-rc-high | model | bandwidth_low | 5.07 | at least 4 | +26.8 % | met |
+| ff-rc-high | model | bandwidth_high | 9.83 | at most 12 | +18.1 % | met |
 | ff-rc-high | model | phase_margin | 66.2 | at least 55 | +20.3 % | met |
 | ff-rc-high | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
 | ff-rc-high | phases | phase_spacing | 3.06 | at most 4 | +23.4 % | met |
@@ -336,9 +357,9 @@ outside CI. The full table is in `doc/crossings.md`.
 | ff-rc-high | vco | band_overlap | 75.0 | at least 5 | +1400.0 % | met |
 | ss-cold | fa | fa_tie | 23.6 | at most 30 | +21.3 % | met |
 | ss-cold | fa | fa_range | 18.7 | at most 200 | +90.6 % | met |
-| ss-cold | model | bandwidth_low | 7.06 | at least 4 | +76.6 % | met |
-| ss-cold | model | bandwidth_high | 7.56 | at most 12 | +37.0 % | met |
-| ss-cold | model | phase_margin | 68.2 | at least 55 | +24.1 % | met |
+| ss-cold | model | bandwidth_low | 7.32 | at least 4 | +83.1 % | met |
+| ss-cold | model | bandwidth_high | 8.49 | at most 12 | +29.3 % | met |
+| ss-cold | model | phase_margin | 67.4 | at least 55 | +22.5 % | met |
 | ss-cold | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
 | ss-cold | phases | phase_spacing | 3.48 | at most 4 | +13.0 % | met |
 | ss-cold | vco | range_low | 0.373 | at most 2.5 | +85.1 % | met |
@@ -346,9 +367,9 @@ outside CI. The full table is in `doc/crossings.md`.
 | ss-cold | vco | band_overlap | 178 | at least 5 | +3461.8 % | met |
 | ss-rc-low | fa | fa_tie | 23.4 | at most 30 | +21.9 % | met |
 | ss-rc-low | fa | fa_range | 24.9 | at most 200 | +87.6 % | met |
-| ss-rc-low | model | bandwidth_low | 5.60 | at least 4 | +40.0 % | met |
-| ss-rc-low | model | bandwidth_high | 5.82 | at most 12 | +51.5 % | met |
-| ss-rc-low | model | phase_margin | 65.9 | at least 55 | +19.9 % | met |
+| ss-rc-low | model | bandwidth_low | 5.95 | at least 4 | +48.7 % | met |
+| ss-rc-low | model | bandwidth_high | 6.22 | at most 12 | +48.2 % | met |
+| ss-rc-low | model | phase_margin | 66.5 | at least 55 | +21.0 % | met |
 | ss-rc-low | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
 | ss-rc-low | phases | phase_spacing | 3.49 | at most 4 | +12.7 % | met |
 | ss-rc-low | vco | range_low | 0.981 | at most 2.5 | +60.8 % | met |
