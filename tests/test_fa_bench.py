@@ -23,22 +23,26 @@ def fake_corner(process="tt"):
     return SimpleNamespace(process=process, vdd=0.7)
 
 
-@pytest.fixture
-def ladders(monkeypatch):
-    """Tuning runs answered by the ring above, with the centres they were asked for."""
+def answer_ladders(monkeypatch, ring_of):
+    """Tuning runs answered by ring_of(band, level), with the centres they were asked for."""
     centres = []
 
     def tuning_run(corner, centre, low, high):
         centres.append(centre)
         segments, _ = fa.tuning_schedule(centre, low, high, VMID)
         for segment in segments:
-            segment["f"] = ring(segment["band"], segment["level"])
+            segment["f"] = ring_of(segment["band"], segment["level"])
             segment["vring"] = segment["level"]
         return segments
 
     monkeypatch.setattr(fa, "tuning_run", tuning_run)
     monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
     return centres
+
+
+@pytest.fixture
+def ladders(monkeypatch):
+    return answer_ladders(monkeypatch, ring)
 
 
 # TUNING SCHEDULE
@@ -103,18 +107,7 @@ def slow_top_ring(band, level):
 
 
 def test_ladder_on_bands_too_slow_to_count_moves_to_faster_bands(monkeypatch):
-    centres = []
-
-    def tuning_run(corner, centre, low, high):
-        centres.append(centre)
-        segments, _ = fa.tuning_schedule(centre, low, high, VMID)
-        for segment in segments:
-            segment["f"] = slow_top_ring(segment["band"], segment["level"])
-            segment["vring"] = segment["level"]
-        return segments
-
-    monkeypatch.setattr(fa, "tuning_run", tuning_run)
-    monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
+    centres = answer_ladders(monkeypatch, slow_top_ring)
     monkeypatch.setitem(fa.START_BAND, "tt", 23)
     band, vctrl, expected, ladder, slope = fa.choose_setting(fake_corner())
     assert band == 8
@@ -123,15 +116,7 @@ def test_ladder_on_bands_too_slow_to_count_moves_to_faster_bands(monkeypatch):
 
 
 def test_ring_that_never_counts_fails(monkeypatch):
-    def tuning_run(corner, centre, low, high):
-        segments, _ = fa.tuning_schedule(centre, low, high, VMID)
-        for segment in segments:
-            segment["f"] = None
-            segment["vring"] = segment["level"]
-        return segments
-
-    monkeypatch.setattr(fa, "tuning_run", tuning_run)
-    monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
+    answer_ladders(monkeypatch, lambda band, level: None)
     monkeypatch.setitem(fa.START_BAND, "tt", 23)
     with pytest.raises(fa.BenchError, match="no band ladder|too few ph0 edges"):
         fa.choose_setting(fake_corner())
@@ -183,15 +168,7 @@ def test_nearest_band_is_picked_from_either_side(monkeypatch):
 
 
 def test_ring_that_slows_with_vctrl_fails(monkeypatch):
-    def tuning_run(corner, centre, low, high):
-        segments, _ = fa.tuning_schedule(centre, low, high, VMID)
-        for segment in segments:
-            segment["f"] = ring(segment["band"], 2 * VMID - segment["level"]) * 0.95
-            segment["vring"] = segment["level"]
-        return segments
-
-    monkeypatch.setattr(fa, "tuning_run", tuning_run)
-    monkeypatch.setattr(fa, "vmid", lambda corner: VMID)
+    answer_ladders(monkeypatch, lambda band, level: ring(band, 2 * VMID - level) * 0.95)
     monkeypatch.setitem(fa.START_BAND, "tt", 1)
     with pytest.raises(fa.BenchError, match="speed up"):
         fa.choose_setting(fake_corner())
