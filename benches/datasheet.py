@@ -3,11 +3,10 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from ringphase.study import StudyError, holds, limit_text, read_json, read_toml, read_values, table, worst_margin
+from ringphase.study import StudyError, git, holds, limit_text, read_json, read_toml, read_values, table, worst_margin
 from wireload import read_printed
 
 LIMITS = Path("signoff/ringphase.limits.toml")
@@ -264,11 +263,10 @@ def crossings_table(limits, folder):
 # PAGES
 
 def commit_of(clone):
-    try:
-        return subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"cannot read the commit of {clone}: {error}") from None
+    commit = git("rev-parse", "--short", "HEAD", root=clone)
+    if not commit:
+        raise DatasheetError(f"cannot read the commit of {clone}")
+    return commit
 
 
 def fill(template, parts):

@@ -5,15 +5,14 @@ import concurrent.futures
 import datetime
 import json
 import math
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 import fa
 from ringphase import measure, spice
+from ringphase.study import StudyError, git, read_toml
 from ringphase.netlist import NetlistError
 
 CORNER = "ss"
@@ -42,11 +41,6 @@ def patterns(w):
     """Whole accumulator patterns that span at least MIN_RING_PERIODS ring periods."""
     periods = w // math.gcd(w, 64)
     return math.ceil(MIN_RING_PERIODS / periods)
-
-
-def git(*words):
-    result = subprocess.run(["git", *words], capture_output=True, text=True)
-    return result.stdout.rstrip() if result.returncode == 0 else ""
 
 
 def changed_files(porcelain):
@@ -90,8 +84,8 @@ def run(folder, jobs):
     corner = spice.Corner(CORNER, folder=folder / CORNER)
     started = datetime.datetime.now(datetime.timezone.utc)
     # the tree as the run starts, so that a commit made while it runs is not named
-    commit = git("rev-parse", "HEAD")
-    changed = changed_files(git("status", "--porcelain", "--", *INPUTS))
+    commit = git("rev-parse", "HEAD") or ""
+    changed = changed_files(git("status", "--porcelain", "--", *INPUTS) or "")
     band, vctrl, f_expected, ladder, slope = fa.choose_setting(corner)
     fa.print_setting(band, vctrl, f_expected, ladder, slope)
     tuning_cpu = sum(run[3] for run in fa.RUNS)
@@ -126,8 +120,7 @@ def run(folder, jobs):
 # PAGE
 
 def limits(path=LIMITS):
-    with open(path, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    rows = {row["name"]: row for row in read_toml(path)["spec"]}
     return rows["fa_tie"]["max"], rows["fa_range"]["max"]
 
 
@@ -263,6 +256,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SweepError, *ERRORS) as error:
+    except (SweepError, StudyError, *ERRORS) as error:
         print(f"fa sweep failed: {error}", file=sys.stderr)
         sys.exit(1)

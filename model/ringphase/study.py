@@ -97,7 +97,7 @@ def read_sim_output(bench, lines):
 
 def git(*arguments, root="."):
     result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else None
+    return result.stdout.rstrip() if result.returncode == 0 else None
 
 
 def now():
