@@ -3,7 +3,8 @@
 * BIAS
 * The diode runs at 1 uA a fin, so the bias output keeps 0.27 V or more at ss and 0.665 V and
 * delivers 18.6 to 20.4 uA, as the pump's and the preset's do. An slvt diode stopped the
-* operating point of the pump decks at ff and -40 C.
+* operating point of the pump decks at ff and -40 C, and this one lost it once at ff for
+* one vctrl, which the pump decks' retry with a nodeset on the bias input gets past.
 N1 ib ib vdd vdd pmos_rvt l=40n nfin=20  $ 1 uA a fin, as in the pump's and the preset's diodes
 N2 nbias ib vdd vdd pmos_rvt l=40n nfin=20  $ 1:1, 20 uA into the tail diode
 N3 nbias nbias vss vss nmos_slvt l=40n nfin=32  $ matches the tail's 0.6 uA a fin
