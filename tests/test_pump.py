@@ -113,21 +113,44 @@ def test_bias_nodeset_names_every_bias_input_and_a_deck_without_one_fails():
         pump.with_bias_nodeset(".option method=trap\n.end\n")
 
 
-def test_simulate_tries_klu_and_then_the_nodeset(monkeypatch, tmp_path):
-    names = []
+def test_simulate_tries_the_nodeset_then_plain_then_klu(monkeypatch, tmp_path):
+    decks = {}
 
     def run(deck, folder, name):
-        names.append(name)
-        if len(names) < 3:
+        decks[name] = deck
+        if len(decks) < 3:
             raise spice.SimulationError("Error: The operating point could not be simulated successfully.")
-        assert ".nodeset v(gibias)=0.3" in deck and "klu" not in deck
         return "done"
 
     monkeypatch.setattr(spice, "run", run)
     corner = SimpleNamespace(folder=tmp_path)
     deck = ".option method=trap\nIref_g vdd gibias 20u\n"
     assert pump.simulate(deck, "pulse", corner) == "done"
-    assert names == ["pulse", "pulse_klu", "pulse_nodeset"]
+    assert list(decks) == ["pulse", "pulse_plain", "pulse_klu"]
+    assert ".nodeset v(gibias)=0.3" in decks["pulse"] and "klu" not in decks["pulse"]
+    assert decks["pulse_plain"] == deck
+    assert "klu" in decks["pulse_klu"] and ".nodeset" not in decks["pulse_klu"]
+
+
+def test_simulate_stops_at_the_first_deck_that_runs(monkeypatch, tmp_path):
+    names = []
+
+    def run(deck, folder, name):
+        names.append(name)
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert pump.simulate(".option method=trap\nIref_g vdd gibias 20u\n", "pulse", SimpleNamespace(folder=tmp_path)) == "done"
+    assert names == ["pulse"]
+
+
+def test_simulate_fails_when_every_operating_point_fails(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        raise spice.SimulationError("Error: The operating point could not be simulated successfully.")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError, match="operating point"):
+        pump.simulate(".option method=trap\nIref_g vdd gibias 20u\n", "pulse", SimpleNamespace(folder=tmp_path))
 
 
 def test_simulate_passes_other_errors_at_once(monkeypatch, tmp_path):

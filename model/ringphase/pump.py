@@ -32,25 +32,27 @@ def has_regulator(corner):
 
 
 def simulate(deck, name, corner):
-    """Run a deck, once more with KLU if the operating point fails, and then with the bias node set.
+    """Run a deck with the bias inputs set, then plain and then under KLU while the operating point fails.
 
-    Near -40 C the subthreshold currents are so small that the default sparse solver can
-    fail on the operating point where KLU succeeds, and the reverse also happens. At ff the
-    operating point can also lose the bias diode's node (gibias) for some vctrl levels, which
-    a nodeset near the diode's voltage guides.
+    At ff the operating point can lose the bias diode's node (gibias) for some vctrl levels, which
+    a nodeset near the diode's voltage guides. The nodeset goes first because a lost operating
+    point of the pulsed-gain deck took 40 s of CPU before the retry. Near -40 C the subthreshold
+    currents are so small that the default sparse solver can fail on the operating point where
+    KLU succeeds, and the reverse also happens.
     """
-    try:
-        return spice.run(deck, corner.folder / "cp", name)
-    except spice.SimulationError as first:
-        if "op" not in str(first).lower():
-            raise
-    retry = deck.replace(".option method=trap\n", ".option method=trap klu\n")
-    try:
-        return spice.run(retry, corner.folder / "cp", name + "_klu")
-    except spice.SimulationError as second:
-        if "op" not in str(second).lower():
-            raise
-    return spice.run(with_bias_nodeset(deck), corner.folder / "cp", name + "_nodeset")
+    attempts = [
+        (name, with_bias_nodeset(deck)),
+        (name + "_plain", deck),
+        (name + "_klu", deck.replace(".option method=trap\n", ".option method=trap klu\n")),
+    ]
+    for attempt, text in attempts[:-1]:
+        try:
+            return spice.run(text, corner.folder / "cp", attempt)
+        except spice.SimulationError as error:
+            if "op" not in str(error).lower():
+                raise
+    attempt, text = attempts[-1]
+    return spice.run(text, corner.folder / "cp", attempt)
 
 
 def with_bias_nodeset(deck):
