@@ -76,7 +76,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - A metastable operating point in the detector's flip-flops stalled the first steps of the settling run. The decks now start both flip-flops cleared with `.ic`.
 - The first transistor run held the reference low for a pre-run and then placed the reference on the second feedback edge. The first feedback edge had already set DN, which pulled vctrl down through R1 for a whole cycle, so the ring lost a cycle (874 ps of phase error at tt). The reference is now placed on the first feedback edge after the divider's reset.
 - The same DN pulse made the pre-run read the ring 3 % slow. The frequency is now measured before the first feedback edge, and the whole deck's own frequency sets vctrl (within 100 ppm).
-- The scatter of the pre-run's reading was traced on the lock bench's own runs at tt (the last whole run's transistor run, and the pre-runs of the wire-load study at wload = 2). Between 2 ns and the divider's release at 4 ns the ring's period wobbles by 0.15 ps (450 ppm) from one cycle to the next at wload = 1 and at wload = 2 alike, and it still falls by about 0.1 ps between 1.6 and 2.3 ns. The pre-run reads 7 or 8 periods, because its first feedback edge moved between 4.43 and 4.75 ns over six pre-runs whose vctrl stayed within 0.3 mV, while the adder's picks at w = 44 repeat only every 11 ring periods. The divider's release falls inside the window as well. So a reading scatters by about 100 ppm, as much as the bench's tolerance, at either wire load. A window of whole adder patterns that ends before the release needs the divider released about 2 ns later, which lengthens every pre-run and the main run by 2 ns (about 4 CPU-minutes over the three calls). Not done, because the whole run is already over its CPU budget.
+- The scatter of the pre-run's reading was traced at tt on the wire-load study's last pre-run at wload = 2, run again to 12 ns with the divider held (and once with wload = 1), and on the last whole run's transistor run. Two things move the reading. First, vring is still settling from its start value: it rises 0.09 mV between 2 and 3 ns and then falls 0.02 mV by 12 ns, about 240 and 50 ppm of the ring's frequency, so a window from 2 ns to the first feedback edge reads the ring low by an amount that depends on where that edge falls (4.43 to 4.75 ns over six pre-runs whose vctrl stayed within 0.3 mV, so 7 or 8 periods). Second, the period wobbles by 0.15 ps (450 ppm) from cycle to cycle, because the adder's picks at w = 44 repeat only every 11 ring periods. Windows of 11 periods started anywhere from 1.5 to 8 ns still spread over 127 ppm at wload = 2 and 270 ppm at wload = 1, so whole patterns alone do not bring the reading within the bench's 100 ppm. Starting the ring nearer its running state (vring and the regulator's gate from the previous pre-run's end) and reading whole patterns after about 3 ns would, but it lengthens every pre-run and the main run by about 3 ns (about 6 CPU-minutes over the three calls). Not built, because the whole run is already over its CPU budget.
 - The fitted ring decks lacked the top's 0.15 fF wire load on the ring and phase nets. They carry it now.
 - The correction after the 10 ps step read 0.05 at tt, because the transistor run starts 5 to 10 ps from the whole deck's own lock point and the pump's baseline charge hid the step. The charge of the three cycles before the step is now subtracted, which reads 0.83 at tt and 1.18 at ss on the same waveforms.
 
