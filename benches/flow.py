@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
 CORNERS = ("slow", "fast")
+GRAY_BITS = 10  # COUNT_WIDTH in rtl/ctrl.sv
 STAGE_FOLDER = Path("asap7") / "ctrl" / "base"
 
 
@@ -40,18 +41,21 @@ def read_figures(work):
         raise flow_reports.FlowReportError(f"the router counted {router} violations and its DRC report lists {listed}")
     antenna = flow_reports.antenna_violations(route_log)
     slacks = flow_reports.worst_slacks_ns(flow_reports.read_text(reports / "6_corner_timing.rpt"), CORNERS)
+    gray = flow_reports.bus_slacks_ns(flow_reports.read_text(reports / "6_gray_bus_timing.rpt"), CORNERS, GRAY_BITS)
     derate = flow_reports.derate_pct(flow_reports.read_text(reports / "6_corner_timing.sdc"))
     cells = flow_reports.cell_count(flow_reports.read_text(logs / "6_report.log"))
     notes = [
         f"router violations {router}, as its DRC report lists, antenna violations {antenna}",
         f"cells {cells}, fill and tap cells left out",
         *(f"{corner}: setup {slacks[corner]['max']:.4f} ns, hold {slacks[corner]['min']:.4f} ns" for corner in CORNERS),
+        *(f"{corner}: Gray bus into the synchroniser, worst slack {gray[corner]:.4f} ns to its max delay over {GRAY_BITS} paths" for corner in CORNERS),
     ]
     figures = {
         "violations": router + antenna,
         "slack_slow_ns": min(slacks["slow"].values()),
         "slack_fast_ns": min(slacks["fast"].values()),
         "derate_pct": derate,
+        "gray_slack_ns": min(gray.values()),
     }
     return figures, notes
 

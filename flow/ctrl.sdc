@@ -7,9 +7,22 @@ set fb_period  2857   ;# the ring at 3.5 GHz over N = 10
 create_clock -name clk -period $ref_period [get_ports clk]
 create_clock -name fb  -period $fb_period  [get_ports fb]
 
+# CLOCK CROSSING
 # The feedback count reaches the reference domain only as a Gray code through a
-# two-register synchroniser, so no path between the two clocks is timed.
-set_clock_groups -asynchronous -group {clk} -group {fb}
+# two-register synchroniser. One bit of it changes on each fb edge, so the first stage
+# reads either the old or the new count as long as the bits arrive within one fb period
+# of each other. The bus is held to one fb period of data path from its launching edge,
+# and the rest of the crossing is left untimed.
+# OpenSTA drops a set_max_delay between clocks of asynchronous groups, so the clocks are
+# separated with false paths here in place of set_clock_groups.
+set gray_capture [get_cells *gray_meta*]
+if {[llength $gray_capture] != 10} {
+  error "ctrl.sdc: found [llength $gray_capture] first synchroniser stages of the Gray count, expected 10"
+}
+
+set_false_path -from [get_clocks clk] -to [get_clocks fb]
+set_false_path -hold -from [get_clocks fb] -to [get_clocks clk]
+set_max_delay $fb_period -ignore_clock_latency -from [get_clocks fb] -to $gray_capture
 
 # DERATE
 set_timing_derate -early 0.95

@@ -97,6 +97,41 @@ def test_timing_garbled_slack_fails():
         flow_reports.worst_slacks_ns(text, CORNERS)
 
 
+# GRAY BUS
+
+def test_gray_bus_worst_known_answer():
+    slacks = flow_reports.bus_slacks_ns(case("flow_gray_bus_timing.rpt"), CORNERS, 3)
+    assert slacks == pytest.approx({"slow": 2.69462, "fast": 2.78569})
+
+
+def test_gray_bus_worst_in_either_order():
+    text = case("flow_gray_bus_timing.rpt")
+    assert flow_reports.bus_slacks_ns(reversed_paths(text), CORNERS, 3) == flow_reports.bus_slacks_ns(text, CORNERS, 3)
+
+
+def test_gray_bus_path_timed_against_clocks_fails():
+    text = case("flow_gray_bus_timing.rpt").replace("Path Group: path delay", "Path Group: clk", 1)
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.bus_slacks_ns(text, CORNERS, 3)
+
+
+def test_gray_bus_missing_bit_fails():
+    head, *blocks = re.split(r"(?=^Startpoint: )", case("flow_gray_bus_timing.rpt"), flags=re.M)
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.bus_slacks_ns(head + "".join(blocks[1:]), CORNERS, 3)
+
+
+def test_gray_bus_missing_corner_fails():
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.bus_slacks_ns(case("flow_gray_bus_timing.rpt"), ("slow", "typical"), 3)
+
+
+def test_gray_bus_without_group_fails():
+    text = case("flow_gray_bus_timing.rpt").replace("Path Group: path delay\n", "", 1)
+    with pytest.raises(flow_reports.FlowReportError):
+        flow_reports.bus_slacks_ns(text, CORNERS, 3)
+
+
 # DERATE
 
 def test_derate_read_back():

@@ -3,6 +3,7 @@
 import itertools
 import re
 import shlex
+from collections import namedtuple
 from pathlib import Path
 
 TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
@@ -23,6 +24,9 @@ DERATE_FLAGS = {
     "-fall": ("edge", ["fall"]),
 }
 DERATE_ALL = {"timing": ["early", "late"], "delay": ["cell", "net"], "path": ["data", "clock"], "edge": ["rise", "fall"]}
+
+
+TimedPath = namedtuple("TimedPath", "corner kind group endpoint slack")
 
 
 class FlowReportError(ValueError):
@@ -74,17 +78,19 @@ def time_scale_ns(report_text):
 
 
 def path_blocks(report_text):
-    """(corner, 'max' or 'min', slack) of every path in the report, in the report's unit."""
+    """Every path in the report as a TimedPath, its slack in the report's unit."""
     blocks = re.split(r"^Startpoint: ", report_text, flags=re.M)[1:]
     paths = []
     for block in blocks:
         kind = re.search(r"^Path Type: (max|min)\s*$", block, re.M)
         corner = re.search(r"^Corner: (\S+)\s*$", block, re.M)
+        group = re.search(r"^Path Group: (\S.*?)\s*$", block, re.M)
+        endpoint = re.search(r"^Endpoint: (\S+)\s*$", block, re.M)
         slacks = [SLACK_LINE.match(line) for line in block.splitlines() if "slack (" in line]
-        if not kind or not corner or len(slacks) != 1 or slacks[0] is None:
+        if not kind or not corner or not group or not endpoint or len(slacks) != 1 or slacks[0] is None:
             first = block.splitlines()[0] if block.strip() else "(empty)"
             raise FlowReportError(f"cannot read the path from {first}")
-        paths.append((corner[1], kind[1], float(slacks[0][1])))
+        paths.append(TimedPath(corner[1], kind[1], group[1], endpoint[1], float(slacks[0][1])))
     return paths
 
 
@@ -96,11 +102,32 @@ def worst_slacks_ns(report_text, corners):
     for corner in corners:
         figures = {}
         for kind in ("max", "min"):
-            slacks = [slack for name, which, slack in paths if name == corner and which == kind]
+            slacks = [path.slack for path in paths if path.corner == corner and path.kind == kind]
             if not slacks:
                 raise FlowReportError(f"the timing report has no {kind} path at corner {corner}")
             figures[kind] = min(slacks) * scale
         worst[corner] = figures
+    return worst
+
+
+def bus_slacks_ns(report_text, corners, width):
+    """Worst setup slack of the bounded bus at each corner, in ns.
+
+    Every path must be timed against its max delay (group 'path delay') and each corner must list
+    exactly width endpoints, so a bit timed against the clocks or left out fails.
+    """
+    scale = time_scale_ns(report_text)
+    paths = path_blocks(report_text)
+    for path in paths:
+        if path.kind != "max" or path.group != "path delay":
+            raise FlowReportError(f"the bus path to {path.endpoint} at {path.corner} is a {path.kind} path of group {path.group}")
+    worst = {}
+    for corner in corners:
+        listed = [path for path in paths if path.corner == corner]
+        endpoints = {path.endpoint for path in listed}
+        if len(listed) != width or len(endpoints) != width:
+            raise FlowReportError(f"the bus report lists {len(listed)} paths to {len(endpoints)} endpoints at corner {corner}, expected {width}")
+        worst[corner] = min(path.slack for path in listed) * scale
     return worst
 
 
