@@ -76,6 +76,13 @@ def test_worst_slacks_in_either_order():
     assert flow_reports.worst_slacks_ns(reversed_paths(text), CORNERS) == flow_reports.worst_slacks_ns(text, CORNERS)
 
 
+def test_endpoint_with_its_check_on_one_line_is_read():
+    text = case("flow_corner_timing.rpt")
+    one_line = re.sub(r"^(Endpoint: \S+)\n\s+(\(.*\))$", r"\1 \2", text, count=1, flags=re.M)
+    assert one_line != text
+    assert flow_reports.worst_slacks_ns(one_line, CORNERS) == flow_reports.worst_slacks_ns(text, CORNERS)
+
+
 def test_timing_in_ns_is_not_scaled():
     text = case("flow_corner_timing.rpt").replace(" time 1ps", " time 1ns")
     assert flow_reports.worst_slacks_ns(text, CORNERS)["slow"]["min"] == pytest.approx(54.30)

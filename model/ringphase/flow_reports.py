@@ -85,7 +85,7 @@ def path_blocks(report_text):
         kind = re.search(r"^Path Type: (max|min)\s*$", block, re.M)
         corner = re.search(r"^Corner: (\S+)\s*$", block, re.M)
         group = re.search(r"^Path Group: (\S.*?)\s*$", block, re.M)
-        endpoint = re.search(r"^Endpoint: (\S+)\s*$", block, re.M)
+        endpoint = re.search(r"^Endpoint: (\S+)", block, re.M)
         slacks = [SLACK_LINE.match(line) for line in block.splitlines() if "slack (" in line]
         if not kind or not corner or not group or not endpoint or len(slacks) != 1 or slacks[0] is None:
             first = block.splitlines()[0] if block.strip() else "(empty)"
