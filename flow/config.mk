@@ -26,6 +26,21 @@ export DIE_AREA       = 0 0 30 30
 export CORE_AREA      = 1.08 1.08 28.92 28.92
 export PLACE_DENSITY  = 0.45
 
+# PIN ACCESS
+# V1 pads are kept inside the M1 pin, because pads that stuck out of thin pins left
+# M1 notches under the platform's DRC deck. AOI21x1 and OAI21x1 are not used, as the
+# router reached their Y pin 18 nm corner to corner from pin B. The platform sets its
+# own list after this file, so the whole list is overridden here.
+export VIA_IN_PIN_MIN_LAYER = M1
+export VIA_IN_PIN_MAX_LAYER = M1
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+                                 AOI21x1_ASAP7* OAI21x1_ASAP7*
+
+# PINS
+# Wires from neighbouring pins turned onto adjacent M4 tracks with less than the deck's 44 nm of
+# parallel run, so the pins are kept 0.5 um apart.
+export PLACE_PINS_ARGS = -min_distance 0.5
+
 # TIMING REPORT
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
 
