@@ -37,8 +37,8 @@ override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
                                  AOI21x1_ASAP7* OAI21x1_ASAP7*
 
 # PINS
-# Wires from neighbouring pins turned onto adjacent M4 tracks with less than the deck's 44 nm of
-# parallel run, so the pins are kept 0.5 um apart.
+# Wires from neighbouring pins turned onto adjacent M4 tracks with less than the
+# deck's 44 nm of parallel run, so the pins are kept 0.5 um apart.
 export PLACE_PINS_ARGS = -min_distance 0.5
 
 # TIMING REPORT
