@@ -121,3 +121,25 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - At the passive crossings it reads 5.71 to 6.24 MHz and 66.1 deg at ss with rfac = cfac = 0.8, and 5.06 to 9.81 MHz and 66.2 deg at ff with rfac = cfac = 1.2 (model, `signoff sim signoff/ringphase.toml model --corner ss --at rfac=0.8 --at cfac=0.8` and `--corner ff --at rfac=1.2 --at cfac=1.2`). At the second crossing the logic's Kv count reads 3.0 to 3.9 GHz/V against 4.4 to 7.7 GHz/V at the lock point, so every N takes trim 15 with either product and the figures did not move. The cause of the low count there was not examined.
 - The margins move in steps of one trim code, about 6 % of bandwidth. At ss, N = 14 needs 8.49 codes and takes 8. With code 9 the model gives 10.98 MHz there, 8.5 % under the limit (model, the ss run above with that one code changed).
 - With the new product the lock bench at ss takes trim 10 and reads a peak phase error of 19.2 ps and lock_correction 1.03, against 20.0 ps and 1.05 with trim 9 under the old product on the same tree (schematic, `signoff sim signoff/ringphase.toml lock --corner ss`). The noise bench reads random jitter of 3.21, 3.03 and 3.03 ps rms and ripple jitter of 1.04, 1.47 and 0.59 ps pp at tt, ss and ff (model estimate, `signoff sim signoff/ringphase.toml noise --corner tt`, then ss and ff). The loop bench, the lock bench at tt and ff, and the flow were not run again with the new product.
+
+## Logic flow, Gray bus and DRC deck
+
+- `flow/ctrl.sdc` declared clk and fb asynchronous with set_clock_groups, so the Gray count's bus into the first synchroniser stage (gray_meta) had no bound. OpenSTA drops a set_max_delay between clocks of asynchronous groups: with both on the synthesised netlist, report_checks to gray_meta listed only its reset recovery checks. The SDC now cuts the paths from clk to fb with a false path and those from fb to clk for hold only, and holds the bus to one fb period (2857 ps) with `-ignore_clock_latency`, OpenSTA's form of a data-path-only delay. One bit of the count changes on each fb edge, so the first stage reads either the old or the new count while the bits arrive within one fb period of each other. The final step lists all ten bus paths at each corner, and the flow bench prints the worst as gray_slack_ns: 2.693 ns at the slow corner and 2.785 ns at the fast corner (routed logic, `signoff sim signoff/ringphase.toml flow`).
+- The 89 deck items above came from an earlier block. On the block of the current logic, before the mends below, the platform's KLayout deck reported 82 items, and after them 37. Both runs were `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow drc` after the flow, held to two cores with `taskset -c 0,1`. The router reported 0 violations both times. Each item was sorted by reading its place in the deck's report against the shapes of the final GDS and the nets of the final DEF there. The deck took 7.7 and 8.6 CPU-minutes, so the flow bench still does not run it. LVS was not run.
+
+| rule | before | after | where | sorted as |
+|---|---|---|---|---|
+| M1.S.2 (category named "  " by the deck) | 24 | 0 | 22 V1 pads half off the Y pin of OR3x1 and AND3x1, leaving a 20 nm M1 notch on the same net, and 2 pairs of pads of different nets on AOI21x1, 23 nm apart | our block, mended |
+| M1.S.6 | 8 | 0 | V1 pad on the foot of the Y pin of AOI21x1 and OAI21x1, 19 nm corner to corner from pin B | our block, mended |
+| M4.S.5 | 8 | 0 | 6 where wires from neighbouring pwdata pins turn onto adjacent M4 tracks at the bottom edge, 2 between signal VIA34 pads in the core | our block, mended |
+| M4.S.3 and M4.S.4 | 2 and 0 | 1 and 1 | end of a signal M4 wire 15 to 21 nm from the M4 pad of a power via stack, which sits on its M2 rail off the M4 track grid | our block, not mended |
+| V1.S.4 at the top | 7 | 7 | two V1 of different nets on diagonal neighbouring grid points, 25.5 nm corner to corner against 27 nm | our block, not mended |
+| V1.S.4, V0.S.1, LIG.LISD.S.7 and LIG.SDT.S.8 in cells | 28 | 23 | inside DFFASRHQNx1, TIEHIx1 and TIELOx1 | kit cells |
+| V2.M3.AUX.2, V4.M5.AUX.2 and V5.M6.AUX.2 | 5 | 5 | in the power grid's via masters | deck and kit |
+
+- The mends are settings of `flow/config.mk`. V1 pads are kept inside M1 pins (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER = M1), which cleared M1.S.2. AOI21x1 and OAI21x1 are added to the cells not used, which cleared M1.S.6. Pins are placed at least 0.5 um apart, which cleared the six M4.S.5 items at the edge. The two in the core did not come back after the routing changed, although no setting was aimed at them.
+- The deck counts an item in a cell once for each orientation the cell is placed in (r0 and m0), not once an instance. TIELOx1 is placed in one orientation only in the new block, which is why the cell items fell from 28 to 23.
+- V1.S.4 and the M4 place are real spacing errors between different nets. The kit's tech LEF has no rule for diagonal V1 pairs or for M4 line ends on adjacent tracks, so the router does not see them. Four of the seven V1 pairs are each the B and CON pins of one HAxp5, which the platform's adder map for synthesis places although its list of cells not used covers *xp* cells. We found no flow setting that reaches these pairs. A routing blockage around the power stacks could clear the M4 place, but it was not tried.
+- The cell items lie in the cells' own coordinates and are the same in every instance, so they come from the kit's layout and not from placement or routing. DFFASRHQNx1 is the kit's only flop with asynchronous set and reset, which every register of the logic uses, and the tie cells drive the constant outputs. A missing comma in the deck runs the names of the two LIG categories into their descriptions.
+- AUX.2 asks for a via exactly as wide as its line, which is the rule for a via on a minimum-width line. The platform's grid places arrays of minimum cuts in 120 nm M5 and 288 nm M6 stripes, made by OpenROAD's grid generator from the kit's via rules, and the deck checks each master on its own, where the metal is only the via's enclosure. For V5 the deck tests the vertical edges of M6, a horizontal layer, as it does for the vertical M5. We count these as artefacts of the deck and the kit. A grid of minimum-width stripes would meet the wording of the rule, but it was not tried, because no bench checks the grid's drop.
+- With the mends the block holds 2,236 cells against 2,184, the worst slacks are 0.0530 and 0.0235 ns against 0.0568 and 0.0259 ns, and the flow bench took 489.4 and 492.3 CPU-seconds against 450.1 before (the detailed router took 295 s against 267 s). All from the flow bench on the routed logic, `signoff sim signoff/ringphase.toml flow`.
