@@ -140,6 +140,6 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - The mends are settings of `flow/config.mk`. V1 pads are kept inside M1 pins (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER = M1), which cleared M1.S.2. AOI21x1 and OAI21x1 are added to the cells not used, which cleared M1.S.6. Pins are placed at least 0.5 um apart, which cleared the six M4.S.5 items at the edge. The two in the core did not come back after the routing changed, although no setting was aimed at them.
 - The deck counts an item in a cell once for each orientation the cell is placed in (r0 and m0), not once an instance. TIELOx1 is placed in one orientation only in the new block, which is why the cell items fell from 28 to 23.
 - V1.S.4 and the M4 place are real spacing errors between different nets. The kit's tech LEF has no rule for diagonal V1 pairs or for M4 line ends on adjacent tracks, so the router does not see them. Four of the seven V1 pairs are each the B and CON pins of one HAxp5, which the platform's adder map for synthesis places although its list of cells not used covers *xp* cells. We found no flow setting that reaches these pairs. Without the adder map the half adders are gone, but a flow run outside the bench then gave 6 V1.S.4 and 12 M4 items at the top, 2,718 cells and 706 CPU-seconds, so it was not kept (the deck's M1, V1 and M4 rules run alone on that block). A routing blockage around the power stacks could clear the M4 place, but it was not tried.
-- The cell items lie in the cells' own coordinates and are the same in every instance, so they come from the kit's layout and not from placement or routing. DFFASRHQNx1 is the kit's only flop with asynchronous set and reset, which every register of the logic uses, and the tie cells drive the constant outputs. A missing comma in the deck runs the names of the two LIG categories into their descriptions.
+- The cell items lie in the cells' own coordinates and are the same in every instance, so they come from the kit's layout and not from placement or routing. DFFASRHQNx1 is the kit's only flop with asynchronous set and reset, which every register of the logic uses, and the tie cells hold the unused set or reset input of each flop high and drive the constant bits of prdata. A missing comma in the deck runs the names of the two LIG categories into their descriptions.
 - AUX.2 asks for a via exactly as wide as its line, which is the rule for a via on a minimum-width line. The platform's grid places arrays of minimum cuts in 120 nm M5 and 288 nm M6 stripes, made by OpenROAD's grid generator from the kit's via rules, and the deck checks each master on its own, where the metal is only the via's enclosure. For V5 the deck tests the vertical edges of M6, a horizontal layer, as it does for the vertical M5. We count these as artefacts of the deck and the kit. A grid of minimum-width stripes would meet the wording of the rule, but it was not tried, because no bench checks the grid's drop.
 - With the mends the block holds 2,236 cells against 2,184, the worst slacks are 0.0530 and 0.0235 ns against 0.0568 and 0.0259 ns, and the flow bench took 489.4 and 492.3 CPU-seconds against 450.1 before (the detailed router took 295 s against 267 s). All from the flow bench on the routed logic, `signoff sim signoff/ringphase.toml flow`.
