@@ -72,6 +72,7 @@ FLOW = [
     ("slack_slow_ns", "worst slack, slow corner (ns)"),
     ("slack_fast_ns", "worst slack, fast corner (ns)"),
     ("derate_pct", "derate, early and late (%)"),
+    ("gray_slack_ns", "worst slack of the Gray bus into the synchroniser, one fb period (ns)"),
 ]
 
 
