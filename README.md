@@ -297,9 +297,17 @@ in `flow/ctrl.sdc`:
 - Yosys reads the RTL through slang and maps it to the slow library (CORNER = WC).
 - The later steps time and repair the slow (SS, 0.63 V, 100 C) and the fast
   (FF, 0.77 V, 25 C) Liberty corners together, with a hold margin of 20 ps.
-- clk is 4000 ps and fb 2857 ps (the ring at 3.5 GHz over N = 10). The two
-  clocks are asynchronous, as the count crosses only in Gray code through
-  two registers.
+- clk is 4000 ps and fb 2857 ps (the ring at 3.5 GHz over N = 10). The count
+  crosses only in Gray code through two registers, so the paths between the
+  clocks are false paths, except that the Gray bus into the first
+  synchroniser stage is held to one fb period of data path
+  (`set_max_delay -ignore_clock_latency`). OpenSTA drops such a bound between
+  clocks of asynchronous groups, so the SDC does not declare the clocks that way.
+- The reference period is set as `clk_period`, the name from which the flow
+  takes ABC's delay target for synthesis.
+- V1 pads stay inside the M1 pins, AOI21x1 and OAI21x1 are not used, and the
+  pins are placed at least 0.5 um apart, which clears the platform DRC deck's
+  items of those kinds (below).
 - Every input and output has 800 ps to clk outside the block, and every cell
   and net delay is derated by 0.95 early and 1.05 late.
 - The die is 30 x 30 um with a core of 27.84 x 27.84 um and a place density
@@ -316,24 +324,27 @@ cannot read stops the bench with exit 1.
 | figure (flow bench) | value |
 |---|---|
 | violations: router and antenna | 0 |
-| worst setup or hold slack, slow corner (ns) | 0.057 |
-| worst setup or hold slack, fast corner (ns) | 0.026 |
+| worst setup or hold slack, slow corner (ns) | 0.053 |
+| worst setup or hold slack, fast corner (ns) | 0.023 |
 | derate read back (%) | 5 |
-| CPU time | 7.1 CPU-minutes |
+| worst slack of the Gray bus into the synchroniser (ns) | 2.693 |
+| CPU time | 8.0 CPU-minutes |
 
-The figures are from the flow bench in the whole run named above, on the
-logic with its N and W write rules. In a run of the same flow on the logic
-before those rules (`signoff sim signoff/ringphase.toml flow`), the worst
-setup slacks were 1.383 and 2.561 ns at the slow and fast corners and the
-block held 2,172 standard cells, fill and tap cells left out. At both
-corners the worst path is a hold path between the two synchroniser
-registers of the Gray count, and the worst setup path runs from the
-synchronised count to the lock detector's window counter (clk).
+The figures are from the flow bench (`signoff sim signoff/ringphase.toml
+flow`) on the final configuration; the whole run's figures are in the
+datasheet. The block holds 2,236 standard cells, fill and tap cells left
+out. At both corners the worst path is a hold path between the two
+synchroniser registers of the Gray count. The Gray bus's worst path runs from
+the feedback count's last bit to its first synchroniser stage.
 
-The platform's KLayout DRC deck is not part of the bench. Run once outside the
-bench on the block of the earlier run, it took 9.3 CPU-minutes and reported
-89 items that have not been sorted (`doc/failures.md`, Logic flow), and it stands in
-`signoff/pending`. LVS is not run either.
+The platform's KLayout DRC deck is not part of the bench, as it takes about
+8.6 CPU-minutes. Run once outside the bench on this block, it reported 37
+items against the router's 0: 9 real spacing errors between nets of our block
+at the top (7 diagonal V1 pairs, 4 of them inside the pins of one half adder,
+and one M4 line end beside a power via stack, none of which the kit's tech
+LEF describes to the router), 23 inside the kit's own cells and 5 in the
+power grid's via masters (`doc/failures.md`, Logic flow). The 9 are not
+mended and stand in `signoff/pending`. LVS is not run either.
 
 ![routed control logic, M2 to M7](doc/plots/logic_layout.png)
 

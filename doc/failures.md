@@ -144,3 +144,4 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - The cell items lie in the cells' own coordinates and are the same in every instance, so they come from the kit's layout and not from placement or routing. DFFASRHQNx1 is the kit's only flop with asynchronous set and reset, which every register of the logic uses, and the tie cells hold the unused set or reset input of each flop high and drive the constant bits of prdata. A missing comma in the deck runs the names of the two LIG categories into their descriptions.
 - AUX.2 asks for a via exactly as wide as its line, which is the rule for a via on a minimum-width line. The platform's grid places arrays of minimum cuts in 120 nm M5 and 288 nm M6 stripes, made by OpenROAD's grid generator from the kit's via rules, and the deck checks each master on its own, where the metal is only the via's enclosure. For V5 the deck tests the vertical edges of M6, a horizontal layer, as it does for the vertical M5. We count these as artefacts of the deck and the kit. A grid of minimum-width stripes would meet the wording of the rule, but it was not tried, because no bench checks the grid's drop.
 - With the mends the block holds 2,236 cells against 2,184, the worst slacks are 0.0530 and 0.0235 ns against 0.0568 and 0.0259 ns, and the flow bench took 489.4 and 492.3 CPU-seconds against 450.1 before (the detailed router took 295 s against 267 s). All from the flow bench on the routed logic, `signoff sim signoff/ringphase.toml flow`.
+- The flow takes ABC's delay target for synthesis from `set clk_period` or the first `-period` in the SDC, as text. Ours read `$ref_period`, so clock_period.txt was empty and ABC mapped without a target. The variable is now named `clk_period`, and the flow bench read the same figures and the same block afterwards (`signoff sim signoff/ringphase.toml flow`).
