@@ -396,10 +396,15 @@ floor, and its longest call was the transistor run at ff (17.6
 CPU-minutes). On two cores its calls would take at least 113 minutes, too
 near CI's 120. Against the floor the loop, lock and fault calls read 27 to
 43 % high on a quiet machine, which is not explained, and the noise bench's
-denser kicks added 16 CPU-minutes. The budget stands open in
-`signoff/pending`. The whole run of 63552e1, before the regulator's change,
+denser kicks added 16 CPU-minutes.  The whole run of 63552e1, before the regulator's change,
 the centred loop gain and the denser kicks, took 210.5 CPU-minutes on a
 machine loaded by other work.
+
+The last whole run, `.ci/run` on a clean clone of e55809f (with the pump
+decks' nodeset tried first), ended SIGNOFF PASS in 2,121 s and took 190.3
+CPU-minutes with the faults, inside the budget, with its longest call 15.7
+CPU-minutes (transistor run at ff). The table above and the datasheet are
+not yet drawn from that run.
 
 The machine's speed is not constant: the same settling deck at ss took 1.06 s
 a cycle in a quiet run and 1.47 s a cycle with eight calls of other work
