@@ -4,8 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it, each hunting one kind of
 failure, and worked by hand calculation. A second reading of the plan and the
 specification added the SR cases below, and a review of the first loop added
-DR-12 to DR-18, and a review of the calibrated loop added DR-19 to DR-26
-and the cause of DR-17. The first two readings simulated nothing. Each case
+DR-12 to DR-18, a review of the calibrated loop added DR-19 to DR-26
+and the cause of DR-17, and a review of the signed-off design added DR-27
+to DR-33. The first two readings simulated nothing. Each case
 is kept here with its fix and the test or run that covers it, and a case that
 nothing covers yet says so.
 
@@ -368,3 +369,72 @@ nothing covers yet says so.
        cycle (a plan from one early cycle with 12 kicks fails the coverage
        check), on the settled period and on the bound. The noise bench at
        every corner in the whole run.
+   * - DR-27
+     - The reference stops for 1 us while locked. Every part that can flag a
+       loss runs on the reference, so the logic freezes with STATUS locked
+       and fa_rstb high while the ring falls by 69 % (cocotb around the tt
+       plant).
+     - serious
+     - Not built yet. A watchdog clocked from the ring side that sees the
+       reference stop within a few of its own cycles, holds the adder in
+       reset at once and flags the loss; the sequencer recalibrates when
+       the reference returns.
+     - None yet. Listed in ``signoff/pending`` as ref-loss-watch.
+   * - DR-28
+     - A 30 % drift over 20 us after lock leaves vctrl at 0.600 V, over the
+       window's 0.55 V top, and an end band that reaches the target only
+       outside the window locks there and releases the adder. No input of
+       the logic sees vctrl.
+     - serious
+     - Not built yet. A window comparator on vctrl on transistors (block
+       vmon) with hysteresis and leakage within the pump's budget,
+       synchronised into the logic, which flags STATUS and searches the
+       bands again with auto-relock, and ends in cal_fail for an end band
+       outside the window.
+     - None yet. Listed in ``signoff/pending`` as vmon.
+   * - DR-29
+     - An N write on the edge where fa_rstb rises releases the adder for one
+       reference cycle before it is held again.
+     - minor
+     - Not built yet. The release is to be gated by every pending retune.
+     - None yet. Listed in ``signoff/pending`` as release-edge.
+   * - DR-30
+     - With the ring's nodes held at one level through 500 ohm and the real
+       next stages on the phases, the cross-armed phase buffers oscillate
+       on their own (3.5 to 15.7 GHz for levels of 0.13 to 0.22 V at ss and
+       ff at -40 C). At power-on they gave about seven edges out of order
+       before the ring's first full rise.
+     - serious
+     - Not built yet. The assist stacks must be unable to act without a
+       ring edge, keeping the duty and the phase-spacing margin.
+     - None yet. The power-on check reads the ring's nodes and not ph0 to
+       ph7. Listed in ``signoff/pending`` as phbuf-self-oscillation.
+   * - DR-31
+     - At ff, 110 C and rfac = cfac = 0.8 the model bench read bandwidth_low
+       3.85 MHz at N = 11 with the trim at its top code for every N. The top
+       code was already used at tt and 110 C and at ss.
+     - serious
+     - @DR31FIX@
+     - @DR31TEST@
+   * - DR-32
+     - The noise bench prints the ring's white figure beside "the thermal
+       bound of an ideal ring", which is the figure of an ideal saturated
+       inverter ring and no bound for a ring whose nodes charge through
+       500 ohm. The estimator has never run on a ring that the formula
+       describes.
+     - moderate
+     - Not built yet. Print that figure as the ideal inverter ring's, the
+       kT/C floor as the bound, and run the estimator on a plain inverter
+       ring of the kit as a known answer.
+     - None yet. Listed in ``signoff/pending`` as ring-noise-bound.
+   * - DR-33
+     - The fa bench judges the interval error at w = 44 alone. At w with
+       gcd(w, 8) of 1 or 2 the grid alone gives 7/8 or 3/4 of a phase step,
+       and with mismatch seed 20 the error read 2.8 ps under one step at
+       w = 63 with the ring at 3.5 GHz at ss and 3.2 ps under it at ff for
+       w = 53 and 61.
+     - moderate
+     - None to the circuit. The property rests on the phases' spacing.
+     - None yet. The fa bench and ``make fa-sweep`` do not yet print the
+       error against one phase step and the adder's own share for every
+       code. Listed in ``signoff/pending`` as fa-step-margin.
