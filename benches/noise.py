@@ -18,8 +18,9 @@ from ringphase.netlist import NetlistError
 ROOT = Path(__file__).resolve().parents[1]
 JITTER_N = 12
 # the design review's budget by source
-BUDGET_PS = (("ring", "rj_ring_ps", 2.2), ("R1 and pump", "rj_r1_pump_ps", 1.6), ("reference buffer", "rj_refbuf_ps", 0.8),
-             ("total", "rj_ps", 2.8))
+BUDGET_PS = (("ring", "rj_ring_ps", 2.2), ("R1 and pump", "rj_r1_pump_ps", 1.6), ("total", "rj_ps", 2.8))
+# the budget's 0.8 ps for the phase buffers and divider has no estimate yet
+UNESTIMATED_BUDGET_PS = (("phase buffers and divider", 0.8),)
 ESTIMATE_NOTE = ("noise: rj and phase noise are estimates from simulated impulse sensitivity and device noise "
                  "(.noise at the bias points), not from a transient run")
 
@@ -75,8 +76,9 @@ def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_pol
         result[f"rj_{name}_ps"] = shares[name] * 1e12
     result["rj_r1_pump_ps"] = np.hypot(shares["r1"], shares["pump"]) * 1e12
     budget = ", ".join(f"{label} {result[key]:.2f} of {limit}" for label, key, limit in BUDGET_PS)
-    print(f"# jitter budget (ps): {budget}; regulator {result['rj_reg_ps']:.2f} with no line of its own; "
-          "the divider is not in the estimate", file=sys.stderr)
+    missing = ", ".join(f"{label} {limit} not in the estimate" for label, limit in UNESTIMATED_BUDGET_PS)
+    print(f"# jitter budget (ps): {budget}; {missing}; regulator {result['rj_reg_ps']:.2f} and reference buffer "
+          f"{result['rj_refbuf_ps']:.2f} with no line of their own", file=sys.stderr)
     result["ring_pn_1mhz_dbc"] = ring["phase_noise_1mhz_dbc"]
     result["ring_power_uw"] = ring["power_w"] * 1e6
     result["ring_white_kt_per_p"] = ring["white_kt_per_p"]

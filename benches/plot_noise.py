@@ -13,7 +13,6 @@ import numpy as np  # noqa: E402
 from ringphase import jitter  # noqa: E402
 from ringphase.codes import F_REF_HZ  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 N_PLOTTED = 12
 LABELS = {"ring": "ring", "reg": "regulator (vring)", "r1": "R1", "pump": "pump", "refbuf": "reference buffer",
           "total": "total"}
@@ -70,14 +69,20 @@ def plot(path, out):
     axes.legend(fontsize=8, loc="lower left", title="rms, 10 kHz to 125 MHz", title_fontsize=8)
     axes.set_title(f"Phase noise at ph0 by source, {facts['model'].split('corner ')[-1]} (model estimate)",
                    fontsize=10)
-    run = Path(facts["run"].removeprefix("folder "))
-    if run.is_relative_to(ROOT):
-        run = run.relative_to(ROOT)
+    run = run_in_tree(facts["run"].removeprefix("folder "))
     figure.text(0.01, 0.01, "Model estimate from simulated sensitivities and device noise.\n"
                 f"Noise bench run {run}, commit {facts['commit']}.", fontsize=7)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(out)
     plt.close(figure)
+
+
+def run_in_tree(folder):
+    """The run folder from the tree's build folder on, so that no machine's path reaches the picture."""
+    parts = Path(folder).parts
+    if "build" not in parts:
+        raise PlotError(f"the run folder {folder} is not under a build folder")
+    return Path(*parts[parts.index("build"):])
 
 
 def main():

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -267,7 +269,7 @@ def bench_modules():
 
 def write_data(tmp_path):
     noise_bench, _ = bench_modules()
-    corner = spice.Corner("tt", folder=tmp_path / "run")
+    corner = spice.Corner("tt", folder=tmp_path / "build" / "signoff" / "noise" / "tt")
     f = jitter.band_grid()
     psds = {name: np.full_like(f, (k + 1) * 1e-33) for k, name in enumerate(jitter.SOURCES)}
     shares = jitter.jitter_by_source(f, psds)
@@ -294,6 +296,14 @@ def test_plot_is_small(tmp_path):
     image = plot_noise.plt.imread(out)
     assert image.shape[:2] == (500, 800)
     assert out.stat().st_size < 100e3
+
+
+def test_plot_names_the_run_from_the_build_folder_on():
+    _, plot_noise = bench_modules()
+    folder = "/somewhere/clone/build/signoff/ringphase/spec/noise/tt"
+    assert plot_noise.run_in_tree(folder) == Path("build/signoff/ringphase/spec/noise/tt")
+    with pytest.raises(plot_noise.PlotError):
+        plot_noise.run_in_tree("/somewhere/clone/runs/noise/tt")
 
 
 @pytest.mark.parametrize("cut", ["# commit", "# rj_ps", "# f_hz"])
