@@ -1,5 +1,3 @@
-"""Pump bench: leakage, matching, currents, reset pulse, dead zone and preset levels at one corner."""
-
 import argparse
 import sys
 
@@ -123,7 +121,7 @@ def figures(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="pump bench at one corner")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None)
     args = parser.parse_args()

@@ -1,5 +1,3 @@
-"""CPU time of every bench call of the last run, faults included."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Datasheet and README results from a whole sign-off run, with the wire-load and crossing studies beside it."""
-
 import argparse
 import math
 import re
@@ -323,7 +321,7 @@ def compose(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="datasheet and README results from a whole run")
     parser.add_argument("clone", help="the clone whose build/signoff/ringphase holds the whole run")
     parser.add_argument("--wireload", default="build/wireload", help="the wire-load study's folder")
     parser.add_argument("--wireload-whole", default="build/signoff/ringphase",

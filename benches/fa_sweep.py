@@ -1,5 +1,3 @@
-"""make fa-sweep: the fa bench's adder deck at ss for every legal w, with the ring at 3.0 GHz on the
-band and vctrl that the bench's own tuning run chooses, then doc/fa_sweep.md from the results."""
 import argparse
 import concurrent.futures
 import datetime

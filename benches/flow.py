@@ -1,5 +1,3 @@
-"""Flow bench: the control logic through the stock OpenROAD flow on asap7 to a routed block, judged from the flow's own reports."""
-
 import os
 import shutil
 import subprocess

@@ -1,5 +1,3 @@
-"""Lock bench: ten reference cycles of the whole transistor deck, started in lock, with a 10 ps reference step."""
-
 import argparse
 import sys
 

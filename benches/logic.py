@@ -1,5 +1,3 @@
-"""Logic bench: every cocotb case of the control logic around the plant model, and the Icarus reset test."""
-
 import os
 import sys
 from pathlib import Path

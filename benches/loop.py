@@ -1,5 +1,3 @@
-"""Loop bench: the settling run from preset codes, its reference phase step and the model's response to it."""
-
 import argparse
 import dataclasses
 import sys

@@ -1,5 +1,3 @@
-"""Model bench: block measurements at one corner, then the loop model for N = 10 to 14, preset settling and cold start."""
-
 import argparse
 import json
 import shutil
@@ -143,7 +141,7 @@ def figures(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="model bench at one corner")
     parser.add_argument("--corner", default=None)
     args = parser.parse_args()
     if args.corner:

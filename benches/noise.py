@@ -1,9 +1,3 @@
-"""Noise bench: random jitter by source at the lock point of N = 12, and jitter from supply ripple.
-
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's
-devices are silent in transient.
-"""
-
 import argparse
 import shutil
 import subprocess
@@ -132,7 +126,7 @@ def figures(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="noise bench at one corner")
     parser.add_argument("--corner", default=None)
     args = parser.parse_args()
     if args.corner:

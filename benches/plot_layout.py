@@ -1,5 +1,3 @@
-"""Picture of the routed logic block from the flow's final GDS, drawn by KLayout with the platform's layer colours."""
-
 import os
 import sys
 from pathlib import Path

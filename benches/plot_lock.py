@@ -1,5 +1,3 @@
-"""Lock transient plot from the loop and lock benches' run folders at one corner."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Phase noise at ph0 by source, from the jitter data a noise bench run writes into its run folder."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -86,7 +84,7 @@ def run_in_tree(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="phase noise at ph0 by source")
     parser.add_argument("run", help="the noise bench's run folder for the corner, or its jitter data file")
     parser.add_argument("out", help="PNG to write")
     parser.add_argument("--corner", default="tt")

@@ -1,5 +1,3 @@
-"""Tuning-curve plot from the vco bench's band tables of one corner at both temperature ends."""
-
 import sys
 from pathlib import Path
 

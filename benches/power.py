@@ -1,5 +1,3 @@
-"""Power bench: the whole IP in lock at 3.0 GHz and w = 44, with each block's share of the supply."""
-
 import argparse
 import sys
 from math import gcd

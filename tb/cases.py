@@ -1,5 +1,3 @@
-"""Cases of the logic bench: the control logic closed around the plant model in Icarus."""
-
 import heapq
 import math
 import os

@@ -1,5 +1,3 @@
-"""The analog loop as the logic sees it: ring bands, pump, filter, regulator, preset and divider."""
-
 import json
 import math
 import random

@@ -1,10 +1,3 @@
-"""Builds the control logic in Icarus and runs cases of the logic bench, or the reset test.
-
-A single cold start on another corner's plant file:
-    build/venv/bin/python tb/run.py --plant FILE --case cold_start --n 12 --build DIR
-prints cold_start_locked and cold_start_us, the case's timeout when it did not lock.
-"""
-
 import argparse
 import os
 import shutil
@@ -178,7 +171,9 @@ def run_reset_test(folder):
 
 # COMMAND
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="logic bench cases or the reset test in Icarus",
+                                     epilog="A cold start on another corner's plant file: --plant FILE --case cold_start --n 12 "
+                                            "--build DIR prints cold_start_locked and cold_start_us.")
     parser.add_argument("--plant", default=str(DEFAULT_PLANT))
     parser.add_argument("--case", default="all", help="all, cold_start, reset_test or a case name")
     parser.add_argument("--n", type=int, default=12)

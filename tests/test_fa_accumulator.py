@@ -1,5 +1,3 @@
-"""The low accumulator's gates in cells/fa.sp, read as switches: each output must reach exactly one
-rail for every input, and the wired accumulator must give x[2:0] + w[2:0] with its carry."""
 import itertools
 import re
 from pathlib import Path

@@ -1,1 +1,0 @@
-"""Measurement, simulation and phase-domain model of the ringphase PLL."""

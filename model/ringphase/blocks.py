@@ -1,5 +1,3 @@
-"""Block measurements that the model is fitted to: filter as built, regulator, ring tuning, preset transient."""
-
 import re
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""The loop as calibration leaves it at one corner: bands for each N, Kv at the preset levels, trim and pump."""
-
 import sys
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Codes and laws that the circuits, the benches, the model and the logic share."""
-
 import math
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""CPU time of every bench call, kept one file a call so that CI can print the total."""
-
 import os
 import time
 from collections import defaultdict

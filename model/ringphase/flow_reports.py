@@ -1,5 +1,3 @@
-"""Figures of the logic's routed block, read from the OpenROAD flow's own logs and reports."""
-
 import itertools
 import re
 import shlex

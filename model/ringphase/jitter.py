@@ -1,20 +1,13 @@
-"""Random jitter of the locked loop: each noise source through its own transfer to the ring's edges.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every
-figure here is an estimate from simulated sensitivities and device noise (.noise at the
-bias points of the cycle), never the jitter of a transient run.
-
-Time errors are excess times at the ring's output in seconds, and every PSD is one-sided.
-A ring whose frequency runs delta_f above f0 puts its edges early, so its excess time is
-theta(t) = -(1 / f0) x integral of delta_f dt, and |Theta(f)|^2 = |Delta_f(f)|^2 / (2 pi f f0)^2.
-"""
-
 import numpy as np
 
 from . import loop_model, spice
 from .blocks import polynomial
 from .codes import T_REF_S, tie
 from .pump import edge_source, head, stage
+
+# Time errors are excess times at the ring's output in seconds, and every PSD is one-sided. A ring
+# whose frequency runs delta_f above f0 puts its edges early, so its excess time is
+# theta(t) = -(1 / f0) x integral of delta_f dt, and |Theta(f)|^2 = |Delta_f(f)|^2 / (2 pi f f0)^2.
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15

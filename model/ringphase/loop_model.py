@@ -1,11 +1,3 @@
-"""Phase-domain model of the loop: margins, bandwidth and the cycle-by-cycle step response.
-
-Phase errors are in seconds at the detector, t_fb - t_ref, positive when the feedback
-edge lags the reference (the sign of measure.phase_errors). A positive reference step
-moves every reference edge from cycle 0 on earlier by step_s, so the error jumps by
-+step_s and the pump answers with UP.
-"""
-
 from dataclasses import dataclass
 from math import factorial
 
@@ -158,6 +150,10 @@ def pade_delay(delay_s, order):
     return num[::-1], den[::-1]
 
 
+# Phase errors are in seconds at the detector, t_fb - t_ref, positive when the feedback edge
+# lags the reference (the sign of measure.phase_errors). A positive reference step moves every
+# reference edge from cycle 0 on earlier by step_s, so the error jumps by +step_s and the pump
+# answers with UP.
 def continuous_step_response(p, step_s, times_s):
     """Phase error after a reference step of step_s at t = 0, from the continuous-time loop."""
     times_s = np.asarray(times_s, dtype=float)

@@ -1,5 +1,3 @@
-"""Edge, frequency, phase and timing-error measurements on simulated waveforms."""
-
 import numpy as np
 
 PHASES = 8

@@ -1,5 +1,3 @@
-"""Pump, leakage and preset measurements that the pump, loop and model benches share."""
-
 import re
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Ring measurements that the loop, model and flying-adder benches share: fit and band choice."""
-
 import numpy as np
 
 from . import measure, spice

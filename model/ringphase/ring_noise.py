@@ -1,5 +1,3 @@
-"""Free-running phase noise of the ring, a model estimate from kick sensitivities and device .noise."""
-
 from pathlib import Path
 
 import numpy as np

@@ -1,30 +1,3 @@
-"""Supply-ripple jitter at ph0 for 10 mV at 100 MHz on VDD, blocks on transistors and the loop's transfer from the model.
-
-    ripple_jitter(corner, band, vctrl_v, parameters, folder, ripple_hz) -> dict
-
-corner is a spice.Corner, band the N = 12 band, vctrl_v the lock point's vctrl (lock_vctrl
-turns the model's vring_lock into it through the regulator fit), parameters the N = 12
-loop_model.LoopParameters, folder a run folder of the caller's own and ripple_hz the tone's
-frequency (RIPPLE_HZ for the row). Every value returned is a float:
-
-| key | meaning |
-|---|---|
-| ripple_pj_pp_ps | peak-to-peak ph0 jitter in the loop, 2 x amplitude after the transfer |
-| open_loop_amplitude_ps | amplitude of the edge modulation at ph0 at the ripple frequency, open loop |
-| open_loop_pp_ps | peak to peak of ph0's edge times less their line, open loop |
-| ring_amplitude_ps | the ring's part, from p0's crossings at half the mean vring |
-| buffer_amplitude_ps | the phase buffer's part, ph0 less p0 |
-| split_error_ps | amplitude of ph0's modulation less the sum of the two parts |
-| error_transfer | abs(1 / (1 + G)) at the ripple frequency |
-| fm_ratio | ring amplitude over Kv x vring ripple / (2 pi fm f0), the part that vring alone explains |
-| fm_phase_deg | phase of the ring's modulation against that prediction |
-| vring_ripple_mv | amplitude of vring at the ripple frequency |
-| ring_frequency_hz | mean ph0 frequency over the fitted window |
-| edges | ph0 rising edges fitted |
-| ripple_periods | ripple periods in the fitted window |
-| step_s | largest time step of the run, the first of RIPPLE_STEPS for the process that held |
-"""
-
 from pathlib import Path
 
 import numpy as np
@@ -190,7 +163,29 @@ echo RUN DONE
 # MEASUREMENT
 
 def ripple_jitter(corner, band, vctrl_v, parameters, folder, ripple_hz, steps=None, settle_s=SETTLE_S):
-    """One open-loop transient with ripple on VDD, ph0's modulation fitted and taken through the loop."""
+    """One open-loop transient with ripple on VDD, ph0's modulation fitted and taken through the loop.
+
+    corner is a spice.Corner, band the N = 12 band, vctrl_v the lock point's vctrl (lock_vctrl turns
+    the model's vring_lock into it through the regulator fit), parameters the N = 12 LoopParameters and
+    folder a run folder of the caller's own. Every value returned is a float:
+
+    | key | meaning |
+    |---|---|
+    | ripple_pj_pp_ps | peak-to-peak ph0 jitter in the loop, 2 x amplitude after the transfer |
+    | open_loop_amplitude_ps | amplitude of the edge modulation at ph0 at the ripple frequency, open loop |
+    | open_loop_pp_ps | peak to peak of ph0's edge times less their line, open loop |
+    | ring_amplitude_ps | the ring's part, from p0's crossings at half the mean vring |
+    | buffer_amplitude_ps | the phase buffer's part, ph0 less p0 |
+    | split_error_ps | amplitude of ph0's modulation less the sum of the two parts |
+    | error_transfer | abs(1 / (1 + G)) at the ripple frequency |
+    | fm_ratio | ring amplitude over Kv x vring ripple / (2 pi fm f0), the part that vring alone explains |
+    | fm_phase_deg | phase of the ring's modulation against that prediction |
+    | vring_ripple_mv | amplitude of vring at the ripple frequency |
+    | ring_frequency_hz | mean ph0 frequency over the fitted window |
+    | edges | ph0 rising edges fitted |
+    | ripple_periods | ripple periods in the fitted window |
+    | step_s | largest time step of the run, the first of RIPPLE_STEPS for the process that held |
+    """
     if steps is None:
         if corner.process not in RIPPLE_STEPS:
             raise spice.SimulationError(f"no ripple time steps for process {corner.process}")

@@ -1,5 +1,3 @@
-"""Settling-run measurements of the loop bench: run length, drift, step state and model agreement."""
-
 import math
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Running ngspice decks from the command benches and reading what they write."""
-
 import os
 import re
 import resource

@@ -1,5 +1,3 @@
-"""Reading signoff sim's folders, judging their values against the limits, and writing study pages."""
-
 import argparse
 import csv
 import datetime

@@ -1,5 +1,3 @@
-"""Band and control sweeps of the ring in one transient: schedule, deck and measurement."""
-
 import numpy as np
 
 from .measure import MeasurementError, crossings

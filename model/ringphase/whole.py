@@ -1,5 +1,3 @@
-"""Parts of the whole-IP transistor deck that the loop and power benches share."""
-
 import resource
 import sys
 
