@@ -46,10 +46,11 @@ wireload: venv
 	PYTHONPATH=model $(PY) benches/wireload.py report $(if $(WHOLE),--whole $(WHOLE)) || exit 1 ; \
 	exit $$status
 
-# tuning curves and phase noise from a whole run's tt folders: make plots RUN=build/signoff/ringphase
+# tuning curves, lock transient and phase noise from a whole run's tt folders: make plots RUN=build/signoff/ringphase
 RUN ?= build/signoff/ringphase
 plots: venv
 	PYTHONPATH=model $(PY) benches/plot_tuning.py $(RUN)/spec/vco tt doc/plots/tuning_curves.png
+	PYTHONPATH=model $(PY) benches/plot_lock.py $(RUN)/spec/loop/tt $(RUN)/spec/lock/tt doc/plots/lock_transient.png
 	PYTHONPATH=model $(PY) benches/plot_noise.py $(RUN)/spec/noise/tt doc/plots/phase_noise.png
 
 # the logic through the stock OpenROAD flow to a routed block, then its figures; work folder build/flow
@@ -61,7 +62,7 @@ flow-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python that has the klayout module"; exit 1; }
 	$(PYTHON_EXE) benches/plot_layout.py build/flow/results/asap7/ctrl/base/6_final.gds doc/plots/logic_layout.png
 
-# each chosen bench at the four crossings, then doc/crossings.md: make crossings BENCHES=fa CASES=ss-cold JOBS=3
+# each chosen bench at the six crossings, then doc/crossings.md: make crossings BENCHES=fa CASES=ss-cold JOBS=3
 crossings: venv
 	PYTHONPATH=model $(PY) benches/crossings.py run $(if $(BENCHES),--bench "$(BENCHES)") $(if $(CASES),--case "$(CASES)") $(if $(JOBS),--jobs $(JOBS)) ; status=$$? ; \
 	PYTHONPATH=model $(PY) benches/crossings.py report || exit 1 ; \

@@ -429,9 +429,9 @@ make demo     # the loop and lock benches at tt side by side, and doc/plots/lock
 make check    # pytest, then signoff run on signoff/ringphase.toml and the CPU report
 make startup  # the power-on case at ff and -40 C
 make wireload # every bench at wload = 2, then doc/wireload.md against the last whole run
-make crossings # the vco, phases, model, cp and fa benches at four crossings, then doc/crossings.md
+make crossings # the vco, phases, model, cp and fa benches at six crossings, then doc/crossings.md
 make fa-sweep # the adder deck at ss for every w of 40 to 63, then doc/fa_sweep.md
-make plots RUN=../clone/build/signoff/ringphase    # tuning curves and phase noise from a whole run
+make plots RUN=../clone/build/signoff/ringphase    # tuning curves, lock transient and phase noise from a whole run
 make datasheet CLONE=../clone WHOLE=...            # doc/datasheet.md and the results table above
 ```
 
