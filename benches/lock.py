@@ -8,7 +8,7 @@ from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie
 from ringphase.netlist import NetlistError
 from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
 from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, StepHold, at_shorter_steps, calibrated_ring, detector_idle,
-                             main_run, pwl_clock, refbuf_delay, secant_pre_runs, start_point)
+                             main_run, pwl_clock, refbuf_delay, secant, start_point)
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -19,13 +19,23 @@ MAIN_CYCLES = 10
 STEP_CYCLE = 3
 RSTB_RELEASE_S = 4e-9
 SETTLED_S = 2e-9
-FIRST_FB_WITHIN = 0.5           # of a feedback period after the reset's release (0.41 to 0.71 ns seen)
-# 150 to 200 ppm left the main run drifting up to 0.8 ps a cycle at tt, which the step's charge
-# baseline does not take off
-FREQUENCY_TOLERANCE = 1e-4
-# started from the fitted ring, tt took all of four runs: the frequency read over a pre-run's
-# 2.5 ns scatters by about 100 ppm, which the secant's slope follows
-PRE_RUNS = 6
+FIRST_FB_WITHIN = 0.25          # of a feedback period after the reset's release (0.40 to 0.73 ns seen)
+
+# PRE-RUN READING
+# The whole deck's ring slows by about 90 ppm from 3 to 13 ns at tt while its start settles,
+# and its period wobbles by up to 0.35 ps, repeating every 3 (ff) to 8 (tt) periods. It is
+# therefore read over the span of the main run's first two reference cycles, with a sine
+# fitted to the wobble.
+READ_FROM_S = 4.5e-9
+READ_STOP_S = 12.5e-9
+FREQUENCY_TOLERANCE = 3e-5      # 50 ppm is 0.2 ps a reference cycle
+# the fitted slope read 1.2 % above the whole deck's own at tt, from two readings 0.18 mV apart
+SLOPE_SPREAD = 0.03
+DRIFT_LIMIT = 1e-4              # vring's move across the reading, through the slope
+PRE_RUNS = 4
+# At ff the last whole run's lock call and two later runs at wload = 1 all ended at 2 ps, and
+# the stalled 3 ps attempt of a 12.5 ns reading cost about 2.4 CPU-minutes, so ff starts at 2 ps.
+STEPS = dict(WHOLE_STEPS, ff=[2e-12, 1e-12])
 WAVES = ["refo", "fb", "ph0", "vctrl", "c1", "vring"]
 
 
@@ -68,7 +78,9 @@ def top_instance(band, trim, rstb="rstb", fa_rstb="fa_rstb"):
     )
 
 
-def transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop_s, title, step):
+def transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop_s, title, step, release_s=RSTB_RELEASE_S):
+    rstb_line = (f"VRSTB rstbsrc 0 PWL(0 0 {release_s:.4e} 0 {release_s + EDGE_S:.4e} {{vdd}})" if release_s
+                 else "VRSTB rstbsrc 0 0")
     ref_line = (f"VREF refsrc 0 {pwl_clock(ref_times, corner.vdd)}" if ref_times
                 else "VREF refsrc 0 0")
     return f"""{title}
@@ -76,7 +88,7 @@ def transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop_s, title, 
 .include {spice.ROOT / "cells" / "ringphase.sp"}
 {supplies()}{ref_line}
 RREF refsrc ref 50
-VRSTB rstbsrc 0 PWL(0 0 {RSTB_RELEASE_S:.4e} 0 {RSTB_RELEASE_S + EDGE_S:.4e} {{vdd}})
+{rstb_line}
 RRSTB rstbsrc rstb 1k
 VFARSTB farstbsrc 0 PWL(0 0 2.0n 0 2.02n {{vdd}})
 RFARSTB farstbsrc fa_rstb 1k
@@ -110,39 +122,60 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     """
     return at_shorter_steps(
         lambda steps: transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, steps),
-        WHOLE_STEPS[corner.process])
+        STEPS[corner.process])
 
 
 def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, steps):
     folder = corner.folder / "transistor"
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(KIT, folder)
-
-    # pre-runs with the reference held low, up to the first feedback edge after reset. The
-    # whole deck loads the ring a little differently from the fitted decks, so its own
-    # frequency sets vctrl and vring (secant steps). The ring starts from its operating point,
-    # so its first feedback edge moves with the start values and is read from the last pre-run.
-    pre_stop = RSTB_RELEASE_S + FIRST_FB_WITHIN * N_LOCK / F_TARGET_HZ
-
     hold = StepHold(steps)
 
-    def pre_run(vctrl, vring):
+    def whole_run(vctrl, vring, stop, title, release_s, name):
         _, step = spice.run_stepped(
-            lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], pre_stop,
-                                         "whole transistor deck, reference held low", step),
-            folder, "pre", hold.steps)
+            lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], stop, title, step, release_s),
+            folder, name, hold.steps)
         hold.took(step)
         time, waves = spice.read_wrdata(folder / "tr.dat", WAVES)
         return time, waves, step
 
+    # The pre-runs hold the divider in reset as well as the reference, because a feedback edge
+    # with no reference edge sets DN and pulls vctrl down. The whole deck loads the ring a little
+    # differently from the fitted decks, so its own frequency sets vctrl and vring.
+    def read(vctrl, vring):
+        time, waves, step = whole_run(vctrl, vring, READ_STOP_S,
+                                      "whole transistor deck, reference held low, divider in reset", None, "read")
+        edges = measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise")
+        frequency = measure.fitted_frequency(edges, READ_FROM_S, READ_STOP_S)
+        window = edges[(edges >= READ_FROM_S) & (edges <= READ_STOP_S)]
+        half = (window.size - 1) // 2
+        return dict(frequency=frequency, step=step,
+                    drift_v=measure.settled_drift(time, waves["vring"], window),
+                    vring=measure.wave_mean(time, waves["vring"], window[half], window[2 * half]))
+
+    # The ring starts from its operating point, so its first feedback edge moves with the start
+    # values (0.22 ns for 0.18 mV of vctrl at tt). It is taken from a run with the main run's own
+    # start, and if that run falls to a shorter step the ring is read again at that step.
     clock = CpuClock()
-    pre = secant_pre_runs(pre_run, vctrl, vring, slope_hz_per_v, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
-                          RSTB_RELEASE_S, SETTLED_S, corner.vdd)
+    while True:
+        pre = secant(read, vctrl, vring, slope_hz_per_v, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
+                     DRIFT_LIMIT, SLOPE_SPREAD)
+        vctrl, vring = pre["vctrl"], pre["vring"]
+        time, waves, step = whole_run(vctrl, vring, RSTB_RELEASE_S + FIRST_FB_WITHIN * T_REF_S,
+                                      "whole transistor deck, reference held low", RSTB_RELEASE_S, "pre")
+        if step == pre["step"]:
+            break
+    fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
+    fbs = fbs[fbs > RSTB_RELEASE_S]
+    if fbs.size < 1:
+        raise BenchError(f"pre-run: no feedback edge in {time[-1] * 1e9:.2f} ns")
+    print(f"# start at {step * 1e12:g} ps: vctrl {vctrl:.5f} V, vring {vring:.5f} V, "
+          f"first feedback edge {fbs[0] * 1e9:.4f} ns", file=sys.stderr)
     pre_cpu = clock.seconds()
-    vctrl, vring, step, error = pre["vctrl"], pre["vring"], pre["step"], pre["error"]
+    error = pre["error"]
 
     # the buffered reference edges on the feedback edges the ring would give alone
-    refo_times = pre["first_fb"] + T_REF_S * np.arange(MAIN_CYCLES + 1)
+    refo_times = fbs[0] + T_REF_S * np.arange(MAIN_CYCLES + 1)
     refo_times[STEP_CYCLE:] -= STEP_S
     ref_times = list(refo_times - refbuf_delay_s)
     stop = refo_times[-1] + T_REF_S / 2

@@ -41,3 +41,13 @@ def test_step_correction_needs_the_cycles_around_the_step():
     time, c1, vctrl, refs = filter_waves([0.0] * 11)
     with pytest.raises(lock.BenchError):
         lock.step_correction(time, c1, vctrl, refs[:5], C1_F, C2_F, 15e-6)
+
+
+def test_the_reading_deck_holds_the_divider_in_reset_and_the_main_deck_releases_it(tmp_path):
+    corner = lock.spice.Corner("tt", folder=tmp_path)
+    reading = lock.transistor_deck(corner, 13, 9, 0.4, 0.4, [], 12.5e-9, "reading", 4.5e-12, None)
+    main = lock.transistor_deck(corner, 13, 9, 0.4, 0.4, [], 12.5e-9, "reading", 4.5e-12)
+    assert "VRSTB rstbsrc 0 0\n" in reading
+    assert "VRSTB rstbsrc 0 PWL(0 0 4.0000e-09 0 4.0200e-09 {vdd})\n" in main
+    differ = [pair for pair in zip(reading.splitlines(), main.splitlines()) if pair[0] != pair[1]]
+    assert len(differ) == 1 and len(reading.splitlines()) == len(main.splitlines())

@@ -7,6 +7,7 @@ from ringphase.measure import (
     crossings,
     cycle_counts,
     duty_cycle,
+    fitted_frequency,
     flying_adder_edge_steps,
     flying_adder_frequency,
     flying_adder_picks,
@@ -18,8 +19,10 @@ from ringphase.measure import (
     peak_abs,
     peak_to_peak,
     phase_errors,
+    settled_drift,
     spacing_errors,
     time_interval_error,
+    wave_mean,
 )
 
 F_RING = 3.0e9
@@ -102,6 +105,90 @@ def test_mean_frequency_uses_whole_cycles():
 def test_mean_frequency_bad_input(edges):
     with pytest.raises(MeasurementError):
         mean_frequency(edges)
+
+
+def test_fitted_frequency_reads_only_the_window():
+    slow = np.arange(8) * 2 * T_RING
+    edges = np.concatenate([slow, slow[-1] + 2 * T_RING + np.arange(20) * T_RING])
+    start = edges[8] + T_RING / 2
+    assert fitted_frequency(edges, start, edges[-1]) == pytest.approx(F_RING, rel=1e-9)
+    assert fitted_frequency(edges, 0, slow[-1]) == pytest.approx(F_RING / 2, rel=1e-9)
+
+
+def test_fitted_frequency_against_a_wobble():
+    # 0.25 ps every 7.7 periods moves the first and last edges by 96 ppm over 13 periods,
+    # and a plain line by 54 ppm
+    cycles = np.arange(14)
+    edges = 3e-9 + cycles * T_RING + 0.25 * PS * np.sin(2 * np.pi * cycles / 7.7 + 1.0)
+    assert mean_frequency(edges) / F_RING - 1 > 80e-6
+    assert 1 / np.polyfit(cycles, edges, 1)[0] / F_RING - 1 > 40e-6
+    assert fitted_frequency(edges, 0, 1) == pytest.approx(F_RING, rel=1e-6)
+
+
+def test_fitted_frequency_against_a_three_period_pattern():
+    cycles = np.arange(24)
+    edges = 3e-9 + cycles * T_RING / 1.001 + PS * np.array([0.06, -0.07, 0.01])[cycles % 3]
+    assert fitted_frequency(edges, 0, 1) == pytest.approx(1.001 * F_RING, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    (np.arange(12) * 1e-9, 0, 6.5e-9),
+    (np.arange(12) * 1e-9, 9e-9, 1e-9),
+    (np.r_[np.arange(5), 6, 5, np.arange(7, 12)] * 1e-9, 0, 12e-9),
+    (np.r_[np.arange(5), np.nan, np.arange(6, 12)] * 1e-9, 0, 12e-9),
+    ([], 0, 5e-9),
+])
+def test_fitted_frequency_bad_input(edges, start, stop):
+    with pytest.raises(MeasurementError):
+        fitted_frequency(edges, start, stop)
+
+
+def test_wave_mean_of_a_ramp():
+    time = np.linspace(0, 10e-9, 101)
+    wave = 0.4 + 1e3 * time
+    assert wave_mean(time, wave, 2e-9, 6e-9) == pytest.approx(0.400004, abs=1e-12)
+    assert wave_mean(time, wave, 2.05e-9, 2.15e-9) == pytest.approx(0.4000021, abs=1e-12)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 2e-9), (2e-9, 11e-9), (3e-9, 3e-9), (4e-9, 3e-9)])
+def test_wave_mean_window_outside_the_wave_fails(window):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        wave_mean(time, np.full_like(time, 0.4), *window)
+
+
+def test_wave_mean_bad_input():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        wave_mean(time, np.full(100, 0.4), 1e-9, 2e-9)
+    wave = np.full_like(time, 0.4)
+    wave[50] = np.nan
+    with pytest.raises(MeasurementError):
+        wave_mean(time, wave, 1e-9, 9e-9)
+
+
+def test_settled_drift_sign_and_size():
+    time = np.linspace(0, 10e-9, 1001)
+    edges = 1e-9 + np.arange(12) * T_RING     # 11 periods, so the halves take 5 each
+    half_span = 5 * T_RING
+    for rate in (2e3, -2e3):
+        wave = 0.4 + rate * time
+        assert settled_drift(time, wave, edges) == pytest.approx(rate * half_span, rel=1e-6)
+    assert settled_drift(time, np.full_like(time, 0.4), edges) == pytest.approx(0, abs=1e-15)
+
+
+def test_settled_drift_ignores_a_ripple_of_whole_periods():
+    time = np.linspace(0, 10e-9, 20001)
+    edges = 1e-9 + np.arange(12) * T_RING
+    wave = 0.4 + 0.01 * np.sin(2 * np.pi * F_RING * time)
+    assert abs(settled_drift(time, wave, edges)) < 1e-7
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9], [1e-9, 3e-9, 2e-9], [1e-9, 2e-9, 12e-9]])
+def test_settled_drift_bad_input(edges):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        settled_drift(time, np.full_like(time, 0.4), edges)
 
 
 def test_frequency_error_ppm():

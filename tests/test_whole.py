@@ -116,3 +116,56 @@ def test_a_secant_across_two_steps_falls_back_to_the_given_slope():
     assert abs(pre["error"]) < 1e-4 and pre["runs"] == 3
     assert pre["step"] == 3e-12
     assert pre["vctrl"] == pytest.approx(0.40 + 1e6 / 8e9, abs=2e-6)
+
+
+# READINGS TAKEN OFF THROUGH THE SLOPE
+
+def reader(frequency_of, drifts=None, settled_vring=0.395):
+    """A reading at 3 ps whose ring runs at frequency_of(vctrl); drifts gives drift_v run by run."""
+    calls = []
+    drifts = iter(drifts or [])
+
+    def read(vctrl, vring):
+        calls.append((vctrl, vring))
+        return dict(frequency=frequency_of(vctrl), drift_v=next(drifts, 0.0), vring=settled_vring, step=3e-12)
+    return read, calls
+
+
+def spread_runs(read, slope=8e9, runs=4):
+    return whole.secant(read, 0.40, 0.40, slope, TARGET_HZ, 3e-5, runs, 1e-4, 0.03)
+
+
+def test_one_reading_is_taken_off_through_the_slope():
+    read, calls = reader(lambda vctrl: TARGET_HZ * (1 - 700e-6) + 8e9 * (vctrl - 0.40))
+    pre = spread_runs(read)
+    assert pre["runs"] == len(calls) == 1
+    assert pre["error"] == pytest.approx(-700e-6)
+    assert pre["vctrl"] == pytest.approx(0.40 + 700e-6 * TARGET_HZ / 8e9, abs=1e-9)
+    # vring moves from the level it settled to, not from its start value
+    assert pre["vring"] == pytest.approx(0.395 + 700e-6 * TARGET_HZ / 8e9, abs=1e-9)
+
+
+def test_a_large_error_is_read_again_and_the_secant_slope_lands_on_target():
+    def ring(vctrl):
+        return TARGET_HZ * (1 + 2000e-6) + 7.2e9 * (vctrl - 0.40)
+
+    read, calls = reader(ring)
+    pre = spread_runs(read)
+    # 2000 ppm through a slope 10 % off leaves 200 ppm, which the two readings' secant takes off
+    assert pre["runs"] == len(calls) == 2
+    assert pre["error"] == pytest.approx(200e-6, rel=0.01)
+    assert ring(pre["vctrl"]) == pytest.approx(TARGET_HZ, rel=1e-9)
+
+
+def test_a_reading_while_vring_still_moves_does_not_count():
+    read, calls = reader(lambda vctrl: TARGET_HZ, drifts=[1e-4, 2e-6])
+    pre = spread_runs(read)
+    assert pre["runs"] == 2
+    # 0.1 mV through 8 GHz/V is 267 ppm, over the 100 ppm allowed; the next run starts from the settled level
+    assert calls[1] == (0.40, 0.395)
+
+
+def test_vring_that_never_settles_fails():
+    read, _ = reader(lambda vctrl: TARGET_HZ, drifts=[1e-4] * 3)
+    with pytest.raises(measure.MeasurementError, match="vring drifting 267 ppm"):
+        spread_runs(read, runs=3)

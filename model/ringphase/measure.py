@@ -73,6 +73,57 @@ def mean_frequency(edge_times):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def fitted_frequency(edge_times, start, stop, shortest=3, longest_share=0.6):
+    """Frequency of a line fitted through the rising edges between start and stop, fitted
+    together with a sine of the period (in cycles) that leaves the least residual.
+
+    A wobble of the period that repeats every few cycles moves the first and the last edge,
+    and a plain line too, by tens of ppm over a short window. The sine's period is searched
+    from shortest cycles up to longest_share of the window, so that it spans at least 1.7
+    of its periods.
+    """
+    edges = _times("edge_times", edge_times, 2)
+    if not start < stop:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is empty")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    cycles = np.arange(inside.size, dtype=float)
+    longest = longest_share * (inside.size - 1)
+    if inside.size < 8 or longest < shortest:
+        raise MeasurementError(f"{inside.size} edges between {start:g} and {stop:g} s, "
+                               f"at least {int(np.ceil(shortest / longest_share)) + 1} needed")
+    line = np.column_stack([np.ones_like(cycles), cycles])
+    best = None
+    for period in np.arange(shortest, longest + 1e-9, 0.05):
+        angle = 2 * np.pi * cycles / period
+        model = np.column_stack([line, np.sin(angle), np.cos(angle)])
+        coefficients = np.linalg.lstsq(model, inside, rcond=None)[0]
+        residual = float(np.sum((model @ coefficients - inside) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, coefficients[1])
+    return 1 / best[1]
+
+
+def wave_mean(time, wave, start, stop):
+    """Time average of a wave between two times inside it."""
+    time = _times("time", time, 2)
+    wave = _samples("wave", wave, 2)
+    if wave.size != time.size:
+        raise MeasurementError(f"time has {time.size} points and the wave {wave.size}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is not inside the wave ({time[0]:g} to {time[-1]:g} s)")
+    points = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    return float(np.trapezoid(np.interp(points, time, wave), points) / (stop - start))
+
+
+def settled_drift(time, wave, edge_times):
+    """Mean of a wave over the later half of the whole periods between the edges, less its mean over the earlier half."""
+    edges = _times("edge_times", edge_times, 3)
+    half = (edges.size - 1) // 2
+    early = wave_mean(time, wave, edges[0], edges[half])
+    late = wave_mean(time, wave, edges[half], edges[2 * half])
+    return late - early
+
+
 def frequency_error_ppm(f_measured, f_ideal):
     f_measured = float(f_measured)
     if not np.isfinite(f_measured):

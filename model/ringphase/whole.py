@@ -150,9 +150,7 @@ def secant_pre_runs(run, vctrl, vring, slope_hz_per_v, target_hz, tolerance, run
     gives (time, waves, step) with waves fb, ph0 and vring. The frequency is read between
     settled_s and that edge, and the slope comes from the last two runs once there are two.
     """
-    given_slope = slope_hz_per_v
-    tried = []
-    for attempt in range(runs):
+    def read(vctrl, vring):
         time, waves, step = run(vctrl, vring)
         fbs = measure.crossings(time, waves["fb"], vdd / 2, "rise")
         fbs = fbs[fbs > release_s]
@@ -160,11 +158,38 @@ def secant_pre_runs(run, vctrl, vring, slope_hz_per_v, target_hz, tolerance, run
             raise measure.MeasurementError(f"pre-run: no feedback edge in {time[-1] * 1e9:.2f} ns")
         settled = (time > settled_s) & (time < fbs[0])
         frequency = measure.mean_frequency(measure.crossings(time[settled], waves["ph0"][settled], vdd / 2, "rise"))
+        return dict(frequency=frequency, vring=float(np.mean(waves["vring"][settled])), step=step, first_fb=float(fbs[0]))
+
+    return secant(read, vctrl, vring, slope_hz_per_v, target_hz, tolerance, runs)
+
+
+def secant(read, vctrl, vring, slope_hz_per_v, target_hz, tolerance, runs, drift_limit=None, slope_spread=None):
+    """Secant steps on vctrl, with vring moved alongside, until read(vctrl, vring) finds the ring on target.
+
+    read gives the frequency, the level vring settled to, the step and, if it reads it, drift_v
+    (how far vring still moved across the reading). Without slope_spread a reading counts once its error is
+    within the tolerance, and its own start values are kept. With slope_spread every reading's
+    error is taken off through the slope, and the readings stop once the error times the
+    slope's spread is within the tolerance. Either way the drift, taken through the slope,
+    must be within drift_limit (the tolerance if None).
+    """
+    drift_limit = tolerance if drift_limit is None else drift_limit
+    given_slope = slope_hz_per_v
+    tried = []
+    for attempt in range(runs):
+        reading = read(vctrl, vring)
+        frequency, step = reading["frequency"], reading["step"]
         error = frequency / target_hz - 1
+        drift = reading.get("drift_v", 0.0) * slope_hz_per_v / target_hz
         print(f"# pre-run {attempt} at {step * 1e12:g} ps: vctrl {vctrl:.5f} V, vring {vring:.5f} V, "
-              f"{frequency / 1e9:.5f} GHz, first feedback edge {fbs[0] * 1e9:.4f} ns", file=sys.stderr)
-        if abs(error) < tolerance:
-            return dict(vctrl=vctrl, vring=vring, first_fb=float(fbs[0]), step=step, error=error, runs=attempt + 1)
+              f"{frequency / 1e9:.5f} GHz ({error * 1e6:+.0f} ppm)"
+              + (f", vring drift {drift * 1e6:+.0f} ppm" if "drift_v" in reading else "")
+              + (f", first feedback edge {reading['first_fb'] * 1e9:.4f} ns" if "first_fb" in reading else ""),
+              file=sys.stderr)
+        settled = abs(drift) < drift_limit
+        if slope_spread is None and settled and abs(error) < tolerance:
+            return dict(reading, vctrl=vctrl, vring=vring, error=error, drift=drift, runs=attempt + 1)
+
         # a shorter step reads the ring faster (about 400 ppm from 3 to 2 ps at ff), so a secant
         # across two steps is wrong, and the slope starts again from the one given
         tried.append((vctrl, frequency, step))
@@ -174,9 +199,12 @@ def secant_pre_runs(run, vctrl, vring, slope_hz_per_v, target_hz, tolerance, run
                 slope_hz_per_v = given_slope
             elif f1 != f0 and v1 != v0:
                 slope_hz_per_v = (f1 - f0) / (v1 - v0)
-        vring = float(np.mean(waves["vring"][settled])) - error * target_hz / slope_hz_per_v
+        vring = reading["vring"] - error * target_hz / slope_hz_per_v
         vctrl -= error * target_hz / slope_hz_per_v
-    raise measure.MeasurementError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {runs} runs")
+        if slope_spread is not None and settled and abs(error) * slope_spread < tolerance:
+            return dict(reading, vctrl=vctrl, vring=vring, error=error, drift=drift, runs=attempt + 1)
+    raise measure.MeasurementError(f"pre-run: the ring stayed {error * 1e6:.0f} ppm off after {runs} runs"
+                                   + (f", vring drifting {drift * 1e6:.0f} ppm" if abs(drift) >= drift_limit else ""))
 
 
 class StepHold:
