@@ -79,6 +79,11 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The scatter of the pre-run's reading was traced at tt on the wire-load study's last pre-run at wload = 2, run again to 12 ns with the divider held (and once with wload = 1), and on the last whole run's transistor run. Two things move the reading. First, vring is still settling from its start value: it rises 0.09 mV between 2 and 3 ns and then falls 0.02 mV by 12 ns, about 240 and 50 ppm of the ring's frequency, so a window from 2 ns to the first feedback edge reads the ring low by an amount that depends on where that edge falls (4.43 to 4.75 ns over six pre-runs whose vctrl stayed within 0.3 mV, so 7 or 8 periods). Second, the period wobbles by 0.15 ps (450 ppm) from cycle to cycle, because the adder's picks at w = 44 repeat only every 11 ring periods. Windows of 11 periods started anywhere from 1.5 to 8 ns still spread over 127 ppm at wload = 2 and 270 ppm at wload = 1, so whole patterns alone do not bring the reading within the bench's 100 ppm. Starting the ring nearer its running state (vring and the regulator's gate from the previous pre-run's end) and reading whole patterns after about 3 ns would, but it lengthens every pre-run and the main run by about 3 ns (about 6 CPU-minutes over the three calls). Not built, because the whole run is already over its CPU budget.
 - The fitted ring decks lacked the top's 0.15 fF wire load on the ring and phase nets. They carry it now.
 - The correction after the 10 ps step read 0.05 at tt, because the transistor run starts 5 to 10 ps from the whole deck's own lock point and the pump's baseline charge hid the step. The charge of the three cycles before the step is now subtracted, which reads 0.83 at tt and 1.18 at ss on the same waveforms.
+- With the pre-runs read before the first feedback edge, the lock bench's main run at tt ran 200 to 240 ppm slow over its first cycles (error slope 1.15 ps a cycle before the step), and the ss run gave 0.60 ps a cycle. We ran the whole deck at tt from the bench's start with the reference and the divider held, to 14 ns, then 0.18 mV higher to 13 ns, and once with the adder held in reset too, and ran ff the same way to 13 ns. Two things set the reading apart from the main run:
+  - The ring keeps slowing while the start settles. Over windows of 16 periods it reads -666 ppm from 3.1 ns and -756 ppm from 8.4 ns at tt, so a reading that ends at the first feedback edge (about 4.5 ns) reads 200 ppm faster than the ring runs over the main run's first two cycles. By 12 ns vctrl sinks 5.5 uV below the C1 node (about 2 nA leaves vctrl through R1), and from 3 to 12 ns vring falls 18 uV, which accounts for about half of the slowing. The rest is not traced. At ff the ring moves by less than 25 ppm from 1 ns on.
+  - The period wobbles by up to 0.35 ps and repeats every 7.7 periods at tt and every 3 at ff (0.15 ps there). It stays the same with the adder held in reset, so it does not come from the adder's picks, and the 11-period pattern of w = 44 named in the note above is not its cause. From 3 to 13 ns windows of 11 periods spread over 258 ppm at tt, more than windows of 8, so whole adder patterns do not help.
+- The pre-runs now hold the divider in reset as well as the reference, so no feedback edge sets DN, and run to 12.5 ns. The frequency is read from 4.5 to 12.5 ns, the span of the main run's first two reference cycles, with a line fitted together with a sine of the period that fits the wobble best. Each reading's error is taken off through the slope, and the ring is read again only while that error times 3 % (the fitted slope read 1.2 % above the whole deck's at tt) exceeds 30 ppm, or while vring moves more than 100 ppm across the reading. A last run with the divider released, up to 5 ns, gives the first feedback edge. Over the main run's first two cycles the ring now reads -15, -45 and -5 ppm at tt, ss and ff (fitted the same way to the bench's own waveforms), and the error slope before the step reads 0.06, 0.20 and 0.01 ps a cycle (lock bench, schematic, wload = 1). At wload = 2 the bench gives every figure at every corner. The three calls at wload = 1 took 35.3 CPU-minutes against 34.2 before on the same machine, 8.6 and 8.4 of them in the pre-runs, with ff now started at 2 ps.
+- Most of what is left of the main run's slope comes from the pump in lock. Over the first two cycles vctrl sits 9 and 25 uV below the C1 node at tt and ss, against 5 uV in the tt pre-run, and the extra 4 and 20 uV are worth 10 and 48 ppm. The pre-runs hold the pump idle and cannot see it.
 
 ## Logic flow
 

@@ -108,16 +108,16 @@ Of 74 row places, 52 met, 1 met (stretch), 5 missed (stretch), 10 missing, 6 not
 | band_overlap | ss temp=110 | at least 5 | % | 85.4086 | 87.2826 | +1608.2 % | +1645.7 % | +37.5 pt | met |  |
 | band_overlap | ff temp=-40 | at least 5 | % | 158.326 | 158.92 | +3066.5 % | +3078.4 % | +11.9 pt | met |  |
 | band_overlap | ff temp=110 | at least 5 | % | 83.2072 | 83.807 | +1564.1 % | +1576.1 % | +12.0 pt | met |  |
-| lock_tt | tt | at most 25 | ps | 12.1215 | missing | +51.5 % | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock | tt | at most 25 | ps | 12.1215 | missing | +51.5 % | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock | ss | at most 25 | ps | 19.9612 | missing | +20.2 % | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock | ff | at most 25 | ps | 10.0908 | missing | +59.6 % | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock_count | tt | at most 0 |  | 0 | missing | +0 (abs.) | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock_count | ss | at most 0 |  | 0 | missing | +0 (abs.) | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock_count | ff | at most 0 |  | 0 | missing | +0 (abs.) | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock_correction | tt | at least 0.5, at most 2 |  | 0.894725 | missing | +55.3 % | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock_correction | ss | at least 0.5, at most 2 |  | 1.05284 | missing | +47.4 % | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
-| lock_correction | ff | at least 0.5, at most 2 |  | 0.830488 | missing | +58.5 % | missing | missing | missing | At tt with wload = 2 the transistor run's six pre-runs read the whole deck at -347, -183, +373, +137, -170 and +123 ppm (against 3.0 GHz) with vctrl held within 0.3 mV, and did not come within the bench's 100 ppm, so the lock bench stopped without figures at tt. The pre-run reads the frequency over the 2.5 ns before the first feedback edge, which scatters by about 150 to 350 ppm here, so the bench's pre-run rule failed and nothing was seen of the loop itself; the cause of the scatter is not found. A failed corner leaves the row without a value at every corner in the study's table, so ss and ff are given here from the bench's printed figures (all met): lock 21.9 and 9.95 ps, lock_count 0 and 0, lock_correction 1.11 and 0.85. |
+| lock_tt | tt | at most 25 | ps | 12.1215 | missing | +51.5 % | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock | tt | at most 25 | ps | 12.1215 | missing | +51.5 % | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock | ss | at most 25 | ps | 19.9612 | missing | +20.2 % | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock | ff | at most 25 | ps | 10.0908 | missing | +59.6 % | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock_count | tt | at most 0 |  | 0 | missing | +0 (abs.) | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock_count | ss | at most 0 |  | 0 | missing | +0 (abs.) | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock_count | ff | at most 0 |  | 0 | missing | +0 (abs.) | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock_correction | tt | at least 0.5, at most 2 |  | 0.894725 | missing | +55.3 % | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock_correction | ss | at least 0.5, at most 2 |  | 1.05284 | missing | +47.4 % | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
+| lock_correction | ff | at least 0.5, at most 2 |  | 0.830488 | missing | +58.5 % | missing | missing | missing | The study's lock call stopped at tt with wload = 2. Its six pre-runs read the whole deck 123 to 373 ppm from 3.0 GHz with vctrl held within 0.3 mV, never within the bench's 100 ppm, so the bench gave no figure and the row has no value at any corner here. The pre-runs then read the ring over the 2.5 ns before the first feedback edge, while it was still slowing from its start and its period wobbled by up to 0.35 ps (Design failures, Loop bench). They now read it over the main run's first two reference cycles. Run alone with that bench at wload = 2 (signoff sim signoff/ringphase.toml lock --at wload=2 at tt, ss and ff, schematic), on netlists that carry the widened regulator of de58667 and not the regulator of the study's 70cfcc1, every lock row is met, with lock 11.0, 15.5 and 10.1 ps at tt, ss and ff, lock_count 0 at each, lock_correction 0.83, 0.91 and 0.77. The study has not been run again, so its table is as it was. |
 | settling | tt | at most 25 | ps | 6.78735 | 6.53781 | +72.9 % | +73.8 % | +1.0 pt | met |  |
 | settling | ss | at most 25 | ps | 3.50462 | 3.01107 | +86.0 % | +88.0 % | +2.0 pt | met |  |
 | settling | ff | at most 25 | ps | 4.54101 | 4.72939 | +81.8 % | +81.1 % | -0.8 pt | met |  |
