@@ -73,6 +73,11 @@ FLOW = [
     ("gray_slack_ns", "worst slack of the Gray bus into the synchroniser, one fb period (ns)"),
 ]
 
+DRIFT = [
+    ("drift_mv", "vctrl move after lock, the larger of warming and cooling (mV)"),
+    ("drift_margin_mv", "moved vctrl inside the control window, least (mV)"),
+]
+
 
 # figures beside the rows, a table a bench, every corner
 DETAILS = [
@@ -182,6 +187,24 @@ def named_table(run, bench, corners, names, header):
             raise DatasheetError(f"{bench} at {', '.join(missing)} printed no {name}")
         lines.append([label] + [figure_text(columns[corner][name]) for corner in corners])
     return table(header + list(corners), lines)
+
+
+def drift_table(run):
+    """Drift after lock at each corner, the larger move and the least margin over its two vco calls."""
+    calls = {}
+    for log in sorted((Path(run) / "spec" / "vco").glob("*/command.log")):
+        calls.setdefault(log.parent.name.split("_")[0], []).append(read_printed(log))
+    lines = []
+    for name, label in DRIFT:
+        cells = []
+        for corner in CORNERS:
+            found = [figures.get(name) for figures in calls.get(corner, [])]
+            if len(found) != 2 or None in found or not all(math.isfinite(value) for value in found):
+                raise DatasheetError(f"vco at {corner} printed {name} in {sum(v is not None for v in found)} of "
+                                     f"{len(found)} calls, two are needed")
+            cells.append(figure_text(max(found, key=abs) if name == "drift_mv" else min(found)))
+        lines.append([label] + cells)
+    return table(["figure"] + list(CORNERS), lines)
 
 
 def faults_text(report):
@@ -309,6 +332,7 @@ def compose(arguments):
         "JITTER": "Noise bench, ps rms from 10 kHz to 125 MHz, from the same run.\n\n"
                   + named_table(run, "noise", list(CORNERS), JITTER, ["source"]),
         "DETAILS": details_text(run),
+        "DRIFT": drift_table(run),
         "FLOW": "Flow bench (routed logic, stock OpenROAD flow), from the same run.\n\n"
                 + named_table(run, "flow", ["tt"], FLOW, ["figure"]),
         "WIRELOAD": study_margins(limits, read_values(Path(arguments.wireload_whole) / "spec" / "values.csv"),

@@ -1,12 +1,15 @@
 import argparse
+import copy
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ringphase import tuning
+from ringphase import spice, tuning
 from ringphase.measure import MeasurementError, crossings
-from ringphase.spice import Corner, SimulationError, read_wrdata, record_cpu, run_stepped
+from ringphase.ring import nearest_band, phy_loads
+from ringphase.spice import Corner, SimulationError, read_wrdata, record_cpu
 
 BANDS = tuning.BANDS
 PHASES = 8
@@ -21,22 +24,23 @@ WAVES = ["p0", "p4", "vring", "vctrl"]
 # trap step reads the frequency 2000 ppm low at 2.7 GHz and the error grows with
 # (step x f)^2, so 4.5 ps reads about 1400 ppm low at 3 GHz.
 STEP = 4.5e-12
-# The restorers' assisted falling edge on x reaches 110 V/ns on band 0 near 9 GHz. There
-# the probe run stalled at 4.5 ps at ss and -40 C, and at 4.5 and 3 ps at ff and -40 C
-# (10 to 11 GHz), and held at 3 and 2 ps. The top level's run at ff and -40 C stalled in
-# its first 20 ps at 4.5, 3 and 2 ps and held at 1 ps. A stalled run is run again whole
-# at the next step.
+# The restorers' assisted falling edge on x reaches 110 V/ns on band 0 near 9 GHz. With the
+# next stages on the phases, decks stalled at 4.5 ps on bands from 4 GHz up (tt, -40 C), and
+# at 3 ps from about 5.5 GHz, most often in their first 30 ps. Bands that the probe puts over
+# F_FAST therefore run in decks of their own from 3 ps, and every deck runs from its slowest
+# band. A stalled deck keeps the windows it finished, and the rest runs at the next step.
 RETRY_STEPS = (3e-12, 2e-12, 1e-12)
+SLOW_STEPS = (STEP,) + RETRY_STEPS
+FAST_STEPS = RETRY_STEPS
+F_FAST = 4e9
+REACH_LOW = 2.5e9
+# the last accepted points before a stall can already lean towards the runaway
+STALL_GUARD = 20e-12
 
 # window margins over the guessed period: half a period at the window ends,
 # a whole period at the three Kv levels
 END_WINDOW = 1.25
 KV_WINDOW = 1.65
-
-# the phase buffers are the ring's load, and their own load (PHY inverter, divider input
-# copy, mux input) stands as 2.5 fF a phase because it reaches the ring only through them
-PHASE_LOAD = """Xphbuf p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd 0 phbuf
-""" + "".join(f"Cph{k} ph{k} 0 {{2.5f*cfac}}\n" for k in range(PHASES))
 
 # bias with its two other outputs returned to vdd
 BIAS = """Iref vdd ibias 20u
@@ -44,17 +48,41 @@ Rref vdd ibias 200k
 Xbias ibias vdd ib vdd vdd 0 bias
 """
 
-TOP_NETS = ["vctrl", "vring", "ib", "ibias"] + [f"band{b}" for b in range(5)] + [f"p{k}" for k in range(PHASES)]
+KIT = ["INVx2_ASAP7_75t_R"]
 
-BENCH = "\n".join(
-    [
-        BIAS,
-        "Xreg vctrl vring ib vdd 0 reg",
-        "Xring vring band4 band3 band2 band1 band0 p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 ring",
-        PHASE_LOAD,
-    ]
-    + [f"Cw_{net} {net} 0 {{0.15f*wload*cfac}}" for net in TOP_NETS]
-)
+
+# NEXT STAGES
+# Every phase carries the divider's input, the adder's enabled mux gate and the PHY's first
+# stage, as in the phases bench. ph0 takes the divider's load copy in place of the divider,
+# because the ring sees the divider only through its clock buffer, which the copy repeats.
+# Each mux gate drives a stand-in for the pair gate that follows it in the adder, as the
+# PHY's first stage does for its own next stage. The pair gate's input a holds six fins of
+# gate, about 0.6 fF at the 0.1 fF a fin of the kit's INVx2 (12 fins, 1.19 fF in its
+# Liberty). The divider with the detector, and the pair and quad gates of the phases bench,
+# would add 252 devices to the 185 of the bias, regulator, ring and phase buffers, and none of
+# them loads a phase.
+MUX_NEXT_STAGE = "{0.6f*cfac}"
+
+
+def next_stages():
+    lines = [f"Xload{k} ph{k} vdd 0 div_load" for k in range(PHASES)]
+    for k in range(PHASES):
+        lines.append(f"Xmux{k} ph{k} vdd mux{k} vdd 0 fa_nand2")
+        lines.append(f"Cmux{k} mux{k} 0 {MUX_NEXT_STAGE}")
+    lines.append(phy_loads().rstrip())
+    return "\n".join(lines) + "\n"
+
+
+PHASE_NETS = [f"ph{k}" for k in range(PHASES)] + [f"mux{k}" for k in range(PHASES)]
+TOP_NETS = ["vctrl", "vring", "ib", "ibias"] + [f"band{b}" for b in range(5)] + [f"p{k}" for k in range(PHASES)]
+WIRES = [f"Cw_{net} {net} 0 {{0.15f*wload*cfac}}" for net in TOP_NETS + PHASE_NETS]
+
+RING = "\n".join([
+    "Xreg vctrl vring ib vdd 0 reg",
+    "Xring vring band4 band3 band2 band1 band0 p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 ring",
+    "Xphbuf p7 p6 p5 p4 p3 p2 p1 p0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 vdd 0 phbuf",
+])
+BENCH = "\n".join([".include kitcells.spice", BIAS, RING, next_stages()] + WIRES)
 
 
 # PROBE WINDOWS
@@ -77,60 +105,160 @@ def probe_settle(step):
 
 # RUNS
 
-def run_tuning(corner, segments, stop, name):
+RUNS = []
+
+
+def stall_time(message):
+    found = re.search(r"time\s*=\s*([-+0-9.eE]+)", message)
+    return float(found.group(1)) if found else float("nan")
+
+
+def run_stepped(make_deck, folder, name, steps):
+    """As spice.run_stepped, keeping each try's step, CPU time and the time where it stalled."""
+    folder = Path(folder)
+    tries = []
+    for step in steps:
+        before = spice.cpu_seconds()
+        try:
+            spice.run(make_deck(step), folder, name)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            tries.append((step, spice.cpu_seconds() - before, stall_time(str(error))))
+            continue
+        tries.append((step, spice.cpu_seconds() - before, None))
+        RUNS.append((folder.name, tries))
+        return step
+    RUNS.append((folder.name, tries))
+    raise SimulationError(f"{folder.name}: the time step stalled at every step tried")
+
+
+def print_runs():
+    for name, tries in RUNS:
+        parts = []
+        for step, seconds, stall, *kept in tries:
+            text = f"{step * 1e12:g} ps {seconds:.1f} s"
+            if stall is not None:
+                text += f" stalled at {stall * 1e9:.3f} ns"
+                if kept:
+                    text += f" after {kept[0]} windows"
+            parts.append(text)
+        print(f"run {name}: {', '.join(parts)}", file=sys.stderr)
+
+
+def run_tuning(corner, segments, name, steps=SLOW_STEPS):
+    """Frequency of every segment; a deck that stalls keeps the windows it finished and the rest runs at the next step.
+
+    A stalled run writes its waveforms up to the stall, and the windows that end before it
+    read as they would in a whole run at that step.
+    """
     folder = corner.folder / name
-
-    def make_deck(step):
-        return tuning.deck(f"vco tuning {name}", corner.includes(), segments, stop, step, corner.vdd, BENCH)
-
-    run_stepped(make_deck, folder, "tuning", (STEP,) + RETRY_STEPS)
-    time, wave = read_wrdata(folder / "tuning.txt", WAVES)
-    try:
-        return tuning.measure_segments(time, wave, segments)
-    except MeasurementError as error:
-        raise SimulationError(f"{name}: {error}") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells(KIT, folder)
+    results = []
+    tries = []
+    remaining = segments
+    for part, step in enumerate(steps):
+        schedule, stop = tuning.restart(remaining)
+        deck_name = "tuning" if part == 0 else f"tuning_rest{part}"
+        data = folder / f"{deck_name}.txt"
+        data.unlink(missing_ok=True)
+        text = tuning.deck(f"vco tuning {name}", corner.includes(), schedule, stop, step, corner.vdd, BENCH, data.name)
+        before = spice.cpu_seconds()
+        try:
+            spice.run(text, folder, deck_name)
+            stall = None
+            done = schedule
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            stall = stall_time(str(error))
+            done = [segment for segment in schedule if segment["stop"] < stall - STALL_GUARD] if data.is_file() else []
+        tries.append((step, spice.cpu_seconds() - before, stall, len(done)))
+        if done:
+            time, wave = read_wrdata(data, WAVES)
+            try:
+                results += tuning.measure_segments(time, wave, done)
+            except MeasurementError as error:
+                raise SimulationError(f"{name}: {error}") from None
+        if stall is None:
+            RUNS.append((name, tries))
+            return results
+        remaining = remaining[len(done):]
+    RUNS.append((name, tries))
+    raise SimulationError(f"{name}: the time step stalled at every step tried")
 
 
 def probe(corner, levels):
     """The end bands at every level, to size the windows of the level runs."""
-    segments, stop = tuning.walk_schedule([0, BANDS - 1], levels, probe_window, probe_settle)
-    results = run_tuning(corner, segments, stop, "vco_probe")
-    return {(item["band"], item["index"]): item["f"] for item in results}
+    guess = {}
+    for band, steps in ((0, FAST_STEPS), (BANDS - 1, SLOW_STEPS)):
+        segments, _ = tuning.walk_schedule([band], levels, probe_window, probe_settle)
+        for item in run_tuning(corner, segments, f"vco_probe_band{band:02d}", steps):
+            guess[(item["band"], item["index"])] = item["f"]
+    return guess
 
 
-def level_run(corner, levels, index, guess, bands):
+def level_runs(corner, levels, index, guess, bands):
+    """Bands at one level, those the probe puts above F_FAST in a deck of their own at the shorter steps."""
     fine = index not in (0, len(levels) - 1)
     margin = KV_WINDOW if fine else END_WINDOW
-    windows = {band: margin * tuning.period_guess(guess, band, index) for band in bands}
-    segments, stop = tuning.level_schedule(bands, levels[index], index, windows, fine)
-    return run_tuning(corner, segments, stop, f"vco_level{index}")
+    periods = {band: tuning.period_guess(guess, band, index) for band in bands}
+    descending = sorted(bands, reverse=True)
+    fast = [band for band in descending if periods[band] < 1 / F_FAST]
+    slow = [band for band in descending if band not in fast]
+    results = []
+    for part, steps, name in ((fast, FAST_STEPS, f"vco_level{index}_fast"), (slow, SLOW_STEPS, f"vco_level{index}")):
+        if part:
+            windows = {band: margin * periods[band] for band in part}
+            # the slowest band opens the deck and is read in its first window, so the ring runs
+            # one more of its periods from the initial condition first
+            start = tuning.SETTLE_START + periods[part[0]]
+            segments, _ = tuning.level_schedule(part, levels[index], index, windows, fine, start)
+            results += run_tuning(corner, segments, name, steps)
+    return results
 
 
 def sweep(corner):
-    """Every band at the window's ends and vmid; the Kv levels on the bands that reach the range.
+    """The top of the window on every band, the rest where a row or the calibration needs it.
 
-    Range and overlap need only the window's ends. Kv/f matters on the bands that calibration
-    can choose, and the two side levels on the other bands took about a quarter of the
-    simulated time.
+    Band code b switches b units of capacitance onto every ring node, so the frequency falls as
+    the code rises at every level and band 31 at the bottom of the window is the lowest. The
+    bottom is run on band 31 and on the bands whose top reaches 2.5 GHz, vmid on the end bands
+    and on those that reach the output range, and the two Kv levels on the bands that
+    calibration can choose. A table that does not fall with the code fails.
     """
     levels = tuning.control_levels(corner.vdd)
+    top = len(levels) - 1
+    table = np.full((BANDS, len(levels)), np.nan)
+    results = []
+
+    def measured(found):
+        for item in found:
+            table[item["band"], item["index"]] = item["f"]
+        results.extend(found)
+
     guess = probe(corner, levels)
     every = list(range(BANDS))
-    results = []
-    for index in (0, len(levels) - 1, 2):
-        results += level_run(corner, levels, index, guess, every)
-    table = np.full((BANDS, len(levels)), np.nan)
-    for item in results:
-        table[item["band"], item["index"]] = item["f"]
-    if np.isnan(table[:, [0, 2, len(levels) - 1]]).any():
-        raise SimulationError("some band was not measured at the window's ends or vmid")
-    reach = [int(band) for band in np.flatnonzero(tuning.reaching(table[:, 0], table[:, -1]))]
-    if not reach:
+    ends = {0, BANDS - 1}
+
+    measured(level_runs(corner, levels, top, guess, every))
+    if np.any(np.diff(table[:, top]) >= 0):
+        raise SimulationError("the top of the window does not fall on every band as the code rises")
+    measured(level_runs(corner, levels, 0, guess, [band for band in every if table[band, top] >= REACH_LOW or band in ends]))
+    reach = tuning.reaching(table[:, 0], table[:, top])
+    if not reach.any():
         raise SimulationError("no band reaches the output range")
+    measured(level_runs(corner, levels, 2, guess, [band for band in every if reach[band] or band in ends]))
+    try:
+        chosen = tuning.choosable(np.where(reach, table[:, 2], np.nan))
+    except MeasurementError as error:
+        raise SimulationError(str(error)) from None
     for index in (1, 3):
-        for item in level_run(corner, levels, index, guess, reach):
-            table[item["band"], item["index"]] = item["f"]
-            results.append(item)
+        measured(level_runs(corner, levels, index, guess, chosen))
+    if np.any(np.diff(table[:, 0][np.isfinite(table[:, 0])]) >= 0):
+        raise SimulationError("the bottom of the window does not fall with the band code")
+
     try:
         found = tuning.band_figures(table, levels)
     except MeasurementError as error:
@@ -145,12 +273,96 @@ def sweep(corner):
         "kv_over_f_max": np.nanmax(kv_over_f),
         "kv_over_f_min": np.nanmin(kv_over_f),
     }
-    for band in reach:
+    for band in found["choosable"]:
         figures[f"kv_over_f_band{band:02d}"] = kv_over_f[band]
     figures["f_vmid_band00_ghz"] = table[0, 2] / 1e9
     figures[f"f_vmid_band{BANDS - 1}_ghz"] = table[BANDS - 1, 2] / 1e9
     figures["vring_err_mv_max"] = vring_error * 1e3
     return figures, table
+
+
+# DRIFT AFTER LOCK
+# The loop is calibrated once, at the temperature where it starts. Each call takes its own band
+# at vmid and runs the other end of the temperature range in one more deck: at vmid that band
+# and the bands around it, for the band a calibration there would choose, then the own band
+# at the two Kv levels.
+
+F_TARGET = 3.0e9
+TEMPS = (-40.0, 110.0)
+# The frequency at a fixed vctrl moves by up to about 10 % between -40 and 110 C, two to
+# three bands near 3 GHz, so four bands either side hold the other end's choice.
+DRIFT_BANDS = 4
+DRIFT_PERIODS = 2.0
+
+
+def drift_settle(step):
+    # The probe's walked readings came out up to 4 % slow at ss and -40 C, 1.4 ns after a
+    # 100 mV step, so the drift deck's level steps wait about three times longer.
+    return 1.5e-9 + 30e-9 * abs(step)
+
+
+def at_temperature(corner, temp):
+    """A copy of the corner whose decks run at temp, through a header of its own."""
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", corner.header.read_text(), flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{corner.header} holds {count} .temp lines, one is needed")
+    other = copy.copy(corner)
+    other.header = corner.folder / f"header_temp{temp:g}.spice"
+    other.header.write_text(text)
+    other.temp = temp
+    return other
+
+
+def drift(corner, table):
+    """vctrl after the die moves to the other end of the range, on the band chosen at each end."""
+    if corner.temp not in TEMPS:
+        return None
+    other_temp = TEMPS[1] if corner.temp == TEMPS[0] else TEMPS[0]
+    levels = tuning.control_levels(corner.vdd)
+    at_vmid = {band: table[band, 2] for band in range(BANDS) if np.isfinite(table[band, 2])}
+    own_band = nearest_band(at_vmid, F_TARGET)
+    candidates = [band for band in range(own_band - DRIFT_BANDS, own_band + DRIFT_BANDS + 1) if band in at_vmid]
+
+    points = [(own_band, 2)] + [(band, 2) for band in candidates if band != own_band] + [(own_band, 3), (own_band, 1)]
+    windows = {(band, index): DRIFT_PERIODS / table[band, index] for band, index in points}
+    segments, _ = tuning.point_schedule(points, levels, windows, drift_settle)
+    results = run_tuning(at_temperature(corner, other_temp), segments, f"vco_drift_temp{other_temp:g}")
+    other = {(item["band"], item["index"]): item["f"] for item in results}
+
+    other_band = nearest_band({band: other[(band, 2)] for band in candidates}, F_TARGET)
+    if other_band in (candidates[0], candidates[-1]) and other_band not in (0, BANDS - 1):
+        raise SimulationError(f"the band chosen at {other_temp:g} C, {other_band}, is the last of those tried")
+
+    try:
+        locked_here = tuning.vctrl_for(levels, table[own_band], F_TARGET)
+        moved_there = tuning.vctrl_for(levels[1:4], [other[(own_band, index)] for index in (1, 2, 3)], F_TARGET)
+        if other_band == own_band:
+            locked_there = moved_there
+        else:
+            # The neighbouring band runs within half a band step of the target at vmid, and its
+            # log slope against vctrl is that of the own band within about 1 %.
+            slope = np.log(other[(own_band, 3)] / other[(own_band, 1)]) / (levels[3] - levels[1])
+            locked_there = levels[2] + np.log(F_TARGET / other[(other_band, 2)]) / slope
+        moved_here = tuning.vctrl_for(levels, table[other_band], F_TARGET)
+        moves = [moved_there - locked_here, moved_here - locked_there]
+        worst = tuning.worst_move(moves)
+        margin = tuning.window_margin([moved_there, moved_here], levels[0], levels[-1])
+    except MeasurementError as error:
+        raise SimulationError(f"drift: {error}") from None
+
+    cold = corner.temp == TEMPS[0]
+    bands = {"cold": own_band if cold else other_band, "hot": other_band if cold else own_band}
+    return {
+        "drift_band_cold": bands["cold"],
+        "drift_band_hot": bands["hot"],
+        # vctrl at 110 C on the band chosen at -40 C, and at -40 C on the band chosen at 110 C
+        "drift_vctrl_hot_v": moved_there if cold else moved_here,
+        "drift_vctrl_cold_v": moved_here if cold else moved_there,
+        "drift_warming_mv": 1e3 * (moves[0] if cold else moves[1]),
+        "drift_cooling_mv": 1e3 * (moves[1] if cold else moves[0]),
+        "drift_mv": 1e3 * worst,
+        "drift_margin_mv": 1e3 * margin,
+    }
 
 
 # POWER-ON
@@ -175,12 +387,7 @@ def startup_deck(corner, band, ramp, vmid, stop, step=STEP):
         level = "{vdd}" if band >> b & 1 else "0"
         lines.append(f"Vband{b} bit{b} 0 {ramped(level)}")
         lines.append(f"Rband{b} bit{b} band{b} 50")
-    lines += [
-        "Xreg vctrl vring ib vdd 0 reg",
-        "Xring vring band4 band3 band2 band1 band0 p7 p6 p5 p4 p3 p2 p1 p0 vdd 0 ring",
-        PHASE_LOAD,
-    ]
-    lines += [f"Cw_{net} {net} 0 {{0.15f*wload*cfac}}" for net in TOP_NETS]
+    lines += [".include kitcells.spice", RING, next_stages()] + WIRES
     names = " ".join(f"v(p{k})" for k in range(PHASES))
     lines += [
         ".control",
@@ -230,6 +437,8 @@ def startup_case(corner, band, ramp):
     vmid = tuning.control_levels(corner.vdd)[2]
     stop = ramp + 12e-9
     folder = corner.folder / f"vco_startup_band{band:02d}_ramp{ramp * 1e9:g}ns"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells(KIT, folder)
     # at ff and -40 C band 0 stalled at 4.5 ps 1.8 ns into a 1 ns ramp, and held at 3 ps
     run_stepped(lambda step: startup_deck(corner, band, ramp, vmid, stop, step), folder, "startup",
                 (STEP,) + RETRY_STEPS)
@@ -277,7 +486,14 @@ def main():
             table = None
         else:
             figures, table = sweep(corner)
+            found = drift(corner, table)
+            if found is None:
+                print(f"vco: drift after lock is measured only in the calls at -40 and 110 C, not at {corner.temp:g} C",
+                      file=sys.stderr)
+            else:
+                figures.update(found)
     except SimulationError as error:
+        print_runs()
         print(f"vco: {error}", file=sys.stderr)
         return 1
 
@@ -285,6 +501,7 @@ def main():
         np.savetxt(corner.folder / "vco_table.txt", table / 1e9, fmt="%.4f")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print_runs()
     record_cpu("vco-startup" if args.startup else "vco", corner)
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
     if bad:

@@ -108,3 +108,42 @@ def test_crossing_table_of_an_empty_or_garbled_study_fails(tmp_path):
     (tmp_path / "ss-cold" / "lock" / "sim" / "spec" / "values.csv").write_text("row,where\nlock,ss\n")
     with pytest.raises(datasheet.StudyError):
         datasheet.crossings_table(limits, tmp_path)
+
+
+def drift_run(tmp_path, printed):
+    for folder, text in printed.items():
+        log = tmp_path / "spec" / "vco" / folder / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+    return tmp_path
+
+
+def drift_calls(first, second):
+    printed = {}
+    for corner in datasheet.CORNERS:
+        printed[f"{corner}_temp_-40"] = f"drift_mv = {first[0]}\ndrift_margin_mv = {first[1]}\ncpu_s = 100.0\n"
+        printed[f"{corner}_temp_110"] = f"drift_mv = {second[0]}\ndrift_margin_mv = {second[1]}\ncpu_s = 90.0\n"
+    return printed
+
+
+@pytest.mark.parametrize("first, second", [((12.5, 140.0), (-20.0, 102.0)), ((-20.0, 102.0), (12.5, 140.0))])
+def test_drift_keeps_the_larger_move_with_its_sign_and_the_least_margin(tmp_path, first, second):
+    text = datasheet.drift_table(drift_run(tmp_path, drift_calls(first, second)))
+    move, margin = [line for line in text.splitlines() if line.startswith("| vctrl") or line.startswith("| moved")]
+    assert move.count("| -20 ") == 3 and "12.5" not in move
+    assert margin.count("| 102 ") == 3 and "140" not in margin
+
+
+def test_drift_missing_at_a_corner_or_garbled_fails(tmp_path):
+    printed = drift_calls((12.5, 140.0), (-20.0, 102.0))
+    printed["ss_temp_110"] = "drift_mv = -20.0\ncpu_s = 90.0\n"
+    with pytest.raises(datasheet.DatasheetError, match="ss printed drift_margin_mv in 1 of 2"):
+        datasheet.drift_table(drift_run(tmp_path / "one", printed))
+    printed = drift_calls((12.5, 140.0), (-20.0, 102.0))
+    del printed["ff_temp_-40"]
+    with pytest.raises(datasheet.DatasheetError, match="ff printed drift_mv in 1 of 1"):
+        datasheet.drift_table(drift_run(tmp_path / "two", printed))
+    printed = drift_calls((12.5, 140.0), (-20.0, 102.0))
+    printed["tt_temp_-40"] = "drift_mv = nan\ndrift_margin_mv = 140.0\n"
+    with pytest.raises(datasheet.DatasheetError, match="tt printed drift_mv"):
+        datasheet.drift_table(drift_run(tmp_path / "three", printed))

@@ -45,16 +45,16 @@ def period_guess(probe, band, level_index):
     return first + (last - first) * band / (BANDS - 1)
 
 
-def level_schedule(bands, level, level_index, windows, fine):
+def level_schedule(bands, level, level_index, windows, fine, start=SETTLE_START):
     """Bands in turn at one control level, each with its settling and its window."""
     segments = []
     now = 0.0
     previous = None
     for band in bands:
-        wait = SETTLE_START if previous is None else settle_after_band(previous, band, fine)
-        start = now + wait
-        stop = start + windows[band]
-        segments.append(dict(band=band, index=level_index, level=level, change=now, start=start, stop=stop))
+        wait = start if previous is None else settle_after_band(previous, band, fine)
+        begin = now + wait
+        stop = begin + windows[band]
+        segments.append(dict(band=band, index=level_index, level=level, change=now, start=begin, stop=stop))
         now = stop
         previous = band
     return segments, now
@@ -103,7 +103,20 @@ def sources(segments, vdd):
     return vctrl, bits
 
 
-def deck(title, includes, segments, stop, step, vdd, bench_lines):
+def restart(segments):
+    """The segments again from time zero, the first after SETTLE_START and each other after its own settling."""
+    moved = []
+    now = 0.0
+    for position, segment in enumerate(segments):
+        wait = SETTLE_START if position == 0 else segment["start"] - segment["change"]
+        start = now + wait
+        stop = start + segment["stop"] - segment["start"]
+        moved.append(dict(segment, change=now, start=start, stop=stop))
+        now = stop
+    return moved, now
+
+
+def deck(title, includes, segments, stop, step, vdd, bench_lines, data="tuning.txt"):
     """A tuning deck: supply, the filter's R1 into vctrl, band bits through 50 ohm, and the bench's own lines."""
     vctrl, bits = sources(segments, vdd)
     level = segments[0]["level"]
@@ -121,13 +134,13 @@ def deck(title, includes, segments, stop, step, vdd, bench_lines):
     lines.append(bench_lines)
 
     # the ring starts in its differential state, so no time goes on start-up
-    high = " ".join(f"v(p{k})={level:g}" for k in range(4))
-    low = " ".join(f"v(p{k})=0" for k in range(4, 8))
+    high = " ".join(f"v(p{k})={level:g} v(ph{k})={vdd:g}" for k in range(4))
+    low = " ".join(f"v(p{k})=0 v(ph{k})=0" for k in range(4, 8))
     lines.append(f".ic {high} {low}")
     lines += [
         ".control",
         f"tran 1p {stop:.6e} 0 {step:g}",
-        "wrdata tuning.txt v(p0) v(p4) v(vring) v(vctrl)",
+        f"wrdata {data} v(p0) v(p4) v(vring) v(vctrl)",
         "echo RUN DONE",
         ".endc",
         ".end",
@@ -173,10 +186,27 @@ def measure_segments(time, wave, segments):
 
 
 def reaching(bottom, top, low=2.5e9, high=3.5e9):
-    """The bands whose span from the window's bottom to its top reaches into the output range."""
+    """The bands whose span from the window's bottom to its top reaches into the output range.
+
+    A band whose bottom was not measured does not reach.
+    """
     bottom = np.asarray(bottom, dtype=float)
     top = np.asarray(top, dtype=float)
-    return (top >= low) & (bottom <= high)
+    known = np.isfinite(bottom) & np.isfinite(top)
+    return known & (np.where(known, top, 0.0) >= low) & (np.where(known, bottom, np.inf) <= high)
+
+
+def choosable(vmid, low=2.5e9, high=3.5e9):
+    """The bands that calibration can choose for a target from low to high: those whose vmid frequency
+    lies in the range, and the band nearest each end."""
+    vmid = np.asarray(vmid, dtype=float)
+    measured = {band: vmid[band] for band in np.flatnonzero(np.isfinite(vmid))}
+    if not measured:
+        raise MeasurementError("no band was measured at vmid")
+    found = {band for band, frequency in measured.items() if low <= frequency <= high}
+    for end in (low, high):
+        found.add(min(measured, key=lambda band: (abs(measured[band] - end), band)))
+    return sorted(int(band) for band in found)
 
 
 def band_figures(table, levels, low=2.5e9, high=3.5e9):
@@ -184,31 +214,104 @@ def band_figures(table, levels, low=2.5e9, high=3.5e9):
 
     Band b + 1 is the slower neighbour of band b, so the overlap is the top of
     b + 1 above the bottom of b, for every pair of bands that both reach into
-    the output range. Every band needs the window's ends and vmid; the two side
-    levels of Kv/f are needed only on the bands that reach the range, and Kv/f
-    is NaN on the others.
+    the output range. Every band needs the window's top, and a band whose top
+    reaches the range needs its bottom. A band that reaches the range needs
+    vmid, and a band that calibration can choose needs the two side levels of
+    Kv/f, which is NaN on the others.
     """
     table = np.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] != len(levels) or table.shape[0] < 2:
         raise MeasurementError(f"table of shape {table.shape} for {len(levels)} levels")
-    whole = table[:, [0, 2, len(levels) - 1]]
-    if not np.all(np.isfinite(whole)) or np.any(whole <= 0):
-        raise MeasurementError("table holds a missing or non-positive frequency at the window's ends or vmid")
+    if np.any(table[np.isfinite(table)] <= 0):
+        raise MeasurementError("table holds a non-positive frequency")
 
     bottom = table[:, 0]
     top = table[:, -1]
+    if not np.all(np.isfinite(top)):
+        raise MeasurementError("some band lacks the window's top")
+    if not np.all(np.isfinite(bottom[top >= low])):
+        raise MeasurementError(f"a band whose top reaches {low / 1e9:g} GHz lacks the window's bottom")
     reach = reaching(bottom, top, low, high)
-    sides = table[reach][:, [1, 3]]
-    if not np.all(np.isfinite(sides)) or np.any(sides <= 0):
-        raise MeasurementError("a band that reaches the output range lacks a Kv level")
+    if not np.all(np.isfinite(table[reach, 2])):
+        raise MeasurementError("a band that reaches the output range lacks vmid")
     overlaps = [(top[b + 1] - bottom[b]) / bottom[b] * 100 for b in range(len(table) - 1) if reach[b] and reach[b + 1]]
     if not overlaps:
         raise MeasurementError(f"no two adjacent bands reach {low / 1e9:g} to {high / 1e9:g} GHz")
+    chosen = choosable(np.where(reach, table[:, 2], np.nan), low, high)
+    sides = table[chosen][:, [1, 3]]
+    if not np.all(np.isfinite(sides)):
+        raise MeasurementError("a band that calibration can choose lacks a Kv level")
     kv_over_f = np.full(len(table), np.nan)
-    kv_over_f[reach] = (table[reach, 3] - table[reach, 1]) / ((levels[3] - levels[1]) * table[reach, 2])
+    kv_over_f[chosen] = (table[chosen, 3] - table[chosen, 1]) / ((levels[3] - levels[1]) * table[chosen, 2])
     return dict(
         f_min=np.nanmin(table),
         f_max=np.nanmax(table),
         overlap_min_pct=min(overlaps),
         kv_over_f=kv_over_f,
+        choosable=chosen,
     )
+
+
+# DRIFT AFTER LOCK
+
+def point_schedule(points, levels, windows, settle):
+    """Segments for (band, level index) points in the order given, each after the settling its changes need."""
+    segments = []
+    now = 0.0
+    previous = None
+    for band, index in points:
+        if previous is None:
+            wait = SETTLE_START
+        else:
+            wait = 0.0
+            if band != previous[0]:
+                wait = settle_after_band(previous[0], band, True)
+            if index != previous[1]:
+                wait = max(wait, settle(levels[index] - levels[previous[1]]))
+        start = now + wait
+        stop = start + windows[(band, index)]
+        segments.append(dict(band=band, index=index, level=levels[index], change=now, start=start, stop=stop))
+        now = stop
+        previous = (band, index)
+    return segments, now
+
+
+def vctrl_for(levels, freqs, target):
+    """The control level at which a band runs at target, linear in log frequency between measured levels.
+
+    Outside the measured span the line through the two nearest levels is extended, so a band
+    that cannot reach the target inside the window gives a level outside it.
+    """
+    levels = np.asarray(levels, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if levels.shape != freqs.shape or levels.ndim != 1:
+        raise MeasurementError(f"{levels.size} levels for {freqs.size} frequencies")
+    if not target > 0:
+        raise MeasurementError(f"target frequency {target}")
+    known = np.isfinite(freqs)
+    levels, freqs = levels[known], freqs[known]
+    if len(freqs) < 2:
+        raise MeasurementError(f"{len(freqs)} measured levels, two are needed")
+    if np.any(freqs <= 0) or np.any(np.diff(levels) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise MeasurementError("the frequency does not rise with the control level")
+    logs = np.log(freqs)
+    upper = int(np.clip(np.searchsorted(logs, np.log(target)), 1, len(logs) - 1))
+    lower = upper - 1
+    fraction = (np.log(target) - logs[lower]) / (logs[upper] - logs[lower])
+    return float(levels[lower] + fraction * (levels[upper] - levels[lower]))
+
+
+def worst_move(moves):
+    """The move of largest magnitude, with its sign; the first of equal ones."""
+    moves = [float(move) for move in moves]
+    if not moves or not all(np.isfinite(moves)):
+        raise MeasurementError(f"moves {moves}")
+    return max(moves, key=abs)
+
+
+def window_margin(values, low, high):
+    """Least distance of the values from the window's nearer end, negative outside it."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or not low < high:
+        raise MeasurementError(f"values {values.tolist()} in a window from {low} to {high}")
+    return float(np.min(np.minimum(values - low, high - values)))
