@@ -328,13 +328,14 @@ nothing covers yet says so.
      - The vco bench loads each phase buffer with 2.5 fF, where the other
        benches carry the next stages.
      - minor
-     - Not repaired. A vco bench with the phases bench's next stages on
-       every phase read range_low, range_high and band_overlap within 0.6 %
-       of the 2.5 fF loads in six calls outside the whole run, but took
-       63.2 CPU-minutes against 20.4, as its decks stalled at the ring's
-       first edge and ran again at a shorter step, so it is not in the tree.
-     - None. The phases, fa, loop, lock and power benches carry the next
-       stages, the vco bench does not.
+     - Repaired. The vco bench loads every phase with the divider's load
+       copy, the adder's enabled mux gate driving 0.6 fF for its pair gate,
+       and the PHY's first stage driving its 2 fF. Its decks over 4 GHz
+       start at 3 ps, and a deck that stalls keeps the windows it finished
+       and runs only the rest at the next step. The bottom, vmid and Kv
+       levels run only on the bands that a row or the calibration needs.
+     - The vco bench's six calls, and a unit test that its deck carries
+       the next stages and no capacitor in their place on a phase.
    * - DR-25
      - The R1 fault reran the jitter and ripple runs with the model bench
        (about 10 CPU-minutes a corner), and every loop call held both loop

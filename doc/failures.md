@@ -64,6 +64,9 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - Once the phase buffers armed each other's falling edge, the phases bench's operating point failed at ss with seed 14 (singular matrix on the divider's nodes, then every node NaN). The bench's initial condition now sets the phases to the levels that the ring's initial nodes give them, and its tt run read the same figures as without it. The run at ss and -40 C, which had stopped on the same failure at seed 5 with the old restorer, now ends.
 - With the phase buffers' assisted falling edge, the vco bench's probe run stalled on band 0 at 4.5 ps at ss and -40 C (about 9 GHz, where x falls at 110 V/ns) and at 4.5 and 3 ps at ff and -40 C (10 to 11 GHz), and held at 3 and 2 ps. The run of the top control level at ff and -40 C stalled within its first 20 ps at 4.5, 3 and 2 ps and held at 1 ps, while the old restorer held that deck at 4.5 ps. The power-on case of band 0 with a 1 ns ramp at ff and -40 C stalled at 4.5 ps and held at 3 ps, with the phases in order at 50 % duty. The vco bench and its power-on cases now run a stalled deck again whole at 3, 2 and then 1 ps, so the CPU grows only on the decks that stall.
 
+- With the phases bench's next stages on every phase (divider and detector input on ph0, load copies, mux gates with their pair and quad gates, PHY stages), the vco bench's call at tt and -40 C took 930.9 CPU-seconds against 282.2 with 2.5 fF a phase, and its ranges moved by under 0.02 % (`signoff sim signoff/ringphase.toml vco --corner tt --at temp=-40`). Two things cost the time. The next stages more than doubled the cost of a nanosecond, and every level run stalled at 4.5 ps within its first 30 ps on band 0 (8.9 to 10.6 GHz) and ran again whole at 3 or 2 ps. With the fast bands split off, decks still stalled at 4.5 ps on bands from 4 GHz up and at 3 ps near 5.5 GHz, early or late in the deck. Initial conditions with p0 and p4 half way, gear integration, and breakpoints that hold the step short for the first 60 ps each moved the stall on band 0 by a few picoseconds, so the band's speed and not the start sets it. The bench now puts ph0 on the divider's load copy and gives each mux gate a 0.6 fF stand-in for its pair gate (112 devices of next stages in place of 364). Bands over 4 GHz run in decks of their own from 3 ps, each deck runs from its slowest band, a stalled deck keeps the windows it finished and runs only the rest at the next step, and the bottom, vmid and Kv levels run only on the bands that a row or the calibration needs. The six calls (tt, ss and ff, each at -40 and 110 C) then took 28.4 CPU-minutes against 25.3 with 2.5 fF, both measured on the same loaded machine, with the largest call 6.9 CPU-minutes (ff, -40 C). range_low, range_high and band_overlap moved by at most 1.1, 0.6 and 2.8 %, the first and last at ss and -40 C, where the bottom of band 31 is read in a window of 1.25 periods and the overlap lies at 170 % against its 5 % row.
+- The probe walks each end band through the five levels with 1.1 to 1.4 ns after each step. Its readings came out up to 4 % slow at ss and -40 C, because vctrl and vring had not settled: band 0 at vmid - 50 mV read 5.50 GHz, where the level run of the bench with 2.5 fF loads, held at that level, read 5.75 GHz (the loads alone move the readings by under 0.02 %). With the first drift deck, which walked the own band the same way, the two calls at ss disagreed by 4.6 mV on the same warming move. Figures now come only from decks held at one level, the probe sizes windows only, and the drift deck waits 1.5 ns + 30 ns/V after a level step.
+
 ## Loop bench
 
 - The settling run stalled at 5 ps at ff and ran again at 2 ps (7.3 s a cycle, 36 CPU-minutes for 300 cycles). It now runs with a 10 ps cap and tight charge control (`trtol=1 chgtol=1e-16`), within 0.11 ps of a 1 ps run on a 20-cycle tt run, at about 2 s a cycle. A 100 ps cap was as accurate but stalled at random feedback edges during pull-in.
