@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from ringphase import measure, spice
-from ringphase.codes import vmid
+from ringphase.codes import TRIM_MAX, vmid
 from ringphase.pump import (
     N_HIGH, N_LOW, TRIM_2UA, has_regulator, leakage_figures, preset_levels, pulse_deck, pump_currents,
     simulate, window_levels,
@@ -92,7 +92,7 @@ def figures(corner):
     icp_n10 = icp_at_mid(low_rows)
     result["icp_ua_n10"] = icp_n10 * 1e6
     result["icp_ua_n14"] = icp_at_mid(high_rows) * 1e6
-    for trim in (0, 15):
+    for trim in (0, TRIM_MAX):
         rows = pump_currents(corner, N_LOW, trim, [vmid(corner)], f"trim{trim:02d}")
         result[f"unit_ua_trim{trim:02d}"] = icp_at_mid(rows) / N_LOW * 1e6
 

@@ -25,6 +25,8 @@ CASES = {
     "ff-hot-low": ("ff", {"temp": 110, "vdd": 0.665}, "fast and hot at low supply: ff at 110 C and 0.665 V, rfac = cfac = 0.8"),
     "ss-rc-low": ("ss", {"temp": 110, "rfac": 0.8, "cfac": 0.8}, "slow transistors, fast passives: ss at 110 C, 0.665 V, rfac = cfac = 0.8"),
     "ff-rc-high": ("ff", {"temp": -40, "rfac": 1.2, "cfac": 1.2}, "fast transistors, slow passives: ff at -40 C, 0.735 V, rfac = cfac = 1.2"),
+    "ff-hot-rc-low": ("ff", {"temp": 110, "rfac": 0.8, "cfac": 0.8}, "fast and hot at its own supply: ff at 110 C, 0.735 V, rfac = cfac = 0.8"),
+    "tt-hot-rc-low": ("tt", {"temp": 110, "rfac": 0.8, "cfac": 0.8}, "typical transistors, hot, fast passives: tt at 110 C, 0.70 V, rfac = cfac = 0.8"),
 }
 
 # BENCHES

@@ -97,7 +97,8 @@ DETAILS = [
         ("ibreg_ua", "bias current delivered to the regulator (uA)"),
         ("reg_tail_margin_mv", "regulator tail's vds over its vdsat, least over the window (mV)"),
         ("unit_ua_trim00", "pump unit at trim 0 (uA)"),
-        ("unit_ua_trim15", "pump unit at trim 15 (uA)"), ("cold_start_us", "cold start, N = 12 (us)")]),
+        ("unit_ua_trim31", "pump unit at trim 31 (uA)"), ("trim_headroom_min", "trim codes clear of either end, least over N"),
+        ("cold_start_us", "cold start, N = 12 (us)")]),
     ("phases", "Phases (phases bench, schematic)", [
         ("spacing_err_ps", "worst adjacent spacing error, 20 seeds (ps)"),
         ("spacing_err_nominal_ps", "without mismatch (ps)"), ("duty_max_pct", "highest phase duty (%)"),

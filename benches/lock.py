@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from ringphase import blocks, measure, settling, spice
-from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie
+from ringphase.codes import F_REF_HZ, T_REF_S, TRIM_BITS, pump_current_a, tie
 from ringphase.netlist import NetlistError
 from ringphase.ring import KIT, PH, clock_load, phy_loads, supplies
 from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, StepHold, at_shorter_steps, calibrated_ring, detector_idle,
@@ -62,7 +62,7 @@ def step_correction(time, c1, vctrl, refs, c1_f, c2_f, icp_a):
 
 def top_instance(band, trim, rstb="rstb", fa_rstb="fa_rstb"):
     return (
-        f"Xtop ref ibias {tie(N_LOCK, 4)} {tie(trim, 4)} {tie(band, 5)} vdd 0 0 {rstb} "
+        f"Xtop ref ibias {tie(N_LOCK, 4)} {tie(trim, TRIM_BITS)} {tie(band, 5)} vdd 0 0 {rstb} "
         f"{tie(W_LOCK, 6)} {fa_rstb} {PH} fa_out fb vctrl vring vdd 0 ringphase\n"
         f"{phy_loads()}{clock_load()}"
     )

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from ringphase import blocks, measure, pump, settling, spice
-from ringphase.codes import F_REF_HZ, T_REF_S, pump_current_a, tie, vmid, window
+from ringphase.codes import F_REF_HZ, T_REF_S, TRIM_BITS, pump_current_a, tie, vmid, window
 from ringphase.loop_model import LoopParameters, phase_step_response
 from ringphase.ring import supplies
 from ringphase.whole import CpuClock, calibrated_ring, detector_idle, pwl_clock
@@ -51,7 +51,7 @@ def settling_deck(corner, band, trim, f_poly, i_poly, phase0, ref_times, step, s
 RREF refsrc ref 50
 Xrefbuf ref refo vdd 0 refbuf
 Xpfd refo fb up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb vctrl ibcp {tie(N_LOCK, 4)} {tie(trim, 4)} vset 0 vdd 0 cp
+Xcp up upb dn dnb vctrl ibcp {tie(N_LOCK, 4)} {tie(trim, TRIM_BITS)} vset 0 vdd 0 cp
 Xlpf vctrl vdd 0 lpf
 Xpreset vdd 0 ibpre vset vdd 0 preset
 Xreg vctrl vring ibreg vdd 0 reg

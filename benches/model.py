@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ringphase import blocks, calibration, loop_model, measure, pump, spice
-from ringphase.codes import BANDS, F_REF_HZ, N_MAX, N_MIN, T_REF_S, vmid, window
+from ringphase.codes import BANDS, F_REF_HZ, N_MAX, N_MIN, T_REF_S, TRIM_MAX, trim_headroom, vmid, window
 from ringphase.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,7 +96,7 @@ def figures(corner):
     i_poly = rows[calibration.GAIN_N]["fit"]["i_poly"]
     result.update(blocks.window_figures(blocks.regulator(corner, i_poly, levels, "reg_window"), levels))
     result["unit_ua_trim00"] = loop["unit_law"][0] * 1e6
-    result["unit_ua_trim15"] = (loop["unit_law"][0] + 15 * loop["unit_law"][1]) * 1e6
+    result[f"unit_ua_trim{TRIM_MAX}"] = loop["unit_top"] * 1e6
     result["pump_gain_ua_n12"] = loop["gain"]["gain_a"] * 1e6
     result["pump_efficiency"] = loop["efficiency"]
 
@@ -116,6 +116,7 @@ def figures(corner):
         result[f"vring_lock_mv_n{n}"] = row["vring_lock"] * 1e3
         result[f"bw_mhz_n{n}"] = bandwidths[n]
         result[f"pm_deg_n{n}"] = margins[n]
+    result["trim_headroom_min"] = trim_headroom(row["trim"] for row in rows.values())
     result["bw_min_mhz"] = min(bandwidths.values())
     result["bw_max_mhz"] = max(bandwidths.values())
     result["pm_min_deg"] = min(margins.values())

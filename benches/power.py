@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from ringphase import measure, netlist, spice
-from ringphase.codes import F_REF_HZ, T_REF_S, tie
+from ringphase.codes import F_REF_HZ, T_REF_S, TRIM_BITS, tie
 from ringphase.ring import KIT, clock_load, phy_loads, supplies
 from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, StepHold, at_shorter_steps, calibrated_ring, detector_idle,
                              main_run, pwl_clock, refbuf_delay, secant_pre_runs, start_point)
@@ -126,7 +126,7 @@ def top_connections(ports, band, trim):
     """The bench's net on each port of the split top."""
     fixed = dict(ref="ref", ibias="ibias", sel1="vdd", sel0="0", vpre="0", rstb="rstb", fa_rstb="fa_rstb",
                  fa_out="fa_out", fb="fb", vctrl="vctrl", vring="vring", vss="0")
-    for prefix, value, width in (("n", N_LOCK, 4), ("trim", trim, 4), ("band", band, 5), ("w", W_LOCK, 6)):
+    for prefix, value, width in (("n", N_LOCK, 4), ("trim", trim, TRIM_BITS), ("band", band, 5), ("w", W_LOCK, 6)):
         for bit, net in zip(reversed(range(width)), tie(value, width).split()):
             fixed[f"{prefix}{bit}"] = net
     fixed.update({f"ph{k}": f"ph{k}" for k in range(8)})

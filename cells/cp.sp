@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb vctrl ib icp3 icp2 icp1 icp0 trim3 trim2 trim1 trim0 vset vpre vdd vss
+.subckt cp up upb dn dnb vctrl ib icp3 icp2 icp1 icp0 trim4 trim3 trim2 trim1 trim0 vset vpre vdd vss
 * REFERENCE
 N1 ib ib vdd vdd pmos_rvt l=40n nfin=50  $ 0.4 uA a fin, so a trim step of 0.12 uA x 10 is 3 fins
 
@@ -7,6 +7,8 @@ N1 ib ib vdd vdd pmos_rvt l=40n nfin=50  $ 0.4 uA a fin, so a trim step of 0.12 
 * switches sit on the drain side, so an idle leg rests at vdd instead of floating on leakage, which stops the operating point from converging at -40 C
 N2 base ib vdd vdd pmos_rvt l=40n nfin=20  $ 8 uA, unit 0.8 uA at trim 0
 N3 idac vss base vdd pmos_rvt l=20n nfin=4  $ always on, gives the base leg the drop of a trim switch
+N62 ts4 ib vdd vdd pmos_rvt l=40n nfin=48  $ trim4, 19.2 uA
+N63 idac trimb4 ts4 vdd pmos_rvt l=20n nfin=10  $ same density as N3
 N4 ts3 ib vdd vdd pmos_rvt l=40n nfin=24  $ trim3, 9.6 uA
 N5 idac trimb3 ts3 vdd pmos_rvt l=20n nfin=5  $ trim switch, same density as N3
 N6 ts2 ib vdd vdd pmos_rvt l=40n nfin=12  $ trim2, 4.8 uA
@@ -15,6 +17,7 @@ N8 ts1 ib vdd vdd pmos_rvt l=40n nfin=6  $ trim1, 2.4 uA
 N9 idac trimb1 ts1 vdd pmos_rvt l=20n nfin=1
 N10 ts0 ib vdd vdd pmos_rvt l=40n nfin=3  $ trim0, 1.2 uA
 N11 idac trimb0 ts0 vdd pmos_rvt l=20n nfin=1
+Xtb4 trim4 trimb4 vdd vss cp_inv
 Xtb3 trim3 trimb3 vdd vss cp_inv
 Xtb2 trim2 trimb2 vdd vss cp_inv
 Xtb1 trim1 trimb1 vdd vss cp_inv
@@ -96,10 +99,12 @@ N61 vctrl vpreb vset vdd pmos_lvt l=20n nfin=16  $ as N60
 * WIRE LOAD
 Cw1 base vss {0.15f*wload*cfac}
 Cw44 nbp vss {0.15f*wload*cfac}
+Cw42 ts4 vss {0.15f*wload*cfac}
 Cw2 ts3 vss {0.15f*wload*cfac}
 Cw3 ts2 vss {0.15f*wload*cfac}
 Cw4 ts1 vss {0.15f*wload*cfac}
 Cw5 ts0 vss {0.15f*wload*cfac}
+Cw43 trimb4 vss {0.15f*wload*cfac}
 Cw38 trimb3 vss {0.15f*wload*cfac}
 Cw39 trimb2 vss {0.15f*wload*cfac}
 Cw40 trimb1 vss {0.15f*wload*cfac}

@@ -1,4 +1,4 @@
-.subckt ringphase ref ibias n3 n2 n1 n0 trim3 trim2 trim1 trim0 band4 band3 band2 band1 band0
+.subckt ringphase ref ibias n3 n2 n1 n0 trim4 trim3 trim2 trim1 trim0 band4 band3 band2 band1 band0
 + sel1 sel0 vpre rstb w5 w4 w3 w2 w1 w0 fa_rstb ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 fa_out
 + fb vctrl vring vdd vss
 
@@ -7,7 +7,7 @@ Xrefbuf ref refo vdd vss refbuf
 Xpfd refo fb up upb dn dnb vdd vss pfd
 
 * PUMP, FILTER AND PRESET
-Xcp up upb dn dnb vctrl ibcp n3 n2 n1 n0 trim3 trim2 trim1 trim0 vset vpre vdd vss cp
+Xcp up upb dn dnb vctrl ibcp n3 n2 n1 n0 trim4 trim3 trim2 trim1 trim0 vset vpre vdd vss cp
 Xlpf vctrl vdd vss lpf
 Xpreset sel1 sel0 ibpre vset vdd vss preset
 

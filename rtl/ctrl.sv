@@ -21,7 +21,7 @@ module ctrl #(
 
   output logic [4:0]  band,
   output logic [3:0]  n,         // divider ratio and pump current in units
-  output logic [3:0]  trim,
+  output logic [4:0]  trim,
   output logic [1:0]  sel,       // preset level
   output logic        vpre,      // preset on, pump off
   output logic        div_rstb,
@@ -90,7 +90,7 @@ module ctrl #(
   logic       trim_manual;
   logic       start;            // one-cycle pulse from a CTRL write
   logic [3:0] n_reg;
-  logic [3:0] trim_reg;         // manual trim
+  logic [4:0] trim_reg;         // manual trim
   logic [4:0] band_reg;         // override band
   logic [5:0] w_reg;            // last accepted W, applied while the adder is held
   logic       error_n;
@@ -129,8 +129,8 @@ module ctrl #(
   logic                   have_slow;
   logic [COUNT_WIDTH-1:0] kv_low_count;
   logic [COUNT_WIDTH-1:0] kv_delta;
-  logic [3:0]             trim_auto;
-  logic [3:0]             trim_code;
+  logic [4:0]             trim_auto;
+  logic [4:0]             trim_code;
   logic [5:0]             windows_left;
 
   logic                   ring_fast;    // count above 64, so the band code must go up
@@ -177,7 +177,7 @@ module ctrl #(
       have_slow    <= 1'b0;
       kv_low_count <= '0;
       kv_delta     <= '0;
-      trim_auto    <= 4'd7;
+      trim_auto    <= 5'd8;
       windows_left <= '0;
       lost         <= 1'b0;
       cal_fail     <= 1'b0;
@@ -348,7 +348,7 @@ module ctrl #(
       trim_manual   <= 1'b0;
       start         <= 1'b0;
       n_reg         <= 4'd12;
-      trim_reg      <= 4'd7;
+      trim_reg      <= 5'd8;
       band_reg      <= 5'd16;
       w_reg         <= 6'd44;
       error_n       <= 1'b0;
@@ -367,7 +367,7 @@ module ctrl #(
           ADDR_N:
             if (n_valid) n_reg <= pwdata[3:0];
             else         error_n <= 1'b1;
-          ADDR_TRIM: trim_reg <= pwdata[3:0];
+          ADDR_TRIM: trim_reg <= pwdata[4:0];
           ADDR_W:
             if (w_valid) w_reg <= pwdata[5:0];
             else         error_w <= 1'b1;
@@ -394,7 +394,7 @@ module ctrl #(
       case (paddr)
         ADDR_CTRL:   prdata <= {11'd0, trim_manual, band_override, auto_relock, 1'b0, enable};
         ADDR_N:      prdata <= {12'd0, n_reg};
-        ADDR_TRIM:   prdata <= {12'd0, trim};
+        ADDR_TRIM:   prdata <= {11'd0, trim};
         ADDR_W:      prdata <= {10'd0, w_reg};
         ADDR_BAND:   prdata <= {11'd0, band};
         ADDR_STATUS: prdata <= status;
@@ -409,7 +409,7 @@ module ctrl #(
     if (!reset_n) begin
       band     <= 5'd16;
       n        <= 4'd12;
-      trim     <= 4'd7;
+      trim     <= 5'd8;
       sel      <= 2'b00;
       vpre     <= 1'b1;
       div_rstb <= 1'b0;

@@ -15,7 +15,7 @@ ENABLE, START, AUTO_RELOCK, BAND_OVERRIDE, TRIM_MANUAL = (1 << i for i in range(
 BUSY, LOCKED, LOST, CAL_FAIL, END_BAND, W_PENDING = (1 << i for i in range(6))
 ERROR_N, ERROR_W = 1 << 12, 1 << 13
 STATE_SEARCH, STATE_LOCKED = 3, 10
-RESET_OUTPUTS = dict(band=16, n=12, trim=7, sel=0, vpre=1, div_rstb=0, fa_rstb=0, w=44, prdata=0)
+RESET_OUTPUTS = dict(band=16, n=12, trim=plant_model.TRIM_RESET, sel=0, vpre=1, div_rstb=0, fa_rstb=0, w=44, prdata=0)
 
 LOCK_TIMEOUT_US = plant_model.LOCK_TIMEOUT_US
 SLIP_LIMIT_CYCLES = 1100  # longest time a slipping loop may read locked
@@ -339,14 +339,13 @@ async def end_band_off_vmid(dut):
     await hold_lock(bench, 5)
 
 
-@cocotb.test()
-async def kv_trim(dut):
-    """A flatter ring (Kv/f near 2.0 /V) at N = 13: the trim must follow the plant's own Kv."""
+async def check_kv_trim(dut, n, spread):
+    """Cold start on a ring whose window ends lie spread below and above each band's vmid frequency."""
     base = plant_params()
     params = dict(base)
-    params["band_f_low_hz"] = [0.70 * f for f in base["band_f_mid_hz"]]
-    params["band_f_high_hz"] = [1.30 * f for f in base["band_f_mid_hz"]]
-    bench, _ = await cold_start(dut, 13, params)
+    params["band_f_low_hz"] = [(1 - spread) * f for f in base["band_f_mid_hz"]]
+    params["band_f_high_hz"] = [(1 + spread) * f for f in base["band_f_mid_hz"]]
+    bench, _ = await cold_start(dut, n, params)
     band = int(dut.band.value)
     trim = int(dut.trim.value)
     expected, kv = bench.expected_trim(band)
@@ -356,6 +355,20 @@ async def kv_trim(dut):
     check(abs(trim - expected) <= 1, f"trim {trim} against {expected} for Kv {kv:.3g} Hz/V")
     check(0.85 <= loop_gain <= 1.15, f"unit x Kv is {loop_gain:.3f} of the target")
     await hold_lock(bench, 3)
+    return trim
+
+
+@cocotb.test()
+async def kv_trim(dut):
+    """A flatter ring (Kv/f near 2.0 /V) at N = 13: the trim must follow the plant's own Kv."""
+    await check_kv_trim(dut, 13, 0.30)
+
+
+@cocotb.test()
+async def kv_trim_flat(dut):
+    """Kv/f near 1.7 /V at N = 10, as flat as the ring at ff and 110 C: the trim needs its top bit."""
+    trim = await check_kv_trim(dut, 10, 0.25)
+    check(trim >= 16, f"trim {trim} does not reach the upper half of the range")
 
 
 # LOCK DETECTOR

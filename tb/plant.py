@@ -6,7 +6,7 @@ from pathlib import Path
 
 # the trim law is the model's own, so the model's folder goes on the path for Icarus runs too
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from ringphase.codes import UNIT_KV_TARGET as KV_TARGET  # noqa: E402
+from ringphase.codes import TRIM_MAX, TRIM_RESET, UNIT_KV_TARGET as KV_TARGET  # noqa: E402
 
 LOCK_TIMEOUT_US = 60  # cold start to lock, longest wait of a case
 
@@ -42,7 +42,7 @@ def unit_a(params, trim):
 
 def ideal_trim(params, kv_hz_per_v):
     """Trim code whose dc unit x Kv lies nearest to KV_TARGET."""
-    return min(range(16), key=lambda t: abs(unit_a(params, t) * kv_hz_per_v - KV_TARGET))
+    return min(range(TRIM_MAX + 1), key=lambda t: abs(unit_a(params, t) * kv_hz_per_v - KV_TARGET))
 
 
 class Ring:
@@ -117,7 +117,7 @@ class Plant:
         # codes from the logic
         self.band = 16
         self.n = 12
-        self.trim = 7
+        self.trim = TRIM_RESET
         self.sel = "00"
         self.vpre = True
         self.divider_on = False

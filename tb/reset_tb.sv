@@ -14,7 +14,7 @@ module reset_tb;
   wire [15:0] prdata;
   wire [4:0]  band;
   wire [3:0]  n;
-  wire [3:0]  trim;
+  wire [4:0]  trim;
   wire [1:0]  sel;
   wire        vpre;
   wire        div_rstb;
@@ -27,8 +27,8 @@ module reset_tb;
   always #1.9 fb = ~fb;  // free-running feedback a little off the reference
 
   // MONITOR
-  wire [39:0] outputs  = {prdata, band, n, trim, sel, vpre, div_rstb, fa_rstb, w};
-  wire [39:0] in_reset = {16'd0, 5'd16, 4'd12, 4'd7, 2'b00, 1'b1, 1'b0, 1'b0, 6'd44};
+  wire [40:0] outputs  = {prdata, band, n, trim, sel, vpre, div_rstb, fa_rstb, w};
+  wire [40:0] in_reset = {16'd0, 5'd16, 4'd12, 5'd8, 2'b00, 1'b1, 1'b0, 1'b0, 6'd44};
 
   logic checking = 1'b0;
   int   samples  = 0;

@@ -17,7 +17,7 @@ DEFAULT_PLANT = ROOT / "tests" / "cases" / "plant_tt.json"
 
 CASES = [
     "cold_start_n10", "cold_start_n12", "cold_start_n14",
-    "no_band_fits", "end_band_off_vmid", "kv_trim",
+    "no_band_fits", "end_band_off_vmid", "kv_trim", "kv_trim_flat",
     "slip_4_percent", "slip_0p3_percent", "sampling_noise", "lost_and_relock",
     "bad_writes", "w_write_while_running", "n_write_in_lock", "w_write_on_lock_cycle",
     "override_and_manual_trim", "reset_in_search",

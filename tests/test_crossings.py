@@ -50,6 +50,9 @@ def test_a_case_sets_temperature_supply_and_passives_together():
                        "--at", "vdd=0.665", "-j", "1", "--out", "build/crossings/ff-hot-low/vco/sim"]
     command = crossings.sim_command("c.toml", "ss-rc-low", "cp", "x")
     assert command[4:12] == ["--corner", "ss", "--at", "temp=110", "--at", "rfac=0.8", "--at", "cfac=0.8"]
+    command = crossings.sim_command("c.toml", "tt-hot-rc-low", "model", "x")
+    assert command[3:12] == ["model", "--corner", "tt", "--at", "temp=110", "--at", "rfac=0.8", "--at", "cfac=0.8"]
+    assert "vdd=" not in " ".join(crossings.sim_command("c.toml", "ff-hot-rc-low", "model", "x"))
 
 
 def test_the_adder_runs_last_and_a_part_keeps_the_order():

@@ -106,7 +106,8 @@ def test_ideal_trim_follows_the_law():
     assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 1.35e-6) == 5
     assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 1.33e-6) == 4
     assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 0.8e-6) == 0
-    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 3.0e-6) == 15
+    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 3.0e-6) == 18
+    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 9.0e-6) == 31
 
 
 def rtl_limits():

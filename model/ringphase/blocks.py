@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from . import measure, pump, spice
-from .codes import BANDS, N_MIN, bits, tie, vmid
+from .codes import BANDS, N_MIN, TRIM_BITS, bits, tie, vmid
 from .netlist import NetlistError, parse_netlist
 from .ring import KIT, PH, PHASES, phase_loads, supplies
 
@@ -235,7 +235,7 @@ def regulator_deck(corner, i_poly, levels):
             f"VCTRL vctrl 0 DC {vmid(corner):.4f} AC 1\n"
             "Xbias ibias ibcp ibreg ibpre vdd 0 bias\n"
             "VIBCP ibcp_in ibcp 0\nVIBREG ibreg_in ibreg 0\nVIBPRE ibpre_in ibpre 0\n"
-            f"Xcp 0 vdd 0 vdd vctrl ibcp_in {tie(N_MIN, 4)} {tie(pump.TRIM_2UA, 4)} vctrl 0 vdd 0 cp\n"
+            f"Xcp 0 vdd 0 vdd vctrl ibcp_in {tie(N_MIN, 4)} {tie(pump.TRIM_2UA, TRIM_BITS)} vctrl 0 vdd 0 cp\n"
             "Xpreset vdd 0 ibpre_in vset vdd 0 preset\n"
             "Xreg vctrl vring ibreg_in vdd 0 reg\n"
             f"BLOAD vring 0 I = max(0, {load})\n"
@@ -328,7 +328,7 @@ Rreg vdd ibreg 10k
 Vsel1 sel1 0 {pwl(points[0])}
 Vsel0 sel0 0 {pwl(points[1])}
 Xpreset sel1 sel0 ibpre vset vdd 0 preset
-Xcp 0 vdd 0 vdd vctrl ibcp {tie(N_MIN, 4)} {tie(pump.TRIM_2UA, 4)} vset vdd vdd 0 cp
+Xcp 0 vdd 0 vdd vctrl ibcp {tie(N_MIN, 4)} {tie(pump.TRIM_2UA, TRIM_BITS)} vset vdd vdd 0 cp
 Xlpf vctrl vdd 0 lpf
 .ic v(vctrl)=0 v(xlpf.zero)=0
 .option method=trap

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from . import blocks, loop_model, pump
-from .codes import F_REF_HZ, KV_SPAN_V, N_MAX, N_MIN, trim_code, vmid, window
+from .codes import F_REF_HZ, KV_SPAN_V, N_MAX, N_MIN, TRIM_MAX, trim_code, vmid, window
 from .measure import MeasurementError
 from .ring import gain_at
 
@@ -14,6 +14,10 @@ SURVEY_LONG_S = 2.8e-9
 TUNING_RUNS = 3
 ALL_N = tuple(range(N_MIN, N_MAX + 1))
 GAIN_N = 12
+# The unit law's step is taken from codes 0 and 15, where the sign-off corners' codes lie. The
+# chord to code 31 has a step 2 to 3 % smaller at tt and ss, enough to move the logic bench's trim
+# check at tt by a code.
+LAW_TRIM = 15
 
 
 # RING
@@ -96,13 +100,15 @@ def loop_row(n, band_fit, trim, unit_law, efficiency, filter_values, reg, window
     return parameters, vring_lock
 
 
+def pump_unit_a(corner, trim):
+    rows = pump.pump_currents(corner, N_MIN, trim, [vmid(corner)], f"model_trim{trim:02d}")
+    return (rows[0]["up"] + rows[0]["dn"]) / 2 / N_MIN
+
+
 def unit_law(corner):
     """Pump unit at trim 0 and its step a trim code, from the pump's own currents at vmid."""
-    units = {}
-    for trim in (0, 15):
-        rows = pump.pump_currents(corner, N_MIN, trim, [vmid(corner)], f"model_trim{trim:02d}")
-        units[trim] = (rows[0]["up"] + rows[0]["dn"]) / 2 / N_MIN
-    return units[0], (units[15] - units[0]) / 15
+    low = pump_unit_a(corner, 0)
+    return low, (pump_unit_a(corner, LAW_TRIM) - low) / LAW_TRIM
 
 
 # CALIBRATED LOOP
@@ -130,6 +136,7 @@ def calibrate(corner, ns=ALL_N):
     reg_vring = dict(zip(("lo", "mid", "hi"), reg["vring"]))
 
     law_a = unit_law(corner)
+    unit_top = pump_unit_a(corner, TRIM_MAX)
     gain = pump.pulsed_gain(corner, GAIN_N, trim_code(kv_logic(fits[bands[GAIN_N]], reg_vring)), vmid(corner),
                             "model_gain")
     efficiency = gain["efficiency"]
@@ -142,5 +149,5 @@ def calibrate(corner, ns=ALL_N):
         parameters, vring_lock = loop_row(n, fit, trim, law_a, efficiency, filter_values, reg, window_range)
         rows[n] = dict(band=bands[n], fit=fit, kv_logic=kv, trim=trim, parameters=parameters, vring_lock=vring_lock)
     return dict(filter=filter_values, levels=levels, window_range=window_range, middle=middle, ratio=ratio, law=law,
-                fits=fits, reg=reg, reg_levels=reg_levels, reg_vring=reg_vring, unit_law=law_a, gain=gain,
+                fits=fits, reg=reg, reg_levels=reg_levels, reg_vring=reg_vring, unit_law=law_a, unit_top=unit_top, gain=gain,
                 efficiency=efficiency, rows=rows)

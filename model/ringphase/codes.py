@@ -15,7 +15,9 @@ UNIT_STEP_A = 0.12e-6
 # moves by +-20 % with the corner, none of which the trim sees. The dc unit x Kv is set so that
 # the lowest bandwidth at ff and the highest at ss lie about equally far inside 4 and 12 MHz.
 UNIT_KV_TARGET = 2.9e-6 * 5e9
-TRIM_MAX = 15
+TRIM_BITS = 5
+TRIM_MAX = (1 << TRIM_BITS) - 1
+TRIM_RESET = 8  # tt at 25 C needs 8 at N = 12, the reset ratio
 
 # Kv count of the logic
 KV_COUNT_CYCLES = 128
@@ -72,3 +74,14 @@ def trim_limits():
     # The product is an integer, so the quotient is rounded up. The small offset keeps a quotient
     # that is exactly an integer from rounding up on float error.
     return [math.ceil(scale / (UNIT_BASE_A + UNIT_STEP_A * (t + 0.5)) - 1e-9) for t in range(TRIM_MAX)]
+
+
+def trim_headroom(trims):
+    """Codes between the nearest end of the range and the trim chosen closest to it, over every N."""
+    trims = list(trims)
+    if not trims:
+        raise ValueError("no trim codes to judge")
+    for trim in trims:
+        if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim <= TRIM_MAX:
+            raise ValueError(f"trim code {trim!r} is not an integer from 0 to {TRIM_MAX}")
+    return min(min(int(trim), TRIM_MAX - int(trim)) for trim in trims)

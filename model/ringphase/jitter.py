@@ -2,7 +2,7 @@ import numpy as np
 
 from . import loop_model, spice
 from .blocks import polynomial
-from .codes import T_REF_S, tie
+from .codes import T_REF_S, TRIM_BITS, tie
 from .pump import edge_source, head, stage
 
 # Time errors are excess times at the ring's output in seconds, and every PSD is one-sided. A ring
@@ -242,7 +242,7 @@ def pump_noise_deck(corner, n, trim, vctrl_v, on):
             f"{bias_lines('ibcp')}"
             f"Vup up 0 {up:g}\nVupb upb 0 {upb:g}\nVdn dn 0 {up:g}\nVdnb dnb 0 {upb:g}\n"
             f"Vc vctrl 0 DC {vctrl_v:.5f} AC 1\nVset vset 0 {vctrl_v:.5f}\n"
-            f"Xcp up upb dn dnb vctrl ibcp {tie(n, 4)} {tie(trim, 4)} vset 0 vdd 0 cp\n"
+            f"Xcp up upb dn dnb vctrl ibcp {tie(n, 4)} {tie(trim, TRIM_BITS)} vset 0 vdd 0 cp\n"
             "Hsense sense 0 Vc 1\n"
             ".control\nop\nprint i(Vc)\n"
             + noise_control("sense", "Vc", f"pump_{state}.dat") + "echo RUN DONE\n.endc\n.end\n")

@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from . import spice
-from .codes import T_REF_S, tie, vmid, window
+from .codes import T_REF_S, TRIM_BITS, tie, vmid, window
 from .measure import MeasurementError
 
 BIAS_NODESET_V = 0.3  # near the bias diode's gate voltage at every corner
@@ -77,7 +77,7 @@ def stage(corner, tag, icp, trim, vpre="0", ref="0", fb="0", sel="0 0"):
         f"Xrefbuf_{t} {t}ref {t}refo vdd 0 refbuf\n"
         f"Rfb_{t} {fb} {t}fb {SOURCE_OHM}\n"
         f"Xpfd_{t} {t}refo {t}fb {t}up {t}upb {t}dn {t}dnb vdd 0 pfd\n"
-        f"Xcp_{t} {t}up {t}upb {t}dn {t}dnb {t}vctrl {t}ibcp {tie(icp, 4)} {tie(trim, 4)} "
+        f"Xcp_{t} {t}up {t}upb {t}dn {t}dnb {t}vctrl {t}ibcp {tie(icp, 4)} {tie(trim, TRIM_BITS)} "
         f"{t}vset {vpre} vdd 0 cp\n"
         f"Xlpf_{t} {t}vctrl vdd 0 lpf\n"
         f"Xpreset_{t} {sel} {t}ibpre {t}vset vdd 0 preset\n"
