@@ -414,8 +414,17 @@ nothing covers yet says so.
        3.85 MHz at N = 11 with the trim at its top code for every N. The top
        code was already used at tt and 110 C and at ss.
      - serious
-     - @DR31FIX@
-     - @DR31TEST@
+     - A fifth trim bit with the same base and step (0.8 uA + 0.12 uA x
+       trim, 0 to 31): a 48-fin mirror leg in the pump, 31 limits in the
+       logic, reset trim 8. The case reads 4.74 to 5.38 MHz with codes 15
+       to 22. Open: at ff and -40 C with rfac = cfac = 1.2 the logic's Kv
+       count reads low, the trim runs to 31 and bandwidth_high reads
+       18.06 MHz against 12 (``doc/failures.md``, Pump trim range).
+     - The model bench prints trim_headroom_min, for the own row
+       trim_headroom (at least 1) at every corner, which no whole run has
+       judged yet. The bench ran at tt, ss and ff at -40 and 110 C with
+       rfac = cfac = 0.8 and 1.2 by ``signoff sim``. The logic bench's
+       kv_trim_flat case needs a code of 16 or more.
    * - DR-32
      - The noise bench prints the ring's white figure beside "the thermal
        bound of an ideal ring", which is the figure of an ideal saturated

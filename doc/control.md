@@ -20,7 +20,7 @@ analog blocks comes from a flop, so decode glitches never reach them.
 | prdata | out | 16 | 0 | read data, valid the cycle after psel with pwrite low |
 | band | out | 5 | 16 | ring band code |
 | n | out | 4 | 12 | divider ratio and pump current in units (icp) |
-| trim | out | 4 | 7 | pump unit trim |
+| trim | out | 5 | 8 | pump unit trim |
 | sel | out | 2 | 00 | preset level |
 | vpre | out | 1 | 1 | preset on, pump legs off |
 | div_rstb | out | 1 | 0 | divider held in reset while low |
@@ -33,7 +33,7 @@ analog blocks comes from a flop, so decode glitches never reach them.
 |---|---|---|---|---|
 | 0 | CTRL | 0 enable, 1 start, 2 auto-relock, 3 band override, 4 manual trim | 0 | start is a pulse and reads 0 |
 | 1 | N | 3:0 | 12 | 10 to 14 are taken, any other value is refused and sets the N error. A new N while the loop calibrates or runs restarts the calibration |
-| 2 | ICP_TRIM | 3:0 | 7 | a write sets the manual trim, a read gives the trim output |
+| 2 | ICP_TRIM | 4:0 | 8 | a write sets the manual trim, a read gives the trim output |
 | 3 | W | 5:0 | 44 | 40 to 63 are taken, any other value is refused and sets the W error. A write while the adder runs waits as W pending |
 | 4 | BAND | 4:0 | 16 | a write sets the override band, a read gives the band output |
 | 5 | STATUS | see below | 0 | writing 1 clears lost, cal_fail and the two error flags |
@@ -77,12 +77,14 @@ start.
 - Band code b switches in b units of capacitance on every ring node, so the
   frequency falls as the code rises.
 - The pump runs N units (icp[3:0] = N) of unit = 0.8 uA + 0.12 uA x trim,
-  for trim = 0 to 15. The trim is chosen so that the dc unit x Kv is
+  for trim = 0 to 31. The trim is chosen so that the dc unit x Kv is
   2.9 uA x 5 GHz/V. With real pulses the pump delivers 0.57 to 0.79 of its
   dc current per second of phase error (model bench, every corner), so the
   loop gain comes out between 1.7 and 2.3 uA x 5 GHz/V. The product is set
   so that the lowest bandwidth (ff) and the highest (ss) lie about equally
   far inside their limits, because neither the pulsed gain nor R1 is trimmed.
+  Codes 16 to 31 are there for the hot ring at ff, whose Kv count at 110 C
+  asks for up to code 22 at N = 10, while the sign-off corners take 6 to 15.
 - The preset block drives vctrl to 0.5000, 0.5714 or 0.6429 x VDD for
   sel = 01, 10 and 11 (vmid - 50 mV, vmid and vmid + 50 mV at 0.7 V), and
   to vmid for sel = 00. The pump's output legs are off while vpre is high.
@@ -118,9 +120,9 @@ sixth count is made on it.
 The Kv step counts fb over 128 cycles at sel 01 and again at sel 11. With a
 count difference delta, Kv = delta x f_ref x N / 128 / 0.1 V, and the unit
 that meets the target is 742.4 uA / (delta x N). `pump_trim.sv` compares the
-product delta x N with fifteen limits, 742.4 / (0.86 + 0.12 t) rounded up for
-t = 0 to 14, so the chosen code is the one whose unit lies nearest the target.
-No divider is needed. A difference of zero or less gives trim 15.
+product delta x N with thirty-one limits, 742.4 / (0.86 + 0.12 t) rounded up
+for t = 0 to 30, so the chosen code is the one whose unit lies nearest the
+target. No divider is needed. A difference of zero or less gives trim 31.
 
 The Kv levels are about 98 mV apart at tt and 92 mV at ss, so Kv reads a
 few percent low from the spacing, which moves the trim by at most one code.
@@ -205,6 +207,7 @@ model bench measured at tt.
 | no_band_fits | every band at 0.3 times | cal_fail and end band set, closed on band 0, flying adder never released |
 | end_band_off_vmid | band 0 reads 8 % slow at vmid, N = 14 | end band set, locks on band 0, stays locked |
 | kv_trim | Kv/f of 2.0 /V, N = 13 | trim within one code of the law, unit x Kv within 15 % of the target |
+| kv_trim_flat | Kv/f of 1.7 /V, N = 10, as flat as the ring at ff and 110 C | as kv_trim, and the trim is 16 or more |
 | slip_4_percent | ring pinned 4 % slow | from a cold start never locked or lost within 1100 cycles, and after a lock lost within 1100 cycles |
 | slip_0p3_percent | ring pinned 0.3 % slow | as above |
 | sampling_noise | fb pin edges spread by +-300 ps across the reference edge | window errors of both +1 and -1 seen, and it still locks and holds |
@@ -235,16 +238,16 @@ the settle counts above:
 | figure | value |
 |---|---|
 | failures | 0 |
-| cases | 17 |
+| cases | 18 |
 | cold start at N = 10, 12 and 14 (us) | 9.72, 9.72, 9.72 |
-| CPU time of the whole bench (s) | 13.9 |
+| CPU time of the whole bench (s) | 17.0 |
 
 The cold-start time is the same at every N because every step has a fixed
 length and lock comes at the first chance, four windows after closing.
 
 The fault `tests/faults/ctrl-band-search.patch` inverts the comparison of the
-band search. Applied to a copy of the tree, it took the bench to 14 failures
-of 17 cases (`benches/logic.py` run by hand in the copy).
+band search. Applied to a copy of the tree, it took the bench to 15 failures
+of 18 cases (`benches/logic.py` run by hand in the copy).
 
 ## Preset settling
 

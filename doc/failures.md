@@ -145,3 +145,30 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - AUX.2 asks for a via exactly as wide as its line, which is the rule for a via on a minimum-width line. The platform's grid places arrays of minimum cuts in 120 nm M5 and 288 nm M6 stripes, made by OpenROAD's grid generator from the kit's via rules, and the deck checks each master on its own, where the metal is only the via's enclosure. For V5 the deck tests the vertical edges of M6, a horizontal layer, as it does for the vertical M5. We count these as artefacts of the deck and the kit. A grid of minimum-width stripes would meet the wording of the rule, but it was not tried, because no bench checks the grid's drop.
 - With the mends the block holds 2,236 cells against 2,184, the worst slacks are 0.0530 and 0.0235 ns against 0.0568 and 0.0259 ns, and the flow bench took 489.4 and 492.3 CPU-seconds against 450.1 before (the detailed router took 295 s against 267 s). All from the flow bench on the routed logic, `signoff sim signoff/ringphase.toml flow`.
 - The flow takes ABC's delay target for synthesis from `set clk_period` or the first `-period` in the SDC, as text. Ours read `$ref_period`, so clock_period.txt was empty and ABC mapped without a target. The variable is now named `clk_period`, and the flow bench read the same figures and the same block afterwards (`signoff sim signoff/ringphase.toml flow`).
+
+## Pump trim range
+
+- At ff and 110 C with rfac = cfac = 0.8 the model bench read bandwidth_low 3.85 MHz at N = 11 and 3.94 MHz at N = 10, under the 4 MHz of the row, with the trim at its top code 15 for every N (model, `signoff sim signoff/ringphase.toml model --corner ff --at temp=110 --at rfac=0.8 --at cfac=0.8` on the four-bit tree). The hot ff ring's Kv at its lock point is 3.8 to 4.7 GHz/V, and the logic's count reads 4.1 to 5.5 GHz/V, so the law asks for codes 15 to 22. The cause was a unit range too narrow for the hot ff ring's low Kv. The top code was also taken at tt and 110 C.
+- The trim now has a fifth bit with the same base and step, unit = 0.8 uA + 0.12 uA x trim for trim 0 to 31. The pump gains a 48-fin mirror leg of N1 (19.2 uA into idac) with its switch, and the logic's limit table has 31 entries. Codes 0 to 15 and their limits did not change, so every sign-off corner keeps its codes. The reset trim is 8, the code tt at 25 C takes at N = 12.
+- The model bench prints trim_headroom_min, the least over N of the codes between the chosen trim and the nearer end of the range. The results below are from the model bench on the five-bit tree (`signoff sim signoff/ringphase.toml model --corner C --at temp=T --at rfac=R --at cfac=R`, and `--corner tt` alone for the first line).
+
+| corner | temp (C) | rfac = cfac | trim at N = 10 to 14 | headroom | bandwidth (MHz) | phase margin (deg) |
+|---|---|---|---|---|---|---|
+| tt | 25 | 1.0 | 11, 10, 8, 8, 6 | 6 | 5.63 to 6.05 | 69.6 |
+| tt | -40 | 0.8 | 8, 6, 5, 4, 4 | 4 | 4.49 to 4.84 | 63.8 |
+| tt | -40 | 1.2 | 10, 8, 7, 7, 6 | 6 | 7.03 to 7.90 | 68.1 |
+| tt | 110 | 0.8 | 16, 14, 12, 11, 10 | 10 | 5.39 to 5.57 | 65.8 |
+| tt | 110 | 1.2 | 23, 20, 19, 17, 16 | 8 | 7.43 to 10.54 | 65.3 |
+| ss | -40 | 0.8 | 6, 5, 4, 3, 2 | 2 | 4.96 to 5.28 | 64.9 |
+| ss | -40 | 1.2 | 6, 5, 4, 3, 3 | 3 | 7.32 to 8.49 | 67.4 |
+| ss | 110 | 0.8 | 12, 11, 10, 8, 7 | 7 | 5.95 to 6.22 | 66.5 |
+| ss | 110 | 1.2 | 15, 12, 11, 10, 9 | 9 | 9.30 to 10.70 | 65.0 |
+| ff | -40 | 0.8 | 11, 9, 8, 7, 6 | 6 | 4.38 to 4.69 | 63.5 |
+| ff | -40 | 1.2 | 31, 29, 28, 25, 24 | 0 | 10.66 to 18.06 | 56.8 |
+| ff | 110 | 0.8 | 22, 21, 18, 17, 15 | 9 | 4.74 to 5.38 | 64.5 |
+| ff | 110 | 1.2 | 31, 31, 31, 31, 31 | 0 | no figure | no figure |
+
+- At ff and -40 C with rfac = cfac = 1.2 (the crossing ff-rc-high) the wider range made the loop worse. The logic's count reads 3.1 to 4.0 GHz/V there against 4.4 to 7.7 GHz/V at the lock point, because the ring's frequency flattens above vmid (band 9 of that run's plant file: 3.295 GHz at vmid and 3.304 GHz at the window's top). The law then asks for codes 24 to 32, N = 10 takes the top code, and bandwidth_high reads 18.06 MHz against 12 MHz at N = 13. On the four-bit tree the same case took trim 15 for every N and read 5.07 to 9.83 MHz and 66.2 deg (same command on the parent commit). Interpolated between the two runs, this case meets 12 MHz at N = 13 only up to about code 17, while the hot ff ring needs about code 16 at N = 10 to meet 4 MHz, so a range ending there would meet both rows only with both cases on its top code. The count itself has to follow the lock point, which is not built, so the case is not mended.
+- At ff and 110 C with rfac = cfac = 1.2 the model bench stops before any loop figure, as the tuned band for N = 13 does not reach 3.25 GHz between the preset levels widened by half their span. The parent commit stops in the same place (same command), so the trim does not bear on it. The trims in the table's last line were read with the model's own calibration at that case, with the lock point set to the window's middle where it was not found (a script outside the tree, 2.7 CPU-minutes). The logic's count reads 1.9 to 2.4 GHz/V there, so every N takes the top code, as at ff-rc-high but further out. No bandwidth or margin was computed there.
+- The logic bench's cold start on the model bench's plant at ff and 110 C (rfac = cfac = 0.8) locks in 9.72 us, but fails its check that the trim lies within one code of the best code for the plant's measured unit: the logic takes 20, where the pump of that corner (0.892 uA + 0.1235 uA x trim, model bench) is best served by 18. Unit x Kv is then 1.059 of the target. The logic holds the nominal law and cannot see the corner's unit, and at the top of the range one code is only 3.5 % of the unit, so the check is tighter there than at low codes. The check was left as it is. The model bench therefore prints cold_start_us 60 at that case, as for a loop that did not lock. The stretch row cold_start_stretch is missed at every corner in any case.
+- The pump's unit at code 31 reads 4.22 uA at tt (cp bench, `signoff sim signoff/ringphase.toml cp --corner tt`) against 4.52 uA of the law and 4.30 uA on the line through codes 0 and 15. The model's unit law keeps its step from codes 0 and 15. The chord to code 31 gave a step 2 to 3 % smaller at tt and ss and moved the cold start's trim check at tt by one code, to a failure. Leakage, matching, reset pulse and dead zone at tt did not move (cp bench, against the parent commit).
