@@ -113,12 +113,12 @@ def test_bias_nodeset_names_every_bias_input_and_a_deck_without_one_fails():
         pump.with_bias_nodeset(".option method=trap\n.end\n")
 
 
-def test_simulate_tries_the_nodeset_then_plain_then_klu(monkeypatch, tmp_path):
+def test_simulate_tries_gmin_stepping_then_the_nodeset_then_plain_then_klu(monkeypatch, tmp_path):
     decks = {}
 
     def run(deck, folder, name):
         decks[name] = deck
-        if len(decks) < 3:
+        if len(decks) < 4:
             raise spice.SimulationError("Error: The operating point could not be simulated successfully.")
         return "done"
 
@@ -126,10 +126,11 @@ def test_simulate_tries_the_nodeset_then_plain_then_klu(monkeypatch, tmp_path):
     corner = SimpleNamespace(folder=tmp_path)
     deck = ".option method=trap\nIref_g vdd gibias 20u\n"
     assert pump.simulate(deck, "pulse", corner) == "done"
-    assert list(decks) == ["pulse", "pulse_plain", "pulse_klu"]
-    assert ".nodeset v(gibias)=0.3" in decks["pulse"] and "klu" not in decks["pulse"]
+    assert list(decks) == ["pulse_gmin", "pulse", "pulse_plain", "pulse_klu"]
+    assert ".option method=trap noopiter\n" in decks["pulse_gmin"] and ".nodeset v(gibias)=0.3" in decks["pulse_gmin"]
+    assert ".nodeset v(gibias)=0.3" in decks["pulse"] and "klu" not in decks["pulse"] and "noopiter" not in decks["pulse"]
     assert decks["pulse_plain"] == deck
-    assert "klu" in decks["pulse_klu"] and ".nodeset" not in decks["pulse_klu"]
+    assert "klu" in decks["pulse_klu"] and ".nodeset" not in decks["pulse_klu"] and "noopiter" not in decks["pulse_klu"]
 
 
 def test_simulate_stops_at_the_first_deck_that_runs(monkeypatch, tmp_path):
@@ -141,7 +142,7 @@ def test_simulate_stops_at_the_first_deck_that_runs(monkeypatch, tmp_path):
 
     monkeypatch.setattr(spice, "run", run)
     assert pump.simulate(".option method=trap\nIref_g vdd gibias 20u\n", "pulse", SimpleNamespace(folder=tmp_path)) == "done"
-    assert names == ["pulse"]
+    assert names == ["pulse_gmin"]
 
 
 def test_simulate_fails_when_every_operating_point_fails(monkeypatch, tmp_path):

@@ -37,8 +37,14 @@ def simulate(deck, name, corner):
     point of the pulsed-gain deck took 40 s of CPU before the retry. Near -40 C the subthreshold
     currents are so small that the default sparse solver can fail on the operating point where
     KLU succeeds, and the reverse also happens.
+
+    The first try skips the plain Newton solve and starts from gmin stepping (noopiter). With the
+    pump's fifth trim leg the loop bench's pulsed-gain deck at ff lost every other operating point
+    to NaN under all three other tries, while noopiter held it at trims 0, 8, 15, 16 and 31 with the
+    same charges to six digits and in less CPU.
     """
     attempts = [
+        (name + "_gmin", with_bias_nodeset(deck).replace(".option method=trap\n", ".option method=trap noopiter\n", 1)),
         (name, with_bias_nodeset(deck)),
         (name + "_plain", deck),
         (name + "_klu", deck.replace(".option method=trap\n", ".option method=trap klu\n")),

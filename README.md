@@ -107,9 +107,15 @@ ngspice:
   on the band that band search would choose, sets the trim by the shared law
   and starts vctrl, the C1 node and vring at the fitted ring's lock point
   through the regulator's own offset. Pre-runs of the whole deck with the
-  reference held low then set vctrl from the deck's own frequency to within
-  100 ppm, and the reference is placed on the first feedback edge. The step
-  is 4.5 ps at tt and ss and 2 ps at ff, where 3 ps stalls.
+  reference and the divider held then read the ring from 4.5 to 12.5 ns,
+  the span of the main run's first two reference cycles, with a line and a
+  sine of the period's wobble fitted to the ph0 edges. Each reading's error
+  is taken off vctrl and vring through the fitted slope, and the ring is read
+  again while that error times 3 % exceeds 30 ppm (50 ppm is 0.2 ps a
+  reference cycle). One more run with the divider released gives the first
+  feedback edge, on which the reference is placed. The bench prints the
+  error slope before the step as tr_slope_ps. The step is 4.5 ps at tt and
+  ss and 2 ps at ff, where 3 ps stalls.
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
@@ -128,7 +134,10 @@ the edges of a real detector the pump delivers only about 0.6 (ff) to 0.8
 part of each pulse to build up, so the model takes this pulsed gain,
 measured at N = 12 on its calibrated trim, and the trim law holds the dc
 unit x Kv at 2.9 uA x 5 GHz/V, which puts the lowest and highest bandwidth
-about equally far inside their limits. The model bench measures these blocks itself
+about equally far inside their limits. The trim runs from 0 to 31, and the
+model bench prints the codes left between the chosen trim and the nearer end
+of that range for the worst N (trim_headroom_min), which the project's own row
+trim_headroom holds to at least one. The model bench measures these blocks itself
 at every corner, and the noise bench measures the same blocks again for
 N = 12. The datasheet gives the bandwidth, margin and trim at every N.
 

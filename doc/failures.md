@@ -69,6 +69,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 ## Loop bench
 
+- With the pump's fifth trim leg, the loop bench's pulsed-gain deck at ff (trim 8, N = 12) lost every other operating point to NaN in the whole run of 9c18b82, under the bias nodeset, plain and under KLU, so the call failed. A nodeset on the off leg's source node held it, but a nodeset on all five leg nodes failed again, so nodesets only move the luck. Skipping the plain Newton solve for gmin stepping (`.option noopiter`) held the deck at trims 0, 8, 15, 16 and 31, gave the same charges to six digits, and took 28 CPU-seconds against 34. Every pump deck now tries it first, with the three older tries behind it.
 - The settling run stalled at 5 ps at ff and ran again at 2 ps (7.3 s a cycle, 36 CPU-minutes for 300 cycles). It now runs with a 10 ps cap and tight charge control (`trtol=1 chgtol=1e-16`), within 0.11 ps of a 1 ps run on a 20-cycle tt run, at about 2 s a cycle. A 100 ps cap was as accurate but stalled at random feedback edges during pull-in.
 - Tried to make the settling run cheaper, none kept: a 20 ps cap read the ss trajectory within 0.5 ps of 10 ps for 24 % less CPU, but stalled part way at tt and ff, and the retry at 10 ps cost more than the saving; 40 ps, 20 ps with the default truncation control, the default charge tolerance, and 20 ps with a sharper behavioural feedback edge all stalled; 20 ps with trtol=2 held over 250 cycles at ss but took 12 % more CPU than trtol=1; KLU took 10 % more CPU on this small deck; a 40 ps cap with a breakpoint every 10 ps around each clock edge had used more CPU than the whole plain 10 ps run before it was stopped; a 15 ps cap was not run to its end.
 - One pre-run with the frequency error carried into vctrl, vring and the predicted first feedback edge was tried to save the second pre-run. The ring starts from its operating point, so its start, and the first feedback edge with it, moved by 43 ps at ss and 147 ps at tt when the start values changed, far beyond the prediction. The pre-runs are kept, now to within 100 ppm: with one pre-run and 150 to 200 ppm left, the main run drifted 0.8 ps a cycle at tt and the step's correction read 0.41.
