@@ -342,6 +342,8 @@ def drift(corner, table):
             # The neighbouring band runs within half a band step of the target at vmid, and its
             # log slope against vctrl is that of the own band within about 1 %.
             slope = np.log(other[(own_band, 3)] / other[(own_band, 1)]) / (levels[3] - levels[1])
+            if not slope > 0:
+                raise MeasurementError(f"band {own_band} does not rise across the Kv levels at {other_temp:g} C")
             locked_there = levels[2] + np.log(F_TARGET / other[(other_band, 2)]) / slope
         moved_here = tuning.vctrl_for(levels, table[other_band], F_TARGET)
         moves = [moved_there - locked_here, moved_here - locked_there]

@@ -340,11 +340,23 @@ def test_vctrl_for_skips_an_unmeasured_level():
     assert tuning.vctrl_for(LEVELS, freqs, 3.0e9 * np.exp(-0.09)) == pytest.approx(0.37, abs=1e-9)
 
 
+def test_vctrl_for_a_band_that_flattens_at_the_top_reads_its_rising_part():
+    freqs = exponential_band(3.0, 3.0e9)
+    freqs[3:] = [freqs[2] * 1.001, freqs[2] * 0.999]
+    assert tuning.vctrl_for(LEVELS, freqs, 3.0e9 * np.exp(-0.09)) == pytest.approx(0.37, abs=1e-9)
+    # the rising part ends at level 3, so a target just above vmid lies on it
+    assert tuning.vctrl_for(LEVELS, freqs, 3.0e9 * 1.0005) == pytest.approx(0.40 + 0.05 * np.log(1.0005) / np.log(1.001),
+                                                                          abs=1e-9)
+    with pytest.raises(MeasurementError, match="stops rising"):
+        tuning.vctrl_for(LEVELS, freqs, 3.0e9 * 1.01)
+
+
 @pytest.mark.parametrize("freqs", [
     [np.nan, np.nan, 3.0e9, np.nan, np.nan],
     [2.0e9, 2.5e9, 2.4e9, 3.0e9, 3.5e9],
     [2.0e9, 2.5e9, 0.0, 3.0e9, 3.5e9],
     [2.0e9, 2.5e9, 3.0e9],
+    [3.0e9, 2.9e9, 2.8e9, 2.7e9, 2.6e9],
 ])
 def test_vctrl_for_a_garbled_band_fails(freqs):
     with pytest.raises(MeasurementError):

@@ -280,7 +280,9 @@ def vctrl_for(levels, freqs, target):
     """The control level at which a band runs at target, linear in log frequency between measured levels.
 
     Outside the measured span the line through the two nearest levels is extended, so a band
-    that cannot reach the target inside the window gives a level outside it.
+    that cannot reach the target inside the window gives a level outside it. A band whose
+    frequency stops rising toward the window's top (the regulator out of headroom) is read on
+    its rising part below that, where a loop can hold it, and fails if the target lies above it.
     """
     levels = np.asarray(levels, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
@@ -292,8 +294,17 @@ def vctrl_for(levels, freqs, target):
     levels, freqs = levels[known], freqs[known]
     if len(freqs) < 2:
         raise MeasurementError(f"{len(freqs)} measured levels, two are needed")
-    if np.any(freqs <= 0) or np.any(np.diff(levels) <= 0) or np.any(np.diff(freqs) <= 0):
+    if np.any(freqs <= 0) or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("a non-positive frequency, or levels out of order")
+    rising = 1
+    while rising < len(freqs) and freqs[rising] > freqs[rising - 1]:
+        rising += 1
+    if rising < 2 or np.any(freqs[rising:] > freqs[rising - 1]):
         raise MeasurementError("the frequency does not rise with the control level")
+    if rising < len(freqs) and target > freqs[rising - 1]:
+        raise MeasurementError(f"the band stops rising at {freqs[rising - 1] / 1e9:.4g} GHz, "
+                               f"below the target of {target / 1e9:.4g} GHz")
+    levels, freqs = levels[:rising], freqs[:rising]
     logs = np.log(freqs)
     upper = int(np.clip(np.searchsorted(logs, np.log(target)), 1, len(logs) - 1))
     lower = upper - 1
