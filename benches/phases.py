@@ -38,6 +38,9 @@ SEARCH_STEPS_S = (4.5e-12, 3e-12, 2e-12, 1e-12)
 # rshunt gives the divider's dynamic TSPC nodes a dc path, without which the operating point
 # fails at ss
 OPTIONS = ".option method=trap rshunt=1e8 klu"
+# At ss and -40 C (the crossing ss-cold) KLU lost the operating point of seed 13 at every step,
+# and the default sparse solver held it, so a deck whose operating point fails runs again on that.
+SPARSE_OPTIONS = ".option method=trap rshunt=1e8"
 PROBES = [f"ph{k}" for k in range(8)]
 
 
@@ -62,7 +65,7 @@ def wire_loads(nets):
 BETWEEN_BLOCKS = ["ibias", "vctrl", "vring", "ibcp", "ibreg", "ibpre", "fb"] + phases("p") + phases("ph")
 
 
-def deck(corner, seed, band, vctrl, stop, max_step):
+def deck(corner, seed, band, vctrl, stop, max_step, options=OPTIONS):
     """Bias, regulator, ring, phase buffers and every load on the phases; seed None draws no mismatch."""
     sigma = 0.0 if seed is None else corner.sigvt1
     flat = Flattener(corner.netlist.read_text(), sigma, 0 if seed is None else seed)
@@ -97,7 +100,7 @@ def deck(corner, seed, band, vctrl, stop, max_step):
     # ss at seed 14 failed once the phase buffers armed each other's falling edge.
     high = " ".join(f"v(p{k})={vctrl:.4f} v(ph{k})={corner.vdd:g}" for k in range(4))
     low = " ".join(f"v(p{k})=0 v(ph{k})=0" for k in range(4, 8))
-    lines += [f".ic v(vring)={vctrl:.4f} {high} {low}", OPTIONS, ".control",
+    lines += [f".ic v(vring)={vctrl:.4f} {high} {low}", options, ".control",
               f"tran {max_step:g} {stop:.4e}",
               "wrdata waves.dat " + " ".join(f"v({probe})" for probe in PROBES),
               "echo RUN DONE", ".endc", ".end"]
@@ -176,13 +179,19 @@ def run(corner, name, seed, band, vctrl, stop, steps=STEPS_S):
     prepare(folder)
     devices = []
 
-    def make_deck(max_step):
-        text, count = deck(corner, seed, band, vctrl, stop, max_step)
+    def make_deck(max_step, options):
+        text, count = deck(corner, seed, band, vctrl, stop, max_step, options)
         devices.append(count)
         return text
 
     before = spice.cpu_seconds()
-    _, step = spice.run_stepped(make_deck, folder, "phases", steps)
+    try:
+        _, step = spice.run_stepped(lambda max_step: make_deck(max_step, OPTIONS), folder, "phases", steps)
+    except spice.SimulationError as error:
+        if "operating point" not in str(error).lower():
+            raise
+        print(f"# {name}: the operating point failed under KLU, run again on the sparse solver", file=sys.stderr)
+        _, step = spice.run_stepped(lambda max_step: make_deck(max_step, SPARSE_OPTIONS), folder, "phases", steps)
     RUNS.append((name, stop, step, spice.cpu_seconds() - before, devices[-1]))
     time, waves = spice.read_wrdata(folder / "waves.dat", PROBES)
     return time, waves, step

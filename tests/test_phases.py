@@ -200,3 +200,37 @@ def test_a_ring_that_does_not_tune_stays_at_vmid(monkeypatch):
     monkeypatch.setattr(phases, "frequency", frequency)
     band, vctrl, _ = phases.choose_setting(corner)
     assert band == 8 and vctrl == mid
+
+
+# SOLVER RETRY
+
+def solver_runs(monkeypatch, tmp_path, failure):
+    decks = []
+
+    def run_stepped(make_deck, folder, name, steps):
+        decks.append(make_deck(steps[0]))
+        if len(decks) == 1:
+            raise phases.spice.SimulationError(failure)
+        return "done", steps[0]
+
+    monkeypatch.setattr(phases, "prepare", lambda folder: None)
+    monkeypatch.setattr(phases, "deck", lambda corner, seed, band, vctrl, stop, max_step, options=phases.OPTIONS:
+                        (options, 100))
+    monkeypatch.setattr(phases.spice, "run_stepped", run_stepped)
+    monkeypatch.setattr(phases.spice, "read_wrdata", lambda path, probes: ("time", "waves"))
+    return decks
+
+
+def test_a_lost_operating_point_runs_again_on_the_sparse_solver(monkeypatch, tmp_path):
+    decks = solver_runs(monkeypatch, tmp_path, "the time step stalled at every step tried: 3e-12 s: "
+                        "Error: The operating point could not be simulated successfully.")
+    corner = SimpleNamespace(folder=tmp_path)
+    assert phases.run(corner, "seed13", 13, 7, 0.4, 1e-9) == ("time", "waves", 3e-12)
+    assert decks == [phases.OPTIONS, phases.SPARSE_OPTIONS]
+    assert "klu" in decks[0] and "klu" not in decks[1]
+
+
+def test_a_stall_after_the_operating_point_is_not_retried(monkeypatch, tmp_path):
+    solver_runs(monkeypatch, tmp_path, "the time step stalled at every step tried: 3e-12 s: timestep too small")
+    with pytest.raises(phases.spice.SimulationError, match="stalled"):
+        phases.run(SimpleNamespace(folder=tmp_path), "seed1", 1, 7, 0.4, 1e-9)

@@ -66,6 +66,9 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 - With the phases bench's next stages on every phase (divider and detector input on ph0, load copies, mux gates with their pair and quad gates, PHY stages), the vco bench's call at tt and -40 C took 930.9 CPU-seconds against 282.2 with 2.5 fF a phase, and its ranges moved by under 0.02 % (`signoff sim signoff/ringphase.toml vco --corner tt --at temp=-40`). Two things cost the time. The next stages more than doubled the cost of a nanosecond, and every level run stalled at 4.5 ps within its first 30 ps on band 0 (8.9 to 10.6 GHz) and ran again whole at 3 or 2 ps. With the fast bands split off, decks still stalled at 4.5 ps on bands from 4 GHz up and at 3 ps near 5.5 GHz, early or late in the deck. Initial conditions with p0 and p4 half way, gear integration, and breakpoints that hold the step short for the first 60 ps each moved the stall on band 0 by a few picoseconds, so the band's speed and not the start sets it. The bench now puts ph0 on the divider's load copy and gives each mux gate a 0.6 fF stand-in for its pair gate (112 devices of next stages in place of 364). Bands over 4 GHz run in decks of their own from 3 ps, each deck runs from its slowest band, a stalled deck keeps the windows it finished and runs only the rest at the next step, and the bottom, vmid and Kv levels run only on the bands that a row or the calibration needs. The six calls (tt, ss and ff, each at -40 and 110 C) then took 28.4 CPU-minutes against 25.3 with 2.5 fF, both measured on the same loaded machine, with the largest call 6.9 CPU-minutes (ff, -40 C). range_low, range_high and band_overlap moved by at most 1.1, 0.6 and 2.8 %, the first and last at ss and -40 C, where the bottom of band 31 is read in a window of 1.25 periods and the overlap lies at 170 % against its 5 % row.
 - The probe walks each end band through the five levels with 1.1 to 1.4 ns after each step. Its readings came out up to 4 % slow at ss and -40 C, because vctrl and vring had not settled: band 0 at vmid - 50 mV read 5.50 GHz, where the level run of the bench with 2.5 fF loads, held at that level, read 5.75 GHz (the loads alone move the readings by under 0.02 %). With the first drift deck, which walked the own band the same way, the two calls at ss disagreed by 4.6 mV on the same warming move. Figures now come only from decks held at one level, the probe sizes windows only, and the drift deck waits 1.5 ns + 30 ns/V after a level step.
+- In the crossing study at ff and -40 C with rfac = cfac = 1.2 (ff-rc-high), the vco call failed in its drift deck with "the frequency does not rise with the control level", and its range rows went unmeasured with it. The ring's frequency there stops rising toward the window's top (the same flattening that misleads the logic's Kv count at that crossing), and the drift's interpolation asked for a rise across every level. It now reads a band that stops rising on its rising part below that, where a loop can hold it, fails when the target lies above that part or when the curve rises again after a dip, and fails when the own band does not rise across the Kv levels at the other temperature. A curve that rises across every level reads as before. The call then read the ranges and a drift of 13.1 mV with 158 mV inside the window (crossings, vco at ff-rc-high, commit 422855f).
+
+- In the crossing study at ss and -40 C (ss-cold), the phases bench lost the operating point of mismatch seed 13 under KLU at every step and the call failed after twelve seeds. The same deck held its operating point on ngspice's default sparse solver (and failed with KLU and noopiter together). A phases deck whose operating point fails now runs again on the sparse solver, and a deck that stalls after its operating point is not retried that way.
 
 ## Loop bench
 
