@@ -6,6 +6,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from plot_noise import PlotError, run_in_tree  # noqa: E402
 from ringphase import measure, spice  # noqa: E402
 
 
@@ -22,6 +23,11 @@ def main():
         print("usage: plot_lock.py LOOP_FOLDER LOCK_FOLDER OUT.png [VDD]", file=sys.stderr)
         sys.exit(2)
     settle_folder, lock_folder, target = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    try:
+        runs = f"Loop bench run {run_in_tree(settle_folder)}, lock bench run {run_in_tree(lock_folder)}."
+    except PlotError as error:
+        print(f"plot_lock: {error}", file=sys.stderr)
+        sys.exit(1)
     vdd = float(sys.argv[4]) if len(sys.argv) > 4 else 0.7
     time, waves, ref_times, errors = phase_error_track(settle_folder / "settle" / "settle.dat",
                                                        ["ref", "refo", "fb", "vctrl", "c1", "vring"], vdd)
@@ -41,7 +47,9 @@ def main():
     axes[2].set_title("transistor run: whole deck, 10 ps reference step")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.text(0.01, 0.01, "Schematic: the settling run with a behavioural ring and divider fitted at the corner,\n"
+                f"and the whole transistor deck. {runs}", fontsize=6)
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)
 

@@ -7,6 +7,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from plot_noise import PlotError as RunError, run_in_tree  # noqa: E402
 from ringphase import tuning  # noqa: E402
 
 VDD = {"tt": 0.700, "ss": 0.665, "ff": 0.735}
@@ -43,7 +44,8 @@ def main():
         return 2
     try:
         tables = {temp: read_table(folder / f"{corner}_temp_{temp}" / "vco_table.txt", VDD[corner]) for temp in TEMPS}
-    except PlotError as error:
+        run = run_in_tree(folder)
+    except (PlotError, RunError) as error:
         print(f"plot_tuning: {error}", file=sys.stderr)
         return 1
 
@@ -58,7 +60,9 @@ def main():
         axis.set_xlabel("vctrl (mV)")
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("ring frequency (GHz)")
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.text(0.01, 0.01, f"Schematic: ring on the regulator with the phases' next stages. vco bench run {run}.",
+                fontsize=7)
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=80)
     return 0

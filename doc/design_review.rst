@@ -421,11 +421,13 @@ nothing covers yet says so.
        to 22. Open: at ff and -40 C with rfac = cfac = 1.2 the logic's Kv
        count reads low, the trim runs to 31 and bandwidth_high reads
        18.06 MHz against 12 (``doc/failures.md``, Pump trim range).
-     - The model bench prints trim_headroom_min, for the own row
-       trim_headroom (at least 1) at every corner, which no whole run has
-       judged yet. The bench ran at tt, ss and ff at -40 and 110 C with
-       rfac = cfac = 0.8 and 1.2 by ``signoff sim``. The logic bench's
-       kv_trim_flat case needs a code of 16 or more.
+     - The model bench prints trim_headroom_min for the own row
+       trim_headroom (at least 1), met in the whole run of 375e971 with 6,
+       9 and 6 codes at tt, ss and ff. The bench ran at tt, ss and ff at
+       -40 and 110 C with rfac = cfac = 0.8 and 1.2 by ``signoff sim``, and
+       the crossing study holds ff and tt at 110 C with the passives at
+       0.8 (``doc/crossings.md``). The logic bench's kv_trim_flat case
+       needs a code of 16 or more.
    * - DR-32
      - The noise bench prints the ring's white figure beside "the thermal
        bound of an ideal ring", which is the figure of an ideal saturated

@@ -362,11 +362,19 @@ mended and stand in `signoff/pending`. LVS is not run either.
 
 ### Other figures that have no row yet (schematic)
 
+From the whole run of 375e971, except the preset levels, which come from
+an earlier run of the cp bench (the whole run does not call it, as no row
+reads it). The drift is the vctrl that holds 3.0 GHz at
+one end of -40 to 110 C on the band that calibration chooses at the other
+end, against the vctrl at lock, since the loop is calibrated once.
+
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| Kv/f at vmid, -40 and 110 C, bands that reach 2.5 to 3.5 GHz (1/V) | 1.83 to 3.22 | 2.32 to 4.01 | 1.49 to 2.60 | vco |
-| preset levels (mV) | 350, 400, 448 | 334, 381, 426 | 367, 420, 472 | model |
-| pump unit at trim 0 and 15 (uA) | 0.79, 2.49 | 0.79, 2.43 | 0.81, 2.55 | model |
+| Kv/f at vmid, -40 and 110 C, bands that calibration can choose (1/V) | 1.96 to 3.19 | 2.47 to 3.97 | 1.62 to 2.60 | vco |
+| vctrl move after lock, the larger of warming and cooling (mV) | -13.8 | -23.5 | +0.93 | vco |
+| moved vctrl inside the control window, least (mV) | 140 | 104 | 159 | vco |
+| preset levels (mV) | 350, 400, 448 | 334, 381, 426 | 367, 420, 472 | cp |
+| pump unit at trim 0 and 31 (uA) | 0.79, 4.22 | 0.79, 4.07 | 0.81, 4.36 | model |
 
 ## CPU
 
@@ -380,40 +388,37 @@ The floor is the simulated time that each figure needs, times the CPU cost a
 nanosecond (or a cycle) at the step it needs, both measured in a whole run on
 a quiet machine (commit 09311dc), with the noise bench's denser kicks and the
 flow taken as measured since. The last column is the last whole run
-(`.ci/run` on 73f3eee, a quiet machine).
+(`.ci/run` on a clean clone of 375e971, with two calls of the crossing study
+beside it).
 
 | bench | what the figures need | cost at the step they need | floor (CPU-min) | last run (CPU-min) |
 |---|---|---|---|---|
-| vco, six calls | every band at the window's ends and vmid, and the two Kv levels on the bands that reach 2.5 to 3.5 GHz, after the measured settling | 4.5 ps, the longest step under the phase buffers' fastest edge; a deck that stalls runs again at 3, 2 or 1 ps | 22.8 (taken as measured) | 29.0 |
-| fa, three calls | one tuning run, whole patterns at w = 63, 47, 41, 44 and four of w = 40 (77 ns), the restore case (8.7 ns), and at ss a 3.5 GHz tuning run with w = 40 and 41 | 4.5 ps at tt and ss, 2 ps at ff, where 3 ps stalls; tuning at 2 ps (3 ps at ff) | 37.1 (taken as measured) | 38.3 |
-| loop, three calls | fit and block runs (1.3 min), 404, 547 and 315 settling-run cycles | 1.10, 1.06 and 1.16 s a cycle at 10 ps | 27.2 | 34.5 |
-| lock, three calls | fit and start point (0.9 min), one pre-run and 46.5 ns of the whole deck | 6.5 and 5.9 s/ns at 4.5 ps at tt and ss, 12.3 s/ns at 2 ps at ff | 25.2 | 36.1 (longest call 17.6, ff) |
-| model, three calls | block runs and the regulator over the window, bandwidth and margin over N, preset transient, cold start in Icarus | 2 ps for the tuning runs | 6.0 (taken as measured) | 7.9 |
-| noise, three calls | block runs for N = 12, the ring's kicks (32 a node and 8 on vring, four settled periods apart) and noise runs, the loop's noise decks and the ripple run | 2 ps for the kicks, 3 ps for ripple (1.5 ps at ff) | 26.4 (taken as measured) | 26.4 |
-| phases, three calls | band search, and 21 runs of 0.6 ns settling and 2.3 periods | 3 ps | 7.2 (taken as measured) | 9.9 |
-| power, tt | fit, one pre-run and 11.9 ns of the whole deck | 3 ps, where 4.5 ps stalls | 3.0 (taken as measured) | 3.6 |
-| logic | 17 cases in Icarus | | 0.2 | 0.2 |
-| flow, once | the stock flow to a routed block, two threads | | 7.1 (taken as measured) | 7.1 |
-| faults | the model bench at three corners (R1 fault), the phases bench at three corners (ring fault), the logic (band-search fault) and the flow (derate fault) | | 24.0 (taken as measured) | 32.5 |
-| all | | | 186.2 | 225.5 |
+| vco, six calls | the window's top on every band, the bottom on band 31 and the bands whose top reaches 2.5 GHz, vmid on the end bands and the bands that reach 2.5 to 3.5 GHz, the Kv levels on the bands calibration can choose, all with the phases' next stages, and one drift deck at the other end of the temperature range | 4.5 ps, and 3 ps from the start for bands over 4 GHz; a stalled deck runs only the windows it did not finish again, at 3, 2 or 1 ps | 22.8 (taken as measured with 2.5 fF loads) | 26.8 |
+| fa, three calls | one tuning run, whole patterns at w = 63, 47, 41, 44 and four of w = 40 (77 ns), the restore case (8.7 ns), and at ss a 3.5 GHz tuning run with w = 40 and 41 | 4.5 ps at tt and ss, 2 ps at ff, where 3 ps stalls; tuning at 2 ps (3 ps at ff) | 37.1 (taken as measured) | 32.5 |
+| loop, three calls | fit and block runs (1.3 min), 404, 547 and 315 settling-run cycles | 1.10, 1.06 and 1.16 s a cycle at 10 ps | 27.2 | 29.0 |
+| lock, three calls | fit and start point (0.9 min), one or two 12.5 ns readings and 5 ns to the first feedback edge, and 46.5 ns of the whole deck | 6.5 and 5.9 s/ns at 4.5 ps at tt and ss, 12.3 s/ns at 2 ps at ff | 25.2 (before the longer readings) | 29.8 (longest call 14.4, ff) |
+| model, three calls | block runs and the regulator over the window, bandwidth and margin over N, preset transient, cold start in Icarus | 2 ps for the tuning runs | 6.0 (taken as measured) | 6.5 |
+| noise, three calls | block runs for N = 12, the ring's kicks (32 a node and 8 on vring, four settled periods apart) and noise runs, the loop's noise decks and the ripple run | 2 ps for the kicks, 3 ps for ripple (1.5 ps at ff) | 26.4 (taken as measured) | 23.1 |
+| phases, three calls | band search, and 21 runs of 0.6 ns settling and 2.3 periods | 3 ps | 7.2 (taken as measured) | 8.4 |
+| power, tt | fit, one pre-run and 11.9 ns of the whole deck | 3 ps, where 4.5 ps stalls | 3.0 (taken as measured) | 3.2 |
+| logic | 18 cases in Icarus | | 0.2 | 0.2 |
+| flow, once | the stock flow to a routed block, two threads | | 7.1 (taken as measured) | 6.8 |
+| faults | the model bench at three corners (R1 fault), the phases bench at three corners (ring fault), the logic (band-search fault) and the flow (derate fault) | | 24.0 (taken as measured) | 21.1 |
+| all | | | 186.2 | 187.5 |
 
-`.ci/run` on 73f3eee took 44 minutes of wall time (2,646 s), 34 of them for
-the spec check and 9 for the faults, and ended SIGNOFF PASS with exit 0:
-every one of the 25 rows met at every corner and all four faults caught.
-It took 225.5 CPU-minutes, over the 200 of the budget and 21 % over the
-floor, and its longest call was the transistor run at ff (17.6
-CPU-minutes). On two cores its calls would take at least 113 minutes, too
-near CI's 120. Against the floor the loop, lock and fault calls read 27 to
-43 % high on a quiet machine, which is not explained, and the noise bench's
-denser kicks added 16 CPU-minutes.  The whole run of 63552e1, before the regulator's change,
-the centred loop gain and the denser kicks, took 210.5 CPU-minutes on a
-machine loaded by other work.
-
-The last whole run, `.ci/run` on a clean clone of e55809f (with the pump
-decks' nodeset tried first), ended SIGNOFF PASS in 2,121 s and took 190.3
-CPU-minutes with the faults, inside the budget, with its longest call 15.7
-CPU-minutes (transistor run at ff). The table above and the datasheet are
-not yet drawn from that run.
+The last whole run, `.ci/run` on a clean clone of 375e971 with an empty
+HOME, took 38 minutes of wall time (2,300 s) and ended SIGNOFF PASS with exit
+0: every one of the 26 rows met at every corner and all four faults caught.
+It took 187.5 CPU-minutes with the faults, inside the budget of 200, and its
+longest call was the transistor run at ff (14.4 CPU-minutes). On two cores
+its calls would take at least 94 minutes. Two calls of the crossing study ran
+beside it for its whole length. The vco bench's next stages added about 6
+CPU-minutes against the run of e55809f (190.3 CPU-minutes, 20.4 of them in
+the vco bench), while most other benches read lower on this machine. After
+that run the vco bench's drift reads a band that stops rising on its rising
+part, and the phases bench runs a deck whose operating point fails again on
+the sparse solver (commits 422855f and 164e592). No call of the run took
+either path, so its figures stand for the tree.
 
 The machine's speed is not constant: the same settling deck at ss took 1.06 s
 a cycle in a quiet run and 1.47 s a cycle with eight calls of other work
