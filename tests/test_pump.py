@@ -118,15 +118,17 @@ def test_simulate_tries_gmin_stepping_then_the_nodeset_then_plain_then_klu(monke
 
     def run(deck, folder, name):
         decks[name] = deck
-        if len(decks) < 4:
+        if len(decks) < 5:
             raise spice.SimulationError("Error: The operating point could not be simulated successfully.")
         return "done"
 
     monkeypatch.setattr(spice, "run", run)
     corner = SimpleNamespace(folder=tmp_path)
-    deck = ".option method=trap\nIref_g vdd gibias 20u\n"
+    deck = ".option rshunt=1e10\n.option method=trap\nIref_g vdd gibias 20u\n"
     assert pump.simulate(deck, "pulse", corner) == "done"
-    assert list(decks) == ["pulse_gmin", "pulse", "pulse_plain", "pulse_klu"]
+    assert list(decks) == ["pulse_gmin", "pulse", "pulse_plain", "pulse_klu", "pulse_shunt"]
+    assert ".option rshunt=1e11\n" in decks["pulse_shunt"] and "noopiter" in decks["pulse_shunt"]
+    assert all(".option rshunt=1e10\n" in decks[name] for name in ("pulse_gmin", "pulse", "pulse_plain", "pulse_klu"))
     assert ".option method=trap noopiter\n" in decks["pulse_gmin"] and ".nodeset v(gibias)=0.3" in decks["pulse_gmin"]
     assert ".nodeset v(gibias)=0.3" in decks["pulse"] and "klu" not in decks["pulse"] and "noopiter" not in decks["pulse"]
     assert decks["pulse_plain"] == deck

@@ -41,13 +41,17 @@ def simulate(deck, name, corner):
     The first try skips the plain Newton solve and starts from gmin stepping (noopiter). With the
     pump's fifth trim leg the loop bench's pulsed-gain deck at ff lost every other operating point
     to NaN under all three other tries, while noopiter held it at trims 0, 8, 15, 16 and 31 with the
-    same charges to six digits and in less CPU.
+    same charges to six digits and in less CPU. At ff with wload = 2 the same deck failed under all
+    four, with the four-bit pump too, and held with the shunts ten times weaker, which is the last
+    try: 70 pA a node is no longer small against the bias chain's currents at -40 C.
     """
     attempts = [
         (name + "_gmin", with_bias_nodeset(deck).replace(".option method=trap\n", ".option method=trap noopiter\n", 1)),
         (name, with_bias_nodeset(deck)),
         (name + "_plain", deck),
         (name + "_klu", deck.replace(".option method=trap\n", ".option method=trap klu\n")),
+        (name + "_shunt", with_bias_nodeset(deck).replace(".option method=trap\n", ".option method=trap noopiter\n", 1)
+         .replace(".option rshunt=1e10\n", ".option rshunt=1e11\n", 1)),
     ]
     for attempt, text in attempts[:-1]:
         try:

@@ -72,7 +72,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 
 ## Loop bench
 
-- With the pump's fifth trim leg, the loop bench's pulsed-gain deck at ff (trim 8, N = 12) lost every other operating point to NaN in the whole run of 9c18b82, under the bias nodeset, plain and under KLU, so the call failed. A nodeset on the off leg's source node held it, but a nodeset on all five leg nodes failed again, so nodesets only move the luck. Skipping the plain Newton solve for gmin stepping (`.option noopiter`) held the deck at trims 0, 8, 15, 16 and 31, gave the same charges to six digits, and took 28 CPU-seconds against 34. Every pump deck now tries it first, with the three older tries behind it.
+- With the pump's fifth trim leg, the loop bench's pulsed-gain deck at ff (trim 8, N = 12) lost every other operating point to NaN in the whole run of 9c18b82, under the bias nodeset, plain and under KLU, so the call failed. A nodeset on the off leg's source node held it, but a nodeset on all five leg nodes failed again, so nodesets only move the luck. Skipping the plain Newton solve for gmin stepping (`.option noopiter`) held the deck at trims 0, 8, 15, 16 and 31, gave the same charges to six digits, and took 28 CPU-seconds against 34. Every pump deck now tries it first, with the three older tries behind it. In the wire-load study (wload = 2) the same deck at ff failed under all four tries, and also with the fifth leg taken out of the pump, so there it was not the leg. It held with the shunts at 1e11 in place of 1e10 (70 pA a node is not small against the bias chain's currents at -40 C), which is now the last try.
 - The settling run stalled at 5 ps at ff and ran again at 2 ps (7.3 s a cycle, 36 CPU-minutes for 300 cycles). It now runs with a 10 ps cap and tight charge control (`trtol=1 chgtol=1e-16`), within 0.11 ps of a 1 ps run on a 20-cycle tt run, at about 2 s a cycle. A 100 ps cap was as accurate but stalled at random feedback edges during pull-in.
 - Tried to make the settling run cheaper, none kept: a 20 ps cap read the ss trajectory within 0.5 ps of 10 ps for 24 % less CPU, but stalled part way at tt and ff, and the retry at 10 ps cost more than the saving; 40 ps, 20 ps with the default truncation control, the default charge tolerance, and 20 ps with a sharper behavioural feedback edge all stalled; 20 ps with trtol=2 held over 250 cycles at ss but took 12 % more CPU than trtol=1; KLU took 10 % more CPU on this small deck; a 40 ps cap with a breakpoint every 10 ps around each clock edge had used more CPU than the whole plain 10 ps run before it was stopped; a 15 ps cap was not run to its end.
 - One pre-run with the frequency error carried into vctrl, vring and the predicted first feedback edge was tried to save the second pre-run. The ring starts from its operating point, so its start, and the first feedback edge with it, moved by 43 ps at ss and 147 ps at tt when the start values changed, far beyond the prediction. The pre-runs are kept, now to within 100 ppm: with one pre-run and 150 to 200 ppm left, the main run drifted 0.8 ps a cycle at tt and the step's correction read 0.41.
@@ -184,3 +184,4 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - At ff and 110 C with rfac = cfac = 1.2 the model bench stops before any loop figure, as the tuned band for N = 13 does not reach 3.25 GHz between the preset levels widened by half their span. The parent commit stops in the same place (same command), so the trim does not bear on it. The trims in the table's last line were read with the model's own calibration at that case, with the lock point set to the window's middle where it was not found (a script outside the tree, 2.7 CPU-minutes). The logic's count reads 1.9 to 2.4 GHz/V there, so every N takes the top code, as at ff-rc-high but further out. No bandwidth or margin was computed there.
 - The logic bench's cold start on the model bench's plant at ff and 110 C (rfac = cfac = 0.8) locks in 9.72 us, but fails its check that the trim lies within one code of the best code for the plant's measured unit: the logic takes 20, where the pump of that corner (0.892 uA + 0.1235 uA x trim, model bench) is best served by 18. Unit x Kv is then 1.059 of the target. The logic holds the nominal law and cannot see the corner's unit, and at the top of the range one code is only 3.5 % of the unit, so the check is tighter there than at low codes. The check was left as it is. The model bench therefore prints cold_start_us 60 at that case, as for a loop that did not lock. The stretch row cold_start_stretch is missed at every corner in any case.
 - The pump's unit at code 31 reads 4.22 uA at tt (cp bench, `signoff sim signoff/ringphase.toml cp --corner tt`) against 4.52 uA of the law and 4.30 uA on the line through codes 0 and 15. The model's unit law keeps its step from codes 0 and 15. The chord to code 31 gave a step 2 to 3 % smaller at tt and ss and moved the cold start's trim check at tt by one code, to a failure. Leakage, matching, reset pulse and dead zone at tt did not move (cp bench, against the parent commit).
+- With the fifth leg the cp bench's static current decks at ff and -40 C lose their operating point to NaN more often: in the crossing study at ff-rc-high the deck for N = 14 with the pump idle failed under gmin stepping, the bias nodeset, plain and KLU, and in the wire-load study at ff the deck for N = 10 failed the same way, where both calls passed on the four-bit pump. On the failing decks a nodeset on the new leg's node, rshunt of 1e11, gear integration and noopiter with KLU did not cure it. No row reads the cp bench, and the loop, model, noise, lock and power benches held at every corner in the whole run, so this stands open in `signoff/pending`.
