@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from ringphase.study import (
-    StudyError, call_sim, dispatch, parser_of, holds, in_clone, limit_text, margin_order, margin_text, number, read_json, read_toml,
+    StudyError, read_rows, call_sim, dispatch, parser_of, holds, in_clone, limit_text, margin_order, margin_text, number, read_json, read_toml,
     read_values, table, worst_margin, write_record,
 )
 
@@ -203,8 +203,13 @@ def fault_logs(record):
 
 # REPORT
 
+def without_root(line):
+    """A log line with the study's own checkout taken off its paths, so that no machine's folder is written."""
+    return line.replace(f"{Path.cwd()}/", "")
+
+
 def write_report(arguments):
-    limits = read_toml(arguments.limits)
+    limits = read_rows(arguments.limits, arguments.config)
     causes = read_causes(arguments.causes)
     pending = read_pending(arguments.pending)
     study = Path(arguments.folder)
@@ -338,9 +343,9 @@ def compose(arguments, calls, causes, pending):
             continue
         out.append(f"The {bench} call at {case} failed" + (f": {record['note']}." if record.get("note") else ".")
                    + " The last lines of its output:")
-        out += ["", "```", *(record.get("tail") or ["(no output)"])[-LOG_LINES:], "```", ""]
+        out += ["", "```", *map(without_root, (record.get("tail") or ["(no output)"])[-LOG_LINES:]), "```", ""]
         for path, tail in fault_logs(record):
-            out += [f"The last lines of {path}:", "", "```", *tail, "```", ""]
+            out += [f"The last lines of {path}:", "", "```", *map(without_root, tail), "```", ""]
 
     out += ["## Causes", ""]
     open_keys = [f"crossing-{case}-{bench}" for (case, bench), call in calls.items()

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from ringphase.study import StudyError, git, holds, limit_text, read_json, read_toml, read_values, table, worst_margin
+from ringphase.study import StudyError, git, holds, limit_text, read_json, read_rows, read_toml, read_values, table, worst_margin
 from wireload import read_printed
 
 LIMITS = Path("signoff/ringphase.limits.toml")
@@ -17,6 +17,7 @@ END = "<!-- end of results -->"
 
 # bench and source of every row's figure
 SOURCES = {
+    "trim_headroom": ("model", "model, the trim's codes clear of either end, N = 10 to 14"),
     "range_low": ("vco", "schematic, worse of -40 and 110 C"),
     "range_high": ("vco", "schematic, worse of -40 and 110 C"),
     "band_overlap": ("vco", "schematic, worse of -40 and 110 C"),
@@ -316,7 +317,7 @@ def replace_results(readme, block):
 def compose(arguments):
     clone = Path(arguments.clone)
     run = clone / "build" / "signoff" / "ringphase"
-    limits = read_toml(LIMITS)
+    limits = read_rows(LIMITS, clone / "signoff" / "ringphase.toml")
     values = read_values(run / "spec" / "values.csv")
     report = read_json(run / "report.json", ("verdict", "checks"))
     commit = commit_of(clone)

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from ringphase import study
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
@@ -155,3 +157,33 @@ def test_the_calls_that_missed_or_failed_are_named(tmp_path):
     text = report(tmp_path)[1].read_text()
     assert ("Of 3 calls, 0 ran and met every row they judge. The others are vco at ss-cold (a row without a value), "
             "vco at ff-hot-low (a row without a value), vco at ss-rc-low (failed, exit 1).") in text
+
+
+# OWN ROWS
+
+def test_own_rows_of_the_configuration_join_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "bandwidth_low"\nfigure = "model.bw_min_mhz"\nmin = 4\n')
+    config = tmp_path / "config.toml"
+    config.write_text('include = "limits.toml"\n[[spec]]\nname = "trim_headroom"\nfigure = "model.trim_headroom_min"\nmin = 1\n')
+    rows = study.read_rows(limits, config)["spec"]
+    assert [row["name"] for row in rows] == ["bandwidth_low", "trim_headroom"]
+    assert rows[1]["min"] == 1
+
+
+def test_an_own_row_that_repeats_a_limit_or_a_missing_configuration_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "bandwidth_low"\nfigure = "model.bw_min_mhz"\nmin = 4\n')
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "bandwidth_low"\nfigure = "model.bw_min_mhz"\nmin = 3\n')
+    with pytest.raises(study.StudyError, match="stand in"):
+        study.read_rows(limits, config)
+    with pytest.raises(study.StudyError, match="missing"):
+        study.read_rows(limits, tmp_path / "none.toml")
+
+
+def test_log_lines_lose_the_checkout_path(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    line = f"cp bench failed: {tmp_path}/build/crossings/ff-rc-high/cp/n14_i.sp: Error"
+    assert crossings.without_root(line) == "cp bench failed: build/crossings/ff-rc-high/cp/n14_i.sp: Error"
+    assert crossings.without_root("no path here") == "no path here"

@@ -35,6 +35,17 @@ def read_toml(path):
         raise StudyError(f"{path} cannot be read: {error}")
 
 
+def read_rows(limits_path, config_path=CONFIG):
+    """The specification's limits with the project's own [[spec]] rows of the configuration added."""
+    limits = read_toml(limits_path)
+    own = read_toml(config_path).get("spec", [])
+    names = [row.get("name") for row in limits.get("spec", [])]
+    repeated = [row.get("name") for row in own if row.get("name") in names]
+    if repeated:
+        raise StudyError(f"{config_path}: rows {', '.join(map(str, repeated))} stand in {limits_path} too")
+    return dict(limits, spec=limits.get("spec", []) + own)
+
+
 def read_json(path, needed=()):
     try:
         found = json.loads(Path(path).read_text())
