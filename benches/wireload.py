@@ -565,7 +565,7 @@ def compose(arguments, whole, study, skipped, benches, study_runs, lines, have_c
             out.append(f"The {bench} call failed with exit {record['exit']}. The last lines of its output:")
             out.append("")
             out.append("```")
-            out.extend(record.get("tail", []) or ["(no output)"])
+            out.extend(line.replace(f"{Path.cwd()}/", "") for line in record.get("tail", []) or ["(no output)"])
             out.append("```")
             out.append("")
 

@@ -30,8 +30,10 @@ nothing covers yet says so.
        gives the static phase error at every corner (row
        static_phase_error), with the pump, the detector's reset pulse and
        the leakage of every device on vctrl on transistors. ``make
-       crossings`` runs the cp bench at the four crossings, where no call
-       failed (``doc/crossings.md``); no row judges its leakage figures.
+       crossings`` runs the cp bench at its six crossings, where the call
+       at ff-rc-high loses an operating point and fails
+       (``doc/crossings.md``, ``signoff/pending``); no row judges its
+       leakage figures.
    * - DR-2
      - The first-cut filter ends at 49 to 52 deg once the sampling delay and
        the vring pole are deducted.

@@ -43,10 +43,9 @@ The corners are tt (0.700 V, 25 C), ss (0.665 V, 110 C, passives +20 %) and
 ff (0.735 V, -40 C, passives -20 %). The vco bench also runs each corner at
 -40 and 110 C.
 
-The loop is calibrated once, at start. How far vctrl moves when the die
-warms or cools after lock is not characterised by a bench in the tree
-(`signoff/pending`), so a recalibration (a new start) after a large change
-of temperature is the safe use.
+The loop is calibrated once, at start, and vctrl follows the die's
+temperature after lock. How far it moves between -40 and 110 C is given under
+Other figures that have no row.
 
 ## Ports
 
@@ -57,7 +56,7 @@ The analog macro (`cells/ringphase.sp`):
 | ref | in | reference clock, 250 MHz |
 | ibias | in | 20 uA bias current |
 | n[3:0] | in | divider ratio and pump current in units, 10 to 14 |
-| trim[3:0] | in | pump unit, 0.8 uA + 0.12 uA x trim |
+| trim[4:0] | in | pump unit, 0.8 uA + 0.12 uA x trim |
 | band[4:0] | in | ring capacitor band, the frequency falls as the code rises |
 | sel[1:0] | in | preset level on vctrl (vmid, vmid - 50 mV, vmid, vmid + 50 mV for 00 to 11) |
 | vpre | in | preset on and pump legs off while high |
@@ -87,33 +86,34 @@ trim, sel, vpre, div_rstb to rstb, fa_rstb, w, fb) and has a register port:
 | address | register | bits | reset | access |
 |---|---|---|---|---|
 | 0 | CTRL | 0 enable, 1 start, 2 auto-relock, 3 band override, 4 manual trim | 0 | start is a pulse and reads 0 |
-| 1 | N | 3:0 | 12 | 10 to 14 are taken at once, any other value is refused and sets the N error |
-| 2 | ICP_TRIM | 3:0 | 7 | a write sets the manual trim, a read gives the trim output |
+| 1 | N | 3:0 | 12 | 10 to 14 are taken, any other value is refused and sets the N error |
+| 2 | ICP_TRIM | 4:0 | 8 | a write sets the manual trim, a read gives the trim output |
 | 3 | W | 5:0 | 44 | 40 to 63 are taken, any other value is refused and sets the W error |
 | 4 | BAND | 4:0 | 16 | a write sets the override band, a read gives the band output |
 | 5 | STATUS | 0 busy, 1 locked, 2 lost, 3 cal_fail, 4 end band, 5 W pending, 11:8 state, 12 N error, 13 W error | 0 | writing 1 clears lost, cal_fail and the two error flags |
 
 Set enable and then start to calibrate and lock. A W write while the adder
-runs stays pending until fa_rstb is next low. A valid N write is applied at
-once, so N must be written before start. The sequence, the lock rules and
-the state codes are in `doc/control.md`.
+runs stays pending until fa_rstb is next low. A new valid N written while the
+loop calibrates or runs holds the adder and the divider and restarts the
+calibration, so the caller waits for locked again. The sequence, the lock
+rules and the state codes are in `doc/control.md`.
 
 ## Performance
 
-Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit 73f3eee), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
+Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit 375e971), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
 
 | row | limit | tt | ss | ff | status | bench, source |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 0.930 | 0.620 | 1.41 | met | vco, schematic, worse of -40 and 110 C |
-| range_high (GHz) | at least 3.5 | 9.95 | 8.75 | 11.2 | met | vco, schematic, worse of -40 and 110 C |
-| band_overlap (%) | at least 5 | 80.6 | 82.7 | 82.1 | met | vco, schematic, worse of -40 and 110 C |
-| lock_tt (ps) | at most 25 | 13.1 |  |  | met | lock, schematic, whole transistor deck, ten cycles |
-| lock (ps) | at most 25 | 13.1 | 17.3 | 10.3 | met | lock, schematic, whole transistor deck, ten cycles |
+| range_low (GHz) | at most 2.5 | 0.931 | 0.622 | 1.41 | met | vco, schematic, worse of -40 and 110 C |
+| range_high (GHz) | at least 3.5 | 9.95 | 8.81 | 11.2 | met | vco, schematic, worse of -40 and 110 C |
+| band_overlap (%) | at least 5 | 79.7 | 82.5 | 81.4 | met | vco, schematic, worse of -40 and 110 C |
+| lock_tt (ps) | at most 25 | 10.2 |  |  | met | lock, schematic, whole transistor deck, ten cycles |
+| lock (ps) | at most 25 | 10.2 | 14.3 | 9.99 | met | lock, schematic, whole transistor deck, ten cycles |
 | lock_count | at most 0 | 0 | 0 | 0 | met | lock, schematic, whole transistor deck |
-| lock_correction | at least 0.5, at most 2 | 0.837 | 0.997 | 0.807 | met | lock, schematic, whole transistor deck |
-| settling (ps) | at most 25 | 6.70 | 3.41 | 4.56 | met | loop, schematic settling run, ring and divider behavioural, fitted at the corner |
-| static_phase_error (ps) | at most 15 | 6.18 | 3.05 | 4.30 | met | loop, schematic settling run, as above |
-| model_agreement (%) | at most 20 | 4.22 | 5.77 | 2.11 | met | loop, settling run against the model |
+| lock_correction | at least 0.5, at most 2 | 0.802 | 0.919 | 0.802 | met | lock, schematic, whole transistor deck |
+| settling (ps) | at most 25 | 6.70 | 3.51 | 4.55 | met | loop, schematic settling run, ring and divider behavioural, fitted at the corner |
+| static_phase_error (ps) | at most 15 | 6.17 | 3.07 | 4.30 | met | loop, schematic settling run, as above |
+| model_agreement (%) | at most 20 | 4.25 | 5.59 | 2.11 | met | loop, settling run against the model |
 | bandwidth_low (MHz) | at least 4 | 5.63 | 9.30 | 4.38 | met | model, model fitted to schematic block runs, N = 10 to 14 |
 | bandwidth_high (MHz) | at most 12 | 6.05 | 10.7 | 4.69 | met | model, model fitted to schematic block runs, N = 10 to 14 |
 | phase_margin (deg) | at least 55 | 69.6 | 65.0 | 63.5 | met | model, model fitted to schematic block runs, N = 10 to 14 |
@@ -122,15 +122,16 @@ Every figure below comes from one whole `make check` on a clean clone (`.ci/run`
 | supply_ripple_jitter (ps) | at most 6 | 0.349 | 2.18 | 0.875 | met | noise, schematic open-loop run with the model's transfer |
 | cold_start_stretch (us) | at most 5 | 9.72 | 9.72 | 9.72 | missed at tt, ss, ff (stretch) | model, the logic in Icarus around the corner's fitted plant model |
 | logic_bench | at most 0 | 0 |  |  | met | logic, logic in Icarus around the plant model |
-| logic_cases | at least 8 | 17 |  |  | met | logic, logic in Icarus around the plant model |
+| logic_cases | at least 8 | 18 |  |  | met | logic, logic in Icarus around the plant model |
 | phase_spacing (ps) | at most 4 | 3.17 | 3.72 | 2.71 | met | phases, schematic, worst of 20 mismatch seeds |
 | total_power (mW) | at most 24 | 1.64 |  |  | met | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
 | fa_tie (ps) | at most 30 | 22.4 | 23.5 | 23.0 | met | fa, schematic, w = 44, mismatch seed 20 |
 | fa_range (ppm) | at most 200 | 33.3 | 109 | 11.8 | met | fa, schematic, w = 40, 41, 47, 63, and 40, 41 at 3.5 GHz at ss |
 | flow_violations | at most 0 | 0 |  |  | met | flow, routed logic, stock OpenROAD flow |
-| flow_slack_slow (ns) | at least 0 | 0.0568 |  |  | met | flow, routed logic, slow Liberty corner, 5 % derate |
-| flow_slack_fast (ns) | at least 0 | 0.0259 |  |  | met | flow, routed logic, fast Liberty corner, 5 % derate |
+| flow_slack_slow (ns) | at least 0 | 0.0532 |  |  | met | flow, routed logic, slow Liberty corner, 5 % derate |
+| flow_slack_fast (ns) | at least 0 | 0.0239 |  |  | met | flow, routed logic, fast Liberty corner, 5 % derate |
 | flow_derate (%) | at least 5 | 5 |  |  | met | flow, routed logic, as applied by the flow's timing |
+| trim_headroom (codes) | at least 1 | 6 | 9 | 6 | met | model, model fitted to schematic block runs, trim codes clear of either end, N = 10 to 14 |
 
 A stretch row is printed and gates nothing. The loop is judged by two runs
 because the whole transistor deck costs about 20 ms a time step in ngspice.
@@ -143,9 +144,9 @@ Planted faults, each a patch applied to a copy by the sign-off:
 
 | fault | result | sign-off's text |
 |---|---|---|
-| ctrl-band-search | pass | caught by spec:logic_bench: 14 (at most 0) at tt |
+| ctrl-band-search | pass | caught by spec:logic_bench: 15 (at most 0) at tt |
+| lpf-r1-decade | pass | caught by spec:phase_margin: 7.27359 deg (at least 55) at ff; 3 values from 7.2736 to 17.059, 3 outside |
 | flow-derate-typo | pass | caught by spec:flow_derate: 0.5 % (at least 5) at tt |
-| lpf-r1-decade | pass | caught by spec:phase_margin: 7.27391 deg (at least 55) at ff; 3 values from 7.2739 to 17.058, 3 outside |
 | ring-cross-coupling | pass | caught by spec:phase_spacing: 49.7048 ps (at most 4) at ff; 3 values from 18.08 to 49.705, 3 outside |
 
 ## Figures by block
@@ -158,31 +159,31 @@ Transistor run (lock bench, schematic, whole deck):
 |---|---|---|---|
 | band | 13 | 8 | 23 |
 | trim | 9 | 10 | 8 |
-| peak phase error (ps) | 13.1 | 17.3 | 10.3 |
-| correction after the 10 ps step | 0.837 | 0.997 | 0.807 |
-| start from the deck's lock point (ps) | -0.484 | -0.167 | -0.0621 |
-| drift before the first reference edge (ppm) | -59.6 | 13.0 | -21.5 |
-| pre-runs | 2 | 2 | 3 |
+| peak phase error (ps) | 10.2 | 14.3 | 9.99 |
+| correction after the 10 ps step | 0.802 | 0.919 | 0.802 |
+| start from the deck's lock point (ps) | -0.482 | -0.107 | -0.0897 |
+| drift before the first reference edge (ppm) | 138 | 257 | 17.6 |
+| pre-runs | 1 | 1 | 1 |
 | time step (ps) | 4.50 | 4.50 | 2 |
 
 Settling run (loop bench, schematic with behavioural ring and divider):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| peak phase error, last 32 cycles (ps) | 6.70 | 3.41 | 4.56 |
-| static phase error (ps) | 6.18 | 3.05 | 4.30 |
+| peak phase error, last 32 cycles (ps) | 6.70 | 3.51 | 4.55 |
+| static phase error (ps) | 6.17 | 3.07 | 4.30 |
 | starting phase error (ps) | 181 | 166 | 188 |
 | starting frequency offset (ppm) | 7578 | -23590 | 20190 |
 | cycles run | 264 | 436 | 211 |
-| model against the run, 80 ps step (%) | 4.22 | 5.77 | 2.11 |
+| model against the run, 80 ps step (%) | 4.25 | 5.59 | 2.11 |
 
 Loop model (model bench, fitted to schematic block runs):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth at N = 10 (MHz) | 5.69 | 9.30 | 4.47 |
-| bandwidth at N = 11 (MHz) | 5.90 | 9.98 | 4.55 |
-| bandwidth at N = 12 (MHz) | 5.82 | 9.66 | 4.69 |
+| bandwidth at N = 10 (MHz) | 5.68 | 9.30 | 4.47 |
+| bandwidth at N = 11 (MHz) | 5.89 | 9.98 | 4.54 |
+| bandwidth at N = 12 (MHz) | 5.81 | 9.67 | 4.69 |
 | bandwidth at N = 13 (MHz) | 5.63 | 10.3 | 4.46 |
 | bandwidth at N = 14 (MHz) | 6.05 | 10.7 | 4.38 |
 | phase margin at N = 10 (deg) | 69.6 | 66.5 | 63.8 |
@@ -198,14 +199,15 @@ Loop model (model bench, fitted to schematic block runs):
 | pump pulsed gain / dc current, N = 12 | 0.623 | 0.791 | 0.573 |
 | regulator gain | 1.03 | 0.985 | 1.04 |
 | vring pole (MHz) | 493 | 327 | 810 |
-| regulator gain at vctrl = 0.25 V | 0.737 | 0.768 | 0.672 |
+| regulator gain at vctrl = 0.25 V | 0.737 | 0.767 | 0.672 |
 | regulator gain at VDD - 0.15 V | 1.09 | 1.59 | 0.950 |
 | vring pole at vctrl = 0.25 V (MHz) | 329 | 227 | 557 |
 | vring pole at VDD - 0.15 V (MHz) | 792 | 411 | 1356 |
 | bias current delivered to the regulator (uA) | 19.5 | 19.2 | 19.7 |
 | regulator tail's vds over its vdsat, least over the window (mV) | 41.0 | 55.8 | 33.7 |
 | pump unit at trim 0 (uA) | 0.794 | 0.788 | 0.809 |
-| pump unit at trim 15 (uA) | 2.49 | 2.43 | 2.55 |
+| pump unit at trim 31 (uA) | 4.22 | 4.07 | 4.36 |
+| trim codes clear of either end, least over N | 6 | 9 | 6 |
 | cold start, N = 12 (us) | 9.72 | 9.72 | 9.72 |
 
 Phases (phases bench, schematic):
@@ -240,6 +242,20 @@ Noise (noise bench; jitter and phase noise are model estimates):
 | supply ripple jitter, 10 mV at 100 MHz (ps pp) | 0.349 | 2.18 | 0.875 |
 | ripple left on vring (mV) | 0.114 | 0.0478 | 0.145 |
 
+## Other figures that have no row
+
+Drift after lock comes from the vco bench (schematic), from the same run. At
+each corner the band that the calibration chooses at one end of the
+temperature range (nearest 3.0 GHz at vmid) is run at the other end, and the
+vctrl that holds 3.0 GHz there is read against the control window (0.25 V to
+VDD - 0.15 V). The move is the larger of warming from -40 C and cooling from
+110 C, with its sign, and the margin is the least of the two.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vctrl move after lock, the larger of warming and cooling (mV) | -13.8 | -23.5 | 0.933 |
+| moved vctrl inside the control window, least (mV) | 140 | 104 | 159 |
+
 ## Power by block
 
 Power bench at tt (schematic), in mW, from the same run.
@@ -268,7 +284,7 @@ Noise bench, ps rms from 10 kHz to 125 MHz, from the same run.
 | ring | 1.50 | 1.75 | 1.32 |
 | regulator | 1.86 | 1.61 | 1.89 |
 | R1 | 1.89 | 1.70 | 1.78 |
-| pump | 0.501 | 0.539 | 0.416 |
+| pump | 0.493 | 0.531 | 0.409 |
 | reference buffer | 0.0444 | 0.0552 | 0.0318 |
 | total | 3.09 | 2.97 | 2.94 |
 
@@ -279,9 +295,10 @@ Flow bench (routed logic, stock OpenROAD flow), from the same run.
 | figure | tt |
 |---|---|
 | routing and DRC violations | 0 |
-| worst slack, slow corner (ns) | 0.0568 |
-| worst slack, fast corner (ns) | 0.0259 |
+| worst slack, slow corner (ns) | 0.0532 |
+| worst slack, fast corner (ns) | 0.0239 |
 | derate, early and late (%) | 5 |
+| worst slack of the Gray bus into the synchroniser, one fb period (ns) | 2.69 |
 
 The violations are the detailed router's count and the antenna check's. The PDK's KLayout DRC deck is not run by the flow bench, and its findings on the routed block are open (`signoff/pending`). LVS is not run.
 
@@ -291,90 +308,112 @@ Every local net carries 0.15 fF x wload x cfac. The wire-load study runs
 every bench with corners at wload = 2 and compares it with a whole run at
 wload = 1 on the same netlists. The full table, with the commits of both, is
 in `doc/wireload.md`, and the worst margin of each row at both loads is
-below. The study ran before the regulator's bias and tail were widened and
-the loop gain was centred, so its figures are from those netlists and not
-from the run above.
+below. The study ran on the netlists of the run above (commit 164e592, whose
+cells are those of the run's commit).
 
 | row | worst margin, wload 1 | worst margin, wload 2 |
 |---|---|---|
-| range_low | +43.9 % | +44.1 % |
-| range_high | +148.7 % | +132.7 % |
-| band_overlap | +1544.8 % | +1574.9 % |
-| lock_tt | +51.5 % | missing |
-| lock | +20.2 % | missing |
-| lock_count | +0 (abs.) | missing |
-| lock_correction | +47.4 % | missing |
-| settling | +72.9 % | +73.8 % |
-| static_phase_error | +58.3 % | +59.3 % |
-| model_agreement | +71.9 % | +60.5 % |
-| bandwidth_low | +7.8 % | +4.3 % |
-| bandwidth_high | +17.1 % | +14.9 % |
-| phase_margin | +15.0 % | +14.1 % |
-| random_jitter | +17.0 % | +17.9 % |
-| random_jitter_stretch | -10.7 % | -9.5 % |
-| supply_ripple_jitter | +75.4 % | +70.1 % |
+| range_low | +43.5 % | +43.6 % |
+| range_high | +151.6 % | +135.2 % |
+| band_overlap | +1494.6 % | +1532.5 % |
+| lock_tt | +59.0 % | +56.1 % |
+| lock | +42.6 % | +38.3 % |
+| lock_count | +0 (abs.) | +0 (abs.) |
+| lock_correction | +54.1 % | +53.7 % |
+| settling | +73.2 % | +81.3 % |
+| static_phase_error | +58.9 % | +70.4 % |
+| model_agreement | +72.1 % | +60.4 % |
+| bandwidth_low | +9.4 % | +7.8 % |
+| bandwidth_high | +10.8 % | +10.0 % |
+| phase_margin | +15.4 % | +15.0 % |
+| random_jitter | +22.7 % | +23.8 % |
+| random_jitter_stretch | -3.1 % | -1.6 % |
+| supply_ripple_jitter | +63.7 % | +57.6 % |
 | cold_start_stretch | -94.4 % | -94.4 % |
 | logic_bench | +0 (abs.) | missing |
-| logic_cases | +87.5 % | missing |
-| phase_spacing | +7.0 % | +6.1 % |
-| total_power | +93.4 % | +93.2 % |
-| fa_tie | +21.7 % | +20.3 % |
-| fa_range | +76.4 % | +39.6 % |
+| logic_cases | +125.0 % | missing |
+| phase_spacing | +6.9 % | +6.1 % |
+| total_power | +93.2 % | +92.9 % |
+| fa_tie | +21.7 % | +19.8 % |
+| fa_range | +45.4 % | +63.5 % |
 | flow_violations | +0 (abs.) | missing |
-| flow_slack_slow | +0.0568 (abs.) | missing |
-| flow_slack_fast | +0.0264 (abs.) | missing |
+| flow_slack_slow | +0.0532 (abs.) | missing |
+| flow_slack_fast | +0.0239 (abs.) | missing |
 | flow_derate | +0.0 % | missing |
+| trim_headroom | +500.0 % | +600.0 % |
 
 ## Crossings
 
 Each block's shortest bench also ran once at the crossings of the ranges,
 outside CI. The full table, with the commit of every call, is in
-`doc/crossings.md`. The model bench's calls ran on the netlists and law of
-the run above; the vco, phases, cp and fa calls ran before the regulator's
-bias and tail were widened and have not been run again.
+`doc/crossings.md`. Every call ran on the netlists of the run above, on its
+commit or on a later one with the same cells.
 
 | case | bench | row | worst value | limit | margin | verdict |
 |---|---|---|---|---|---|---|
-| ff-hot-low | fa | fa_tie | 23.6 | at most 30 | +21.4 % | met |
-| ff-hot-low | fa | fa_range | 9.02 | at most 200 | +95.5 % | met |
-| ff-hot-low | model | bandwidth_low | 4.79 | at least 4 | +19.6 % | met |
-| ff-hot-low | model | bandwidth_high | 5.50 | at most 12 | +54.1 % | met |
-| ff-hot-low | model | phase_margin | 64.6 | at least 55 | +17.5 % | met |
+| ff-hot-low | fa | fa_tie | 23.7 | at most 30 | +21.1 % | met |
+| ff-hot-low | fa | fa_range | 13.6 | at most 200 | +93.2 % | met |
+| ff-hot-low | model | bandwidth_low | 5.17 | at least 4 | +29.3 % | met |
+| ff-hot-low | model | bandwidth_high | 5.51 | at most 12 | +54.1 % | met |
+| ff-hot-low | model | phase_margin | 65.5 | at least 55 | +19.0 % | met |
 | ff-hot-low | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
-| ff-hot-low | phases | phase_spacing | 3.23 | at most 4 | +19.3 % | met |
-| ff-hot-low | vco | range_low | 1.40 | at most 2.5 | +44.0 % | met |
-| ff-hot-low | vco | range_high | 11.0 | at least 3.5 | +215.5 % | met |
-| ff-hot-low | vco | band_overlap | 78.8 | at least 5 | +1476.0 % | met |
-| ff-rc-high | fa | fa_tie | 23.6 | at most 30 | +21.2 % | met |
-| ff-rc-high | fa | fa_range | 32.5 | at most 200 | +83.7 % | met |
-| ff-rc-high | model | bandwidth_low | 5.07 | at least 4 | +26.8 % | met |
-| ff-rc-high | model | bandwidth_high | 9.83 | at most 12 | +18.1 % | met |
-| ff-rc-high | model | phase_margin | 66.2 | at least 55 | +20.3 % | met |
-| ff-rc-high | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
-| ff-rc-high | phases | phase_spacing | 3.06 | at most 4 | +23.4 % | met |
-| ff-rc-high | vco | range_low | 0.555 | at most 2.5 | +77.8 % | met |
-| ff-rc-high | vco | range_high | 8.49 | at least 3.5 | +142.5 % | met |
-| ff-rc-high | vco | band_overlap | 75.0 | at least 5 | +1400.0 % | met |
-| ss-cold | fa | fa_tie | 23.6 | at most 30 | +21.3 % | met |
-| ss-cold | fa | fa_range | 18.7 | at most 200 | +90.6 % | met |
+| ff-hot-low | model | trim_headroom | 11 | at least 1 | +1000.0 % | met |
+| ff-hot-low | phases | phase_spacing | 3.24 | at most 4 | +19.0 % | met |
+| ff-hot-low | vco | range_low | 1.41 | at most 2.5 | +43.5 % | met |
+| ff-hot-low | vco | range_high | 11.2 | at least 3.5 | +219.1 % | met |
+| ff-hot-low | vco | band_overlap | 77.6 | at least 5 | +1452.3 % | met |
+| ff-hot-rc-low | fa | fa_tie | 23.2 | at most 30 | +22.6 % | met |
+| ff-hot-rc-low | fa | fa_range | 20.4 | at most 200 | +89.8 % | met |
+| ff-hot-rc-low | model | bandwidth_low | 4.74 | at least 4 | +18.6 % | met |
+| ff-hot-rc-low | model | bandwidth_high | 5.38 | at most 12 | +55.1 % | met |
+| ff-hot-rc-low | model | phase_margin | 64.5 | at least 55 | +17.3 % | met |
+| ff-hot-rc-low | model | cold_start_stretch | 60 | at most 5 | -1100.0 % | missed (stretch) |
+| ff-hot-rc-low | model | trim_headroom | 9 | at least 1 | +800.0 % | met |
+| ff-hot-rc-low | phases | phase_spacing | 2.92 | at most 4 | +26.9 % | met |
+| ff-hot-rc-low | vco | range_low | 1.41 | at most 2.5 | +43.5 % | met |
+| ff-hot-rc-low | vco | range_high | 11.2 | at least 3.5 | +221.4 % | met |
+| ff-hot-rc-low | vco | band_overlap | 81.4 | at least 5 | +1527.4 % | met |
+| ff-rc-high | fa | fa_tie | 22.6 | at most 30 | +24.8 % | met |
+| ff-rc-high | fa | fa_range | 141 | at most 200 | +29.3 % | met |
+| ff-rc-high | phases | phase_spacing | 3.07 | at most 4 | +23.3 % | met |
+| ff-rc-high | vco | range_low | 0.556 | at most 2.5 | +77.8 % | met |
+| ff-rc-high | vco | range_high | 8.45 | at least 3.5 | +141.4 % | met |
+| ff-rc-high | vco | band_overlap | 71.0 | at least 5 | +1320.7 % | met |
+| ss-cold | fa | fa_tie | 23.9 | at most 30 | +20.5 % | met |
+| ss-cold | fa | fa_range | 163 | at most 200 | +18.6 % | met |
 | ss-cold | model | bandwidth_low | 7.32 | at least 4 | +83.1 % | met |
 | ss-cold | model | bandwidth_high | 8.49 | at most 12 | +29.3 % | met |
 | ss-cold | model | phase_margin | 67.4 | at least 55 | +22.5 % | met |
 | ss-cold | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
-| ss-cold | phases | phase_spacing | 3.48 | at most 4 | +13.0 % | met |
+| ss-cold | model | trim_headroom | 3 | at least 1 | +200.0 % | met |
+| ss-cold | phases | phase_spacing | 3.50 | at most 4 | +12.5 % | met |
 | ss-cold | vco | range_low | 0.373 | at most 2.5 | +85.1 % | met |
-| ss-cold | vco | range_high | 9.36 | at least 3.5 | +167.5 % | met |
-| ss-cold | vco | band_overlap | 178 | at least 5 | +3461.8 % | met |
-| ss-rc-low | fa | fa_tie | 23.4 | at most 30 | +21.9 % | met |
-| ss-rc-low | fa | fa_range | 24.9 | at most 200 | +87.6 % | met |
-| ss-rc-low | model | bandwidth_low | 5.95 | at least 4 | +48.7 % | met |
+| ss-cold | vco | range_high | 9.34 | at least 3.5 | +166.8 % | met |
+| ss-cold | vco | band_overlap | 170 | at least 5 | +3304.0 % | met |
+| ss-rc-low | fa | fa_tie | 23.5 | at most 30 | +21.7 % | met |
+| ss-rc-low | fa | fa_range | 27.9 | at most 200 | +86.1 % | met |
+| ss-rc-low | model | bandwidth_low | 5.95 | at least 4 | +48.8 % | met |
 | ss-rc-low | model | bandwidth_high | 6.22 | at most 12 | +48.2 % | met |
 | ss-rc-low | model | phase_margin | 66.5 | at least 55 | +21.0 % | met |
 | ss-rc-low | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
-| ss-rc-low | phases | phase_spacing | 3.49 | at most 4 | +12.7 % | met |
-| ss-rc-low | vco | range_low | 0.981 | at most 2.5 | +60.8 % | met |
-| ss-rc-low | vco | range_high | 10.9 | at least 3.5 | +212.2 % | met |
-| ss-rc-low | vco | band_overlap | 111 | at least 5 | +2125.5 % | met |
+| ss-rc-low | model | trim_headroom | 7 | at least 1 | +600.0 % | met |
+| ss-rc-low | phases | phase_spacing | 3.52 | at most 4 | +11.9 % | met |
+| ss-rc-low | vco | range_low | 1.00 | at most 2.5 | +59.9 % | met |
+| ss-rc-low | vco | range_high | 11.1 | at least 3.5 | +218.2 % | met |
+| ss-rc-low | vco | band_overlap | 109 | at least 5 | +2071.6 % | met |
+| tt-hot-rc-low | fa | fa_tie | 22.8 | at most 30 | +23.9 % | met |
+| tt-hot-rc-low | fa | fa_range | 14.5 | at most 200 | +92.7 % | met |
+| tt-hot-rc-low | model | bandwidth_low | 5.39 | at least 4 | +34.6 % | met |
+| tt-hot-rc-low | model | bandwidth_high | 5.57 | at most 12 | +53.6 % | met |
+| tt-hot-rc-low | model | phase_margin | 65.8 | at least 55 | +19.7 % | met |
+| tt-hot-rc-low | model | cold_start_stretch | 9.72 | at most 5 | -94.4 % | missed (stretch) |
+| tt-hot-rc-low | model | trim_headroom | 10 | at least 1 | +900.0 % | met |
+| tt-hot-rc-low | phases | phase_spacing | 3.28 | at most 4 | +17.9 % | met |
+| tt-hot-rc-low | vco | range_low | 1.21 | at most 2.5 | +51.8 % | met |
+| tt-hot-rc-low | vco | range_high | 11.6 | at least 3.5 | +230.3 % | met |
+| tt-hot-rc-low | vco | band_overlap | 98.4 | at least 5 | +1867.9 % | met |
+
+Calls that failed and gave no figure: cp at ff-rc-high, model at ff-rc-high.
 
 ## Plots
 
