@@ -308,8 +308,8 @@ Every local net carries 0.15 fF x wload x cfac. The wire-load study runs
 every bench with corners at wload = 2 and compares it with a whole run at
 wload = 1 on the same netlists. The full table, with the commits of both, is
 in `doc/wireload.md`, and the worst margin of each row at both loads is
-below. The study ran on the netlists of the run above (commit 164e592, whose
-cells are those of the run's commit).
+below. The study ran on the netlists of the run above (commits 164e592 and
+34ea87f, whose cells are those of the run's commit).
 
 | row | worst margin, wload 1 | worst margin, wload 2 |
 |---|---|---|
