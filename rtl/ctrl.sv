@@ -234,14 +234,6 @@ module ctrl #(
         end_band      <= 1'b0;
         ref_lost_seen <= 1'b0;
         window_seen   <= 1'b0;
-      end else if (ref_lost && state == LOCKED) begin
-        // ahead of the lock detector, which sees the jump in the fb count on the same edge
-        if (auto_relock) begin
-          state <= PRESET;
-          timer <= TIMER_WIDTH'(PRESET_CYCLES);
-        end else begin
-          state <= HOLD;
-        end
       end else begin
         case (state)
           IDLE, HOLD, FAIL: ;
@@ -368,17 +360,15 @@ module ctrl #(
             end
 
           LOCKED:
-            if (lose) begin
-              lost <= 1'b1;
+            if (ref_lost || lose || (window_exit && auto_relock)) begin
+              // a lost reference is not a lost lock, though the lock detector sees the fb count jump on the same edge
+              if (lose && !ref_lost) lost <= 1'b1;
               if (auto_relock) begin
                 state <= PRESET;
                 timer <= TIMER_WIDTH'(PRESET_CYCLES);
               end else begin
                 state <= HOLD;
               end
-            end else if (window_exit && auto_relock) begin
-              state <= PRESET;
-              timer <= TIMER_WIDTH'(PRESET_CYCLES);
             end
 
           default: state <= IDLE;

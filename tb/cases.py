@@ -1040,14 +1040,9 @@ async def check_near_lock_edge(dut, name, address, data):
         await bench.reset()
         await bench.start(12)
         edge = bench.cycles + after_start
-        await bench.wait_until_cycle(edge + offset - 1)
-        dut.psel.value = 1
-        dut.pwrite.value = 1
-        dut.paddr.value = address
-        dut.pwdata.value = data
-        await FallingEdge(dut.clk)
-        dut.psel.value = 0
-        dut.pwrite.value = 0
+        # write() sets the bus on the falling edge after the one it starts from
+        await bench.wait_until_cycle(edge + offset - 2)
+        await bench.write(address, data)
         await bench.wait_cycles(12)
         watcher.cancel()
         bench.stop()
