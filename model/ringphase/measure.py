@@ -287,25 +287,34 @@ def spacing_errors(phase_edges, period):
 
 # FLYING ADDER
 
-def _accumulator(w, count, x0):
+def _accumulator(w, count, x0, dither=None):
     if int(count) != count or count < 1:
         raise MeasurementError(f"count must be a positive integer, got {count}")
     if int(x0) != x0 or not 0 <= x0 < ACCUMULATOR_SIZE:
         raise MeasurementError(f"x0 must be an integer 0 to 63, got {x0}")
-    return int(x0) + _code(w) * np.arange(int(count))
+    x = int(x0) + _code(w) * np.arange(int(count))
+    if dither is None:
+        return x
+    added = np.asarray(dither)
+    if added.shape != x.shape or not np.issubdtype(added.dtype, np.integer):
+        raise MeasurementError(f"dither: expected {x.size} integers, one a pick, got {added.dtype} of shape {added.shape}")
+    return x + added
 
 
-def flying_adder_picks(w, count, x0=0):
-    """Phase index x[5:3] of successive picks, x starting at x0 and advancing by w mod 64."""
-    return (_accumulator(w, count, x0) % ACCUMULATOR_SIZE) >> 3
+def flying_adder_picks(w, count, x0=0, dither=None):
+    """Phase index x[5:3] of successive picks, x starting at x0 and advancing by w mod 64.
+
+    dither, one integer a pick, is added to x before x[5:3] is taken.
+    """
+    return (_accumulator(w, count, x0, dither) % ACCUMULATOR_SIZE) >> 3
 
 
-def flying_adder_edge_steps(w, count, x0=0):
+def flying_adder_edge_steps(w, count, x0=0, dither=None):
     """Ideal output edge times of the flying adder in phase steps D, the first pick at 0."""
 
     # Count steps on the unwrapped accumulator. The pick index alone loses a whole
     # ring period when two picks land on the same phase, which happens for w > 56.
-    x = _accumulator(w, count, x0)
+    x = _accumulator(w, count, x0, dither)
     return x // PHASES - x[0] // PHASES
 
 
