@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ringphase import measure, spice
+from ringphase import flying_adder, measure, spice
 from ringphase.netlist import Flattener, NetlistError
 from ringphase.ring import DETECTOR_NETS, MUX_NETS, clock_load, detector_input, mux_loads, phy_loads
 
@@ -377,6 +377,21 @@ def pick_segments(s_rise, ph0, releases, restores, end, w, mux_delay, period):
     return segments
 
 
+def window_accumulator(segments, first_pick, w):
+    """x at the window's first pick, counted on from the release of the segment that holds it."""
+    for segment in segments:
+        index = np.flatnonzero(segment["times"] == first_pick)
+        if index.size:
+            return int((w - w % 8 + index[0] * w) % 64)
+    raise BenchError(f"w = {w}: the window's first pick follows no release")
+
+
+def tie_shares(tie_pp, f_ring, w):
+    """TIE in phase steps D, and the adder's own share, the TIE less the grid's (8 - gcd(w, 8)) / 8 of D."""
+    step = 1 / (8 * f_ring)
+    return tie_pp / step, tie_pp - measure.inherent_tie_pp(w) * step
+
+
 def leading_right(segment):
     """Picks that were right from the start of a segment up to its first wrong one."""
     wrong = np.flatnonzero(segment["picked"] != segment["ideal"])
@@ -531,12 +546,20 @@ def analyse(corner, w, folder, patterns=None):
     at_s = np.array([np.mean(late[window_picks == k]) if np.any(window_picks == k) else np.nan
                      for k in range(8)])
 
-    return dict(f_ring=f_ring, f_out=f_out, f_err_ppm=f_err_ppm, whole=whole, pick_errors=errors,
+    # the model on these offsets, from the accumulator's value at the window's first pick
+    x0 = window_accumulator(segments, picks_s[0], w) if picks_s.size else 0
+    model = flying_adder.against_bench(w, f_ring, np.nan_to_num(at_s), window_picks, x0)
+    if w == TIE_CODE and model["matched"] != model["picks"]:
+        raise BenchError(f"w = {w}: the model makes {model['matched']} of the window's {model['picks']} picks")
+
+    return dict(w=w, f_ring=f_ring, f_out=f_out, f_err_ppm=f_err_ppm, whole=whole, pick_errors=errors,
                 s_extra=extra, s_high=s_high, s_low=s_low, out_high=out_high, out_low=out_low,
                 tie_pp=tie_pp, picks=picks, mux_delay=mux_delay, setup=setup, hold=hold,
                 reset_lag=released - RELEASE_S, restores=restores.size,
                 right_after=[leading_right(segment) for segment in segments],
-                phase_pp=np.ptp(at_ph), mux_pp=np.nanmax(at_s) - np.nanmin(at_s))
+                phase_pp=np.ptp(at_ph), mux_pp=np.nanmax(at_s) - np.nanmin(at_s),
+                at_s=at_s, window_picks=window_picks, x0=x0, model_tie=model["tie_pp"],
+                model_matched=model["matched"], model_picks=model["picks"])
 
 
 def analyse_restore(corner, w, folder, mux_delay):
@@ -654,8 +677,11 @@ def print_run(label, result):
     if result["restores"]:
         restores = (f", {result['restores']} restores, picks right after each release "
                     + " ".join(str(count) for count in result["right_after"]))
+    steps, own = tie_shares(result["tie_pp"], result["f_ring"], result["w"])
     print(f"{label}: f_ring {result['f_ring'] / 1e9:.4f} GHz, {result['picks']} picks, {result['pick_errors']} wrong, "
-          f"{result['f_err_ppm']:.1f} ppm{coverage}, tie pp {result['tie_pp'] * 1e12:.1f} ps, "
+          f"{result['f_err_ppm']:.1f} ppm{coverage}, tie pp {result['tie_pp'] * 1e12:.1f} ps ({steps:.3f} D, "
+          f"own share {own * 1e12:.1f} ps), model {result['model_tie'] * 1e12:.1f} ps with "
+          f"{result['model_matched']} of {result['model_picks']} picks alike, "
           f"s low min {result['s_low'] * 1e12:.1f} ps, {timing_text(result)}, mux delay {result['mux_delay'] * 1e12:.1f} ps, "
           f"reset lag {result['reset_lag'] * 1e12:.0f} ps, "
           f"phase placement pp {result['phase_pp'] * 1e12:.1f} ps at ph and {result['mux_pp'] * 1e12:.1f} ps at s"
@@ -700,6 +726,10 @@ def main():
           f"released after {restore['release'] * 1e12:.0f} ps, {restore['restores']} restores, "
           f"{restore['picks']} picks judged, {restore['pick_errors']} wrong, "
           f"s low min {restore['s_low'] * 1e12:.1f} ps", file=sys.stderr)
+    tie = results[TIE_CODE]
+    print(f"fa_tie at w = {TIE_CODE}: {tie['tie_pp'] * 1e12:.2f} ps, model {tie['model_tie'] * 1e12:.2f} ps on the "
+          f"phase offsets measured at s in the same window, {tie['model_matched']} of {tie['model_picks']} picks alike",
+          file=sys.stderr)
     print(f"{devices} devices in the adder deck", file=sys.stderr)
     for label, stop, step, seconds in RUNS:
         print(f"run {label}: {stop * 1e9:.2f} ns at {step * 1e12:g} ps, {seconds:.1f} s CPU", file=sys.stderr)

@@ -102,8 +102,12 @@ def run(folder, jobs):
         for future in concurrent.futures.as_completed(futures):
             w, entry, _ = future.result()
             codes[w] = entry
-            print(f"w {w}: " + (entry["error"] or f"{entry['pick_errors']} wrong, {entry['f_err_ppm']:.1f} ppm, "
-                                f"tie pp {entry['tie_pp'] * 1e12:.1f} ps"), file=sys.stderr)
+            if entry["error"]:
+                print(f"w {w}: {entry['error']}", file=sys.stderr)
+                continue
+            steps, own = fa.tie_shares(entry["tie_pp"], entry["f_ring"], w)
+            print(f"w {w}: {entry['pick_errors']} wrong, {entry['f_err_ppm']:.1f} ppm, tie pp "
+                  f"{entry['tie_pp'] * 1e12:.1f} ps ({steps:.3f} D, own share {own * 1e12:.1f} ps)", file=sys.stderr)
 
     results = dict(corner=dict(name=corner.name, vdd=corner.vdd, temp=corner.temp, rfac=corner.rfac,
                                cfac=corner.cfac, wload=corner.wload),
@@ -185,13 +189,15 @@ def page(results, tie_limit_ps, range_limit_ppm):
         "f_ring x 32 / w over whole patterns, and the TIE is peak to peak over every fa_out edge of those "
         "patterns. The phase grid alone gives a TIE of (8 - gcd(w, 8)) / 8 of a phase step D, 36.5 ps at "
         "3.0 GHz for odd w, so the fa_tie row "
-        f"({tie_limit_ps:g} ps) is judged at its own w = {fa.TIE_CODE} alone, and the column beside it gives "
-        f"the TIE less the grid's. The frequency error is judged against the fa_range row's {range_limit_ppm:g} ppm "
-        "at every w.",
+        f"({tie_limit_ps:g} ps) is judged at its own w = {fa.TIE_CODE} alone. The columns beside it give the TIE "
+        "in phase steps D at the run's f_ring and the adder's own share, the TIE less the grid's (design "
+        "review, DR-33). The frequency error is judged against the fa_range row's "
+        f"{range_limit_ppm:g} ppm at every w.",
         "",
         "| w | patterns | picks | wrong picks | restores | f_ring (GHz) | frequency error (ppm) | TIE pp (ps) "
-        "| TIE less the grid's (ps) | s low min (ps) | accumulator setup min (ps) | step (ps) | CPU (s) | result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| TIE pp (D) | TIE less the grid's (ps) | s low min (ps) | accumulator setup min (ps) | step (ps) | CPU (s) "
+        "| result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     failures = {}
     for w in CODES:
@@ -203,13 +209,14 @@ def page(results, tie_limit_ps, range_limit_ppm):
         step = number(entry.get("step"), 1e12, 1)
         cpu = number(entry.get("cpu_s"), 1, 0)
         if entry.get("error"):
-            lines.append(f"| {w} | {entry['patterns']} | - | - | - | - | - | - | - | - | - | {step} | {cpu} | {verdict} |")
+            lines.append(f"| {w} | {entry['patterns']} | - | - | - | - | - | - | - | - | - | - | {step} | {cpu} "
+                         f"| {verdict} |")
             continue
-        grid = measure.inherent_tie_pp(w) / (8 * entry["f_ring"])
+        steps, own = fa.tie_shares(entry["tie_pp"], entry["f_ring"], w)
         lines.append(
             f"| {w} | {entry['patterns']} | {entry['picks']} | {entry['pick_errors']} | {entry['restores']} "
             f"| {entry['f_ring'] / 1e9:.4f} | {number(entry['f_err_ppm'])} | {number(entry['tie_pp'], 1e12)} "
-            f"| {number(entry['tie_pp'] - grid, 1e12)} | {number(entry['s_low'], 1e12)} "
+            f"| {number(steps, 1, 3)} | {number(own, 1e12)} | {number(entry['s_low'], 1e12)} "
             f"| {number(entry['setup'], 1e12)} | {step} | {cpu} | {verdict} |")
     met = len(CODES) - len(failures)
     named = ", ".join(f"w = {w} ({'; '.join(why)})" for w, why in failures.items())

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import fa  # noqa: E402
+import fa_model_case  # noqa: E402
 from ringphase import spice  # noqa: E402
 from ringphase.netlist import NetlistError  # noqa: E402
 
@@ -492,3 +493,122 @@ def test_adder_deck_writes_the_accumulator_nodes(tmp_path):
     line = next(line for line in deck.splitlines() if line.startswith("wrdata"))
     assert line.split()[2:] == [f"v(fa.{name})" if name in ("s", "rs", "sck") + fa.ACC_INPUTS else f"v({name})"
                                 for name in fa.PROBES]
+
+
+# MODEL AGAINST THE BENCH
+
+TOGGLE = 30e-12
+RAMP = 10e-12
+
+
+def ramps(time, rises, falls):
+    """A 0.7 V wave with 10 ps linear edges, so that crossings interpolate exactly on a 1 ps grid."""
+    events = sorted([(t, 0.7) for t in rises] + [(t, 0.0) for t in falls])
+    points, level = [(time[0], 0.0 if not events or events[0][1] else 0.7)], None
+    for at, level in events:
+        points += [(at - RAMP / 2, 0.7 - level), (at + RAMP / 2, level)]
+    points.append((time[-1], points[-1][1]))
+    return np.interp(time, *zip(*points))
+
+
+def adder_run(folder, w, offsets, late_pick=None, stop=None):
+    """A healthy adder run written as the bench's wrdata file: released at 0.95 ns, s following
+    ph0 before that and picking as the accumulator does after it, each phase offsets[k] late at
+    s and fa_out toggling 30 ps after every edge of s from the release on."""
+    release = 0.95e-9
+    count = int(np.ceil((fa.PATTERNS[w] * fa.pattern_picks(w) + 8) * 1.1 * 8 / 7 + 10))
+    picks = picks_after(release, w, count) - MUX
+    stop = stop or picks[-1] + 3 * PERIOD
+    time = np.arange(0, stop, 1e-12)
+    phase_of = lambda edges: np.round((edges % PERIOD) / (PERIOD / 8)).astype(int) % 8
+    s_edges = np.concatenate([np.arange(0, release, PERIOD), picks])
+    s_edges = s_edges + np.asarray(offsets)[phase_of(s_edges)] + MUX
+    if late_pick is not None:
+        s_edges[np.searchsorted(s_edges, release) + late_pick] += PERIOD / 8
+    s_edges = s_edges[s_edges < stop - PERIOD]
+    toggles = s_edges[s_edges > release] + TOGGLE
+    waves = {"s": ramps(time, s_edges, s_edges + 60e-12),
+             "fa_out": ramps(time, toggles[0::2], toggles[1::2]),
+             "rs": ramps(time, [release], [])}
+    for k in range(8):
+        rises = np.arange(k * PERIOD / 8, stop, PERIOD)
+        waves[f"ph{k}"] = ramps(time, rises, rises + PERIOD / 2)
+    waves["sck"] = waves["s"]
+    waves.update({name: np.zeros(time.size) for name in fa.ACC_INPUTS})
+    np.savetxt(folder / "waves.dat", np.column_stack([column for name in fa.PROBES for column in (time, waves[name])]))
+
+
+def test_bench_reads_a_late_phase_and_the_model_follows_it(tmp_path):
+    offsets = np.zeros(8)
+    offsets[3] = 2.0e-12
+    adder_run(tmp_path, 44, offsets)
+    result = fa.analyse(fake_corner(), 44, tmp_path)
+    assert result["pick_errors"] == 0 and result["model_matched"] == result["model_picks"] == 16
+    np.testing.assert_allclose(result["at_s"] - np.mean(result["at_s"]), offsets - np.mean(offsets), atol=0.05e-12)
+    assert result["model_tie"] == pytest.approx(result["tie_pp"], abs=0.05e-12)
+    # the grid's D/2 at w = 44 and the late phase, which one edge of the pattern takes
+    assert result["tie_pp"] > PERIOD / 16 + 1.0e-12
+    steps, own = fa.tie_shares(result["tie_pp"], result["f_ring"], 44)
+    assert steps == pytest.approx(result["tie_pp"] * 8 / PERIOD, rel=1e-3)
+    assert own == pytest.approx(result["tie_pp"] - PERIOD / 16, abs=0.05e-12)
+
+
+def test_a_pick_the_model_does_not_make_fails_the_tie_code_alone(tmp_path):
+    adder_run(tmp_path, 44, np.zeros(8), late_pick=9)
+    with pytest.raises(fa.BenchError, match="15 of the window's 16 picks"):
+        fa.analyse(fake_corner(), 44, tmp_path)
+    adder_run(tmp_path, 47, np.zeros(8), late_pick=9)
+    result = fa.analyse(fake_corner(), 47, tmp_path)
+    assert result["pick_errors"] == 1
+    assert result["model_picks"] - result["model_matched"] == 1
+
+
+def test_window_accumulator_counts_from_the_release_that_holds_the_first_pick():
+    segments = [dict(times=np.array([1.0, 2.0, 3.0])), dict(times=np.array([5.0, 6.0, 7.0]))]
+    assert fa.window_accumulator(segments, 2.0, 44) == (40 + 44) % 64
+    assert fa.window_accumulator(segments, 7.0, 41) == (40 + 2 * 41) % 64
+    with pytest.raises(fa.BenchError, match="no release"):
+        fa.window_accumulator(segments, 4.0, 44)
+
+
+def test_tie_shares_of_an_odd_and_an_even_code():
+    step = 1 / (8 * 3.0e9)
+    assert fa.tie_shares(38e-12, 3.0e9, 41) == pytest.approx((38e-12 / step, 38e-12 - 7 / 8 * step))
+    assert fa.tie_shares(22e-12, 3.0e9, 44) == pytest.approx((22e-12 / step, 22e-12 - step / 2))
+    assert fa.tie_shares(5e-12, 3.0e9, 40)[1] == pytest.approx(5e-12)
+
+
+# MODEL CASE FROM THE BENCH AT SS
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_model_on_the_ss_offsets_makes_every_pick_and_fa_tie_within_2_ps():
+    case = fa_model_case.read_case(CASES / "fa_model_ss.json")
+    assert case["w"] == fa.TIE_CODE and case["seed"] == fa.SEED and case["corner"] == "ss"
+    comparison = fa_model_case.compare(case)
+    assert comparison["matched"] == comparison["picks"] == case["picks"].size >= 16
+    assert abs(comparison["difference"]) <= fa_model_case.TIE_AGREEMENT_S
+    # without the offsets the model gives the grid's D/2 alone, short of fa_tie by more than 2 ps
+    case["offsets_s"] = np.zeros(8)
+    assert fa_model_case.compare(case)["tie_pp"] == pytest.approx(1 / (16 * case["f_ring"]), abs=1e-18)
+    assert abs(fa_model_case.compare(case)["difference"]) > fa_model_case.TIE_AGREEMENT_S
+
+
+def test_a_case_that_is_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(fa_model_case.CaseError, match="missing"):
+        fa_model_case.read_case(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{\"w\": 44,")
+    with pytest.raises(fa_model_case.CaseError, match="cannot be read"):
+        fa_model_case.read_case(tmp_path / "bad.json")
+    (tmp_path / "short.json").write_text("{\"w\": 44}")
+    with pytest.raises(fa_model_case.CaseError, match="has no generated"):
+        fa_model_case.read_case(tmp_path / "short.json")
+    with pytest.raises(fa_model_case.CaseError, match="expected 8 offsets"):
+        fa_model_case.read_case(CASES / "fa_model_garbled.json")
+
+
+def test_a_case_whose_picks_the_model_does_not_make_reads_so():
+    case = fa_model_case.read_case(CASES / "fa_model_ss.json")
+    case["x0"] = (case["x0"] + 8) % 64
+    assert fa_model_case.compare(case)["matched"] < case["picks"].size

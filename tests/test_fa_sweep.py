@@ -79,8 +79,10 @@ def test_tie_less_the_grid_of_an_odd_and_an_even_code():
     odd = next(line for line in text.splitlines() if line.startswith("| 41 |")).split("|")
     even = next(line for line in text.splitlines() if line.startswith("| 44 |")).split("|")
     # the grid gives 7/8 of a step for odd w and 4/8 for w = 44, D = 41.67 ps at 3.0 GHz
-    assert float(odd[9]) == pytest.approx(38 - 7 / 8 * 41.667, abs=0.06)
-    assert float(even[9]) == pytest.approx(22 - 4 / 8 * 41.667, abs=0.06)
+    assert float(odd[9]) == pytest.approx(38 / 41.667, abs=0.001)
+    assert float(even[9]) == pytest.approx(22 / 41.667, abs=0.001)
+    assert float(odd[10]) == pytest.approx(38 - 7 / 8 * 41.667, abs=0.06)
+    assert float(even[10]) == pytest.approx(22 - 4 / 8 * 41.667, abs=0.06)
 
 
 def test_results_that_are_missing_garbled_or_short_fail(tmp_path):

@@ -150,7 +150,7 @@ def test_shortest_and_longest_period_in_either_order():
         edges = fa.Edges(44, UNIT_RING, np.zeros(8), "none", 0, 1, 0, np.array(steps) % 8, np.array(steps))
         assert fa.output_periods(edges) == (10.0, 12.0)
         assert np.diff(edges.times[0::2]).tolist() == list(order)
-        assert fa.shortest_turn(edges) == 5
+        assert fa.turns(edges) == (5, 6)
 
 
 # DITHER

@@ -161,9 +161,22 @@ def output_periods(edges):
     return float(np.min(periods)), float(np.max(periods))
 
 
-def shortest_turn(edges):
-    """Fewest phase steps between two picks, which sets the s domain's low time."""
-    return int(np.min(np.diff(edges.steps)))
+def turns(edges):
+    """Fewest and most phase steps between two picks. The mux makes turns of 5 to 8 steps alone:
+    at 4 s has no low time, and a ninth step reads as the first."""
+    steps = np.diff(edges.steps)
+    return int(np.min(steps)), int(np.max(steps))
+
+
+def against_bench(w, f_ring, offsets, picks, x0):
+    """The model's TIE on the phase offsets that a bench measured, with how many of the
+    bench's picks, from x0 on, it makes the same."""
+    picks = np.asarray(picks)
+    if picks.ndim != 1 or picks.size < 2 or not np.issubdtype(picks.dtype, np.integer):
+        raise MeasurementError(f"picks: expected at least two phase indices, got {picks!r}")
+    edges = adder_edges(w, f_ring, picks.size, offsets, x0=x0)
+    return dict(tie_pp=measure.peak_to_peak(interval_error(edges)), matched=int(np.sum(edges.picks == picks)),
+                picks=int(picks.size))
 
 
 # SPECTRUM
@@ -272,11 +285,12 @@ def figures(w, f_ring, count, offsets=None, mode="none", bits=0, seed=LFSR_SEED,
     f_av = measure.flying_adder_frequency(f_ring, w)
     tie = measure.peak_to_peak(interval_error(edges))
     shortest, longest = output_periods(edges)
+    fewest, most = turns(edges)
     spec = spectrum(edges, 2 * f_av, segment_edges)
     spur, spur_hz = largest_spur(spec, f_av)
     floor = noise_floor(spec, f_av)
     return dict(w=int(w), mode=mode, bits=int(bits), f_av=average_frequency(edges), tie_pp=tie,
                 tie_steps=tie / edges.step, shortest_period=shortest, longest_period=longest,
-                shortest_turn=shortest_turn(edges), spur_dbc=float(spur), spur_hz=spur_hz,
+                shortest_turn=fewest, longest_turn=most, spur_dbc=float(spur), spur_hz=spur_hz,
                 floor_dbc_hz=float(floor), spur_over_floor_db=float(spur - floor - 10 * np.log10(spec.resolution)),
                 resolution_hz=spec.resolution, edges=int(count))
