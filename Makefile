@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/ringphase.toml
 CORNER ?= tt
 
-.PHONY: venv test check signoff demo bench startup wireload crossings fa-sweep plots datasheet flow flow-plot clean
+.PHONY: venv test check signoff demo bench startup wireload crossings fa-sweep fa-dither plots datasheet flow flow-plot clean
 
 $(VENV)/ready:
 	$(PYTHON_VERSION) -m venv $(VENV)
@@ -74,6 +74,10 @@ fa-sweep: venv
 	PYTHONPATH=model $(PY) benches/fa_sweep.py run $(if $(JOBS),--jobs $(JOBS)) ; status=$$? ; \
 	PYTHONPATH=model $(PY) benches/fa_sweep.py report || exit 1 ; \
 	exit $$status
+
+# the adder's model with and without dither at every w, on the phase offsets the fa bench measured at ss: doc/fa_dither.md and its plot
+fa-dither: venv
+	PYTHONPATH=model $(PY) benches/fa_dither.py
 
 # doc/datasheet.md and the README's results from a clone's whole run and the two studies: make datasheet CLONE=../ci
 CLONE ?= .
