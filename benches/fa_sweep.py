@@ -25,7 +25,8 @@ DOCUMENT = Path("doc/fa_sweep.md")
 LIMITS = Path("signoff/ringphase.limits.toml")
 # files whose changes would change the figures
 INPUTS = ("cells", "benches/fa.py", "benches/fa_sweep.py", "model")
-RESULT_KEYS = ("f_ring", "f_err_ppm", "whole", "pick_errors", "picks", "restores", "tie_pp", "s_low", "setup")
+RESULT_KEYS = ("f_ring", "f_err_ppm", "whole", "pick_errors", "picks", "restores", "tie_pp", "s_low", "setup",
+               "model_tie", "model_matched", "model_picks")
 ERRORS = (fa.BenchError, NetlistError, spice.SimulationError, measure.MeasurementError)
 
 
@@ -54,9 +55,10 @@ def relative(text):
 def record(result):
     """The figures of one run that the page shows, as plain JSON values."""
     kept = {key: result[key] for key in RESULT_KEYS}
-    for key in ("f_ring", "f_err_ppm", "tie_pp", "s_low"):
+    for key in ("f_ring", "f_err_ppm", "tie_pp", "s_low", "model_tie"):
         kept[key] = float(kept[key])
-    kept["pick_errors"], kept["picks"], kept["restores"] = (int(kept[key]) for key in ("pick_errors", "picks", "restores"))
+    for key in ("pick_errors", "picks", "restores", "model_matched", "model_picks"):
+        kept[key] = int(kept[key])
     kept["whole"] = bool(kept["whole"])
     kept["setup"] = None if kept["setup"] is None else float(kept["setup"][0])
     return kept
@@ -191,13 +193,15 @@ def page(results, tie_limit_ps, range_limit_ppm):
         "3.0 GHz for odd w, so the fa_tie row "
         f"({tie_limit_ps:g} ps) is judged at its own w = {fa.TIE_CODE} alone. The columns beside it give the TIE "
         "in phase steps D at the run's f_ring and the adder's own share, the TIE less the grid's (design "
-        "review, DR-33). The frequency error is judged against the fa_range row's "
+        "review, DR-33). The model's TIE is the flying adder's model on the lateness of each phase at s "
+        "measured in the same window, from the accumulator's value at its first pick, with the picks in which "
+        "it agrees with the run. The frequency error is judged against the fa_range row's "
         f"{range_limit_ppm:g} ppm at every w.",
         "",
         "| w | patterns | picks | wrong picks | restores | f_ring (GHz) | frequency error (ppm) | TIE pp (ps) "
-        "| TIE pp (D) | TIE less the grid's (ps) | s low min (ps) | accumulator setup min (ps) | step (ps) | CPU (s) "
-        "| result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| TIE pp (D) | TIE less the grid's (ps) | model's TIE (ps) | picks alike | s low min (ps) "
+        "| accumulator setup min (ps) | step (ps) | CPU (s) | result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     failures = {}
     for w in CODES:
@@ -209,14 +213,15 @@ def page(results, tie_limit_ps, range_limit_ppm):
         step = number(entry.get("step"), 1e12, 1)
         cpu = number(entry.get("cpu_s"), 1, 0)
         if entry.get("error"):
-            lines.append(f"| {w} | {entry['patterns']} | - | - | - | - | - | - | - | - | - | - | {step} | {cpu} "
-                         f"| {verdict} |")
+            lines.append(f"| {w} | {entry['patterns']} | - | - | - | - | - | - | - | - | - | - | - | - | {step} "
+                         f"| {cpu} | {verdict} |")
             continue
         steps, own = fa.tie_shares(entry["tie_pp"], entry["f_ring"], w)
         lines.append(
             f"| {w} | {entry['patterns']} | {entry['picks']} | {entry['pick_errors']} | {entry['restores']} "
             f"| {entry['f_ring'] / 1e9:.4f} | {number(entry['f_err_ppm'])} | {number(entry['tie_pp'], 1e12)} "
-            f"| {number(steps, 1, 3)} | {number(own, 1e12)} | {number(entry['s_low'], 1e12)} "
+            f"| {number(steps, 1, 3)} | {number(own, 1e12)} | {number(entry['model_tie'], 1e12)} "
+            f"| {entry['model_matched']} of {entry['model_picks']} | {number(entry['s_low'], 1e12)} "
             f"| {number(entry['setup'], 1e12)} | {step} | {cpu} | {verdict} |")
     met = len(CODES) - len(failures)
     named = ", ".join(f"w = {w} ({'; '.join(why)})" for w, why in failures.items())

@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -23,6 +24,7 @@ def test_every_code_runs_whole_patterns_over_twenty_ring_periods_and_no_more():
 def entry(w, **changes):
     figures = dict(f_ring=3.0e9, f_err_ppm=12.0, whole=True, pick_errors=0, picks=64, restores=0,
                    tie_pp=38e-12 if w % 2 else 22e-12, s_low=50e-12, setup=None if w % 8 == 0 else 90e-12,
+                   model_tie=37e-12 if w % 2 else 21e-12, model_matched=64, model_picks=64,
                    error=None, patterns=fa_sweep.patterns(w), step=4.5e-12, cpu_s=80.0, stop=15e-9)
     figures.update(changes)
     return figures
@@ -83,6 +85,17 @@ def test_tie_less_the_grid_of_an_odd_and_an_even_code():
     assert float(even[9]) == pytest.approx(22 / 41.667, abs=0.001)
     assert float(odd[10]) == pytest.approx(38 - 7 / 8 * 41.667, abs=0.06)
     assert float(even[10]) == pytest.approx(22 - 4 / 8 * 41.667, abs=0.06)
+    assert float(odd[11]) == 37.0 and float(even[11]) == 21.0
+    assert odd[12].strip() == "64 of 64"
+
+
+def test_record_keeps_the_models_figures_as_plain_values():
+    result = dict(entry(44), setup=(90e-12, "dcy", 1e-9), model_tie=np.float64(21e-12), model_matched=np.int64(16),
+                  model_picks=np.int64(16))
+    kept = fa_sweep.record(result)
+    assert kept["model_tie"] == 21e-12 and type(kept["model_tie"]) is float
+    assert (kept["model_matched"], kept["model_picks"]) == (16, 16) and type(kept["model_matched"]) is int
+    assert json.loads(json.dumps(kept))["setup"] == 90e-12
 
 
 def test_results_that_are_missing_garbled_or_short_fail(tmp_path):
