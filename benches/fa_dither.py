@@ -118,6 +118,7 @@ def page(rows, case, commit, changed, cpu_s):
     if undithered_floor >= LINES_ONLY_DBC_HZ:
         raise StudyError(f"an undithered spectrum has a floor of {undithered_floor:.1f} dBc/Hz, not lines alone")
     figures = summary(rows)
+    bench = fa_model_case.compare(case)
     changes = f", with uncommitted changes to {', '.join(changed)}" if changed else ""
     spur = lambda w, key: rows[w][key]["spur_dbc"]
     lines = [
@@ -145,6 +146,15 @@ def page(rows, case, commit, changed, cpu_s):
         f"that the fa bench measured at s at ss, w = {case['w']} and mismatch seed {case['seed']} "
         f"({case['run']}, case file `{CASE}`). The LFSR starts from {flying_adder.LFSR_SEED:#x}, and every "
         f"setting runs {EDGES} edges from x = 0.",
+        "",
+        "## The model against the transistor adder",
+        "",
+        f"On the offsets and from the accumulator value of that run's window, the undithered model makes "
+        f"{bench['matched']} of its {bench['picks']} picks alike and reads a TIE of {bench['tie_pp'] * 1e12:.2f} ps "
+        f"against fa_tie's {case['tie_pp_s'] * 1e12:.2f} ps ({bench['difference'] * 1e12:+.2f} ps). The grid "
+        f"alone gives {1e12 / (16 * case['f_ring']):.2f} ps at w = {case['w']}. The offsets are each phase's mean "
+        "lateness at s, so the rest is the toggle flop's rise and fall and the spread of one phase's lateness "
+        "from pick to pick. pytest holds the picks and the 2 ps on the committed case.",
         "",
         "## Method",
         "",
@@ -321,6 +331,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (StudyError, fa_model_case.CaseError, measure.MeasurementError) as error:
+    except (StudyError, measure.MeasurementError) as error:
         print(f"fa dither study failed: {error}", file=sys.stderr)
         sys.exit(1)

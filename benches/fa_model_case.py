@@ -8,14 +8,11 @@ import numpy as np
 
 import fa
 from ringphase import flying_adder, measure, spice
+from ringphase.study import StudyError, read_json
 
 # the model's TIE on the bench's own phase offsets must come this close to fa_tie
 TIE_AGREEMENT_S = 2e-12
 KEYS = ("generated", "run", "corner", "seed", "w", "f_ring", "x0", "offsets_s", "picks", "tie_pp_s")
-
-
-class CaseError(ValueError):
-    pass
 
 
 def write_case(folder, corner_name, run, out):
@@ -36,23 +33,14 @@ def write_case(folder, corner_name, run, out):
 
 def read_case(path):
     """A case file with every key; a phase the window never picked has no offset."""
-    path = Path(path)
-    if not path.is_file():
-        raise CaseError(f"{path} is missing")
-    try:
-        case = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CaseError(f"{path} cannot be read: {error}")
-    missing = [key for key in KEYS if key not in case]
-    if missing:
-        raise CaseError(f"{path} has no {', '.join(missing)}")
+    case = read_json(path, KEYS)
     offsets = case["offsets_s"]
     if not isinstance(offsets, list) or len(offsets) != measure.PHASES:
-        raise CaseError(f"{path}: expected {measure.PHASES} offsets, got {offsets!r}")
+        raise StudyError(f"{path}: expected {measure.PHASES} offsets, got {offsets!r}")
     case["offsets_s"] = np.array([np.nan if value is None else value for value in offsets], dtype=float)
     case["picks"] = np.array(case["picks"])
     if case["picks"].ndim != 1 or not np.issubdtype(case["picks"].dtype, np.integer):
-        raise CaseError(f"{path}: picks must be a list of phase indices")
+        raise StudyError(f"{path}: picks must be a list of phase indices")
     return case
 
 
@@ -81,6 +69,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CaseError, fa.BenchError, spice.SimulationError, measure.MeasurementError) as error:
+    except (StudyError, fa.BenchError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"fa model case failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,6 +11,7 @@ import fa  # noqa: E402
 import fa_model_case  # noqa: E402
 from ringphase import spice  # noqa: E402
 from ringphase.netlist import NetlistError  # noqa: E402
+from ringphase.study import StudyError  # noqa: E402
 
 VMID = 0.4
 
@@ -596,15 +597,15 @@ def test_model_on_the_ss_offsets_makes_every_pick_and_fa_tie_within_2_ps():
 
 
 def test_a_case_that_is_missing_garbled_or_short_fails(tmp_path):
-    with pytest.raises(fa_model_case.CaseError, match="missing"):
+    with pytest.raises(StudyError, match="missing"):
         fa_model_case.read_case(tmp_path / "none.json")
     (tmp_path / "bad.json").write_text("{\"w\": 44,")
-    with pytest.raises(fa_model_case.CaseError, match="cannot be read"):
+    with pytest.raises(StudyError, match="not JSON"):
         fa_model_case.read_case(tmp_path / "bad.json")
     (tmp_path / "short.json").write_text("{\"w\": 44}")
-    with pytest.raises(fa_model_case.CaseError, match="has no generated"):
+    with pytest.raises(StudyError, match="lacks some of generated"):
         fa_model_case.read_case(tmp_path / "short.json")
-    with pytest.raises(fa_model_case.CaseError, match="expected 8 offsets"):
+    with pytest.raises(StudyError, match="expected 8 offsets"):
         fa_model_case.read_case(CASES / "fa_model_garbled.json")
 
 

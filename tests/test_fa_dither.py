@@ -9,7 +9,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import fa_dither  # noqa: E402
-import fa_model_case  # noqa: E402
 from ringphase import flying_adder  # noqa: E402
 from ringphase.study import StudyError  # noqa: E402
 
@@ -80,5 +79,5 @@ def test_a_case_without_every_offset_fails(tmp_path):
     path.write_text(json.dumps(case))
     with pytest.raises(StudyError, match="no measured offset"):
         fa_dither.offsets_from(path)
-    with pytest.raises(fa_model_case.CaseError):
+    with pytest.raises(StudyError, match="missing"):
         fa_dither.offsets_from(tmp_path / "none.json")
