@@ -47,6 +47,8 @@ def study(offsets, codes=flying_adder.CODES, edges=EDGES, segment_edges=flying_a
         for mode, bits in SETTINGS:
             row[(mode, bits)] = flying_adder.figures(w, F_RING, edges, offsets, mode, bits,
                                                      segment_edges=segment_edges)
+        if abs(row["ideal"]["tie_steps"] - measure.inherent_tie_pp(w)) > 1e-9:
+            raise StudyError(f"w = {w}: the ideal adder's TIE is not the grid's (8 - gcd(w, 8)) / 8 of a step")
         for bits in (1, 2, 3):
             phase, frequency = row[("phase", bits)], row[("frequency", bits)]
             if any(phase[key] != frequency[key] for key in phase if key != "mode"):
@@ -159,7 +161,10 @@ def page(rows, case, commit, changed, cpu_s):
         "## Method",
         "",
         "- The TIE is taken as the fa bench takes fa_tie: every rising and falling edge against "
-        "t0 + k / (2 f_av), f_av = f_ring x 32 / w, peak to peak, in phase steps D.",
+        "t0 + k / (2 f_av), f_av = f_ring x 32 / w, peak to peak, in phase steps D. On ideal phases the "
+        "undithered TIE is the grid's (8 - gcd(w, 8)) / 8 of D at every w, which is what "
+        "`measure.inherent_tie_pp` gives and the fa sweep subtracts for the adder's own share. The generator "
+        "stops if it is not.",
         "- fa_out is a +-1 square wave. Its spectrum is the average of "
         f"{flying_adder.SEGMENTS} Blackman-Harris windowed segments of {flying_adder.SEGMENT_EDGES} edges, "
         f"with a noise bandwidth of {min(resolution) / 1e6:.2f} to {max(resolution) / 1e6:.2f} MHz. Spurs and "
@@ -234,8 +239,8 @@ def decision(rows, figures):
         "- LFSR timing at 3.5 GHz at ss. Its 17 flops run on sck and shift by three a pick, with one xor gate "
         "before three of them, so each path is a flop and at most one gate. The shortest allowed turn is "
         "5 steps, 178 ps at the 3.51 GHz that the fa bench's tuning sets at ss. In the kit's Liberty at its "
-        "slow corner (0.63 V, 100 C), DFFHQNx1 takes 77 to 90 ps from clock to QN at 10 to 20 ps of slew and "
-        "1.4 to 2.9 fF, XOR2xp5 33 to 47 ps at 0.7 to 1.4 fF, and the setup is 12 to 24 ps, which leaves 17 "
+        "slow corner (0.63 V, 100 C), DFFHQNx1 takes 78 to 96 ps from clock to QN at 10 to 20 ps of slew and "
+        "1.4 to 2.9 fF, XOR2xp5 30 to 46 ps at 0.7 to 1.4 fF, and the setup is up to 19 ps, which leaves 17 "
         "to 56 ps of the 178 ps. Its least low clock pulse (32 to 35 ps) is close to the 39.2 ps that s stays "
         "low at 3.5 GHz at ss, so kit flops are not a safe choice. The adder's own TSPC flops moved their "
         "first input 57.0 ps after sck through one gate at ss with doubled wire loads (fa bench), so an LFSR "

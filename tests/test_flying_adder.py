@@ -205,6 +205,7 @@ def test_dither_leaves_codes_with_no_low_bits_alone_and_widens_the_tie_of_the_ot
 
 @pytest.mark.parametrize("offsets, match", [
     (np.zeros(7), "8 finite"),
+    ([], "8 finite"),
     ([0, 0, 0, np.nan, 0, 0, 0, 0], "8 finite"),
     ([0, 0, 0, 2.5, 0, 0, 0, 0], "step"),
     ("0 0 0 0 0 0 0 0", "8 finite"),
