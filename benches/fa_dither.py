@@ -24,6 +24,8 @@ INPUTS = ("model", "benches/fa_dither.py", "benches/fa_model_case.py", str(CASE)
 PLOT_BINS = 8
 # the window's leakage between the lines of a spectrum without noise reads under this
 LINES_ONLY_DBC_HZ = -150.0
+# the Blackman-Harris window's sidelobes reach -92 dB, so a bin under this is no spur
+NO_SPUR_DBC = -85.0
 
 
 # FIGURES
@@ -64,6 +66,8 @@ def allowed(figures):
 # PAGE
 
 def spur_text(figures):
+    if figures["spur_dbc"] < NO_SPUR_DBC:
+        return "-"
     text = f"{figures['spur_dbc']:.1f} ({figures['spur_hz'] / 1e9:.3f})"
     return text + " *" if figures["spur_over_floor_db"] < FLOOR_PEAK_DB else text
 
@@ -172,7 +176,7 @@ def page(rows, case, commit, changed, cpu_s):
         f"with {flying_adder.GUARD_BINS} bins of the window's lobe.",
         "- The largest spur is the largest bin against the carrier, with its frequency in GHz. A spur that "
         f"stands less than {FLOOR_PEAK_DB:g} dB over the floor in that bandwidth is the floor's own peak and "
-        "is marked *.",
+        f"is marked *. A bin under {NO_SPUR_DBC:g} dBc is the window's own sidelobe, and the spur is given as -.",
         "- The floor is the median density over the same band. An undithered fa_out has lines alone, and so "
         "has a dither that never carries into x[5:3], so their floor is given as - (the window's leakage "
         f"between the lines reads under {LINES_ONLY_DBC_HZ:g} dBc/Hz).",
@@ -180,6 +184,9 @@ def page(rows, case, commit, changed, cpu_s):
         "rises as the old one falls, so s has no low time for the select register, and 9 reads as 1.",
         "",
         "## Largest spur (dBc, at GHz)",
+        "",
+        "The first column is the undithered adder on ideal phases, and the others are on the measured offsets. "
+        "Each dithered column stands for phase and frequency dither alike, here and below.",
         "",
         table(settings_header("ideal phases, none"), code_rows(rows, spur_text)),
         "",

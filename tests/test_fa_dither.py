@@ -48,6 +48,7 @@ def test_a_spur_near_the_floor_is_marked():
     figures = dict(spur_dbc=-40.0, spur_hz=2.5e9, spur_over_floor_db=5.0)
     assert fa_dither.spur_text(figures) == "-40.0 (2.500) *"
     assert fa_dither.spur_text(dict(figures, spur_over_floor_db=12.0)) == "-40.0 (2.500)"
+    assert fa_dither.spur_text(dict(figures, spur_dbc=-93.0)) == "-"
 
 
 def test_codes_read_as_runs_or_as_the_multiples_they_are():
