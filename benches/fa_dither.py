@@ -159,8 +159,9 @@ def page(rows, case, commit, changed, cpu_s):
         f"{bench['matched']} of its {bench['picks']} picks alike and reads a TIE of {bench['tie_pp'] * 1e12:.2f} ps "
         f"against fa_tie's {case['tie_pp_s'] * 1e12:.2f} ps ({bench['difference'] * 1e12:+.2f} ps). The grid "
         f"alone gives {1e12 / (16 * case['f_ring']):.2f} ps at w = {case['w']}. The offsets are each phase's mean "
-        "lateness at s, so the rest is the toggle flop's rise and fall and the spread of one phase's lateness "
-        "from pick to pick. pytest holds the picks and the 2 ps on the committed case.",
+        "lateness at s, so the model leaves out the toggle flop's rise and fall delays, the ring's period moving "
+        "within the window and the spread of one phase's lateness from pick to pick. pytest holds the picks "
+        "and the 2 ps on the committed case.",
         "",
         "## Method",
         "",

@@ -187,7 +187,7 @@ class Spectrum:
     line: np.ndarray  # one-sided power of a line at each bin, the +-1 square wave's being 1
     density: np.ndarray  # one-sided power density, 1/Hz
     resolution: float  # Hz, noise bandwidth of the window
-    bin_width: float
+    bin_width: float  # Hz, one over a segment's length; the transform is taken on a finer grid
 
 
 def _window(position):

@@ -47,6 +47,7 @@ Each entry gives the cause and the fix. Figures name the bench and corner that s
 - The select register's TSPC flops precharge only while s is low, and on the smallest turn s is low for one phase step less the phases' high time beyond half a period. With the ring at 3.5 GHz at ss that left 16 to 19 ps where a select flop needs about 20 ps (design review, DR-17). A flop kept its old line, two lines stayed on, and nothing brought the select back to one-hot, so fa_out stopped until fa_rstb. The main fix is the phase buffers' duty. As a safety net, a static check now reads whether exactly one select line is on, and an error that outlasts four slow inverters forces the reset state through rs and rsb until the next edge of s, which comes from ph0 and loads one line again. ok releases the reset at once, so the release follows that edge as the synchronizer's does. The chain delays the forced reset by 54 ps at tt, 82 ps at ss and 36 ps at ff (fa bench, restore case). A case that starts with two lines four steps apart, which holds s high, read one-hot 251 to 303 ps after the fault at every corner and picked every phase right from the second accumulator pattern on. At 3.0 GHz no restore fired at any corner. At 3.5 GHz at ss s was still low for only 17.7 ps, and w = 40 and 41 picked 31 phases wrong, but the restore brought the adder back 16 times, with two or three right picks after each, where it had stopped before. With the phase buffers at 50 % duty, s stays low for at least 39.2 ps at 3.5 GHz at ss, and every pick of w = 40 and 41 there is right (fa bench, ss, whole run).
 - The restore catches a select with no line or two lines on, and nothing else. With the wire loads doubled at ss (fa bench, ss, wload = 2) every turn of five at 3.0 GHz left s low for 20.5 to 24 ps, and the whole select register and accumulator held their state at the next edge, so the same phase came again one ring period later. That state is one-hot and legal, so no restore fired, and w = 40 to 47 picked wrong (145,000 to 615,000 ppm) while w = 63 met its row. The restore case at that corner forced the reset 120 ps after the fault and read one-hot after 662 ps, and its later picks failed in the same way. Only a longer low pulse of s, or a select register clocked by a pulse, mends this. With the phase buffers at 50 % duty the same corner (fa bench, ss, wload = 2) left s low for at least 41.1 ps and picked every 3.0 GHz code and w = 40 at 3.5 GHz right, but w = 41 at 3.5 GHz picked 57 of 73 phases wrong, a whole ring period late, with no restore. The select register captured every pick its inputs asked for. The low accumulator's third bit never set: df2, at the end of the ripple carry from f0 and f1 through two mirror adders, fell only 12 and 15 ps before the edge of sck (53 ps with wload = 1), so f2 missed its setup, x[2:0] counted 0 to 3 and never carried, and every turn was five steps. Mended in the next entry.
 - The low accumulator's ripple carry was too long for the smallest turn at 3.5 GHz with doubled wire loads. From the edge of sck the path ran through the flop f0, the carry of the first mirror adder and its inverter, the carry of the second and its inverter, the third adder's carry, sum and inverter, and the nand with rs: eight gates after the flop, so df2 fell 163 to 166 ps after an edge that came 178 ps after it (five steps of 35.6 ps), and the TSPC flop f2, whose input stage charges only while sck is low, kept its old state. The accumulator's own nodes, now written by the fa bench, read the same: df2 settled 12.0 ps before the edge of sck, 62 of 78 picks wrong and 24,942 ppm (adder deck of w = 41 at 3.5 GHz, ss, wload = 2, band 6 and vctrl 0.4010 V from the bench's tuning run, schematic). w is static while the adder runs, so the add is now built for w held. The carry into bit 2, maj(x1, w1, x0 w0), is one gate of the flops' outputs with w1 and w0 as static switches, and bit 1's carry is a nand and an inverter. Each propagate x xor w is passed by switches that w holds, off the carry path. Each sum is one xor gate with rs in its stack, and the carry out one majority gate with rs in its stack, so every flop input settles at most three gates after the flops and the reset still clears x[2:0] and the carry. The same deck then picked every phase right at 75.3 ppm, with the accumulator's inputs settled at least 71.4 ps before the edge of sck (dcy, the carry out, is the latest), and the fa bench at ss with wload = 2 read no wrong pick, 120.7 ppm at its worst (w = 40 at 3.5 GHz, which read 123.1 ppm with the ripple adder too) and acc_setup_min_ps 71.4. At wload = 1 the least setup reads 149.3, 94.8 (at 3.5 GHz) and 166.2 ps at tt, ss and ff (fa bench). The first input to move after an edge moves 24.7 ps after it at ff, 33.2 ps at tt and 57.0 ps at ss with wload = 2, where the ripple adder's first moved 108.9 ps after it, and every pick was right. The adder has 90 devices in place of 100 in this part.
+- The TIE passes one phase step at w = 41 with the ring at 3.5 GHz at ss: 36.5 ps against the 35.7 ps step (1.023 D, own share 5.3 ps; fa bench, ss, mismatch seed 20, on ef4d312 and again on 15682a8). The grid gives 7/8 of D, 31.2 ps, and the phases' mean lateness at s brings the model to 33.8 ps, so the rest, 2.7 ps, is the toggle flop, the ring's period within the window and the spread of each phase's lateness. At 3.0 GHz the odd codes read 0.93 to 0.98 D (`make fa-sweep` on 6f4c833). Not mended: the property needs the adder's own share under D/8 (4.5 ps at 3.5 GHz), and the fa_tie row at w = 44 is met (design review, DR-33).
 - Dither on the model moves each pick by up to a step either way, so at some codes the turns between picks reach 4 or 9 steps (three bits reach 4 at w = 41 to 43 and 45 and 9 at w = 59 and 61 to 63, and two bits reach them at w = 41 and 63). The mux makes turns of 5 to 8 steps alone: at 4 the new phase rises as the old one falls, so s has no low time for the select register, and a turn of 9 reads as a turn of 1. No dithered mode is built, and one would refuse those codes (model, `make fa-dither`).
 
 ## Simulation
