@@ -9,11 +9,11 @@ The flying adder's edges fall on the eight-phase grid, so fa_out repeats with th
 
 The accumulator of the second then holds x + r[k], so both pick the same phases, and this page gives their figures once. The generator computes both and stops if any figure differs. r comes from a 17-bit Fibonacci LFSR of x^17 + x^3 + 1 (maximal length, 2^17 - 1 states), which leaps three bits a pick, so three xor gates of state bits 0 to 5 make the new bits. The one, two or three bits that leave the register are r[k].
 
-Run: model (`ringphase.flying_adder`) on commit 8d1c002, 0.7 CPU-minutes for the whole page. The ring runs at 3.0 GHz (D = 41.67 ps) with the phase offsets that the fa bench measured at s at ss, w = 44 and mismatch seed 20 (signoff sim signoff/ringphase.toml fa --corner ss -j 1 --out build/fa_ss_after on commit 15682a8, schematic, case file `tests/cases/fa_model_ss.json`). The LFSR starts from 0x1d2b5, and every setting runs 32768 edges from x = 0.
+Run: model (`ringphase.flying_adder`) on commit 3b75616, 0.7 CPU-minutes for the whole page. The ring runs at 3.0 GHz (D = 41.67 ps) with the phase offsets that the fa bench measured at s at ss, w = 44 and mismatch seed 20 (signoff sim signoff/ringphase.toml fa --corner ss -j 1 --out build/fa_ss_after on commit 15682a8, schematic, case file `tests/cases/fa_model_ss.json`). The LFSR starts from 0x1d2b5, and every setting runs 32768 edges from x = 0.
 
 ## The model against the transistor adder
 
-On the offsets and from the accumulator value of that run's window, the undithered model makes 16 of its 16 picks alike and reads a TIE of 23.71 ps against fa_tie's 25.30 ps (-1.59 ps). The grid alone gives 20.77 ps at w = 44. The offsets are each phase's mean lateness at s, so the rest is the toggle flop's rise and fall and the spread of one phase's lateness from pick to pick. pytest holds the picks and the 2 ps on the committed case.
+On the offsets and from the accumulator value of that run's window, the undithered model makes 16 of its 16 picks alike and reads a TIE of 23.71 ps against fa_tie's 25.30 ps (-1.59 ps). The grid alone gives 20.77 ps at w = 44. The offsets are each phase's mean lateness at s, so the model leaves out the toggle flop's rise and fall delays, the ring's period moving within the window and the spread of one phase's lateness from pick to pick. pytest holds the picks and the 2 ps on the committed case.
 
 ## Method
 
