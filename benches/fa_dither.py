@@ -214,7 +214,8 @@ def page(rows, case, commit, changed, cpu_s):
         f"The plot gives the power in each bin against the carrier, the largest of every {PLOT_BINS} bins. "
         f"At w = 44 the ideal fa_out is a square wave of period 11 D with no spur below the second harmonic, "
         f"and the lines of the undithered trace ({spur(44, ('none', 0)):.1f} dBc at most) come from the phase "
-        f"offsets. At w = 41 the grid alone gives lines every 8/41 of f_ring.",
+        f"offsets. At w = 41 the grid alone gives lines every 8/41 of f_ring, and the offsets add weaker ones "
+        "between them at multiples of f_ring / 41.",
         "",
     ]
     lines += decision(rows, figures)
