@@ -9,7 +9,7 @@ The flying adder's edges fall on the eight-phase grid, so fa_out repeats with th
 
 The accumulator of the second then holds x + r[k], so both pick the same phases, and this page gives their figures once. The generator computes both and stops if any figure differs. r comes from a 17-bit Fibonacci LFSR of x^17 + x^3 + 1 (maximal length, 2^17 - 1 states), which leaps three bits a pick, so three xor gates of state bits 0 to 5 make the new bits. The one, two or three bits that leave the register are r[k].
 
-Run: model (`ringphase.flying_adder`) on commit 3b75616, 0.7 CPU-minutes for the whole page. The ring runs at 3.0 GHz (D = 41.67 ps) with the phase offsets that the fa bench measured at s at ss, w = 44 and mismatch seed 20 (signoff sim signoff/ringphase.toml fa --corner ss -j 1 --out build/fa_ss_after on commit 15682a8, schematic, case file `tests/cases/fa_model_ss.json`). The LFSR starts from 0x1d2b5, and every setting runs 32768 edges from x = 0.
+Run: model (`ringphase.flying_adder`) on commit 47754b9, 0.7 CPU-minutes for the whole page. The ring runs at 3.0 GHz (D = 41.67 ps) with the phase offsets that the fa bench measured at s at ss, w = 44 and mismatch seed 20 (signoff sim signoff/ringphase.toml fa --corner ss -j 1 --out build/fa_ss_after on commit 15682a8, schematic, case file `tests/cases/fa_model_ss.json`). The LFSR starts from 0x1d2b5, and every setting runs 32768 edges from x = 0.
 
 ## The model against the transistor adder
 
@@ -147,7 +147,7 @@ The controller's clock must close timing on the shortest period, rising edge to 
 
 ![fa_out at w = 44 and 41, without and with each dither](plots/fa_dither_spectra.png)
 
-The plot gives the power in each bin against the carrier, the largest of every 8 bins. At w = 44 the ideal fa_out is a square wave of period 11 D with no spur below the second harmonic, and the lines of the undithered trace (-44.3 dBc at most) come from the phase offsets. At w = 41 the grid alone gives lines every 8/41 of f_ring.
+The plot gives the power in each bin against the carrier, the largest of every 8 bins. At w = 44 the ideal fa_out is a square wave of period 11 D with no spur below the second harmonic, and the lines of the undithered trace (-44.3 dBc at most) come from the phase offsets. At w = 41 the grid alone gives lines every 8/41 of f_ring, and the offsets add weaker ones between them at multiples of f_ring / 41.
 
 ## Decision on a circuit mode
 
