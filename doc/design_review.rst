@@ -477,6 +477,9 @@ nothing covers yet says so.
        w = 53 and 61.
      - moderate
      - None to the circuit. The property rests on the phases' spacing.
-     - None yet. The fa bench and ``make fa-sweep`` do not yet print the
-       error against one phase step and the adder's own share for every
-       code. Listed in ``signoff/pending`` as fa-step-margin.
+     - The fa bench and ``make fa-sweep`` print the error against one
+       phase step and the adder's own share for every code they run. At ss
+       the odd codes read 0.93 to 0.98 of a step at 3.0 GHz (``make
+       fa-sweep`` on 6f4c833), and w = 41 with the ring at 3.5 GHz reads
+       36.5 ps against its 35.7 ps step (fa bench at ss on 15682a8), so
+       the case stays listed in ``signoff/pending`` as fa-step-margin.
