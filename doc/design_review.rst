@@ -6,7 +6,12 @@ failure, and worked by hand calculation. A second reading of the plan and the
 specification added the SR cases below, and a review of the first loop added
 DR-12 to DR-18, a review of the calibrated loop added DR-19 to DR-26
 and the cause of DR-17, and a review of the signed-off design added DR-27
-to DR-33. The first two readings simulated nothing. Each case
+to DR-33. A plan to bring random jitter to 2.5 ps by locking higher on the
+ring's tuning curve, with a larger pump unit, a lower filter impedance and a
+regulator held in saturation, was read by one more reviewer who got only the
+specification, the architecture and the plan, and who checked it with a loop
+model of its own and small decks of the kit's devices (RJ-1 to RJ-8). The
+first two readings simulated nothing. Each case
 is kept here with its fix and the test or run that covers it, and a case that
 nothing covers yet says so.
 
@@ -483,3 +488,86 @@ nothing covers yet says so.
        fa-sweep`` on 6f4c833), and w = 41 with the ring at 3.5 GHz reads
        36.5 ps against its 35.7 ps step (fa bench at ss on 15682a8), so
        the case stays listed in ``signoff/pending`` as fa-step-margin.
+   * - RJ-1
+     - The plan scales the pump's unit DAC by 2.4 to pay for a 1.5 times lower
+       R1, but the trim sets the unit from the measured Kv so that Icp x Kv / N
+       meets its fixed target, so the DAC's scale only moves the chosen code.
+       With R1 at 2.0 k the crossover falls from 4.69 to 3.19 MHz, and the
+       closed-loop bandwidth reads 4.55 MHz at tt and 3.63 to 3.96 MHz at ff
+       with the passives at 0.8, under the 4 MHz of its row.
+     - serious
+     - Raise the trim's target by the same 1.5 (3 uA x 5 GHz/V) in the logic, the
+       model and the architecture, and test the trimmed Icp x R1 x Kv / N rather
+       than the DAC code.
+     - None yet. The plan is not built.
+   * - RJ-2
+     - Kv/f falls steeply above vmid, so Kv at lock moves 5.2 to 8.2 % for 1 %
+       of frequency offset (3.3 to 3.6 % at vmid). At ff and N = 14 half a band
+       above the target puts vctrl 20.5 mV high, where Kv is 0.74 of the count,
+       and the bandwidth reads 3.37 to 3.95 MHz with the trim and count errors.
+       At ss and N = 14 half a band below plus the drift after lock gives 1.50
+       times the counted Kv and 16.3 MHz against 12.
+     - serious
+     - Trim from Kv at the real lock point (a count around the locked vctrl, a
+       finer band step, or a lower target at ff), and judge the model's bandwidth
+       at the lock point's extremes (band residual, count step and drift), not at
+       the target.
+     - None yet. The plan is not built.
+   * - RJ-3
+     - A higher-threshold pass gate with more fins cannot hold the amplifier's
+       pair at the top and the mirror at the bottom both in saturation. At ss and
+       110 C the gate node must rise 83 mV at the window's top and fall 101 mV at
+       its bottom, a 184 mV smaller Vsg span, but a flavour step moves Vsg nearly
+       equally at both ends (+63 and +68 mV from slvt to lvt), and the span has a
+       floor of about 88 mV even at 4096 fins (282 starting points tried).
+     - serious
+     - Change the amplifier instead: a second stage, a folded-cascode output that
+       swings to within one Vdsat of both rails, or a level shift between the
+       amplifier and the pass gates, with its swing budgeted from the pass gate's
+       simulated Vsg span at ss and 110 C (180 to 210 mV for 192 to 256 fins).
+     - None yet. Listed in ``signoff/pending`` as reg-headroom.
+   * - RJ-4
+     - The Kv count's high level (target + 50 mV) is 0.4825 V at ss and 0.665 V,
+       2.4 mV over the window comparator's high trip (0.722 VDD), and 5.4 mV
+       under it at tt, less than the hysteresis. A preset tap from the VDD ladder
+       for 0.50 V at tt sits 5.1 to 5.7 mV under the trip at every corner.
+     - moderate
+     - Keep the count's levels clear of the trips by more than the comparator's
+       offset and hysteresis, or hold the window watch off during preset and
+       counting and say so in the sequencer, with a logic case at ss where vctrl
+       sits over vhi during the count.
+     - None yet. The plan is not built.
+   * - RJ-5
+     - At the higher target the two counts over 128 reference cycles differ by
+       19 to 21 instead of 31 to 34, so one count at each level gives 9.4 to
+       10.4 % of Kv error, the whole 10 % of the trim's tolerance at ff before the
+       DAC's own step.
+     - moderate
+     - Count 256 reference cycles or a faster ring-side clock, and state again the
+       trim tolerance that the bandwidth budget uses.
+     - None yet. The plan is not built.
+   * - RJ-6
+     - With C1 at 105 pF the preset's settling time constant grows from about
+       1 to 1.39 us at tt and 1.72 us at ss, so with the present waits the 100 mV
+       count span reads 87.8 and 80.3 mV, Kv reads 12 to 20 % low, the pump is
+       trimmed high and the bandwidth rises, which adds to RJ-2's ss case.
+     - moderate
+     - Measure the preset's settling again and rescale the sequencer's waits in the
+       same change, or lower the preset path's resistance by 1.5.
+     - None yet. The plan is not built.
+   * - RJ-7
+     - The unit each corner needs rises by 2.36 at tt, 2.20 at ss and 2.59 at
+       ff, not 2.4 alike, so the corner that sets the top of the trim range moves
+       from ss to ff and the range misses 2.4 times the old one by about half a
+       code at each end.
+     - minor
+     - Size the DAC from each corner's Kv at the target, the crossings and both
+       temperature ends included.
+     - None yet. The plan is not built.
+   * - RJ-8
+     - The lock point's distance to the high trip is 47 mV only at nominal. At ss
+       and N = 14 half a band plus the count step puts it 28.6 mV over the target,
+       19 mV from vhi.
+     - minor
+     - State the margin at the extreme lock point with the comparator's offset.
+     - None yet. The plan is not built.
