@@ -212,7 +212,7 @@ def test_windows_save_every_node_and_need_no_replay(tmp_path):
                      (False, 4.5e-12, False), (False, 4.5e-12, False), (False, 4.5e-12, False)]
     assert segments[1].start_s == pytest.approx(1e-9) and segments[3].start_s == pytest.approx(segments[2].stop_s)
     assert segments[4].start_s == pytest.approx(segments[3].start_s + 1e-9)
-    assert all("write " in deck for deck in fake.decks)
+    assert all("write " in deck for deck in fake.decks) and not list(tmp_path.glob("*.raw"))
     time, waves = spice.read_wrdata(tmp_path / "tr.dat", ["a", "b"])
     assert np.all(np.diff(time) > 0) and waves["a"][(time > 1.1e-9) & (time < 2.9e-9)] == pytest.approx(0.7)
 

@@ -264,6 +264,7 @@ def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, 
             if keep_all and end_s < stop_s:
                 names, raw = read_raw(folder / f"{label}.raw")
                 state = node_state(names, raw[-1])
+            if keep_all:
                 (folder / f"{label}.raw").unlink()
             start_s, level = end_s, 0
             continue
