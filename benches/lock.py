@@ -3,12 +3,12 @@ import sys
 
 import numpy as np
 
-from ringphase import blocks, measure, settling, spice
+from ringphase import blocks, handoff, measure, settling, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, TRIM_BITS, pump_current_a, tie
 from ringphase.netlist import NetlistError
 from ringphase.ring import KIT, PH, clock_load, monitor_loads, phy_loads, supplies
-from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, StepHold, at_shorter_steps, calibrated_ring, detector_idle,
-                             main_run, monitor_idle, pwl_clock, refbuf_delay, secant, start_point)
+from ringphase.whole import (EDGE_S, WHOLE_STEPS, CpuClock, calibrated_ring, detector_idle, monitor_idle, pwl_clock,
+                             refbuf_delay, secant, start_point)
 
 N_LOCK = 12
 F_TARGET_HZ = N_LOCK * F_REF_HZ
@@ -33,9 +33,12 @@ FREQUENCY_TOLERANCE = 3e-5      # 50 ppm is 0.2 ps a reference cycle
 SLOPE_SPREAD = 0.03
 DRIFT_LIMIT = 1e-4              # vring's move across the reading, through the slope
 PRE_RUNS = 4
-# At ff the last whole run's lock call and two later runs at wload = 1 all ended at 2 ps, and
-# the stalled 3 ps attempt of a 12.5 ns reading cost about 2.4 CPU-minutes, so ff starts at 2 ps.
-STEPS = dict(WHOLE_STEPS, ff=[2e-12, 1e-12])
+# A run that stalls keeps what it finished and hands a window to the next step (ringphase.handoff),
+# so every run of a call keeps the first step, 4.5 ps at tt and ss and 3 ps at ff. At ff the main
+# run stalled 36 ns in, where a replay to the stall would cost most of a run, so ff runs in windows
+# of 8 ns (about 100 MB of saved nodes each).
+STEPS = WHOLE_STEPS
+WINDOWS_S = {"ff": 8e-9}
 WAVES = ["refo", "fb", "ph0", "vctrl", "c1", "vring"]
 
 
@@ -118,27 +121,20 @@ echo RUN DONE
 # RUNS
 
 def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s):
-    """Pre-runs and the main run at one step; a main run that stalls takes both again at the next step.
-
-    At ff the main run held 3 ps in one whole run and stalled 7 ns into it in the next, from a
-    start a few cycles longer.
-    """
-    return at_shorter_steps(
-        lambda steps: transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, steps),
-        STEPS[corner.process])
-
-
-def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_delay_s, steps):
+    """Pre-runs and the main run, all at the corner's first step."""
     folder = corner.folder / "transistor"
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(KIT, folder)
-    hold = StepHold(steps)
+    steps = STEPS[corner.process]
+    step = steps[0]
+    stalls = []
+
+    def handed_off(make_deck, name):
+        segments = handoff.run_handed_off(make_deck, folder, name, steps, window_s=WINDOWS_S.get(corner.process))
+        stalls.extend(segment for segment in segments if segment.stalled_s is not None)
 
     def whole_run(vctrl, vring, stop, title, release_s, name):
-        _, step = spice.run_stepped(
-            lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], stop, title, step, release_s),
-            folder, name, hold.steps)
-        hold.took(step)
+        handed_off(lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], stop, title, step, release_s), name)
         time, waves = spice.read_wrdata(folder / "tr.dat", WAVES)
         return time, waves, step
 
@@ -157,17 +153,13 @@ def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_
                     vring=measure.wave_mean(time, waves["vring"], window[half], window[2 * half]))
 
     # The ring starts from its operating point, so its first feedback edge moves with the start
-    # values (0.22 ns for 0.18 mV of vctrl at tt). It is taken from a run with the main run's own
-    # start, and if that run falls to a shorter step the ring is read again at that step.
+    # values (0.22 ns for 0.18 mV of vctrl at tt). It is taken from a run with the main run's own start.
     clock = CpuClock()
-    while True:
-        pre = secant(read, vctrl, vring, slope_hz_per_v, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
-                     DRIFT_LIMIT, SLOPE_SPREAD)
-        vctrl, vring = pre["vctrl"], pre["vring"]
-        time, waves, step = whole_run(vctrl, vring, RSTB_RELEASE_S + FIRST_FB_WITHIN * T_REF_S,
-                                      "whole transistor deck, reference held low", RSTB_RELEASE_S, "pre")
-        if step == pre["step"]:
-            break
+    pre = secant(read, vctrl, vring, slope_hz_per_v, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
+                 DRIFT_LIMIT, SLOPE_SPREAD)
+    vctrl, vring = pre["vctrl"], pre["vring"]
+    time, waves, step = whole_run(vctrl, vring, RSTB_RELEASE_S + FIRST_FB_WITHIN * T_REF_S,
+                                  "whole transistor deck, reference held low", RSTB_RELEASE_S, "pre")
     fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
     fbs = fbs[fbs > RSTB_RELEASE_S]
     if fbs.size < 1:
@@ -183,9 +175,8 @@ def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_
     ref_times = list(refo_times - refbuf_delay_s)
     stop = refo_times[-1] + T_REF_S / 2
     clock = CpuClock()
-    # the main run must take the pre-run's step, or its feedback edges move
-    main_run(transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
-                             "whole transistor deck in lock, 10 ps reference step", step), folder, "main", step)
+    handed_off(lambda step: transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
+                                            "whole transistor deck in lock, 10 ps reference step", step), "main")
     cpu = clock.seconds()
     time, waves = spice.read_wrdata(folder / "tr.dat", WAVES)
     refs = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")
@@ -214,6 +205,7 @@ def transistor_attempt(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_
         tr_pre_runs=pre["runs"],
         tr_slope_ps=settling.slope_per_cycle(errors[:STEP_CYCLE]) * 1e12,
         tr_step_ps=step * 1e12,
+        tr_stalls=len(stalls),
         tr_pre_cpu_s=pre_cpu,
         tr_cpu_s=cpu,
         tr_ns=stop * 1e9,

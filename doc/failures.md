@@ -219,3 +219,12 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - With the window monitor and phen in the top, the lock bench's read deck at tt (12.5 ns, reference held low, divider in reset) loses its time step 0.307 ns into the run at 4.5 ps, so the call runs at 3 ps and took 13.6 CPU-minutes in the whole run of aee7d88, where the tree before took 4.5 ps. The same deck held 4.5 ps without the monitor, with phen driven through 1 ohm, and with rstb driven through 100 or 1 ohm, but failed again with phen tied to vdd, and the node ngspice names moves (rstb, ibias). The event is numerical and its cause is not found, so no change was kept, and the call keeps the bench's own fall-back to 3 ps.
 - At ff every pump deck of the loop bench lost its operating point under gmin stepping, the bias nodeset, plain and KLU, and held only under the ten times weaker shunts, which cost about 3 CPU-minutes of failed tries a call (loop bench in the whole run of aee7d88: 226 s of block runs at ff against 31 at tt). The pump decks at ff now try the weaker shunts first. The loop bench at ff then read the same figures to the last printed digit in 484.6 CPU-seconds against 705.6, and the model bench at ff, whose decks had held under gmin stepping, read its figures within the fourth significant digit in 169.8 against 206.9 CPU-seconds (`signoff sim signoff/ringphase.toml loop --corner ff` and `model --corner ff`, run alone).
 - The whole run of de3b7ac ended SIGNOFF FAIL: the R1 fault's model run at ff lost the operating point of the regulator deck, whose ring-load fit had moved in its sixth digit with the fault. The same deck held under gmin stepping with the gain of the run without the fault to six digits. The regulator deck now tries gmin stepping when its operating point fails, and the fault's model bench at ff on a patched copy then ran to phase_margin 7.27 degrees against 55, while the model bench at ff without the fault still met its rows (`signoff sim signoff/ringphase.toml model --corner ff`). No whole run was made after the change.
+
+## Time-step handoff
+
+- A stall ends in the same way in every deck we looked at: ngspice cuts the step eight times over after a failed Newton solve and still fails, down to 5.6e-24 s. In the lock bench's read deck at tt the last 4.5 ps step before the stall (0.302 to 0.307 ns) took the adder's two-input mux gates (two1 to two3) down by 0.39 to 0.42 V and the clock inverter's output up by 0.24 V, all of which were moving fast. A Newton solve that fails at a step that long is normal, but ngspice's OSDI interface starts every retry from the last Newton iterate, where its own device models predict the next point from their stored state, so a diverged iterate is never left behind. We read this in ngspice's OSDI load routine and did not change ngspice. It fits what was seen: the same deck stalled at 0.320 ns with the default sparse solver in place of KLU, and at the same point with itl4 = 100. On copies of that deck, xmu = 0.45 and 0.48 held 4.5 ps but moved the read frequency by +134 and -415 ppm against trap at 3 ps, and gear at 4.5 ps by -4300 ppm, so no integration change was kept.
+- A stalled run now keeps what it finished and hands the rest on (`ringphase.handoff`). The run is replayed up to a point three accepted steps before the stall with every node saved. The replay must match the stalled run there to 1 uV on every saved wave, or the bench fails. A window of the next shorter step then starts from those node voltages through `.ic`, and the run goes back to its own step from the window's last point. The devices' internal nodes cannot take an initial condition, so they come from the operating point with every other node held. A run with no stall is the deck's own run to the bit, which we checked on 0.25 ns of the read deck.
+- A restart moves the waveforms a little. The read deck at tt at 3 ps, split at 6 ns into two runs, gave the same ph0 edges to the femtosecond up to 6 ns and within 77 fs after it, with the ring's wobble shifted, and the fitted frequency moved by +4.9 ppm (3.0001195 against 3.0001048 GHz). A handoff placed in the reading moves it by that much against the reading's 30 ppm tolerance.
+- A replay costs the run's own time up to the stall. At ff the lock bench's main run stalled at 3 ps 36.4 ns into 46.7 ns, and the fa bench at ff spent 1005.0 CPU-seconds with replays against 940.7 for the bench at 2 ps, so those decks were not kept that way. A run can instead go in windows that each save every node (`window_s`), and a stall then restarts from the window's own points with no replay. This costs a restart at every window edge and the memory of every node over a window.
+- The lock bench at tt now keeps 4.5 ps through one handoff in its read deck (3 ps from 0.293 to 0.543 ns). The ring reads 740 ppm slower at 4.5 ps than at 3 ps, which the secant takes up in its one reading, as at ss. Against the bench at 3 ps on the same machine: tr_pe_ps 10.07 against 10.47, tr_correction 0.787 against 0.816, tr_start_ps -0.57 against -0.31, tr_slope_ps 0.003 against 0.030, tr_count_err 0 in both, in 558.5 and 634.9 CPU-seconds (two runs) against 864.6, the main run 349.0 against 536.7 (`signoff sim signoff/ringphase.toml lock --corner tt`, schematic).
+- The lock bench at ff now runs at 3 ps in windows of 8 ns, where it started at 2 ps. Its main run stalled once, 36.44 ns in, and took 2 ps from 36.43 to 36.68 ns. Against the bench at 2 ps: tr_pe_ps 9.30 against 10.09, tr_correction 0.798 against 0.803, tr_start_ps -0.005 against 0.040, tr_slope_ps -0.076 against 0.002, tr_pre_ppm 107 against 481, tr_count_err 0 in both, in 788.7 against 1193.3 CPU-seconds, the pre-runs 191.9 against 323.7 and the main run 530.2 against 761.7 (`signoff sim signoff/ringphase.toml lock --corner ff`, schematic). The lock bench at ss holds 4.5 ps and is not changed.
