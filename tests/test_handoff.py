@@ -217,6 +217,28 @@ def test_windows_save_every_node_and_need_no_replay(tmp_path):
     assert np.all(np.diff(time) > 0) and waves["a"][(time > 1.1e-9) & (time < 2.9e-9)] == pytest.approx(0.7)
 
 
+class StallingSpice(FakeSpice):
+    """Every run at 4.5 ps stalls 0.3 ns after its own start."""
+
+    def __init__(self):
+        super().__init__(stall_s=0.3e-9)
+
+    @staticmethod
+    def start(text):
+        return 0.0
+
+
+def test_a_run_that_keeps_stalling_goes_on_at_the_next_step(tmp_path):
+    plain = DECK.replace("VA a 0 PWL(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0)", "VA a 0 0")
+    fake = StallingSpice()
+    segments = handoff.run_handed_off(lambda step: plain.replace("4.5e-12", f"{step:g}"), tmp_path, "tr",
+                                      [4.5e-12, 3e-12], fine_window_s=0.1e-9, window_s=10e-9, run=fake)
+    stalls = [segment for segment in segments if segment.stalled_s is not None]
+    assert len(stalls) == handoff.HANDOFFS and all(segment.step_s == 4.5e-12 for segment in stalls)
+    assert segments[-1].step_s == 3e-12 and segments[-1].stop_s == pytest.approx(4e-9)
+    assert segments[-1].stop_s - segments[-1].start_s > 0.1e-9
+
+
 def test_stall_at_the_last_step_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="every step"):
         handoff.run_handed_off(lambda step: DECK.replace("4.5e-12", f"{step:g}"), tmp_path, "tr",

@@ -10,7 +10,9 @@ from . import spice
 # at the next shorter step takes over from the circuit's state there.
 BACK_POINTS = 3
 FINE_WINDOW_S = 0.25e-9
-HANDOFFS = 12
+# after this many stalls at one step the rest of the run keeps the next step, as a run that
+# stalls that often saves nothing at the longer one
+HANDOFFS = 6
 # every node voltage at a time point of the replay must match the stalled run to this
 REPLAY_TOLERANCE_V = 1e-6
 MARGIN_S = 1e-16
@@ -234,7 +236,8 @@ def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, 
     step from those node voltages (the devices' internal nodes come from the operating point
     with every other node held). The window's last point starts the rest at steps[0] again.
     With window_s the run at steps[0] goes in windows of that length with every node saved, so a
-    stall needs no replay; this suits a small deck whose stalls come late and often.
+    stall needs no replay; this suits a deck whose stalls come late or often. After HANDOFFS
+    stalls at one step the rest of the run starts from the next step.
     The waveforms are joined into the file that the deck's wrdata names. Gives the segments.
     """
     folder = Path(folder)
@@ -246,8 +249,6 @@ def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, 
     segments = []
     start_s, state, level = 0.0, None, 0
     while start_s < stop_s:
-        if sum(segment.stalled_s is not None for segment in segments) > HANDOFFS:
-            raise spice.SimulationError(f"{name}: more than {HANDOFFS} handoffs: {segments}")
         deck = coarse_deck if level == 0 else make_deck(steps[level])
         length = fine_window_s if level > 0 else window_s
         end_s = stop_s if length is None else min(clear_of_ramps(start_s + length, deck), stop_s)
@@ -295,6 +296,11 @@ def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, 
             state = node_state(names, raw[index])
         rows = np.vstack([rows[rows[:, 0] < start_s], kept[kept[:, 0] < restart_s]])
         start_s, level = restart_s, level + 1
+        if sum(other.stalled_s is not None and other.step_s == steps[0] for other in segments) >= HANDOFFS:
+            print(f"# {name}: {HANDOFFS} stalls at {steps[0] * 1e12:g} ps, the rest at {steps[1] * 1e12:g} ps",
+                  file=sys.stderr)
+            steps, level = steps[1:], level - 1
+            coarse_deck = make_deck(steps[0])
 
     columns = []
     for index in range(len(vectors)):
