@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ringphase import measure, spice
+from ringphase import handoff, measure, spice
 from ringphase.netlist import Flattener, NetlistError
 from ringphase.ring import DETECTOR_NETS, MUX_NETS, clock_load, detector_input, mux_loads, phy_loads
 
@@ -40,7 +40,7 @@ RESET_LAG_MARGIN_S = 0.1e-9
 MARGIN = 0.005
 TAIL_PERIODS = 3
 # A step longer than the deck's fastest edge sends the BSIM-CMG Newton iteration away and
-# stalls the run; a stalled deck is run again at the next finer step. With fb driving the
+# stalls the run; a stalled deck hands a window to the next finer step. With fb driving the
 # detector's input stages and the tuning deck's mux gates driving pair gates, the adder and
 # tuning decks hold 4.5 ps at tt and ss and 3 ps at ff. The adder deck at w = 44 stalled at
 # 6 ps at tt and at 4.5, 4 and 3.5 ps at ff, and the tuning deck at 4.5 ps at ff. In the ff
@@ -52,6 +52,9 @@ TAIL_PERIODS = 3
 # the 200 ppm limit). At tt and ss a 4.5 ps tuning run picks the same band but sets vctrl 0.3
 # to 0.4 mV higher, which moved w = 40 from 30 to 54 ppm at tt, so tuning stays at 2 ps there.
 MAX_STEPS_S = {"ff": (3e-12, 2e-12, 1e-12)}
+# the adder decks at ff stall at 3 ps up to three times a deck, as late as 15 ns in, so they run
+# in windows of 8 ns (about 70 MB of saved nodes each) and a stall needs no replay
+ADDER_WINDOWS_S = {"ff": 8e-9}
 DEFAULT_STEPS_S = (4.5e-12, 3e-12, 2e-12, 1e-12)
 TUNING_STEPS_S = {"ff": (3e-12, 2e-12, 1e-12)}
 DEFAULT_TUNING_STEPS_S = (2e-12, 1.5e-12, 1e-12)
@@ -204,11 +207,10 @@ def adder_deck(corner, w, band, vctrl, stop, max_step, fault=None):
 RUNS = []
 
 
-def run_deck(make_deck, folder, name, label, stop, steps):
+def run_deck(make_deck, folder, name, label, stop, steps, window_s=None):
     before = spice.cpu_seconds()
-    log, step = spice.run_stepped(make_deck, folder, name, steps)
-    RUNS.append((label, stop, step, spice.cpu_seconds() - before))
-    return log
+    handoff.run_handed_off(make_deck, folder, name, steps, window_s=window_s)
+    RUNS.append((label, stop, steps[0], spice.cpu_seconds() - before))
 
 
 # BAND AND VCTRL
@@ -599,7 +601,8 @@ def run_code(corner, w, band, vctrl, f_ring, reset_lag, margin, name=None, patte
         devices.append(count)
         return deck
 
-    run_deck(make_deck, folder, "fa", name or f"w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S))
+    run_deck(make_deck, folder, "fa", name or f"w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S),
+             ADDER_WINDOWS_S.get(corner.process))
     return analyse(corner, w, folder, patterns), devices[-1]
 
 
@@ -610,7 +613,8 @@ def run_restore(corner, band, vctrl, f_ring, mux_delay):
     prepare(folder)
     stop = restore_length(w, f_ring)
     run_deck(lambda max_step: adder_deck(corner, w, band, vctrl, stop, max_step, fault=RESTORE_LINES)[0],
-             folder, "fa", f"restore, w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S))
+             folder, "fa", f"restore, w = {w}", stop, MAX_STEPS_S.get(corner.process, DEFAULT_STEPS_S),
+             ADDER_WINDOWS_S.get(corner.process))
     return analyse_restore(corner, w, folder, mux_delay)
 
 

@@ -228,3 +228,4 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - A replay costs the run's own time up to the stall. At ff the lock bench's main run stalled at 3 ps 36.4 ns into 46.7 ns, and the fa bench at ff spent 1005.0 CPU-seconds with replays against 940.7 for the bench at 2 ps, so those decks were not kept that way. A run can instead go in windows that each save every node (`window_s`), and a stall then restarts from the window's own points with no replay. This costs a restart at every window edge and the memory of every node over a window.
 - The lock bench at tt now keeps 4.5 ps through one handoff in its read deck (3 ps from 0.293 to 0.543 ns). The ring reads 740 ppm slower at 4.5 ps than at 3 ps, which the secant takes up in its one reading, as at ss. Against the bench at 3 ps on the same machine: tr_pe_ps 10.07 against 10.47, tr_correction 0.787 against 0.816, tr_start_ps -0.57 against -0.31, tr_slope_ps 0.003 against 0.030, tr_count_err 0 in both, in 558.5 and 634.9 CPU-seconds (two runs) against 864.6, the main run 349.0 against 536.7 (`signoff sim signoff/ringphase.toml lock --corner tt`, schematic).
 - The lock bench at ff now runs at 3 ps in windows of 8 ns, where it started at 2 ps. Its main run stalled once, 36.44 ns in, and took 2 ps from 36.43 to 36.68 ns. Against the bench at 2 ps: tr_pe_ps 9.30 against 10.09, tr_correction 0.798 against 0.803, tr_start_ps -0.005 against 0.040, tr_slope_ps -0.076 against 0.002, tr_pre_ppm 107 against 481, tr_count_err 0 in both, in 788.7 against 1193.3 CPU-seconds, the pre-runs 191.9 against 323.7 and the main run 530.2 against 761.7 (`signoff sim signoff/ringphase.toml lock --corner ff`, schematic). The lock bench at ss holds 4.5 ps and is not changed.
+- The fa bench at ff now runs its adder decks at 3 ps in windows of 8 ns, where the decks at w = 47 and 41 had stalled at 3 ps and run again whole at 2 ps. With replays in place of windows the call took 1005.0 CPU-seconds against 940.7, as w = 41 stalled three times, the last 15.5 ns in, so replays were not kept there. In windows w = 41 stalled twice (1.80 and 6.05 ns in) and took 206.5 CPU-seconds against 199.7 at 2 ps, and w = 47 held 3 ps and took 154.6 against 289.7. Against the bench at 2 ps: tie_pp_ps 23.60 in both, f_err_max_ppm 14.11 against 8.27 (w = 40 read 14.1 against 0.1 ppm and w = 63 1.2 against 8.3, both at 3 ps before and after, so a window edge moved these short readings by up to 14 ppm, about 0.13 ps of phase), s_high_min_ps 72.63 against 72.37, s_low_min_ps 129.00 against 129.10, fa_out_high_min_ps 208.00 against 208.22, fa_out_low_min_ps 206.15 against 206.09, acc_setup_min_ps, the restore case and the pick and restore counts the same, in 851.6 against 940.7 CPU-seconds (`signoff sim signoff/ringphase.toml fa --corner ff`, schematic). The bench at tt and ss holds 4.5 ps and is not changed.
