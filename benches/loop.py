@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ringphase import blocks, measure, pump, settling, spice
+from ringphase import blocks, handoff, measure, pump, settling, spice
 from ringphase.codes import F_REF_HZ, T_REF_S, TRIM_BITS, pump_current_a, tie, vmid, window
 from ringphase.loop_model import LoopParameters, phase_step_response
 from ringphase.ring import supplies
@@ -24,9 +24,13 @@ PHASE_STEP_S = 80e-12
 RESPONSE_WITHIN = 0.02
 MIN_CYCLES = 40
 HORIZON_TAUS = 12               # model horizon in slowest-pole time constants
-# 20 ps read the ss trajectory within 0.5 ps of 10 ps for 24 % less CPU, but stalled part
-# way at tt and ff, and the retry at 10 ps cost more than the saving
-SETTLE_STEPS = [10e-12, 5e-12]
+# At tt and ss the run goes at 20 ps in windows that save every node, and a stall hands one
+# reference cycle to 10 ps. At ff the run at 20 ps stalled every one to four cycles during
+# pull-in, so ff keeps 10 ps, where it holds.
+SETTLE_STEPS = {"ff": [10e-12, 5e-12]}
+DEFAULT_SETTLE_STEPS = [20e-12, 10e-12, 5e-12]
+SETTLE_WINDOWS_S = {"tt": 100e-9, "ss": 100e-9}
+SETTLE_FINE_S = T_REF_S
 
 
 class BenchError(RuntimeError):
@@ -89,9 +93,11 @@ def settling_run(corner, band, trim, f_poly, i_poly, vring_start, settle_cycles,
     ref_times = 1e-9 + T_REF_S * np.arange(settle_cycles + response_cycles + 1)
     ref_times[settle_cycles:] -= PHASE_STEP_S
     clock = CpuClock()
-    _, step = spice.run_stepped(
+    steps = SETTLE_STEPS.get(corner.process, DEFAULT_SETTLE_STEPS)
+    segments = handoff.run_handed_off(
         lambda step: settling_deck(corner, band, trim, f_poly, i_poly, phase0, list(ref_times), step),
-        folder, "settle", SETTLE_STEPS)
+        folder, "settle", steps, fine_window_s=SETTLE_FINE_S, window_s=SETTLE_WINDOWS_S.get(corner.process))
+    step = steps[0]
     cpu = clock.seconds()
     time, waves = spice.read_wrdata(folder / "settle.dat", SETTLE_WAVES)
     half = corner.vdd / 2
@@ -127,6 +133,7 @@ def settling_run(corner, band, trim, f_poly, i_poly, vring_start, settle_cycles,
         settle_start_ppm=measure.frequency_error_ppm(f_start, F_TARGET_HZ),
         settle_cycles=settle_cycles,
         settle_step_ps=step * 1e12,
+        settle_stalls=sum(segment.stalled_s is not None for segment in segments),
         settle_cpu_s=cpu,
         settle_ns=time[-1] * 1e9,
     )

@@ -229,3 +229,5 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - The lock bench at tt now keeps 4.5 ps through one handoff in its read deck (3 ps from 0.293 to 0.543 ns). The ring reads 740 ppm slower at 4.5 ps than at 3 ps, which the secant takes up in its one reading, as at ss. Against the bench at 3 ps on the same machine: tr_pe_ps 10.07 against 10.47, tr_correction 0.787 against 0.816, tr_start_ps -0.57 against -0.31, tr_slope_ps 0.003 against 0.030, tr_count_err 0 in both, in 558.5 and 634.9 CPU-seconds (two runs) against 864.6, the main run 349.0 against 536.7 (`signoff sim signoff/ringphase.toml lock --corner tt`, schematic).
 - The lock bench at ff now runs at 3 ps in windows of 8 ns, where it started at 2 ps. Its main run stalled once, 36.44 ns in, and took 2 ps from 36.43 to 36.68 ns. Against the bench at 2 ps: tr_pe_ps 9.30 against 10.09, tr_correction 0.798 against 0.803, tr_start_ps -0.005 against 0.040, tr_slope_ps -0.076 against 0.002, tr_pre_ppm 107 against 481, tr_count_err 0 in both, in 788.7 against 1193.3 CPU-seconds, the pre-runs 191.9 against 323.7 and the main run 530.2 against 761.7 (`signoff sim signoff/ringphase.toml lock --corner ff`, schematic). The lock bench at ss holds 4.5 ps and is not changed.
 - The fa bench at ff now runs its adder decks at 3 ps in windows of 8 ns, where the decks at w = 47 and 41 had stalled at 3 ps and run again whole at 2 ps. With replays in place of windows the call took 1005.0 CPU-seconds against 940.7, as w = 41 stalled three times, the last 15.5 ns in, so replays were not kept there. In windows w = 41 stalled twice (1.80 and 6.05 ns in) and took 206.5 CPU-seconds against 199.7 at 2 ps, and w = 47 held 3 ps and took 154.6 against 289.7. Against the bench at 2 ps: tie_pp_ps 23.60 in both, f_err_max_ppm 14.11 against 8.27 (w = 40 read 14.1 against 0.1 ppm and w = 63 1.2 against 8.3, both at 3 ps before and after, so a window edge moved these short readings by up to 14 ppm, about 0.13 ps of phase), s_high_min_ps 72.63 against 72.37, s_low_min_ps 129.00 against 129.10, fa_out_high_min_ps 208.00 against 208.22, fa_out_low_min_ps 206.15 against 206.09, acc_setup_min_ps, the restore case and the pick and restore counts the same, in 851.6 against 940.7 CPU-seconds (`signoff sim signoff/ringphase.toml fa --corner ff`, schematic). The bench at tt and ss holds 4.5 ps and is not changed.
+- The loop bench's settling run at tt and ss now goes at 20 ps in windows of 100 ns, and a stall hands one reference cycle to 10 ps. At tt it stalled three times (169, 273 and 277 ns in) and at ss not at all. Against the run at 10 ps: settle_pe_ps 6.710 against 6.718 and 3.364 against 3.477, spe_ps 6.187 against 6.179 and 3.049 against 3.051, settle_slope_ps 0.0281 against 0.0285 and -0.0221 against -0.0246, model_err_pct 4.354 against 4.228 and 5.748 against 5.649, model_offset_na 21.12 against 21.09 and 13.44 against 13.45, at tt and ss. The calls took 406.9 against 525.4 and 563.5 against 750.4 CPU-seconds, the settling runs 322.7 against 433.8 and 469.4 against 649.7 (`signoff sim signoff/ringphase.toml loop --corner tt`, then `ss`, schematic). With replays in place of windows a run at tt replayed 257 and 190 ns, about a third of its own length.
+- At ff the run at 20 ps stalled thirteen times in its first 100 ns, every one to four reference cycles during pull-in, and with a window of 40 ns at 10 ps after each stall it still stalled 0.07 to 14 ns after going back to 20 ps, six times by 229 ns. The settling run at ff keeps 10 ps, where it holds.
