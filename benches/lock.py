@@ -19,6 +19,9 @@ MAIN_CYCLES = 10
 STEP_CYCLE = 3
 RSTB_RELEASE_S = 4e-9
 SETTLED_S = 2e-9
+# the main run's deck is the last pre-run's up to the divider's release, so it starts from that
+# run's nodes 50 ps before the release
+SHARED_S = RSTB_RELEASE_S - 50e-12
 FIRST_FB_WITHIN = 0.25          # of a feedback period after the reset's release (0.40 to 0.73 ns seen)
 
 # PRE-RUN READING
@@ -129,20 +132,24 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     step = steps[0]
     stalls = []
 
-    def handed_off(make_deck, name):
-        segments = handoff.run_handed_off(make_deck, folder, name, steps, window_s=WINDOWS_S.get(corner.process))
+    def handed_off(make_deck, name, **options):
+        segments = handoff.run_handed_off(make_deck, folder, name, steps, window_s=WINDOWS_S.get(corner.process),
+                                          **options)
         stalls.extend(segment for segment in segments if segment.stalled_s is not None)
+        return segments
 
-    def whole_run(vctrl, vring, stop, title, release_s, name):
-        handed_off(lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], stop, title, step, release_s), name)
+    def whole_run(vctrl, vring, stop, title, release_s, name, **options):
+        segments = handed_off(
+            lambda step: transistor_deck(corner, band, trim, vctrl, vring, [], stop, title, step, release_s), name,
+            **options)
         time, waves = spice.read_wrdata(folder / "tr.dat", WAVES)
-        return time, waves, step
+        return time, waves, segments
 
     # The pre-runs hold the divider in reset as well as the reference, because a feedback edge
     # with no reference edge sets DN and pulls vctrl down. The whole deck loads the ring a little
     # differently from the fitted decks, so its own frequency sets vctrl and vring.
     def read(vctrl, vring):
-        time, waves, step = whole_run(vctrl, vring, READ_STOP_S,
+        time, waves, _ = whole_run(vctrl, vring, READ_STOP_S,
                                       "whole transistor deck, reference held low, divider in reset", None, "read")
         edges = measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise")
         frequency = measure.fitted_frequency(edges, READ_FROM_S, READ_STOP_S)
@@ -158,8 +165,10 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     pre = secant(read, vctrl, vring, slope_hz_per_v, F_TARGET_HZ, FREQUENCY_TOLERANCE, PRE_RUNS,
                  DRIFT_LIMIT, SLOPE_SPREAD)
     vctrl, vring = pre["vctrl"], pre["vring"]
-    time, waves, step = whole_run(vctrl, vring, RSTB_RELEASE_S + FIRST_FB_WITHIN * T_REF_S,
-                                  "whole transistor deck, reference held low", RSTB_RELEASE_S, "pre")
+    time, waves, pre_segments = whole_run(vctrl, vring, RSTB_RELEASE_S + FIRST_FB_WITHIN * T_REF_S,
+                                          "whole transistor deck, reference held low", RSTB_RELEASE_S, "pre",
+                                          keep_state_at_s=SHARED_S)
+    lead = np.column_stack([time] + [waves[name] for name in WAVES])
     fbs = measure.crossings(time, waves["fb"], corner.vdd / 2, "rise")
     fbs = fbs[fbs > RSTB_RELEASE_S]
     if fbs.size < 1:
@@ -175,8 +184,11 @@ def transistor_runs(corner, band, trim, vctrl, vring, slope_hz_per_v, refbuf_del
     ref_times = list(refo_times - refbuf_delay_s)
     stop = refo_times[-1] + T_REF_S / 2
     clock = CpuClock()
+    # the main run takes the pre-run's own state where their decks still agree
     handed_off(lambda step: transistor_deck(corner, band, trim, vctrl, vring, ref_times, stop,
-                                            "whole transistor deck in lock, 10 ps reference step", step), "main")
+                                            "whole transistor deck in lock, 10 ps reference step", step), "main",
+               **(dict(start_s=pre_segments.state_s, state=pre_segments.state, lead=lead)
+                  if pre_segments.state is not None else {}))
     cpu = clock.seconds()
     time, waves = spice.read_wrdata(folder / "tr.dat", WAVES)
     refs = measure.crossings(time, waves["refo"], corner.vdd / 2, "rise")

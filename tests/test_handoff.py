@@ -239,6 +239,23 @@ def test_a_run_that_keeps_stalling_goes_on_at_the_next_step(tmp_path):
     assert segments[-1].stop_s - segments[-1].start_s > 0.1e-9
 
 
+def test_a_run_keeps_a_state_and_the_next_starts_from_it(tmp_path):
+    make = lambda step: DECK.replace("4.5e-12", f"{step:g}")
+    first = handoff.run_handed_off(make, tmp_path, "pre", [4.5e-12, 3e-12], keep_state_at_s=0.9e-9, run=FakeSpice())
+    assert first.state_s <= 0.9e-9 < first.state_s + 4.5e-12 and first.state == {"a": 0.0, "b": 1.0}
+    assert not list(tmp_path.glob("*.raw"))
+    time, waves = spice.read_wrdata(tmp_path / "tr.dat", ["a", "b"])
+    lead = np.column_stack([time, waves["a"], waves["b"] + 5.0])
+    fake = FakeSpice()
+    handoff.run_handed_off(make, tmp_path, "main", [4.5e-12, 3e-12], start_s=first.state_s, state=first.state,
+                           lead=lead, run=fake)
+    assert ".ic v(a)=0 v(b)=1\n" in fake.decks[0] and "PWL(0 0 " in fake.decks[0]
+    time, waves = spice.read_wrdata(tmp_path / "tr.dat", ["a", "b"])
+    assert np.all(np.diff(time) > 0) and time[-1] == pytest.approx(4e-9, abs=5e-12)
+    assert waves["b"][time < first.state_s] == pytest.approx(waves["a"][time < first.state_s] + 6.0)
+    assert waves["b"][time >= first.state_s] == pytest.approx(waves["a"][time >= first.state_s] + 1.0)
+
+
 def test_stall_at_the_last_step_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="every step"):
         handoff.run_handed_off(lambda step: DECK.replace("4.5e-12", f"{step:g}"), tmp_path, "tr",

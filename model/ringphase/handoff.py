@@ -228,7 +228,24 @@ def read_rows(path, count):
     return np.column_stack([data[:, 0], data[:, 1::2]])
 
 
-def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, window_s=None, run=attempt):
+class Segments(list):
+    """The segments of a run, with every node's voltage at a time it was asked to keep, if it kept it."""
+
+    state = None
+    state_s = None
+
+
+def take_state(segments, names, raw, start_s, time_s):
+    """Keep the last point at or before time_s of a segment's saved nodes."""
+    times = raw[:, 0] + start_s
+    inside = np.flatnonzero(times <= time_s + MARGIN_S)
+    if segments.state is None and inside.size and times[-1] >= time_s - MARGIN_S:
+        segments.state = node_state(names, raw[inside[-1]])
+        segments.state_s = float(times[inside[-1]])
+
+
+def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, window_s=None, start_s=0.0,
+                   state=None, lead=None, keep_state_at_s=None, run=attempt):
     """Run make_deck(steps[0]) to its end; a stall hands the run to the next step for a window.
 
     The run keeps the points it finished, replays its own run to a point a few steps before
@@ -238,6 +255,8 @@ def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, 
     With window_s the run at steps[0] goes in windows of that length with every node saved, so a
     stall needs no replay; this suits a deck whose stalls come late or often. After HANDOFFS
     stalls at one step the rest of the run starts from the next step.
+    A run can start at start_s from the node voltages of state, with lead (time and one column a
+    vector) ahead of its own waves, and can keep every node's voltage at keep_state_at_s.
     The waveforms are joined into the file that the deck's wrdata names. Gives the segments.
     """
     folder = Path(folder)
@@ -245,14 +264,15 @@ def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, 
     coarse_deck = make_deck(steps[0])
     _, stop_s, _ = transient(coarse_deck)
     target, vectors = waves_line(coarse_deck)
-    rows = np.zeros((0, len(vectors) + 1))
-    segments = []
-    start_s, state, level = 0.0, None, 0
+    rows = np.zeros((0, len(vectors) + 1)) if lead is None else lead[lead[:, 0] < start_s]
+    segments = Segments()
+    level = 0
     while start_s < stop_s:
         deck = coarse_deck if level == 0 else make_deck(steps[level])
         length = fine_window_s if level > 0 else window_s
         end_s = stop_s if length is None else min(clear_of_ramps(start_s + length, deck), stop_s)
-        keep_all = level > 0 or window_s is not None
+        keeping = keep_state_at_s is not None and segments.state is None and start_s <= keep_state_at_s
+        keep_all = level > 0 or window_s is not None or keeping
         label = f"{name}{len(segments)}"
         text = segment_deck(deck, start_s, end_s, state, save_all=keep_all, name=label)
         _, stalled = run(text, folder, label)
@@ -262,10 +282,11 @@ def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, 
         own[:, 0] += start_s
         if stalled is None:
             rows = np.vstack([rows[rows[:, 0] < start_s], own])
-            if keep_all and end_s < stop_s:
+            if keep_all:
                 names, raw = read_raw(folder / f"{label}.raw")
                 state = node_state(names, raw[-1])
-            if keep_all:
+                if keeping:
+                    take_state(segments, names, raw, start_s, keep_state_at_s)
                 (folder / f"{label}.raw").unlink()
             start_s, level = end_s, 0
             continue
@@ -278,6 +299,8 @@ def run_handed_off(make_deck, folder, name, steps, fine_window_s=FINE_WINDOW_S, 
         if restart_s > start_s:
             if keep_all:
                 names, raw = read_raw(folder / f"{label}.raw")
+                if keeping and restart_s > keep_state_at_s:
+                    take_state(segments, names, raw, start_s, keep_state_at_s)
             else:
                 replay = f"{name}{len(segments)}"
                 run(segment_deck(deck, start_s, stop_s, state, save_all=True, record_from_s=restart_s,

@@ -231,3 +231,4 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - The fa bench at ff now runs its adder decks at 3 ps in windows of 8 ns, where the decks at w = 47 and 41 had stalled at 3 ps and run again whole at 2 ps. With replays in place of windows the call took 1005.0 CPU-seconds against 940.7, as w = 41 stalled three times, the last 15.5 ns in, so replays were not kept there. In windows w = 41 stalled twice (1.80 and 6.05 ns in) and took 206.5 CPU-seconds against 199.7 at 2 ps, and w = 47 held 3 ps and took 154.6 against 289.7. Against the bench at 2 ps: tie_pp_ps 23.60 in both, f_err_max_ppm 14.11 against 8.27 (w = 40 read 14.1 against 0.1 ppm and w = 63 1.2 against 8.3, both at 3 ps before and after, so a window edge moved these short readings by up to 14 ppm, about 0.13 ps of phase), s_high_min_ps 72.63 against 72.37, s_low_min_ps 129.00 against 129.10, fa_out_high_min_ps 208.00 against 208.22, fa_out_low_min_ps 206.15 against 206.09, acc_setup_min_ps, the restore case and the pick and restore counts the same, in 851.6 against 940.7 CPU-seconds (`signoff sim signoff/ringphase.toml fa --corner ff`, schematic). The bench at tt and ss holds 4.5 ps and is not changed.
 - The loop bench's settling run at tt and ss now goes at 20 ps in windows of 100 ns, and a stall hands one reference cycle to 10 ps. At tt it stalled three times (169, 273 and 277 ns in) and at ss not at all. Against the run at 10 ps: settle_pe_ps 6.710 against 6.718 and 3.364 against 3.477, spe_ps 6.187 against 6.179 and 3.049 against 3.051, settle_slope_ps 0.0281 against 0.0285 and -0.0221 against -0.0246, model_err_pct 4.354 against 4.228 and 5.748 against 5.649, model_offset_na 21.12 against 21.09 and 13.44 against 13.45, at tt and ss. The calls took 406.9 against 525.4 and 563.5 against 750.4 CPU-seconds, the settling runs 322.7 against 433.8 and 469.4 against 649.7 (`signoff sim signoff/ringphase.toml loop --corner tt`, then `ss`, schematic). With replays in place of windows a run at tt replayed 257 and 190 ns, about a third of its own length.
 - At ff the run at 20 ps stalled thirteen times in its first 100 ns, every one to four reference cycles during pull-in, and with a window of 40 ns at 10 ps after each stall it still stalled 0.07 to 14 ns after going back to 20 ps, six times by 229 ns. The settling run at ff keeps 10 ps, where it holds.
+- The lock bench's main run simulated again the first 4 ns of its last pre-run, whose deck it shares up to the divider's release. It now starts from that pre-run's nodes 50 ps before the release (3.95 ns), with the pre-run's waves ahead of its own. The main run's accepted time points fell by 8.4 % at every corner (10492 to 9609 at tt, 10508 to 9625 at ss, 15827 to 14505 at ff). The machine's load moved the calls' CPU time by more than that (fit runs, which did not change, read 18 to 35 % more than in the runs before), so the saving was not seen in CPU time: the main runs took 361.2, 335.9 and 516.8 CPU-seconds against 349.0, 331.7 and 530.2. Against the main run from 0: tr_pe_ps 10.070 against 10.072, 14.697 against 14.697 and 9.198 against 9.300, tr_correction 0.787 against 0.787, 0.929 against 0.929 and 0.806 against 0.798, tr_start_ps -0.576 against -0.573, -0.080 against -0.077 and -0.008 against -0.005, tr_slope_ps 0.003 against 0.003, 0.199 against 0.198 and -0.103 against -0.076, at tt, ss and ff (`signoff sim signoff/ringphase.toml lock --corner C`, schematic). At ff the restart moved the main run's one stall from 36.44 to 4.82 ns.
