@@ -49,6 +49,11 @@ def test_pwl_shift_before_a_ramp_and_after_the_last_point():
     assert handoff.shifted_pwl("0 0 1n 0 1.02n 0.7", 5e-9) == "0 0.7"
 
 
+def test_pwl_levels_written_two_ways_are_not_a_ramp():
+    assert handoff.shifted_pwl("0 0 1n 0.7000 2n 0.7", 1.5e-9).split()[:2] == ["0", "0.7000"]
+    assert handoff.ramps("V1 a 0 PWL(0 0 1n 0.0000 2n 0.7)") == [(1e-9, 2e-9)]
+
+
 def test_pwl_shift_inside_a_ramp_fails():
     with pytest.raises(spice.SimulationError, match="ramp"):
         handoff.shifted_pwl("0 0 1n 0 1.02n 0.7", 1.01e-9)

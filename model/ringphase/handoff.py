@@ -13,7 +13,7 @@ FINE_WINDOW_S = 0.25e-9
 # after this many stalls at one step the rest of the run keeps the next step, as a run that
 # stalls that often saves nothing at the longer one
 HANDOFFS = 6
-# every node voltage at a time point of the replay must match the stalled run to this
+# the replay's waves at the restart point must match the stalled run's to this
 REPLAY_TOLERANCE_V = 1e-6
 MARGIN_S = 1e-16
 
@@ -44,6 +44,16 @@ def spice_number(token):
     return float(match.group(1)) * scale
 
 
+def same_level(first, second):
+    """Two PWL values, numbers or expressions, that give the same level."""
+    if first == second:
+        return True
+    try:
+        return spice_number(first) == spice_number(second)
+    except spice.SimulationError:
+        return False
+
+
 def shifted_pwl(points_text, start_s):
     """The points of a PWL source as seen from start_s, which must not lie inside a ramp."""
     tokens = points_text.split()
@@ -57,7 +67,7 @@ def shifted_pwl(points_text, start_s):
     if not before:
         raise spice.SimulationError(f"PWL starts after {start_s:g} s")
     last = before[-1]
-    if last + 1 < len(times) and times[last] < start_s and values[last] != values[last + 1]:
+    if last + 1 < len(times) and times[last] < start_s and not same_level(values[last], values[last + 1]):
         raise spice.SimulationError(f"a window starts at {start_s:g} s inside a PWL ramp")
     points = [("0", values[last])]
     points += [(f"{time - start_s:.12e}", value) for time, value in zip(times, values) if time > start_s]
@@ -71,7 +81,7 @@ def ramps(deck_text):
         tokens = match.group(1).split()
         times = [spice_number(token) for token in tokens[0::2]]
         values = tokens[1::2]
-        found += [(times[i], times[i + 1]) for i in range(len(times) - 1) if values[i] != values[i + 1]]
+        found += [(times[i], times[i + 1]) for i in range(len(times) - 1) if not same_level(values[i], values[i + 1])]
     return found
 
 
