@@ -222,13 +222,13 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 
 ## Time-step handoff
 
-- A stall ends in the same way in every deck we looked at: ngspice cuts the step eight times over after a failed Newton solve and still fails, down to 5.6e-24 s. In the lock bench's read deck at tt the last 4.5 ps step before the stall (0.302 to 0.307 ns) took the adder's two-input mux gates (two1 to two3) down by 0.39 to 0.42 V and the clock inverter's output up by 0.24 V, all of which were moving fast. A Newton solve that fails at a step that long is normal, but ngspice's OSDI interface starts every retry from the last Newton iterate, where its own device models predict the next point from their stored state, so a diverged iterate is never left behind. We read this in ngspice's OSDI load routine and did not change ngspice. It fits what was seen: the same deck stalled at 0.320 ns with the default sparse solver in place of KLU, and at the same point with itl4 = 100. On copies of that deck, xmu = 0.45 and 0.48 held 4.5 ps but moved the read frequency by +134 and -415 ppm against trap at 3 ps, and gear at 4.5 ps by -4300 ppm, so no integration change was kept.
+- A stall ends in the same way in every deck we looked at: ngspice cuts the step by a factor of eight after each failed Newton solve and keeps failing, down to 5.6e-24 s. In the lock bench's read deck at tt the last 4.5 ps step before the stall (0.302 to 0.307 ns) took the adder's two-input mux gates (two1 to two3) down by 0.39 to 0.42 V and the clock inverter's output up by 0.24 V, all of which were moving fast. A Newton solve that fails at a step that long is normal, but ngspice's OSDI interface starts every retry from the last Newton iterate, where its own device models predict the next point from their stored state, so a diverged iterate is never left behind. We read this in ngspice's OSDI load routine and did not change ngspice. It fits what was seen: the same deck stalled at 0.320 ns with the default sparse solver in place of KLU, and at the same point with itl4 = 100. On copies of that deck, xmu = 0.45 and 0.48 held 4.5 ps but moved the read frequency by +134 and -415 ppm against trap at 3 ps, and gear at 4.5 ps by -4300 ppm, so no integration change was kept.
 - A stalled run now keeps what it finished and hands the rest on (`ringphase.handoff`). The run is replayed up to a point three accepted steps before the stall with every node saved. The replay must match the stalled run there to 1 uV on every saved wave, or the bench fails. A window of the next shorter step then starts from those node voltages through `.ic`, and the run goes back to its own step from the window's last point. The devices' internal nodes cannot take an initial condition, so they come from the operating point with every other node held. A run with no stall is the deck's own run to the bit, which we checked on 0.25 ns of the read deck.
-- A restart moves the waveforms a little. The read deck at tt at 3 ps, split at 6 ns into two runs, gave the same ph0 edges to the femtosecond up to 6 ns and within 77 fs after it, with the ring's wobble shifted, and the fitted frequency moved by +4.9 ppm (3.0001195 against 3.0001048 GHz). A handoff placed in the reading moves it by that much against the reading's 30 ppm tolerance.
+- A restart moves the waveforms a little. The read deck at tt at 3 ps, split at 6 ns into two runs, gave the same ph0 edges to the femtosecond up to 6 ns and within 77 fs after it, with the ring's wobble shifted, and the fitted frequency moved by +4.9 ppm (3.0001195 against 3.0001048 GHz). A handoff inside the reading's window can move it by about that much, against its 30 ppm tolerance.
 - A replay costs the run's own time up to the stall. At ff the lock bench's main run stalled at 3 ps 36.4 ns into 46.7 ns, and the fa bench at ff spent 1005.0 CPU-seconds with replays against 940.7 for the bench at 2 ps, so those decks were not kept that way. A run can instead go in windows that each save every node (`window_s`), and a stall then restarts from the window's own points with no replay. This costs a restart at every window edge and the memory of every node over a window.
-- The lock bench at tt now keeps 4.5 ps through one handoff in its read deck (3 ps from 0.293 to 0.543 ns). The ring reads 740 ppm slower at 4.5 ps than at 3 ps, which the secant takes up in its one reading, as at ss. Against the bench at 3 ps on the same machine: tr_pe_ps 10.07 against 10.47, tr_correction 0.787 against 0.816, tr_start_ps -0.57 against -0.31, tr_slope_ps 0.003 against 0.030, tr_count_err 0 in both, in 558.5 and 634.9 CPU-seconds (two runs) against 864.6, the main run 349.0 against 536.7 (`signoff sim signoff/ringphase.toml lock --corner tt`, schematic).
-- The lock bench at ff now runs at 3 ps in windows of 8 ns, where it started at 2 ps. Its main run stalled once, 36.44 ns in, and took 2 ps from 36.43 to 36.68 ns. Against the bench at 2 ps: tr_pe_ps 9.30 against 10.09, tr_correction 0.798 against 0.803, tr_start_ps -0.005 against 0.040, tr_slope_ps -0.076 against 0.002, tr_pre_ppm 107 against 481, tr_count_err 0 in both, in 788.7 against 1193.3 CPU-seconds, the pre-runs 191.9 against 323.7 and the main run 530.2 against 761.7 (`signoff sim signoff/ringphase.toml lock --corner ff`, schematic). The lock bench at ss holds 4.5 ps and is not changed.
-- The fa bench at ff now runs its adder decks at 3 ps in windows of 8 ns, where the decks at w = 47 and 41 had stalled at 3 ps and run again whole at 2 ps. With replays in place of windows the call took 1005.0 CPU-seconds against 940.7, as w = 41 stalled three times, the last 15.5 ns in, so replays were not kept there. In windows w = 41 stalled twice (1.80 and 6.05 ns in) and took 206.5 CPU-seconds against 199.7 at 2 ps, and w = 47 held 3 ps and took 154.6 against 289.7. Against the bench at 2 ps: tie_pp_ps 23.60 in both, f_err_max_ppm 14.11 against 8.27 (w = 40 read 14.1 against 0.1 ppm and w = 63 1.2 against 8.3, both at 3 ps before and after, so a window edge moved these short readings by up to 14 ppm, about 0.13 ps of phase), s_high_min_ps 72.63 against 72.37, s_low_min_ps 129.00 against 129.10, fa_out_high_min_ps 208.00 against 208.22, fa_out_low_min_ps 206.15 against 206.09, acc_setup_min_ps, the restore case and the pick and restore counts the same, in 851.6 against 940.7 CPU-seconds (`signoff sim signoff/ringphase.toml fa --corner ff`, schematic). The bench at tt and ss holds 4.5 ps and is not changed.
+- The lock bench at tt now keeps 4.5 ps through one handoff in its read deck (3 ps from 0.293 to 0.543 ns). The ring reads 740 ppm slower at 4.5 ps than at 3 ps, which the secant takes up in its one reading, as at ss. Against the bench at 3 ps, both beside other work on one machine: tr_pe_ps 10.07 against 10.47, tr_correction 0.787 against 0.816, tr_start_ps -0.57 against -0.31, tr_slope_ps 0.003 against 0.030, tr_count_err 0 in both, in 558.5 and 634.9 CPU-seconds (two runs) against 864.6, the main run 349.0 against 536.7 (`signoff sim signoff/ringphase.toml lock --corner tt`, schematic).
+- The lock bench at ff now runs at 3 ps in windows of 8 ns, where it started at 2 ps. Its main run stalled once, 36.44 ns in, and took 2 ps from 36.43 to 36.68 ns. Against the bench at 2 ps: tr_pe_ps 9.30 against 10.09, tr_correction 0.798 against 0.803, tr_start_ps -0.005 against 0.040, tr_slope_ps -0.076 against 0.002, tr_pre_ppm 107 against 481, tr_count_err 0 in both, in 788.7 against 1193.3 CPU-seconds, the pre-runs 191.9 against 323.7 and the main run 530.2 against 761.7 (`signoff sim signoff/ringphase.toml lock --corner ff`, schematic). The lock bench at ss holds 4.5 ps with no stall and read the same figures to the last digit through the handoff (506.9 CPU-seconds).
+- The fa bench at ff now runs its adder decks at 3 ps in windows of 8 ns, where the decks at w = 47 and 41 had stalled at 3 ps and run again whole at 2 ps. With replays in place of windows the call took 1005.0 CPU-seconds against 940.7, as w = 41 stalled three times, the last 15.5 ns in, so replays were not kept there. In windows w = 41 stalled twice (1.80 and 6.05 ns in) and took 206.5 CPU-seconds against 199.7 at 2 ps, and w = 47 held 3 ps and took 154.6 against 289.7. Against the bench at 2 ps: tie_pp_ps 23.60 in both, f_err_max_ppm 14.11 against 8.27 (w = 40 read 14.1 against 0.1 ppm and w = 63 1.2 against 8.3, both at 3 ps before and after, so a window edge moved these short readings by up to 14 ppm, about 0.13 ps of phase), s_high_min_ps 72.63 against 72.37, s_low_min_ps 129.00 against 129.10, fa_out_high_min_ps 208.00 against 208.22, fa_out_low_min_ps 206.15 against 206.09, acc_setup_min_ps, the restore case and the pick and restore counts the same, in 851.6 against 940.7 CPU-seconds (`signoff sim signoff/ringphase.toml fa --corner ff`, schematic). At tt and ss the adder decks hold 4.5 ps, so the handoff runs them as before, which was not run again.
 - The loop bench's settling run at tt and ss now goes at 20 ps in windows of 100 ns, and a stall hands one reference cycle to 10 ps. At tt it stalled three times (169, 273 and 277 ns in) and at ss not at all. Against the run at 10 ps: settle_pe_ps 6.710 against 6.718 and 3.364 against 3.477, spe_ps 6.187 against 6.179 and 3.049 against 3.051, settle_slope_ps 0.0281 against 0.0285 and -0.0221 against -0.0246, model_err_pct 4.354 against 4.228 and 5.748 against 5.649, model_offset_na 21.12 against 21.09 and 13.44 against 13.45, at tt and ss. The calls took 406.9 against 525.4 and 563.5 against 750.4 CPU-seconds, the settling runs 322.7 against 433.8 and 469.4 against 649.7 (`signoff sim signoff/ringphase.toml loop --corner tt`, then `ss`, schematic). With replays in place of windows a run at tt replayed 257 and 190 ns, about a third of its own length.
-- At ff the run at 20 ps stalled thirteen times in its first 100 ns, every one to four reference cycles during pull-in, and with a window of 40 ns at 10 ps after each stall it still stalled 0.07 to 14 ns after going back to 20 ps, six times by 229 ns. The settling run at ff keeps 10 ps, where it holds.
+- At ff the run at 20 ps stalled thirteen times in its first 100 ns, every one to four reference cycles during pull-in, and with a window of 40 ns at 10 ps after each stall it still stalled 0.07 to 14 ns after going back to 20 ps, six times by 229 ns. The settling run at ff keeps 10 ps, where it holds, and read the same figures to the last digit through the handoff (480.5 against 517.3 CPU-seconds).
 - The lock bench's main run simulated again the first 4 ns of its last pre-run, whose deck it shares up to the divider's release. It now starts from that pre-run's nodes 50 ps before the release (3.95 ns), with the pre-run's waves ahead of its own. The main run's accepted time points fell by 8.4 % at every corner (10492 to 9609 at tt, 10508 to 9625 at ss, 15827 to 14505 at ff). The machine's load moved the calls' CPU time by more than that (fit runs, which did not change, read 18 to 35 % more than in the runs before), so the saving was not seen in CPU time: the main runs took 361.2, 335.9 and 516.8 CPU-seconds against 349.0, 331.7 and 530.2. Against the main run from 0: tr_pe_ps 10.070 against 10.072, 14.697 against 14.697 and 9.198 against 9.300, tr_correction 0.787 against 0.787, 0.929 against 0.929 and 0.806 against 0.798, tr_start_ps -0.576 against -0.573, -0.080 against -0.077 and -0.008 against -0.005, tr_slope_ps 0.003 against 0.003, 0.199 against 0.198 and -0.103 against -0.076, at tt, ss and ff (`signoff sim signoff/ringphase.toml lock --corner C`, schematic). At ff the restart moved the main run's one stall from 36.44 to 4.82 ns.
