@@ -129,7 +129,7 @@ DETAILS = [
     ("noise", "Noise (noise bench; jitter and phase noise are model estimates)", [
         ("ring_pn_1mhz_dbc", "ring free-running at 1 MHz (dBc/Hz)"),
         ("ring_power_uw", "ring power (uW)"), ("ring_white_kt_per_p", "ring white noise (kT/P)"),
-        ("ring_bound_kt_per_p", "thermal bound of an ideal ring at that power (kT/P)"),
+        ("ring_inverter_kt_per_p", "ideal saturated-inverter ring at that power, no bound here (kT/P; kT/C bound 2)"),
         ("ripple_pj_pp_ps", "supply ripple jitter, 10 mV at 100 MHz (ps pp)"),
         ("ripple_vring_mv", "ripple left on vring (mV)")]),
 ]

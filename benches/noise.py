@@ -76,12 +76,14 @@ def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_pol
     result["ring_pn_1mhz_dbc"] = ring["phase_noise_1mhz_dbc"]
     result["ring_power_uw"] = ring["power_w"] * 1e6
     result["ring_white_kt_per_p"] = ring["white_kt_per_p"]
-    result["ring_bound_kt_per_p"] = ring["bound_kt_per_p"]
+    result["ring_inverter_kt_per_p"] = ring["inverter_kt_per_p"]
     result["ring_kick_lobe_min"] = ring["lobe_samples_min"]
     result["ring_kick_gap"] = ring["phase_gap"]
-    side = "below" if ring["white_kt_per_p"] < ring["bound_kt_per_p"] else "above"
-    print(f"# ring: white phase noise {ring['white_kt_per_p']:.2f} kT/P at {ring['power_w'] * 1e6:.1f} uW, "
-          f"{side} the {ring['bound_kt_per_p']:.2f} kT/P of an ideal inverter ring at that power; "
+    floor = ring_noise.KTC_FLOOR_KT_PER_P
+    side = "above" if ring["white_kt_per_p"] > floor else "BELOW"
+    print(f"# ring: white phase noise {ring['white_kt_per_p']:.2f} kT/P at {ring['power_w'] * 1e6:.1f} uW, {side} "
+          f"the kT/C bound of {floor:g} kT/P; an ideal saturated-inverter ring reads "
+          f"{ring['inverter_kt_per_p']:.2f} kT/P at that power, which bounds no ring charged through resistors; "
           f"kicks at least {ring['lobe_samples_min']} on every lobe, widest gap {ring['phase_gap']:.3f} of a cycle",
           file=sys.stderr)
     result["ring_rj_free_running_ps"] = ring["rj_free_running_ps"]

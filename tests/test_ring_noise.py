@@ -385,16 +385,77 @@ def test_vring_is_taken_at_each_stage_shift():
     assert groups["main"]["white"] == pytest.approx(8 * 1e-6 / 8 * 1e-22, rel=0.05)
 
 
-# THERMAL BOUND
+# IDEAL INVERTER RING
 
-def test_the_bound_of_a_square_law_ring():
+def test_the_inverter_figure_of_a_square_law_ring():
     kelvin, vring, vt, gamma, current = 300.0, 0.4, 0.2, 2 / 3, 0.5e-3
     gm = 2 * current / (vring - vt)
     white = 4 * ring_noise.BOLTZMANN * kelvin * gamma * gm
-    bound = ring_noise.thermal_bound((white, current), (white, -current), vring, kelvin)
-    assert bound == pytest.approx(22 / 3, rel=1e-9)
-    assert ring_noise.thermal_bound((2 * white, current), (white, -current), vring, kelvin) == pytest.approx(
+    figure = ring_noise.inverter_ring_figure((white, current), (white, -current), vring, kelvin)
+    assert figure == pytest.approx(22 / 3, rel=1e-9)
+    assert ring_noise.inverter_ring_figure((2 * white, current), (white, -current), vring, kelvin) == pytest.approx(
         2 * (2 * gamma * 2 + gamma * 2 + 1), rel=1e-9)
+    assert ring_noise.inverter_ring_figure((white, current), (2 * white, -current), vring, kelvin) == pytest.approx(
+        2 * (2 * gamma * 2 + gamma * 2 + 1), rel=1e-9)
+    assert figure > ring_noise.KTC_FLOOR_KT_PER_P
+
+
+def test_the_supply_current_is_the_mean_over_whole_periods():
+    time = np.linspace(0, 1e-9, 2001)
+    edges = np.array([0.1e-9, 0.35e-9, 0.6e-9, 0.85e-9])
+    # a pulse of 1 mA for the first fifth of every 250 ps, drawn from the source (negative branch current)
+    pulses = np.where(((time - 0.1e-9) % 0.25e-9) < 0.05e-9, -1e-3, 0.0)
+    assert ring_noise.mean_supply_current(time, pulses, edges) == pytest.approx(0.2e-3, rel=0.01)
+    assert ring_noise.mean_supply_current(time, -pulses, edges) == pytest.approx(-0.2e-3, rel=0.01)
+    with pytest.raises(measure.MeasurementError):
+        ring_noise.mean_supply_current(time, pulses, edges[:1])
+    garbled = pulses.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        ring_noise.mean_supply_current(time, garbled, edges)
+
+
+def test_a_plain_ring_is_read_by_connection():
+    ports, stages, main = ring_noise.plain_ring_devices((CASES / "plain_ring.sp").read_text())
+    assert stages == 5
+    assert ports == ["p0", "p1", "p2", "p3", "p4", "vdd", "vss"]
+    assert sorted(device["name"] for device in main) == ["Nn0", "Np0"]
+    assert ring_noise.kick_charge(main) == pytest.approx(6 * ring_noise.KICK_C_A_FIN)
+
+
+def test_a_plain_ring_with_a_resistor_an_even_count_or_no_load_fails():
+    text = (CASES / "plain_ring.sp").read_text()
+    with pytest.raises(NetlistError, match="resistor"):
+        ring_noise.plain_ring_devices(text.replace("C0 p0 vss", "Rs0 p0 vss"))
+    even = text.replace("Np4 p4 p3 vdd vdd pmos_slvt l=20n nfin=8\n", "")
+    with pytest.raises(NetlistError, match="odd"):
+        ring_noise.plain_ring_devices(even.replace("Nn4 p4 p3 vss vss nmos_slvt l=20n nfin=6\n", ""))
+    with pytest.raises(NetlistError, match="plain_load"):
+        ring_noise.plain_ring_devices(text.replace(".subckt plain_load", ".subckt other_load"))
+    with pytest.raises(NetlistError, match="driving p0"):
+        ring_noise.plain_ring_devices(text.replace("Nn0 p0 p4", "Nn0 p0x p4"))
+
+
+def test_the_plain_ring_deck_loads_every_node_from_its_own_supply(tmp_path):
+    corner = spice.Corner("tt", folder=tmp_path)
+    ports, _, _ = ring_noise.plain_ring_devices((CASES / "plain_ring.sp").read_text())
+    deck = ring_noise.plain_ring_deck(corner, CASES / "plain_ring.sp", ports, [("p0", 2.5e-9)], {"p0": 20e-18},
+                                      ["ph0", "supply"], 4e-9, 2e-12)
+    assert "Xring p0 p1 p2 p3 p4 vdd 0 plain_ring" in deck
+    assert deck.count("vload 0 plain_load") == 5
+    assert "Xload0 p0 ph0 vload 0 plain_load" in deck
+    assert "wrdata kicks.dat v(ph0) i(VDD)" in deck
+    assert "IKICK0 0 p0 PWL(" in deck
+
+
+def test_the_estimator_on_a_plain_inverter_ring_reads_the_ideal_inverter_figure(tmp_path):
+    # the ring's own estimator on a ring that the ideal inverter figure describes; about 12 CPU-s
+    corner = spice.Corner("tt", folder=tmp_path)
+    result = ring_noise.plain_ring_phase_noise(corner, CASES / "plain_ring.sp", tmp_path / "plain")
+    assert 2.8e9 < result["f0_hz"] < 3.2e9
+    assert result["lobe_samples_min"] >= ring_noise.MIN_LOBE_SAMPLES
+    assert result["white_kt_per_p"] > result["floor_kt_per_p"]
+    assert abs(result["miss_db"]) <= 1.5
 
 
 def test_the_white_figure_of_a_known_phase_noise():

@@ -41,6 +41,9 @@ NOISE_FREQS = "dec 1 1e4 1e10"
 # 4.5 ps does not settle after a kick.
 KICK_STEPS = [2e-12, 1e-12]
 JITTER_BAND_HZ = (1e4, 125e6)
+# Every ring charges a node's capacitor through some device or resistor, and kT/C alone gives
+# 2 kT/P of white phase noise, so no ring reads under it.
+KTC_FLOOR_KT_PER_P = 2.0
 
 
 # RING TOPOLOGY
@@ -122,13 +125,8 @@ def kick_charge(sources):
     return KICK_C_A_FIN * fins[0]
 
 
-def kick_deck(corner, band, vctrl_v, vring_v, ring_line, stop_s, plan, charges, saves, step):
-    """Bias, regulator, ring, phase buffers and their loads, with a current pulse at every planned kick.
-
-    vctrl is held by the loop filter alone, so vring is the regulator's. Every run of a set
-    carries the same pulses, those of the nodes it does not kick at zero charge, so all runs
-    share their breakpoints and time steps up to the first kick.
-    """
+def kick_sources(plan, charges):
+    """A triangular current pulse of its node's charge at every planned kick, one PWL source a node."""
     sources = ""
     for index, node in enumerate(sorted({node for node, _ in plan})):
         peak = 2 * charges.get(node, 0.0) / KICK_S
@@ -136,12 +134,22 @@ def kick_deck(corner, band, vctrl_v, vring_v, ring_line, stop_s, plan, charges, 
         for time in sorted(time for kicked, time in plan if kicked == node):
             points.append(f"{time - KICK_S / 2:.6e} 0 {time:.6e} {peak:.6e} {time + KICK_S / 2:.6e} 0")
         sources += f"IKICK{index} 0 {node} PWL({' '.join(points)})\n"
+    return sources
+
+
+def kick_deck(corner, band, vctrl_v, vring_v, ring_line, stop_s, plan, charges, saves, step):
+    """Bias, regulator, ring, phase buffers and their loads, with a current pulse at every planned kick.
+
+    vctrl is held by the loop filter alone, so vring is the regulator's. Every run of a set
+    carries the same pulses, those of the nodes it does not kick at zero charge, so all runs
+    share their breakpoints and time steps up to the first kick.
+    """
     vectors = " ".join(f"v({name})" for name in saves)
     return f"""ring kicks at band {band}, vctrl {vctrl_v:.4f} V
 {corner.includes()}.include kitcells.spice
 {supplies()}{regulator_lines(vctrl_v, vring_v)}{ring_line}
 Xphbuf {PHASES} {PH} vdd vdd 0 phbuf
-{tuning_loads()}{sources}{ring_kick(vring_v)}.option method=trap klu
+{tuning_loads()}{kick_sources(plan, charges)}{ring_kick(vring_v)}.option method=trap klu
 .save {vectors}
 .tran 1p {stop_s:.6e} 0 {step:g}
 .control
@@ -465,20 +473,22 @@ def white_figure(white, power_w, kelvin):
     return float(white / 2 * power_w / (BOLTZMANN * kelvin))
 
 
-def thermal_bound(nmos, pmos, vring_v, kelvin):
-    """Thermal bound of an ideal inverter ring at the same power, in units of kT/P.
+def inverter_ring_figure(nmos, pmos, vring_v, kelvin):
+    """White phase noise of an ideal saturated-inverter ring at the same power, in units of kT/P.
 
-    From "Phase noise and jitter in CMOS ring oscillators" (A. A. Abidi, IEEE JSSC, 2006), an
-    ideal ring of inverters reaches 2 kT/P ((gn + gp) V / (V - Vt) + 1) (f0 / f)^2. Each
-    device's gamma V / (V - Vt) is taken as S V / (8 kT I), from its white drain noise S and
-    current I at full drive, which is the same product for a square-law device.
-    nmos and pmos are (S in A^2/Hz, I in A).
+    From "Phase noise and jitter in CMOS ring oscillators" (A. A. Abidi, IEEE JSSC, 2006), a
+    ring of inverters whose nodes charge through a saturated device at full drive reaches
+    2 kT/P ((gn + gp) V / (V - Vt) + 1) (f0 / f)^2. Each device's gamma V / (V - Vt) is taken
+    as S V / (8 kT I), from its white drain noise S and current I at full drive, which is the
+    same product for a square-law device. It is no bound for a ring whose nodes charge
+    otherwise: through a resistor the same sum gives 2 / ln(2)^2 = 4.16 kT/P, and kT/C alone
+    gives KTC_FLOOR_KT_PER_P. nmos and pmos are (S in A^2/Hz, I in A).
     """
     terms = [white * vring_v / (8 * BOLTZMANN * kelvin * abs(current)) for white, current in (nmos, pmos)]
     return float(2 * (sum(terms) + 1))
 
 
-def bound_biases(devices, vring_v):
+def full_drive_biases(devices, vring_v):
     """Main nmos and pmos of the stage at full drive, gate and drain across the whole of vring."""
     rows = []
     for device in devices:
@@ -489,29 +499,40 @@ def bound_biases(devices, vring_v):
     return [rows]
 
 
-def shifted_mean(function, values, steps):
-    """Mean over the ring's stages of function(values shifted by each stage's phase), on a grid of STAGES x steps."""
-    return sum(function(np.roll(values, stage * steps)) for stage in range(STAGES))
+def inverter_figure_at(corner, main, supply_v, kelvin, folder):
+    """The ideal saturated-inverter ring's figure from the stage's own main nmos and pmos at full drive."""
+    kinds = ["nmos" if "nmos" in device["line"][5] else "pmos" for device in main]
+    if sorted(kinds) != ["nmos", "pmos"]:
+        raise NetlistError(f"the inverter figure needs the stage's main nmos and pmos, found {kinds}")
+    drive_white, _, _, drive_currents = device_noise(corner, main, full_drive_biases(main, supply_v), folder)
+    at_drive = {kind: (drive_white[k, 0], drive_currents[k, 0]) for k, kind in enumerate(kinds)}
+    return inverter_ring_figure(at_drive["nmos"], at_drive["pmos"], supply_v, kelvin)
 
 
-def group_coefficients(sources, drive, white, signed_root, bias_tau, sensitivity, f0, kelvin, steps=12):
+def shifted_mean(function, values, steps, stages=STAGES):
+    """Mean over the ring's stages of function(values shifted by each stage's phase), on a grid of stages x steps."""
+    return sum(function(np.roll(values, stage * steps)) for stage in range(stages))
+
+
+def group_coefficients(sources, drive, white, signed_root, bias_tau, sensitivity, f0, kelvin, steps=12,
+                       stages=STAGES):
     """White and flicker coefficients of the whole ring by device group.
 
     white and signed_root hold each device's noise (sources less the resistor, in order) at
     bias_tau, and sensitivity maps drive, output and vring to their (tau, h). Every stage's
-    waveforms are stage 0's shifted by a multiple of T/8, so each node's cycle means are stage
-    0's counted eight times. vring is shared, so a device whose source or bulk sits on it is
+    waveforms are stage 0's shifted by a multiple of T / stages, so each node's cycle means are
+    stage 0's counted once a stage. vring is shared, so a device whose source or bulk sits on it is
     taken against vring's sensitivity at each stage's own shift: its noise current leaves
     vring as it enters the node.
     """
-    grid = (np.arange(STAGES * steps) + 0.5) / (STAGES * steps)
+    grid = (np.arange(stages * steps) + 0.5) / (stages * steps)
     h_drive, h_output, h_vring = (periodic(*sensitivity[name], grid) for name in ("drive", "output", "vring"))
     devices = [source for source in sources if source["group"] != "resistor"]
     groups = {}
     for source in sources:
         group = groups.setdefault(source["group"], dict(white=0.0, flicker=0.0))
         if source["group"] == "resistor":
-            group["white"] += STAGES * white_coefficient(h_output - h_drive, 4 * BOLTZMANN * kelvin / source["ohms"])
+            group["white"] += stages * white_coefficient(h_output - h_drive, 4 * BOLTZMANN * kelvin / source["ohms"])
             continue
         d = devices.index(source)
         w = periodic(bias_tau, white[d], grid)
@@ -524,11 +545,11 @@ def group_coefficients(sources, drive, white, signed_root, bias_tau, sensitivity
             x = 2 * np.pi * f0 * source["farads"] / conductance if conductance > 0 else np.inf
             h = h * np.sqrt(x ** 2 / (1 + x ** 2)) if np.isfinite(x) else h
         if "vring" in source["line"][3:5]:
-            group["white"] += shifted_mean(lambda shifted: white_coefficient(h - shifted, w), h_vring, steps)
-            group["flicker"] += shifted_mean(lambda shifted: flicker_coefficient(h - shifted, root), h_vring, steps)
+            group["white"] += shifted_mean(lambda shifted: white_coefficient(h - shifted, w), h_vring, steps, stages)
+            group["flicker"] += shifted_mean(lambda shifted: flicker_coefficient(h - shifted, root), h_vring, steps, stages)
         else:
-            group["white"] += STAGES * white_coefficient(h, w)
-            group["flicker"] += STAGES * flicker_coefficient(h, root)
+            group["white"] += stages * white_coefficient(h, w)
+            group["flicker"] += stages * flicker_coefficient(h, root)
     return groups
 
 
@@ -600,17 +621,12 @@ def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_nod
               for j in range(BIAS_POINTS)]
     white, signed_root, residual, _ = device_noise(corner, devices, biases, folder / "noise")
 
-    # BOUND
+    # IDEAL INVERTER RING
     main = [device for device in devices if device["group"] == "main"]
-    kinds = ["nmos" if "nmos" in device["line"][5] else "pmos" for device in main]
-    if sorted(kinds) != ["nmos", "pmos"]:
-        raise NetlistError(f"the bound needs the stage's main nmos and pmos, found {kinds}")
-    drive_white, _, _, drive_currents = device_noise(corner, main, bound_biases(main, vring_mean), folder / "bound")
-    at_drive = {kind: (drive_white[k, 0], drive_currents[k, 0]) for k, kind in enumerate(kinds)}
     power = vring_mean * float(np.polyval(i_poly, vring_mean))
     if not power > 0:
         raise measure.MeasurementError(f"the ring's fitted current gives {power:g} W at {vring_mean:.4f} V")
-    bound = thermal_bound(at_drive["nmos"], at_drive["pmos"], vring_mean, kelvin)
+    inverter = inverter_figure_at(corner, main, vring_mean, kelvin, folder / "inverter")
 
     # PSD
     groups = group_coefficients(sources, drive, white, signed_root, bias_tau,
@@ -625,9 +641,133 @@ def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_nod
         rj_free_running_ps=integrated_jitter(total_white, total_flicker) * 1e12,
         period_jitter_fs=period_jitter(total_white, 1 / f0) * 1e15,
         flicker_corner_hz=total_flicker / total_white if total_white > 0 else np.inf,
-        power_w=power, white_kt_per_p=white_figure(total_white, power, kelvin), bound_kt_per_p=bound,
+        power_w=power, white_kt_per_p=white_figure(total_white, power, kelvin), inverter_kt_per_p=inverter,
         lobe_samples_min=lobe_min, phase_gap=gap,
         sensitivity={node: dict(tau=s[0], h_s_per_c=s[1], ripple_s=s[2]) for node, s in sensitivity.items()},
         noise_fit_misfit=residual,
         cpu_s=spice.cpu_seconds() - start_cpu,
+    )
+
+
+# PLAIN INVERTER RING
+
+def plain_ring_devices(netlist_text, output="p0"):
+    """Ports, stage count and the two devices that drive output in a plain_ring subcircuit of inverters."""
+    subckts = parse_netlist(netlist_text)
+    if "plain_ring" not in subckts or "plain_load" not in subckts:
+        raise NetlistError("the netlist needs a plain_ring and a plain_load subcircuit")
+    ports, _, body = subckts["plain_ring"]
+    lines = [line.split() for line in body]
+    devices = [words for words in lines if words[0][0].upper() == "N"]
+    if any(words[0][0].upper() == "R" for words in lines):
+        raise NetlistError("a plain ring has no resistor")
+    stages = sum(1 for words in devices if "nmos" in words[5])
+    if stages % 2 == 0 or stages != len(devices) - stages:
+        raise NetlistError(f"a plain ring needs an odd number of inverters, found {stages} nmos in {len(devices)} devices")
+    main = [dict(group="main", name=words[0], line=words, node=output) for words in devices if words[1] == output]
+    if sorted("nmos" in source["line"][5] for source in main) != [False, True]:
+        raise NetlistError(f"expected one nmos and one pmos driving {output}, found {[s['name'] for s in main]}")
+    return ports, stages, main
+
+
+def plain_ring_deck(corner, ring_path, ports, plan, charges, saves, stop_s, step):
+    """The plain ring on VDD, each node loaded by its next stage, ph0 being p0's."""
+    nodes = ["0" if port == "vss" else port for port in ports]
+    phases = [port for port in ports if port not in ("vdd", "vss")]
+    loads = "".join(f"Xload{k} {node} {'ph0' if node == 'p0' else 'q' + node} vload 0 plain_load\n"
+                    for k, node in enumerate(phases))
+    start = " ".join(f"v({node})={corner.vdd if k % 2 else 0:g}" for k, node in enumerate(phases[:-1]))
+    vectors = " ".join("i(VDD)" if name == "supply" else f"v({name})" for name in saves)
+    return f"""plain inverter ring kicks
+{corner.includes()}.include {ring_path}
+VDD vdd 0 {corner.vdd:g}
+VLOAD vload 0 {corner.vdd:g}
+Xring {' '.join(nodes)} plain_ring
+{loads}{kick_sources(plan, charges)}.ic {start}
+.option method=trap klu
+.save {vectors}
+.tran 1p {stop_s:.6e} 0 {step:g}
+.control
+run
+wrdata kicks.dat {vectors}
+echo RUN DONE
+.endc
+.end
+"""
+
+
+def mean_supply_current(time, current, edges):
+    """Mean of the current drawn from a source (ngspice's branch current, negative when drawn) over whole periods."""
+    edges = measure._times("edges", edges, 2)
+    current = measure._samples("supply current", current, np.size(time))
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    if np.count_nonzero(inside) < 4:
+        raise measure.MeasurementError("too few samples between the first and last edge for the supply current")
+    charge = np.trapezoid(-current[inside], time[inside])
+    return float(charge / (time[inside][-1] - time[inside][0]))
+
+
+def plain_ring_phase_noise(corner, ring_path, folder, kicks_a_node=KICKS_A_NODE):
+    """White phase noise of a plain inverter ring from kicks and device noise, beside the ideal inverter ring's figure.
+
+    The ring's own estimator runs here as it does on the IP's ring: a probe for the period,
+    the same kick plan, response and coverage, .noise of the stage's devices at BIAS_POINTS
+    points of one cycle, and the same cycle sums. Only the deck differs, with the ring on
+    VDD and no regulator, so no node but p0 is kicked. Power is VDD times the ring's mean
+    supply current over the probe's settled cycles.
+    """
+    folder = Path(folder)
+    ring_path = Path(ring_path).resolve()
+    kelvin = corner.temp + 273.15
+    ports, stages, main = plain_ring_devices(ring_path.read_text())
+    fixed = {"0": 0.0, "vdd": corner.vdd}
+    terminals = [["0" if name == "vss" else name for name in device["line"][1:5]] for device in main]
+    probed = sorted({node for row in terminals for node in row if node not in fixed})
+    saves = ["ph0"] + probed
+    charges = {"p0": kick_charge(main)}
+
+    def make_deck(plan, kicked, names, stop, step):
+        return plain_ring_deck(corner, ring_path, ports, plan, kicked, names, stop, step)
+
+    # PERIOD
+    time, waves, _ = kick_run(corner, folder, "probe", lambda step: make_deck([], {}, ["ph0", "supply"], PROBE_S, step),
+                              ["ph0", "supply"])
+    edges = rising_edges(time, waves, corner)
+    period = settled_period(edges)
+    power = corner.vdd * mean_supply_current(time, waves["supply"], edges[edges >= PROBE_SETTLE_S])
+    first_edge = edges[-1] - np.floor((edges[-1] - SETTLE_S) / period) * period
+    plan = kick_plan(first_edge, period, {"p0": kicks_a_node})
+    stops = {"p0": max(t for _, t in plan) + (KICK_SPACING + 0.2) * period}
+
+    # KICKS
+    runs, step = kick_set(corner, folder, lambda kicked, names, stop, step: make_deck(plan, kicked, names, stop, step),
+                          saves, {"output": "p0"}, charges, stops)
+    time, waves, _ = runs["reference"]
+    reference = rising_edges(time, waves, corner)
+    kicked = rising_edges(*runs["output"][:2], corner)
+    tau, h, _ = kick_response(reference[:kicked.size], kicked, [t for _, t in plan], charges["p0"])
+    lobe_min, gap = kick_coverage({"output": (tau, h)})
+    f0 = (reference.size - 1) / (reference[-1] - reference[0])
+
+    # BIAS POINTS
+    cycle_start = reference[reference < min(t for _, t in plan)][-1]
+    bias_tau = np.arange(BIAS_POINTS) / BIAS_POINTS
+    sample_times = cycle_start + bias_tau * period
+    volts = {node: np.interp(sample_times, time, waves[node]) for node in probed}
+    biases = [[[fixed[node] if node in fixed else volts[node][j] for node in row] for row in terminals]
+              for j in range(BIAS_POINTS)]
+    white, signed_root, _, _ = device_noise(corner, main, biases, folder / "noise")
+
+    # PSD
+    flat = (tau, h)
+    zero = (tau, np.zeros_like(h))
+    groups = group_coefficients(main, "p0", white, signed_root, bias_tau,
+                                {"drive": flat, "output": flat, "vring": zero}, f0, kelvin, stages=stages)
+    total_white = sum(group["white"] for group in groups.values())
+    inverter = inverter_figure_at(corner, main, corner.vdd, kelvin, folder / "inverter")
+    figure = white_figure(total_white, power, kelvin)
+    return dict(
+        stages=stages, f0_hz=f0, step_s=step, power_w=power, white=total_white,
+        white_kt_per_p=figure, inverter_kt_per_p=inverter, floor_kt_per_p=KTC_FLOOR_KT_PER_P,
+        miss_db=float(10 * np.log10(figure / inverter)), lobe_samples_min=lobe_min, phase_gap=gap,
     )
