@@ -68,6 +68,8 @@ JITTER = [
     ("rj_r1_ps", "R1"),
     ("rj_pump_ps", "pump"),
     ("rj_refbuf_ps", "reference buffer"),
+    ("rj_phbuf_ps", "phase buffers"),
+    ("rj_div_ps", "divider"),
     ("rj_ps", "total"),
 ]
 
@@ -130,6 +132,8 @@ DETAILS = [
         ("ring_pn_1mhz_dbc", "ring free-running at 1 MHz (dBc/Hz)"),
         ("ring_power_uw", "ring power (uW)"), ("ring_white_kt_per_p", "ring white noise (kT/P)"),
         ("ring_inverter_kt_per_p", "ideal saturated-inverter ring at that power, no bound here (kT/P; kT/C bound 2)"),
+        ("phbuf_edge_fs", "phase buffer, white time noise of one ph0 rising edge (fs rms)"),
+        ("div_edge_fs", "divider, white time noise of one fb rising edge (fs rms)"),
         ("ripple_pj_pp_ps", "supply ripple jitter, 10 mV at 100 MHz (ps pp)"),
         ("ripple_vring_mv", "ripple left on vring (mV)")]),
 ]

@@ -6,15 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from ringphase import calibration, jitter, loop_model, measure, ring_noise, ripple, spice
+from ringphase import calibration, edge_noise, jitter, loop_model, measure, ring_noise, ripple, spice
 from ringphase.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
 JITTER_N = 12
 # the design review's budget by source
-BUDGET_PS = (("ring", "rj_ring_ps", 2.2), ("R1 and pump", "rj_r1_pump_ps", 1.6), ("total", "rj_ps", 2.8))
-# the budget's 0.8 ps for the phase buffers and divider has no estimate yet
-UNESTIMATED_BUDGET_PS = (("phase buffers and divider", 0.8),)
+BUDGET_PS = (("ring", "rj_ring_ps", 2.2), ("R1 and pump", "rj_r1_pump_ps", 1.6),
+             ("phase buffers and divider", "rj_phbuf_div_ps", 0.8), ("total", "rj_ps", 2.8))
 ESTIMATE_NOTE = ("noise: rj and phase noise are estimates from simulated impulse sensitivity and device noise "
                  "(.noise at the bias points), not from a transient run")
 
@@ -51,17 +50,26 @@ def write_jitter_data(path, corner, f_hz, psds, ring_free, shares):
 def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_poly, folder):
     """Random jitter by source at the lock point of N = 12, and the ring's free-running phase noise."""
     cpu_start = spice.cpu_seconds()
-    ring = ring_noise.ring_phase_noise(corner, band, vctrl_lock, vring_lock, i_poly, folder / "ring_noise")
+    phbuf_saves = edge_noise.saved_nodes(edge_noise.phbuf_devices(corner.netlist.read_text()), edge_noise.PHBUF_PATH)
+    ring = ring_noise.ring_phase_noise(corner, band, vctrl_lock, vring_lock, i_poly, folder / "ring_noise",
+                                       extra_saves=phbuf_saves)
     cpu_ring = spice.cpu_seconds()
     measured = jitter.measure_sources(corner, parameters, trim, vctrl_lock, i_poly, folder / "jitter")
-    print(f"# jitter CPU: ring noise {cpu_ring - cpu_start:.1f} s, loop noise decks "
-          f"{spice.cpu_seconds() - cpu_ring:.1f} s", file=sys.stderr)
+    cpu_loop = spice.cpu_seconds()
+    phbuf = edge_noise.phbuf_noise(corner, *ring["reference"], ring["first_kick_s"], ring["period_s"],
+                                   folder / "phbuf")
+    divider = edge_noise.divider_noise(corner, ring["period_s"], phbuf[2]["ph0"]["slew"], folder / "divider")
+    print(f"# jitter CPU: ring noise {cpu_ring - cpu_start:.1f} s, loop noise decks {cpu_loop - cpu_ring:.1f} s, "
+          f"phase buffer and divider edges {spice.cpu_seconds() - cpu_loop:.1f} s", file=sys.stderr)
 
     f_hz = jitter.band_grid()
     sources = jitter.input_psds(f_hz, measured)
     ring_free = ring_noise.excess_time_psd(ring["white"], ring["flicker"], f_hz)
     psds = jitter.output_psds(parameters, f_hz, ring_free, sources["vring_v2"], sources["pump_a2"],
-                              sources["refbuf_s2"], corner.temp)
+                              sources["refbuf_s2"], corner.temp,
+                              phbuf_out_s2=edge_noise.time_psd(*phbuf[:2], f_hz, ring["f0_hz"]),
+                              phbuf_loop_s2=edge_noise.time_psd(*phbuf[:2], f_hz, parameters.f_ref_hz),
+                              div_s2=edge_noise.time_psd(*divider[:2], f_hz, parameters.f_ref_hz))
     shares = jitter.jitter_by_source(f_hz, psds)
     write_jitter_data(folder / f"jitter_{corner.name}.dat", corner, f_hz, psds, ring_free, shares)
 
@@ -69,10 +77,15 @@ def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_pol
     for name in jitter.SOURCES:
         result[f"rj_{name}_ps"] = shares[name] * 1e12
     result["rj_r1_pump_ps"] = np.hypot(shares["r1"], shares["pump"]) * 1e12
+    result["rj_phbuf_div_ps"] = np.hypot(shares["phbuf"], shares["div"]) * 1e12
+    result["phbuf_edge_fs"] = np.sqrt(phbuf[0]) * 1e15
+    result["div_edge_fs"] = np.sqrt(divider[0]) * 1e15
     budget = ", ".join(f"{label} {result[key]:.2f} of {limit}" for label, key, limit in BUDGET_PS)
-    missing = ", ".join(f"{label} {limit} not in the estimate" for label, limit in UNESTIMATED_BUDGET_PS)
-    print(f"# jitter budget (ps): {budget}; {missing}; regulator {result['rj_reg_ps']:.2f} and reference buffer "
+    print(f"# jitter budget (ps): {budget}; regulator {result['rj_reg_ps']:.2f} and reference buffer "
           f"{result['rj_refbuf_ps']:.2f} with no line of their own", file=sys.stderr)
+    for label, (_, _, nodes) in (("phase buffer, ph0 rising", phbuf), ("divider, fb rising", divider)):
+        parts = ", ".join(f"{node} {values['sigma_s'] * 1e15:.0f}" for node, values in nodes.items())
+        print(f"# {label}: white time noise a crossing (fs rms) {parts}", file=sys.stderr)
     result["ring_pn_1mhz_dbc"] = ring["phase_noise_1mhz_dbc"]
     result["ring_power_uw"] = ring["power_w"] * 1e6
     result["ring_white_kt_per_p"] = ring["white_kt_per_p"]

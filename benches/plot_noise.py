@@ -13,7 +13,7 @@ from ringphase.codes import F_REF_HZ  # noqa: E402
 
 N_PLOTTED = 12
 LABELS = {"ring": "ring", "reg": "regulator (vring)", "r1": "R1", "pump": "pump", "refbuf": "reference buffer",
-          "total": "total"}
+          "phbuf": "phase buffers", "div": "divider", "total": "total"}
 
 
 class PlotError(ValueError):

@@ -73,7 +73,7 @@ def test_phase_noise_from_time_psd():
 def test_reference_passes_and_ring_is_rejected_at_1_khz():
     p = locked()
     out = jitter.output_psds(p, np.array([1e3]), ring_s2=1.0, vring_v2=0.0, pump_a2=0.0, refbuf_s2=1.0,
-                             temp_c=25.0)
+                             temp_c=25.0, phbuf_out_s2=0.0, phbuf_loop_s2=0.0, div_s2=0.0)
     assert out["refbuf"][0] == pytest.approx(1.0, abs=0, rel=0.01)
     assert out["ring"][0] < 1e-6
 
@@ -81,7 +81,7 @@ def test_reference_passes_and_ring_is_rejected_at_1_khz():
 def test_ring_passes_and_reference_is_rejected_at_1_ghz():
     p = locked()
     out = jitter.output_psds(p, np.array([1e9]), ring_s2=1.0, vring_v2=0.0, pump_a2=0.0, refbuf_s2=1.0,
-                             temp_c=25.0)
+                             temp_c=25.0, phbuf_out_s2=0.0, phbuf_loop_s2=0.0, div_s2=0.0)
     assert out["ring"][0] == pytest.approx(1.0, abs=0, rel=0.01)
     assert out["refbuf"][0] < 1e-3
 
@@ -89,10 +89,30 @@ def test_ring_passes_and_reference_is_rejected_at_1_ghz():
 def test_loop_sources_are_high_passed_and_reference_sources_low_passed():
     p = locked()
     f = np.array([1e4, 1e8])
-    out = jitter.output_psds(p, f, ring_s2=1.0, vring_v2=1.0, pump_a2=1.0, refbuf_s2=1.0, temp_c=25.0)
+    out = jitter.output_psds(p, f, ring_s2=1.0, vring_v2=1.0, pump_a2=1.0, refbuf_s2=1.0, temp_c=25.0,
+                             phbuf_out_s2=1.0, phbuf_loop_s2=0.0, div_s2=1.0)
     assert out["ring"][0] < out["ring"][1]
     assert out["pump"][0] > out["pump"][1]
     assert out["refbuf"][0] > out["refbuf"][1]
+    assert out["div"][0] > out["div"][1]
+    assert out["phbuf"] == pytest.approx([1.0, 1.0])
+
+
+def test_a_phase_takes_its_own_buffer_outside_the_loop_and_ph0_s_through_it():
+    p = locked()
+    f = np.array([1e4, 1e9])
+    own = jitter.output_psds(p, f, ring_s2=0.0, vring_v2=0.0, pump_a2=0.0, refbuf_s2=0.0, temp_c=25.0,
+                             phbuf_out_s2=2.0, phbuf_loop_s2=0.0, div_s2=0.0)["phbuf"]
+    assert own == pytest.approx([2.0, 2.0])
+    # ph0's buffer adds to the phase's own in power in band; a loop taking it with the sign
+    # of ph0 itself (1 - H) would leave nothing at 10 kHz
+    both = jitter.output_psds(p, f, ring_s2=0.0, vring_v2=0.0, pump_a2=0.0, refbuf_s2=0.0, temp_c=25.0,
+                              phbuf_out_s2=2.0, phbuf_loop_s2=3.0, div_s2=0.0)["phbuf"]
+    assert both[0] == pytest.approx(5.0, rel=0.01)
+    assert both[1] == pytest.approx(2.0, rel=0.01)
+    swapped = jitter.output_psds(p, f, ring_s2=0.0, vring_v2=0.0, pump_a2=0.0, refbuf_s2=0.0, temp_c=25.0,
+                                 phbuf_out_s2=3.0, phbuf_loop_s2=2.0, div_s2=0.0)["phbuf"]
+    assert swapped[1] == pytest.approx(3.0, rel=0.01)
 
 
 # INTEGRAL

@@ -18,7 +18,7 @@ NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 200e9
 NOISE_POINTS_PER_DECADE = 20
 EDGE_AT_S = 500e-12  # after one aligned edge pair has reset the detector
-SOURCES = ("ring", "reg", "r1", "pump", "refbuf")
+SOURCES = ("ring", "reg", "r1", "pump", "refbuf", "phbuf", "div")
 
 
 class JitterError(ValueError):
@@ -95,14 +95,23 @@ def pump_gain(p, f_hz):
     return (p.t_ref_s / p.icp_a) ** 2 * tracking_gain(p, f_hz)
 
 
-def output_psds(p, f_hz, ring_s2, vring_v2, pump_a2, refbuf_s2, temp_c):
-    """Excess-time PSD at the ring's output (s^2/Hz) from each source, each through its own transfer."""
+def output_psds(p, f_hz, ring_s2, vring_v2, pump_a2, refbuf_s2, temp_c, phbuf_out_s2, phbuf_loop_s2, div_s2):
+    """Excess-time PSD at a phase other than ph0 (s^2/Hz) from each source, each through its own transfer.
+
+    The phase's own buffer adds its edge noise outside the loop (phbuf_out_s2, at the ring's
+    edge rate), and ph0's buffer, which is alike, reaches every phase through the divider as
+    the reference does (phbuf_loop_s2, sampled at the reference rate). The two are independent,
+    so they add in power. The divider's edge noise reaches the detector as the reference
+    buffer's does.
+    """
     return {
         "ring": np.asarray(ring_s2) * error_gain(p, f_hz),
         "reg": np.asarray(vring_v2) * vring_gain(p, f_hz),
         "r1": r1_psd(p, f_hz, temp_c) * vctrl_gain(p, f_hz),
         "pump": np.asarray(pump_a2) * pump_gain(p, f_hz),
         "refbuf": np.asarray(refbuf_s2) * tracking_gain(p, f_hz),
+        "phbuf": np.asarray(phbuf_out_s2) + np.asarray(phbuf_loop_s2) * tracking_gain(p, f_hz),
+        "div": np.asarray(div_s2) * tracking_gain(p, f_hz),
     }
 
 

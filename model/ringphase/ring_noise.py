@@ -553,12 +553,14 @@ def group_coefficients(sources, drive, white, signed_root, bias_tau, sensitivity
     return groups
 
 
-def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_node=KICKS_A_NODE):
+def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_node=KICKS_A_NODE, extra_saves=()):
     """Free-running excess-time PSD of the ring at band, fed by its regulator from vctrl_v (model estimate).
 
     Returns white (1/Hz) and flicker (dimensionless) with S_theta(f) = (white + flicker / f) /
     (2 pi f)^2 in s^2/Hz one-sided, their parts by device group, and the figures they give.
     vring_v starts vring, and i_poly is the ring's fitted supply current against vring.
+    extra_saves are further nodes that the reference run keeps, returned with its time axis
+    as reference, beside the first kick's time and the period.
 
     The kicks run with the regulator in the deck, so a charge on a node that returns through
     vring moves the edges as it does in the IP. A kick on vring gives its own sensitivity,
@@ -577,7 +579,7 @@ def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_nod
     devices = [source for source in sources if source["group"] != "resistor"]
     terminals = [[top_node(name, nodes) for name in device["line"][1:5]] for device in devices]
     probed = sorted({node for row in terminals for node in row if node not in fixed})
-    saves = ["ph0"] + probed
+    saves = list(dict.fromkeys(["ph0"] + probed + list(extra_saves)))
 
     charge = kick_charge(sources)
     charges = {drive_node: charge, output_node: charge, "vring": VRING_KICK_SCALE * charge}
@@ -644,7 +646,7 @@ def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_nod
         power_w=power, white_kt_per_p=white_figure(total_white, power, kelvin), inverter_kt_per_p=inverter,
         lobe_samples_min=lobe_min, phase_gap=gap,
         sensitivity={node: dict(tau=s[0], h_s_per_c=s[1], ripple_s=s[2]) for node, s in sensitivity.items()},
-        noise_fit_misfit=residual,
+        noise_fit_misfit=residual, reference=(time, waves), first_kick_s=first_kick,
         cpu_s=spice.cpu_seconds() - start_cpu,
     )
 
