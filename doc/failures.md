@@ -133,7 +133,7 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - The ripple figure's frequency was read two ways: four functions of the ripple module took it as a default argument fixed when the module loaded, and four read the module's constant. A run at another frequency wrote its deck at that frequency and fitted it at 100 MHz, and at 200 MHz one ripple period holds 15 ph0 edges where the fit needs 20, so that run could not be fitted at all. The frequency is now an argument of every function on the path, and the window holds as many whole ripple periods as 20 edges need (one at 100 MHz, two at 200 MHz). The 100 MHz figures did not move (noise bench, tt: 1.0348 ps before and after).
 - The ring's noise estimate took its kick period from one cycle of a 1 ns probe run, before the ring had settled, so the planned kick phases drifted over the run, and 12 kicks a node are too few for the narrowest lobe, which holds 7 of 36 kicks at tt. The kicks also ran with vring held by an ideal source, which hides the ring's return path through the pass gate and Cdec. With the regulator in the deck, a kick on vring moves ph0 by -0.70 ps/fC at every phase of the cycle and takes four to five periods to settle, and the drive and output nodes carry about the same flat part (schematic, kick runs of the noise bench at tt). The period now comes from the mean of the settled cycles of a 6 ns probe, the kicks run four periods apart with the regulator in the deck, vring takes kicks of its own, and every device whose source sits on vring is taken against vring's sensitivity. The bench stops when a lobe has fewer than four kicks. At tt with 36 kicks a node the ring read -90.24 dBc/Hz at 1 MHz against -89.83 before, and 1.55 ps of the loop's random jitter against 1.62. With 32 kicks a node it read -88.02 against -88.57 dBc/Hz and 1.80 against 1.68 ps at ss, and -92.58 against -91.93 dBc/Hz and 1.32 against 1.42 ps at ff (`signoff sim signoff/ringphase.toml noise --corner tt`, then `ss` and `ff`, model estimate from schematic runs). The call now costs 8.1, 7.7 and 10.0 CPU-minutes at tt, ss and ff against 4.2, 3.7 and 4.3 before, most of it in the four kick runs.
 - At tt that estimate gives the ring a white phase noise of 5.44 kT/P at 218.8 uW (6.01 kT/P at 185.5 uW at ss, 5.58 at 301.9 uW at ff), below the 6.98 kT/P (6.32 at ss, 7.59 at ff) that an ideal inverter ring of the same devices reaches at that power (the bound of "Phase noise and jitter in CMOS ring oscillators", with each main device's gamma V / (V - Vt) taken from its own white noise and current at full drive). The bench prints both. The cause of the gap has not been found. The bound is written for an inverter ring on an ideal supply, while this ring is fed through the pass gate, and it has not been checked whether that accounts for the gap.
-- That figure is no bound for this ring. It is the white phase noise of a ring whose nodes charge through a saturated device at full drive, while this ring charges its nodes through 500 ohm with its devices near triode at the crossing, and a node charged through a resistor gives 2 / ln(2)^2 = 4.16 kT/P. Only kT/C, 2 kT/P, bounds every ring. The bench now prints the ideal saturated-inverter figure under that name beside the kT/C bound. The same estimator (probe, kick plan, kick response and coverage, `.noise` at 48 bias points, the same cycle sums) was run on a plain ring of five slvt inverters (8 and 6 fins, 16.5 fF a node, on VDD, every node loaded by an inverter of its own size) at tt. It reads 5.81 kT/P at 141.6 uW and 2.99 GHz against the 6.95 kT/P of the ideal formula for its devices at 0.7 V, 0.78 dB under it (model estimate, `tests/test_ring_noise.py`, about 12 CPU-seconds). The IP's ring reads 1.1 dB under its own ideal figure at tt, which is in line with the plain ring, so the estimator is not what puts the ring under the ideal figure.
+- That figure is no bound for this ring. It is the white phase noise of a ring whose nodes charge through a saturated device at full drive, while this ring charges its nodes through 500 ohm with its devices near triode at the crossing, and a node charged through a resistor gives 2 / ln(2)^2 = 4.16 kT/P. Only kT/C, 2 kT/P, bounds every ring. The bench now prints the ideal saturated-inverter figure under that name beside the kT/C bound. The same estimator (probe, kick plan, kick response and coverage, `.noise` at 48 bias points, the same cycle sums) was run on a plain ring of five slvt inverters (8 and 6 fins, 16.5 fF a node, on VDD, every node loaded by an inverter of its own size) at tt. It reads 5.81 kT/P at 141.6 uW and 2.99 GHz against the 6.95 kT/P of the ideal formula for its devices at 0.7 V, 0.78 dB under it (model estimate, the plain-ring case of `tests/test_ring_noise.py` on commit bfa8c91, about 12 CPU-seconds). The IP's ring reads 1.1 dB under its own ideal figure at tt, about as far as the plain ring, so reading under that figure is no sign of a fault of its own. Whether the plain ring's 0.78 dB comes from the estimator or from how far the kit's devices depart from the ideal inverter has not been separated.
 
 ## Loop gain
 
