@@ -65,7 +65,7 @@ def plot(path, out):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left", title="rms, 10 kHz to 125 MHz", title_fontsize=8)
-    axes.set_title(f"Phase noise at ph0 by source, {facts['model'].split('corner ')[-1]} (model estimate)",
+    axes.set_title(f"Phase noise at a phase other than ph0 by source, {facts['model'].split('corner ')[-1]} (model estimate)",
                    fontsize=10)
     run = run_in_tree(facts["run"].removeprefix("folder "))
     figure.text(0.01, 0.01, "Model estimate from simulated sensitivities and device noise.\n"
@@ -84,7 +84,7 @@ def run_in_tree(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="phase noise at ph0 by source")
+    parser = argparse.ArgumentParser(description="phase noise at a phase other than ph0 by source")
     parser.add_argument("run", help="the noise bench's run folder for the corner, or its jitter data file")
     parser.add_argument("out", help="PNG to write")
     parser.add_argument("--corner", default="tt")
