@@ -56,8 +56,7 @@ def jitter_figures(corner, parameters, band, trim, vring_lock, vctrl_lock, i_pol
     cpu_ring = spice.cpu_seconds()
     measured = jitter.measure_sources(corner, parameters, trim, vctrl_lock, i_poly, folder / "jitter")
     cpu_loop = spice.cpu_seconds()
-    phbuf = edge_noise.phbuf_noise(corner, *ring["reference"], ring["first_kick_s"], ring["period_s"],
-                                   folder / "phbuf")
+    phbuf = edge_noise.phbuf_noise(corner, *ring["probe"], ring["period_s"], folder / "phbuf")
     divider = edge_noise.divider_noise(corner, ring["period_s"], phbuf[2]["ph0"]["slew"], folder / "divider")
     print(f"# jitter CPU: ring noise {cpu_ring - cpu_start:.1f} s, loop noise decks {cpu_loop - cpu_ring:.1f} s, "
           f"phase buffer and divider edges {spice.cpu_seconds() - cpu_loop:.1f} s", file=sys.stderr)

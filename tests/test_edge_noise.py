@@ -221,11 +221,12 @@ def test_a_divider_run_whose_fb_does_not_rise_once_on_the_second_clock_edge_fail
         edge_noise.divider_noise(corner, period, 1e11, tmp_path / "divider")
 
 
-def test_a_phase_buffer_read_without_an_edge_before_the_first_kick_fails(tmp_path):
+def test_a_phase_buffer_read_without_a_whole_edge_in_the_run_fails(tmp_path):
     corner = spice.Corner("tt", folder=tmp_path)
     time = np.arange(0, 2e-9, 1e-12)
-    waves = {"ph0": ramp(time, 1.5e-9, 5e-12)}
-    with pytest.raises(edge_noise.EdgeNoiseError, match="before the first kick"):
-        edge_noise.phbuf_noise(corner, time, waves, 1.4e-9, 1 / 3e9, tmp_path / "phbuf")
+    with pytest.raises(edge_noise.EdgeNoiseError, match="half a period after"):
+        edge_noise.phbuf_noise(corner, time, {"ph0": ramp(time, 1.9e-9, 5e-12)}, 1 / 3e9, tmp_path / "phbuf")
+    with pytest.raises(edge_noise.EdgeNoiseError, match="half a period after"):
+        edge_noise.phbuf_noise(corner, time, {"ph0": ramp(time, 0.2e-9, 5e-12)}, 1 / 3e9, tmp_path / "phbuf")
     with pytest.raises(edge_noise.EdgeNoiseError, match="no ph0"):
-        edge_noise.phbuf_noise(corner, time, {}, 1.4e-9, 1 / 3e9, tmp_path / "phbuf")
+        edge_noise.phbuf_noise(corner, time, {}, 1 / 3e9, tmp_path / "phbuf")

@@ -263,15 +263,18 @@ def phbuf_devices(netlist_text):
     return top_devices(netlist_text, "Xphbuf", "phbuf", nodes)
 
 
-def phbuf_noise(corner, time, waves, first_kick_s, period, folder):
-    """ph0's rising edge through its buffer in the ring's reference kick run, in the cycle before the first kick."""
+def phbuf_noise(corner, time, waves, period, folder):
+    """ph0's last rising edge through its buffer in the ring's probe run, whose end is its most settled part.
+
+    The edge must leave half a period of the run after it, where its nodes' levels are read.
+    """
     devices = phbuf_devices(corner.netlist.read_text())
     if "ph0" not in waves:
         raise EdgeNoiseError("no ph0 wave")
-    rises = measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise")
-    rises = np.asarray(rises)[np.asarray(rises) < first_kick_s]
-    if rises.size < 2:
-        raise EdgeNoiseError("no ph0 edge a whole period before the first kick")
+    rises = np.asarray(measure.crossings(time, waves["ph0"], corner.vdd / 2, "rise"))
+    rises = rises[(rises >= time[0] + period) & (rises <= time[-1] - period / 2)]
+    if rises.size == 0:
+        raise EdgeNoiseError("no ph0 edge with a period of the run before it and half a period after it")
     return path_noise(corner, devices, PHBUF_PATH, time, waves, float(rises[-1]), period, folder)
 
 

@@ -559,8 +559,8 @@ def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_nod
     Returns white (1/Hz) and flicker (dimensionless) with S_theta(f) = (white + flicker / f) /
     (2 pi f)^2 in s^2/Hz one-sided, their parts by device group, and the figures they give.
     vring_v starts vring, and i_poly is the ring's fitted supply current against vring.
-    extra_saves are further nodes that the reference run keeps, returned with its time axis
-    as reference, beside the first kick's time and the period.
+    extra_saves are further nodes that the probe run keeps, returned with its time axis as
+    probe.
 
     The kicks run with the regulator in the deck, so a charge on a node that returns through
     vring moves the edges as it does in the IP. A kick on vring gives its own sensitivity,
@@ -579,7 +579,8 @@ def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_nod
     devices = [source for source in sources if source["group"] != "resistor"]
     terminals = [[top_node(name, nodes) for name in device["line"][1:5]] for device in devices]
     probed = sorted({node for row in terminals for node in row if node not in fixed})
-    saves = list(dict.fromkeys(["ph0"] + probed + list(extra_saves)))
+    saves = ["ph0"] + probed
+    probe_saves = list(dict.fromkeys(["ph0"] + list(extra_saves)))
 
     charge = kick_charge(sources)
     charges = {drive_node: charge, output_node: charge, "vring": VRING_KICK_SCALE * charge}
@@ -588,7 +589,9 @@ def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_nod
         return kick_deck(corner, band, vctrl_v, vring_v, ring_line, stop, plan, kicked, names, step)
 
     # PERIOD
-    time, waves, _ = kick_run(corner, folder, "probe", lambda step: make_deck([], {}, ["ph0"], PROBE_S, step), ["ph0"])
+    time, waves, _ = kick_run(corner, folder, "probe", lambda step: make_deck([], {}, probe_saves, PROBE_S, step),
+                              probe_saves)
+    probe = (time, waves)
     edges = rising_edges(time, waves, corner)
     period = settled_period(edges)
     # the last edge of the probe is its best-known phase, so the plan counts back from it
@@ -646,7 +649,7 @@ def ring_phase_noise(corner, band, vctrl_v, vring_v, i_poly, folder, kicks_a_nod
         power_w=power, white_kt_per_p=white_figure(total_white, power, kelvin), inverter_kt_per_p=inverter,
         lobe_samples_min=lobe_min, phase_gap=gap,
         sensitivity={node: dict(tau=s[0], h_s_per_c=s[1], ripple_s=s[2]) for node, s in sensitivity.items()},
-        noise_fit_misfit=residual, reference=(time, waves), first_kick_s=first_kick,
+        noise_fit_misfit=residual, probe=probe,
         cpu_s=spice.cpu_seconds() - start_cpu,
     )
 
