@@ -427,9 +427,10 @@ def test_a_plain_ring_with_a_resistor_an_even_count_or_no_load_fails():
     text = (CASES / "plain_ring.sp").read_text()
     with pytest.raises(NetlistError, match="resistor"):
         ring_noise.plain_ring_devices(text.replace("C0 p0 vss", "Rs0 p0 vss"))
-    even = text.replace("Np4 p4 p3 vdd vdd pmos_slvt l=20n nfin=8\n", "")
+    even = "\n".join(line for line in text.splitlines() if not line.startswith(("Np4 ", "Nn4 ")))
+    assert even.count("\nN") == text.count("\nN") - 2
     with pytest.raises(NetlistError, match="odd"):
-        ring_noise.plain_ring_devices(even.replace("Nn4 p4 p3 vss vss nmos_slvt l=20n nfin=6\n", ""))
+        ring_noise.plain_ring_devices(even)
     with pytest.raises(NetlistError, match="plain_load"):
         ring_noise.plain_ring_devices(text.replace(".subckt plain_load", ".subckt other_load"))
     with pytest.raises(NetlistError, match="driving p0"):

@@ -5,19 +5,19 @@
 .subckt plain_ring p0 p1 p2 p3 p4 vdd vss
 Np0 p0 p4 vdd vdd pmos_slvt l=20n nfin=8  $ p/n 8:6 as in the IP's ring stage, which evens the rise and fall
 Nn0 p0 p4 vss vss nmos_slvt l=20n nfin=6  $ small beside the node's capacitor, so the capacitor sets the delay
-Np1 p1 p0 vdd vdd pmos_slvt l=20n nfin=8
-Nn1 p1 p0 vss vss nmos_slvt l=20n nfin=6
-Np2 p2 p1 vdd vdd pmos_slvt l=20n nfin=8
-Nn2 p2 p1 vss vss nmos_slvt l=20n nfin=6
-Np3 p3 p2 vdd vdd pmos_slvt l=20n nfin=8
-Nn3 p3 p2 vss vss nmos_slvt l=20n nfin=6
-Np4 p4 p3 vdd vdd pmos_slvt l=20n nfin=8
-Nn4 p4 p3 vss vss nmos_slvt l=20n nfin=6
+Np1 p1 p0 vdd vdd pmos_slvt l=20n nfin=8  $ as stage p0
+Nn1 p1 p0 vss vss nmos_slvt l=20n nfin=6  $ as stage p0
+Np2 p2 p1 vdd vdd pmos_slvt l=20n nfin=8  $ as stage p0
+Nn2 p2 p1 vss vss nmos_slvt l=20n nfin=6  $ as stage p0
+Np3 p3 p2 vdd vdd pmos_slvt l=20n nfin=8  $ as stage p0
+Nn3 p3 p2 vss vss nmos_slvt l=20n nfin=6  $ as stage p0
+Np4 p4 p3 vdd vdd pmos_slvt l=20n nfin=8  $ as stage p0
+Nn4 p4 p3 vss vss nmos_slvt l=20n nfin=6  $ as stage p0
 C0 p0 vss 16.5f  $ with the next stage's gates and the load inverter, 3.0 GHz at tt
-C1 p1 vss 16.5f
-C2 p2 vss 16.5f
-C3 p3 vss 16.5f
-C4 p4 vss 16.5f
+C1 p1 vss 16.5f  $ as C0
+C2 p2 vss 16.5f  $ as C0
+C3 p3 vss 16.5f  $ as C0
+C4 p4 vss 16.5f  $ as C0
 .ends
 
 * NEXT STAGE
