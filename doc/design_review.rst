@@ -470,10 +470,12 @@ nothing covers yet says so.
        500 ohm. The estimator has never run on a ring that the formula
        describes.
      - moderate
-     - Not built yet. Print that figure as the ideal inverter ring's, the
-       kT/C floor as the bound, and run the estimator on a plain inverter
-       ring of the kit as a known answer.
-     - None yet. Listed in ``signoff/pending`` as ring-noise-bound.
+     - The noise bench prints that figure as the ideal saturated-inverter
+       ring's and the kT/C floor (2 kT/P) as the only bound.
+     - The estimator runs unchanged on a plain ring of five kit inverters
+       in pytest (``tests/test_ring_noise.py``), 5.81 against 6.95 kT/P at
+       tt, 0.78 dB under and inside the case's 1.5 dB. The IP's ring reads
+       5.41, 5.97 and 5.58 kT/P at tt, ss and ff, over the floor.
    * - DR-33
      - The fa bench judges the interval error at w = 44 alone. At w with
        gcd(w, 8) of 1 or 2 the grid alone gives 7/8 or 3/4 of a phase step,

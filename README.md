@@ -250,16 +250,27 @@ excess time at the ring from 10 kHz to 125 MHz (`model/ringphase/jitter.py`).
 | R1 | 4kT R1 through Z_C2 / (Z_C2 + R1 + Z_C1) | as the regulator, times \|Hreg\|² |
 | pump | `.noise` of the output current with UP and DN on, weighted by the measured reset pulse, and off | (T_ref / Icp_eff)² x \|H\|² |
 | reference buffer | input-referred `.noise` at its threshold over the input slew | \|H\|² |
+| phase buffers | each switching node of ph0's rising edge through its restorer (m, x, xb, ph0), read at its mid crossing at the end of the ring's probe run: the noise charge of the devices on the node and in series below it (`.noise` at that moment) over the window from the start of its transition, over the charging current, plus kT/C; white to half the edge rate | 1 for the phase's own buffer, \|H\|² for ph0's through the divider |
+| divider | the same on fb's rising edge (ckb, ck, X8's qb, fbq, fbb, fb) in a short divider run from reset, clocked at the ring's period with ph0's slew, fb into the detector's input stages | \|H\|² |
 
-The noise bench also prints the ring's power and its white phase noise as a
-multiple of kT/P beside the thermal bound of an ideal ring at that power
-(A. A. Abidi, "Phase noise and jitter in CMOS ring oscillators", IEEE
-JSSC 2006). The estimate reads below that bound at every corner, which an
-ideal ring cannot do, so the ring's share may be optimistic. The cause is
-not found, and the bound in the bench was written without the paper at
-hand.
+The figures are those of a phase other than ph0. Its own buffer adds its
+edge noise outside the loop, and ph0's buffer reaches it through the divider
+and the loop. Each edge's error is independent of the next, so it is white
+up to half the rate at which its edges sample it (3 GHz for a phase, 250 MHz
+through the divider). The method may overstate the buffers' share, since a
+node is read at its own mid crossing, stacked devices count in full and the
+charging current is the drain's dc current.
 
-The divider and the phase buffers are not in the estimate. The design
+The noise bench prints the ring's white phase noise in kT/P beside the kT/C
+bound of 2 kT/P and beside the figure of an ideal saturated-inverter ring at
+that power (A. A. Abidi, "Phase noise and jitter in CMOS ring oscillators",
+IEEE JSSC 2006). That figure is no bound for this ring, whose nodes charge
+through 500 ohm. The same estimator on a plain ring of five kit inverters
+reads 5.81 against 6.95 kT/P at tt (0.78 dB under, `tests/test_ring_noise.py`),
+and the IP's ring reads 5.41 against 6.98.
+
+The phase buffers and the divider take 0.16 ps at tt (0.26 at ss, 0.11 at
+ff, noise bench run alone on 69648c4) of their 0.8 ps. The design
 review's budget (2.2 ps ring, 1.6 ps R1 and pump, 0.8 ps buffers and
 divider) had no line for the regulator, and R1 alone is over its share, so
 the row is judged on the total. The stretch figure of 3 ps is missed.
