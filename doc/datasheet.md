@@ -109,36 +109,36 @@ state codes are in `doc/control.md`.
 
 ## Performance
 
-Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit aee7d88), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
+Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit e9e8861), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
 
 | row | limit | tt | ss | ff | status | bench, source |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | at most 2.5 | 0.931 | 0.622 | 1.41 | met | vco, schematic, worse of -40 and 110 C |
 | range_high (GHz) | at least 3.5 | 9.95 | 8.80 | 11.2 | met | vco, schematic, worse of -40 and 110 C |
 | band_overlap (%) | at least 5 | 79.7 | 82.5 | 81.4 | met | vco, schematic, worse of -40 and 110 C |
-| lock_tt (ps) | at most 25 | 10.5 |  |  | met | lock, schematic, whole transistor deck, ten cycles |
-| lock (ps) | at most 25 | 10.5 | 14.7 | 10.1 | met | lock, schematic, whole transistor deck, ten cycles |
+| lock_tt (ps) | at most 25 | 10.1 |  |  | met | lock, schematic, whole transistor deck, ten cycles |
+| lock (ps) | at most 25 | 10.1 | 14.7 | 9.20 | met | lock, schematic, whole transistor deck, ten cycles |
 | lock_count | at most 0 | 0 | 0 | 0 | met | lock, schematic, whole transistor deck |
-| lock_correction | at least 0.5, at most 2 | 0.816 | 0.929 | 0.803 | met | lock, schematic, whole transistor deck |
-| settling (ps) | at most 25 | 6.72 | 3.48 | 4.53 | met | loop, schematic settling run, ring and divider behavioural, fitted at the corner |
-| static_phase_error (ps) | at most 15 | 6.18 | 3.05 | 4.30 | met | loop, schematic settling run, as above |
-| model_agreement (%) | at most 20 | 4.23 | 5.65 | 2.10 | met | loop, settling run against the model |
+| lock_correction | at least 0.5, at most 2 | 0.787 | 0.929 | 0.806 | met | lock, schematic, whole transistor deck |
+| settling (ps) | at most 25 | 6.71 | 3.36 | 4.53 | met | loop, schematic settling run, ring and divider behavioural, fitted at the corner |
+| static_phase_error (ps) | at most 15 | 6.19 | 3.05 | 4.30 | met | loop, schematic settling run, as above |
+| model_agreement (%) | at most 20 | 4.35 | 5.75 | 2.10 | met | loop, settling run against the model |
 | bandwidth_low (MHz) | at least 4 | 5.63 | 9.30 | 4.38 | met | model, model fitted to schematic block runs, N = 10 to 14 |
 | bandwidth_high (MHz) | at most 12 | 6.05 | 10.7 | 4.79 | met | model, model fitted to schematic block runs, N = 10 to 14 |
 | phase_margin (deg) | at least 55 | 69.6 | 65.0 | 63.5 | met | model, model fitted to schematic block runs, N = 10 to 14 |
-| random_jitter (ps) | at most 4 | 3.09 | 2.97 | 2.94 | met | noise, model estimate from simulated sensitivities and device noise |
-| random_jitter_stretch (ps) | at most 3 | 3.09 | 2.97 | 2.94 | missed at tt (stretch) | noise, model estimate, as above |
-| supply_ripple_jitter (ps) | at most 6 | 0.349 | 2.17 | 0.872 | met | noise, schematic open-loop run with the model's transfer |
+| random_jitter (ps) | at most 4 | 3.10 | 2.98 | 2.94 | met | noise, model estimate from simulated sensitivities and device noise |
+| random_jitter_stretch (ps) | at most 3 | 3.10 | 2.98 | 2.94 | missed at tt (stretch) | noise, model estimate, as above |
+| supply_ripple_jitter (ps) | at most 6 | 0.349 | 2.17 | 0.882 | met | noise, schematic open-loop run with the model's transfer |
 | cold_start_stretch (us) | at most 5 | 9.72 | 9.72 | 9.72 | missed at tt, ss, ff (stretch) | model, the logic in Icarus around the corner's fitted plant model |
 | logic_bench | at most 0 | 0 |  |  | met | logic, logic in Icarus around the plant model |
 | logic_cases | at least 8 | 33 |  |  | met | logic, logic in Icarus around the plant model |
 | phase_spacing (ps) | at most 4 | 3.15 | 3.73 | 2.70 | met | phases, schematic, worst of 20 mismatch seeds |
 | total_power (mW) | at most 24 | 1.65 |  |  | met | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
 | fa_tie (ps) | at most 30 | 24.1 | 25.3 | 23.6 | met | fa, schematic, w = 44, mismatch seed 20 |
-| fa_range (ppm) | at most 200 | 21.7 | 109 | 8.27 | met | fa, schematic, w = 40, 41, 47, 63, and 40, 41 at 3.5 GHz at ss |
+| fa_range (ppm) | at most 200 | 21.7 | 109 | 14.1 | met | fa, schematic, w = 40, 41, 47, 63, and 40, 41 at 3.5 GHz at ss |
 | flow_violations | at most 0 | 0 |  |  | met | flow, routed logic, stock OpenROAD flow |
-| flow_slack_slow (ns) | at least 0 | 0.0548 |  |  | met | flow, routed logic, slow Liberty corner, 5 % derate |
-| flow_slack_fast (ns) | at least 0 | 0.0243 |  |  | met | flow, routed logic, fast Liberty corner, 5 % derate |
+| flow_slack_slow (ns) | at least 0 | 0.0541 |  |  | met | flow, routed logic, slow Liberty corner, 5 % derate |
+| flow_slack_fast (ns) | at least 0 | 0.0241 |  |  | met | flow, routed logic, fast Liberty corner, 5 % derate |
 | flow_derate (%) | at least 5 | 5 |  |  | met | flow, routed logic, as applied by the flow's timing |
 | trim_headroom (codes) | at least 1 | 6 | 9 | 6 | met | model, model fitted to schematic block runs, trim codes clear of either end, N = 10 to 14 |
 | phbuf_quiet (edges) | at most 0 | 0 | 0 | 0 | met | vco, schematic, assist off, ring's nodes held at common levels, 0.665 and 0.735 V, -40 and 110 C |
@@ -159,7 +159,7 @@ Planted faults, each a patch applied to a copy by the sign-off:
 |---|---|---|
 | ctrl-band-search | pass | caught by spec:logic_bench: 29 (at most 0) at tt |
 | flow-derate-typo | pass | caught by spec:flow_derate: 0.5 % (at least 5) at tt |
-| lpf-r1-decade | pass | caught by spec:phase_margin: 7.27346 deg (at least 55) at ff; 3 values from 7.2735 to 17.062, 3 outside |
+| lpf-r1-decade | pass | caught by spec:phase_margin: 7.27348 deg (at least 55) at ff; 3 values from 7.2735 to 17.062, 3 outside |
 | ring-cross-coupling | pass | caught by spec:phase_spacing: 49.7224 ps (at most 4) at ff; 3 values from 18.095 to 49.722, 3 outside |
 
 ## Figures by block
@@ -172,23 +172,23 @@ Transistor run (lock bench, schematic, whole deck):
 |---|---|---|---|
 | band | 13 | 8 | 23 |
 | trim | 9 | 10 | 8 |
-| peak phase error (ps) | 10.5 | 14.7 | 10.1 |
-| correction after the 10 ps step | 0.816 | 0.929 | 0.803 |
-| start from the deck's lock point (ps) | -0.314 | -0.0771 | 0.0397 |
-| drift before the first reference edge (ppm) | 148 | 202 | 76.2 |
+| peak phase error (ps) | 10.1 | 14.7 | 9.20 |
+| correction after the 10 ps step | 0.787 | 0.929 | 0.806 |
+| start from the deck's lock point (ps) | -0.576 | -0.0803 | -0.00750 |
+| drift before the first reference edge (ppm) | 141 | 203 | 27.9 |
 | pre-runs | 1 | 1 | 1 |
-| time step (ps) | 3 | 4.50 | 2 |
+| time step (ps) | 4.50 | 4.50 | 3 |
 
 Settling run (loop bench, schematic with behavioural ring and divider):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| peak phase error, last 32 cycles (ps) | 6.72 | 3.48 | 4.53 |
-| static phase error (ps) | 6.18 | 3.05 | 4.30 |
+| peak phase error, last 32 cycles (ps) | 6.71 | 3.36 | 4.53 |
+| static phase error (ps) | 6.19 | 3.05 | 4.30 |
 | starting phase error (ps) | 181 | 166 | 188 |
 | starting frequency offset (ppm) | 7615 | -23544 | 20200 |
 | cycles run | 264 | 435 | 211 |
-| model against the run, 80 ps step (%) | 4.23 | 5.65 | 2.10 |
+| model against the run, 80 ps step (%) | 4.35 | 5.75 | 2.10 |
 
 Loop model (model bench, fitted to schematic block runs):
 
@@ -238,7 +238,7 @@ Flying adder (fa bench, schematic):
 |---|---|---|---|
 | wrong picks, every run | 0 | 0 | 0 |
 | TIE at w = 44, peak to peak (ps) | 24.1 | 25.3 | 23.6 |
-| largest frequency error (ppm) | 21.7 | 109 | 8.27 |
+| largest frequency error (ppm) | 21.7 | 109 | 14.1 |
 | least low time of s (ps) | 94.5 | 37.6 | 129 |
 | least accumulator setup (ps) | 149 | 93.9 | 166 |
 | restore case, one-hot after (ps) | 277 | 303 | 253 |
@@ -264,9 +264,11 @@ Noise (noise bench; jitter and phase noise are model estimates):
 |---|---|---|---|
 | ring free-running at 1 MHz (dBc/Hz) | -90.3 | -88.0 | -92.6 |
 | ring power (uW) | 219 | 186 | 302 |
-| ring white noise (kT/P) | 5.41 | 5.97 | 5.59 |
-| thermal bound of an ideal ring at that power (kT/P) | 6.98 | 6.32 | 7.59 |
-| supply ripple jitter, 10 mV at 100 MHz (ps pp) | 0.349 | 2.17 | 0.872 |
+| ring white noise (kT/P) | 5.41 | 5.97 | 5.58 |
+| ideal saturated-inverter ring at that power, no bound here (kT/P; kT/C bound 2) | 6.98 | 6.32 | 7.59 |
+| phase buffer, white time noise of one ph0 rising edge (fs rms) | 360 | 490 | 284 |
+| divider, white time noise of one fb rising edge (fs rms) | 286 | 489 | 173 |
+| supply ripple jitter, 10 mV at 100 MHz (ps pp) | 0.349 | 2.17 | 0.882 |
 | ripple left on vring (mV) | 0.114 | 0.0479 | 0.145 |
 
 ## Other figures that have no row
@@ -302,8 +304,9 @@ Power bench at tt (schematic), in mW, from the same run.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so random jitter is an estimate from simulated sensitivities and
-device noise (noise bench, N = 12 at its lock point). The divider and the
-phase buffers are not in the estimate.
+device noise (noise bench, N = 12 at its lock point). The figures are those
+of a phase other than ph0, which carries its own buffer's noise outside the
+loop and ph0's buffer's noise through the divider and the loop.
 
 Noise bench, ps rms from 10 kHz to 125 MHz, from the same run.
 
@@ -314,7 +317,9 @@ Noise bench, ps rms from 10 kHz to 125 MHz, from the same run.
 | R1 | 1.89 | 1.70 | 1.78 |
 | pump | 0.493 | 0.531 | 0.409 |
 | reference buffer | 0.0444 | 0.0552 | 0.0318 |
-| total | 3.09 | 2.97 | 2.94 |
+| phase buffers | 0.141 | 0.207 | 0.107 |
+| divider | 0.0762 | 0.151 | 0.0417 |
+| total | 3.10 | 2.98 | 2.94 |
 
 ## Control logic flow
 
@@ -323,8 +328,8 @@ Flow bench (routed logic, stock OpenROAD flow), from the same run.
 | figure | tt |
 |---|---|
 | routing and DRC violations | 0 |
-| worst slack, slow corner (ns) | 0.0548 |
-| worst slack, fast corner (ns) | 0.0243 |
+| worst slack, slow corner (ns) | 0.0541 |
+| worst slack, fast corner (ns) | 0.0241 |
 | derate, early and late (%) | 5 |
 | worst slack of the Gray bus into the synchroniser, one fb period (ns) | 2.70 |
 
@@ -347,18 +352,18 @@ do not come from one netlist until the study runs again (`signoff/pending`).
 | range_low | +43.5 % | +43.6 % |
 | range_high | +151.6 % | +135.2 % |
 | band_overlap | +1494.4 % | +1532.5 % |
-| lock_tt | +58.1 % | +56.1 % |
+| lock_tt | +59.7 % | +56.1 % |
 | lock | +41.2 % | +38.3 % |
 | lock_count | +0 (abs.) | +0 (abs.) |
 | lock_correction | +53.6 % | +53.7 % |
-| settling | +73.1 % | +81.3 % |
+| settling | +73.2 % | +81.3 % |
 | static_phase_error | +58.8 % | +70.4 % |
-| model_agreement | +71.8 % | +60.4 % |
+| model_agreement | +71.3 % | +60.4 % |
 | bandwidth_low | +9.4 % | +7.8 % |
 | bandwidth_high | +10.8 % | +10.0 % |
 | phase_margin | +15.4 % | +15.0 % |
-| random_jitter | +22.7 % | +23.8 % |
-| random_jitter_stretch | -3.1 % | -1.6 % |
+| random_jitter | +22.6 % | +23.8 % |
+| random_jitter_stretch | -3.2 % | -1.6 % |
 | supply_ripple_jitter | +63.8 % | +57.6 % |
 | cold_start_stretch | -94.4 % | -94.4 % |
 | logic_bench | +0 (abs.) | missing |
@@ -368,8 +373,8 @@ do not come from one netlist until the study runs again (`signoff/pending`).
 | fa_tie | +15.7 % | +19.8 % |
 | fa_range | +45.3 % | +63.5 % |
 | flow_violations | +0 (abs.) | missing |
-| flow_slack_slow | +0.0548 (abs.) | missing |
-| flow_slack_fast | +0.0243 (abs.) | missing |
+| flow_slack_slow | +0.0541 (abs.) | missing |
+| flow_slack_fast | +0.0241 (abs.) | missing |
 | flow_derate | +0.0 % | missing |
 | trim_headroom | +500.0 % | +600.0 % |
 | phbuf_quiet | +0 (abs.) | missing |
