@@ -34,6 +34,12 @@ With 750 ohm stage resistors Kv/f at 0.40 V falls to 1.75 /V, but the curve turn
   lock point, by a count around the locked vctrl, a finer band step or a lower target at ff. The
   model judges bandwidth and margin at the lock point's extremes (band residual, count step and
   drift after lock).
+- A correction in the logic is the cheapest form of the count at the lock point. The band search
+  already knows how far the chosen band's count at the target lies from N x f_ref, and Kv/f
+  depends on vring alone, so the trim can scale the counted Kv by 1 + k x (that offset), with k
+  near 6.5 (the review read 5.2 to 8.2 over the corners). The residual is then about 4 % at half
+  a band, and the drift after lock is left to the bandwidth's margin, which the model must show
+  at the drift's end.
 - The trim's target Icp x Kv / N rises with the filter's lower impedance (RJ-1): R1 from 3.0 to
   2.0 k, C1 from 70 to 105 pF and C2 from 1.5 to 2.25 pF with the target at 3 uA x 5 GHz/V. The
   pump's unit DAC is sized from each corner's Kv at the target, crossings and temperature ends
