@@ -180,6 +180,8 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - The 25 items in kit cells are those listed above plus 2 GATE.ACTIVE.S.4 in AO211x2, which the grown block places in two orientations: V1.S.4 (4), V0.S.1 (2) and LIG.SDT.S.8 (2) in DFFASRHQNx1, V0.S.1 (2) and LIG.LISD.S.7 (8) in TIEHIx1, and V0.S.1 (1) and LIG.LISD.S.7 (4) in TIELOx1. The 5 in via masters are V2.M3.AUX.2 (1), V4.M5.AUX.2 (2) and V5.M6.AUX.2 (2), now in the on-track masters VIA23_1_3_36_36_M3_M4 and VIA45_1_2_58_58_M3_M4 and in via5_6_120_288_1_2_58_322. They are the deck and kit artefacts sorted above. LVS was not run.
 - The logic with both watches and ph_en (2,628 cells) went through the flow bench and the deck once more on the merge of the two changes (283163b): the flow rows met (slacks 0.0548 and 0.0243 ns, Gray bus 2.697 ns, 452.7 CPU-seconds), and the deck reported the same 30 items, all in the kit cells and via masters above and none at the top, in 7.2 CPU-minutes (`make ... drc` after `signoff sim signoff/ringphase.toml flow`, two cores).
 
+- The detailed route takes about 300 of the flow bench's 530 CPU-seconds, and the derate fault runs it again. Its first two passes take 130 to 146 CPU-seconds each (about 400 violations after the first, under 40 after the second), and neither a lower placement density (0.35 against 0.45) nor a larger die (34 um square at 0.40) brought the first pass nearer zero (399 and 450 violations, flow bench at tt 566 and 573 CPU-seconds against 532), so the floorplan was kept.
+
 ## Pump trim range
 
 - At ff and 110 C with rfac = cfac = 0.8 the model bench read bandwidth_low 3.85 MHz at N = 11 and 3.94 MHz at N = 10, under the 4 MHz of the row, with the trim at its top code 15 for every N (model, `signoff sim signoff/ringphase.toml model --corner ff --at temp=110 --at rfac=0.8 --at cfac=0.8` on the four-bit tree). The hot ff ring's Kv at its lock point is 3.8 to 4.7 GHz/V, and the logic's count reads 4.1 to 5.5 GHz/V, so the law asks for codes 15 to 22. The cause was a unit range too narrow for the hot ff ring's low Kv. The top code was also taken at tt and 110 C.
