@@ -309,15 +309,7 @@ Cw_ph0 ph0 0 {{0.15f*wload*cfac}}
 Cw_fb fb 0 {{0.15f*wload*cfac}}
 Cw_fbn fbn 0 {{0.15f*wload*cfac}}
 .option method=trap klu
-.save {vectors}
-.tran 1p {stop:.6e} 0 {step:g}
-.control
-run
-wrdata divider.dat {vectors}
-echo RUN DONE
-.endc
-.end
-"""
+{spice.transient_tail(vectors, stop, step, "divider.dat")}"""
 
 
 def divider_noise(corner, period, ph0_slew, folder, n=DIVIDER_N):

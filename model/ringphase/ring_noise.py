@@ -151,15 +151,7 @@ def kick_deck(corner, band, vctrl_v, vring_v, ring_line, stop_s, plan, charges, 
 {supplies()}{regulator_lines(vctrl_v, vring_v)}{ring_line}
 Xphbuf {PHASES} {PH} vdd vdd 0 phbuf
 {tuning_loads()}{kick_sources(plan, charges)}{ring_kick(vring_v)}.option method=trap klu
-.save {vectors}
-.tran 1p {stop_s:.6e} 0 {step:g}
-.control
-run
-wrdata kicks.dat {vectors}
-echo RUN DONE
-.endc
-.end
-"""
+{spice.transient_tail(vectors, stop_s, step, "kicks.dat")}"""
 
 
 def kick_run(corner, folder, name, make_deck, saves, steps=KICK_STEPS):
@@ -695,15 +687,7 @@ VLOAD vload 0 {corner.vdd:g}
 Xring {' '.join(nodes)} plain_ring
 {loads}{kick_sources(plan, charges)}.ic {start}
 .option method=trap klu
-.save {vectors}
-.tran 1p {stop_s:.6e} 0 {step:g}
-.control
-run
-wrdata kicks.dat {vectors}
-echo RUN DONE
-.endc
-.end
-"""
+{spice.transient_tail(vectors, stop_s, step, "kicks.dat")}"""
 
 
 def mean_supply_current(time, current, edges):

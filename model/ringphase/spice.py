@@ -135,6 +135,19 @@ ERROR_PATTERNS = [
 ]
 
 
+def transient_tail(vectors, stop_s, step, data):
+    """The end of a transient deck: save and write the vectors, then the run's done marker."""
+    return f""".save {vectors}
+.tran 1p {stop_s:.6e} 0 {step:g}
+.control
+run
+wrdata {data} {vectors}
+echo RUN DONE
+.endc
+.end
+"""
+
+
 def run(deck_text, folder, name, done_marker="RUN DONE"):
     """Run one deck in its own folder with one thread and fail on any error in its log.
 
