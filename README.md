@@ -489,6 +489,13 @@ Another job of two cores ran beside it, and the benches that nothing has
 changed since the run of aee7d88 read 15 to 21 % more than there (vco 32.4
 against 28.2, phases 9.7 against 8.2, the flow 9.3 against 7.7 CPU-minutes).
 
+A second whole run, `.ci/run` on a clean clone of d360f37 (the same benches
+and cells, documents only after e9e8861) with nothing else beside it, ended
+SIGNOFF PASS in 2,112 s and took 194.2 CPU-minutes with the faults, inside
+the budget of 200, its longest call 12.7 CPU-minutes (fa at ff). The margin
+is thin, and the two runs show that the machine's load alone moves the total
+by about 15 %.
+
 Since the run of aee7d88 a run that stalls keeps what it finished and hands
 a short window to the next shorter step (`ringphase.handoff`,
 `doc/failures.md`). The lock bench keeps 4.5 ps at tt and runs at 3 ps at ff,
