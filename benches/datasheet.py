@@ -18,6 +18,9 @@ END = "<!-- end of results -->"
 # bench and source of every row's figure
 SOURCES = {
     "trim_headroom": ("model", "model fitted to schematic block runs, trim codes clear of either end, N = 10 to 14"),
+    "bandwidth_held_low": ("held", "model fitted to schematic block runs at -40 and 110 C, codes of each end run at the other, N = 10 to 14"),
+    "bandwidth_held_high": ("held", "as bandwidth_held_low"),
+    "phase_margin_held": ("held", "as bandwidth_held_low"),
     "phbuf_quiet": ("vco", "schematic, assist off, ring's nodes held at common levels, 0.665 and 0.735 V, -40 and 110 C"),
     "vmon_hysteresis": ("vmon", "schematic, both temperature and supply ends, no mismatch and seed 20"),
     "vmon_margin": ("vmon", "schematic, both temperature and supply ends, no mismatch and seed 20"),
@@ -112,6 +115,13 @@ DETAILS = [
         ("unit_ua_trim00", "pump unit at trim 0 (uA)"),
         ("unit_ua_trim31", "pump unit at trim 31 (uA)"), ("trim_headroom_min", "trim codes clear of either end, least over N"),
         ("cold_start_us", "cold start, N = 12 (us)")]),
+    ("held", "Codes held across the temperature range (held bench, model fitted to schematic block runs at -40 and 110 C)", [
+        *[(f"warming_bw_mhz_n{n}", f"bandwidth at N = {n}, calibrated at -40 C, run at 110 C (MHz)") for n in range(10, 15)],
+        *[(f"cooling_bw_mhz_n{n}", f"bandwidth at N = {n}, calibrated at 110 C, run at -40 C (MHz)") for n in range(10, 15)],
+        *[(f"{move}_pm_deg_n{n}", f"phase margin at N = {n}, {label} (deg)") for move, label in
+          (("warming", "warming"), ("cooling", "cooling")) for n in range(10, 15)],
+        ("warming_efficiency", "pump pulsed gain / dc current at 110 C, N = 12, trim of -40 C"),
+        ("cooling_efficiency", "pump pulsed gain / dc current at -40 C, N = 12, trim of 110 C")]),
     ("phases", "Phases (phases bench, schematic)", [
         ("spacing_err_ps", "worst adjacent spacing error, 20 seeds (ps)"),
         ("spacing_err_nominal_ps", "without mismatch (ps)"), ("duty_max_pct", "highest phase duty (%)"),

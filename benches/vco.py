@@ -1,5 +1,4 @@
 import argparse
-import copy
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from ringphase import spice, tuning
 from ringphase.measure import MeasurementError, crossings, full_swing_edges, full_swing_rises, in_ring_order
 from ringphase.netlist import Flattener, NetlistError
 from ringphase.ring import nearest_band, phy_loads
-from ringphase.spice import Corner, SimulationError, read_wrdata, record_cpu
+from ringphase.spice import Corner, SimulationError, at_temperature, read_wrdata, record_cpu
 
 BANDS = tuning.BANDS
 PHASES = 8
@@ -303,18 +302,6 @@ def drift_settle(step):
     # The probe's walked readings came out up to 4 % slow at ss and -40 C, 1.4 ns after a
     # 100 mV step, so the drift deck's level steps wait about three times longer.
     return 1.5e-9 + 30e-9 * abs(step)
-
-
-def at_temperature(corner, temp):
-    """A copy of the corner whose decks run at temp, through a header of its own."""
-    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", corner.header.read_text(), flags=re.M)
-    if count != 1:
-        raise SimulationError(f"{corner.header} holds {count} .temp lines, one is needed")
-    other = copy.copy(corner)
-    other.header = corner.folder / f"header_temp{temp:g}.spice"
-    other.header.write_text(text)
-    other.temp = temp
-    return other
 
 
 def drift(corner, table):

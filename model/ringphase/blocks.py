@@ -151,7 +151,8 @@ def tuning_run(corner, segments, name, measure_s=MEASURE_S):
     folder = corner.folder / "model" / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(KIT, folder)
-    spice.run_stepped(lambda step: tuning_deck(corner, segments, measure_s, step), folder, "tuning", TUNING_STEPS)
+    steps = getattr(corner, "tuning_steps", TUNING_STEPS)
+    spice.run_stepped(lambda step: tuning_deck(corner, segments, measure_s, step), folder, "tuning", steps)
     return tuning_results(corner, folder / "tuning.dat", segments, name, measure_s)
 
 

@@ -113,15 +113,10 @@ def unit_law(corner):
 
 # CALIBRATED LOOP
 
-def calibrate(corner, ns=ALL_N):
-    """Bands, trims and loop parameters for each N as the logic's calibration would leave them.
-
-    Every block is measured at the corner: the filter as built, the preset levels, the ring's
-    bands, the regulator loaded by the N = 12 band's ring, the pump's unit law and its pulsed
-    gain at N = 12.
-    """
-    if GAIN_N not in ns:
-        raise ValueError(f"the pump's pulsed gain is measured at N = {GAIN_N}, which {list(ns)} leaves out")
+def calibration_codes(corner, ns=ALL_N):
+    """Bands, Kv counts and trims for each N as the logic's calibration would leave them, with the
+    blocks measured on the way: the filter as built, the preset levels, the ring's bands, the
+    regulator loaded by the N = 12 band's ring and the pump's unit law."""
     filter_values = blocks.filter_as_built(corner)
     levels = pump.preset_levels(corner)
     window_range = (levels["lo"], levels["hi"])
@@ -135,19 +130,25 @@ def calibrate(corner, ns=ALL_N):
     reg = blocks.regulator(corner, fits[bands[GAIN_N]]["i_poly"], reg_levels)
     reg_vring = dict(zip(("lo", "mid", "hi"), reg["vring"]))
 
-    law_a = unit_law(corner)
-    unit_top = pump_unit_a(corner, TRIM_MAX)
-    gain = pump.pulsed_gain(corner, GAIN_N, trim_code(kv_logic(fits[bands[GAIN_N]], reg_vring)), vmid(corner),
-                            "model_gain")
-    efficiency = gain["efficiency"]
-
     rows = {}
     for n in ns:
         fit = fits[bands[n]]
         kv = kv_logic(fit, reg_vring)
-        trim = trim_code(kv)
-        parameters, vring_lock = loop_row(n, fit, trim, law_a, efficiency, filter_values, reg, window_range)
-        rows[n] = dict(band=bands[n], fit=fit, kv_logic=kv, trim=trim, parameters=parameters, vring_lock=vring_lock)
+        rows[n] = dict(band=bands[n], fit=fit, kv_logic=kv, trim=trim_code(kv))
     return dict(filter=filter_values, levels=levels, window_range=window_range, middle=middle, ratio=ratio, law=law,
-                fits=fits, reg=reg, reg_levels=reg_levels, reg_vring=reg_vring, unit_law=law_a, unit_top=unit_top, gain=gain,
-                efficiency=efficiency, rows=rows)
+                fits=fits, reg=reg, reg_levels=reg_levels, reg_vring=reg_vring, unit_law=unit_law(corner), rows=rows)
+
+
+def calibrate(corner, ns=ALL_N):
+    """Calibration's codes and the loop parameters for each N, with the pump's pulsed gain measured
+    at N = 12 on its own trim."""
+    if GAIN_N not in ns:
+        raise ValueError(f"the pump's pulsed gain is measured at N = {GAIN_N}, which {list(ns)} leaves out")
+    loop = calibration_codes(corner, ns)
+    loop["unit_top"] = pump_unit_a(corner, TRIM_MAX)
+    loop["gain"] = pump.pulsed_gain(corner, GAIN_N, loop["rows"][GAIN_N]["trim"], vmid(corner), "model_gain")
+    loop["efficiency"] = loop["gain"]["efficiency"]
+    for n, row in loop["rows"].items():
+        row["parameters"], row["vring_lock"] = loop_row(n, row["fit"], row["trim"], loop["unit_law"], loop["efficiency"],
+                                                        loop["filter"], loop["reg"], loop["window_range"])
+    return loop

@@ -1,3 +1,4 @@
+import copy
 import os
 import re
 import resource
@@ -75,6 +76,18 @@ class Corner:
         # 10 Gohm on every node gives dynamic nodes a dc level and leaks 40 pA at 0.4 V; the NaN
         # that the -40 C operating point can show is a Newton runaway that gmin stepping rescues
         return f".include {self.header}\n.include {self.netlist}\n.option rshunt=1e10\n"
+
+
+def at_temperature(corner, temp):
+    """A copy of the corner whose decks run at temp, through a header of its own."""
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", corner.header.read_text(), flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{corner.header} holds {count} .temp lines, one is needed")
+    other = copy.copy(corner)
+    other.header = corner.folder / f"header_temp{temp:g}.spice"
+    other.header.write_text(text)
+    other.temp = temp
+    return other
 
 
 def local_cells_text():
