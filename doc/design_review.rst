@@ -490,6 +490,11 @@ nothing covers yet says so.
        fa-sweep`` on 6f4c833), and w = 41 with the ring at 3.5 GHz reads
        36.5 ps against its 35.7 ps step (fa bench at ss on 15682a8), so
        the case stays listed in ``signoff/pending`` as fa-step-margin.
+   * - DR-34
+     - Calibrated at -40 C and run at 110 C, ff reads 3.3 MHz, since Kv falls.
+     - serious
+     - Half the pump's reference from a PTAT core.
+     - Held bench rows at tt, ss and ff.
    * - RJ-1
      - The plan scales the pump's unit DAC by 2.4 to pay for a 1.5 times lower
        R1, but the trim sets the unit from the measured Kv so that Icp x Kv / N

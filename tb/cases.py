@@ -251,9 +251,15 @@ class Bench:
         ring = self.plant.ring
         return min(range(32), key=lambda b: abs(ring.frequency_hz(b, ring.vmid) - self.target_hz(n)))
 
-    def expected_trim(self, band):
-        kv = self.plant.ring.kv_hz_per_v(band, self.plant.ring.vmid)
-        return plant_model.ideal_trim(self.params, kv), kv
+    def expected_trims(self, band, n):
+        """The law's trims for the Kv that the logic counts between the preset's two levels, from one
+        fb count under to one count over, and that Kv."""
+        levels = self.params["preset_levels_v"]
+        ring = self.plant.ring
+        kv = (ring.frequency_hz(band, levels["11"]) - ring.frequency_hz(band, levels["01"])) / plant_model.KV_SPAN_V
+        delta = kv * plant_model.KV_SPAN_V * plant_model.KV_COUNT_CYCLES / (n * self.params["f_ref_hz"])
+        trims = [plant_model.ideal_trim(kv * (delta + step) / delta) for step in (1, 0, -1)]
+        return trims, kv
 
 
 def check(condition, message):
@@ -312,12 +318,14 @@ async def check_cold_start(dut, n):
     record(f"cold_start_n{n}_us", us)
     band = int(dut.band.value)
     nearest = bench.nearest_band(n)
-    trim, kv = bench.expected_trim(band)
+    trims, kv = bench.expected_trims(band, n)
+    trim = trims[1]
     loop_gain = plant_model.unit_a(bench.params, int(dut.trim.value)) * kv / plant_model.KV_TARGET
     dut._log.info("N = %d: locked %.2f us after reset release on band %d (nearest %d), trim %d (law %d), "
                   "unit x Kv / target %.3f", n, us, band, nearest, int(dut.trim.value), trim, loop_gain)
     check(abs(band - nearest) <= 1, f"N = {n}: band {band}, nearest at vmid is {nearest}")
-    check(abs(int(dut.trim.value) - trim) <= 1, f"N = {n}: trim {int(dut.trim.value)}, Kv {kv:.3g} Hz/V needs {trim}")
+    check(trims[0] <= int(dut.trim.value) <= trims[-1],
+          f"N = {n}: trim {int(dut.trim.value)}, Kv {kv:.3g} Hz/V needs {trims[0]} to {trims[-1]}")
     await hold_lock(bench, 10)
     low, high = bench.params["window_v"]
     check(low <= bench.plant.vctrl <= high, f"N = {n}: locked with vctrl {bench.plant.vctrl:.3f} V outside the window")
@@ -430,11 +438,12 @@ async def check_kv_trim(dut, n, spread):
     bench, _ = await cold_start(dut, n, params)
     band = int(dut.band.value)
     trim = int(dut.trim.value)
-    expected, kv = bench.expected_trim(band)
+    trims, kv = bench.expected_trims(band, n)
+    expected = trims[1]
     loop_gain = plant_model.unit_a(params, trim) * kv / plant_model.KV_TARGET
     dut._log.info("Kv %.3g Hz/V on band %d: trim %d, expected %d, unit x Kv / target %.3f",
                   kv, band, trim, expected, loop_gain)
-    check(abs(trim - expected) <= 1, f"trim {trim} against {expected} for Kv {kv:.3g} Hz/V")
+    check(trims[0] <= trim <= trims[-1], f"trim {trim} against {trims[0]} to {trims[-1]} for Kv {kv:.3g} Hz/V")
     check(0.85 <= loop_gain <= 1.15, f"unit x Kv is {loop_gain:.3f} of the target")
     await hold_lock(bench, 3)
     return trim

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # the trim law is the model's own, so the model's folder goes on the path for Icarus runs too
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from ringphase.codes import TRIM_MAX, TRIM_RESET, UNIT_KV_TARGET as KV_TARGET  # noqa: E402
+from ringphase.codes import KV_COUNT_CYCLES, KV_SPAN_V, TRIM_MAX, TRIM_RESET, UNIT_KV_TARGET as KV_TARGET, unit_current_a  # noqa: E402
 
 LOCK_TIMEOUT_US = 60  # cold start to lock, longest wait of a case
 
@@ -58,9 +58,13 @@ def unit_a(params, trim):
     return params["unit_base_a"] + params["unit_step_a"] * trim
 
 
-def ideal_trim(params, kv_hz_per_v):
-    """Trim code whose dc unit x Kv lies nearest to KV_TARGET."""
-    return min(range(TRIM_MAX + 1), key=lambda t: abs(unit_a(params, t) * kv_hz_per_v - KV_TARGET))
+def ideal_trim(kv_hz_per_v):
+    """Trim code whose unit at 25 C x Kv lies nearest to KV_TARGET.
+
+    The pump's reference follows absolute temperature, so the plant's own unit at its corner is not
+    the one the logic's law aims at.
+    """
+    return min(range(TRIM_MAX + 1), key=lambda t: abs(unit_current_a(t) * kv_hz_per_v - KV_TARGET))
 
 
 class Ring:

@@ -103,11 +103,12 @@ def test_plant_holds_the_model_trim_law():
 
 def test_ideal_trim_follows_the_law():
     # the plant's unit is 0.8 uA + 0.12 uA x trim, so 1.35 uA lies nearest trim 5 and 1.33 uA trim 4
-    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 1.35e-6) == 5
-    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 1.33e-6) == 4
-    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 0.8e-6) == 0
-    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 3.0e-6) == 18
-    assert plant_model.ideal_trim(PARAMS, plant_model.KV_TARGET / 9.0e-6) == 31
+    assert plant_model.ideal_trim(plant_model.KV_TARGET / 1.35e-6) == 5
+    assert plant_model.ideal_trim(plant_model.KV_TARGET / 1.33e-6) == 4
+    assert plant_model.ideal_trim(plant_model.KV_TARGET / 0.8e-6) == 0
+    assert plant_model.ideal_trim(plant_model.KV_TARGET / 3.0e-6) == 18
+    assert plant_model.ideal_trim(plant_model.KV_TARGET / 9.0e-6) == 31
+
 
 
 def rtl_limits():
@@ -125,7 +126,7 @@ def test_rtl_trim_chain_picks_the_nearest_unit():
     for product in range(150, 900):
         code = sum(product < limit for limit in limits)
         kv = product * PARAMS["f_ref_hz"] / codes.KV_COUNT_CYCLES / codes.KV_SPAN_V
-        ideal = plant_model.ideal_trim(PARAMS, kv)
+        ideal = plant_model.ideal_trim(kv)
 
         def miss(trim):
             return abs(plant_model.unit_a(PARAMS, trim) * kv - plant_model.KV_TARGET)

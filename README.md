@@ -13,7 +13,7 @@ ref 250M -> refbuf -> pfd -> cp -> lpf (vctrl) -> reg (vring) -> ring -> phbuf -
                        ^      ^ Icp = N x unit(trim)  ^ ib         ^ band[4:0]       |
                        |      |  preset (vset) -> cp  |                              +-> fa -> fa_out
                        +- fb -+--------------- div (N = 10..14, from ph0) <-----------+    ^ w[5:0]
-bias: 20 uA in, 20 uA to cp, reg and preset
+bias: 20 uA in to reg, preset and 8 uA of cp; a PTAT core gives cp the other 12 uA at 25 C
 vmon: window comparator on vctrl -> vlo, vhi -> ctrl
 ctrl (ref clock): registers, sequencer, band search, Kv trim, lock detector, FA release,
                   reference and window watches, phase buffers' assist enable (phen)
@@ -148,13 +148,51 @@ the edges of a real detector the pump delivers only about 0.6 (ff) to 0.8
 (ss) of its dc current per second of phase error, because its current takes
 part of each pulse to build up, so the model takes this pulsed gain,
 measured at N = 12 on its calibrated trim, and the trim law holds the dc
-unit x Kv at 2.9 uA x 5 GHz/V, which puts the lowest and highest bandwidth
+unit at 25 C x Kv at 2.9 uA x 5 GHz/V, which puts the lowest and highest bandwidth
 about equally far inside their limits. The trim runs from 0 to 31, and the
 model bench prints the codes left between the chosen trim and the nearer end
 of that range for the worst N (trim_headroom_min), which the project's own row
 trim_headroom holds to at least one. The model bench measures these blocks itself
 at every corner, and the noise bench measures the same blocks again for
 N = 12. The datasheet gives the bandwidth, margin and trim at every N.
+
+### Loop gain over temperature
+
+The logic counts Kv and sets the trim once, at start, and the die then moves
+with the codes held. At a fixed output frequency the ring's Kv falls by a
+third or more from -40 to 110 C. So 60 % of the pump's reference comes from
+a PTAT core in the bias block, and the unit rises as Kv falls. Two rvt devices
+of 128 and 1024 fins in weak inversion set n kT/q ln 8 across Rp, and stacked
+lvt mirrors give the pump 12 uA of its 20 uA at 25 C. The other 8 uA is a
+mirror of the 20 uA input. The pump's reference is 17.2, 19.8 and 23.3 uA at
+-40, 25 and 110 C (tt, 0.70 V, a deck of the bias cell alone). Rp carries
+rfac as R1 does, so the PTAT share of R1 x Icp does not move with the resistor
+spread. The trim law and the codes are unchanged, since the Kv count does not
+see the pump's reference.
+
+The held bench (`benches/held.py`) runs the logic's calibration at -40 and
+at 110 C on the corner's process, supply and passives. It judges each
+calibration's bands and trims at the other temperature, with the ring's
+tuning of those bands, the regulator, the pump's unit law and its pulsed gain
+on the held trim all measured there. Its rows (the project's own
+bandwidth_held_low, bandwidth_held_high and phase_margin_held) hold the
+specification's bandwidth and margin limits over that move. Its tuning runs
+start at 3 ps, where the model bench uses 2 ps. At tt that read the bands 160
+to 540 ppm slower, chose the same bands and trims, moved every bandwidth by
+under 0.5 % and cost 490.8 against 715.8 CPU-seconds (both benches run
+side by side outside signoff, `benches/held.py --corner tt`).
+
+| corner | codes of -40 C run at 110 C (MHz) | codes of 110 C run at -40 C (MHz) | least margin (deg) |
+|---|---|---|---|
+| tt | 5.09 to 5.69 | 6.62 to 7.37 | 69.3 |
+| ss | 6.45 to 7.45 | 7.72 to 8.84 | 67.0 |
+| ff | 4.46 to 4.89 | 6.04 to 6.68 | 63.7 |
+
+The table is from `signoff sim signoff/ringphase.toml held --corner C` on
+the cells of this section (model fitted to schematic block runs, N = 10 to
+14). With the pump's reference all from the 20 uA input the same bench read
+3.32 MHz at ff warming and 12.72 MHz at ss cooling. The whole run named
+under Results gives the rows at every corner.
 
 ### Phase spacing and duty
 

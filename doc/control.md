@@ -82,9 +82,11 @@ start.
 
 - Band code b switches in b units of capacitance on every ring node, so the
   frequency falls as the code rises.
-- The pump runs N units (icp[3:0] = N) of unit = 0.8 uA + 0.12 uA x trim,
-  for trim = 0 to 31. The trim is chosen so that the dc unit x Kv is
-  2.9 uA x 5 GHz/V. With real pulses the pump delivers 0.57 to 0.79 of its
+- The pump runs N units (icp[3:0] = N) of unit = 0.8 uA + 0.12 uA x trim
+  at 25 C, for trim = 0 to 31. The trim is chosen so that that unit x Kv is
+  2.9 uA x 5 GHz/V. Half of the pump's reference follows absolute
+  temperature, so after calibration the unit rises as the ring's Kv falls,
+  and the law does not see it. With real pulses the pump delivers 0.57 to 0.79 of its
   dc current per second of phase error (model bench, every corner), so the
   loop gain comes out between 1.7 and 2.3 uA x 5 GHz/V. The product is set
   so that the lowest bandwidth (ff) and the highest (ss) lie about equally

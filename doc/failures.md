@@ -237,3 +237,14 @@ These came from `make crossings` (see `doc/crossings.md`). None of them is a blo
 - The loop bench's settling run at tt and ss now goes at 20 ps in windows of 100 ns, and a stall hands one reference cycle to 10 ps. At tt it stalled three times (169, 273 and 277 ns in) and at ss not at all. Against the run at 10 ps: settle_pe_ps 6.710 against 6.718 and 3.364 against 3.477, spe_ps 6.187 against 6.179 and 3.049 against 3.051, settle_slope_ps 0.0281 against 0.0285 and -0.0221 against -0.0246, model_err_pct 4.354 against 4.228 and 5.748 against 5.649, model_offset_na 21.12 against 21.09 and 13.44 against 13.45, at tt and ss. The calls took 406.9 against 525.4 and 563.5 against 750.4 CPU-seconds, the settling runs 322.7 against 433.8 and 469.4 against 649.7 (`signoff sim signoff/ringphase.toml loop --corner tt`, then `ss`, schematic). With replays in place of windows a run at tt replayed 257 and 190 ns, about a third of its own length.
 - At ff the run at 20 ps stalled thirteen times in its first 100 ns, every one to four reference cycles during pull-in, and with a window of 40 ns at 10 ps after each stall it still stalled 0.07 to 14 ns after going back to 20 ps, six times by 229 ns. The settling run at ff keeps 10 ps, where it holds, and read the same figures to the last digit through the handoff (480.5 against 517.3 CPU-seconds).
 - The lock bench's main run simulated again the first 4 ns of its last pre-run, whose deck it shares up to the divider's release. It now starts from that pre-run's nodes 50 ps before the release (3.95 ns), with the pre-run's waves ahead of its own. The main run's accepted time points fell by 8.4 % at every corner (10492 to 9609 at tt, 10508 to 9625 at ss, 15827 to 14505 at ff). The machine's load moved the calls' CPU time by more than that (fit runs, which did not change, read 18 to 35 % more than in the runs before), so the saving was not seen in CPU time: the main runs took 361.2, 335.9 and 516.8 CPU-seconds against 349.0, 331.7 and 530.2. Against the main run from 0: tr_pe_ps 10.070 against 10.072, 14.697 against 14.697 and 9.198 against 9.300, tr_correction 0.787 against 0.787, 0.929 against 0.929 and 0.806 against 0.798, tr_start_ps -0.576 against -0.573, -0.080 against -0.077 and -0.008 against -0.005, tr_slope_ps 0.003 against 0.003, 0.199 against 0.198 and -0.103 against -0.076, at tt, ss and ff (`signoff sim signoff/ringphase.toml lock --corner C`, schematic). At ff the restart moved the main run's one stall from 36.44 to 4.82 ns.
+
+## Loop gain over temperature
+
+- The logic counts Kv and sets the pump trim once, at start, and nothing redoes it in lock. At a fixed output frequency the ring's Kv on the held band fell from 8.41 to 5.53 GHz/V at ff (N = 12, band 23) from -40 to 110 C, while the pump's unit on the 20 uA input rose by about 10 % and its pulsed gain moved with the trim rather than with temperature. With the codes of a calibration at -40 C the loop at 110 C read 3.32 to 3.68 MHz at ff, and with those of 110 C run at -40 C it read 11.08 to 12.72 MHz at ss (held bench on the tree before the PTAT core, `PYTHONPATH=model build/venv/bin/python benches/held.py --corner ff`, then ss, model fitted to schematic block runs). tt read 4.23 to 9.10 MHz. Phase margin stayed at 58.7 deg or more.
+- A plan with a PTAT reference for the pump and Kv count levels made from the same current in the preset's ladder was read by one fresh reviewer, who got the specification, the architecture and the plan and checked it with a loop model and kit decks of its own. Its findings: the core's offset sets the slope of its current against temperature (a 16 to 128 fin core with 8-fin mirrors spread the slope by 12.5 % over 30 seeds); the pump's own rise of about 10 % stays on top of the core's; a check of the core against its law must judge the slope, not the absolute current; the count levels would leave the trim no code at its low end; 1/rfac widens the pump's current range to about 13 to 32 uA; the held rows cost CPU that the budget does not have; and one drift figure of the plan was mis-multiplied.
+- The count levels were not built. Block data of the held bench (captured from its runs by a script outside the tree) put through the model with the unit scaled by T / rfac on top of its own rise and the trim law unchanged gave 4.91 to 7.71 MHz over both moves and every corner, because the sign-off corners pair ss with 110 C and rfac 1.2 and ff with -40 C and rfac 0.8, so a reference in proportion to T / rfac moves their in-place loop gain by only +7 and -2 %.
+- The first core (64 and 512 fins, four-high PMOS stacks of 16 fins) spread its current's rise from -40 to 110 C by 7.2 % and its current at 25 C by 15 % over 20 mismatch seeds at tt (a standalone deck of the bias cell, outside the benches). The core now has 128 and 1024 fins and eight-high lvt stacks of 8 fins: 2.9 % and 5.2 %.
+- With the whole pump reference from the core the model bench read 10.13 to 11.65 MHz at ss, 3 % under 12 MHz, and 4.29 to 4.69 MHz at ff (`signoff sim signoff/ringphase.toml model --corner ss`, then ff), and the held bench 5.34 to 7.70 MHz over the three corners. With half from the core the model bench read 9.72 to 11.18 MHz at ss and 4.33 to 4.74 MHz at ff, but the held bench only 4.25 MHz at ff (warming). With 60 % from the core the model bench reads 9.80 to 11.27 MHz at ss and 4.32 to 4.73 MHz at ff, and the held bench 5.09 to 7.37 MHz at tt, 6.45 to 8.84 MHz at ss and 4.46 to 6.68 MHz at ff, with phase margins of 63.7 deg or more (the same commands, model fitted to schematic block runs, nine benches beside one another).
+- With 60 % of the reference from the core, the pump's current over 20 seeds at tt (the standalone deck) rises by 1.35 times from -40 to 110 C without mismatch, with the rise spread by 5.7 % and the current at 25 C by 8.5 % (lowest seed 0.77 of nominal), mostly from the 4-fin mirror of the input. No row judges it, so it stands open in `signoff/pending`.
+- The logic bench's cold-start and Kv cases checked the trim against the plant's own unit at its corner and the ring's slope at vmid. With the reference following temperature, the model bench's cold start at ss failed that check (trim 12 against 10), though the logic did what its law says. The cases now take the Kv that the logic counts between the plant's two preset levels and the unit at 25 C, and accept the codes from one fb count under to one count over, because one count moves the code by two near the top of the range (kv_trim_flat: 21 against 23 for 4.11 GHz/V).
+- The cp bench at ff loses the operating point of its N = 10 static deck under every try, on the tree before the PTAT core as well (`signoff sim signoff/ringphase.toml cp --corner ff`). The whole run does not call it.
