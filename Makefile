@@ -80,9 +80,10 @@ fa-dither: venv
 	PYTHONPATH=model $(PY) benches/fa_dither.py
 
 # doc/datasheet.md and the README's results from a clone's whole run and the two studies: make datasheet CLONE=../ci
+# (CARRY=1 keeps the present page's study tables when the studies' folders are not at hand)
 CLONE ?= .
 datasheet: venv
-	PYTHONPATH=model $(PY) benches/datasheet.py $(CLONE) $(if $(WHOLE),--wireload-whole $(WHOLE))
+	PYTHONPATH=model $(PY) benches/datasheet.py $(CLONE) $(if $(WHOLE),--wireload-whole $(WHOLE)) $(if $(CARRY),--carry-studies)
 
 clean:
 	rm -rf build/signoff build/local build/scratch

@@ -147,3 +147,56 @@ def test_drift_missing_at_a_corner_or_garbled_fails(tmp_path):
     printed["tt_temp_-40"] = "drift_mv = nan\ndrift_margin_mv = 140.0\n"
     with pytest.raises(datasheet.DatasheetError, match="tt printed drift_mv"):
         datasheet.drift_table(drift_run(tmp_path / "three", printed))
+
+
+# CARRIED STUDIES
+
+PAGE = """Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit abc1234), done.
+
+## Wire loads
+
+Every local net carries a load.
+
+| row | worst margin, wload 1 | worst margin, wload 2 |
+|---|---|---|
+| lock | +10.0 % | +8.0 % |
+
+## Crossings
+
+Each block ran once.
+
+| case | bench | row |
+|---|---|---|
+| ss-cold | vco | range_low |
+
+Calls that failed and gave no figure: cp at ff-rc-high.
+
+## Plots
+"""
+
+
+def test_a_carried_table_names_the_run_it_came_from():
+    text = datasheet.carried_study(PAGE, "Wire loads", "Its wload = 1 column is that run's.")
+    note, body = text.split("\n\n", 1)
+    assert "whole run of abc1234" in note and note.endswith("Its wload = 1 column is that run's.")
+    assert body.splitlines()[2] == "| lock | +10.0 % | +8.0 % |"
+    assert "Every local net" not in text and "## Crossings" not in text
+
+
+def test_a_table_carried_twice_keeps_its_first_run():
+    once = datasheet.carried_study(PAGE, "Crossings")
+    assert once.endswith("Calls that failed and gave no figure: cp at ff-rc-high.")
+    later = PAGE.replace("abc1234", "def5678").replace(
+        "Each block ran once.\n\n| case", "Each block ran once.\n\n" + once.split("\n\n", 1)[0] + "\n\n| case")
+    twice = datasheet.carried_study(later, "Crossings")
+    assert "whole run of abc1234" in twice and "def5678" not in twice
+    assert twice.count("carried over") == 1
+
+
+def test_a_missing_or_empty_section_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.carried_study(PAGE, "Power by block")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.carried_study(PAGE.replace("| case | bench | row |\n|---|---|---|\n| ss-cold | vco | range_low |\n", ""), "Crossings")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.carried_study(PAGE.replace("`.ci/run` on commit abc1234", "a run"), "Crossings")
