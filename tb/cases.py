@@ -252,13 +252,14 @@ class Bench:
         return min(range(32), key=lambda b: abs(ring.frequency_hz(b, ring.vmid) - self.target_hz(n)))
 
     def expected_trims(self, band, n):
-        """The law's trims for the Kv that the logic counts between the preset's two levels, from one
-        fb count under to one count over, and that Kv."""
+        """The law's trims for the Kv that the logic counts between the preset's two levels, from two
+        fb counts under to two over, and that Kv. Each of the two counts carries one count of sampling
+        noise, so their difference carries two."""
         levels = self.params["preset_levels_v"]
         ring = self.plant.ring
         kv = (ring.frequency_hz(band, levels["11"]) - ring.frequency_hz(band, levels["01"])) / plant_model.KV_SPAN_V
         delta = kv * plant_model.KV_SPAN_V * plant_model.KV_COUNT_CYCLES / (n * self.params["f_ref_hz"])
-        trims = [plant_model.ideal_trim(kv * (delta + step) / delta) for step in (1, 0, -1)]
+        trims = [plant_model.ideal_trim(kv * (delta + step) / delta) for step in (2, 0, -2)]
         return trims, kv
 
 

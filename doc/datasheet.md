@@ -109,7 +109,7 @@ state codes are in `doc/control.md`.
 
 ## Performance
 
-Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit e9e8861), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
+Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit 5792423), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
 
 | row | limit | tt | ss | ff | status | bench, source |
 |---|---|---|---|---|---|---|
@@ -117,30 +117,33 @@ Every figure below comes from one whole `make check` on a clean clone (`.ci/run`
 | range_high (GHz) | at least 3.5 | 9.95 | 8.80 | 11.2 | met | vco, schematic, worse of -40 and 110 C |
 | band_overlap (%) | at least 5 | 79.7 | 82.5 | 81.4 | met | vco, schematic, worse of -40 and 110 C |
 | lock_tt (ps) | at most 25 | 10.1 |  |  | met | lock, schematic, whole transistor deck, ten cycles |
-| lock (ps) | at most 25 | 10.1 | 14.7 | 9.20 | met | lock, schematic, whole transistor deck, ten cycles |
+| lock (ps) | at most 25 | 10.1 | 14.6 | 9.11 | met | lock, schematic, whole transistor deck, ten cycles |
 | lock_count | at most 0 | 0 | 0 | 0 | met | lock, schematic, whole transistor deck |
-| lock_correction | at least 0.5, at most 2 | 0.787 | 0.929 | 0.806 | met | lock, schematic, whole transistor deck |
-| settling (ps) | at most 25 | 6.71 | 3.36 | 4.53 | met | loop, schematic settling run, ring and divider behavioural, fitted at the corner |
-| static_phase_error (ps) | at most 15 | 6.19 | 3.05 | 4.30 | met | loop, schematic settling run, as above |
-| model_agreement (%) | at most 20 | 4.35 | 5.75 | 2.10 | met | loop, settling run against the model |
-| bandwidth_low (MHz) | at least 4 | 5.63 | 9.30 | 4.38 | met | model, model fitted to schematic block runs, N = 10 to 14 |
-| bandwidth_high (MHz) | at most 12 | 6.05 | 10.7 | 4.79 | met | model, model fitted to schematic block runs, N = 10 to 14 |
-| phase_margin (deg) | at least 55 | 69.6 | 65.0 | 63.5 | met | model, model fitted to schematic block runs, N = 10 to 14 |
-| random_jitter (ps) | at most 4 | 3.10 | 2.98 | 2.94 | met | noise, model estimate from simulated sensitivities and device noise |
-| random_jitter_stretch (ps) | at most 3 | 3.10 | 2.98 | 2.94 | missed at tt (stretch) | noise, model estimate, as above |
+| lock_correction | at least 0.5, at most 2 | 0.789 | 0.961 | 0.823 | met | lock, schematic, whole transistor deck |
+| settling (ps) | at most 25 | 6.70 | 3.36 | 4.53 | met | loop, schematic settling run, ring and divider behavioural, fitted at the corner |
+| static_phase_error (ps) | at most 15 | 6.17 | 3.01 | 4.31 | met | loop, schematic settling run, as above |
+| model_agreement (%) | at most 20 | 4.21 | 5.71 | 2.11 | met | loop, settling run against the model |
+| bandwidth_low (MHz) | at least 4 | 5.65 | 9.80 | 4.32 | met | model, model fitted to schematic block runs, N = 10 to 14 |
+| bandwidth_high (MHz) | at most 12 | 6.07 | 11.3 | 4.73 | met | model, model fitted to schematic block runs, N = 10 to 14 |
+| phase_margin (deg) | at least 55 | 69.6 | 64.4 | 63.3 | met | model, model fitted to schematic block runs, N = 10 to 14 |
+| random_jitter (ps) | at most 4 | 3.09 | 2.93 | 2.96 | met | noise, model estimate from simulated sensitivities and device noise |
+| random_jitter_stretch (ps) | at most 3 | 3.09 | 2.93 | 2.96 | missed at tt (stretch) | noise, model estimate, as above |
 | supply_ripple_jitter (ps) | at most 6 | 0.349 | 2.17 | 0.882 | met | noise, schematic open-loop run with the model's transfer |
-| cold_start_stretch (us) | at most 5 | 9.72 | 9.72 | 9.72 | missed at tt, ss, ff (stretch) | model, the logic in Icarus around the corner's fitted plant model |
+| cold_start_stretch (us) | at most 5 | 60 | 9.72 | 9.72 | missed at tt, ss, ff (stretch) | model, the logic in Icarus around the corner's fitted plant model |
 | logic_bench | at most 0 | 0 |  |  | met | logic, logic in Icarus around the plant model |
 | logic_cases | at least 8 | 33 |  |  | met | logic, logic in Icarus around the plant model |
-| phase_spacing (ps) | at most 4 | 3.15 | 3.73 | 2.70 | met | phases, schematic, worst of 20 mismatch seeds |
-| total_power (mW) | at most 24 | 1.65 |  |  | met | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
-| fa_tie (ps) | at most 30 | 24.1 | 25.3 | 23.6 | met | fa, schematic, w = 44, mismatch seed 20 |
-| fa_range (ppm) | at most 200 | 21.7 | 109 | 14.1 | met | fa, schematic, w = 40, 41, 47, 63, and 40, 41 at 3.5 GHz at ss |
+| phase_spacing (ps) | at most 4 | 2.70 | 3.04 | 2.33 | met | phases, schematic, worst of 20 mismatch seeds |
+| total_power (mW) | at most 24 | 1.66 |  |  | met | power, schematic, whole IP in lock at 3.0 GHz, w = 44 |
+| fa_tie (ps) | at most 30 | 25.4 | 27.1 | 24.6 | met | fa, schematic, w = 44, mismatch seed 20 |
+| fa_range (ppm) | at most 200 | 17.9 | 160 | 73.1 | met | fa, schematic, w = 40, 41, 47, 63, and 40, 41 at 3.5 GHz at ss |
 | flow_violations | at most 0 | 0 |  |  | met | flow, routed logic, stock OpenROAD flow |
 | flow_slack_slow (ns) | at least 0 | 0.0541 |  |  | met | flow, routed logic, slow Liberty corner, 5 % derate |
 | flow_slack_fast (ns) | at least 0 | 0.0241 |  |  | met | flow, routed logic, fast Liberty corner, 5 % derate |
 | flow_derate (%) | at least 5 | 5 |  |  | met | flow, routed logic, as applied by the flow's timing |
 | trim_headroom (codes) | at least 1 | 6 | 9 | 6 | met | model, model fitted to schematic block runs, trim codes clear of either end, N = 10 to 14 |
+| bandwidth_held_low (MHz) | at least 4 | 5.09 | 6.45 | 4.46 | met | held, model fitted to schematic block runs at -40 and 110 C, codes of each end run at the other, N = 10 to 14 |
+| bandwidth_held_high (MHz) | at most 12 | 7.37 | 8.84 | 6.68 | met | held, as bandwidth_held_low |
+| phase_margin_held (deg) | at least 55 | 69.3 | 67.0 | 63.7 | met | held, as bandwidth_held_low |
 | phbuf_quiet (edges) | at most 0 | 0 | 0 | 0 | met | vco, schematic, assist off, ring's nodes held at common levels, 0.665 and 0.735 V, -40 and 110 C |
 | vmon_hysteresis (mV) | at least 10 | 13.8 | 14.8 | 13.3 | met | vmon, schematic, both temperature and supply ends, no mismatch and seed 20 |
 | vmon_margin (mV) | at least 5 | 28.5 | 28.2 | 28.5 | met | vmon, schematic, both temperature and supply ends, no mismatch and seed 20 |
@@ -159,8 +162,8 @@ Planted faults, each a patch applied to a copy by the sign-off:
 |---|---|---|
 | ctrl-band-search | pass | caught by spec:logic_bench: 29 (at most 0) at tt |
 | flow-derate-typo | pass | caught by spec:flow_derate: 0.5 % (at least 5) at tt |
-| lpf-r1-decade | pass | caught by spec:phase_margin: 7.27348 deg (at least 55) at ff; 3 values from 7.2735 to 17.062, 3 outside |
-| ring-cross-coupling | pass | caught by spec:phase_spacing: 49.7224 ps (at most 4) at ff; 3 values from 18.095 to 49.722, 3 outside |
+| lpf-r1-decade | pass | caught by spec:phase_margin: 7.2235 deg (at least 55) at ff; 3 values from 7.2235 to 17.416, 3 outside |
+| ring-cross-coupling | pass | caught by spec:phase_spacing: 47.8832 ps (at most 4) at ff; 3 values from 16.784 to 47.883, 3 outside |
 
 ## Figures by block
 
@@ -172,10 +175,10 @@ Transistor run (lock bench, schematic, whole deck):
 |---|---|---|---|
 | band | 13 | 8 | 23 |
 | trim | 9 | 10 | 8 |
-| peak phase error (ps) | 10.1 | 14.7 | 9.20 |
-| correction after the 10 ps step | 0.787 | 0.929 | 0.806 |
-| start from the deck's lock point (ps) | -0.576 | -0.0803 | -0.00750 |
-| drift before the first reference edge (ppm) | 141 | 203 | 27.9 |
+| peak phase error (ps) | 10.1 | 14.6 | 9.11 |
+| correction after the 10 ps step | 0.789 | 0.961 | 0.823 |
+| start from the deck's lock point (ps) | -0.569 | -0.132 | -0.220 |
+| drift before the first reference edge (ppm) | 143 | 146 | 57.1 |
 | pre-runs | 1 | 1 | 1 |
 | time step (ps) | 4.50 | 4.50 | 3 |
 
@@ -183,33 +186,33 @@ Settling run (loop bench, schematic with behavioural ring and divider):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| peak phase error, last 32 cycles (ps) | 6.71 | 3.36 | 4.53 |
-| static phase error (ps) | 6.19 | 3.05 | 4.30 |
+| peak phase error, last 32 cycles (ps) | 6.70 | 3.36 | 4.53 |
+| static phase error (ps) | 6.17 | 3.01 | 4.31 |
 | starting phase error (ps) | 181 | 166 | 188 |
 | starting frequency offset (ppm) | 7615 | -23544 | 20200 |
-| cycles run | 264 | 435 | 211 |
-| model against the run, 80 ps step (%) | 4.35 | 5.75 | 2.10 |
+| cycles run | 264 | 434 | 213 |
+| model against the run, 80 ps step (%) | 4.21 | 5.71 | 2.11 |
 
 Loop model (model bench, fitted to schematic block runs):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth at N = 10 (MHz) | 5.69 | 9.30 | 4.48 |
-| bandwidth at N = 11 (MHz) | 5.89 | 9.99 | 4.79 |
-| bandwidth at N = 12 (MHz) | 5.81 | 9.67 | 4.69 |
-| bandwidth at N = 13 (MHz) | 5.63 | 10.3 | 4.46 |
-| bandwidth at N = 14 (MHz) | 6.05 | 10.7 | 4.38 |
-| phase margin at N = 10 (deg) | 69.6 | 66.5 | 63.8 |
-| phase margin at N = 11 (deg) | 69.6 | 65.8 | 64.6 |
-| phase margin at N = 12 (deg) | 69.6 | 66.1 | 64.4 |
-| phase margin at N = 13 (deg) | 69.6 | 65.4 | 63.7 |
-| phase margin at N = 14 (deg) | 69.6 | 65.0 | 63.5 |
+| bandwidth at N = 10 (MHz) | 5.70 | 9.80 | 4.42 |
+| bandwidth at N = 11 (MHz) | 5.91 | 10.5 | 4.73 |
+| bandwidth at N = 12 (MHz) | 5.83 | 10.2 | 4.64 |
+| bandwidth at N = 13 (MHz) | 5.65 | 10.9 | 4.41 |
+| bandwidth at N = 14 (MHz) | 6.07 | 11.3 | 4.32 |
+| phase margin at N = 10 (deg) | 69.6 | 66.0 | 63.6 |
+| phase margin at N = 11 (deg) | 69.6 | 65.2 | 64.5 |
+| phase margin at N = 12 (deg) | 69.6 | 65.6 | 64.2 |
+| phase margin at N = 13 (deg) | 69.6 | 64.8 | 63.6 |
+| phase margin at N = 14 (deg) | 69.6 | 64.4 | 63.3 |
 | trim at N = 10 | 11 | 15 | 11 |
 | trim at N = 11 | 10 | 12 | 10 |
 | trim at N = 12 | 8 | 11 | 8 |
 | trim at N = 13 | 8 | 10 | 7 |
 | trim at N = 14 | 6 | 9 | 6 |
-| pump pulsed gain / dc current, N = 12 | 0.623 | 0.791 | 0.573 |
+| pump pulsed gain / dc current, N = 12 | 0.623 | 0.800 | 0.573 |
 | regulator gain | 1.03 | 0.985 | 1.04 |
 | vring pole (MHz) | 493 | 327 | 811 |
 | regulator gain at vctrl = 0.25 V | 0.736 | 0.768 | 0.671 |
@@ -218,16 +221,43 @@ Loop model (model bench, fitted to schematic block runs):
 | vring pole at VDD - 0.15 V (MHz) | 792 | 411 | 1355 |
 | bias current delivered to the regulator (uA) | 19.5 | 19.2 | 19.7 |
 | regulator tail's vds over its vdsat, least over the window (mV) | 41.0 | 55.8 | 33.7 |
-| pump unit at trim 0 (uA) | 0.794 | 0.788 | 0.809 |
-| pump unit at trim 31 (uA) | 4.22 | 4.07 | 4.36 |
+| pump unit at trim 0 (uA) | 0.795 | 0.814 | 0.798 |
+| pump unit at trim 31 (uA) | 4.23 | 4.19 | 4.30 |
 | trim codes clear of either end, least over N | 6 | 9 | 6 |
-| cold start, N = 12 (us) | 9.72 | 9.72 | 9.72 |
+| cold start, N = 12 (us) | 60 | 9.72 | 9.72 |
+
+Codes held across the temperature range (held bench, model fitted to schematic block runs at -40 and 110 C):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth at N = 10, calibrated at -40 C, run at 110 C (MHz) | 5.48 | 6.91 | 4.68 |
+| bandwidth at N = 11, calibrated at -40 C, run at 110 C (MHz) | 5.69 | 6.51 | 4.76 |
+| bandwidth at N = 12, calibrated at -40 C, run at 110 C (MHz) | 5.09 | 6.58 | 4.89 |
+| bandwidth at N = 13, calibrated at -40 C, run at 110 C (MHz) | 5.57 | 6.45 | 4.59 |
+| bandwidth at N = 14, calibrated at -40 C, run at 110 C (MHz) | 5.11 | 7.45 | 4.46 |
+| bandwidth at N = 10, calibrated at 110 C, run at -40 C (MHz) | 6.87 | 7.72 | 6.56 |
+| bandwidth at N = 11, calibrated at 110 C, run at -40 C (MHz) | 6.62 | 8.09 | 6.12 |
+| bandwidth at N = 12, calibrated at 110 C, run at -40 C (MHz) | 6.94 | 7.99 | 6.68 |
+| bandwidth at N = 13, calibrated at 110 C, run at -40 C (MHz) | 7.37 | 8.48 | 6.44 |
+| bandwidth at N = 14, calibrated at 110 C, run at -40 C (MHz) | 7.09 | 8.84 | 6.04 |
+| phase margin at N = 10, warming (deg) | 69.6 | 68.9 | 64.4 |
+| phase margin at N = 11, warming (deg) | 69.6 | 69.3 | 64.6 |
+| phase margin at N = 12, warming (deg) | 69.5 | 69.2 | 64.9 |
+| phase margin at N = 13, warming (deg) | 69.6 | 69.3 | 64.1 |
+| phase margin at N = 14, warming (deg) | 69.5 | 68.4 | 63.7 |
+| phase margin at N = 10, cooling (deg) | 69.5 | 68.1 | 67.3 |
+| phase margin at N = 11, cooling (deg) | 69.5 | 67.8 | 66.9 |
+| phase margin at N = 12, cooling (deg) | 69.4 | 67.9 | 67.4 |
+| phase margin at N = 13, cooling (deg) | 69.3 | 67.4 | 67.2 |
+| phase margin at N = 14, cooling (deg) | 69.4 | 67.0 | 66.8 |
+| pump pulsed gain / dc current at 110 C, N = 12, trim of -40 C | 0.661 | 0.704 | 0.639 |
+| pump pulsed gain / dc current at -40 C, N = 12, trim of 110 C | 0.617 | 0.658 | 0.587 |
 
 Phases (phases bench, schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst adjacent spacing error, 20 seeds (ps) | 3.15 | 3.73 | 2.70 |
+| worst adjacent spacing error, 20 seeds (ps) | 2.70 | 3.04 | 2.33 |
 | without mismatch (ps) | 0.282 | 0.536 | 0.0721 |
 | highest phase duty (%) | 50.8 | 51.4 | 50.7 |
 | lowest phase duty (%) | 50.7 | 51.0 | 50.6 |
@@ -237,11 +267,11 @@ Flying adder (fa bench, schematic):
 | figure | tt | ss | ff |
 |---|---|---|---|
 | wrong picks, every run | 0 | 0 | 0 |
-| TIE at w = 44, peak to peak (ps) | 24.1 | 25.3 | 23.6 |
-| largest frequency error (ppm) | 21.7 | 109 | 14.1 |
-| least low time of s (ps) | 94.5 | 37.6 | 129 |
-| least accumulator setup (ps) | 149 | 93.9 | 166 |
-| restore case, one-hot after (ps) | 277 | 303 | 253 |
+| TIE at w = 44, peak to peak (ps) | 25.4 | 27.1 | 24.6 |
+| largest frequency error (ppm) | 17.9 | 160 | 73.1 |
+| least low time of s (ps) | 96.0 | 38.8 | 128 |
+| least accumulator setup (ps) | 149 | 94.3 | 164 |
+| restore case, one-hot after (ps) | 277 | 307 | 257 |
 | restore case, wrong picks from the second pattern | 0 | 0 | 0 |
 
 Window monitor (vmon bench, schematic):
@@ -269,7 +299,7 @@ Noise (noise bench; jitter and phase noise are model estimates):
 | phase buffer, white time noise of one ph0 rising edge (fs rms) | 360 | 490 | 284 |
 | divider, white time noise of one fb rising edge (fs rms) | 286 | 489 | 173 |
 | supply ripple jitter, 10 mV at 100 MHz (ps pp) | 0.349 | 2.17 | 0.882 |
-| ripple left on vring (mV) | 0.114 | 0.0479 | 0.145 |
+| ripple left on vring (mV) | 0.114 | 0.0478 | 0.145 |
 
 ## Other figures that have no row
 
@@ -295,10 +325,10 @@ Power bench at tt (schematic), in mW, from the same run.
 | phase buffers | 0.426 |
 | divider and its seven load copies | 0.151 |
 | flying adder | 0.0552 |
-| reference buffer, detector, pump and filter | 0.0555 |
-| bias and preset | 0.0506 |
+| reference buffer, detector, pump and filter | 0.0556 |
+| bias and preset | 0.0646 |
 | window monitor | 0.00780 |
-| total | 1.65 |
+| total | 1.66 |
 
 ## Random jitter by source
 
@@ -312,14 +342,14 @@ Noise bench, ps rms from 10 kHz to 125 MHz, from the same run.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.50 | 1.75 | 1.32 |
-| regulator | 1.86 | 1.61 | 1.89 |
-| R1 | 1.89 | 1.70 | 1.78 |
-| pump | 0.493 | 0.531 | 0.409 |
-| reference buffer | 0.0444 | 0.0552 | 0.0318 |
-| phase buffers | 0.141 | 0.207 | 0.107 |
-| divider | 0.0762 | 0.151 | 0.0417 |
-| total | 3.10 | 2.98 | 2.94 |
+| ring | 1.50 | 1.72 | 1.33 |
+| regulator | 1.86 | 1.58 | 1.90 |
+| R1 | 1.89 | 1.67 | 1.79 |
+| pump | 0.494 | 0.529 | 0.411 |
+| reference buffer | 0.0444 | 0.0565 | 0.0316 |
+| phase buffers | 0.141 | 0.210 | 0.107 |
+| divider | 0.0763 | 0.154 | 0.0415 |
+| total | 3.09 | 2.93 | 2.96 |
 
 ## Control logic flow
 
@@ -342,10 +372,13 @@ every bench with corners at wload = 2 and compares it with a whole run at
 wload = 1 on the same netlists. The full table, with the commits of both, is
 in `doc/wireload.md`, and the worst margin of each row at both loads is
 below. The study last ran on the netlists of commits 164e592 and 34ea87f,
-before the phase buffers' enable and the window monitor joined the cells, and
-it has not run on the cells of the run above. The wload = 1 column below is
-the run above and the wload = 2 column the earlier cells, so the two columns
-do not come from one netlist until the study runs again (`signoff/pending`).
+before the phase buffers' enable, the window monitor and the bias block's
+PTAT core joined the cells, and it has not run on the cells of the run above.
+The wload = 1 column below is a whole run's and the wload = 2 column the
+earlier cells', so the two columns do not come from one netlist until the
+study runs again (`signoff/pending`).
+
+This table is carried over unchanged from the datasheet of the whole run of e9e8861, because the studies' folders were not at hand when this page was made. Its wload = 1 column is that run's.
 
 | row | worst margin, wload 1 | worst margin, wload 2 |
 |---|---|---|
@@ -387,9 +420,12 @@ do not come from one netlist until the study runs again (`signoff/pending`).
 Each block's shortest bench also ran once at the crossings of the ranges,
 outside CI. The full table, with the commit of every call, is in
 `doc/crossings.md`. Every call ran on the cells of commits 164e592, 375e971
-and 422855f, before the phase buffers' enable and the window monitor joined
-them, and the study has not run on the cells of the run above
+and 422855f, before the phase buffers' enable, the window monitor and the
+bias block's PTAT core joined them, and the study has not run on the cells of
+the run above
 (`signoff/pending`).
+
+This table is carried over unchanged from the datasheet of the whole run of e9e8861, because the studies' folders were not at hand when this page was made.
 
 | case | bench | row | worst value | limit | margin | verdict |
 |---|---|---|---|---|---|---|
