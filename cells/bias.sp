@@ -14,9 +14,9 @@ N4 ibpre ibias vss vss nmos_rvt l=40n nfin=10  $ sinks 20 uA from the preset buf
 * sets n kT/q ln 8 across Rp. A whole PTAT reference would take ss at 110 C, already the highest
 * bandwidth in place, within 3 % of 12 MHz.
 N5 px px vss vss nmos_rvt l=40n nfin=128  $ 31 nA a fin at 25 C, where n is within 3 % of its weak-inversion floor
-N6 py px pr vss nmos_rvt l=40n nfin=1024  $ 8 x N5; the pair's offset stays near 1.4 mV against the 55 mV across Rp
-Rp pr vss {13.7k*rfac}  $ 4 uA in the core at tt, 25 C
-N70 px py n71 vdd pmos_lvt l=40n nfin=8  $ eight in series: 64 fins of area in moderate inversion, lvt for headroom over N6 at 0.665 V
+N6 py px pr vss nmos_rvt l=40n nfin=1024  $ 8 x N5, and both wide, so that their offset is small beside the 55 mV across Rp
+Rp pr vss {13.7k*rfac}  $ about 4 uA in the core at tt, 25 C
+N70 px py n71 vdd pmos_lvt l=40n nfin=8  $ eight in series act as one long device of 64 fins of area; lvt for headroom over N6 at 0.665 V
 N71 n71 py n72 vdd pmos_lvt l=40n nfin=8
 N72 n72 py n73 vdd pmos_lvt l=40n nfin=8
 N73 n73 py n74 vdd pmos_lvt l=40n nfin=8
