@@ -1,14 +1,12 @@
-import argparse
 import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ringphase import blocks, calibration, loop_model, measure, pump, spice
+from ringphase import bench, blocks, calibration, loop_model, measure, pump, spice
 from ringphase.calibration import GAIN_N
 from ringphase.codes import F_REF_HZ, vmid
-from ringphase.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -108,23 +106,7 @@ def figures(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="bandwidth and margin with the calibration's codes held across the temperature range")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args()
-    if args.corner:
-        corner = spice.Corner(args.corner, folder=ROOT / "build" / "held_work" / args.corner)
-    else:
-        corner = spice.Corner()
-
-    failures = (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, NetlistError,
-                OSError, ValueError, KeyError, RuntimeError)
-    try:
-        result = figures(corner)
-    except failures as error:
-        print(f"held bench failed: {error}", file=sys.stderr)
-        return 1
-    spice.print_figures(result, "held", corner)
-    return 0
+    return bench.corner_bench("held", "bandwidth and margin with the calibration's codes held across the temperature range", figures, ROOT)
 
 
 if __name__ == "__main__":

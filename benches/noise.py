@@ -1,4 +1,3 @@
-import argparse
 import shutil
 import subprocess
 import sys
@@ -6,8 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ringphase import calibration, edge_noise, jitter, loop_model, measure, ring_noise, ripple, spice
-from ringphase.netlist import NetlistError
+from ringphase import bench, calibration, edge_noise, jitter, loop_model, ring_noise, ripple, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 JITTER_N = 12
@@ -140,23 +138,7 @@ def figures(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="noise bench at one corner")
-    parser.add_argument("--corner", default=None)
-    args = parser.parse_args()
-    if args.corner:
-        corner = spice.Corner(args.corner, folder=ROOT / "build" / "noise_work" / args.corner)
-    else:
-        corner = spice.Corner()
-
-    failures = (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, NetlistError,
-                OSError, ValueError, KeyError, RuntimeError)
-    try:
-        result = figures(corner)
-    except failures as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        return 1
-    spice.print_figures(result, "noise", corner)
-    return 0
+    return bench.corner_bench("noise", "noise bench at one corner", figures, ROOT)
 
 
 if __name__ == "__main__":
