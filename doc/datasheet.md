@@ -109,7 +109,7 @@ state codes are in `doc/control.md`.
 
 ## Performance
 
-Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit 5792423), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
+Every figure below comes from one whole `make check` on a clean clone (`.ci/run` on commit 2706311), whose sign-off ended PASS. Each bench runs once a corner, and the vco bench at -40 and 110 C at each corner.
 
 | row | limit | tt | ss | ff | status | bench, source |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ Every figure below comes from one whole `make check` on a clean clone (`.ci/run`
 | random_jitter (ps) | at most 4 | 3.09 | 2.93 | 2.96 | met | noise, model estimate from simulated sensitivities and device noise |
 | random_jitter_stretch (ps) | at most 3 | 3.09 | 2.93 | 2.96 | missed at tt (stretch) | noise, model estimate, as above |
 | supply_ripple_jitter (ps) | at most 6 | 0.349 | 2.17 | 0.882 | met | noise, schematic open-loop run with the model's transfer |
-| cold_start_stretch (us) | at most 5 | 60 | 9.72 | 9.72 | missed at tt, ss, ff (stretch) | model, the logic in Icarus around the corner's fitted plant model |
+| cold_start_stretch (us) | at most 5 | 9.72 | 9.72 | 9.72 | missed at tt, ss, ff (stretch) | model, the logic in Icarus around the corner's fitted plant model |
 | logic_bench | at most 0 | 0 |  |  | met | logic, logic in Icarus around the plant model |
 | logic_cases | at least 8 | 33 |  |  | met | logic, logic in Icarus around the plant model |
 | phase_spacing (ps) | at most 4 | 2.70 | 3.04 | 2.33 | met | phases, schematic, worst of 20 mismatch seeds |
@@ -224,7 +224,7 @@ Loop model (model bench, fitted to schematic block runs):
 | pump unit at trim 0 (uA) | 0.795 | 0.814 | 0.798 |
 | pump unit at trim 31 (uA) | 4.23 | 4.19 | 4.30 |
 | trim codes clear of either end, least over N | 6 | 9 | 6 |
-| cold start, N = 12 (us) | 60 | 9.72 | 9.72 |
+| cold start, N = 12 (us) | 9.72 | 9.72 | 9.72 |
 
 Codes held across the temperature range (held bench, model fitted to schematic block runs at -40 and 110 C):
 
